@@ -1,0 +1,135 @@
+"""Shared helpers of the rx2g benches: the corner's model header, one ngspice run, its results.
+
+Under signoff a bench reads the header and cell netlist that signoff wrote ($SIGNOFF_HEADER,
+$SIGNOFF_NETLIST) and ngspice finds signoff's start-up file. Outside signoff (make targets while
+designing) the header is written here from the corners of the locked limits file, in the same
+form, and ngspice takes the kit's own start-up file with one thread.
+"""
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+LIMITS = ROOT / "signoff/lane.limits.toml"
+# Extra corners of the project's own (not signoff rows): cold slow parts at low supply (second review, case 1).
+EXTRA_CORNERS = {"ss_cold": {"name": "ss_cold", "process": "ss", "vdd": 1.14, "temp": -20,
+                             "res": "wcs", "cap": "wcs", "hbt": "wcs"}}
+
+
+class BenchError(Exception):
+    """A bench that cannot give its figures: it ends the command with a non-zero exit."""
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(2)
+
+
+def corners():
+    table = {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
+    table.update(EXTRA_CORNERS)
+    return table
+
+
+def corner(name=None):
+    """The corner in force: signoff's (SIGNOFF_CORNER) or the one named. Unknown names are an error."""
+    name = name or os.environ.get("SIGNOFF_CORNER") or "tt"
+    table = corners()
+    if name not in table:
+        raise BenchError(f"unknown corner '{name}' (known: {', '.join(table)})")
+    c = dict(table[name])
+    if os.environ.get("SIGNOFF_CORNER") == name:  # signoff's values win where it runs us
+        c["vdd"] = float(os.environ.get("SIGNOFF_VDD", c["vdd"]))
+        c["temp"] = float(os.environ.get("SIGNOFF_TEMP", c["temp"]))
+    return c
+
+
+def _model_sections(c, mismatch=False):
+    proc = c.get("process", "tt")
+    res = {"tt": "typ"}.get(c.get("res", "tt"), c.get("res", "typ"))
+    cap = {"tt": "typ"}.get(c.get("cap", "tt"), c.get("cap", "typ"))
+    hbt = {"tt": "typ"}.get(c.get("hbt", "tt"), c.get("hbt", "typ"))
+    mm = "_mismatch" if mismatch else ""
+    return [f".lib {MODELS}/cornerMOSlv.lib mos_{proc}{mm}",
+            f".lib {MODELS}/cornerMOShv.lib mos_{proc}{mm}",
+            f".lib {MODELS}/cornerRES.lib res_{res}",
+            f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+            f".lib {MODELS}/cornerHBT.lib hbt_{hbt}",
+            f".lib {MODELS}/cornerDIO.lib dio_{ {'tt': 'tt', 'ss': 'ss', 'ff': 'ff'}.get(proc, 'tt') }"]
+
+
+def header(c, seed=None):
+    """Model cards, temperature and vdd for corner c, as text. signoff's own header where it runs us."""
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_CORNER") == c["name"]:
+        text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    else:
+        lines = _model_sections(c, seed is not None)
+        lines += [f".include {MODELS}/sg13g2_bondpad.lib",
+                  f".option seed={seed or 1}", f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+        text = "\n".join(lines) + "\n"
+    # The ESD diodes' models are in a file that the corner sections do not call.
+    return text + f".include {MODELS}/sg13g2_esd.lib\n"
+
+
+def cells_netlist(files=None):
+    """The leaf cells' subcircuits: signoff's netlist where it runs us, else the project's own files."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    files = files or sorted((ROOT / "circuits").glob("*.spice"))
+    return "\n".join(Path(f).read_text() for f in files if Path(f).name != "rx_lane.spice")
+
+
+def ngspice_env():
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    if "SPICE_USERINIT_DIR" not in env:  # outside signoff: the kit's start-up file (OSDI models)
+        env["SPICE_USERINIT_DIR"] = str(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice")
+        env["PDK"] = "ihp-sg13g2"
+    return env
+
+
+_ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                     r"interrupted due to error|Timestep too small|no such command|Unable to open|"
+                     r"^Undefined parameter|^Too (few|many) parameters for subcircuit", re.M)
+
+
+def run_ngspice(deck_text, folder, name, timeout=3600):
+    """Run one deck in batch mode in folder; return its log. Any ngspice error raises BenchError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=ngspice_env(),
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice run {name} did not finish within {timeout} s")
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [m.group(0) for m in _ERRORS.finditer(log)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice run {name} failed (exit {done.returncode}): {bad[:3]}; see {folder / (name + '.log')}")
+    return log
+
+
+def values(log):
+    """name = number lines of an ngspice log, as a dict (the last of each name)."""
+    found = {}
+    for m in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+        try:
+            found[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            pass
+    return found
+
+
+def workdir(bench):
+    """The run folder: signoff's where it runs us, else build/work/BENCH/CORNER."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    c = os.environ.get("SIGNOFF_CORNER", "tt")
+    return ROOT / "build/work" / bench / c
