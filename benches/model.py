@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+"""The `model` bench: the blocks' figures that the model takes, at one corner.
+
+In this issue it measures the channel fixture and the front end's termination and zeroing:
+
+  channel_loss_db      |S21| loss at 1 GHz of channel14, 100 ohm differential ports, 200 fF per pin
+                       at each end (the TX pins' inside the fixture, an ideal 200 fF at the RX pins)
+  channel18_loss_db    the same for channel18 (the stretch row's channel)
+  pulse_fft_error_pct  channel14's response to one 500 ps UI pulse (800 mV differential EMF, 40 ps
+                       edges) from a transient, against the inverse FFT of S21 from an ac sweep of the
+                       same fixture times the same pulse: peak error over the pulse's peak, in %
+  term_r_diff_ohm      differential resistance at the pads of rx_term (zero = 0, CTLE as its load)
+  zero_residual_mv     peak |v(inp) - v(inn)| with zero = 1 while the pads carry full PRBS7 (driver,
+                       channel14, rx_term, the CTLE as load), a magnitude in mV
+
+Figures go to stdout as `name = number`, progress to stderr. Any failed simulation, missing
+subcircuit or missing figure ends the command with a non-zero exit. Files go to the run folder only.
+
+  SIGNOFF_CORNER=tt python3 benches/model.py     (outside signoff: the project's circuits/*.spice)
+"""
+import re
+import sys
+from pathlib import Path
+
+sys.dont_write_bytecode = True  # the run folder is the only place this bench writes
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import numpy as np  # noqa: E402
+
+import common  # noqa: E402
+import stimulus  # noqa: E402
+
+CHANNEL = common.ROOT / "channel/channel.spice"
+F_LOSS = 1e9            # the loss is specified at 1 GHz
+C_PIN = "200f"          # ideal RX pin C for the channel's own figures: pad and ESD, 200 fF per pin
+DF = 12.5e6             # ac step for the pulse check: an 80 ns period holds the pulse and its tail
+N_AC = 3200             # ac points: 12.5 MHz .. 40 GHz, beyond which the channel passes nothing
+T_PULSE = 30e-9         # transient span of the pulse check: 6 ns of delay and the pulse's tail
+PULSE_BITS = [0, 0, 1, 0, 0]   # one UI high, from t = 1 ns
+I_TEST = 100e-6         # differential test current at the pads: 10 mV across 100 ohm
+C_WIRE_IN = "10f"       # rx_term to CTLE wire per side (as in the lane until the blocks are drawn)
+C_SLICER = "40f"        # per CTLE output: two speculative pairs' gates and their wire
+ZERO_BITS = 127         # one whole PRBS7 period at the pads
+
+
+def say(msg):
+    print(msg, file=sys.stderr, flush=True)
+
+
+def require_subckts(text, names):
+    found = {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+    missing = [n for n in names if n not in found]
+    if missing:
+        src = "$SIGNOFF_NETLIST" if common.os.environ.get("SIGNOFF_NETLIST") else "circuits/*.spice"
+        raise common.BenchError(f"subcircuit(s) {', '.join(missing)} missing from {src}")
+
+
+def channel_text():
+    if not CHANNEL.exists():
+        raise common.BenchError(f"{CHANNEL} is missing (python3 channel/gen_channel.py writes it)")
+    text = CHANNEL.read_text()
+    require_subckts(text, ["channel14", "channel18"])
+    return text
+
+
+def fixture(tag, sub, srcp, srcn):
+    """Driver (EMF behind 50 ohm per side), channel, ideal RX pins (200 fF, 50 ohm to ground)."""
+    return [f"Vp{tag} dp{tag} 0 {srcp}", f"Vn{tag} dn{tag} 0 {srcn}",
+            f"Rsp{tag} dp{tag} txp{tag} 50", f"Rsn{tag} dn{tag} txn{tag} 50",
+            f"X{tag} txp{tag} txn{tag} rxp{tag} rxn{tag} {sub}",
+            f"Crp{tag} rxp{tag} 0 {C_PIN}", f"Crn{tag} rxn{tag} 0 {C_PIN}",
+            f"Rtp{tag} rxp{tag} 0 50", f"Rtn{tag} rxn{tag} 0 50"]
+
+
+def channel_loss(folder, chan):
+    """Loss at 1 GHz of both channels: S21 = 2 (v(rxp) - v(rxn)) / EMF, EMF = 1 V differential."""
+    lines = ["* model bench: channel loss at 1 GHz, 100 ohm differential, 200 fF per pin at each end",
+             "* (the fixture has no kit devices: no model cards are loaded)", chan]
+    for tag, sub in (("a", "channel14"), ("b", "channel18")):
+        lines += fixture(tag, sub, "dc 0 ac 0.5", "dc 0 ac 0.5 180")
+    lines += [".control", f"ac lin 1 {F_LOSS:g} {F_LOSS:g}",
+              "let ma = mag(v(rxpa) - v(rxna))", "let mb = mag(v(rxpb) - v(rxnb))",
+              'echo "s21mag14 = $&ma"', 'echo "s21mag18 = $&mb"', ".endc", ".end"]
+    v = common.values(common.run_ngspice("\n".join(lines) + "\n", folder, "channel_loss"))
+    out = {}
+    for key, name in (("s21mag14", "channel_loss_db"), ("s21mag18", "channel18_loss_db")):
+        if key not in v or not v[key] > 0:
+            raise common.BenchError(f"channel loss run gave no {key}")
+        out[name] = -20 * np.log10(2 * v[key])
+    return out
+
+
+def pulse_check(folder, chan):
+    """Transient pulse of channel14 against IFFT(S21 x pulse spectrum) of the same fixture."""
+    pp = stimulus.pwl_points(PULSE_BITS, 0.0, high=stimulus.EMF_PP / 4, low=0.0)
+    pn = [(t, -v) for t, v in pp]
+    amp = stimulus.EMF_PP / 2                      # differential EMF of the pulse
+    k = PULSE_BITS.index(1)
+    t_mid = (k + 0.5) * stimulus.UI               # centre of the pulse
+    lines = ["* model bench: channel14 pulse, transient and ac of the same fixture", chan]
+    lines += fixture("", "channel14", f"dc 0 ac 0.5 pwl({stimulus.pwl_text(pp)})",
+                     f"dc 0 ac 0.5 180 pwl({stimulus.pwl_text(pn)})")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"ac lin {N_AC} {DF:g} {N_AC * DF:g}",
+              "let hr = real(v(rxp) - v(rxn))", "let hi = imag(v(rxp) - v(rxn))", "wrdata pulse_h.txt hr hi",
+              f"tran 1p {T_PULSE:g} 0 1p", "let y = v(rxp) - v(rxn)", "wrdata pulse_y.txt y",
+              ".endc", ".end"]
+    common.run_ngspice("\n".join(lines) + "\n", folder, "pulse")
+    try:
+        h = np.loadtxt(folder / "pulse_h.txt", skiprows=1)
+        y = np.loadtxt(folder / "pulse_y.txt", skiprows=1)
+    except (OSError, ValueError) as e:
+        raise common.BenchError(f"pulse check: ngspice wrote no usable data ({e})")
+    if h.shape[0] != N_AC or y.shape[0] < 100:
+        raise common.BenchError(f"pulse check: {h.shape[0]} ac points and {y.shape[0]} time points")
+    f, hf = h[:, 0], h[:, 1] + 1j * h[:, 2]
+    # the same pulse as the PWL: a UI-wide rectangle centred at t_mid, smoothed by the 40 ps edges
+    p = amp * stimulus.UI * np.sinc(f * stimulus.UI) * np.sinc(f * stimulus.EDGE) * np.exp(-2j * np.pi * f * t_mid)
+    n_pad = 4 * N_AC    # zero above 40 GHz: a 5 ps grid
+    spec = np.zeros(n_pad + 1, complex)
+    # DC bin: the AC coupling (10 us) is open only far below df; take S21 at 12.5 MHz for it
+    spec[0] = abs(hf[0]) * amp * stimulus.UI
+    spec[1:N_AC + 1] = hf * p
+    full = np.concatenate([spec, np.conj(spec[1:][::-1])])
+    y_fft = np.fft.ifft(full).real * DF * len(full)
+    t = np.arange(len(y_fft)) / (DF * len(full))
+    keep = t <= y[-1, 0]
+    y_tran = np.interp(t[keep], y[:, 0], y[:, 1])
+    peak = y_fft[keep].max()
+    err = np.abs(y_tran - y_fft[keep]).max() / peak * 100
+    say(f"pulse: peak {peak * 1e3:.1f} mV (ifft) / {y_tran.max() * 1e3:.1f} mV (tran) at "
+        f"{t[keep][np.argmax(y_fft[keep])] * 1e9:.3f} ns")
+    return {"pulse_fft_error_pct": err}
+
+
+def front_end(c, cells, lines):
+    """Deck text: the corner's header, the cells, then the bench's lines."""
+    return common.header(c) + cells + "\n" + "\n".join(lines) + "\n.end\n"
+
+
+def term_r(folder, c, cells):
+    """Differential resistance at the pads: +-I_TEST between the pads, zero = 0, CTLE as load."""
+    lines = ["* model bench: rx_term differential resistance at the pads",
+             f"Vdd vdd 0 {c['vdd']}", "Vzero zero 0 0    $ zero = 0: pads pass to the CTLE",
+             "Id padn padp dc 0    $ differential test current into padp, out of padn",
+             "Xterm padp padn inp inn zero vdd 0 rx_term",
+             f"Cwp inp 0 {C_WIRE_IN}", f"Cwn inn 0 {C_WIRE_IN}",
+             "Xctle inp inn sp sn vdd 0 ctle",
+             f"Csp sp 0 {C_SLICER}", f"Csn sn 0 {C_SLICER}",
+             ".control", f"dc Id {-I_TEST:g} {I_TEST:g} {I_TEST:g}",
+             "let vd = v(padp) - v(padn)",
+             f"let rd = (vd[2] - vd[0]) / {2 * I_TEST:g}",
+             "let vcm = v(padp)[1]",
+             'echo "rdiff = $&rd"', 'echo "vcm_pad = $&vcm"', ".endc"]
+    v = common.values(common.run_ngspice(front_end(c, cells, lines), folder, "term"))
+    if "rdiff" not in v:
+        raise common.BenchError("termination run gave no resistance")
+    say(f"term: pads at {v.get('vcm_pad', float('nan')):.3f} V common mode")
+    return {"term_r_diff_ohm": v["rdiff"]}
+
+
+def zero_residual(folder, c, cells, chan):
+    """Peak |v(inp) - v(inn)| with zero = 1 while driver and channel14 put PRBS7 on the pads."""
+    bits = stimulus.prbs7(ZERO_BITS)
+    t0 = 1e-9
+    t_stop = t0 + ZERO_BITS * stimulus.UI + 8e-9   # the channel's delay and tail
+    lines = ["* model bench: zeroing residual at the CTLE input with PRBS7 at the pads", chan,
+             f"Vdd vdd 0 {c['vdd']}", f"Vzero zero 0 {c['vdd']}    $ zero = 1 throughout"]
+    lines += stimulus.driver_sources(bits, t0)
+    lines += ["Rsp drvp txp 50    $ driver's source resistance", "Rsn drvn txn 50",
+              "Xch txp txn padp padn channel14",
+              "Xterm padp padn inp inn zero vdd 0 rx_term",
+              f"Cwp inp 0 {C_WIRE_IN}    $ rx_term to CTLE wire", f"Cwn inn 0 {C_WIRE_IN}",
+              "Xctle inp inn sp sn vdd 0 ctle",
+              f"Csp sp 0 {C_SLICER}    $ slicer pairs' gates and wire", f"Csn sn 0 {C_SLICER}",
+              ".control", f"tran 5p {t_stop:g} 0 5p",
+              "let res = abs(v(inp) - v(inn))", "let pad = abs(v(padp) - v(padn))",
+              "meas tran resmax max res", "meas tran padmax max pad",
+              'echo "residual_v = $&resmax"', 'echo "pad_v = $&padmax"', ".endc"]
+    v = common.values(common.run_ngspice(front_end(c, cells, lines), folder, "zero"))
+    if "residual_v" not in v or "pad_v" not in v:
+        raise common.BenchError("zeroing run gave no residual")
+    if v["pad_v"] < 0.05:
+        raise common.BenchError(f"zeroing run: only {v['pad_v'] * 1e3:.1f} mV at the pads, the PRBS did not arrive")
+    say(f"zero: pads swing to {v['pad_v'] * 1e3:.0f} mV differential")
+    return {"zero_residual_mv": abs(v["residual_v"]) * 1e3}
+
+
+def main():
+    try:
+        c = common.corner()
+        folder = common.workdir("model")
+        folder.mkdir(parents=True, exist_ok=True)
+        say(f"model bench at {c['name']} ({c['vdd']} V, {c['temp']} C) in {folder}")
+        cells = common.cells_netlist()
+        require_subckts(cells, ["rx_term", "ctle"])
+        chan = channel_text()
+        figures = {}
+        figures.update(channel_loss(folder, chan))
+        figures.update(pulse_check(folder, chan))
+        figures.update(term_r(folder, c, cells))
+        figures.update(zero_residual(folder, c, cells, chan))
+    except common.BenchError as e:
+        common.fail(str(e))
+    for name in ("channel_loss_db", "channel18_loss_db", "pulse_fft_error_pct", "term_r_diff_ohm", "zero_residual_mv"):
+        value = figures.get(name)
+        if value is None or not np.isfinite(value):
+            common.fail(f"no figure for {name}")
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

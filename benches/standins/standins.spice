@@ -1,0 +1,95 @@
+* Behavioural stand-ins for the lane's leaf cells, for developing the lane bench only.
+* Same names and ports as the transistor blocks in circuits/. The lane bench refuses to give
+* figures for a deck that holds any of them (it checks every subcircuit for behavioural or
+* ideal elements), so these never stand in a signed-off run.
+
+.model sb_sw sw vt=0.6 vh=0.01 ron=200 roff=1e12
+
+* edge-triggered sample-and-hold flip-flop: tracks while ck is low, holds from its rising edge
+.subckt sb_ff d ck q vdd vss
+bckn ckn vss v = v(vdd,vss) - v(ck,vss)
+ed din vss d vss 1
+s1 din m ckn vss sb_sw
+cm m vss 5f
+em mb vss m vss 1
+s2 mb s ck vss sb_sw
+cs s vss 5f
+eq q vss s vss 1
+.ends sb_ff
+
+.subckt rx_term padp padn inp inn zero vdd vss
+cpadp padp vss 200f
+cpadn padn vss 200f
+vcm vcm vss 0.70
+rtp padp vcm 50
+rtn padn vcm 50
+bzb zb vss v = v(vdd,vss) - v(zero,vss)
+sp padp inp zb vss sb_sw
+sn padn inn zb vss sb_sw
+szp inp vcm zero vss sb_sw
+szn inn vcm zero vss sb_sw
+.ends rx_term
+
+.subckt ctle inp inn sp sn vdd vss
+bvd vd vss v = v(inp,inn)
+chp vd hp 1p
+rhp hp vss 400
+bx x vss v = 1.1*(v(vd,vss) + 1.2*v(hp,vss))
+rpole x y 1k
+cpole y vss 0.12p
+bsp sp vss v = 0.85 + v(y,vss)/2
+bsn sn vss v = 0.85 - v(y,vss)/2
+.ends ctle
+
+.subckt clkbuf cki ckbi ck ckb vdd vss
+e1 a vss cki vss 1
+r1 a b 1k
+c1 b vss 30f
+e2 ck vss b vss 1
+e3 ab vss ckbi vss 1
+r3 ab bb 1k
+c3 bb vss 30f
+e4 ckb vss bb vss 1
+.ends clkbuf
+
+.subckt div4 ck rstb ck250 vdd vss
+bd1 d1 vss v = v(rstb,vss) > 0.6 ? (v(q2,vss) > 0.6 ? 0 : v(vdd,vss)) : 0
+bd2 d2 vss v = v(rstb,vss) > 0.6 ? v(q1,vss) : 0
+x1 d1 ck q1 vdd vss sb_ff
+x2 d2 ck q2 vdd vss sb_ff
+e1 ck250 vss q1 vss 1
+.ends div4
+
+.subckt deser4 d ck ckl ck250 q3 q2 q1 q0 vdd vss
+xs3 d ck s3 vdd vss sb_ff
+xs2 s3 ck s2 vdd vss sb_ff
+xs1 s2 ck s1 vdd vss sb_ff
+xs0 s1 ck s0 vdd vss sb_ff
+xld ck250 ckl ld vdd vss sb_ff
+bl ldnow vss v = (v(ck250,vss) > 0.6 && v(ld,vss) < 0.6) ? 1 : 0
+bn3 n3 vss v = v(ldnow,vss) > 0.5 ? v(s3,vss) : v(q3,vss)
+bn2 n2 vss v = v(ldnow,vss) > 0.5 ? v(s2,vss) : v(q2,vss)
+bn1 n1 vss v = v(ldnow,vss) > 0.5 ? v(s1,vss) : v(q1,vss)
+bn0 n0 vss v = v(ldnow,vss) > 0.5 ? v(s0,vss) : v(q0,vss)
+xq3 n3 ckl q3 vdd vss sb_ff
+xq2 n2 ckl q2 vdd vss sb_ff
+xq1 n1 ckl q1 vdd vss sb_ff
+xq0 n0 ckl q0 vdd vss sb_ff
+.ends deser4
+
+* speculative pair: thresholds +h1 (P) and -h1 (M) from the tap code (11 mV a step), trim 2 mV a step
+.subckt specpair inp inn clk clkb sel fsel_en fsel trimp5 trimp4 trimp3 trimp2 trimp1 trimp0
++ trimm5 trimm4 trimm3 trimm2 trimm1 trimm0 tap3 tap2 tap1 tap0 d dmux vdd vss
+btap h1 vss v = 0.011*((v(tap3,vss)>0.6)*8 + (v(tap2,vss)>0.6)*4 + (v(tap1,vss)>0.6)*2 + (v(tap0,vss)>0.6))
+btp tp vss v = 0.002*((v(trimp5,vss)>0.6)*32 + (v(trimp4,vss)>0.6)*16 + (v(trimp3,vss)>0.6)*8 + (v(trimp2,vss)>0.6)*4 + (v(trimp1,vss)>0.6)*2 + (v(trimp0,vss)>0.6) - 32)
+btm tm vss v = 0.002*((v(trimm5,vss)>0.6)*32 + (v(trimm4,vss)>0.6)*16 + (v(trimm3,vss)>0.6)*8 + (v(trimm2,vss)>0.6)*4 + (v(trimm1,vss)>0.6)*2 + (v(trimm0,vss)>0.6) - 32)
+bcp cp vss v = v(inp,inn) - v(h1,vss) - v(tp,vss) > 0 ? v(vdd,vss) : 0
+bcm cm vss v = v(inp,inn) + v(h1,vss) - v(tm,vss) > 0 ? v(vdd,vss) : 0
+xp cp clk p vdd vss sb_ff
+xm cm clk m vdd vss sb_ff
+bs s vss v = v(fsel_en,vss) > 0.6 ? v(fsel,vss) : v(sel,vss)
+bmx mx vss v = v(s,vss) > 0.6 ? v(p,vss) : v(m,vss)
+rdl mx dmux 10k
+cdl dmux vss 10f
+xrt dmux clkb d vdd vss sb_ff
+.ends specpair

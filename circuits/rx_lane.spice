@@ -1,0 +1,63 @@
+* rx_lane: the receiver lane's top level, pad to 4+4 bits at 250 MHz.
+* Not a signoff cell: benches .include it after the leaf cells. It only wires blocks.
+* Every net that crosses blocks carries an explicit wire-load capacitor until the blocks
+* are drawn; each value is the estimated route length times about 0.2 fF/um (Metal2-3).
+* Supplies are split by block group so that the lane bench can report energy per group:
+*   vdda: rx_term bias and CTLE; vdds: both speculative pairs; vddc: clock buffer;
+*   vddd: divider and both deserialisers.
+*
+* Port order: pads, zeroing, bench clocks, reset, calibration controls, slicer trims
+* (even P, even M, odd P, odd M; MSB first), tap code (MSB first), outputs, supplies.
+.subckt rx_lane padp padn zero cki ckbi rstb fsel_en fsel
++ tep5 tep4 tep3 tep2 tep1 tep0 tem5 tem4 tem3 tem2 tem1 tem0
++ top5 top4 top3 top2 top1 top0 tom5 tom4 tom3 tom2 tom1 tom0
++ tap3 tap2 tap1 tap0
++ de3 de2 de1 de0 do3 do2 do1 do0 ck250
++ vdda vdds vddc vddd vss
+
+* --- analogue front end ---
+xterm padp padn inp inn zero vdda vss rx_term
+cw_inp inp vss 10f   $ rx_term to CTLE gates, ~50 um
+cw_inn inn vss 10f
+xctle inp inn sp sn vdda vss ctle
+cw_sp sp vss 20f     $ CTLE to both slicer pairs, ~100 um
+cw_sn sn vss 20f
+
+* --- clocks ---
+xclk cki ckbi ck ckb vddc vss clkbuf
+cw_ck ck vss 30f     $ clock spine to both pairs, both deserialisers and the divider, ~150 um
+cw_ckb ckb vss 30f
+xdiv ck rstb ck250 vddd vss div4
+cw_ck250 ck250 vss 20f  $ divider to both deserialisers and the logic, ~100 um
+
+* --- half-rate loop-unrolled DFE: even half samples on ck, odd half on ckb ---
+xpe sp sn ck ckb dmux_o fsel_en fsel tep5 tep4 tep3 tep2 tep1 tep0 tem5 tem4 tem3 tem2 tem1 tem0
++ tap3 tap2 tap1 tap0 d_e dmux_e vdds vss specpair
+xpo sp sn ckb ck dmux_e fsel_en fsel top5 top4 top3 top2 top1 top0 tom5 tom4 tom3 tom2 tom1 tom0
++ tap3 tap2 tap1 tap0 d_o dmux_o vdds vss specpair
+cw_dmux_e dmux_e vss 10f  $ even pair's select output to the odd pair's select, ~50 um (the DFE loop)
+cw_dmux_o dmux_o vss 10f
+cw_d_e d_e vss 10f        $ retimed decision to its deserialiser, ~50 um
+cw_d_o d_o vss 10f
+
+* --- 1:4 deserialisers: even shifts on ck and loads on ckb; odd the reverse (DR-1) ---
+xdse d_e ck ckb ck250 de3 de2 de1 de0 vddd vss deser4
+xdso d_o ckb ck ck250 do3 do2 do1 do0 vddd vss deser4
+cw_de3 de3 vss 10f   $ deserialiser outputs to the logic's capture flops, ~50 um
+cw_de2 de2 vss 10f
+cw_de1 de1 vss 10f
+cw_de0 de0 vss 10f
+cw_do3 do3 vss 10f
+cw_do2 do2 vss 10f
+cw_do1 do1 vss 10f
+cw_do0 do0 vss 10f
+
+* --- control nets from the logic (static during data), ~100 um each ---
+cw_zero zero vss 20f
+cw_fsel_en fsel_en vss 20f
+cw_fsel fsel vss 20f
+cw_tap3 tap3 vss 20f
+cw_tap2 tap2 vss 20f
+cw_tap1 tap1 vss 20f
+cw_tap0 tap0 vss 20f
+.ends rx_lane

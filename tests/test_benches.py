@@ -1,0 +1,121 @@
+"""Tests of the bench functions and of the benches' handling of bad input.
+
+Each bad input must give a clear error and a non-zero exit, before or instead of figures.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import common  # noqa: E402
+import lane  # noqa: E402
+import stimulus  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+
+
+def run_lane(*args, env=None):
+    full = dict(os.environ)
+    for key in [k for k in full if k.startswith("SIGNOFF_")]:
+        del full[key]
+    full.update(env or {})
+    return subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), *args], cwd=ROOT, env=full,
+                          capture_output=True, text=True, timeout=600)
+
+
+def test_prbs7_period_and_balance():
+    bits = stimulus.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+
+
+def test_prbs7_ones_in_any_16_bits():
+    # the checker's stuck-stream rule (the architecture, Logic): any 16 bits of PRBS7 hold 3 to 11 ones
+    bits = stimulus.prbs7(127 + 16)
+    counts = [sum(bits[i:i + 16]) for i in range(127)]
+    assert min(counts) >= 3 and max(counts) <= 11
+
+
+def test_conditional_eye_on_a_known_signal():
+    # a two-level signal with a post-cursor: v = 0.1*s_k + 0.03*s_(k-1); conditioned on the previous
+    # bit the eye is 0.2 V high whatever h1 is
+    rng = np.random.default_rng(1)
+    bits = list(rng.integers(0, 2, 200))
+    s = 2 * np.array(bits) - 1
+    ui = stimulus.UI
+    t = np.arange(0, 200 * ui, 1e-12)
+    k = np.minimum((t // ui).astype(int), 199)
+    v = 0.1 * s[k] + 0.03 * s[np.maximum(k - 1, 0)]
+    ks = list(range(5, 195))
+    inst = np.array([(kk + 0.5) * ui for kk in ks])
+    d, h = lane.conditional_eye(t, v, inst, bits, ks)
+    i0 = int(np.argmin(np.abs(d)))
+    assert h[i0] == pytest.approx(0.2, abs=1e-9)
+    width, mid = lane.eye_width(d, h)
+    assert width / ui == pytest.approx(1.0, abs=0.02)
+    assert abs(mid) < 0.02 * ui
+
+
+def test_pulse_fit_recovers_taps():
+    rng = np.random.default_rng(2)
+    bits = list(rng.integers(0, 2, 300))
+    s = 2 * np.array(bits) - 1
+    ui = stimulus.UI
+    t = np.arange(0, 300 * ui, 5e-12)
+    k = np.minimum((t // ui).astype(int), 299)
+    v = 0.2 * s[k] + 0.05 * s[np.maximum(k - 1, 0)] - 0.01 * s[np.maximum(k - 2, 0)]
+    taus, H, js, _ = lane.fit_pulse(t, v, bits, 0.0, 20, 280, phases=10)
+    row = H[5]
+    assert row[list(js).index(0)] == pytest.approx(0.2, abs=1e-6)
+    assert row[list(js).index(1)] == pytest.approx(0.05, abs=1e-6)
+    assert row[list(js).index(2)] == pytest.approx(-0.01, abs=1e-6)
+
+
+def test_circuits_hold_no_behavioural_element():
+    for path in sorted((ROOT / "circuits").glob("*.spice")):
+        assert lane.behavioural_lines(path.read_text()) == [], path.name
+
+
+def test_unknown_corner_is_an_error():
+    done = run_lane("--corner", "nokit_corner")
+    assert done.returncode == 2
+    assert "unknown corner" in done.stderr
+    assert "bit_errors" not in done.stdout
+
+
+def test_a_standin_in_the_deck_is_refused(tmp_path):
+    # the project's cells with the CTLE swapped for its behavioural stand-in
+    netlist = tmp_path / "cells.spice"
+    cells = common.cells_netlist()
+    stand = lane.subcircuits((ROOT / "benches/standins/standins.spice").read_text())
+    text = cells.replace(".subckt ctle ", ".subckt ctle_transistors ")
+    text += "\n.subckt ctle inp inn sp sn vdd vss\n" + "\n".join(stand["ctle"]) + "\n.ends ctle\n"
+    netlist.write_text(text)
+    done = run_lane("--corner", "tt", env={"SIGNOFF_NETLIST": str(netlist)})
+    assert done.returncode == 2
+    assert "behavioural" in done.stderr
+    assert "bit_errors" not in done.stdout
+
+
+def test_a_missing_block_is_an_error(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no specpair here\n.subckt rx_term padp padn inp inn zero vdd vss\n.ends rx_term\n")
+    done = run_lane("--corner", "tt", env={"SIGNOFF_NETLIST": str(netlist)})
+    assert done.returncode == 2
+    assert "no subcircuit" in done.stderr
+
+
+def test_a_missing_netlist_file_is_an_error(tmp_path):
+    done = run_lane("--corner", "tt", env={"SIGNOFF_NETLIST": str(tmp_path / "absent.spice")})
+    assert done.returncode != 0
+    assert "bit_errors" not in done.stdout
+
+
+def test_a_simulation_that_fails_raises(tmp_path):
+    with pytest.raises(common.BenchError):
+        common.run_ngspice((CASES / "broken_deck.sp").read_text(), tmp_path, "broken")
