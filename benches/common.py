@@ -54,12 +54,12 @@ def _model_sections(c, mismatch=False):
     res = {"tt": "typ"}.get(c.get("res", "tt"), c.get("res", "typ"))
     cap = {"tt": "typ"}.get(c.get("cap", "tt"), c.get("cap", "typ"))
     hbt = {"tt": "typ"}.get(c.get("hbt", "tt"), c.get("hbt", "typ"))
-    mm = "_mismatch" if mismatch else ""
+    mm = "_mismatch" if mismatch else ""  # as signoff: every part but the diodes takes its mismatch section
     return [f".lib {MODELS}/cornerMOSlv.lib mos_{proc}{mm}",
             f".lib {MODELS}/cornerMOShv.lib mos_{proc}{mm}",
-            f".lib {MODELS}/cornerRES.lib res_{res}",
-            f".lib {MODELS}/cornerCAP.lib cap_{cap}",
-            f".lib {MODELS}/cornerHBT.lib hbt_{hbt}",
+            f".lib {MODELS}/cornerRES.lib res_{res}{mm}",
+            f".lib {MODELS}/cornerCAP.lib cap_{cap}{mm}",
+            f".lib {MODELS}/cornerHBT.lib hbt_{hbt}{mm}",
             f".lib {MODELS}/cornerDIO.lib dio_{ {'tt': 'tt', 'ss': 'ss', 'ff': 'ff'}.get(proc, 'tt') }"]
 
 
@@ -72,8 +72,7 @@ def header(c, seed=None):
         lines += [f".include {MODELS}/sg13g2_bondpad.lib",
                   f".option seed={seed or 1}", f".temp {c['temp']}", f".param vdd={c['vdd']}"]
         text = "\n".join(lines) + "\n"
-    # The ESD diodes' models are in a file that the corner sections do not call.
-    return text + f".include {MODELS}/sg13g2_esd.lib\n"
+    return text  # the diode corner sections include the ESD diodes' models
 
 
 def cells_netlist(files=None):
@@ -85,9 +84,20 @@ def cells_netlist(files=None):
 
 
 def ngspice_env():
+    """Environment for ngspice: signoff's start-up file where it runs us, else one of our own with
+    the kit's OSDI models and one thread (the kit's own file does not limit the threads)."""
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    if "SPICE_USERINIT_DIR" not in env:  # outside signoff: the kit's start-up file (OSDI models)
-        env["SPICE_USERINIT_DIR"] = str(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice")
+    if "SPICE_USERINIT_DIR" not in env:
+        folder = ROOT / "build/spiceinit"
+        folder.mkdir(parents=True, exist_ok=True)
+        osdi = sorted((PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+        if not osdi:
+            raise BenchError(f"no OSDI models under {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi")
+        text = "\n".join(["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {p}" for p in osdi]) + "\n"
+        init = folder / ".spiceinit"
+        if not init.exists() or init.read_text() != text:
+            init.write_text(text)
+        env["SPICE_USERINIT_DIR"] = str(folder)
         env["PDK"] = "ihp-sg13g2"
     return env
 
@@ -103,13 +113,14 @@ def run_ngspice(deck_text, folder, name, timeout=3600):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
+    logfile = folder / f"{name}.log"
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=ngspice_env(),
-                              capture_output=True, text=True, timeout=timeout)
+        with open(logfile, "w") as out:  # streamed, so a long run's progress can be read
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=ngspice_env(),
+                                  stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice run {name} did not finish within {timeout} s")
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    log = logfile.read_text(errors="replace")
     bad = [m.group(0) for m in _ERRORS.finditer(log)]
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice run {name} failed (exit {done.returncode}): {bad[:3]}; see {folder / (name + '.log')}")

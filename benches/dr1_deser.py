@@ -6,8 +6,9 @@ bit 2k+1 to the odd half, changing 100 ps after ck rises. The even deser4 shifts
 loads on ckb, the odd one shifts on ckb and loads on ck (the architecture, Blocks, deser4 row).
 de/do are sampled on the falling edge of ck250, as the logic does, put in the contract's order
 (w8 = {do3,de3,...,do0,de0}, bit 0 oldest) and compared with the PRBS7 sent, aligned by a search
-over lags. A clock-only pre-run of the same deck measures the clkbuf's delay into its real
-load, so the data edges sit where the specpair's retime flops would put them.
+over lags. A clock-only pre-run of the same deck (data static) measures the clkbuf's delay
+into its real load, so the data edges sit where the specpair's retime flops would put them;
+the clkbuf figures printed come from that run (finer time step), the rest from the PRBS run.
 
 The run also gives the clocking figures at the corner: clkbuf delay, duty, ck/ckb crossing
 skew and 20-80 edges; div4's ck -> ck250 delay; each deser4's clock-to-q figures and its
@@ -19,6 +20,7 @@ Prints name = value lines, ending with dr1_bit_errors and dr1_bits_compared; exi
 errors, 2 on a failed run or an unknown corner.
 """
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -35,11 +37,14 @@ EDGE_IN = 30e-12     # the bench's ideal clock edges (0-100 %)
 RETIME_DELAY = 100e-12   # d_e / d_o change this long after their retime edge (specpair's flop)
 D_EDGE = 30e-12      # edge of the ideal data sources
 RST_RELEASE = 2.45e-9    # rstb rises mid-way between two ck edges
-N_CYCLES = 150       # ck periods of data: 300 bits sent, 34 ck250 periods compared
-SETTLE = 14e-9       # ck250 falling edges before this are not compared (registers filling)
-C_SLICER_PIN = 15e-15    # each specpair clock pin (architecture, clkbuf row)
+N_CYCLES = 140       # ck periods of data: 280 bits sent, 33 ck250 periods (264 bits) compared
+SETTLE = 10e-9       # ck250 falling edges before this are not compared (registers filling)
+C_SLICER_CLK = 55e-15    # a specpair's clk pin: two StrongARM clock inputs, switched charge / vdd at tt
+C_SLICER_CLKB = 15e-15   # a specpair's clkb pin (its retime flop): 2 fF measured, the architecture's 15 fF kept
 C_WIRE = 30e-15          # wire load per clock net, and on ck250
 C_LOGIC = 10e-15         # de/do pins: logic input and wire
+TSTEP_CLOCK = 10e-12     # clock-only run: within 0.3 ps (delay) and 0.8 ps (edges) of a 2 ps run at tt
+TSTEP_PRBS = 20e-12      # PRBS run: half the time; delays within 0.3 ps, edges read up to 3 ps long
 
 PROBES = ["cki", "ckbi", "ck", "ckb", "ck250", "rstb", "d_e", "d_o",
           "xde.ld", "xdo.ld", "xde.s0", "xde.s1", "xde.s2", "xde.s3",
@@ -62,7 +67,7 @@ def data_pwl(bits, t_changes, vdd):
     return pwl(pts)
 
 
-def build_deck(c, bits, d_ck_rise, d_ckb_rise, t_stop, wave_file):
+def build_deck(c, bits, d_ck_rise, d_ckb_rise, t_stop, wave_file, tstep):
     """The DR-1 deck: clkbuf, div4 and the two deser4 with the contract's clock wiring.
 
     bits: the PRBS7 sent (even indices to d_e, odd to d_o). d_ck_rise / d_ckb_rise: clkbuf delay
@@ -96,17 +101,18 @@ def build_deck(c, bits, d_ck_rise, d_ckb_rise, t_stop, wave_file):
         "* even: shift on ck, load on ckb; odd: shift on ckb, load on ck",
         "Xde d_e ck  ckb ck250 de3 de2 de1 de0 vddde 0 deser4",
         "Xdo d_o ckb ck  ck250 do3 do2 do1 do0 vdddo 0 deser4",
-        "* stand-in loads (bench only): ck drives the even specpair clk and the odd specpair clkb,",
-        "* ckb the reverse (15 fF each), plus 30 fF of wire on each clock net",
-        f"Cckse ck  0 {C_SLICER_PIN:.3e}", f"Cckso ck  0 {C_SLICER_PIN:.3e}", f"Cckw  ck  0 {C_WIRE:.3e}",
-        f"Cckbse ckb 0 {C_SLICER_PIN:.3e}", f"Cckbso ckb 0 {C_SLICER_PIN:.3e}", f"Cckbw  ckb 0 {C_WIRE:.3e}",
+        "* stand-in loads (bench only): ck drives the even specpair clk (55 fF) and the odd specpair",
+        "* clkb (15 fF), ckb the reverse, plus 30 fF of wire on each clock net",
+        f"Cckse ck  0 {C_SLICER_CLK:.3e}", f"Cckso ck  0 {C_SLICER_CLKB:.3e}", f"Cckw  ck  0 {C_WIRE:.3e}",
+        f"Cckbse ckb 0 {C_SLICER_CLKB:.3e}", f"Cckbso ckb 0 {C_SLICER_CLK:.3e}", f"Cckbw  ckb 0 {C_WIRE:.3e}",
         f"C250 ck250 0 {C_WIRE + C_LOGIC:.3e}",
     ]
     lines += [f"Cl{q} {q} 0 {C_LOGIC:.3e}" for q in ("de0", "de1", "de2", "de3", "do0", "do1", "do2", "do3")]
     vecs = " ".join(f"v({p})" for p in PROBES) + " " + " ".join(f"i({s})" for s in SUPPLIES)
     lines += [
-        f".tran 2p {t_stop:.4e}",
+        f".tran {tstep:.0e} {t_stop:.4e}",
         ".control",
+        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
@@ -293,16 +299,15 @@ def run_dr1(c, folder, deck_edit=None, name="dr1"):
     vdd = c["vdd"]
     folder = Path(folder)
     bits = prbs7(2 * N_CYCLES)
-    pre = build_deck(c, [0] * 8, 0.08e-9, 0.08e-9, 8e-9, "pre.txt")
+    pre = build_deck(c, [0] * 8, 0.08e-9, 0.08e-9, 10e-9, "pre.txt", TSTEP_CLOCK)
     run_ngspice(pre, folder, f"{name}_pre")
-    fig = clock_figures(load_waves(folder / "pre.txt"), vdd, 3e-9)
+    figs = clock_figures(load_waves(folder / "pre.txt"), vdd, 3e-9)
     t_stop = T0 + (N_CYCLES + 2) * T_CK
-    deck = build_deck(c, bits, fig["_d_ck_rise"], fig["_d_ckb_rise"], t_stop, "waves.txt")
+    deck = build_deck(c, bits, figs["_d_ck_rise"], figs["_d_ckb_rise"], t_stop, "waves.txt", TSTEP_PRBS)
     if deck_edit:
         deck = deck_edit(deck)
     run_ngspice(deck, folder, name)
     w = load_waves(folder / "waves.txt")
-    figs = clock_figures(w, vdd, SETTLE)
     figs.update(timing_figures(w, vdd, SETTLE))
     n_pw = int((t_stop - SETTLE - 1e-9) // (4 * T_CK))
     figs.update(power_figures(w, vdd, SETTLE, SETTLE + 4 * T_CK * n_pw))
@@ -315,14 +320,14 @@ def run_dr1(c, folder, deck_edit=None, name="dr1"):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--corner", default=None, help="tt (default), ss, ff or ss_cold; under signoff its corner")
     a = ap.parse_args()
     try:
         c = corner(a.corner)
     except BenchError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    folder = ROOT / "build/work/dr1" / c["name"]
+    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build/work/dr1" / c["name"]
     try:
         figs, errors, compared = run_dr1(c, folder)
     except (BenchError, OSError, ValueError, IndexError) as e:

@@ -11,6 +11,7 @@ Until the project's channel exists the channel is given with --chan (a stand-in 
 ports: txp txn rxp rxn, with the TX-side 200 fF and the AC coupling inside).
 """
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -34,8 +35,9 @@ def fe_text(c, ctle_file=None, term_file=None, seed=None):
 
 def fe_instances(zero="0"):
     return f"""Vdd vdd 0 {{vdd}}
+Vddt vddt 0 {{vdd}}
 Vzero zero 0 {zero}
-xterm padp padn inp inn zero vdd 0 rx_term
+xterm padp padn inp inn zero vddt 0 rx_term
 cwip inp 0 {CWIN}
 cwin inn 0 {CWIN}
 xctle inp inn sp sn vdd 0 ctle
@@ -59,7 +61,9 @@ let vcm = (v(inp)+v(inn))/2
 let cmout = (v(sp)+v(sn))/2
 let idd = -i(vdd)
 let pwr = idd*{vdd}
-print vcm cmout idd pwr
+let pwr_ctle_mw = -i(vdd)*{vdd}*1000
+let pwr_term_mw = -i(vddt)*{vdd}*1000
+print vcm cmout idd pwr_ctle_mw pwr_term_mw
 print @n.xctle.xm1.nsg13_lv_nmos[ids] @n.xctle.xm1.nsg13_lv_nmos[gm] @n.xctle.xm1.nsg13_lv_nmos[vth] @n.xctle.xm1.nsg13_lv_nmos[vgs] @n.xctle.xm1.nsg13_lv_nmos[vds] @n.xctle.xm3.nsg13_lv_nmos[vds] @n.xctle.xm3.nsg13_lv_nmos[vdss]
 ac dec 40 1e6 2e10
 let hin = v(inp)-v(inn)
@@ -85,6 +89,12 @@ print onoise_total
     ac = np.loadtxt(Path(folder) / "ac.txt")
     k = int(np.argmax(ac[:, 1]))
     log += f"\nf_pk_ghz = {ac[k, 0] / 1e9:.3f}\n"
+    nz = np.loadtxt(Path(folder) / "noise.txt")
+    n1g = float(np.interp(1e9, nz[:, 0], nz[:, 1]))
+    g1g = 10 ** (float(np.interp(1e9, ac[:, 0], ac[:, 1])) / 20)
+    # input-referred at inp-inn: the output density over the CTLE's gain (the source and termination
+    # resistors' noise is in the output too, so this is the front end's, not the CTLE's alone)
+    log += f"onz_1g_nv = {n1g * 1e9:.2f}\ninz_1g_nv = {n1g / g1g * 1e9:.2f}\n"
     return v, log
 
 
@@ -115,18 +125,6 @@ write prbs.raw v(sp) v(sn) v(inp) v(inn) v(padp) v(padn)
     return bits, t0, raw
 
 
-def fit_pulse(bits, t0, t, y, pre=1, post=12, skip=140):
-    """Least-squares y(t0 + n UI + phase) = c + sum_k h_k b(n-k), b in +-1; best phase by cursor."""
-    ui = stimulus.UI
-    b = 2 * np.array(bits) - 1
-    best = None
-    n_idx = np.arange(skip, len(bits) - pre)
-    for ph in np.arange(0, 2 * ui * 1.0 + 1e-15, 5e-12):
-        # the channel's delay is unknown here: search phases over the delay too
-        pass
-    return best
-
-
 def fit_at(bits, t, y, tsamp0, pre=1, post=12, skip=140):
     ui = stimulus.UI
     b = 2 * np.array(bits) - 1
@@ -146,7 +144,7 @@ def fit_at(bits, t, y, tsamp0, pre=1, post=12, skip=140):
 def pulse(bits, t0, t, y):
     """Scan the sampling delay (t0 + d + n UI), keep the one with the largest cursor."""
     best = None
-    for d in np.arange(0, 8e-9, 10e-12):
+    for d in np.arange(0, 12e-9, 10e-12):
         coef, rms = fit_at(bits, t, y, t0 + d)
         if best is None or coef[2] > best[1][2]:
             best = (d, coef, rms)
@@ -166,15 +164,20 @@ def main():
     ap.add_argument("--ctle", default=None)
     ap.add_argument("--term", default=None)
     ap.add_argument("--no-ac", action="store_true")
+    ap.add_argument("--cload", default=None, help="load per slicer-input node, e.g. 60f (default 40f)")
     a = ap.parse_args()
     c = common.corner(a.corner)
     folder = common.ROOT / "build/work/fe" / c["name"]
+    if a.cload:
+        global CLOAD
+        CLOAD = a.cload
+        folder = folder.parent / f"{c['name']}_cl{a.cload}"
     kw = dict(ctle_file=a.ctle, term_file=a.term)
     try:
         if not a.no_ac:
             v, log = small_signal(c, folder, **kw)
             for line in log.splitlines():
-                if "=" in line and any(k in line for k in ("vcm", "cmout", "idd", "pwr", "@n", "onoise_total", "gain", "f_pk_ghz", "onz", "fe_1g", "term_in")):
+                if "=" in line and any(k in line for k in ("vcm", "cmout", "idd", "pwr_", "@n", "onoise_total", "gain", "f_pk_ghz", "onz_1g", "inz_1g", "fe_1g", "term_in")):
                     print(line.strip())
         if a.chan:
             bits, t0, raw = prbs_run(c, folder, a.chan, a.bits, **kw)
@@ -186,8 +189,27 @@ def main():
                 print(f"{name}: delay_ns = {d*1e9:.3f} offset_mv = {coef[0]*1e3:.2f} fit_rms_mv = {rms*1e3:.2f}")
                 print(f"{name}: h-1 = {h[0]:.1f} cursor = {h[1]:.1f} h1 = {h[2]:.1f} h2 = {h[3]:.1f} "
                       f"h3 = {h[4]:.1f} h4..h12 = " + " ".join(f"{x:.1f}" for x in h[5:]))
+                (folder / f"pulse_{name}.json").write_text(json.dumps(
+                    {"corner": c["name"], "delay_ns": d * 1e9, "h_mv": [float(x) for x in h], "first": -1}))
                 isi = np.sum(np.abs(h)) - abs(h[1]) - abs(h[2])
                 print(f"{name}: eye_after_dfe_mv = {2*(h[1]-isi):.1f} (2 x (cursor - sum |h| except cursor, h1))")
+            cm = (raw["v(sp)"] + raw["v(sn)"]) / 2
+            d, coef, rms = pulse(bits, t0, t, raw["v(sp)"] - raw["v(sn)"])
+            ts = t0 + d + np.arange(140, len(bits)) * stimulus.UI
+            ts = ts[ts < t[-1]]
+            cms = np.interp(ts, t, cm)
+            print(f"sp_sn: cm_at_samples_v = {cms.mean():.4f} (min {cms.min():.4f}, max {cms.max():.4f})")
+            # the eye conditioned on the previous bit (the architecture, Eye definition), at the
+            # fitted cursor's instant, over the bits after settling
+            y = raw["v(sp)"] - raw["v(sn)"]
+            n = np.arange(140, len(bits))
+            n = n[t0 + d + n * stimulus.UI < t[-1]]
+            ys = np.interp(t0 + d + n * stimulus.UI, t, y)
+            cur = np.array(bits)[n]
+            prev = np.array(bits)[n - 1]
+            heights = [ys[(cur == 1) & (prev == p)].min() - ys[(cur == 0) & (prev == p)].max() for p in (0, 1)]
+            print(f"sp_sn: cond_eye_height_mv = {min(heights) * 1e3:.1f} over {len(n)} bits "
+                  f"(after a 0: {heights[0] * 1e3:.1f}, after a 1: {heights[1] * 1e3:.1f})")
             np.save(folder / "prbs_sp_sn.npy", np.vstack([t, raw["v(sp)"] - raw["v(sn)"], raw["v(sp)"] + raw["v(sn)"]]))
     except common.BenchError as e:
         common.fail(str(e))

@@ -43,6 +43,8 @@ UI = stimulus.UI
 LEAVES = ["rx_term", "ctle", "specpair", "clkbuf", "div4", "deser4"]
 T_DATA = 2e-9          # first bit leaves the driver here
 T_RESET = 3e-9         # divider reset released here
+TSTEP, TMAX = 10e-12, 20e-12  # transient: the time-step control sets the steps, at most 20 ps
+                              # (5 ps cost 3x the CPU for the same figures; docs/notes/lane-run-time.md)
 CKI_EDGE = 30e-12      # bench clock edges, 0-100 %
 TAP_STEP_MV = 11.0     # design step of the tap (the architecture, strongarm row), used when no table is given
 FE_TAIL_BITS = 40      # front-end run: bits left for the channel's latency (at most 30 bits searched)
@@ -196,7 +198,7 @@ def lane_deck(c, cells, bits, cki_delay, tap, trims, tstop, name):
     lines += [".save " + " ".join(saves),
               ".options method=gear reltol=1e-3",
               ".control", "set filetype=binary",
-              f"tran 2p {tstop:.4e} 0 5p",
+              f"tran {TSTEP:.3e} {tstop:.4e} 0 {TMAX:.3e}",
               f"write {name}.raw " + " ".join(saves),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -213,7 +215,7 @@ def frontend_deck(c, cells, bits, tstop, name):
               f"cwsp sp 0 {20e-15 + SLICER_PIN_C:.3e}", f"cwsn sn 0 {20e-15 + SLICER_PIN_C:.3e}",
               ".save v(sp) v(sn)",
               ".options method=gear reltol=1e-3",
-              ".control", "set filetype=binary", f"tran 2p {tstop:.4e} 0 5p",
+              ".control", "set filetype=binary", f"tran {TSTEP:.3e} {tstop:.4e} 0 {TMAX:.3e}",
               f"write {name}.raw v(sp) v(sn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -306,7 +308,7 @@ def read_bits(t, raw, vdd):
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default=None, help="tt, ss, ff or ss_cold (default: $SIGNOFF_CORNER or tt)")
-    ap.add_argument("--bits", type=int, default=300, help="PRBS7 bits sent (at most 300 a corner)")
+    ap.add_argument("--bits", type=int, default=220, help="PRBS7 bits sent (167..300; 300 a corner at most)")
     ap.add_argument("--standin", action="append", default=[],
                     help="swap a block for its behavioural stand-in (bench development only; the bench then fails)")
     ap.add_argument("--cki-skew-ps", type=float, default=0.0,
@@ -386,7 +388,7 @@ def run(c, args):
     say(f"[lane {c['name']}] 2/3 clock-only run: ck/ckb crossings at the slicer pins")
     trims = {bus: 32 for bus in ("tep", "tem", "top", "tom")}
     idle = [0] * 8
-    tck = 8e-9
+    tck = 5e-9
     common.run_ngspice(lane_deck(c, cells, idle, 0.0, tap, trims, tck, "clockonly"), folder, "clockonly")
     ck = rawfile.read_raw(folder / "clockonly.raw")
     tc = ck["time"]

@@ -18,6 +18,7 @@ subcircuit or missing figure ends the command with a non-zero exit. Files go to 
 
   SIGNOFF_CORNER=tt python3 benches/model.py     (outside signoff: the project's circuits/*.spice)
 """
+import os
 import re
 import sys
 from pathlib import Path
@@ -40,6 +41,7 @@ PULSE_BITS = [0, 0, 1, 0, 0]   # one UI high, from t = 1 ns
 I_TEST = 100e-6         # differential test current at the pads: 10 mV across 100 ohm
 C_WIRE_IN = "10f"       # rx_term to CTLE wire per side (as in the lane until the blocks are drawn)
 C_SLICER = "40f"        # per CTLE output: two speculative pairs' gates and their wire
+R_LOGIC = "2k"          # output resistance of a small stdcell driving the zero net
 ZERO_BITS = 127         # one whole PRBS7 period at the pads
 
 
@@ -51,8 +53,19 @@ def require_subckts(text, names):
     found = {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
     missing = [n for n in names if n not in found]
     if missing:
-        src = "$SIGNOFF_NETLIST" if common.os.environ.get("SIGNOFF_NETLIST") else "circuits/*.spice"
+        src = "$SIGNOFF_NETLIST" if os.environ.get("SIGNOFF_NETLIST") else "circuits/*.spice"
         raise common.BenchError(f"subcircuit(s) {', '.join(missing)} missing from {src}")
+
+
+def require_transistors(text, names):
+    """The blocks measured here must be kit devices only: no source, controlled source or switch."""
+    for name in names:
+        m = re.search(rf"^\s*\.subckt\s+{name}\b.*?^\s*\.ends\b", text, re.M | re.I | re.S)
+        body = m.group(0).splitlines()[1:-1] if m else []
+        bad = [ln.strip() for ln in body if re.match(r"\s*[abefghisvw]\w*\s", ln, re.I)]
+        if bad:
+            raise common.BenchError(f"{name} holds behavioural or ideal elements ({bad[0]}): "
+                                    "the model bench measures transistor blocks only")
 
 
 def channel_text():
@@ -165,7 +178,8 @@ def zero_residual(folder, c, cells, chan):
     t0 = 1e-9
     t_stop = t0 + ZERO_BITS * stimulus.UI + 8e-9   # the channel's delay and tail
     lines = ["* model bench: zeroing residual at the CTLE input with PRBS7 at the pads", chan,
-             f"Vdd vdd 0 {c['vdd']}", f"Vzero zero 0 {c['vdd']}    $ zero = 1 throughout"]
+             f"Vdd vdd 0 {c['vdd']}", f"Vzero zdrv 0 {c['vdd']}    $ zero = 1 throughout",
+             f"Rzero zdrv zero {R_LOGIC}    $ the logic's output resistance: the zero net is not an ideal ground"]
     lines += stimulus.driver_sources(bits, t0)
     lines += ["Rsp drvp txp 50    $ driver's source resistance", "Rsn drvn txn 50",
               "Xch txp txn padp padn channel14",
@@ -192,8 +206,12 @@ def main():
         folder = common.workdir("model")
         folder.mkdir(parents=True, exist_ok=True)
         say(f"model bench at {c['name']} ({c['vdd']} V, {c['temp']} C) in {folder}")
-        cells = common.cells_netlist()
+        try:
+            cells = common.cells_netlist()
+        except OSError as e:
+            raise common.BenchError(f"cannot read the cells' netlist: {e}")
         require_subckts(cells, ["rx_term", "ctle"])
+        require_transistors(cells, ["rx_term", "ctle"])
         chan = channel_text()
         figures = {}
         figures.update(channel_loss(folder, chan))

@@ -28,9 +28,13 @@ VCM_DEFAULT = 0.85       # CTLE output common mode used when no ctle cell is in 
 RSRC_DEFAULT = 500.0     # CTLE output resistance per side, ohm
 C_WIRE = 20e-15          # the lane's wire load on sp/sn (the lane's top level), per side
 C_DMUX = 10e-15          # the lane's wire load on dmux (to the other half's select)
-STEPS = [0.128 / 2 ** k for k in range(11)]  # bisection steps, V differential: 128 mV .. 0.125 mV
-DITHER = 3               # cycles at the last step, averaged
-SETTLE = 1               # cycles for a code change before the search starts
+WARMUP = 12              # cycles before the first search: vb and the footers reach their cycle
+LAST_STEP = 0.0625       # mV: the bisection's last step, so a threshold is known to +-0.0625 mV
+# After the clk rise of a decision: a jump to the next segment's guess in [JMP0, JMP1] (the slicer is in
+# reset, the latch holds), the bisection step in [UPD0, UPD1] (dmux is final whatever the resolve time:
+# an undecided StrongARM is reset at +0.5 ns), 70 ps left for the input to settle before the next rise.
+# The step's sign is a steep tanh of dmux, so a latch still resolving gives a full step either way.
+JMP0, JMP1, UPD0, UPD1 = 0.52e-9, 0.60e-9, 0.70e-9, 0.93e-9
 
 
 def log(msg):
@@ -68,75 +72,213 @@ def dut(vdd_node="vdd"):
 
 
 def operating_point(c, netlist):
-    """(vcm, rsrc): the CTLE's output CM and output resistance at this corner when the netlist has the
-    ctle cell, else the design values (said on stderr)."""
+    """(vcm, rsrc): the CTLE's output common mode and output resistance per side at this corner
+    when the netlist has the ctle cell (inputs at the termination's vcm, 0.736 vdd), else the
+    design values (said on stderr)."""
     if ".subckt ctle " not in netlist.lower():
         log(f"note: no ctle cell in the netlist: slicer driven at {VCM_DEFAULT} V through {RSRC_DEFAULT} ohm")
         return VCM_DEFAULT, RSRC_DEFAULT
-    deck = [common.header(c), netlist, f"Vdd vdd 0 {c['vdd']}",
-            "Vip ip 0 dc 0.6 ac 0.5", "Vin in 0 dc 0.6 ac -0.5",  # input CM is the rx_term's vcm in the lane
-            "Xc ip in sp sn vdd 0 ctle", ".control", "op", "print v(sp) v(sn)", ".endc", ".end"]
-    raise NotImplementedError
+    vin = 0.736 * c["vdd"]
+    deck = [f"* ctle operating point, corner {c['name']}", common.header(c), netlist, f"Vdd vdd 0 {c['vdd']}",
+            f"Vip ip 0 {vin}", f"Vin in 0 {vin}", "Xc ip in sp sn vdd 0 ctle",
+            "Xc2 ip in sp2 sn2 vdd 0 ctle", "Ip 0 sp2 10u",   # a copy with 10 uA into one output
+            ".control", "op", "let v0 = v(sp)", "let vn0 = v(sn)", "let r = (v(sp2) - v(sp))/10u",
+            "print v0 vn0 r", ".endc", ".end"]
+    v = common.values(common.run_ngspice("\n".join(deck) + "\n", common.workdir("slicer_char"), "ctle_op"))
+    vcm, rsrc = (v["v0"] + v["vn0"]) / 2, v["r"]
+    log(f"ctle output at {c['name']}: cm {vcm:.4f} V, {rsrc:.0f} ohm per side")
+    return vcm, rsrc
 
 
 def segments_deck(c, netlist, segs, vcm, rsrc, extra=()):
-    """Deck of a bisection run. segs: list of dicts with keys trimp, trimm, tap, fsel (codes)."""
+    """Deck of one bisection run. segs: dicts with trimp, trimm, tap, fsel (codes), guess (expected
+    threshold, mV) and step0 (first bisection step, mV; the search reaches guess +- 2*step0)."""
     vdd = c["vdd"]
-    ncyc = SETTLE + len(STEPS) + DITHER
     lines = [f"* slicer thresholds by bisection, corner {c['name']}", common.header(c), netlist,
              f"Vdd vdd 0 {vdd}"] + clocks(vdd) + drive(c, vcm, rsrc, "v(integ)") + dut()
-    tseg = [T0 + i * ncyc * T - 0.3 * T for i in range(len(segs))]  # codes change 300 ps before a clk rise
-    tseg[0] = 0.0
+    plan = []                      # (segment, first cycle, steps)
+    n = 1 + WARMUP                 # warm-up cycles (the trim bias and footers settle); the last moves
+                                   # the input to the first guess
+    for s in segs:
+        steps = []
+        d = s.get("step0", 16.0)
+        while d > LAST_STEP * 1.01:
+            steps.append(d)
+            d /= 2
+        steps.append(d)
+        plan.append((s, n, steps))
+        n += len(steps)
+    ncyc = n
+    tclk = [T0 + k * T for k in range(ncyc + 1)]     # rising clk crossings
+    tseg = [0.0] + [tclk[first] - 0.3 * T for _, first, _ in plan[1:]]
     for key, width, prefix in (("trimp", 6, "tp"), ("trimm", 6, "tm"), ("tap", 4, "tap")):
         for b in range(width):
             lines.append(pwl_bits(f"{prefix}{b}", f"{prefix}{b}", [(s[key] >> b) & 1 for s in segs], tseg, vdd))
     lines.append(pwl_bits("fsel", "fsel", [s["fsel"] for s in segs], tseg, vdd))
     lines += [f"Vfselen fsel_en 0 {vdd}", "Vsel sel 0 0"]
-    # step rate: d_k spread over a 400 ps window from 450 ps after the clk rise of the decision
-    win = 0.4e-9
-    pts = [(0.0, 0.0)]
-    starts = []
-    for i in range(len(segs)):
-        base = T0 + i * ncyc * T
-        for k in range(len(STEPS) + DITHER):
-            n = SETTLE + k
-            d = STEPS[min(k, len(STEPS) - 1)]
-            ta = base + n * T + 0.45e-9
-            pts += [(ta, 0.0), (ta + 1e-12, d / win), (ta + win, d / win), (ta + win + 1e-12, 0.0)]
-        starts.append(base)
-    lines.append("Vrate rate 0 PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")")
-    lines += ["Cint integ 0 1p", "Rint integ 0 1e12",
-              f"Bint 0 integ I='-1e-12*v(rate)*(2*v(dmux)/{vdd}-1)'"]
-    # measure: the input at the last DITHER+1 sampling instants of each segment
+    # bisection step d_k (V) spread over [UPD0, UPD1] after the clk rise of the decision it answers;
+    # the jump to the next segment's guess over [UPD1, UPD2] of the segment's last cycle
+    rate, jump = [(0.0, 0.0)], [(0.0, 0.0)]
+    def pulse(pts, ta, tb, v):
+        pts += [(ta, 0.0), (ta + 1e-12, v / (tb - ta)), (tb - 1e-12, v / (tb - ta)), (tb, 0.0)]
+    pulse(jump, tclk[WARMUP] + JMP0 - T, tclk[WARMUP] + JMP1 - T, segs[0].get("guess", 0.0) * 1e-3)
     meas = []
-    for i, base in enumerate(starts):
-        for j in range(DITHER + 1):
-            n = SETTLE + len(STEPS) + DITHER - 1 - j + 1  # after the last update too
-            t = base + (SETTLE + len(STEPS) - 1 + j) * T + 0.95e-9 - 0.45e-9
-            meas.append(f"meas tran th{i}_{j} find v(integ) at={t:.6e}")
-    tstop = T0 + len(segs) * ncyc * T
+    for i, (s, first, steps) in enumerate(plan):
+        for k, d in enumerate(steps):
+            pulse(rate, tclk[first + k] + UPD0, tclk[first + k] + UPD1, d * 1e-3)
+        tl = tclk[first + len(steps) - 1]
+        dj = (plan[i + 1][0].get("guess", 0.0) - s.get("guess", 0.0)) if i + 1 < len(plan) else 0.0
+        meas.append(f"meas tran th{i} find v(integ) at={tl + UPD1 + 1e-12:.6e}")
+        meas.append(f"let th{i}x = th{i} - {dj * 1e-3:.6g}")
+        meas.append(f"print th{i}x")
+        if dj:
+            pulse(jump, tl + JMP0, tl + JMP1, dj * 1e-3)
+    jump[0] = (0.0, 0.0)
+    lines.append("Vrate rate 0 PWL(" + " ".join(f"{t:.7e} {v:.6g}" for t, v in rate) + ")")
+    lines.append("Vjump jump 0 PWL(" + " ".join(f"{t:.7e} {v:.6g}" for t, v in jump) + ")")
+    lines += ["Cint integ 0 1p", "Rint integ 0 1e15",
+              f"Bint 0 integ I='1e-12*(v(jump) - v(rate)*tanh((v(dmux)-{vdd / 2})/0.02))'"]
+    tstop = tclk[ncyc - 1] + UPD1 + 0.05e-9
     lines += list(extra)
-    lines += [".options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6",
-              f".tran 2p {tstop:.6e} 0 5p", ".control", "set num_threads=1", "run"] + meas + \
-             [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    lines += [".options method=gear", f".tran 5p {tstop:.6e} 0 20p", ".control", "set num_threads=1", "run"] + \
+        meas + [".endc", ".end"]
+    return "\n".join(lines) + "\n", ncyc
 
 
 def thresholds(c, segs, netlist=None, folder=None, name="thr", vcm=None, rsrc=None):
-    """Threshold (mV, differential, input-referred) of each segment's selected slicer."""
+    """Threshold (mV, differential, input-referred) of each segment's selected slicer, in one run."""
     netlist = netlist or common.cells_netlist()
     if vcm is None:
         vcm, rsrc = operating_point(c, netlist)
     folder = folder or common.workdir("slicer_char")
     t = time.time()
-    logtext = common.run_ngspice(segments_deck(c, netlist, segs, vcm, rsrc), folder, name)
+    deck, ncyc = segments_deck(c, netlist, segs, vcm, rsrc)
+    logtext = common.run_ngspice(deck, folder, name)
     v = common.values(logtext)
-    out = []
-    for i in range(len(segs)):
-        xs = [v[f"th{i}_{j}"] for j in range(DITHER + 1)]
-        out.append(1e3 * sum(xs) / len(xs))
-    log(f"{name}: {len(segs)} segments at {c['name']} in {time.time() - t:.0f} s")
+    out = [1e3 * v[f"th{i}x"] for i in range(len(segs))]
+    for i, (s, x) in enumerate(zip(segs, out)):   # a search that ran to its end did not bracket
+        reach = 2 * s.get("step0", 16.0) - LAST_STEP
+        if abs(x - s.get("guess", 0.0)) > reach - 2 * LAST_STEP:
+            raise common.BenchError(f"{name}: segment {i} ({s}) ended at {x:.2f} mV, the edge of its search")
+    log(f"{name}: {len(segs)} segments, {ncyc} cycles at {c['name']} in {time.time() - t:.0f} s")
     return out
+
+
+def tap_segments(step_guess=11.5, trimp=32, trimm=32):
+    """P slicer at codes 0..15, then M slicer at 15..0: each search starts from the expected threshold."""
+    segs = [dict(trimp=trimp, trimm=trimm, tap=k, fsel=1, guess=step_guess * k, step0=32.0)
+            for k in range(16)]
+    segs += [dict(trimp=trimp, trimm=trimm, tap=k, fsel=0, guess=-step_guess * k, step0=64.0 if k == 15 else 32.0)
+             for k in range(15, -1, -1)]
+    return segs
+
+
+def tap_table(c, netlist=None, folder=None, vcm=None, rsrc=None, trimp=32, trimm=32):
+    """h1(code) = (V_P(code) - V_M(code))/2 in mV for codes 0..15, both trims at 32 unless given;
+    also the P and M thresholds. One transient of 32 searches (about 290 clock cycles)."""
+    th = thresholds(c, tap_segments(trimp=trimp, trimm=trimm), netlist, folder, "tap", vcm, rsrc)
+    vp = th[:16]
+    vm = th[16:][::-1]
+    return [(p - m) / 2 for p, m in zip(vp, vm)], vp, vm
+
+
+OVERDRIVES = (10.0, 20.0, 40.0)   # mV, resolve time (DR-8)
+AP_STEP = 20.0                    # mV: the aperture search's input step, -AP_STEP to +AP_STEP
+AP_STEPS = [64.0 / 2 ** k for k in range(9)]  # ps: time bisection, 64 ps .. 0.25 ps
+CIN_RAMP = 50.0                   # mV: single-ended ramp on inp over one cycle for the input C
+
+
+def timing_deck(c, netlist, vcm, rsrc):
+    """One transient: resolve time at each overdrive (4 alternating cycles each), input C of inp
+    (charge over a cycle with and without a ramp), then the aperture by a bisection in time."""
+    vdd = c["vdd"]
+    tclk = lambda k: T0 + k * T
+    cyc = {}
+    n = 2                                     # two cycles to settle at +100 mV
+    for od in OVERDRIVES:
+        cyc[od] = list(range(n, n + 4)); n += 4
+    cin_flat, cin_ramp = n + 1, n + 2; n += 4
+    ap0 = n; n += 1 + len(AP_STEPS)           # one cycle at the first guess, then the search
+    ncyc = n
+    # fixed differential level per cycle
+    lvl = {k: 0.1 for k in range(ncyc)}
+    for od in OVERDRIVES:
+        for j, k in enumerate(cyc[od]):
+            lvl[k] = (od if j % 2 == 0 else -od) * 1e-3
+    for k in range(ap0, ncyc):
+        lvl[k] = 0.0
+    pts = [(0.0, lvl[0])]
+    for k in range(1, ncyc):
+        if lvl[k] != lvl[k - 1]:
+            pts += [(tclk(k) - 0.45e-9, lvl[k - 1]), (tclk(k) - 0.40e-9, lvl[k])]
+    lines = [f"* slicer timing: resolve, input C, aperture; corner {c['name']}", common.header(c), netlist,
+             f"Vdd vdd 0 {vdd}"] + clocks(vdd)
+    lines.append("Vfix vfix 0 PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")")
+    # the aperture step: -A before tau, +A after; tau = v(integ) in ns after the clk crossing
+    saw = [(0.0, -0.5 + (0 - (T0 - T / 2)) * 1e9)]
+    saw = []
+    for k in range(ncyc + 1):
+        ta = tclk(k) - T / 2
+        saw += [(ta + 1e-13, -0.5), (ta + T, 0.5)]
+    saw[0] = (0.0, -0.5)
+    lines.append("Vsaw saw 0 PWL(" + " ".join(f"{t:.7e} {v:.6g}" for t, v in saw) + ")")
+    apm = [(0.0, 0.0), (tclk(ap0) - 0.45e-9, 0.0), (tclk(ap0) - 0.40e-9, 1.0)]
+    lines.append("Vapm apm 0 PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in apm) + ")")
+    ramp = [(0.0, 0.0), (tclk(cin_ramp) - T / 2, 0.0), (tclk(cin_ramp) + T / 2, CIN_RAMP * 1e-3)]
+    lines.append("Vcmr cmr 0 PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in ramp) + ")")
+    vd = f"v(vfix) + v(apm)*{AP_STEP * 1e-3}*tanh((v(saw)-v(integ))/0.004)"
+    lines += [f"Esp spx 0 vol='{vcm} + 0.5*({vd}) + v(cmr)'", f"Esn snx 0 vol='{vcm} - 0.5*({vd})'",
+              f"Rsp spx sp {rsrc}", f"Rsn snx sn {rsrc}", f"Cwsp sp 0 {C_WIRE}", f"Cwsn sn 0 {C_WIRE}",
+              "Vip sp spd 0", "Bvd vdsp 0 v=v(sp)-v(sn)", "Xdut spd sn clk clkb sel fsel_en fsel vdd 0 0 0 0 0 vdd 0 0 0 0 0",
+              f"+ 0 0 0 0 d dmux vdd 0 specpair", f"Cwdmux dmux 0 {C_DMUX}", "Cwd d 0 10f",
+              f"Vfselen fsel_en 0 {vdd}", f"Vfsel fsel 0 {vdd}", "Vsel sel 0 0"]
+    rate = [(0.0, 0.0)]
+    for j, d in enumerate(AP_STEPS):
+        ta, tb = tclk(ap0 + 1 + j) + UPD0, tclk(ap0 + 1 + j) + UPD1
+        v = d * 1e-3 / (tb - ta)       # ns of tau per second, as volts
+        rate += [(ta, 0.0), (ta + 1e-12, v), (tb - 1e-12, v), (tb, 0.0)]
+    lines.append("Vrate rate 0 PWL(" + " ".join(f"{t:.7e} {v:.6g}" for t, v in rate) + ")")
+    lines += ["Cint integ 0 1p", "Rint integ 0 1e15", f"Bint 0 integ I='1e-12*v(rate)*tanh((v(dmux)-{vdd / 2})/0.02)'"]
+    meas = []
+    for od in OVERDRIVES:
+        for j, k in enumerate(cyc[od][1:]):
+            edge = "fall" if (j % 2 == 0) else "rise"     # cycles 1, 3 go to 0; cycle 2 to 1
+            meas.append(f"meas tran r{int(od)}_{j} trig v(clk) val={vdd / 2} rise=1 td={tclk(k) - 0.2e-9:.6e} "
+                        f"targ v(dmux) val={vdd / 2} {edge}=1 td={tclk(k) - 0.1e-9:.6e}")
+    for name, k in (("qf", cin_flat), ("qr", cin_ramp)):
+        meas.append(f"meas tran {name} integ i(vip) from={tclk(k) - T / 2:.6e} to={tclk(k) + T / 2:.6e}")
+    tl = tclk(ncyc - 1)
+    meas.append(f"meas tran tau find v(integ) at={tl + UPD1 + 1e-12:.6e}")
+    meas.append(f"meas tran tx when v(vdsp)=0 rise=1 td={tl - 0.45e-9:.6e}")
+    meas.append(f"meas tran tc when v(clk)={vdd / 2} rise=1 td={tl - 0.2e-9:.6e}")
+    tstop = tl + UPD1 + 0.05e-9
+    lines += [".options method=gear", f".tran 5p {tstop:.6e} 0 10p", ".control", "set num_threads=1", "run"] + \
+        meas + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def timing(c, netlist=None, folder=None, vcm=None, rsrc=None):
+    """dict: t_loop_ps at each overdrive (clk crossing to dmux crossing, worst of rise and fall),
+    cin_ff (inp), aperture_ps (clk crossing at the pin to the effective sampling instant at sp/sn)."""
+    netlist = netlist or common.cells_netlist()
+    if vcm is None:
+        vcm, rsrc = operating_point(c, netlist)
+    folder = folder or common.workdir("slicer_char")
+    t = time.time()
+    v = common.values(common.run_ngspice(timing_deck(c, netlist, vcm, rsrc), folder, "timing"))
+    out = {}
+    for od in OVERDRIVES:
+        out[f"t_loop_{int(od)}mv_ps"] = 1e12 * max(v[f"r{int(od)}_{j}"] for j in range(3))
+    out["cin_ff"] = 1e15 * (v["qr"] - v["qf"]) / (CIN_RAMP * 1e-3)
+    out["aperture_ps"] = 1e12 * (v["tx"] - v["tc"])
+    log(f"timing at {c['name']} in {time.time() - t:.0f} s (tau {v['tau']:.4f} ns)")
+    return out
+
+
+def aperture_ps(corner_name, netlist=None, folder=None):
+    """The slicer's aperture at a corner: clk crossing at the specpair pin to the effective sampling
+    instant of sp/sn, in ps (one ~30-cycle transient, about 40 CPU s)."""
+    return timing(common.corner(corner_name), netlist, folder)["aperture_ps"]
 
 
 if __name__ == "__main__":

@@ -3,7 +3,8 @@
 * ckl, the opposite clock phase; that flop's output ld is the load clock: its rising edge,
 * once per ck250 period, copies the register into q3 (newest) .. q0 (oldest). ld rises a
 * flop delay after ckl, i.e. mid-way between two shift edges, so the copy has about 450 ps
-* of setup and hold against the register. q holds for the whole 4 ns.
+* of setup and hold arrival against the register (more than 400 ps of margin after the
+* flop's own setup and hold, at every corner). q holds for the whole 4 ns.
 * Even instance: ck = ck, ckl = ckb; odd instance: ck = ckb, ckl = ck (the contract's order:
 * newest even bit 2k, newest odd bit 2k+1, de[0] do[0] .. de[3] do[3] oldest first).
 * Needs circuits/dff.spice (dff). All flops are the unit static cell: nothing here drives

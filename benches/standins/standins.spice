@@ -3,7 +3,7 @@
 * figures for a deck that holds any of them (it checks every subcircuit for behavioural or
 * ideal elements), so these never stand in a signed-off run.
 
-.model sb_sw sw vt=0.6 vh=0.01 ron=200 roff=1e12
+.model sb_sw sw vt=0.6 vh=0 ron=200 roff=1e9
 
 * edge-triggered sample-and-hold flip-flop: tracks while ck is low, holds from its rising edge
 .subckt sb_ff d ck q vdd vss

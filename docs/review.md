@@ -18,3 +18,9 @@ its fix in this project, or the later work that will. "Pending" rows are also on
 | DR-10 | characterisation repeated nine times overruns CI | `make timing` times each bench at one corner and fails past 15 minutes for a lane corner | see the README |
 | DR-11 | CTLE peaking as a floor cancels h1 | the lane prints h1 at sp/sn (h1_mv) at every corner, goal 40..110 mV; logic cases with h1 = 0 and h1 < 0 are later work | see the README |
 | DR-12 | trim range budgeted without the CTLE's offset | ctle_offset (12 seeds) and a trim of >= +-60 mV; a logic case with slicer +40 mV plus CTLE +3 sigma is later work | ctle_offset as built; logic case later |
+
+## Second review of the plan (cases found by reading; simulated here where a part exists)
+
+| case | what it says | shortest simulation run | state |
+|---|---|---|---|
+| 1 | slow transistors at 1.14 V and -20 C are never run, where slicer overdrive is least: trim and tap shifts shrink with overdrive | the project's own corner ss_cold (ss models, 1.14 V, -20 C) in benches/common.py; `make cold` runs the lane there, and the slicer characterisation (trim and tap tables, resolve time) takes the same corner; the CTLE's output common mode is held to 0.80..0.90 V there too (0.849 V) | see the results in docs/runs/cold.md |
