@@ -333,7 +333,7 @@ def aperture_for(c, args, folder):
         import slicer_char  # the slicer pair's characterisation, at this corner
     except ImportError:
         raise common.BenchError("benches/slicer_char.py (slicer aperture at the corner) is missing")
-    return slicer_char.aperture_ps(c, folder=folder / "aperture") * 1e-12, "measured"
+    return slicer_char.aperture_ps(c["name"], folder=folder / "aperture") * 1e-12, "measured"
 
 
 def run(c, args):

@@ -5,7 +5,7 @@
 * Load per output: one specpair clk pin (two StrongARM clock inputs: 8u tail and four 0.8u
 * reset pmos each, about 55 fF of switched charge measured at tt), the other specpair's clkb
 * pin (its retime flop, 2 fF measured, 15 fF budgeted), the deserialisers' and divider's flop
-* clock pins (1.5..3.5 fF each, 5 to 7 of them) and 30 fF of wire: about 110 fF.
+* clock pins (1.8 fF a dff, 4..5 fF a dffr; 5 to 7 of them) and 30 fF of wire: 110..120 fF.
 * The output stage is sized for <= 60 ps (20-80) edges into that at ss and ss_cold.
 * All lengths Lmin 0.13u. pmos/nmos width ratio 2 gives about equal rise and fall (the kit's
 * lv pmos carries about half the nmos current per width), so duty holds across corners.

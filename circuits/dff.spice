@@ -4,8 +4,9 @@
 * Why static: the deserialiser's output register is clocked once per 4 ns and must hold q for
 * the whole ck250 period at ss/105 C, where a dynamic (TSPC) node would leak; a static cell
 * also lets div4 and the load clock stop without losing state.
-* Why local clock inverters: the pin ck sees one small inverter (about 1.5 fF), so the clock
-* buffer's nets carry little flop load, and the latches get clean ckn/ckp whatever drives ck.
+* Why local clock inverters: the pin ck sees one small inverter (1.8 fF of switched charge
+* at tt), so the clock buffer's nets carry little flop load, and the latches get clean
+* ckn/ckp whatever drives ck.
 * Master transparent while ck is low, slave while ck is high: q takes d at the rising edge.
 * Lengths are all Lmin 0.13u (speed; no analog device here). Widths: nmos 0.3u and pmos 0.6u
 * are the logic unit (pmos twice for about equal edges); keepers at the kit's minimum width
@@ -52,7 +53,7 @@ XMi3p qb q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 * the slave opens as ck rises, not two inverter delays later (dff's ck -> q is about 160 ps at
 * tt, too slow for ck250, which the even deser4 retimes half a ck period later). The price is a
 * hold time of about one inverter delay (both nmos gates on for it), harmless in div4, where
-* every d comes from another flop's q (>= 80 ps), and a ck pin load of about 3 fF (two flops).
+* every d comes from another flop's q (>= 80 ps), and a ck pin load of 4..5 fF (two flops).
 .subckt dffr d ck rstb q qb vdd vss
 * local clock ckn: 1.5 units, it drives four gates of each phase
 XMc1n ckn ck  vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1

@@ -119,3 +119,21 @@ def test_a_missing_netlist_file_is_an_error(tmp_path):
 def test_a_simulation_that_fails_raises(tmp_path):
     with pytest.raises(common.BenchError):
         common.run_ngspice((CASES / "broken_deck.sp").read_text(), tmp_path, "broken")
+
+
+def test_dr1_deserialiser_order_at_tt():
+    # DR-1: divider and both deserialisers (with the clock buffer) carry a split PRBS7 and the bits,
+    # read on the falling edge of ck250 in the contract's order, equal those sent
+    full = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "benches/dr1_deser.py"), "--corner", "tt"], cwd=ROOT,
+                          env=full, capture_output=True, text=True, timeout=1800)
+    assert done.returncode == 0, done.stderr[-2000:]
+    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    assert int(figures["dr1_bit_errors"]) == 0
+    assert int(figures["dr1_bits_compared"]) >= 127
+
+
+def test_dr1_rejects_an_unknown_corner():
+    done = subprocess.run([sys.executable, str(ROOT / "benches/dr1_deser.py"), "--corner", "nokit"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 2
