@@ -138,9 +138,9 @@ def values(log):
     return found
 
 
-def workdir(bench):
+def workdir(bench, corner_name=None):
     """The run folder: signoff's where it runs us, else build/work/BENCH/CORNER."""
     if os.environ.get("SIGNOFF_DIR"):
         return Path(os.environ["SIGNOFF_DIR"])
-    c = os.environ.get("SIGNOFF_CORNER", "tt")
+    c = corner_name or os.environ.get("SIGNOFF_CORNER", "tt")
     return ROOT / "build/work" / bench / c

@@ -192,7 +192,8 @@ def lane_deck(c, cells, bits, cki_delay, tap, trims, tstop, name):
     lines += code_lines("tap", tap, 4)
     lines.append(lane_instance())
     saves = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.ck)", "v(xlane.ckb)", "v(cki)", "v(ck250)",
-             "v(xlane.dmux_e)", "v(xlane.dmux_o)", "v(xlane.d_e)", "v(xlane.d_o)"]
+             "v(xlane.dmux_e)", "v(xlane.dmux_o)", "v(xlane.d_e)", "v(xlane.d_o)",
+             "v(xlane.xpe.ckd)", "v(xlane.xpo.ckd)"]              # each pair's retime clock at its flop
     saves += [f"v(de{k})" for k in range(4)] + [f"v(do{k})" for k in range(4)]
     saves += [f"i(v{s})" for s in SUPPLIES]
     lines += [".save " + " ".join(saves),
@@ -337,7 +338,7 @@ def aperture_for(c, args, folder):
 
 
 def run(c, args):
-    folder = common.workdir("lane")
+    folder = common.workdir("lane", c["name"])
     folder.mkdir(parents=True, exist_ok=True)
     vdd = c["vdd"]
     cells = lane_cells([s.lower() for s in args.standin])
@@ -480,9 +481,11 @@ def run(c, args):
         power[sname] = vdd * _trapezoid(i[sel], t[sel]) / (t[sel][-1] - t[sel][0])
     energy = sum(power.values()) * UI * 1e12               # J a bit, in pJ
 
-    # retime windows (DR-8): dmux_e against ckb rising (its retime edge), dmux_o against ck rising
+    # retime windows (DR-8): each pair's dmux against the rising edge of its retime clock at the flop
+    # (clkb delayed inside the pair); the flop's own setup and hold are not subtracted here
     setups, holds = [], []
-    for dm, edges in (("v(xlane.dmux_e)", ckb_r), ("v(xlane.dmux_o)", ck_r)):
+    for dm, ckd in (("v(xlane.dmux_e)", "v(xlane.xpe.ckd)"), ("v(xlane.dmux_o)", "v(xlane.xpo.ckd)")):
+        edges = rawfile.crossings(t, raw[ckd], vdd / 2, True)
         tr = np.sort(np.concatenate([rawfile.crossings(t, raw[dm], vdd / 2, True),
                                      rawfile.crossings(t, raw[dm], vdd / 2, False)]))
         for te in edges[(edges > w0) & (edges < w1)]:

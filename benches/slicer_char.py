@@ -7,13 +7,16 @@ through the CTLE's output resistance, 1 GHz complementary clocks with 40 ps edge
 
 Thresholds are found by a bisection over clock cycles inside one transient: the bench forces the
 select (fsel_en = 1) so that dmux shows one slicer, and after each decision a bench integrator moves
-the differential input by -+d_k (down after a 1), with d_k halving each cycle from 128 mV to 0.125 mV;
-the threshold is the mean input over the last cycles of the segment. Codes step by PWL between
-segments. Stand-in sources live in this bench only.
+the differential input by -+d_k (down after a 1), with d_k halving each cycle from the segment's
+first step (16..64 mV) to 0.0625 mV, starting at the segment's expected threshold; the threshold is
+the input after the last step. Codes step by PWL between segments. Timing (resolve at 10/20/40 mV,
+input C, aperture by a bisection in time) is one more short transient. Stand-in sources (E, B, V)
+live in this bench only; every figure comes from the simulation run at that corner.
 
 CLI: python3 benches/slicer_char.py [corner ...] prints the figures of each corner.
 """
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -224,12 +227,13 @@ def timing_deck(c, netlist, vcm, rsrc):
     lines.append("Vsaw saw 0 PWL(" + " ".join(f"{t:.7e} {v:.6g}" for t, v in saw) + ")")
     apm = [(0.0, 0.0), (tclk(ap0) - 0.45e-9, 0.0), (tclk(ap0) - 0.40e-9, 1.0)]
     lines.append("Vapm apm 0 PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in apm) + ")")
-    ramp = [(0.0, 0.0), (tclk(cin_ramp) - T / 2, 0.0), (tclk(cin_ramp) + T / 2, CIN_RAMP * 1e-3)]
+    ramp = [(0.0, 0.0), (tclk(cin_ramp) - T / 2, 0.0), (tclk(cin_ramp) + T / 2, CIN_RAMP * 1e-3),
+            (tclk(cin_ramp) + 1.5 * T, 0.0)]   # and back over the next cycle
     lines.append("Vcmr cmr 0 PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in ramp) + ")")
     vd = f"v(vfix) + v(apm)*{AP_STEP * 1e-3}*tanh((v(saw)-v(integ))/0.004)"
     lines += [f"Esp spx 0 vol='{vcm} + 0.5*({vd}) + v(cmr)'", f"Esn snx 0 vol='{vcm} - 0.5*({vd})'",
               f"Rsp spx sp {rsrc}", f"Rsn snx sn {rsrc}", f"Cwsp sp 0 {C_WIRE}", f"Cwsn sn 0 {C_WIRE}",
-              "Vip sp spd 0", "Bvd vdsp 0 v=v(sp)-v(sn)", "Xdut spd sn clk clkb sel fsel_en fsel vdd 0 0 0 0 0 vdd 0 0 0 0 0",
+              "Vip sp spd 0", "Xdut spd sn clk clkb sel fsel_en fsel vdd 0 0 0 0 0 vdd 0 0 0 0 0",
               f"+ 0 0 0 0 d dmux vdd 0 specpair", f"Cwdmux dmux 0 {C_DMUX}", "Cwd d 0 10f",
               f"Vfselen fsel_en 0 {vdd}", f"Vfsel fsel 0 {vdd}", "Vsel sel 0 0"]
     rate = [(0.0, 0.0)]
@@ -249,7 +253,7 @@ def timing_deck(c, netlist, vcm, rsrc):
         meas.append(f"meas tran {name} integ i(vip) from={tclk(k) - T / 2:.6e} to={tclk(k) + T / 2:.6e}")
     tl = tclk(ncyc - 1)
     meas.append(f"meas tran tau find v(integ) at={tl + UPD1 + 1e-12:.6e}")
-    meas.append(f"meas tran tx when v(vdsp)=0 rise=1 td={tl - 0.45e-9:.6e}")
+    meas.append("wrdata aperture.txt v(sp) v(sn)")
     meas.append(f"meas tran tc when v(clk)={vdd / 2} rise=1 td={tl - 0.2e-9:.6e}")
     tstop = tl + UPD1 + 0.05e-9
     lines += [".options method=gear", f".tran 5p {tstop:.6e} 0 10p", ".control", "set num_threads=1", "run"] + \
@@ -265,12 +269,25 @@ def timing(c, netlist=None, folder=None, vcm=None, rsrc=None):
         vcm, rsrc = operating_point(c, netlist)
     folder = folder or common.workdir("slicer_char")
     t = time.time()
-    v = common.values(common.run_ngspice(timing_deck(c, netlist, vcm, rsrc), folder, "timing"))
+    text = common.run_ngspice(timing_deck(c, netlist, vcm, rsrc), folder, "timing")
+    v = {m.group(1).lower(): float(m.group(2))          # meas lines carry targ=/trig= after the value
+         for m in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", text, re.M)}
     out = {}
     for od in OVERDRIVES:
         out[f"t_loop_{int(od)}mv_ps"] = 1e12 * max(v[f"r{int(od)}_{j}"] for j in range(3))
     out["cin_ff"] = 1e15 * (v["qr"] - v["qf"]) / (CIN_RAMP * 1e-3)
-    out["aperture_ps"] = 1e12 * (v["tx"] - v["tc"])
+    # the step's crossing at sp/sn in the last search cycle (the bench wrote sp and sn around it)
+    import numpy as np
+    d = np.loadtxt(Path(folder) / "aperture.txt")
+    tt, vdf = d[:, 0], d[:, 1] - d[:, 3]
+    m = (tt > v["tc"] - 0.45e-9) & (tt < v["tc"] + 0.45e-9)
+    tt, vdf = tt[m], vdf[m]
+    i = np.where((vdf[:-1] < 0) & (vdf[1:] >= 0))[0]
+    if not len(i):
+        raise common.BenchError("aperture: no step crossing at sp/sn in the last cycle")
+    i = i[0]
+    tx = tt[i] - vdf[i] * (tt[i + 1] - tt[i]) / (vdf[i + 1] - vdf[i])
+    out["aperture_ps"] = 1e12 * (tx - v["tc"])
     log(f"timing at {c['name']} in {time.time() - t:.0f} s (tau {v['tau']:.4f} ns)")
     return out
 
@@ -281,8 +298,19 @@ def aperture_ps(corner_name, netlist=None, folder=None):
     return timing(common.corner(corner_name), netlist, folder)["aperture_ps"]
 
 
-if __name__ == "__main__":
+def main():
+    """CLI: the timing figures and the tap table at each corner named (default tt)."""
     for name in sys.argv[1:] or ["tt"]:
         c = common.corner(name)
-        segs = [dict(trimp=32, trimm=32, tap=0, fsel=1), dict(trimp=32, trimm=32, tap=0, fsel=0)]
-        print(thresholds(c, segs))
+        try:
+            f = timing(c)
+            h1, vp, vm = tap_table(c)
+        except common.BenchError as e:
+            common.fail(str(e))
+        for k, v in f.items():
+            print(f"{name}.{k} = {float(v):.2f}")
+        print(f"{name}.h1_mv = " + " ".join(f"{x:.2f}" for x in h1))
+
+
+if __name__ == "__main__":
+    main()

@@ -4,9 +4,10 @@
 * the 4-bit tap code. The latch takes the decision of the selected slicer: dmux = sel ? P : M,
 * where sel is the other half's dmux (the previous bit): that is the DFE loop. fsel_en = 1 forces
 * the select to fsel so that calibration sees one slicer. dmux is held until this half fires
-* again; a flip-flop retimes it to d on the rising edge of clkb, delayed inside by two inverters
-* (~100..150 ps, tracking the loop's gates: DR-8's replica-delayed clkb), so d is valid a full
-* clk period from ~clkb + 250 ps.
+* again; a flip-flop retimes it to d on the rising edge of clkb delayed inside by two inverters
+* (56 ps at tt, 70 ps at ss; gates like the loop's, DR-8's replica-delayed clkb), so the flop takes
+* dmux ~0.6 ns after the sampling edge, well after the loop's 0.37..0.40 ns at ss, and d is valid a
+* full clk period.
 * Polarity: inp above inn by more than the selected slicer's threshold gives dmux = 1.
 * Needs strongarm, srlatch and mux2 (their own files).
 .subckt specpair inp inn clk clkb sel fsel_en fsel trimp5 trimp4 trimp3 trimp2 trimp1 trimp0

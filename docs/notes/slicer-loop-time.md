@@ -1,16 +1,21 @@
 # Slicer: DFE loop time at ss
 
-**Failure.** With a NAND SR latch per slicer and a static AOI22 mux after them, clk to dmux at
-ss (1.14 V, 105 C) with +-20 mV was 530 ps (rising) - more than the 500 ps half period, so the
-loop could not close at ss, against 330 ps in the budget (DR-8).
+**Failure.** clk to dmux at ss (1.14 V, 105 C) is above the 330 ps of DR-8. First cut, P slicer,
+trims 32, tap 0, measured by slicer_char.timing: 399 / 373 / 347 ps at 10 / 20 / 40 mV
+(tt: 284 / 268 / 253 ps).
 
-**Cause.** The kit's gates are slow at ss: a fan-out-of-4 inverter takes 90 ps at ss (65 ps at
-tt; a six-stage chain run at both corners). The path was StrongARM + two NAND stages + AOI +
-inverter; the StrongARM itself needs ~250-300 ps at 20 mV at ss to reach full swing.
+**Cause.** The kit's gates are slow at ss: a fan-out-of-4 inverter takes 90 ps at ss and 65 ps at
+tt (a six-stage chain, same decks' header). The StrongARM needs ~250-300 ps at 20 mV at ss before
+its outputs swing, and a NAND latch needs one gate for one polarity and two for the other.
 
-**Fix, partial.** The selection is folded into the latch (srlatch selects the set and reset
-inputs of the selected slicer): one gate after the StrongARM for a 1, two for a 0. The latch
-also holds dmux until this half fires again (the other half's select no longer changes it),
-so dmux is valid for most of a period and the retime flop runs on clkb delayed by two
-inverters (DR-8's replica-delayed clkb). Input pair 4u -> 6u, tail 6u -> 8u, reset PMOS 1.5u
--> 0.8u. See the datasheet for the measured loop time; it still exceeds 330 ps at ss.
+**Changes made.** The DFE selection is folded into the latch (srlatch selects the set and reset
+inputs of the selected slicer): StrongARM, then one gate for a 1 and two for a 0, with no mux
+after the latch. The latch holds dmux until this half fires again, so dmux is valid for most of a
+period and the retime flop runs on clkb delayed by two inverters (DR-8's replica-delayed clkb;
+56 ps tt, 70 ps ss). The first loop-time figures of this work (~530 ps) came from a bench whose
+probe levels changed at the clk edge; they overstated the loop time and are not used.
+
+**Still open.** 43 ps over budget at 20 mV at ss. Next steps: a faster latch input (the
+StrongARM outputs drive 2u PMOS / 1.5u NMOS), the trim's common-mode current (64 units of
+~25 uA on the x nodes) lowers the integration gain and could be made smaller with a bias that
+tracks the pair's gm.
