@@ -197,7 +197,7 @@ def lane_deck(c, cells, bits, cki_delay, tap, trims, tstop, name):
     saves += [f"v(de{k})" for k in range(4)] + [f"v(do{k})" for k in range(4)]
     saves += [f"i(v{s})" for s in SUPPLIES]
     lines += [".save " + " ".join(saves),
-              ".options method=gear reltol=1e-3",
+              ".options method=gear reltol=1e-3 rshunt=1e12",  # 1 pA/V to ground: the operating point converges at ss_cold
               ".control", "set filetype=binary",
               f"tran {TSTEP:.3e} {tstop:.4e} 0 {TMAX:.3e}",
               f"write {name}.raw " + " ".join(saves),
@@ -215,7 +215,7 @@ def frontend_deck(c, cells, bits, tstop, name):
               "xctle inp inn sp sn va 0 ctle",
               f"cwsp sp 0 {20e-15 + SLICER_PIN_C:.3e}", f"cwsn sn 0 {20e-15 + SLICER_PIN_C:.3e}",
               ".save v(sp) v(sn)",
-              ".options method=gear reltol=1e-3",
+              ".options method=gear reltol=1e-3 rshunt=1e12",  # 1 pA/V to ground: the operating point converges at ss_cold
               ".control", "set filetype=binary", f"tran {TSTEP:.3e} {tstop:.4e} 0 {TMAX:.3e}",
               f"write {name}.raw v(sp) v(sn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -325,6 +325,9 @@ def main():
     except common.BenchError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
+    except OSError as e:  # a netlist, channel or result file that can't be read
+        print(f"error: {e}", file=sys.stderr)
+        return 2
 
 
 def aperture_for(c, args, folder):
@@ -338,7 +341,7 @@ def aperture_for(c, args, folder):
 
 
 def run(c, args):
-    folder = common.workdir("lane", c["name"])
+    folder = common.workdir("lane_skewed" if args.cki_skew_ps else "lane", c["name"])
     folder.mkdir(parents=True, exist_ok=True)
     vdd = c["vdd"]
     cells = lane_cells([s.lower() for s in args.standin])

@@ -112,7 +112,8 @@ def test_a_missing_block_is_an_error(tmp_path):
 
 def test_a_missing_netlist_file_is_an_error(tmp_path):
     done = run_lane("--corner", "tt", env={"SIGNOFF_NETLIST": str(tmp_path / "absent.spice")})
-    assert done.returncode != 0
+    assert done.returncode == 2
+    assert "absent.spice" in done.stderr
     assert "bit_errors" not in done.stdout
 
 

@@ -15,3 +15,15 @@ ngspice caps the step at the print step, 2 ps, which was worse: 1,032 points.)
 control places points at the edges, and linear interpolation between points serves the eye.
 The clock-only run is 5 ns. The lane sends 220 bits by default (at least 127 compared after
 settling, 300 at most). The StrongARM's device count is the larger lever: asked of its design.
+
+# Lane deck: the operating point failed at ss_cold
+
+**Seen.** At ss_cold the clock-only run stopped at its operating point ("timestep too small",
+trouble at an ESD diode of rx_term) after gmin and source stepping failed; tt, ss and ff
+converged. More gmin or source steps (itl1=1000, 50 steps) and gmin=1e-11 did not help.
+
+**Cause.** Nodes held only by off devices and cold diodes leave the matrix nearly singular
+during gmin stepping.
+
+**Fix.** `rshunt=1e12` in the lane bench's options: 1 pA a volt from every node to ground, far
+below any current in the lane; the operating point then converges in one try.

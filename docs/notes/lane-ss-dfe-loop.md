@@ -1,0 +1,20 @@
+# Lane at ss: two odd-half bit errors from the DFE loop's timing
+
+**Seen.** `python3 benches/lane.py --corner ss --aperture-ps 30` (first whole-lane run at ss, 220
+bits): 2 errors in 196 bits compared, though the eye at sp/sn was 230 mV high and 0.95 UI wide.
+Both errors were odd bits (rx index 103 and 149, captured at 58.8 and 82.8 ns). In each, dmux_o
+changed 484..543 ps after its own sampling edge (ckb), that is just after ck rose and the odd
+slicers went into reset, although the input was 120..159 mV beyond the selected threshold. At
+those instants the odd pair's select (dmux_e) was itself still moving: dmux_e transitions fell
+200..500 ps after ck, the late ones right on the next ckb edge.
+
+**Cause.** The loop-unrolled DFE's loop time at ss (resolve + latch + select) is 347..399 ps at
+40..10 mV in the slicer characterisation, against the architecture's 330 ps (DR-8), and in the
+lane a late dmux_e arrives while the odd pair evaluates; the odd pair's selecting latch then
+settles only when its slicers reset, which is after the retime clock's edge (clkb delayed by
+two inverters, about 70 ps at ss). One late decision makes the next half late.
+
+**Fix (not done in this issue).** Bring T_loop at ss under 330 ps with margin (faster latch and
+select stage, smaller load on dmux, the StrongARM's regeneration at the ss overdrive), and make
+the selecting latch hold through its slicers' reset whatever its select does; then re-run the
+lane at ss. The row prbs_errors stays pending at ss with this figure until then.
