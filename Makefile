@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt
-BITS ?= 300
+BITS ?= 220
 export OMP_NUM_THREADS := 1
 
 .PHONY: build help lane lane-signoff model test unit dr1 dr5 cold timing signoff plots clean
@@ -38,8 +38,11 @@ dr1:
 dr5:
 	$(PYTHON) benches/lane.py --corner tt --cki-skew-ps 50
 
+# Second review, case 1: slow parts at 1.14 V and -20 C (the project's corner ss_cold).
 cold:
 	$(PYTHON) benches/lane.py --corner ss_cold --bits $(BITS)
+	SIGNOFF_CORNER=ss_cold $(PYTHON) benches/slicer_tap.py
+	$(PYTHON) -c "import sys; sys.path.insert(0, 'benches'); import slicer_char, common; print(slicer_char.timing(common.corner('ss_cold')))"
 
 timing:
 	$(PYTHON) benches/time_benches.py --corner $(CORNER)

@@ -44,7 +44,7 @@ LEAVES = ["rx_term", "ctle", "specpair", "clkbuf", "div4", "deser4"]
 T_DATA = 2e-9          # first bit leaves the driver here
 T_RESET = 3e-9         # divider reset released here
 TSTEP, TMAX = 10e-12, 20e-12  # transient: the time-step control sets the steps, at most 20 ps
-                              # (5 ps cost 3x the CPU for the same figures; docs/notes/lane-run-time.md)
+                              # (5 ps cost 3x the CPU; design note "Lane run: the transient's step limit")
 CKI_EDGE = 30e-12      # bench clock edges, 0-100 %
 TAP_STEP_MV = 11.0     # design step of the tap (the architecture, strongarm row), used when no table is given
 FE_TAIL_BITS = 40      # front-end run: bits left for the channel's latency (at most 30 bits searched)

@@ -24,7 +24,83 @@ calibration, tap training, sequencer) and the real-number model on which it trai
 
 ## Results
 
-RESULTS_TABLE
+Run: a clean clone of commit a82e70e, `bash .ci/run` with an empty HOME, 2026-12-19: verdict
+SIGNOFF OPEN (every failing item is on the pending list), the project's tests 12 passed, 20.6
+minutes on 8 cores. "On the schematic": nothing is drawn or extracted yet. The table is signoff's
+own (build/signoff/lane/spec/table.md of that run), copied here:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors at 2 Gb/s over the 14 dB channel, transistor lane | at most 0 | 3 | bits | ss | 0 | 3 | missed on the schematic |
+| bits compared with those sent, after settling, transistor lane | at least 127 | 196 | bits | tt | 196 | 196 | met on the schematic |
+| eye height at the slicer inputs, conditioned on the previous bit | at least 80 | 228.54 | mV | ss | 228.54 | 228.54 | met on the schematic |
+| the same eye height at every corner (design target) | at least 80 | 217.73 | mV | ff | 217.73 | 228.54 | met on the schematic (stretch) |
+| eye width at the slicer inputs, conditioned on the previous bit | at least 0.35 | 0.952 | UI | ss | 0.952 | 0.952 | met on the schematic |
+| energy per bit from every lane supply: CTLE, slicers, muxes, deserialisers, divider, clock buffers, bias | at most 8 | 1.9253 | pJ/bit | tt | 1.9253 | 1.9253 | met on the schematic |
+| model eye height against the transistor lane's, magnitude of the difference | at most 20 |  | % |  |  |  | not measured |
+| calibration and tap training end in the run state (1) and not in a fail state (0) | at least 1 |  |  |  |  |  | not measured |
+| word clocks from reset release to the run state, model | at most 20000 |  | word clocks |  |  |  | not measured |
+| log10 of the estimated error rate over the 18 dB channel, noise and jitter as printed | at most -12 |  |  |  |  |  | not measured (stretch) |
+| channel loss at 1 GHz, 100 ohm differential, with 200 fF per pin at each end | at least 14, at most 14.6 | 14.3 | dB | tt | 14.3 | 14.3 | met on the schematic |
+| loss at 1 GHz of the 18 dB channel used by the stretch row | at least 18, at most 18.6 | 18.3 | dB | tt | 18.3 | 18.3 | met on the schematic |
+| channel pulse response from the transient against the inverse FFT of its S21, peak error over the pulse's peak | at most 5 | 0.1276 | % | tt | 0.1276 | 0.1276 | met on the schematic |
+| differential termination resistance at the pads | at least 85, at most 115 | 94.47 | ohm | ff | 94.47 | 104.8 | met on the schematic |
+| peak differential at the CTLE input with zeroing on and full PRBS at the pads | at most 2 | 0.0007729 | mV | ss | 0.0004824 | 0.0007729 | met on the schematic |
+| CTLE output offset at the slicer inputs with its input zeroed, mean +- 3 sigma | at least -12, at most 12 | -6.4375 | mV | tt, 3sigma of 12 samples | -6.4375 | 5.1988 | met on the schematic |
+| input-referred slicer offset after the binary-search trim, magnitude, every mismatch sample | at most 12 |  | mV |  |  |  | not measured |
+| smaller of the trim's reach up and down from the untrimmed threshold, input-referred | at least 40 |  | mV |  |  |  | not measured |
+| untrimmed input-referred offset, mean +- 3 sigma, inside the trim range | at least -40, at most 40 |  | mV |  |  |  | not measured |
+| speculative tap h1 at code 15, input-referred differential | at least 150 | 155.49 | mV | ss | 155.49 | 155.49 | met on the schematic |
+| largest step of h1 between adjacent tap codes | at most 12 | 18.326 | mV | ss | 18.326 | 18.326 | missed on the schematic |
+| smallest step of h1 between adjacent tap codes | at least 1 | 0.715 | mV | ss | 0.715 | 0.715 | missed on the schematic |
+| magnitude of h1 at tap code 0 | at most 3 | 0.165 | mV | ss | 0.165 | 0.165 | met on the schematic |
+| failed checks of the self-checking logic bench, every case | at most 0 |  |  |  |  |  | not measured |
+| cases run, among them one where calibration can't succeed | at least 5 |  |  |  |  |  | not measured |
+| outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| detailed-router violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack, slow and fast Liberty corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow and fast Liberty corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+
+The lane bench's other figures in the same run (transistor lane, 220 bits of PRBS7 sent, 196
+compared after settling; codes set by the bench: trims 32, tap from the fitted h1):
+
+| figure | tt | ss | ff | goal |
+|---|---|---|---|---|
+| bit errors / bits compared | 0 / 196 | 3 / 196 | 0 / 196 | 0 / >= 127 |
+| eye height at sp/sn, conditioned on the previous bit (mV) | 227.9 | 228.5 | 217.7 | >= 80 (design 120) |
+| eye width (UI) | 0.94 | 0.95 | 0.92 | >= 0.35 (design 0.5) |
+| energy (pJ/bit), every lane supply | 1.93 | 1.55 | 2.41 | <= 8 at tt (design 4.5) |
+| power: front end / slicer pairs / clock buffer / divider and deserialisers (mW) | 2.11 / 0.66 / 0.83 / 0.25 | 1.60 / 0.56 / 0.72 / 0.22 | 2.78 / 0.79 / 0.96 / 0.28 | |
+| h1 at sp/sn (mV) and tap code | 59.6, 6 | 56.1, 5 | 63.1, 6 | 40..110 (DR-11) |
+| phase error even / odd half (UI) | 0.026 / 0.020 | 0.024 / 0.020 | 0.030 / 0.018 | <= 0.05 (DR-5) |
+| slicer aperture, measured at the corner (ps) | 26.7 | 31.6 | 24.4 | |
+| retime: dmux settled before / held after the retime clock at the flop (ps) | 297 / 612 | 44 / 641 | 345 / 587 | >= 30 past the flop's own setup and hold (DR-8) |
+| sp/sn common mode at the sampling instants (V); distance from the front end's operating point (mV) | 0.800; 57 | 0.793; 44 | 0.806; 63 | <= 20 mV (DR-7): not met, see below |
+
+Open in this first cut (also on the pending list where it is a row): three odd-half bit errors at
+ss (the DFE loop is too slow at ss, design note "Lane at ss: odd-half bit errors from the DFE loop's timing"); the tap's
+step rows at ss (largest 18.3 mV, smallest 0.72 mV); the slicer offset bench; the model, the
+logic and the layout. Not rows but goals missed: the sp/sn common mode sags 44..63 mV below the
+CTLE's operating point at the sampling instants (the slicers' kickback), against DR-7's 20 mV;
+the DFE loop time at ss is 347..399 ps in the slicer characterisation against 330; a lane corner
+takes about 20 minutes against DR-10's 15.
+
+![channel loss](docs/img/channel_loss.png)
+![eye at ss](docs/img/eye_ss.png)
+
+The eye plots (tt: docs/img/eye_tt.png) are drawn by `benches/plot_eye.py` from the eye data of
+the lane bench in the run above; the channel's loss by `benches/plot_channel.py`.
+
+## State of this first cut
+
+Every block of the data path is first-cut transistors on the kit's devices (no behavioural
+element: the lane bench refuses a deck that holds one), simulated as schematics; nothing is drawn
+yet. The codes the lane runs with are set by the lane bench in this issue, not by the logic: all
+trims at 32, the tap code from h1 of the pulse response at sp/sn fitted at the corner (h1 / 11 mV,
+the tap's design step), and the sampling phase from the same fit (the bench clocks delayed so that
+the midpoint of the two halves' sampling instants, clock crossing at the pair's pin plus the
+slicer's aperture measured at the corner, sits on the eye centre). The model and the logic take
+these over in the next issue. What is not met yet, and why, is in `signoff/pending`.
 
 ## Commands
 

@@ -43,4 +43,16 @@ results table and in the pending list.
 | div4 | twisted ring of two reset flops | ck to ck250 113..254 ps; reset to a known phase at every corner |
 | deser4 | four shift flops on ck, a load flop retiming ck250 on ckl, four output flops | 0 errors over 264 bits with a split PRBS7 at tt, ss, ff, ss_cold (DR-1 bench) |
 
-LANE_RESULTS
+## Lane results
+
+The whole transistor lane's figures at tt, ss and ff, with the run that made them, are in the
+README, Results. In short (clean-clone run of .ci/run at commit a82e70e): 0 bit errors in 196 at tt
+and ff, 3 at ss (pending); eye at sp/sn 218..229 mV and 0.92..0.95 UI; 1.93 pJ/bit at tt.
+
+## Further documents
+
+- Front end (rx_term, ctle): its own document, "Front end: rx_term and ctle", with every figure by
+  corner.
+- Slicer pair (strongarm, srlatch, mux2, specpair): "specpair: speculative slicer pair".
+- Channel fixture: the channel's README.
+- Design notes (docs/notes): one per design failure met, with cause and fix.

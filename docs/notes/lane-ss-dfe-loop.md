@@ -1,4 +1,4 @@
-# Lane at ss: two odd-half bit errors from the DFE loop's timing
+# Lane at ss: odd-half bit errors from the DFE loop's timing
 
 **Seen.** `python3 benches/lane.py --corner ss --aperture-ps 30` (first whole-lane run at ss, 220
 bits): 2 errors in 196 bits compared, though the eye at sp/sn was 230 mV high and 0.95 UI wide.
@@ -7,6 +7,9 @@ changed 484..543 ps after its own sampling edge (ckb), that is just after ck ros
 slicers went into reset, although the input was 120..159 mV beyond the selected threshold. At
 those instants the odd pair's select (dmux_e) was itself still moving: dmux_e transitions fell
 200..500 ps after ck, the late ones right on the next ckb edge.
+
+The clean-clone run of .ci/run at commit a82e70e (aperture measured at ss, 31.6 ps) gave 3
+errors in 196 at ss, with the eye at 228.5 mV and 0.95 UI, and 0 errors at tt and ff.
 
 **Cause.** The loop-unrolled DFE's loop time at ss (resolve + latch + select) is 347..399 ps at
 40..10 mV in the slicer characterisation, against the architecture's 330 ps (DR-8), and in the
