@@ -15,8 +15,8 @@ calibration, tap training, sequencer) and the real-number model on which it trai
    inp/inn
  [ctle]     source-degenerated pair, R loads, RC degeneration, own bias
    sp/sn    <- slicer input node: the eye is measured here
-   +--> [specpair even] clk=ck   sel=dmux_o -> d_e   (StrongARM +h1, StrongARM -h1, SR latches,
-   +--> [specpair odd ] clk=ckb  sel=dmux_e -> d_o    2:1 mux, retime flop; trim in each slicer)
+   +--> [specpair even] clk=ck   sel=dmux_o -> d_e   (StrongARM +h1, StrongARM -h1, NAND SR latch
+   +--> [specpair odd ] clk=ckb  sel=dmux_e -> d_o    that selects P or M, retime flop; trim in each slicer)
  d_e -> [deser4 even] shift on ck,  load on ckb -> de[3:0] @ 250 MHz
  d_o -> [deser4 odd ] shift on ckb, load on ck  -> do[3:0] @ 250 MHz
  cki/ckbi (bench, 1 GHz) -> [clkbuf] -> ck, ckb -> [div4] -> ck250

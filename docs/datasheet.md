@@ -38,7 +38,7 @@ results table and in the pending list.
 |---|---|---|
 | rx_term | pads (40 fF metal + kit ESD diodes), 2x50 ohm rppd to vcm = 0.736 vdd, transmission-gate series switches, zeroing gates | termination 94.5..107.3 ohm diff, zero residual < 1 uV: front-end document, Figures by corner |
 | ctle | one NMOS pair 40u/0.26u, 1:8 mirrored tails, 300 ohm / 0.8 pF degeneration, 440 ohm rppd loads, own bias | 5.5 dB at 1 GHz, peak 6.8 dB at 2.5 GHz (tt), h1 55..66 mV at sp/sn, output CM 0.83..0.87 V, 2.0 mW at tt, offset 3 sigma within +-7 mV: front-end document |
-| specpair | two StrongARMs (6-bit trim by binary current units, 15-unit thermometer tap steered by tsgn), NAND SR latches, 2:1 mux, static retime flop on clkb | the slicer pair's notes in docs/notes |
+| specpair | two StrongARMs (6-bit trim by binary current units, 15-unit thermometer tap steered by tsgn), one NAND SR latch that takes the selected slicer (the DFE's 2:1 mux folded into the latch; mux2 forms the select from sel or fsel), static retime flop on clkb delayed by two inverters | the slicer pair's notes in docs/notes |
 | clkbuf | two-stage inverter chain with cross-couplers | delay 64..112 ps, duty 50.2..50.6 %, skew <= 6.5 ps, 20-80 edges <= 45 ps (DR-1 bench, all four corners) |
 | div4 | twisted ring of two reset flops | ck to ck250 113..254 ps; reset to a known phase at every corner |
 | deser4 | four shift flops on ck, a load flop retiming ck250 on ckl, four output flops | 0 errors over 264 bits with a split PRBS7 at tt, ss, ff, ss_cold (DR-1 bench) |

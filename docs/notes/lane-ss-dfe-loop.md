@@ -17,7 +17,14 @@ lane a late dmux_e arrives while the odd pair evaluates; the odd pair's selectin
 settles only when its slicers reset, which is after the retime clock's edge (clkb delayed by
 two inverters, about 70 ps at ss). One late decision makes the next half late.
 
-**Fix (not done in this issue).** Bring T_loop at ss under 330 ps with margin (faster latch and
-select stage, smaller load on dmux, the StrongARM's regeneration at the ss overdrive), and make
+**Closer look (CI run's ss waveforms).** Odd decisions are slow (478..534 ps from ckb) exactly when
+dmux_e changed shortly before the odd pair sampled: at 56.61 ns dmux_e had moved only 137 ps
+before ckb, with 175 mV of overdrive on the selected slicer; the same transition with a select
+that had been still for a whole period took 295..329 ps. The select reaches the latch through
+mux2 (fsel_en ? fsel : sel) and an inverter for selb, about 150 ps at ss, so a dmux_e that comes
+362..397 ps after ck (its own loop time at ss) is still moving at the odd latch's gates while the
+odd slicers resolve.
+
+**Fix (not done in this issue).** Bring T_loop at ss under 330 ps with margin (take the fsel_en/fsel forcing out of the loop's path, faster latch and select stage, smaller load on dmux), and make
 the selecting latch hold through its slicers' reset whatever its select does; then re-run the
 lane at ss. The row prbs_errors stays pending at ss with this figure until then.
