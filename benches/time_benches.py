@@ -38,8 +38,12 @@ def main():
         wall = time.monotonic() - start
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        ok = done.returncode == 0 and f"{name} {args.corner}:" in done.stdout
-        result = "ran" if ok else f"FAILED (exit {done.returncode})"
+        # signoff sim exits 1 when some row of the bench is unmet or not printed; what counts here is
+        # that the bench itself ran and printed its figures: a line "NAME CORNER: figure=value, ..."
+        line = next((x for x in done.stdout.split("\n") if x.startswith(f"{name} {args.corner}:")), "")
+        # (a deck with mismatch samples prints its rows instead: then signoff's exit 0 says it ran)
+        ok = done.returncode == 0 or ("=" in line and "exited with" not in line and "never read" not in line)
+        result = "ran" if ok else f"FAILED (exit {done.returncode}): {line[:120] or done.stdout[-200:]}"
         if name == "lane" and wall > LANE_LIMIT_S:
             result += f"; over the {LANE_LIMIT_S // 60} minute budget of a lane corner"
             ok = False

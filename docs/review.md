@@ -15,7 +15,7 @@ its fix in this project, or the later work that will. "Pending" rows are also on
 | DR-7 | slicer tables at a common mode the lane never presents | the lane prints the sp/sn common mode at the sampling instants and its distance from the front end's operating point (sp_cm_dev_mv, goal <= 20 mV); slicer benches drive the pair at the CTLE's operating point through its output resistance | open: the common mode at the instants sags 44..63 mV (the slicers' kickback through the CTLE's ~430 ohm), so the slicer benches, which model the source resistance but not the lane's other pair, see a different CM; next: characterise with both pairs' kickback or buffer sp/sn |
 | DR-8 | DFE loop budget leaves no room for the retime | the lane prints the worst time dmux settles before and holds after each pair's retime clock at its flop; the slicer characterisation prints clk-to-dmux at 10, 20 and 40 mV | open: loop 347..399 ps at ss (budget 330), settle before the retime 44 ps at ss; 3 odd-half errors at ss (design note "Lane at ss: odd-half bit errors") |
 | DR-9 | tap target on both tap rows; threshold law and trim bend it | slicer_tap at ss; the sweep with +-40 mV of pair offset trimmed out | open: reach 155.5 mV at ss (design 160), steps 0.72..18.3 mV (rows tap_step and tap_monotonic pending); the sweep is later work |
-| DR-10 | characterisation repeated nine times overruns CI | `make timing` times each bench at one corner and fails past 15 minutes for a lane corner | open: `make timing` was not run in this session; in the CI run a lane corner took about 20 minutes (17 of them the main transient), the tap bench about 16 at ss, the whole CI 20.6 minutes on 8 cores |
+| DR-10 | characterisation repeated nine times overruns CI | `make timing` times each bench at one corner and fails past 15 minutes for a lane corner | open: `make timing CORNER=tt` fails as it should: a lane corner takes 1,220 s against 15 minutes (run record "Bench times at one corner"); the whole CI run took 20.6 minutes on 8 cores |
 | DR-11 | CTLE peaking as a floor cancels h1 | the lane prints h1 at sp/sn (h1_mv) at every corner, goal 40..110 mV; logic cases with h1 = 0 and h1 < 0 are later work | held for the circuit: h1 56.1..63.1 mV at tt, ss, ff and 61.0 at ss_cold (tap codes 5..6); logic cases later |
 | DR-12 | trim range budgeted without the CTLE's offset | ctle_offset (12 seeds) and a trim of >= +-60 mV; a logic case with slicer +40 mV plus CTLE +3 sigma is later work | ctle_offset as built; logic case later |
 
