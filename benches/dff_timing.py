@@ -13,14 +13,13 @@ arrival margins (benches/dr1_deser.py) less these times are its setup and hold m
 Usage: python3 benches/dff_timing.py [--corner tt|ss|ff|ss_cold]
 """
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import ROOT, BenchError, cells_netlist, corner, header, run_ngspice  # noqa: E402
+from common import ROOT, BenchError, cells_netlist, corner, header, run_ngspice, workdir  # noqa: E402
 from dr1_deser import crossings, load_waves, pwl  # noqa: E402
 
 T_CK = 1e-9
@@ -103,7 +102,7 @@ def main():
     try:
         c = corner(a.corner)
         text, edges = deck(c)
-        folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build/work/dff_timing" / c["name"]
+        folder = workdir("dff_timing", c["name"])
         run_ngspice(text, folder, "dff")
         figs = analyse(load_waves(folder / "dff.txt"), edges, c["vdd"])
     except (BenchError, OSError, ValueError) as e:

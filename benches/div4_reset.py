@@ -9,14 +9,13 @@ Usage: python3 benches/div4_reset.py [--corner tt|ss|ff|ss_cold]
 Prints div4_reset_failures (0 when every release gives the known phase) and exits 1 if not 0.
 """
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import ROOT, BenchError, cells_netlist, corner, header, run_ngspice  # noqa: E402
+from common import ROOT, BenchError, cells_netlist, corner, header, run_ngspice, workdir  # noqa: E402
 from dr1_deser import crossings, load_waves  # noqa: E402
 
 T_CK = 1e-9
@@ -78,7 +77,7 @@ def main():
     a = ap.parse_args()
     try:
         c = corner(a.corner)
-        folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build/work/div4_reset" / c["name"]
+        folder = workdir("div4_reset", c["name"])
         run_ngspice(deck(c), folder, "div4")
         fails, d_r, d_f = analyse(load_waves(folder / "div4.txt"), c["vdd"])
     except (BenchError, OSError, ValueError, IndexError) as e:

@@ -20,14 +20,13 @@ Prints name = value lines, ending with dr1_bit_errors and dr1_bits_compared; exi
 errors, 2 on a failed run or an unknown corner.
 """
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import ROOT, BenchError, cells_netlist, corner, header, run_ngspice  # noqa: E402
+from common import ROOT, BenchError, cells_netlist, corner, header, run_ngspice, workdir  # noqa: E402
 from stimulus import prbs7  # noqa: E402
 
 CELLS = [ROOT / "circuits" / f for f in ("dff.spice", "clkbuf.spice", "div4.spice", "deser4.spice")]
@@ -327,7 +326,7 @@ def main():
     except BenchError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build/work/dr1" / c["name"]
+    folder = workdir("dr1", c["name"])
     try:
         figs, errors, compared = run_dr1(c, folder)
     except (BenchError, OSError, ValueError, IndexError) as e:
