@@ -24,9 +24,10 @@ calibration, tap training, sequencer) and the real-number model on which it trai
 
 ## Results
 
-Run: a clean clone of commit a82e70e, `bash .ci/run` with an empty HOME, 2026-12-19: verdict
-SIGNOFF OPEN (every failing item is on the pending list), the project's tests 12 passed, 20.6
-minutes on 8 cores. "On the schematic": nothing is drawn or extracted yet. The table is signoff's
+Run: a clean clone of commit f9584dc, `bash .ci/run` with an empty HOME, 2026-12-20: verdict
+SIGNOFF OPEN (every failing item is on the pending list), the project's tests 12 passed, 23.6
+minutes on 8 cores (an earlier clean-clone run of a82e70e, same circuits and benches, gave the same
+figures in 20.6 minutes; the eye plots are drawn from that earlier run). "On the schematic": nothing is drawn or extracted yet. The table is signoff's
 own (build/signoff/lane/spec/table.md of that run), copied here:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
