@@ -16,9 +16,17 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 LIMITS = ROOT / "signoff/lane.limits.toml"
-# Extra corners of the project's own (not signoff rows): cold slow parts at low supply (second review, case 1).
-EXTRA_CORNERS = {"ss_cold": {"name": "ss_cold", "process": "ss", "vdd": 1.14, "temp": -20,
-                             "res": "wcs", "cap": "wcs", "hbt": "wcs"}}
+# Extra corners of the project's own (not signoff rows), the crossings that the specification's
+# ranges allow (1.14..1.26 V, -20..105 C, passives on either side of the transistors):
+#   ss_cold   slow parts at low supply and cold (second review, case 1)
+#   ff_hot_lv fast parts, hot, at low supply
+#   ss_pbcs   slow transistors with fast passives; ff_pwcs fast transistors with slow passives
+EXTRA_CORNERS = {
+    "ss_cold": {"name": "ss_cold", "process": "ss", "vdd": 1.14, "temp": -20, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "ff_hot_lv": {"name": "ff_hot_lv", "process": "ff", "vdd": 1.14, "temp": 105, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "ss_pbcs": {"name": "ss_pbcs", "process": "ss", "vdd": 1.14, "temp": 105, "res": "bcs", "cap": "bcs", "hbt": "wcs"},
+    "ff_pwcs": {"name": "ff_pwcs", "process": "ff", "vdd": 1.26, "temp": -20, "res": "wcs", "cap": "wcs", "hbt": "bcs"},
+}
 
 
 class BenchError(Exception):
