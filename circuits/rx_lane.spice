@@ -6,12 +6,12 @@
 *   vdda: rx_term bias and CTLE; vdds: both speculative pairs; vddc: clock buffer;
 *   vddd: divider and both deserialisers.
 *
-* Port order: pads, zeroing, bench clocks, reset, calibration controls, slicer trims
-* (even P, even M, odd P, odd M; MSB first), tap code (MSB first), outputs, supplies.
-.subckt rx_lane padp padn zero cki ckbi rstb fsel_en fsel
+* Port order: pads, zeroing, bench clocks, reset, slicer trims (even P, even M, odd P, odd M;
+* MSB first), the tap code's thermometer lines from the logic (tapt15..tapt1), outputs, supplies.
+.subckt rx_lane padp padn zero cki ckbi rstb
 + tep5 tep4 tep3 tep2 tep1 tep0 tem5 tem4 tem3 tem2 tem1 tem0
 + top5 top4 top3 top2 top1 top0 tom5 tom4 tom3 tom2 tom1 tom0
-+ tap3 tap2 tap1 tap0
++ tapt15 tapt14 tapt13 tapt12 tapt11 tapt10 tapt9 tapt8 tapt7 tapt6 tapt5 tapt4 tapt3 tapt2 tapt1
 + de3 de2 de1 de0 do3 do2 do1 do0 ck250
 + vdda vdds vddc vddd vss
 
@@ -31,12 +31,14 @@ xdiv ck rstb ck250 vddd vss div4
 cw_ck250 ck250 vss 20f  $ divider to both deserialisers and the logic, ~100 um
 
 * --- half-rate loop-unrolled DFE: even half samples on ck, odd half on ckb ---
-xpe sp sn ck ckb dmux_o fsel_en fsel tep5 tep4 tep3 tep2 tep1 tep0 tem5 tem4 tem3 tem2 tem1 tem0
-+ tap3 tap2 tap1 tap0 d_e dmux_e vdds vss specpair
-xpo sp sn ckb ck dmux_e fsel_en fsel top5 top4 top3 top2 top1 top0 tom5 tom4 tom3 tom2 tom1 tom0
-+ tap3 tap2 tap1 tap0 d_o dmux_o vdds vss specpair
-cw_dmux_e dmux_e vss 10f  $ even pair's select output to the odd pair's select, ~50 um (the DFE loop)
+xpe sp sn ck ckb dmux_o dmuxb_o tapt15 tapt14 tapt13 tapt12 tapt11 tapt10 tapt9 tapt8 tapt7 tapt6 tapt5 tapt4 tapt3 tapt2 tapt1
++ tep5 tep4 tep3 tep2 tep1 tep0 tem5 tem4 tem3 tem2 tem1 tem0 d_e dmux_e dmuxb_e vdds vss specpair
+xpo sp sn ckb ck dmux_e dmuxb_e tapt15 tapt14 tapt13 tapt12 tapt11 tapt10 tapt9 tapt8 tapt7 tapt6 tapt5 tapt4 tapt3 tapt2 tapt1
++ top5 top4 top3 top2 top1 top0 tom5 tom4 tom3 tom2 tom1 tom0 d_o dmux_o dmuxb_o vdds vss specpair
+cw_dmux_e dmux_e vss 10f  $ even pair's latch outputs to the odd pair's select devices, ~50 um (the DFE loop)
+cw_dmuxb_e dmuxb_e vss 10f
 cw_dmux_o dmux_o vss 10f
+cw_dmuxb_o dmuxb_o vss 10f
 cw_d_e d_e vss 10f        $ retimed decision to its deserialiser, ~50 um
 cw_d_o d_o vss 10f
 
@@ -54,10 +56,19 @@ cw_do0 do0 vss 10f
 
 * --- control nets from the logic (static during data), ~100 um each ---
 cw_zero zero vss 20f
-cw_fsel_en fsel_en vss 20f
-cw_fsel fsel vss 20f
-cw_tap3 tap3 vss 20f
-cw_tap2 tap2 vss 20f
-cw_tap1 tap1 vss 20f
-cw_tap0 tap0 vss 20f
+cw_tapt15 tapt15 vss 20f
+cw_tapt14 tapt14 vss 20f
+cw_tapt13 tapt13 vss 20f
+cw_tapt12 tapt12 vss 20f
+cw_tapt11 tapt11 vss 20f
+cw_tapt10 tapt10 vss 20f
+cw_tapt9 tapt9 vss 20f
+cw_tapt8 tapt8 vss 20f
+cw_tapt7 tapt7 vss 20f
+cw_tapt6 tapt6 vss 20f
+cw_tapt5 tapt5 vss 20f
+cw_tapt4 tapt4 vss 20f
+cw_tapt3 tapt3 vss 20f
+cw_tapt2 tapt2 vss 20f
+cw_tapt1 tapt1 vss 20f
 .ends rx_lane

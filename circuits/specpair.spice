@@ -1,37 +1,33 @@
 * specpair: one half of the loop-unrolled DFE (the architecture, Blocks: specpair).
-* Two StrongARM slicers sample sp/sn on the rising edge of clk: P with its threshold at +h1
-* (tsgn tied high), M at -h1 (tsgn tied low); each has its own 6-bit offset trim and both share
-* the 4-bit tap code. The latch takes the decision of the selected slicer: dmux = sel ? P : M,
-* where sel is the other half's dmux (the previous bit): that is the DFE loop. fsel_en = 1 forces
-* the select to fsel so that calibration sees one slicer. dmux is held until this half fires
-* again; a flip-flop retimes it to d on the rising edge of clkb delayed inside by two inverters
-* (56 ps at tt, 70 ps at ss; gates like the loop's, DR-8's replica-delayed clkb), so the flop takes
-* dmux ~0.6 ns after the sampling edge, well after the loop's 0.37..0.40 ns at ss, and d is valid a
-* full clk period.
+* Two StrongARM slicers sample inp/inn on the rising edge of clk: P with its threshold at +h1 (its
+* tap devices on the raising side, ta, wired to the thermometer code; the lowering side held off),
+* M at -h1 (the reverse). Each has its own 6-bit offset trim; both share the tap code.
+* The selecting latch takes the decision of the selected slicer: dmux = selq ? P : M, where
+* selq/selqb are the other half's dmux/dmuxb (the previous bit), straight on the select devices:
+* no gate in the DFE loop (the first-cut review, FC-1). Calibration reaches one slicer outside the
+* loop by parking the other slicer's trim at an end of its range (the project's contracts page).
+* dmux holds until this half fires again; a flip-flop retimes it to d on this pair's own next
+* rising clk, where the decision has settled for a whole period less the loop time.
 * Polarity: inp above inn by more than the selected slicer's threshold gives dmux = 1.
-* Needs strongarm, srlatch and mux2 (their own files).
-.subckt specpair inp inn clk clkb sel fsel_en fsel trimp5 trimp4 trimp3 trimp2 trimp1 trimp0
-+ trimm5 trimm4 trimm3 trimm2 trimm1 trimm0 tap3 tap2 tap1 tap0 d dmux vdd vss
+* Needs strongarm and srlatch (their own files).
+.subckt specpair inp inn clk clkb selq selqb
++ tapt15 tapt14 tapt13 tapt12 tapt11 tapt10 tapt9 tapt8 tapt7 tapt6 tapt5 tapt4 tapt3 tapt2 tapt1
++ trimp5 trimp4 trimp3 trimp2 trimp1 trimp0 trimm5 trimm4 trimm3 trimm2 trimm1 trimm0
++ d dmux dmuxb vdd vss
 * the two speculative slicers on the same inputs and clock
-XSP inp inn clk trimp5 trimp4 trimp3 trimp2 trimp1 trimp0 tap3 tap2 tap1 tap0 vdd sap san vdd vss strongarm
-XSM inp inn clk trimm5 trimm4 trimm3 trimm2 trimm1 trimm0 tap3 tap2 tap1 tap0 vss sam smn vdd vss strongarm
-* select: the other half's decision, or fsel when forced. It settles ~500 ps before this half's
-* slicers resolve, so it is not in the loop's critical path.
-XMS fsel sel fsel_en seli vdd vss mux2
-XISL seli selib vdd vss specpair_inv
-* the selecting latch: dmux = seli ? P : M, held for a clk period
-XL san sap smn sam seli selib dmux dmuxb vdd vss srlatch
-* retime clock: clkb through two inverters
-XID1 clkb ckd1 vdd vss specpair_inv
-XID2 ckd1 ckd vdd vss specpair_inv
-XFF dmux ckd d vdd vss specpair_rtff
+XSP inp inn clk trimp5 trimp4 trimp3 trimp2 trimp1 trimp0
++ tapt15 tapt14 tapt13 tapt12 tapt11 tapt10 tapt9 tapt8 tapt7 tapt6 tapt5 tapt4 tapt3 tapt2 tapt1
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ sap san vdd vss strongarm
+XSM inp inn clk trimm5 trimm4 trimm3 trimm2 trimm1 trimm0
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ tapt15 tapt14 tapt13 tapt12 tapt11 tapt10 tapt9 tapt8 tapt7 tapt6 tapt5 tapt4 tapt3 tapt2 tapt1
++ sam smn vdd vss strongarm
+* the selecting latch: dmux = selq ? P : M, held for a clk period
+XL san sap smn sam selq selqb dmux dmuxb vdd vss srlatch
+* retime on this pair's own next rising clk
+XFF dmux clk d vdd vss specpair_rtff
 .ends specpair
-
-* specpair_inv: minimum inverter (0.6u/0.3u)
-.subckt specpair_inv a y vdd vss
-XMP y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMN y a vss vss sg13_lv_nmos w=0.3u l=0.13u
-.ends specpair_inv
 
 * specpair_rtff: static master-slave flip-flop, rising edge of ck, q = d. Transmission gates
 * with local clock inverters; every storage node has a keeper, so q holds for any clock stop.

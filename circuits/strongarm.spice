@@ -3,23 +3,25 @@
 * while clk is low, evaluates while clk is high. inp above inn by more than the threshold: outn
 * falls (a 1); otherwise outp falls.
 *
-* Threshold = offset trim + tsgn-signed tap, both made the same way: extra current drawn from one
+* Threshold = offset trim + the tap of the wired side, both made the same way: extra current drawn from one
 * integration node (x1 under inp, x2 under inn) during evaluation. More current on x2 raises the
 * threshold (inp must be higher to win).
 *  - trim: 64 mirror-biased current units on their own clocked footer ys, steered in binary-weighted
 *    groups by the code bits: x2 carries code units, x1 carries 64 - code, so the shift is
 *    proportional to code - 32 (offset binary, code 32 = none) and the total current and the load on
 *    each x node do not depend on the code (the design note on the slicer's trim).
-*  - tap: 15 thermometer devices per side on a clocked footer xa, gated by the decoded code and
-*    tsgn (side 2 when tsgn = 1: threshold +h1; side 1 when tsgn = 0: -h1). Each device has its own
-*    line so that its size can undo the pair's threshold law; in this first cut all are 0.15u/0.25u
-*    (the per-device weights wait for a tap bench precise to a fraction of a mV, see the datasheet).
-*    The unused side's devices are off by their gates: with the side chosen by a source switch, its
-*    floating node loaded x and moved (P+M)/2 by 50 mV at code 15.
+*  - tap: 15 thermometer devices per side on a clocked footer xa, gated straight by the code's
+*    thermometer lines (the logic decodes the 4-bit tap code, FC-6): the ta side sits on x2 (under
+*    inn) and raises the threshold (+h1, the P slicer), the tb side sits on x1 and lowers it (-h1, the
+*    M slicer). The pair wires one side to the code and ties the other side's gates low, so both x
+*    nodes carry the same devices and the same capacitance (a side chosen by a source switch left a
+*    floating node on x that moved (P+M)/2 by 50 mV at code 15).
 *
-* Ports (buses MSB first): inp inn clk trim5..trim0 tap3..tap0 tsgn outp outn vdd vss
-.subckt strongarm inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 tap3 tap2 tap1 tap0 tsgn outp outn
-+ vdd vss
+* Ports (buses MSB first): inp inn clk trim5..trim0 ta15..ta1 tb15..tb1 outp outn vdd vss
+.subckt strongarm inp inn clk trim5 trim4 trim3 trim2 trim1 trim0
++ ta15 ta14 ta13 ta12 ta11 ta10 ta9 ta8 ta7 ta6 ta5 ta4 ta3 ta2 ta1
++ tb15 tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1
++ outp outn vdd vss
 * --- core ---
 * tail switch: 8u so the tail falls within ~20 ps of clk and the pair, not the switch, sets the current
 XMT tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=6
@@ -86,120 +88,45 @@ XMSD x2 vss cs_f vss sg13_lv_nmos w=0.15u l=0.13u
 XMTF cs_f vb ys vss sg13_lv_nmos w=0.15u l=0.3u m=1
 *
 * --- speculative tap ---
-* thermometer decode, static (minimum gates): tb_k = not(code >= k). With h_q = (tap[3:2] >= q)
-* and u_r = (tap[1:0] >= r): code >= 4q+r is h_(q+1) or (h_q and u_r)
-Xi5 tsgn tsgnb vdd vss sa_inv
-Xu1 tap1 tap0 ub1 vdd vss sa_nor2
-Xu3 tap1 tap0 ub3 vdd vss sa_nand2
-Xu1i ub1 u1 vdd vss sa_inv
-Xu3i ub3 u3 vdd vss sa_inv
-Xh1 tap3 tap2 hb1 vdd vss sa_nor2
-Xh2 tap3 hb2 vdd vss sa_inv
-Xh3 tap3 tap2 hb3 vdd vss sa_nand2
-Xh1i hb1 h1 vdd vss sa_inv
-Xh3i hb3 h3 vdd vss sa_inv
-Xt1 h1 u1 tb1 vdd vss sa_nor2
-Xt2 h1 tap1 tb2 vdd vss sa_nor2
-Xt3 h1 u3 tb3 vdd vss sa_nor2
-Xt5 h1 u1 tap3 tb5 vdd vss sa_aoi21
-Xt6 h1 tap1 tap3 tb6 vdd vss sa_aoi21
-Xt7 h1 u3 tap3 tb7 vdd vss sa_aoi21
-Xt9 tap3 u1 h3 tb9 vdd vss sa_aoi21
-Xt10 tap3 tap1 h3 tb10 vdd vss sa_aoi21
-Xt11 tap3 u3 h3 tb11 vdd vss sa_aoi21
-Xt13 h3 u1 tb13 vdd vss sa_nand2
-Xt14 h3 tap1 tb14 vdd vss sa_nand2
-Xt15 h3 u3 tb15 vdd vss sa_nand2
 * clocked footer of the tap devices: 4u carries ~0.4 mA at code 15 with a small drop
 XMFA xa clk vss vss sg13_lv_nmos w=4u l=0.13u ng=4
-* tap device k on each side, gate = (code >= k) and the side; 0.15u/0.25u: ~10 mV a step at ss
+* tap device k on each side, gate = thermometer line k of its side; 0.15u/0.25u: ~10 mV a step at ss
 * (0.28u gave 146 mV at code 15, below the 150 mV row). Device 1 is 0.15u/0.50u: with all equal
 * the first step was ~20 mV at ss in two runs (the first current from zero moves the threshold most)
-Xg2_1 tb1 tsgnb g2_1 vdd vss sa_nor2
-Xg1_1 tb1 tsgn g1_1 vdd vss sa_nor2
-XMH2_1 x2 g2_1 xa vss sg13_lv_nmos w=0.15u l=0.50u
-XMH1_1 x1 g1_1 xa vss sg13_lv_nmos w=0.15u l=0.50u
-Xg2_2 tb2 tsgnb g2_2 vdd vss sa_nor2
-Xg1_2 tb2 tsgn g1_2 vdd vss sa_nor2
-XMH2_2 x2 g2_2 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_2 x1 g1_2 xa vss sg13_lv_nmos w=0.15u l=0.25u
-Xg2_3 tb3 tsgnb g2_3 vdd vss sa_nor2
-Xg1_3 tb3 tsgn g1_3 vdd vss sa_nor2
-XMH2_3 x2 g2_3 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_3 x1 g1_3 xa vss sg13_lv_nmos w=0.15u l=0.25u
-Xg2_4 hb1 tsgnb g2_4 vdd vss sa_nor2
-Xg1_4 hb1 tsgn g1_4 vdd vss sa_nor2
-XMH2_4 x2 g2_4 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_4 x1 g1_4 xa vss sg13_lv_nmos w=0.15u l=0.25u
-Xg2_5 tb5 tsgnb g2_5 vdd vss sa_nor2
-Xg1_5 tb5 tsgn g1_5 vdd vss sa_nor2
-XMH2_5 x2 g2_5 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_5 x1 g1_5 xa vss sg13_lv_nmos w=0.15u l=0.25u
-Xg2_6 tb6 tsgnb g2_6 vdd vss sa_nor2
-Xg1_6 tb6 tsgn g1_6 vdd vss sa_nor2
-XMH2_6 x2 g2_6 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_6 x1 g1_6 xa vss sg13_lv_nmos w=0.15u l=0.25u
-Xg2_7 tb7 tsgnb g2_7 vdd vss sa_nor2
-Xg1_7 tb7 tsgn g1_7 vdd vss sa_nor2
-XMH2_7 x2 g2_7 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_7 x1 g1_7 xa vss sg13_lv_nmos w=0.15u l=0.25u
-Xg2_8 hb2 tsgnb g2_8 vdd vss sa_nor2
-Xg1_8 hb2 tsgn g1_8 vdd vss sa_nor2
-XMH2_8 x2 g2_8 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_8 x1 g1_8 xa vss sg13_lv_nmos w=0.15u l=0.25u
-Xg2_9 tb9 tsgnb g2_9 vdd vss sa_nor2
-Xg1_9 tb9 tsgn g1_9 vdd vss sa_nor2
-XMH2_9 x2 g2_9 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_9 x1 g1_9 xa vss sg13_lv_nmos w=0.15u l=0.25u
-Xg2_10 tb10 tsgnb g2_10 vdd vss sa_nor2
-Xg1_10 tb10 tsgn g1_10 vdd vss sa_nor2
-XMH2_10 x2 g2_10 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_10 x1 g1_10 xa vss sg13_lv_nmos w=0.15u l=0.25u
-Xg2_11 tb11 tsgnb g2_11 vdd vss sa_nor2
-Xg1_11 tb11 tsgn g1_11 vdd vss sa_nor2
-XMH2_11 x2 g2_11 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_11 x1 g1_11 xa vss sg13_lv_nmos w=0.15u l=0.25u
-Xg2_12 hb3 tsgnb g2_12 vdd vss sa_nor2
-Xg1_12 hb3 tsgn g1_12 vdd vss sa_nor2
-XMH2_12 x2 g2_12 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_12 x1 g1_12 xa vss sg13_lv_nmos w=0.15u l=0.25u
-Xg2_13 tb13 tsgnb g2_13 vdd vss sa_nor2
-Xg1_13 tb13 tsgn g1_13 vdd vss sa_nor2
-XMH2_13 x2 g2_13 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_13 x1 g1_13 xa vss sg13_lv_nmos w=0.15u l=0.25u
-Xg2_14 tb14 tsgnb g2_14 vdd vss sa_nor2
-Xg1_14 tb14 tsgn g1_14 vdd vss sa_nor2
-XMH2_14 x2 g2_14 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_14 x1 g1_14 xa vss sg13_lv_nmos w=0.15u l=0.25u
-Xg2_15 tb15 tsgnb g2_15 vdd vss sa_nor2
-Xg1_15 tb15 tsgn g1_15 vdd vss sa_nor2
-XMH2_15 x2 g2_15 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_15 x1 g1_15 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH2_1 x2 ta1 xa vss sg13_lv_nmos w=0.15u l=0.50u
+XMH1_1 x1 tb1 xa vss sg13_lv_nmos w=0.15u l=0.50u
+XMH2_2 x2 ta2 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH1_2 x1 tb2 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH2_3 x2 ta3 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH1_3 x1 tb3 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH2_4 x2 ta4 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH1_4 x1 tb4 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH2_5 x2 ta5 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH1_5 x1 tb5 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH2_6 x2 ta6 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH1_6 x1 tb6 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH2_7 x2 ta7 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH1_7 x1 tb7 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH2_8 x2 ta8 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH1_8 x1 tb8 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH2_9 x2 ta9 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH1_9 x1 tb9 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH2_10 x2 ta10 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH1_10 x1 tb10 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH2_11 x2 ta11 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH1_11 x1 tb11 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH2_12 x2 ta12 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH1_12 x1 tb12 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH2_13 x2 ta13 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH1_13 x1 tb13 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH2_14 x2 ta14 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH1_14 x1 tb14 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH2_15 x2 ta15 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH1_15 x1 tb15 xa vss sg13_lv_nmos w=0.15u l=0.25u
 .ends strongarm
 
-* --- static gates of the decoder (minimum sizes: they only switch when a code is written) ---
+* --- the trim bits' local inverters (minimum sizes: they switch only when a code is written) ---
 .subckt sa_inv a y vdd vss
 XMP y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMN y a vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends sa_inv
-.subckt sa_nand2 a b y vdd vss
-XMPA y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMPB y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMNA y a n1 vss sg13_lv_nmos w=0.15u l=0.13u
-XMNB n1 b vss vss sg13_lv_nmos w=0.15u l=0.13u
-.ends sa_nand2
-.subckt sa_nor2 a b y vdd vss
-XMPA n1 a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMPB y b n1 vdd sg13_lv_pmos w=0.3u l=0.13u
-XMNA y a vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMNB y b vss vss sg13_lv_nmos w=0.15u l=0.13u
-.ends sa_nor2
-* y = not((a and b) or c)
-.subckt sa_aoi21 a b c y vdd vss
-XMPA n1 a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMPB n1 b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMPC y c n1 vdd sg13_lv_pmos w=0.3u l=0.13u
-XMNA y a n2 vss sg13_lv_nmos w=0.15u l=0.13u
-XMNB n2 b vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMNC y c vss vss sg13_lv_nmos w=0.15u l=0.13u
-.ends sa_aoi21

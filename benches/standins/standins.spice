@@ -77,19 +77,20 @@ xq1 n1 ckl q1 vdd vss sb_ff
 xq0 n0 ckl q0 vdd vss sb_ff
 .ends deser4
 
-* speculative pair: thresholds +h1 (P) and -h1 (M) from the tap code (11 mV a step), trim 2 mV a step
-.subckt specpair inp inn clk clkb sel fsel_en fsel trimp5 trimp4 trimp3 trimp2 trimp1 trimp0
-+ trimm5 trimm4 trimm3 trimm2 trimm1 trimm0 tap3 tap2 tap1 tap0 d dmux vdd vss
-btap h1 vss v = 0.011*((v(tap3,vss)>0.6)*8 + (v(tap2,vss)>0.6)*4 + (v(tap1,vss)>0.6)*2 + (v(tap0,vss)>0.6))
+* speculative pair: thresholds +h1 (P) and -h1 (M) from the thermometer tap code (11 mV a step),
+* trim 2 mV a step; dmux = selq ? P : M, retimed on the next rising clk
+.subckt specpair inp inn clk clkb selq selqb tapt15 tapt14 tapt13 tapt12 tapt11 tapt10 tapt9 tapt8 tapt7 tapt6 tapt5 tapt4 tapt3 tapt2 tapt1
++ trimp5 trimp4 trimp3 trimp2 trimp1 trimp0 trimm5 trimm4 trimm3 trimm2 trimm1 trimm0 d dmux dmuxb vdd vss
+btap h1 vss v = 0.011*((v(tapt1,vss)>0.6) + (v(tapt2,vss)>0.6) + (v(tapt3,vss)>0.6) + (v(tapt4,vss)>0.6) + (v(tapt5,vss)>0.6) + (v(tapt6,vss)>0.6) + (v(tapt7,vss)>0.6) + (v(tapt8,vss)>0.6) + (v(tapt9,vss)>0.6) + (v(tapt10,vss)>0.6) + (v(tapt11,vss)>0.6) + (v(tapt12,vss)>0.6) + (v(tapt13,vss)>0.6) + (v(tapt14,vss)>0.6) + (v(tapt15,vss)>0.6))
 btp tp vss v = 0.002*((v(trimp5,vss)>0.6)*32 + (v(trimp4,vss)>0.6)*16 + (v(trimp3,vss)>0.6)*8 + (v(trimp2,vss)>0.6)*4 + (v(trimp1,vss)>0.6)*2 + (v(trimp0,vss)>0.6) - 32)
 btm tm vss v = 0.002*((v(trimm5,vss)>0.6)*32 + (v(trimm4,vss)>0.6)*16 + (v(trimm3,vss)>0.6)*8 + (v(trimm2,vss)>0.6)*4 + (v(trimm1,vss)>0.6)*2 + (v(trimm0,vss)>0.6) - 32)
 bcp cp vss v = v(inp,inn) - v(h1,vss) - v(tp,vss) > 0 ? v(vdd,vss) : 0
 bcm cm vss v = v(inp,inn) + v(h1,vss) - v(tm,vss) > 0 ? v(vdd,vss) : 0
 xp cp clk p vdd vss sb_ff
 xm cm clk m vdd vss sb_ff
-bs s vss v = v(fsel_en,vss) > 0.6 ? v(fsel,vss) : v(sel,vss)
-bmx mx vss v = v(s,vss) > 0.6 ? v(p,vss) : v(m,vss)
+bmx mx vss v = v(selq,vss) > 0.6 ? v(p,vss) : v(m,vss)
 rdl mx dmux 10k
 cdl dmux vss 10f
-xrt dmux clkb d vdd vss sb_ff
+bdb dmuxb vss v = v(vdd,vss) - v(dmux,vss)
+xrt dmux clk d vdd vss sb_ff
 .ends specpair
