@@ -5,7 +5,7 @@ CORNER ?= tt
 BITS ?= 220
 export OMP_NUM_THREADS := 1
 
-.PHONY: build help lane lane-signoff model test unit dr1 dr5 cold timing signoff plots clean
+.PHONY: build help lane lane-signoff model test unit dr1 dr1-faults dr5 cold timing signoff plots clean logic
 
 help:
 	@echo "make lane [CORNER=tt|ss|ff|ss_cold] [BITS=300]  the transistor lane: PRBS7 through the channel, figures"
@@ -13,9 +13,11 @@ help:
 	@echo "make test                 the project's own tests (bench functions, bad input, DR-1 at tt)"
 	@echo "make signoff              signoff run on every configuration in signoff/ (as CI does)"
 	@echo "make dr1 [CORNER=...]     divider and both deserialisers with a split PRBS7 (DR-1)"
+	@echo "make dr1-faults [CORNER=...]  the DR-1 bench on copies with its deliberate test bugs (must fail)"
 	@echo "make dr5                  the lane at tt with 50 ps added to the bench clocks (DR-5)"
 	@echo "make cold                 the lane at slow parts, 1.14 V, -20 C (second review, case 1)"
 	@echo "make timing [CORNER=...]  times each bench at one corner (DR-10)"
+	@echo "make logic                the logic bench (rx_core on the model, every case) and the reset test"
 	@echo "make plots                regenerates the committed PNG plots"
 
 # The main job: the whole lane at one corner, a progress line per stage on stderr, figures on stdout.
@@ -35,6 +37,15 @@ unit:
 dr1:
 	$(PYTHON) benches/dr1_deser.py --corner $(CORNER)
 
+# DR-1's deliberate test bugs (tests/cases/dr1_*.patch), each on a copy under build/dr1_faults:
+# the bench must fail on each with exit 1 (errors or a missed margin), never pass or crash.
+dr1-faults:
+	@set -e; for p in tests/cases/dr1_*.patch; do n=$$(basename $$p .patch); d=build/dr1_faults/$$n; \
+	  rm -rf $$d; mkdir -p $$d/signoff; cp -r benches circuits $$d/; cp signoff/lane.limits.toml $$d/signoff/; \
+	  patch -s -p1 -d $$d < $$p; rc=0; $(PYTHON) $$d/benches/dr1_deser.py --corner $(CORNER) > $$d/out.txt 2>&1 || rc=$$?; \
+	  grep -E "^dr1_(bit_errors|bits_compared|margin_misses)|margin_ps.*under" $$d/out.txt | sed "s#^#$$n: #"; \
+	  if [ $$rc -ne 1 ]; then echo "$$n: bench exit $$rc, not 1: not caught"; exit 1; fi; echo "$$n: caught"; done
+
 dr5:
 	$(PYTHON) benches/lane.py --corner tt --cki-skew-ps 50
 
@@ -49,8 +60,34 @@ timing:
 
 test: unit
 
-# Nothing is compiled yet but the benches: byte-compile them and read the configuration.
-build:
+# Verilator binaries: the model with rx_core (lane_tb, for the model and lane benches) and the
+# logic bench (logic_tb); objects under build/verilator/<bench>/. Packages first, in use order.
+MODEL_SV := $(addprefix model/,rxm_params.sv rxm_prbs7.sv rxm_channel.sv rxm_term.sv rxm_ctle.sv \
+	rxm_slicer.sv rxm_eye.sv rxm_ber.sv rxm_lane.sv rxm_clocks.sv rxm_div4.sv rxm_deser4.sv \
+	rxm_specpair.sv rx_model.sv)
+RTL_SV := $(sort $(wildcard rtl/*.sv))
+VFLAGS := --binary --timing --timescale 1ps/1ps -Wno-TIMESCALEMOD -Wno-fatal -j 1 \
+	-MAKEFLAGS "OPT_SLOW=-O1 OPT_FAST=-O2"
+
+build/verilator/lane_tb/lane_tb: $(MODEL_SV) $(RTL_SV) tb/lane_tb.sv
+	@mkdir -p $(@D)
+	verilator $(VFLAGS) -Mdir $(@D) --top-module lane_tb -o lane_tb $^
+
+build/verilator/logic_tb/logic_tb: $(MODEL_SV) $(RTL_SV) tb/logic_tb.sv
+	@mkdir -p $(@D)
+	verilator $(VFLAGS) -Mdir $(@D) --top-module logic_tb -o logic_tb $^
+
+# The logic's reset test in Icarus (4-state): every rx_core output known after reset.
+build/icarus/reset_tb.vvp: $(RTL_SV) tb/reset_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# The logic bench as signoff runs it (no corners): every case of logic_tb, then the reset test.
+logic: build/verilator/logic_tb/logic_tb build/icarus/reset_tb.vvp
+	$(PYTHON) benches/logic.py
+
+# Byte-compile the benches, build the Verilator binaries and read the configuration.
+build: build/verilator/lane_tb/lane_tb build/verilator/logic_tb/logic_tb build/icarus/reset_tb.vvp
 	$(PYTHON) -m py_compile benches/*.py
 	signoff validate signoff/lane.toml
 

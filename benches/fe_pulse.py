@@ -1,9 +1,10 @@
 """Front-end development bench: rx_term + ctle at one corner, loaded as in the lane.
 
-Prints the bias point (vcm, CM at sp/sn, supply current and power), the CTLE's small-signal
-response (DC gain, gain at 1 GHz, peak and its frequency; from inp-inn to sp-sn), the output
-noise, and the pulse response at sp-sn fitted from a PRBS7 run through the 14 dB channel
-(cursor, h-1, h1, h2, h3 in mV, 800 mVppd launch).
+Prints the bias point (vcm, CM at sp/sn, the StrongARM input device's threshold and overdrive at
+that CM, supply current and power), the CTLE's small-signal response (DC gain, gain at 1 GHz,
+peak and its frequency; from inp-inn to sp-sn), the output noise, and the pulse response at
+sp-sn fitted from a PRBS7 run through the 14 dB channel (cursor, h-1, h1, h2, h3 in mV, 800 mVppd
+launch).
 
   python3 benches/fe_pulse.py CORNER [--chan FILE:SUBCKT] [--bits N]
 
@@ -55,10 +56,19 @@ Rsp ap ap2 50
 Rsn an an2 50
 Ccp ap2 padp 1u
 Ccn an2 padn 1u
+* the StrongARM's input device (6u/0.13u, 4 fingers) at the CTLE's output CM: gate at (sp+sn)/2
+* through an ideal follower (no load on sp/sn), source at vss (tail switch on), drain at vdd/2;
+* CM less its threshold is the slicer pair's overdrive (the architecture, ctle row: >= 0.25 V)
+Ecmg cmg 0 vol='(v(sp)+v(sn))/2'
+Vdod dod 0 {vdd/2}
+XMod dod cmg 0 0 sg13_lv_nmos w=6u l=0.13u ng=4
 .control
 op
 let vcm = (v(inp)+v(inn))/2
 let cmout = (v(sp)+v(sn))/2
+let sa_vth = @n.xmod.nsg13_lv_nmos[vth]
+let sa_overdrive = cmout - sa_vth
+print sa_vth sa_overdrive
 let idd = -i(vdd)
 let pwr = idd*{vdd}
 let pwr_ctle_mw = -i(vdd)*{vdd}*1000
@@ -177,7 +187,7 @@ def main():
         if not a.no_ac:
             v, log = small_signal(c, folder, **kw)
             for line in log.splitlines():
-                if "=" in line and any(k in line for k in ("vcm", "cmout", "idd", "pwr_", "@n", "onoise_total", "gain", "f_pk_ghz", "onz_1g", "inz_1g", "fe_1g", "term_in")):
+                if "=" in line and any(k in line for k in ("vcm", "cmout", "sa_vth", "sa_overdrive", "idd", "pwr_", "@n", "onoise_total", "gain", "f_pk_ghz", "onz_1g", "inz_1g", "fe_1g", "term_in")):
                     print(line.strip())
         if a.chan:
             bits, t0, raw = prbs_run(c, folder, a.chan, a.bits, **kw)

@@ -1,33 +1,36 @@
 #!/usr/bin/env python3
-"""The lane bench: a PRBS7 through driver, channel, pads and the whole transistor lane in ngspice.
+"""The lane bench: the characterisation and the model with the real logic, then the whole transistor
+lane on the codes the logic trained, PRBS7 through driver, channel and pads, in ngspice.
 
 Run by signoff as the command bench `lane` at each corner (tt, ss, ff), or by hand:
     python3 benches/lane.py --corner tt [--bits 300]
 
-Steps, each a separate ngspice run in the run folder:
- 1. front end: PRBS7 through driver, channel, rx_term and ctle (slicer pins as their load): the pulse
-    response at sp/sn is fitted by least squares at every phase of the UI. The phase that gives the
-    largest eye with h1 cancelled is the eye centre; h1 there sets the tap code.
- 2. clock only: the whole lane deck with the data line idle measures the ck and ckb crossings at the
-    speculative pairs' pins under the lane's real load (the architecture, Critical timing; DR-5).
- 3. lane: the whole deck with the PRBS7, the bench clocks delayed so that the midpoint of the two
-    halves' sampling instants (clock crossing at the pin plus the slicer's aperture) sits on the eye
+Steps (each ngspice run in the run folder; the model bench's steps 1-2 are the same functions):
+ 1. characterisation (benches/characterise.py): the blocks at this corner into the model's
+    parameter file, with a clock-only run of this lane deck (ck and ckb at the pairs' pins under
+    the lane's real load) and the slicer's aperture (the architecture, Critical timing; DR-5).
+ 2. the model (tb/lane_tb: rx_model and the real rx_core in Verilator) on that file: calibration
+    and tap training, the trained codes, the eye centre at sp-sn (as the signal reaches the pins:
+    the front end loaded by both pairs' measured pins, FC-5) and the model's eye.
+ 3. lane: the whole deck with the PRBS7, the trained trims on the four slicers, the tap code decoded
+    to tapt15..tapt1 as rx_core decodes it, the bench clocks delayed so that the midpoint of the two
+    halves' sampling instants (clock crossing at the pin plus the aperture) sits on the model's eye
     centre. The bits are read from de/do on the falling edge of ck250, as the logic captures them, in
     the contract's order (w8 = {do3,de3,...,do0,de0}, bit 0 oldest) and compared with those sent.
 
-Printed figures (`name = value`): bit_errors, bits_compared, eye_height_mv, eye_width_ui (eye
-conditioned on the previous bit at each half's actual sampling instant), energy_pj_per_bit (every
-lane supply), the per-group power, each half's phase error, the retime flop's setup and hold windows
-(DR-8), the sp/sn common mode at the sampling instants against the front end's operating point
-(DR-7), h1 at sp/sn (DR-11), the tap code and clock delay used.
-
-In this issue the codes are set by the bench (trims at 32, tap from the fitted h1) and not yet by
-the logic on the model; model_eye_error_pct is not printed until the model exists.
+Printed figures (`name = value`): every figure the model printed (train_done, codes, eye centre,
+model eye, error rates), then bit_errors, bits_compared, eye_height_mv, eye_width_ui (eye conditioned
+on the previous bit at each half's actual sampling instant), model_eye_error_pct, energy_pj_per_bit
+(every lane supply), the per-group power, each half's phase error, the DFE loop time seen (clk at the
+pin to dmux), the retime windows and their slack after the flop's own setup and hold, the sp/sn common
+mode at the sampling instants against the one the slicer tables were taken at (FC-5, DR-7), the
+kickback, h1 fitted on the lane run, and each stage's CPU seconds. Exits non-zero when training failed
+on the model, when the model or the lane finds no open eye, or when a figure is missing.
 """
 import argparse
 import math
-import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -46,9 +49,6 @@ T_RESET = 3e-9         # divider reset released here
 TSTEP, TMAX = 10e-12, 20e-12  # transient: the time-step control sets the steps, at most 20 ps
                               # (5 ps cost 3x the CPU; design note "Lane run: the transient's step limit")
 CKI_EDGE = 30e-12      # bench clock edges, 0-100 %
-TAP_STEP_MV = 11.0     # design step of the tap (the architecture, strongarm row), used when no table is given
-FE_TAIL_BITS = 40      # front-end run: bits left for the channel's latency (at most 30 bits searched)
-SLICER_PIN_C = 20e-15  # slicer pair pin load per node for the front-end run (two pairs; wire load is in rx_lane)
 _trapezoid = getattr(np, "trapezoid", None) or getattr(np, "trapz")
 BEHAVIOURAL = re.compile(r"^\s*[abefghisvw]\w*\s", re.I)
 
@@ -162,11 +162,19 @@ def code_lines(prefix, code, nbits):
     return [f"v{prefix}{k} {prefix}{k} 0 {'{vdd}' if (code >> k) & 1 else 0}" for k in range(nbits - 1, -1, -1)]
 
 
+def tapt_lines(tap):
+    """The tap code as rx_core decodes it: thermometer lines tapt15..tapt1, tapt[k] = (code >= k)."""
+    if not 0 <= tap <= 15:
+        raise common.BenchError(f"tap code {tap} is outside 0..15")
+    return [f"vtapt{k} tapt{k} 0 {'{vdd}' if tap >= k else 0}" for k in range(15, 0, -1)]
+
+
 def lane_instance():
-    ports = ["padp", "padn", "zero", "cki", "ckbi", "rstb", "fsel_en", "fsel"]
+    """rx_lane with the contract's ports (the project's contracts page, Ports)."""
+    ports = ["padp", "padn", "zero", "cki", "ckbi", "rstb"]
     for bus in ("tep", "tem", "top", "tom"):
         ports += [f"{bus}{k}" for k in range(5, -1, -1)]
-    ports += [f"tap{k}" for k in range(3, -1, -1)]
+    ports += [f"tapt{k}" for k in range(15, 0, -1)]
     ports += [f"de{k}" for k in range(3, -1, -1)] + [f"do{k}" for k in range(3, -1, -1)] + ["ck250"]
     ports += ["vdda", "vdds", "vddc", "vddd", "0"]
     return "xlane " + " ".join(ports) + " rx_lane"
@@ -186,14 +194,14 @@ def lane_deck(c, cells, bits, cki_delay, tap, trims, tstop, name):
     lines += [f"vcki cki 0 PULSE(0 {{vdd}} {cki_delay:.4e} {CKI_EDGE:.3e} {CKI_EDGE:.3e} {period / 2 - CKI_EDGE:.4e} {period:.4e})",
               f"vckbi ckbi 0 PULSE({{vdd}} 0 {cki_delay:.4e} {CKI_EDGE:.3e} {CKI_EDGE:.3e} {period / 2 - CKI_EDGE:.4e} {period:.4e})",
               f"vrstb rstb 0 PWL(0 0 {T_RESET:.4e} 0 {T_RESET + 50e-12:.4e} {{vdd}})",
-              "vzero zero 0 0", "vfsel_en fsel_en 0 0", "vfsel fsel 0 0"]
+              "vzero zero 0 0"]
     for bus in ("tep", "tem", "top", "tom"):
         lines += code_lines(bus, trims[bus], 6)
-    lines += code_lines("tap", tap, 4)
+    lines += tapt_lines(tap)
     lines.append(lane_instance())
     saves = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.ck)", "v(xlane.ckb)", "v(cki)", "v(ck250)",
              "v(xlane.dmux_e)", "v(xlane.dmux_o)", "v(xlane.d_e)", "v(xlane.d_o)",
-             "v(xlane.xpe.ckd)", "v(xlane.xpo.ckd)"]              # each pair's retime clock at its flop
+             "v(xlane.dmuxb_e)", "v(xlane.dmuxb_o)"]
     saves += [f"v(de{k})" for k in range(4)] + [f"v(do{k})" for k in range(4)]
     saves += [f"i(v{s})" for s in SUPPLIES]
     lines += [".save " + " ".join(saves),
@@ -202,22 +210,6 @@ def lane_deck(c, cells, bits, cki_delay, tap, trims, tstop, name):
               f"tran {TSTEP:.3e} {tstop:.4e} 0 {TMAX:.3e}",
               f"write {name}.raw " + " ".join(saves),
               ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def frontend_deck(c, cells, bits, tstop, name):
-    lines = [f"* rx2g front end with the channel, {name}, corner {c['name']}", common.header(c), cells,
-             channel_text("channel14")]
-    lines += driver_lines(bits, T_DATA)
-    lines += ["va va 0 {vdd}", "vzero zero 0 0",
-              "xterm padp padn inp inn zero va 0 rx_term",
-              "cwinp inp 0 10f", "cwinn inn 0 10f",
-              "xctle inp inn sp sn va 0 ctle",
-              f"cwsp sp 0 {20e-15 + SLICER_PIN_C:.3e}", f"cwsn sn 0 {20e-15 + SLICER_PIN_C:.3e}",
-              ".save v(sp) v(sn)",
-              ".options method=gear reltol=1e-3 rshunt=1e12",  # 1 pA/V to ground: the operating point converges at ss_cold
-              ".control", "set filetype=binary", f"tran {TSTEP:.3e} {tstop:.4e} 0 {TMAX:.3e}",
-              f"write {name}.raw v(sp) v(sn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -244,14 +236,6 @@ def fit_pulse(t, vd, bits, t0, first, last, pre=2, post=8, phases=100):
         H.append(sol[:-1])
         off.append(sol[-1])
     return taus, np.array(H), js, np.array(off)
-
-
-def eye_metric(H, js):
-    """Vertical eye opening with h1 cancelled by the DFE: 2*(h0 - sum |h_j|, j != 0, 1)."""
-    i0 = list(js).index(0)
-    i1 = list(js).index(1)
-    rest = [k for k in range(len(js)) if k not in (i0, i1)]
-    return 2 * (H[:, i0] - np.abs(H[:, rest]).sum(axis=1))
 
 
 def conditional_eye(t, vd, instants, sent_bits, bit_of_instant, span=UI, step=2e-12):
@@ -309,13 +293,13 @@ def read_bits(t, raw, vdd):
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default=None, help="tt, ss, ff or ss_cold (default: $SIGNOFF_CORNER or tt)")
-    ap.add_argument("--bits", type=int, default=220, help="PRBS7 bits sent (167..300; 300 a corner at most)")
-    ap.add_argument("--standin", action="append", default=[],
-                    help="swap a block for its behavioural stand-in (bench development only; the bench then fails)")
+    ap.add_argument("--bits", type=int, default=180,
+                    help="PRBS7 bits sent (167..300; 300 a corner at most; 180 gives 156 compared)")
     ap.add_argument("--cki-skew-ps", type=float, default=0.0,
                     help="add this delay to the bench clocks after placing them (the DR-5 check)")
-    ap.add_argument("--aperture-ps", type=float, default=None,
-                    help="slicer aperture; default: measured by the slicer characterisation at this corner")
+    ap.add_argument("--dev-codes", default=None, metavar="TEP,TEM,TOP,TOM,TAP,CENTRE_PS,APERTURE_PS",
+                    help="bench development only: skip the model, use these codes and this eye centre and "
+                         "aperture (the bench then exits 3: the figures are not the lane on trained codes)")
     args = ap.parse_args()
     try:
         c = common.corner(args.corner)
@@ -330,95 +314,124 @@ def main():
         return 2
 
 
-def aperture_for(c, args, folder):
-    if args.aperture_ps is not None:
-        return args.aperture_ps * 1e-12, "given"
+def cpu_now():
+    """CPU seconds of this process and its finished children (ngspice, the model) so far."""
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    ch = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return me.ru_utime + me.ru_stime + ch.ru_utime + ch.ru_stime
+
+
+def trained(c, folder, cells, args):
+    """Steps 1-2: the characterisation and the model with the real logic. Returns (params, info, model
+    figures, cpu). In development mode (--dev-codes) the model is skipped and the codes are given."""
+    import characterise
+    import model as model_bench
+    if not args.dev_codes:
+        return model_bench.characterise_and_model(c, folder, cells)
     try:
-        import slicer_char  # the slicer pair's characterisation, at this corner
-    except ImportError:
-        raise common.BenchError("benches/slicer_char.py (slicer aperture at the corner) is missing")
-    return slicer_char.aperture_ps(c["name"], folder=folder / "aperture") * 1e-12, "measured"
+        tep, tem, top, tom, tap, centre_ps, aperture_ps = [float(x) for x in args.dev_codes.split(",")]
+    except ValueError:
+        raise common.BenchError("--dev-codes takes TEP,TEM,TOP,TOM,TAP,CENTRE_PS,APERTURE_PS")
+    t0 = cpu_now()
+    params, info = characterise.characterise(c, folder, cells, with_slicer=False)
+    model = {"train_done": 1, "trim_ep": tep, "trim_em": tem, "trim_op": top, "trim_om": tom, "tap_code": tap,
+             "eye_centre_ps": centre_ps, "dev_aperture_ps": aperture_ps}
+    return params, info, model, {"characterise_cpu_s": cpu_now() - t0, "model_cpu_s": 0.0}
+
+
+def param(params, key):
+    if key not in params.items:
+        raise common.BenchError(f"the characterisation gave no {key}")
+    return float(params.items[key][0][0])
+
+
+def loop_times(t, raw, vdd, w0, w1):
+    """The DFE loop seen (the architecture, Critical timing): clock crossing at each pair's pin to the
+    later of its dmux and dmuxb crossings, for every decision that moved them (the other half's select)."""
+    out = []
+    for clk, h in (("v(xlane.ck)", "e"), ("v(xlane.ckb)", "o")):
+        edges = rawfile.crossings(t, raw[clk], vdd / 2, True)
+        moves = [np.sort(np.concatenate([rawfile.crossings(t, raw[f"v(xlane.{n}_{h})"], vdd / 2, True),
+                                         rawfile.crossings(t, raw[f"v(xlane.{n}_{h})"], vdd / 2, False)]))
+                 for n in ("dmux", "dmuxb")]
+        for te in edges[(edges > w0) & (edges < w1)]:
+            nxt = [m[(m > te) & (m < te + 2 * UI)] for m in moves]
+            if len(nxt[0]) and len(nxt[1]):
+                out.append(max(nxt[0][0], nxt[1][0]) - te)
+    return np.array(out)
+
+
+def retime_windows(t, raw, vdd, w0, w1):
+    """Each pair's dmux against its retime edge, the pair's own next rising clk at its pin: the time
+    from dmux's last move to the edge (setup window) and from the edge to its next move (hold)."""
+    setups, holds = [], []
+    for clk, dm in (("v(xlane.ck)", "v(xlane.dmux_e)"), ("v(xlane.ckb)", "v(xlane.dmux_o)")):
+        edges = rawfile.crossings(t, raw[clk], vdd / 2, True)
+        tr = np.sort(np.concatenate([rawfile.crossings(t, raw[dm], vdd / 2, True),
+                                     rawfile.crossings(t, raw[dm], vdd / 2, False)]))
+        for te in edges[(edges > w0) & (edges < w1)]:
+            before = tr[tr < te]
+            after = tr[tr > te]
+            if len(before):
+                setups.append(te - before[-1])
+            if len(after):
+                holds.append(after[0] - te)
+    if not setups or not holds:
+        raise common.BenchError("the lane run shows no dmux transition to time the retime against")
+    return min(setups), min(holds)
 
 
 def run(c, args):
     folder = common.workdir("lane_skewed" if args.cki_skew_ps else "lane", c["name"])
     folder.mkdir(parents=True, exist_ok=True)
     vdd = c["vdd"]
-    cells = lane_cells([s.lower() for s in args.standin])
+    cells = lane_cells([])
     bad = behavioural_lines(cells + (ROOT / "circuits/rx_lane.spice").read_text())
-    if bad and not args.standin:
+    if bad:
         raise common.BenchError("the lane deck holds behavioural or ideal elements, so it is not a transistor lane: "
                                 + "; ".join(bad[:4]))
+    cpu = {}
 
-    # 1. front end: pulse response at sp/sn, eye centre and h1
-    say(f"[lane {c['name']}] 1/3 front end with the channel: pulse response at sp/sn")
-    nfe = 200
-    fe_bits = stimulus.prbs7(nfe)
-    tstop = T_DATA + nfe * UI + 1e-9                         # the last FE_TAIL_BITS bits cover the latency
-    common.run_ngspice(frontend_deck(c, cells, fe_bits, tstop, "frontend"), folder, "frontend")
-    fe = rawfile.read_raw(folder / "frontend.raw")
-    t, vd = fe["time"], fe["v(sp)"] - fe["v(sn)"]
-    cm_op = float(np.mean((fe["v(sp)"] + fe["v(sn)"])[t < T_DATA]) / 2)
-    # the channel delay is unknown here: find the bit latency as the lag of best fit
-    best = None
-    last = nfe - FE_TAIL_BITS
-    for lat in range(0, FE_TAIL_BITS - 10):
-        taus, H, js, _ = fit_pulse(t, vd, fe_bits, T_DATA + lat * UI, 40, last, phases=25)
-        m = eye_metric(H, js).max()
-        if best is None or m > best[0]:
-            best = (m, lat)
-    lat = best[1]
-    taus, H, js, _ = fit_pulse(t, vd, fe_bits, T_DATA + lat * UI, 40, last, phases=100)
-    em = eye_metric(H, js)
-    # widen the search to both neighbouring latencies, so the best phase is not cut at the UI edge
-    i = int(np.argmax(em))
-    tau = taus[i]
-    centre = lat * UI + tau                                  # best vertical opening after the driver's bit start
-    # the eye centre is the middle of the conditional eye's open span around that phase, the same
-    # definition by which each half's phase error is printed
-    ks_fe = np.arange(40, last)
-    dfe, hfe = conditional_eye(t, vd, T_DATA + centre + ks_fe * UI, fe_bits, list(ks_fe))
-    wfe, mfe = eye_width(dfe, hfe)
-    if wfe > 0:
-        centre += mfe
-    h1_fe = H[i, list(js).index(1)] * 1e3
-    h0_fe = H[i, list(js).index(0)] * 1e3
-    step = TAP_STEP_MV
-    tap = int(min(15, max(0, round(h1_fe / step))))
-    say(f"[lane {c['name']}]   cursor {h0_fe:.1f} mV, h1 {h1_fe:.1f} mV, eye with h1 removed {em[i] * 1e3:.1f} mV, "
-        f"centre {centre * 1e12:.0f} ps after launch, tap code {tap}")
-
-    # 2. clock only: crossings at the pairs' pins under the real load
-    say(f"[lane {c['name']}] 2/3 clock-only run: ck/ckb crossings at the slicer pins")
-    trims = {bus: 32 for bus in ("tep", "tem", "top", "tom")}
-    idle = [0] * 8
-    tck = 5e-9
-    common.run_ngspice(lane_deck(c, cells, idle, 0.0, tap, trims, tck, "clockonly"), folder, "clockonly")
-    ck = rawfile.read_raw(folder / "clockonly.raw")
-    tc = ck["time"]
-    cki_r = rawfile.crossings(tc, ck["v(cki)"], vdd / 2, True)
-    ck_r = rawfile.crossings(tc, ck["v(xlane.ck)"], vdd / 2, True)
-    ckb_r = rawfile.crossings(tc, ck["v(xlane.ckb)"], vdd / 2, True)
-    if len(cki_r) < 4 or len(ck_r) < 4 or len(ckb_r) < 4:
-        raise common.BenchError("the clock-only run shows no clock at the slicer pins")
-    ref = cki_r[-2]
-    d_e = ck_r[ck_r > ref][0] - ref                          # cki rise to ck rise at the pins
-    d_o = ckb_r[ckb_r > ref][0] - ref - UI                   # ckbi rise (cki + UI) to ckb rise
-    aperture, how = aperture_for(c, args, folder)
-    # choose the bench clock delay: midpoint of both halves' instants on the eye centre (mod one UI)
+    # 1-2. characterisation at this corner and the model with the real logic on it
+    say(f"[lane {c['name']}] 1/3 characterisation and the model with the logic")
+    params, info, model, cpu_cm = trained(c, folder, cells, args)
+    cpu.update(cpu_cm)
+    for name, value in model.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+    if model["train_done"] != 1:
+        raise common.BenchError("training failed on the model (train_done = 0): no trained codes for the lane")
+    if not args.dev_codes and not model["model_eye_height_mv"] > 0:
+        raise common.BenchError(f"the model finds no open eye ({model['model_eye_height_mv']:.1f} mV)")
+    trims = {"tep": int(model["trim_ep"]), "tem": int(model["trim_em"]),
+             "top": int(model["trim_op"]), "tom": int(model["trim_om"])}
+    tap = int(model["tap_code"])
+    for bus, code in trims.items():
+        if not 0 <= code <= 63:
+            raise common.BenchError(f"trim code {bus} = {code} is outside 0..63")
+    centre = model["eye_centre_ps"] * 1e-12                   # after the bit's launch at the driver
+    aperture = model["dev_aperture_ps"] * 1e-12 if args.dev_codes else param(params, "slicer_aperture")
+    d_e, d_o = param(params, "ck_delay"), param(params, "ckb_delay")
+    # the bench clock delay: midpoint of both halves' instants on the eye centre (mod one UI)
     target = T_DATA + centre
     delay = (target - (d_e + d_o) / 2 - aperture - CKI_EDGE / 2) % UI   # PULSE delay is the edge's start
     delay += args.cki_skew_ps * 1e-12
-    say(f"[lane {c['name']}]   clock buffer delay {d_e * 1e12:.1f} / {d_o * 1e12:.1f} ps, aperture {aperture * 1e12:.1f} ps "
-        f"({how}), bench clock delay {delay * 1e12:.1f} ps")
+    say(f"[lane {c['name']}] 2/3 trained codes: trims ep {trims['tep']} em {trims['tem']} op {trims['top']} "
+        f"om {trims['tom']}, tap {tap}; eye centre {centre * 1e12:.0f} ps after launch; clock buffer "
+        f"{d_e * 1e12:.1f} / {d_o * 1e12:.1f} ps, aperture {aperture * 1e12:.1f} ps, bench clock delay "
+        f"{delay * 1e12:.1f} ps")
 
-    # 3. the lane
+    # 3. the transistor lane with the trained codes
     say(f"[lane {c['name']}] 3/3 lane run: {args.bits} bits of PRBS7")
+    t0 = cpu_now()
     bits = stimulus.prbs7(args.bits)
     tstop = T_DATA + centre + args.bits * UI + 6e-9
     common.run_ngspice(lane_deck(c, cells, bits, delay, tap, trims, tstop, "lane"), folder, "lane")
+    cpu["lane_cpu_s"] = cpu_now() - t0
     raw = rawfile.read_raw(folder / "lane.raw")
     t = raw["time"]
+    if t[-1] < tstop * 0.999:
+        raise common.BenchError(f"the lane run stopped at {t[-1]:.3e} s of {tstop:.3e}")
     vd = raw["v(xlane.sp)"] - raw["v(xlane.sn)"]
     cmv = (raw["v(xlane.sp)"] + raw["v(xlane.sn)"]) / 2
 
@@ -484,27 +497,20 @@ def run(c, args):
         power[sname] = vdd * _trapezoid(i[sel], t[sel]) / (t[sel][-1] - t[sel][0])
     energy = sum(power.values()) * UI * 1e12               # J a bit, in pJ
 
-    # retime windows (DR-8): each pair's dmux against the rising edge of its retime clock at the flop
-    # (clkb delayed inside the pair); the flop's own setup and hold are not subtracted here
-    setups, holds = [], []
-    for dm, ckd in (("v(xlane.dmux_e)", "v(xlane.xpe.ckd)"), ("v(xlane.dmux_o)", "v(xlane.xpo.ckd)")):
-        edges = rawfile.crossings(t, raw[ckd], vdd / 2, True)
-        tr = np.sort(np.concatenate([rawfile.crossings(t, raw[dm], vdd / 2, True),
-                                     rawfile.crossings(t, raw[dm], vdd / 2, False)]))
-        for te in edges[(edges > w0) & (edges < w1)]:
-            before = tr[tr < te]
-            after = tr[tr > te]
-            if len(before):
-                setups.append(te - before[-1])
-            if len(after):
-                holds.append(after[0] - te)
-    setup = min(setups) if setups else 2 * UI
-    hold = min(holds) if holds else 2 * UI
+    # DFE loop seen (the architecture, Critical timing) and the retime (DR-8, FC-1)
+    tl = loop_times(t, raw, vdd, w0, w1)
+    setup_w, hold_w = retime_windows(t, raw, vdd, w0, w1)
+    # the CM at which the slicer tables were taken, at their sampling instants: the front end's CM that
+    # the slicer bench drives, less the drop its pair's own kick leaves there (kick_cm)
+    vcm_table = None
+    if "vcm" in params.items and "kick_cm" in params.items:
+        vcm_table = param(params, "vcm") - param(params, "kick_cm")
 
+    eye_mv = height * 1e3
     figures = {
         "bit_errors": errors,
         "bits_compared": compared,
-        "eye_height_mv": height * 1e3,
+        "eye_height_mv": eye_mv,
         "eye_width_ui": width / UI,
         "energy_pj_per_bit": energy,
         "power_ctle_term_mw": power["vdda"] * 1e3,
@@ -513,17 +519,41 @@ def run(c, args):
         "power_div_deser_mw": power["vddd"] * 1e3,
         "phase_error_even_ui": abs(phase["even"]),
         "phase_error_odd_ui": abs(phase["odd"]),
-        "retime_setup_window_ps": setup * 1e12,
-        "retime_hold_window_ps": hold * 1e12,
+        "t_loop_seen_ps": float(tl.max()) * 1e12 if len(tl) else float("nan"),
+        "retime_setup_window_ps": setup_w * 1e12,
+        "retime_hold_window_ps": hold_w * 1e12,
         "sp_cm_v": float(np.mean(cm_inst)),
-        "sp_cm_dev_mv": float(np.max(np.abs(cm_inst - cm_op))) * 1e3,
-        "h1_mv": h1_lane,
-        "h1_frontend_mv": h1_fe,
+        "sp_cm_dev_mv": float(np.max(np.abs(cm_inst - np.mean(cm_inst)))) * 1e3,
+        "h1_lane_mv": h1_lane,
         "tap_code": tap,
         "aperture_ps": aperture * 1e12,
         "cki_delay_ps": delay * 1e12,
         "latency_bits": lag,
+        "cpu_characterise_s": cpu["characterise_cpu_s"],
+        "cpu_model_s": cpu["model_cpu_s"],
+        "cpu_lane_s": cpu["lane_cpu_s"],
     }
+    missing = []
+    if "flop_setup" in info and "flop_hold" in info:
+        figures["retime_setup_slack_ps"] = (setup_w - info["flop_setup"]) * 1e12
+        figures["retime_hold_slack_ps"] = (hold_w - info["flop_hold"]) * 1e12
+    else:
+        missing.append("retime slack (the retime flop's own setup and hold from benches/slicer_timing.py)")
+    if vcm_table is not None:
+        figures["sp_cm_table_v"] = vcm_table
+        figures["sp_cm_vs_table_mv"] = abs(float(np.mean(cm_inst)) - vcm_table) * 1e3
+    else:
+        missing.append("sp_cm_vs_table_mv (the CM the slicer tables were taken at: vcm and kick_cm)")
+    for key in ("kick_diff", "kick_cm"):
+        if key in params.items:
+            figures[key + "_mv"] = param(params, key) * 1e3
+        else:
+            missing.append(key)
+    if "vcm" in params.items:
+        figures["sp_cm_sag_mv"] = (param(params, "vcm") - float(np.mean(cm_inst))) * 1e3
+    if not args.dev_codes:
+        figures["model_eye_error_pct"] = abs(model["model_eye_height_mv"] - eye_mv) / eye_mv * 100 if eye_mv > 0 \
+            else float("inf")
     # the eye's traces, for the plot generator (benches/plot_eye.py); stays in the run folder
     span = np.arange(-UI, UI + 1e-12, 2e-12)
     np.savez_compressed(folder / "eye.npz", span=span, traces=np.array([np.interp(ti + span, t, vd) for ti in inst]),
@@ -532,10 +562,18 @@ def run(c, args):
     for k, v in figures.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     sys.stdout.flush()
-    if args.standin:
-        print(f"error: the deck holds stand-ins for {', '.join(args.standin)}: these figures are not the lane's",
+    say(f"[lane {c['name']}] CPU: characterisation {cpu['characterise_cpu_s']:.0f} s, model {cpu['model_cpu_s']:.0f} s, "
+        f"transistor lane {cpu['lane_cpu_s']:.0f} s")
+    if args.dev_codes:
+        print("error: development run (--dev-codes): the codes and eye centre were given, not trained on the model",
               file=sys.stderr)
         return 3
+    if missing:
+        print("error: figures missing: " + "; ".join(missing), file=sys.stderr)
+        return 2
+    if not model["model_eye_height_mv"] > 0 or eye_mv <= 0:
+        print("error: no open eye", file=sys.stderr)
+        return 1
     return 0
 
 

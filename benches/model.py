@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""The `model` bench: the blocks' figures that the model takes, at one corner.
+"""The `model` bench: the blocks' figures, the characterisation and the model with the real logic.
 
-In this issue it measures the channel fixture and the front end's termination and zeroing:
+At one corner (signoff's, or SIGNOFF_CORNER outside signoff):
 
   channel_loss_db      |S21| loss at 1 GHz of channel14, 100 ohm differential ports, 200 fF per pin
                        at each end (the TX pins' inside the fixture, an ideal 200 fF at the RX pins)
@@ -11,15 +11,23 @@ In this issue it measures the channel fixture and the front end's termination an
                        same fixture times the same pulse: peak error over the pulse's peak, in %
   term_r_diff_ohm      differential resistance at the pads of rx_term (zero = 0, CTLE as its load)
   zero_residual_mv     peak |v(inp) - v(inn)| with zero = 1 while the pads carry full PRBS7 (driver,
-                       channel14, rx_term, the CTLE as load), a magnitude in mV
+                       channel14, rx_term, the CTLE as load), a magnitude in mV (the characterisation's run)
+  ctle_pulse_error_pct chan14_pulse through the fitted CTLE against fe_pulse (the fit's own check)
+  then every figure the model prints (tb/lane_tb: rx_model with the real rx_core, trained on the
+  parameter file that benches/characterise.py wrote in the run folder): train_done, train_word_clocks,
+  the trained codes, the tap window's edges, h1_mv, eye_centre_ps, model_eye_height_mv,
+  model_eye_width_ui, ber14_log10 and ber18_log10 with the noise and jitter assumed, and
+  characterise_cpu_s and model_cpu_s.
 
 Figures go to stdout as `name = number`, progress to stderr. Any failed simulation, missing
-subcircuit or missing figure ends the command with a non-zero exit. Files go to the run folder only.
+subcircuit, missing parameter or missing figure ends the command with a non-zero exit; a training
+that fails on the model is a figure (train_done = 0, exit 0). Files go to the run folder only.
 
   SIGNOFF_CORNER=tt python3 benches/model.py     (outside signoff: the project's circuits/*.spice)
 """
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -41,8 +49,6 @@ PULSE_BITS = [0, 0, 1, 0, 0]   # one UI high, from t = 1 ns
 I_TEST = 100e-6         # differential test current at the pads: 10 mV across 100 ohm
 C_WIRE_IN = "10f"       # rx_term to CTLE wire per side (as in the lane until the blocks are drawn)
 C_SLICER = "40f"        # per CTLE output: two speculative pairs' gates and their wire
-R_LOGIC = "2k"          # output resistance of a small stdcell driving the zero net
-ZERO_BITS = 127         # one whole PRBS7 period at the pads
 
 
 def say(msg):
@@ -172,32 +178,67 @@ def term_r(folder, c, cells):
     return {"term_r_diff_ohm": v["rdiff"]}
 
 
-def zero_residual(folder, c, cells, chan):
-    """Peak |v(inp) - v(inn)| with zero = 1 while driver and channel14 put PRBS7 on the pads."""
-    bits = stimulus.prbs7(ZERO_BITS)
-    t0 = 1e-9
-    t_stop = t0 + ZERO_BITS * stimulus.UI + 8e-9   # the channel's delay and tail
-    lines = ["* model bench: zeroing residual at the CTLE input with PRBS7 at the pads", chan,
-             f"Vdd vdd 0 {c['vdd']}", f"Vzero zdrv 0 {c['vdd']}    $ zero = 1 throughout",
-             f"Rzero zdrv zero {R_LOGIC}    $ the logic's output resistance: the zero net is not an ideal ground"]
-    lines += stimulus.driver_sources(bits, t0)
-    lines += ["Rsp drvp txp 50    $ driver's source resistance", "Rsn drvn txn 50",
-              "Xch txp txn padp padn channel14",
-              "Xterm padp padn inp inn zero vdd 0 rx_term",
-              f"Cwp inp 0 {C_WIRE_IN}    $ rx_term to CTLE wire", f"Cwn inn 0 {C_WIRE_IN}",
-              "Xctle inp inn sp sn vdd 0 ctle",
-              f"Csp sp 0 {C_SLICER}    $ slicer pairs' gates and wire", f"Csn sn 0 {C_SLICER}",
-              ".control", f"tran 5p {t_stop:g} 0 5p",
-              "let res = abs(v(inp) - v(inn))", "let pad = abs(v(padp) - v(padn))",
-              "meas tran resmax max res", "meas tran padmax max pad",
-              'echo "residual_v = $&resmax"', 'echo "pad_v = $&padmax"', ".endc"]
-    v = common.values(common.run_ngspice(front_end(c, cells, lines), folder, "zero"))
-    if "residual_v" not in v or "pad_v" not in v:
-        raise common.BenchError("zeroing run gave no residual")
-    if v["pad_v"] < 0.05:
-        raise common.BenchError(f"zeroing run: only {v['pad_v'] * 1e3:.1f} mV at the pads, the PRBS did not arrive")
-    say(f"zero: pads swing to {v['pad_v'] * 1e3:.0f} mV differential")
-    return {"zero_residual_mv": abs(v["residual_v"]) * 1e3}
+# the model's figures that this bench requires (tb/lane_tb prints them, `name = value`)
+MODEL_FIGURES = ["train_done", "train_word_clocks", "trim_ep", "trim_em", "trim_op", "trim_om", "tap_code",
+                 "h1_mv", "eye_centre_ps", "model_eye_height_mv", "model_eye_width_ui", "ber14_log10", "ber18_log10"]
+LANE_TB = common.ROOT / "build/verilator/lane_tb/lane_tb"   # built by `make build`
+MODEL_TIMEOUT_S = 600
+
+
+def run_model(params_path, folder, plusargs=(), binary=None):
+    """Run the model with the real logic (tb/lane_tb, Verilator) on a parameter file; return its figures.
+
+    Every `name = value` line the model prints is returned, in order. A missing binary, a crash, a
+    non-zero exit or a missing required figure is a BenchError; train_done = 0 is a figure."""
+    binary = Path(binary or os.environ.get("RX2G_LANE_TB", LANE_TB))
+    if not binary.exists():
+        raise common.BenchError(f"the model's binary {binary} is missing (make build builds it)")
+    folder = Path(folder)
+    cmd = [str(binary), f"+params={Path(params_path).resolve()}", *plusargs]
+    try:
+        done = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=MODEL_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise common.BenchError(f"the model did not finish within {MODEL_TIMEOUT_S} s")
+    (folder / "model_run.log").write_text(done.stdout + "\n--- stderr ---\n" + done.stderr)
+    if done.returncode != 0:
+        tail = (done.stderr.strip() or done.stdout.strip())[-400:]
+        raise common.BenchError(f"the model exited with {done.returncode}: {tail}")
+    figures = {}
+    for m in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", done.stdout, re.M):
+        name, text = m.group(1), m.group(2)
+        if name == "model_corner":            # the corner named in the parameter file, a word
+            figures[name] = text
+            continue
+        try:
+            figures[name] = float(text)
+        except ValueError:
+            raise common.BenchError(f"the model printed an unparsed figure line: {m.group(0).strip()}")
+    missing = [k for k in MODEL_FIGURES if k not in figures]
+    if missing:
+        raise common.BenchError(f"the model printed no {', '.join(missing)}; see {folder / 'model_run.log'}")
+    bad = [k for k, v in figures.items() if not isinstance(v, str) and not np.isfinite(v)
+           and k not in ("ber14_log10", "ber18_log10")]
+    if bad:
+        raise common.BenchError(f"the model printed non-finite {', '.join(bad)}")
+    return figures
+
+
+def characterise_and_model(c, folder, cells, plusargs=()):
+    """The characterisation at this corner, then the model with the real logic on its parameter file.
+    Returns (params, info, model figures, CPU seconds of each stage)."""
+    import characterise  # noqa: E402  (it imports lane.py's fits)
+    t0 = characterise.cpu_now()
+    params, info = characterise.characterise(c, folder, cells)
+    t1 = characterise.cpu_now()
+    if params.missing:
+        raise common.BenchError("the model cannot run: the parameter file lacks "
+                                + "; ".join(f"{k} ({why})" for k, why in params.missing.items()))
+    say(f"[model {c['name']}] the model with the real logic (rx_core) on {folder / 'model.params'}")
+    figures = run_model(folder / "model.params", folder, plusargs)
+    t2 = characterise.cpu_now()
+    if figures.pop("model_corner", c["name"]) != c["name"]:
+        raise common.BenchError("the model ran on another corner's parameters")
+    return params, info, figures, {"characterise_cpu_s": t1 - t0, "model_cpu_s": t2 - t1}
 
 
 def main():
@@ -210,21 +251,29 @@ def main():
             cells = common.cells_netlist()
         except OSError as e:
             raise common.BenchError(f"cannot read the cells' netlist: {e}")
-        require_subckts(cells, ["rx_term", "ctle"])
-        require_transistors(cells, ["rx_term", "ctle"])
+        require_subckts(cells, ["rx_term", "ctle", "specpair", "clkbuf", "div4", "deser4"])
+        require_transistors(cells, ["rx_term", "ctle", "specpair", "clkbuf", "div4", "deser4"])
         chan = channel_text()
         figures = {}
         figures.update(channel_loss(folder, chan))
         figures.update(pulse_check(folder, chan))
         figures.update(term_r(folder, c, cells))
-        figures.update(zero_residual(folder, c, cells, chan))
+        params, info, model, cpu = characterise_and_model(c, folder, cells)
     except common.BenchError as e:
         common.fail(str(e))
+    figures["zero_residual_mv"] = info["zero_residual_mv"]
     for name in ("channel_loss_db", "channel18_loss_db", "pulse_fft_error_pct", "term_r_diff_ohm", "zero_residual_mv"):
         value = figures.get(name)
         if value is None or not np.isfinite(value):
             common.fail(f"no figure for {name}")
         print(f"{name} = {value:.4g}")
+    print(f"ctle_pulse_error_pct = {info['ctle_pulse_error_pct']:.3g}")
+    for name, value in model.items():          # every figure the model prints, as it printed it
+        print(f"{name} = {value:.6g}")
+    print(f"characterise_cpu_s = {cpu['characterise_cpu_s']:.1f}")
+    print(f"model_cpu_s = {cpu['model_cpu_s']:.1f}")
+    if model["train_done"] != 1:
+        say("training failed on the model (train_done = 0)")
 
 
 if __name__ == "__main__":

@@ -42,9 +42,12 @@ cw_dmuxb_o dmuxb_o vss 10f
 cw_d_e d_e vss 10f        $ retimed decision to its deserialiser, ~50 um
 cw_d_o d_o vss 10f
 
-* --- 1:4 deserialisers: even shifts on ck and loads on ckb; odd the reverse (DR-1) ---
-xdse d_e ck ckb ck250 de3 de2 de1 de0 vddd vss deser4
-xdso d_o ckb ck ck250 do3 do2 do1 do0 vddd vss deser4
+* --- 1:4 deserialisers (DR-1, the contracts page's retime timing): d_e changes after ck, so the
+* even one shifts on ckb and loads on ck (ld_e: ck250 retimed on ck); d_o changes after ckb, so
+* the odd one shifts on ck and loads on ckb, 500 ps after the even (ld_o: ld_e retimed on ckb) ---
+xdse d_e ckb ck ck250 de3 de2 de1 de0 ld_e vddd vss deser4
+xdso d_o ck ckb ld_e do3 do2 do1 do0 ld_o vddd vss deser4
+cw_ld_e ld_e vss 10f  $ even deserialiser's load clock to the odd one's load flop, ~50 um
 cw_de3 de3 vss 10f   $ deserialiser outputs to the logic's capture flops, ~50 um
 cw_de2 de2 vss 10f
 cw_de1 de1 vss 10f

@@ -1,39 +1,58 @@
-* srlatch: NAND set-reset latch with its set and reset inputs selected from the two speculative
-* slicers (the DFE's 2:1 selection folded into the latch, so that the decision reaches q in one
-* gate for a 1 and two gates for a 0; a separate NAND latch and static mux took ~200 ps more at ss,
-* the design note on the slicer's loop time).
-*   q  = not(qb and Sb),  Sb = (selb or sbp) and (sel or sbm)   : the selected slicer's outn
-*   qb = not(q  and Rb),  Rb = (selb or rbp) and (sel or rbm)   : the selected slicer's outp
-* Both StrongARMs' outputs are high in reset, so Sb = Rb = 1 and the latch holds its decision for a
-* full clk period whatever sel does then: q changes only when a slicer of this half fires.
-* Each StrongARM output drives one PMOS and one NMOS of the same size and place in every NAND, and
-* its NMOS sits below the select/state devices with its source at a node held low in reset: the
-* load a slicer sees does not depend on the held state (a state-dependent load gave a 15 mV
-* hysteresis, the design note on the slicer's hysteresis).
+* srlatch: the selecting latch of the speculative pair (the architecture, Blocks: specpair). It
+* takes the decision of the selected slicer, dmux = sel ? P : M, and holds it until its slicers fire
+* again. Each of q and qb is driven in one stage from each slicer output: a PMOS branch pulls up
+* straight from the falling output (outn for q, outp for qb), and an NMOS branch pulls down from a
+* local inverter on the other output. So q and qb both move one stage after the slicer's output,
+* at the same time; a NAND set-reset latch moved the second of them only after the first, a gate
+* later (clk to the later of q and qb 571 ps at ss at 20 mV against 335 ps here: the design note on
+* the specpair's loop time). sel/selb are the other half's q/qb, straight on the branch devices
+* at the rail side of each branch (no gate between, FC-1).
+*   q  up:   (selb low and sbp low) or (sel low and sbm low)      sbp, sbm: the slicers' outn
+*   q  down: (sel high and rp high) or (selb high and rm high)    rp, rm: inverted outp
+*   qb up:   (selb low and rbp low) or (sel low and rbm low)      rbp, rbm: the slicers' outp
+*   qb down: (sel high and sp high) or (selb high and sm high)    sp, sm: inverted outn
+* In reset both slicers' outputs are high, every branch is off and a small keeper holds q/qb: the
+* latch keeps its decision for the whole reset whatever sel does then.
 * Ports: sbp rbp (P slicer outn outp), sbm rbm (M slicer outn outp), sel selb, q qb, vdd vss.
 .subckt srlatch sbp rbp sbm rbm sel selb q qb vdd vss
-* q side. Set path: PMOS pairs of 2u in series (select, slicer) pull q up in ~60 ps at ss into
-* ~20 fF (dmux wire, retime flop, the other half's select); 1u keeper-side PMOS on qb.
-XMP1 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMP2 pa selb vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMP3 q sbp pa vdd sg13_lv_pmos w=2u l=0.13u
-XMP4 pb sel vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMP5 q sbm pb vdd sg13_lv_pmos w=2u l=0.13u
-* pull-down: qb on top, then (selb or sbp), then (sel or sbm): a three-high stack of 1.5u
-XMN1 q qb na vss sg13_lv_nmos w=1.5u l=0.13u
-XMN2 na selb nb vss sg13_lv_nmos w=1.5u l=0.13u
-XMN3 na sbp nb vss sg13_lv_nmos w=1.5u l=0.13u
-XMN4 nb sel vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMN5 nb sbm vss vss sg13_lv_nmos w=1.5u l=0.13u
-* qb side: the mirror image with the slicers' outp
-XMP6 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMP7 pc selb vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMP8 qb rbp pc vdd sg13_lv_pmos w=2u l=0.13u
-XMP9 pd sel vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMP10 qb rbm pd vdd sg13_lv_pmos w=2u l=0.13u
-XMN6 qb q nc vss sg13_lv_nmos w=1.5u l=0.13u
-XMN7 nc selb nd vss sg13_lv_nmos w=1.5u l=0.13u
-XMN8 nc rbp nd vss sg13_lv_nmos w=1.5u l=0.13u
-XMN9 nd sel vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMN10 nd rbm vss vss sg13_lv_nmos w=1.5u l=0.13u
+* local inverters: 0.8u/0.6u, each drives one 2u NMOS (~3 fF); the slicer output sees one inverter and
+* one 2.5u PMOS, the same on every output. NMOS-heavy for a switching point below vdd/2, so the
+* common-mode dip of both slicer outputs early in a decision does not fire them.
+XIP1 sp sbp vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XIN1 sp sbp vss vss sg13_lv_nmos w=0.6u l=0.13u
+XIP2 rp rbp vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XIN2 rp rbp vss vss sg13_lv_nmos w=0.6u l=0.13u
+XIP3 sm sbm vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XIN3 sm sbm vss vss sg13_lv_nmos w=0.6u l=0.13u
+XIP4 rm rbm vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XIN4 rm rbm vss vss sg13_lv_nmos w=0.6u l=0.13u
+* q pull-up: select PMOS 4u at the rail (held on for a whole period, its node pa precharged), slicer
+* PMOS 2.5u at q (the slicer's load): the pair pulls ~30 fF (q, wire, the other half's select
+* devices, the retime flop) up in ~60 ps at ss. T_loop at 20 mV at ss (the pair's timing bench,
+* select PMOS / slicer PMOS / NMOS): 3u/1.5u/2u 339 ps, 4u/2.5u/1.5u 319 ps, 4u/2.5u/2u 315 ps,
+* 5u/3u/2.5u 313 ps: the slicer, not the latch, is now most of the loop.
+XMP1 pa selb vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMP2 q sbp pa vdd sg13_lv_pmos w=2.5u l=0.13u
+XMP3 pb sel vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMP4 q sbm pb vdd sg13_lv_pmos w=2.5u l=0.13u
+* q pull-down: 2u NMOS pairs, the select at vss
+XMN1 q rp na vss sg13_lv_nmos w=2u l=0.13u
+XMN2 na sel vss vss sg13_lv_nmos w=2u l=0.13u
+XMN3 q rm nb vss sg13_lv_nmos w=2u l=0.13u
+XMN4 nb selb vss vss sg13_lv_nmos w=2u l=0.13u
+* qb: the mirror image
+XMP5 pc selb vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMP6 qb rbp pc vdd sg13_lv_pmos w=2.5u l=0.13u
+XMP7 pd sel vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMP8 qb rbm pd vdd sg13_lv_pmos w=2.5u l=0.13u
+XMN5 qb sp nc vss sg13_lv_nmos w=2u l=0.13u
+XMN6 nc sel vss vss sg13_lv_nmos w=2u l=0.13u
+XMN7 qb sm nd vss sg13_lv_nmos w=2u l=0.13u
+XMN8 nd selb vss vss sg13_lv_nmos w=2u l=0.13u
+* keeper: minimum cross-coupled inverters; they hold q/qb through reset (no branch on) and the
+* branches overpower them by ~10x
+XKP1 q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XKN1 q qb vss vss sg13_lv_nmos w=0.15u l=0.13u
+XKP2 qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XKN2 qb q vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends srlatch

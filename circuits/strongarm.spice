@@ -29,6 +29,12 @@ XMT tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=6
 * offset about 6 mV 1-sigma by the kit's mismatch parameters (3.9 mV*um per device, dl 2 nm)
 XMIP x1 inp tail vss sg13_lv_nmos w=6u l=0.13u ng=4
 XMIN x2 inn tail vss sg13_lv_nmos w=6u l=0.13u ng=4
+* kickback neutralisation (FC-5): each input also sees the other side's x node through a dummy of
+* half the input device's width with source and drain on that x node (two overlap edges of 3u =
+* the input device's one drain edge of 6u), so the x nodes' differential swing reaches inp and inn
+* alike and only their common swing remains at the inputs
+XKD1 x2 inp x2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XKD2 x1 inn x1 vss sg13_lv_nmos w=3u l=0.13u ng=2
 * cross-coupled NMOS (sources on x) and PMOS: 2u/1.5u, about twice the load they drive (the latch
 * inputs, the reset PMOS, their own drains)
 XMNP outn outp x1 vss sg13_lv_nmos w=2u l=0.13u ng=2
@@ -41,51 +47,71 @@ XMR1 outn clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMR2 outp clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMR3 x1 clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMR4 x2 clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+* equalisers in reset: the x nodes and the outputs end each reset equal whatever the last decision
+* was (FC-3: without them x1 - x2 at the next sample differed by 2.6 mV between a decision after
+* a 1 and after a 0, the loser's x node still short of vdd; the threshold moved by > 0.75 mV)
+XME1 x1 clk x2 vdd sg13_lv_pmos w=0.8u l=0.13u
+XME2 outp clk outn vdd sg13_lv_pmos w=0.5u l=0.13u
 *
 * --- offset trim ---
-* unit bias: rhigh 0.5u x 7u (~19 kohm + heads) into a one-unit diode, ~25 uA
-* static; the unit current sets the LSB: code 63 at +60..+80 mV at tt, ff, ss and ss_cold (scans of
-* the datasheet). The 4u x 4u MOS capacitor holds vb against the footer's kicks
-XRB vdd vb vss rhigh w=0.5u l=7u
-XMB vb vb vss vss sg13_lv_nmos w=0.15u l=0.3u m=1
+* unit bias, made to track the input pair (the LSB is a unit current over the pair's gm): two
+* replicas of the input device (0.15u/0.13u, gates on inp and on inn, so the data's first-order
+* swing cancels) draw ~2 x 25 uA at the input common mode into a PMOS diode; a half-size PMOS
+* mirrors it into the units' diode (6 units, ~4 uA a unit). A unit current from rhigh made the
+* LSB 16 % larger at ss than at tt (the design note on the trim). The 4u x 4u MOS capacitor
+* holds vb against the units' kicks and filters what the data leaves on the replicas.
+XRR1 pr vdd vss vss sg13_lv_nmos w=0.15u l=0.6u
+XPD pr pr vdd vdd sg13_lv_pmos w=1.2u l=0.3u
+XPM vb pr vdd vdd sg13_lv_pmos w=0.86u l=0.3u
+XRB vdd vb vss rhigh w=0.5u l=28u
+XMB vb vb vss vss sg13_lv_nmos w=0.15u l=0.3u m=6
 XMBC vss vb vss vss sg13_lv_nmos w=4u l=4u
 * clocked footer of the units: 6u, so ys falls in ~10 ps and the units start with the pair
 XMFY ys clk vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-* current-steering cells: bit b = a source of 2^b units (0.15u/0.3u each, ~2.5 uA) under a
-* pair of switches whose drains sit on x1 and x2 at every code; the bit steers the current to x2
-* (1) or x1 (0). The total trim current and the capacitance on each x node are the same at every
-* code, so only the current moves (the design note on the slicer's trim: drain switches moved
-* capacitance with the code and at tt it cancelled the current). One more unit, always on x1,
-* puts the balance at code 32: x2 carries code units, x1 carries 64 - code.
-* Switches 0.15u..0.6u: they only steer; their drains are ~2 fF on each x node in all.
+* units: mirror copies of the diode (0.15u/0.3u, gate on vb) with their drains straight on x1 and
+* x2, switched at the source: bit b is 2^b units on x2 whose sources reach ys through their own
+* switches (0.15u/0.13u each, gate trim_b) and 2^b units on x1 (switches on the complement). Every
+* unit is the same device behind the same switch (m = 2^b), so the bit weights are binary (FC-2);
+* nothing sits between a unit and its x node (a drain-side steering switch turned on only as x
+* fell: 16 mV of reach at tt, not binary), and no gate moves when the code changes (gates switched
+* between vb and 0 drew their charge from vb: 73 mV of dip on vb, 8 ns to recover; the design note
+* on the trim). 64 units conduct at every code: x2 carries code units, x1 64 - code (one more
+* unit always on x1 puts the balance at code 32).
 Xib0 trim0 trimb0 vdd vss sa_inv
+XU2_0 x2 vb s2_0 vss sg13_lv_nmos w=0.15u l=0.3u m=1
+XS2_0 s2_0 trim0 ys vss sg13_lv_nmos w=0.15u l=0.13u m=1
+XU1_0 x1 vb s1_0 vss sg13_lv_nmos w=0.15u l=0.3u m=1
+XS1_0 s1_0 trimb0 ys vss sg13_lv_nmos w=0.15u l=0.13u m=1
 Xib1 trim1 trimb1 vdd vss sa_inv
+XU2_1 x2 vb s2_1 vss sg13_lv_nmos w=0.15u l=0.3u m=2
+XS2_1 s2_1 trim1 ys vss sg13_lv_nmos w=0.15u l=0.13u m=2
+XU1_1 x1 vb s1_1 vss sg13_lv_nmos w=0.15u l=0.3u m=2
+XS1_1 s1_1 trimb1 ys vss sg13_lv_nmos w=0.15u l=0.13u m=2
 Xib2 trim2 trimb2 vdd vss sa_inv
+XU2_2 x2 vb s2_2 vss sg13_lv_nmos w=0.15u l=0.3u m=4
+XS2_2 s2_2 trim2 ys vss sg13_lv_nmos w=0.15u l=0.13u m=4
+XU1_2 x1 vb s1_2 vss sg13_lv_nmos w=0.15u l=0.3u m=4
+XS1_2 s1_2 trimb2 ys vss sg13_lv_nmos w=0.15u l=0.13u m=4
 Xib3 trim3 trimb3 vdd vss sa_inv
+XU2_3 x2 vb s2_3 vss sg13_lv_nmos w=0.15u l=0.3u m=8
+XS2_3 s2_3 trim3 ys vss sg13_lv_nmos w=0.15u l=0.13u m=8
+XU1_3 x1 vb s1_3 vss sg13_lv_nmos w=0.15u l=0.3u m=8
+XS1_3 s1_3 trimb3 ys vss sg13_lv_nmos w=0.15u l=0.13u m=8
 Xib4 trim4 trimb4 vdd vss sa_inv
+XU2_4 x2 vb s2_4 vss sg13_lv_nmos w=0.15u l=0.3u m=16
+XS2_4 s2_4 trim4 ys vss sg13_lv_nmos w=0.15u l=0.13u m=16
+XU1_4 x1 vb s1_4 vss sg13_lv_nmos w=0.15u l=0.3u m=16
+XS1_4 s1_4 trimb4 ys vss sg13_lv_nmos w=0.15u l=0.13u m=16
 Xib5 trim5 trimb5 vdd vss sa_inv
-XMS2_0 x2 trim0 cs_0 vss sg13_lv_nmos w=0.15u l=0.13u
-XMS1_0 x1 trimb0 cs_0 vss sg13_lv_nmos w=0.15u l=0.13u
-XMTR0 cs_0 vb ys vss sg13_lv_nmos w=0.15u l=0.3u m=1
-XMS2_1 x2 trim1 cs_1 vss sg13_lv_nmos w=0.15u l=0.13u
-XMS1_1 x1 trimb1 cs_1 vss sg13_lv_nmos w=0.15u l=0.13u
-XMTR1 cs_1 vb ys vss sg13_lv_nmos w=0.15u l=0.3u m=2
-XMS2_2 x2 trim2 cs_2 vss sg13_lv_nmos w=0.15u l=0.13u
-XMS1_2 x1 trimb2 cs_2 vss sg13_lv_nmos w=0.15u l=0.13u
-XMTR2 cs_2 vb ys vss sg13_lv_nmos w=0.15u l=0.3u m=4
-XMS2_3 x2 trim3 cs_3 vss sg13_lv_nmos w=0.15u l=0.13u
-XMS1_3 x1 trimb3 cs_3 vss sg13_lv_nmos w=0.15u l=0.13u
-XMTR3 cs_3 vb ys vss sg13_lv_nmos w=0.15u l=0.3u m=8
-XMS2_4 x2 trim4 cs_4 vss sg13_lv_nmos w=0.3u l=0.13u
-XMS1_4 x1 trimb4 cs_4 vss sg13_lv_nmos w=0.3u l=0.13u
-XMTR4 cs_4 vb ys vss sg13_lv_nmos w=0.15u l=0.3u m=16
-XMS2_5 x2 trim5 cs_5 vss sg13_lv_nmos w=0.6u l=0.13u
-XMS1_5 x1 trimb5 cs_5 vss sg13_lv_nmos w=0.6u l=0.13u
-XMTR5 cs_5 vb ys vss sg13_lv_nmos w=0.15u l=0.3u m=32
-* the extra unit, always on x1 (its x2 switch held off, for the same capacitance on both sides)
-XMSF x1 vdd cs_f vss sg13_lv_nmos w=0.15u l=0.13u
-XMSD x2 vss cs_f vss sg13_lv_nmos w=0.15u l=0.13u
-XMTF cs_f vb ys vss sg13_lv_nmos w=0.15u l=0.3u m=1
+XU2_5 x2 vb s2_5 vss sg13_lv_nmos w=0.15u l=0.3u m=32
+XS2_5 s2_5 trim5 ys vss sg13_lv_nmos w=0.15u l=0.13u m=32
+XU1_5 x1 vb s1_5 vss sg13_lv_nmos w=0.15u l=0.3u m=32
+XS1_5 s1_5 trimb5 ys vss sg13_lv_nmos w=0.15u l=0.13u m=32
+* the extra unit on x1 (its switch always on) and its twin on x2 (switch always off)
+XUF1 x1 vb sf1 vss sg13_lv_nmos w=0.15u l=0.3u
+XSF1 sf1 vdd ys vss sg13_lv_nmos w=0.15u l=0.13u
+XUF2 x2 vb sf2 vss sg13_lv_nmos w=0.15u l=0.3u
+XSF2 sf2 vss ys vss sg13_lv_nmos w=0.15u l=0.13u
 *
 * --- speculative tap ---
 * clocked footer of the tap devices: 4u carries ~0.4 mA at code 15 with a small drop

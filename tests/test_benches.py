@@ -12,8 +12,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import characterise  # noqa: E402
 import common  # noqa: E402
 import lane  # noqa: E402
+import model as model_bench  # noqa: E402
 import stimulus  # noqa: E402
 
 CASES = ROOT / "tests/cases"
@@ -138,3 +140,91 @@ def test_dr1_rejects_an_unknown_corner():
     done = subprocess.run([sys.executable, str(ROOT / "benches/dr1_deser.py"), "--corner", "nokit"], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 2
+
+
+def test_lane_instance_matches_rx_lane_ports():
+    # the bench's instance line names rx_lane's ports in the contract's order
+    sub = lane.subcircuits((ROOT / "circuits/rx_lane.spice").read_text())
+    text = (ROOT / "circuits/rx_lane.spice").read_text().replace("\n+", " ")
+    header = next(line for line in text.split("\n") if line.lower().startswith(".subckt rx_lane"))
+    ports = header.split()[2:]
+    inst = lane.lane_instance().split()[1:-1]
+    assert "rx_lane" in sub
+    assert len(inst) == len(ports)
+    assert [p for p in inst if p != "0"] == [p for p in ports if p != "vss"]
+
+
+def test_tap_code_decodes_to_thermometer_as_rx_core():
+    lines = lane.tapt_lines(5)
+    high = {int(line.split()[1][4:]) for line in lines if "{vdd}" in line}
+    assert high == {1, 2, 3, 4, 5}
+    assert len(lines) == 15
+    assert not any("{vdd}" in line for line in lane.tapt_lines(0))
+    with pytest.raises(common.BenchError):
+        lane.tapt_lines(16)
+
+
+def test_ctle_fit_recovers_a_known_response():
+    f = np.geomspace(1e6, 4e10, 400)
+    s = 2j * np.pi * f
+    h = 1.4 * (1 + s / (2 * np.pi * 7e8)) / ((1 + s / (2 * np.pi * 1.4e9)) * (1 + s / (2 * np.pi * 6e9)))
+    gain, fz, fp1, fp2, err = characterise.fit_ctle(f, h)
+    assert gain == pytest.approx(1.4, rel=1e-6)
+    assert fz == pytest.approx(7e8, rel=1e-4)
+    assert fp1 == pytest.approx(1.4e9, rel=1e-4)
+    assert fp2 == pytest.approx(6e9, rel=1e-4)
+    assert err < 1e-6
+
+
+def test_compression_fit_recovers_vlin():
+    x = np.linspace(-0.5, 0.5, 201)
+    vlin, g0, rms = characterise.fit_vlin(x, 0.6 * np.tanh(1.3 * x / 0.6) + 0.01)
+    assert vlin == pytest.approx(0.6, rel=2e-3)
+    assert g0 == pytest.approx(1.3, rel=1e-3)
+
+
+def test_parameter_file_marks_missing_keys_and_refuses_bad_values():
+    p = characterise.Params()
+    p.put("corner", "tt", "test")
+    p.put("ctle_gain", 1.35, "test")
+    p.miss("slicer_aperture", "not measured in this test")
+    text = p.text()
+    assert "\nctle_gain 1.35\n" in text
+    assert "# MISSING slicer_aperture: not measured in this test" in text
+    assert not any(line.startswith("slicer_aperture") for line in text.split("\n"))
+    with pytest.raises(common.BenchError):
+        p.put("ctle_gain", float("nan"), "test")
+    with pytest.raises(common.BenchError):
+        p.put("no_such_key", 1.0, "test")
+
+
+def _fake_model(tmp_path, body):
+    script = tmp_path / "fake_lane_tb"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(0o755)
+    return script
+
+
+FAKE_FIGURES = "".join(f"echo '{k} = 1'\n" for k in model_bench.MODEL_FIGURES)
+
+
+def test_model_run_reads_figures_and_a_failed_training(tmp_path):
+    (tmp_path / "p").write_text("corner tt\n")
+    out = model_bench.run_model(tmp_path / "p", tmp_path, binary=_fake_model(tmp_path, FAKE_FIGURES))
+    assert out["train_done"] == 1
+    fails = FAKE_FIGURES.replace("train_done = 1", "train_done = 0")
+    out = model_bench.run_model(tmp_path / "p", tmp_path, binary=_fake_model(tmp_path, fails))
+    assert out["train_done"] == 0
+
+
+def test_model_run_errors(tmp_path):
+    (tmp_path / "p").write_text("corner tt\n")
+    with pytest.raises(common.BenchError, match="missing"):
+        model_bench.run_model(tmp_path / "p", tmp_path, binary=tmp_path / "absent")
+    with pytest.raises(common.BenchError, match="exited with 3"):
+        model_bench.run_model(tmp_path / "p", tmp_path, binary=_fake_model(tmp_path, FAKE_FIGURES + "exit 3\n"))
+    short = FAKE_FIGURES.replace("echo 'h1_mv = 1'\n", "")
+    with pytest.raises(common.BenchError, match="h1_mv"):
+        model_bench.run_model(tmp_path / "p", tmp_path, binary=_fake_model(tmp_path, short))
+    with pytest.raises(common.BenchError, match="unparsed"):
+        model_bench.run_model(tmp_path / "p", tmp_path, binary=_fake_model(tmp_path, FAKE_FIGURES + "echo 'x = abc'\n"))

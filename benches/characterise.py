@@ -1,0 +1,596 @@
+#!/usr/bin/env python3
+"""Characterisation of the lane's blocks at one corner: the model's parameter file.
+
+The model and lane benches call characterise() at their corner; by hand:
+    python3 benches/characterise.py --corner tt [--out FILE]
+
+Every key of the parameter file (the project's contracts page, "The model's parameter file") comes
+from a short ngspice run of the transistor blocks at this corner, through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST where signoff runs us (benches/common.py otherwise), and each key is written
+under a comment line naming the run that gave it. The runs:
+  fe_ac     rx_term and the CTLE loaded as in the lane (wire C and both pairs' measured pin C):
+            operating point, ac from inp-inn to sp-sn (gain, zero, poles fitted), .noise at
+            sp-sn, and a DC sweep of a copy of the CTLE for its compression (vlin) and offset
+  fe_tran   one transient of three front ends: a single symbol through channel14 and through
+            channel18 (chan14_pulse, chan18_pulse at inp-inn), and PRBS7 through channel14
+            (fe_pulse at sp-sn by the least-squares fit of the lane bench, vcm)
+  zero      PRBS7 at the pads with zero = 1 (zero_residual)
+  clockonly the whole lane deck with the data line idle: ck and ckb at the pairs' pins (ck_delay,
+            ckb_delay)
+  slicer    the slicer pair's tables and timing, from the functions of benches/slicer_char.py
+            and benches/slicer_timing.py at this corner
+A key whose run is not available is left out and named on a "# MISSING" line: the model then
+stops (a missing key is an error of the model), so no default stands in for a measurement.
+"""
+import argparse
+import math
+import re
+import resource
+import sys
+from pathlib import Path
+
+sys.dont_write_bytecode = True  # the run folder is the only place the benches write
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import numpy as np  # noqa: E402
+
+import common  # noqa: E402
+import lane  # noqa: E402
+import rawfile  # noqa: E402
+import stimulus  # noqa: E402
+
+UI = stimulus.UI
+DT = 10e-12            # sample step of every response table: UI/50
+PHASES = int(round(UI / DT))
+PULSE_SPAN = 30e-9     # table length from the launch: the channel's ~6.5 ns delay and 45 UI of tail
+FE_BITS = 200          # PRBS7 bits of the fe_pulse fit
+FE_TAPS = 46           # fe_pulse fitted over 46 UI from the launch (delay and tail)
+T_LAUNCH = 2e-9        # first bit (and the single symbol) leaves the driver here
+C_WIRE_IN = 10e-15     # rx_term to CTLE wire per side (rx_lane's cw_inp, cw_inn)
+C_WIRE_SP = 20e-15     # CTLE to both pairs per side (rx_lane's cw_sp, cw_sn)
+R_LOGIC = "2k"         # output resistance of a small stdcell driving the zero net
+ZERO_BITS = 127        # one whole PRBS7 period at the pads
+CLOCK_ONLY_T = 5e-9    # clock-only run of the lane deck
+FIT_F_MAX = 3e9        # CTLE fitted up to 3 GHz: the 14 dB channel leaves little above (wider bands
+                       # cost accuracy below 2 GHz: 0.7 % there fitted to 3 GHz, 4.7 % fitted to 8 GHz, tt)
+# the contract's keys, in the order the file gives them
+KEYS = ["corner", "vdd", "temp", "ui", "dt", "chan14_pulse", "chan18_pulse", "fe_pulse", "zero_residual",
+        "ctle_gain", "ctle_fz", "ctle_fp1", "ctle_fp2", "ctle_vlin", "ctle_offset", "ctle_noise", "vcm",
+        "kick_diff", "kick_cm", "slicer_P_thr0", "slicer_M_thr0", "slicer_P_trim_w", "slicer_M_trim_w",
+        "slicer_P_tap", "slicer_M_tap", "slicer_noise", "slicer_aperture", "slicer_tres20", "slicer_tau",
+        "ck_delay", "ckb_delay"]
+
+
+def say(msg):
+    print(msg, file=sys.stderr, flush=True)
+
+
+def cpu_now():
+    """CPU seconds of this process and its finished children (ngspice runs) so far."""
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    ch = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return me.ru_utime + me.ru_stime + ch.ru_utime + ch.ru_stime
+
+
+class Params:
+    """The parameter file being built: key -> (values, the run that gave them)."""
+
+    def __init__(self):
+        self.items, self.missing = {}, {}
+
+    def put(self, key, values, source):
+        if key not in KEYS:
+            raise common.BenchError(f"characterisation: '{key}' is not a key of the parameter file")
+        values = values if isinstance(values, (list, tuple, np.ndarray)) else [values]
+        for v in values:
+            if not isinstance(v, str) and not math.isfinite(float(v)):
+                raise common.BenchError(f"characterisation: {key} is not finite ({source})")
+        self.items[key] = (list(values), source)
+        self.missing.pop(key, None)
+
+    def miss(self, key, why):
+        if key not in self.items:
+            self.missing[key] = why
+
+    def text(self):
+        lines = ["# rx2g model parameters, written by benches/characterise.py (generated: do not edit).",
+                 "# Format: the project's contracts page, \"The model's parameter file\"; SI units.",
+                 "# Each key follows a line naming the run that gave it."]
+        for key in KEYS:
+            if key in self.items:
+                values, source = self.items[key]
+                lines.append(f"# {key}: {source}")
+                lines.append(key + " " + " ".join(v if isinstance(v, str) else f"{float(v):.6g}" for v in values))
+            else:
+                why = self.missing.get(key, "no run gave it")
+                lines.append(f"# MISSING {key}: {why}")
+        return "\n".join(lines) + "\n"
+
+    def write(self, path):
+        Path(path).write_text(self.text())
+
+
+# ----------------------------------------------------------------------------------------------
+# front end: ac, noise, compression, offset
+# ----------------------------------------------------------------------------------------------
+
+def fe_load_lines(tag, c_pin):
+    """The lane's loads on one front end's nets: wire C on inp/inn, wire and both pairs' pins on sp/sn."""
+    c_sp = C_WIRE_SP + 2 * c_pin
+    return [f"cwip{tag} inp{tag} 0 {C_WIRE_IN:.4g}    $ rx_term to CTLE wire", f"cwin{tag} inn{tag} 0 {C_WIRE_IN:.4g}",
+            f"clsp{tag} sp{tag} 0 {c_sp:.4g}    $ wire to both pairs and both pairs' pins",
+            f"clsn{tag} sn{tag} 0 {c_sp:.4g}"]
+
+
+def fe_ac_deck(c, cells, c_pin):
+    lines = [f"* characterisation: rx_term and CTLE at {c['name']}: ac, noise, compression, offset",
+             common.header(c), cells,
+             "Vdd vdd 0 {vdd}", "Vzero zero 0 0",
+             "Vap ap 0 dc 0 ac 0.5    $ the line: 50 ohm per side, coupled in so the pads keep their bias",
+             "Van an 0 dc 0 ac -0.5", "Rsp ap ap2 50", "Rsn an an2 50", "Ccp ap2 padp 100n", "Ccn an2 padn 100n",
+             "xterm padp padn inp inn zero vdd 0 rx_term", "xctle inp inn sp sn vdd 0 ctle"]
+    lines += fe_load_lines("", c_pin)
+    lines += ["* a copy of the CTLE driven at the termination's common mode, for the DC sweep",
+              "Ecm cm 0 vol='0.5*(v(inp)+v(inn))'", "Vdif dif 0 0",
+              "Eip inp2 0 vol='v(cm)+0.5*v(dif)'", "Ein inn2 0 vol='v(cm)-0.5*v(dif)'",
+              "xctle2 inp2 inn2 sp2 sn2 vdd 0 ctle",
+              "* a third copy, inputs at rest, a test current into sp3: the output resistance per side",
+              "xctle3 inp2 inn2 sp3 sn3 vdd 0 ctle", "Iout 0 sp3 dc 0 ac 1"]
+    lines += fe_load_lines("2", c_pin) + fe_load_lines("3", c_pin)
+    lines += [".control", "set wr_singlescale", "op",
+              "let off = v(sp2) - v(sn2)", "let vcmop = 0.5*(v(sp) + v(sn))",
+              'echo "ctle_offset_v = $&off"', 'echo "vcm_op = $&vcmop"',
+              "ac dec 40 1e6 4e10",
+              "let h = (v(sp) - v(sn)) / (v(inp) - v(inn))", "let hr = real(h)", "let hi = imag(h)",
+              "wrdata fe_ac.txt hr hi",
+              "let rout = mag(v(sp3)[0])", 'echo "rout_ohm = $&rout"',
+              "noise v(sp,sn) vap dec 20 1e6 2e10", "setplot noise2", "print onoise_total",
+              "dc vdif -0.5 0.5 0.005", "let vo = v(sp2) - v(sn2)", "wrdata fe_dc.txt vo",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_ctle(f, h):
+    """H(s) = gain (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)) fitted to the measured h by Sanathanan-Koerner
+    iterations (linear least squares weighted by the last denominator), over 1 MHz..FIT_F_MAX, where
+    the signal through the channel lies. Returns gain, fz, fp1, fp2 (Hz) and the largest error over
+    the band against max |h|."""
+    band = (f >= 1e6) & (f <= FIT_F_MAX)
+    s = 2j * np.pi * f[band]
+    y = h[band]
+    w = np.ones(len(s))
+    for _ in range(20):
+        # b0 + b1 s - y (a1 s + a2 s^2) = y, weighted
+        A = np.stack([np.ones_like(s), s, -y * s, -y * s * s], axis=1) * w[:, None]
+        rhs = y * w
+        Ar = np.vstack([A.real, A.imag])
+        br = np.concatenate([rhs.real, rhs.imag])
+        scale = np.abs(Ar).max(axis=0)
+        sol = np.linalg.lstsq(Ar / scale, br, rcond=None)[0] / scale
+        b0, b1, a1, a2 = sol
+        w = 1 / np.abs(1 + a1 * s + a2 * s * s)
+    poles = np.roots([a2, a1, 1.0])
+    if np.any(np.abs(poles.imag) > 1e-6 * np.abs(poles.real)) or np.any(poles.real >= 0) or b1 == 0:
+        raise common.BenchError(f"CTLE fit: no two real stable poles ({poles}) or no zero")
+    wp = np.sort(-poles.real)
+    wz = b0 / b1
+    if wz <= 0:
+        raise common.BenchError(f"CTLE fit: the zero is not in the left half plane (b0 {b0:g}, b1 {b1:g})")
+    fit = b0 * (1 + s / wz) / ((1 + s / wp[0]) * (1 + s / wp[1]))
+    err = np.abs(fit - y).max() / np.abs(y).max()
+    return b0, wz / (2 * np.pi), wp[0] / (2 * np.pi), wp[1] / (2 * np.pi), err
+
+
+def fit_vlin(x, y):
+    """vlin for vout = vlin tanh(g0 x / vlin) with g0 the slope at 0; returns vlin, g0, rms error."""
+    y = y - np.interp(0.0, x, y)
+    i0 = int(np.argmin(np.abs(x)))
+    g0 = (y[i0 + 1] - y[i0 - 1]) / (x[i0 + 1] - x[i0 - 1])
+    lin = g0 * x
+
+    def rms(v):
+        return float(np.sqrt(np.mean((v * np.tanh(lin / v) - y) ** 2)))
+    grid = np.geomspace(0.02, 5.0, 400)
+    best = grid[int(np.argmin([rms(v) for v in grid]))]
+    fine = np.linspace(best * 0.97, best * 1.03, 121)
+    best = fine[int(np.argmin([rms(v) for v in fine]))]
+    return float(best), float(g0), rms(best)
+
+
+def frontend_ac(c, cells, folder, c_pin, params, pin_src):
+    log = common.run_ngspice(fe_ac_deck(c, cells, c_pin), folder, "fe_ac")
+    v = common.values(log)
+    for key in ("ctle_offset_v", "vcm_op", "onoise_total", "rout_ohm"):
+        if key not in v:
+            raise common.BenchError(f"fe_ac run gave no {key}; see {folder / 'fe_ac.log'}")
+    try:
+        a = np.loadtxt(folder / "fe_ac.txt", skiprows=1)
+        d = np.loadtxt(folder / "fe_dc.txt", skiprows=1)
+    except (OSError, ValueError) as e:
+        raise common.BenchError(f"fe_ac run wrote no usable data ({e})")
+    gain, fz, fp1, fp2, err = fit_ctle(a[:, 0], a[:, 1] + 1j * a[:, 2])
+    src = f"fe_ac ac run at {c['name']} (dec 40, 1 MHz..40 GHz), inp-inn to sp-sn, sp/sn loaded by {pin_src}"
+    params.put("ctle_gain", gain, src + f"; fitted over 1 MHz..{FIT_F_MAX / 1e9:g} GHz, largest error "
+               f"{err * 100:.1f} % of max |H| there")
+    params.put("ctle_fz", fz, "the same fit")
+    params.put("ctle_fp1", fp1, "the same fit")
+    params.put("ctle_fp2", fp2, "the same fit")
+    vlin, g0, rms = fit_vlin(d[:, 0], d[:, 1])
+    params.put("ctle_vlin", vlin, f"fe_ac DC sweep of a CTLE copy at {c['name']}, inp-inn -0.5..0.5 V: "
+               f"vlin tanh(g0 x / vlin) fitted, g0 {g0:.3f}, rms error {rms * 1e3:.2f} mV")
+    params.put("ctle_offset", v["ctle_offset_v"], f"fe_ac operating point at {c['name']}: sp-sn of the CTLE copy "
+               "at zero differential input (schematic corner: no mismatch, so the systematic offset only)")
+    params.put("ctle_noise", v["onoise_total"], f"fe_ac .noise at {c['name']}: sp-sn integrated over 1 MHz..20 GHz, "
+               "rx_term, CTLE and the line's 50 ohm per side")
+    say(f"[char {c['name']}]   CTLE: gain {gain:.3f}, zero {fz / 1e6:.0f} MHz, poles {fp1 / 1e9:.2f} / "
+        f"{fp2 / 1e9:.2f} GHz (fit error {err * 100:.1f} %), vlin {vlin * 1e3:.0f} mV, "
+        f"noise {v['onoise_total'] * 1e3:.2f} mV rms, offset {v['ctle_offset_v'] * 1e6:.1f} uV")
+    say(f"[char {c['name']}]   CTLE output resistance {v['rout_ohm']:.0f} ohm a side (1 MHz)")
+    return {"ctle_fit_error_pct": err * 100, "vcm_op": v["vcm_op"], "ctle_fit": (gain, fz, fp1, fp2),
+            "rout_ohm": v["rout_ohm"]}
+
+
+def ctle_pulse_check(p14, fe, fit):
+    """Peak error (% of fe_pulse's peak) of chan14_pulse through the fitted linear CTLE against the
+    fitted fe_pulse: how well the model's chain (channel, CTLE fit) stands for the transistor CTLE."""
+    gain, fz, fp1, fp2 = fit
+    n = 1 << int(np.ceil(np.log2(4 * len(p14))))
+    f = np.fft.rfftfreq(n, DT)
+    s = 2j * np.pi * f
+    hs = gain * (1 + s / (2 * np.pi * fz)) / ((1 + s / (2 * np.pi * fp1)) * (1 + s / (2 * np.pi * fp2)))
+    y = np.fft.irfft(np.fft.rfft(p14, n) * hs, n)[:len(fe)]
+    return float(np.abs(y - fe).max() / fe.max() * 100)
+
+
+# ----------------------------------------------------------------------------------------------
+# front end: pulses through the channels, fe_pulse by least squares, vcm
+# ----------------------------------------------------------------------------------------------
+
+def symbol_sources(tag, t0):
+    """Driver EMF of one symbol s = +1 (0.8 V differential for one UI from t0, 0 elsewhere, 40 ps edges),
+    behind 50 ohm per side, as the contract's pulse definition takes it."""
+    half = stimulus.EMF_PP / 4
+    e = stimulus.EDGE / 2
+    pts = [(0.0, 0.0), (t0 - e, 0.0), (t0 + e, half), (t0 + UI - e, half), (t0 + UI + e, 0.0)]
+    p = " ".join(f"{t:.6e} {v:.6g}" for t, v in pts)
+    n = " ".join(f"{t:.6e} {-v:.6g}" for t, v in pts)
+    return [f"Vdp{tag} dp{tag} 0 PWL({p})", f"Vdn{tag} dn{tag} 0 PWL({n})",
+            f"Rdp{tag} dp{tag} txp{tag} 50", f"Rdn{tag} dn{tag} txn{tag} 50"]
+
+
+def front_end_lines(tag, chan_sub, c_pin, zero="zero0"):
+    lines = [f"Xch{tag} txp{tag} txn{tag} padp{tag} padn{tag} {chan_sub}",
+             f"xterm{tag} padp{tag} padn{tag} inp{tag} inn{tag} {zero} vdd 0 rx_term",
+             f"xctle{tag} inp{tag} inn{tag} sp{tag} sn{tag} vdd 0 ctle"]
+    return lines + fe_load_lines(tag, c_pin)
+
+
+def fe_tran_deck(c, cells, c_pin, bits, tstop):
+    chan = lane.channel_text("channel14")
+    if "channel18" not in lane.subcircuits(chan):
+        raise common.BenchError(f"channel fixture {lane.CHANNEL_FILE} has no subcircuit channel18")
+    lines = [f"* characterisation: single symbols through channel14 and channel18, PRBS7 through channel14, "
+             f"{c['name']}", common.header(c), cells, chan,
+             "Vdd vdd 0 {vdd}", "Vzero0 zero0 0 0"]
+    lines += symbol_sources("a", T_LAUNCH) + front_end_lines("a", "channel14", c_pin)
+    lines += symbol_sources("b", T_LAUNCH) + front_end_lines("b", "channel18", c_pin)
+    half = stimulus.EMF_PP / 4
+    pp = stimulus.pwl_points(bits, T_LAUNCH, high=half, low=-half)
+    lines += [f"Vdpc dpc 0 PWL({stimulus.pwl_text(pp)})",
+              f"Vdnc dnc 0 PWL({stimulus.pwl_text([(t, -v) for t, v in pp])})",
+              "Rdpc dpc txpc 50", "Rdnc dnc txnc 50"]
+    lines += front_end_lines("c", "channel14", c_pin)
+    saves = ["v(inpa)", "v(inna)", "v(inpb)", "v(innb)", "v(spc)", "v(snc)"]
+    lines += [".save " + " ".join(saves),
+              ".options method=gear reltol=1e-3 rshunt=1e12",
+              ".control", "set filetype=binary", f"tran 5p {tstop:.4e} 0 {DT:.3e}",
+              "write fe_tran.raw " + " ".join(saves), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def table(t, v, t0):
+    """v sampled every DT from t0 over PULSE_SPAN, less its value just before t0."""
+    grid = t0 + np.arange(int(round(PULSE_SPAN / DT))) * DT
+    base = float(np.interp(t0 - stimulus.EDGE, t, v))
+    return np.interp(grid, t, v) - base
+
+
+def frontend_tran(c, cells, folder, c_pin, params, pin_src):
+    bits = stimulus.prbs7(FE_BITS)
+    tstop = T_LAUNCH + FE_BITS * UI
+    common.run_ngspice(fe_tran_deck(c, cells, c_pin, bits, tstop), folder, "fe_tran")
+    raw = rawfile.read_raw(folder / "fe_tran.raw")
+    t = raw["time"]
+    if t[-1] < tstop * 0.999:
+        raise common.BenchError(f"fe_tran stopped at {t[-1]:.3e} s of {tstop:.3e}")
+    p14 = table(t, raw["v(inpa)"] - raw["v(inna)"], T_LAUNCH)
+    p18 = table(t, raw["v(inpb)"] - raw["v(innb)"], T_LAUNCH)
+    src = (f"fe_tran at {c['name']}: one symbol (0.8 V differential EMF, one UI, 40 ps edges) through "
+           "{ch}, rx_term (zero = 0) with the CTLE as its load; inp-inn from the launch, every dt")
+    params.put("chan14_pulse", [len(p14)] + list(p14), src.format(ch="channel14"))
+    params.put("chan18_pulse", [len(p18)] + list(p18), src.format(ch="channel18"))
+    # fe_pulse: the lane bench's least-squares fit at every dt of the UI, from the launch
+    vd = raw["v(spc)"] - raw["v(snc)"]
+    taus, H, js, off = lane.fit_pulse(t, vd, bits, T_LAUNCH, FE_TAPS, FE_BITS, pre=0, post=FE_TAPS, phases=PHASES)
+    fe = H.T.reshape(-1)                               # j-major: p(j UI + tau_i)
+    resid = []
+    s = 2 * np.asarray(bits, float) - 1
+    ks = np.arange(FE_TAPS, FE_BITS)
+    for i in range(0, PHASES, 5):
+        y = np.interp(T_LAUNCH + ks * UI + taus[i], t, vd)
+        yf = np.stack([s[ks - j] for j in js], axis=1) @ H[i] + off[i]
+        resid.append(np.abs(y - yf).max())
+    params.put("fe_pulse", [len(fe)] + list(fe),
+               f"fe_tran at {c['name']}: PRBS7 ({FE_BITS} bits) through channel14, rx_term and the CTLE, sp-sn "
+               f"loaded by {pin_src}; least-squares pulse over {FE_TAPS} UI at every dt (the lane bench's "
+               f"fit_pulse), largest residual {max(resid) * 1e3:.2f} mV")
+    cm = 0.5 * (raw["v(spc)"] + raw["v(snc)"])
+    keep = t > T_LAUNCH + 20 * UI
+    vcm = float(np.mean(cm[keep]))
+    params.put("vcm", vcm, f"fe_tran at {c['name']}: sp/sn common mode under PRBS7 (front end alone, so the same "
+               f"at every instant: {np.ptp(cm[keep]) * 1e3:.1f} mV peak to peak); the pairs' kick is kick_cm")
+    i = int(np.argmax(fe))
+    say(f"[char {c['name']}]   pulses: chan14 peak {p14.max() * 1e3:.1f} mV, chan18 {p18.max() * 1e3:.1f} mV "
+        f"at inp-inn; fe_pulse peak {fe.max() * 1e3:.1f} mV at {i * DT * 1e12:.0f} ps, h1 there "
+        f"{fe[i + PHASES] * 1e3:.1f} mV; vcm {vcm:.3f} V")
+    return {"fe_fit_residual_mv": max(resid) * 1e3, "vcm": vcm, "fe_pulse": fe}
+
+
+# ----------------------------------------------------------------------------------------------
+# zeroing residual
+# ----------------------------------------------------------------------------------------------
+
+def zero_deck(c, cells, c_pin):
+    bits = stimulus.prbs7(ZERO_BITS)
+    t0 = 1e-9
+    t_stop = t0 + ZERO_BITS * UI + 8e-9   # the channel's delay and tail
+    lines = ["* characterisation: zeroing residual at the CTLE input with PRBS7 at the pads",
+             common.header(c), cells, lane.channel_text("channel14"),
+             f"Vdd vdd 0 {c['vdd']}", f"Vzero zdrv 0 {c['vdd']}    $ zero = 1 throughout",
+             f"Rzero zdrv zero {R_LOGIC}    $ the logic's output resistance: the zero net is not an ideal ground"]
+    lines += stimulus.driver_sources(bits, t0)
+    lines += ["Rsp drvp txp 50    $ driver's source resistance", "Rsn drvn txn 50",
+              "Xch txp txn padp padn channel14",
+              "Xterm padp padn inp inn zero vdd 0 rx_term",
+              f"Cwp inp 0 {C_WIRE_IN:.4g}    $ rx_term to CTLE wire", f"Cwn inn 0 {C_WIRE_IN:.4g}",
+              "Xctle inp inn sp sn vdd 0 ctle",
+              f"Csp sp 0 {C_WIRE_SP + 2 * c_pin:.4g}    $ wire and both pairs' pins",
+              f"Csn sn 0 {C_WIRE_SP + 2 * c_pin:.4g}",
+              ".control", f"tran 5p {t_stop:g} 0 5p",
+              "let res = abs(v(inp) - v(inn))", "let pad = abs(v(padp) - v(padn))",
+              "meas tran resmax max res", "meas tran padmax max pad",
+              'echo "residual_v = $&resmax"', 'echo "pad_v = $&padmax"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def zero_residual(c, cells, folder, c_pin, params):
+    v = common.values(common.run_ngspice(zero_deck(c, cells, c_pin), folder, "zero"))
+    if "residual_v" not in v or "pad_v" not in v:
+        raise common.BenchError("zeroing run gave no residual")
+    if v["pad_v"] < 0.05:
+        raise common.BenchError(f"zeroing run: only {v['pad_v'] * 1e3:.1f} mV at the pads, the PRBS did not arrive")
+    params.put("zero_residual", abs(v["residual_v"]),
+               f"zero run at {c['name']}: peak |inp-inn| with zero = 1 (driven through {R_LOGIC}) while "
+               f"channel14 puts PRBS7 on the pads ({v['pad_v'] * 1e3:.0f} mV peak differential)")
+    say(f"[char {c['name']}]   zero residual {abs(v['residual_v']) * 1e3:.3f} mV with {v['pad_v'] * 1e3:.0f} mV at the pads")
+    return {"zero_residual_mv": abs(v["residual_v"]) * 1e3}
+
+
+# ----------------------------------------------------------------------------------------------
+# clock-only run of the lane deck: ck and ckb at the pairs' pins
+# ----------------------------------------------------------------------------------------------
+
+def clock_only(c, cells, folder, params, tap=0, trims=None):
+    trims = trims or {bus: 32 for bus in ("tep", "tem", "top", "tom")}
+    vdd = c["vdd"]
+    common.run_ngspice(lane.lane_deck(c, cells, [0] * 8, 0.0, tap, trims, CLOCK_ONLY_T, "clockonly"),
+                       folder, "clockonly")
+    ck = rawfile.read_raw(folder / "clockonly.raw")
+    tc = ck["time"]
+    cki_r = rawfile.crossings(tc, ck["v(cki)"], vdd / 2, True)
+    ck_r = rawfile.crossings(tc, ck["v(xlane.ck)"], vdd / 2, True)
+    ckb_r = rawfile.crossings(tc, ck["v(xlane.ckb)"], vdd / 2, True)
+    if len(cki_r) < 4 or len(ck_r) < 4 or len(ckb_r) < 4:
+        raise common.BenchError("the clock-only run shows no clock at the slicer pins")
+    ref = cki_r[-2]
+    d_e = ck_r[ck_r > ref][0] - ref                          # cki rise to ck rise at the pins
+    d_o = ckb_r[ckb_r > ref][0] - ref - UI                   # ckbi rise (cki + UI) to ckb rise
+    src = (f"clockonly run at {c['name']}: the whole lane deck, data idle, {CLOCK_ONLY_T * 1e9:.0f} ns; "
+           "{what} at vdd/2, at the pairs' pins (last whole period)")
+    params.put("ck_delay", d_e, src.format(what="cki rise to ck rise"))
+    params.put("ckb_delay", d_o, src.format(what="ckbi rise to ckb rise"))
+    say(f"[char {c['name']}]   clock buffer delay at the pins: ck {d_e * 1e12:.1f} ps, ckb {d_o * 1e12:.1f} ps")
+    return {"ck_delay": d_e, "ckb_delay": d_o}
+
+
+# ----------------------------------------------------------------------------------------------
+# the slicer pair: tables from benches/slicer_char.py, timing from benches/slicer_timing.py
+# ----------------------------------------------------------------------------------------------
+
+SLICER_KEYS = ["kick_diff", "kick_cm", "slicer_P_thr0", "slicer_M_thr0", "slicer_P_trim_w", "slicer_M_trim_w",
+               "slicer_P_tap", "slicer_M_tap", "slicer_noise"]
+TIMING_KEYS = ["slicer_aperture", "slicer_tres20", "slicer_tau"]
+
+
+def _function(module_name, names):
+    """The first of names that module_name defines, or None (with the reason)."""
+    try:
+        module = __import__(module_name)
+    except ImportError as e:
+        return None, f"benches/{module_name}.py cannot be imported ({e})"
+    for n in names:
+        f = getattr(module, n, None)
+        if callable(f):
+            return f, f"benches/{module_name}.py {n}()"
+    return None, f"benches/{module_name}.py has no {' or '.join(names)}()"
+
+
+def slicer_timing(c, cells, folder, params, vcm, rsrc):
+    """Timing of the pair from benches/slicer_timing.py timing() (ps, fF there): aperture, the resolve
+    law fitted to the loop time at 10, 20 and 40 mV of overdrive, one pair's pin C, the retime
+    flop's own setup and hold, and the loop and retime figures the lane prints beside its own."""
+    f, how = _function("slicer_timing", ["timing"])
+    if f is None:
+        for k in TIMING_KEYS:
+            params.miss(k, how)
+        return {}
+    out = f(c, netlist=cells, folder=folder / "slicer_timing", vcm=vcm, rsrc=rsrc)
+    src = f"{how} at {c['name']} (both pairs wired as in the lane, sp/sn at {vcm:.3f} V through {rsrc:.0f} ohm)"
+    got = {}
+    if "aperture_ps" in out:
+        params.put("slicer_aperture", out["aperture_ps"] * 1e-12, src + ": even P slicer, clk crossing at the "
+                   "pin to the instant a step at sp-sn decides")
+    else:
+        params.miss("slicer_aperture", f"{how} gave no aperture_ps")
+    ods = [od for od in (10, 20, 40) if f"t_loop_{od}mv_ps" in out]
+    if len(ods) == 3:
+        x = np.log(20.0 / np.array(ods, float))
+        y = np.array([out[f"t_loop_{od}mv_ps"] for od in ods]) * 1e-12
+        tau, t20 = np.polyfit(x, y, 1)
+        fit_err = np.abs(np.polyval([tau, t20], x) - y).max()
+        params.put("slicer_tres20", t20, src + ": clk at the pin to the later of dmux and dmuxb, worst of both "
+                   f"halves, fitted with slicer_tau to t_loop at 10, 20, 40 mV ({', '.join(f'{v * 1e12:.0f}' for v in y)} ps; "
+                   f"largest fit error {fit_err * 1e12:.1f} ps)")
+        params.put("slicer_tau", tau, "the same fit: t(v) = tres20 + tau ln(20 mV / v)")
+        got["t_loop_20mv"] = out["t_loop_20mv_ps"] * 1e-12
+    else:
+        for k in ("slicer_tres20", "slicer_tau"):
+            params.miss(k, f"{how} gave no t_loop at 10, 20 and 40 mV")
+    if "cin_ff" in out:
+        got["c_pin"] = out["cin_ff"] * 1e-15
+    if "setup_ps" in out and "hold_ps" in out:
+        got["flop_setup"], got["flop_hold"] = out["setup_ps"] * 1e-12, out["hold_ps"] * 1e-12
+    for k in ("retime_setup_slack_ps", "retime_hold_slack_ps"):
+        if k in out:
+            got["timing_" + k] = out[k]
+    loops = " / ".join(f"{out.get('t_loop_%dmv_ps' % od, float('nan')):.0f}" for od in (10, 20, 40))
+    say(f"[char {c['name']}]   pair timing: aperture {out.get('aperture_ps', float('nan')):.1f} ps, "
+        f"t_loop 10/20/40 mV {loops} ps, "
+        f"pin C {out.get('cin_ff', float('nan')):.1f} fF, flop setup {out.get('setup_ps', float('nan')):.0f} ps, "
+        f"hold {out.get('hold_ps', float('nan')):.0f} ps")
+    return got
+
+
+def slicer_tables(c, cells, folder, params, vcm, rsrc):
+    f, how = _function("slicer_char", ["characterise"])
+    if f is None:
+        for k in SLICER_KEYS:
+            params.miss(k, how)
+        return {}
+    out = f(c, netlist=cells, folder=folder / "slicer_char", vcm=vcm, rsrc=rsrc)
+    src = f"{how} at {c['name']}"
+    got = {}
+    for key in SLICER_KEYS:
+        if key not in out:
+            params.miss(key, f"{how} gave no {key}")
+        else:
+            params.put(key, out[key], src + (f" ({out.get(key + '_src')})" if out.get(key + "_src") else ""))
+            got[key] = out[key]
+    for name in ("vcm_table", "kick_mv"):
+        if name in out:
+            got[name] = out[name]
+    return got
+
+
+# ----------------------------------------------------------------------------------------------
+
+def characterise(c, folder, cells=None, with_clock=True, with_slicer=True):
+    """Run every characterisation at corner c in folder; write folder/model.params.
+
+    Returns (params, info): info holds the figures the benches print or use beside the file
+    (vcm at the table's CM, pin C, loop time, retime setup and hold, CPU seconds)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = cells if cells is not None else common.cells_netlist()
+    need = ["rx_term", "ctle", "specpair"] + (["clkbuf", "div4", "deser4"] if with_clock else [])
+    have = lane.subcircuits(cells)
+    missing = [b for b in need if b not in have]
+    if missing:
+        raise common.BenchError(f"the cells' netlist has no subcircuit for {', '.join(missing)}")
+    bad = [b for b in lane.behavioural_lines(cells) if b.split(":")[0] in need]
+    if bad:
+        raise common.BenchError("the characterisation measures transistor blocks only; behavioural or ideal "
+                                "elements in: " + "; ".join(bad[:4]))
+    start = cpu_now()
+    stages = {}
+    p = Params()
+    p.put("corner", c["name"], "the corner of this run")
+    p.put("vdd", c["vdd"], "the corner's supply")
+    p.put("temp", c["temp"], "the corner's temperature")
+    p.put("ui", UI, "2 Gb/s")
+    p.put("dt", DT, "the sample step chosen for the response tables (UI/50)")
+    info = {}
+
+    def stage(name, fn, *a):
+        t0 = cpu_now()
+        say(f"[char {c['name']}] {name}")
+        r = fn(*a)
+        stages[name] = cpu_now() - t0
+        info.update(r or {})
+        return r
+
+    # the CTLE's operating point (output CM and resistance, which the slicer benches drive the pair
+    # with: DR-7), then the pairs' pin capacitance, which loads every front-end run (FC-5)
+    op = stage("front end: operating point", frontend_ac, c, cells, folder / "op", 0.0, Params(), "wire C only")
+    if with_slicer:
+        timing = stage("slicer timing", slicer_timing, c, cells, folder, p, op["vcm_op"], op["rout_ohm"])
+    else:
+        timing = {}
+        for k in TIMING_KEYS + SLICER_KEYS:
+            p.miss(k, "the slicer pair was not characterised (development run)")
+    c_pin = timing.get("c_pin")
+    if c_pin is None:
+        pin_src = "the lane's wire C only (MISSING: the pairs' pin C from benches/slicer_timing.py)"
+        c_pin = 0.0
+        info["pin_c_missing"] = True
+    else:
+        pin_src = f"the lane's wire C and both pairs' measured pin C ({c_pin * 1e15:.1f} fF each)"
+    info["c_pin"] = c_pin
+    ac = stage("front end: ac, noise, DC", frontend_ac, c, cells, folder, c_pin, p, pin_src)
+    stage("front end: pulses", frontend_tran, c, cells, folder, c_pin, p, pin_src)
+    info["ctle_pulse_error_pct"] = ctle_pulse_check(np.array(p.items["chan14_pulse"][0][1:]), info["fe_pulse"],
+                                                    info["ctle_fit"])
+    say(f"[char {c['name']}]   chan14_pulse through the fitted CTLE against fe_pulse: peak error "
+        f"{info['ctle_pulse_error_pct']:.1f} % of fe_pulse's peak")
+    stage("zeroing residual", zero_residual, c, cells, folder, c_pin, p)
+    if with_clock:
+        stage("clock-only lane run", clock_only, c, cells, folder, p)
+    # the slicer tables at the CTLE's output CM through its output resistance (DR-7)
+    if with_slicer:
+        stage("slicer tables", slicer_tables, c, cells, folder, p, info["vcm"], ac["rout_ohm"])
+    info["stages_cpu_s"] = stages
+    info["characterise_cpu_s"] = cpu_now() - start
+    info["missing"] = dict(p.missing)
+    p.write(folder / "model.params")
+    say(f"[char {c['name']}] parameter file {folder / 'model.params'}; {len(p.missing)} key(s) missing; "
+        f"CPU {info['characterise_cpu_s']:.0f} s (" + ", ".join(f"{k} {v:.0f}" for k, v in stages.items()) + ")")
+    return p, info
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--corner", default=None, help="default: $SIGNOFF_CORNER or tt")
+    ap.add_argument("--out", default=None, help="also copy the parameter file here")
+    ap.add_argument("--no-clock", action="store_true", help="leave out the clock-only lane run")
+    ap.add_argument("--no-slicer", action="store_true", help="leave out the slicer pair (development)")
+    args = ap.parse_args()
+    try:
+        c = common.corner(args.corner)
+        folder = common.workdir("characterise", c["name"])
+        p, info = characterise(c, folder, with_clock=not args.no_clock, with_slicer=not args.no_slicer)
+    except (common.BenchError, OSError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    if args.out:
+        p.write(args.out)
+    print(f"characterise_cpu_s = {info['characterise_cpu_s']:.1f}")
+    for k, v in info["stages_cpu_s"].items():
+        print(f"cpu_{re.sub(r'[^a-z0-9]+', '_', k.lower()).strip('_')}_s = {v:.1f}")
+    if p.missing:
+        print("missing keys: " + ", ".join(p.missing), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,118 @@
+"""The logic bench (command bench `logic`, no corners): the self-checking Verilator bench of rx_core
+closing its loops around the lane model, then the Icarus reset test. Both are built by `make build`
+(build/verilator/logic_tb/logic_tb, build/icarus/reset_tb.vvp); this script only runs them.
+
+The model takes a case's settings as plusargs at time 0, so the logic bench runs once per case:
+`logic_tb +list` gives each case's name and plusargs, and each case runs as its own process.
+Prints every `case ...` line, then the figures `cases = N` and `failures = N` (added up over the
+runs), then `reset_unknown_outputs = N` from the reset test. Exits non-zero when a binary is
+missing, crashes, or stops without its lines and figures, or when they disagree. A run that ends
+with failing cases still exits 0: the figure judges it.
+
+    python3 benches/logic.py [--params FILE]   (default: tests/cases/logic/nominal.params)
+"""
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common  # noqa: E402
+
+ROOT = common.ROOT
+LOGIC_TB = ROOT / "build/verilator/logic_tb/logic_tb"
+RESET_TB = ROOT / "build/icarus/reset_tb.vvp"
+PARAMS = ROOT / "tests/cases/logic/nominal.params"
+CASE = re.compile(r"^case (\S+): (pass|FAIL) \(.*\)$")
+FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
+TIMEOUT_S = 1800  # a safety net only: the benches end by their own counts
+
+
+def run(cmd, name):
+    """Run one simulation binary; its stdout, or BenchError on a crash, a time-out or no binary."""
+    if not Path(cmd[0]).exists():
+        raise common.BenchError(f"{name}: {cmd[0]} is missing (run `make build`)")
+    try:
+        done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise common.BenchError(f"{name} did not finish within {TIMEOUT_S} s")
+    if done.returncode != 0:
+        tail = (done.stdout + done.stderr).strip().splitlines()[-5:]
+        raise common.BenchError(f"{name} exited {done.returncode}: {' | '.join(tail)}")
+    return done.stdout
+
+
+def figures(text, names, name):
+    """The named figure lines of one output, each exactly once."""
+    found = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line.strip())
+        if m and m.group(1) in names:
+            if m.group(1) in found:
+                raise common.BenchError(f"{name}: figure {m.group(1)} printed twice")
+            found[m.group(1)] = int(m.group(2))
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise common.BenchError(f"{name}: no figure line for {', '.join(missing)}")
+    return found
+
+
+def case_list(params):
+    """(name, plusargs) of every case, as the bench lists them."""
+    out = run([str(LOGIC_TB), f"+params={params}", "+list"], "logic bench list")
+    cases = [line.split()[1:] for line in out.splitlines() if line.startswith("casedef ")]
+    if not cases or any(not c for c in cases):
+        raise common.BenchError("logic bench: +list gave no case, or a case line without a name")
+    return [(c[0], c[1:]) for c in cases]
+
+
+def one_case(params, name, args):
+    """The case line of one run, checked against the run's own figures."""
+    out = run([str(LOGIC_TB), f"+params={params}", f"+case={name}"] + args, f"logic case {name}")
+    lines = [CASE.match(line) for line in out.splitlines() if line.startswith("case ")]
+    if len(lines) != 1 or not lines[0] or lines[0].group(1) != name:
+        raise common.BenchError(f"logic case {name}: not one parsed case line of that name")
+    fig = figures(out, ["cases", "failures"], f"logic case {name}")
+    if fig["cases"] != 1 or fig["failures"] != (lines[0].group(2) == "FAIL"):
+        raise common.BenchError(f"logic case {name}: its figures disagree with its case line")
+    return lines[0].group(0), lines[0].group(2) == "FAIL"
+
+
+def logic_bench(params):
+    """Every case's line, and the figures added up."""
+    if not Path(params).exists():
+        raise common.BenchError(f"logic bench: parameter file {params} is missing")
+    lines, misses = [], 0
+    for name, args in case_list(params):
+        line, missed = one_case(params, name, args)
+        lines.append(line)
+        misses += missed
+    return lines, {"cases": len(lines), "failures": misses}
+
+
+def reset_test():
+    """The figure of the Icarus reset test, and the outputs it names as unknown."""
+    out = run(["vvp", "-n", str(RESET_TB)], "reset test")
+    unknown = [line for line in out.splitlines() if line.startswith("unknown output")]
+    return unknown, figures(out, ["reset_unknown_outputs"], "reset test")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--params", default=str(PARAMS), help="the model's parameter file")
+    args = ap.parse_args()
+    try:
+        lines, fig = logic_bench(args.params)
+        unknown, rfig = reset_test()
+    except common.BenchError as e:
+        common.fail(str(e))
+    for line in lines + unknown:
+        print(line)
+    print(f"cases = {fig['cases']}")
+    print(f"failures = {fig['failures']}")
+    print(f"reset_unknown_outputs = {rfig['reset_unknown_outputs']}")
+
+
+if __name__ == "__main__":
+    main()

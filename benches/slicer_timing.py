@@ -1,0 +1,452 @@
+#!/usr/bin/env python3
+"""Speculative pair timing: the DFE loop, the aperture, the input C and the retime window.
+
+Both halves are wired as the lane wires them (the lane's top level): the even pair samples on clk,
+the odd pair on clkb, each pair's select is the other pair's dmux/dmuxb with the lane's 10 fF of
+wire on each, and sp/sn are driven at the CTLE's output common mode through its output
+resistance with the lane's 20 fF of wire (DR-7). The tap code is TAP (inside the codes the lane
+trains to) and every trim is at 32. One transient a corner holds, in order:
+
+1. thresholds: each of the four slicers (even P, even M, odd P, odd M) by a bisection over its
+   half's decisions, while the other half is forced to the level that selects it (+-F);
+2. the loop: bit patterns 1100 and 1001 at each overdrive from the selected slicer's measured
+   threshold, so that every half's dmux changes every cycle, selected by the other half's real
+   latch output moving just before it samples, with the unselected slicer agreeing (one pattern)
+   and disagreeing (the other); clk crossing at the pin to dmux and to dmuxb crossing, worst;
+3. the aperture of the even P slicer: a +-20 mV step about its threshold whose instant is
+   bisected until the decision flips; aperture = the step's crossing at sp/sn minus the clk crossing;
+4. the input C of one pair's inp: charge over a cycle with and without a 50 mV ramp on sp.
+
+The retime flop (specpair_rtff) gets its own short deck: a data edge swept across its clock edge,
+setup where clk-to-q grows by 10 %, hold where the old value is no longer kept. Retime slack:
+setup: one clk period - slowest clk-to-dmux - setup; hold: fastest clk-to-dmux - hold (the
+retime edge is the pair's own next sampling edge, so dmux next moves one clk-to-dmux after it).
+
+Stand-in sources (E, B, V) live in this bench only; every figure comes from the simulation run at
+that corner. CLI: python3 benches/slicer_timing.py [corner ...]
+"""
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common  # noqa: E402
+
+T = 1e-9                 # clk period (1 GHz, half rate); one slot = T/2
+T0 = 0.5e-9              # first rising clk crossing (even samples at T0 + k T, odd at + T/2)
+TR = 40e-12              # clock edge, 0-100 %
+TSLOT = 40e-12           # input level change between slots, 0-100 %, centred between samples
+C_WIRE = 20e-15          # the lane's wire on sp/sn, per side (the lane's top level)
+C_DMUX = 10e-15          # the lane's wire on each of dmux/dmuxb (to the other half's select)
+C_D = 10e-15             # the lane's wire on d (to the deserialiser)
+TAP = 7                  # tap code of the timing runs (the lane trains codes 4..10)
+H1_GUESS = 10.5          # mV a tap step: the bisections start at +-TAP * H1_GUESS
+F = 0.25                 # V: forced level of a half that selects the other half's slicer
+STEP0 = 48.0             # mV: the thresholds' first bisection step (reach +-96 mV about the guess)
+NSTEP = 8                # steps 48 .. 0.375 mV
+WARMUP = 4               # cycles before the first search (trim bias and footers reach their cycle)
+OVERDRIVES = (10.0, 20.0, 40.0, 200.0)  # mV from the selected threshold; 200 mV: the fastest
+REPEAT = 2               # cycles of each pattern at each overdrive
+PATTERNS = ((1, 1, 0, 0), (1, 0, 0, 1))  # bits in slot order e, o, e, o
+AP_STEP = 20.0           # mV: the aperture step, threshold -+ AP_STEP
+AP_STEPS = [64.0 / 2 ** k for k in range(9)]  # ps: time bisection 64 .. 0.25 ps
+CIN_RAMP = 50.0          # mV on sp over one cycle, for the input C
+UPD0, UPD1 = 0.70e-9, 0.93e-9  # after a half's sampling edge: its bisection step (dmux is held)
+TMAX = 20e-12            # largest time step of the pair's transient (10 ps moved figures by ~2 ps)
+RT_TCQ_PUSH = 0.10       # setup: where clk-to-q has grown by this fraction
+RT_SWEEP = np.arange(-160e-12, 100.1e-12, 2e-12)  # data edge minus clk edge, retime deck
+RT_EDGE = 50e-12         # the data edge of the retime deck, 0-100 % (dmux from the latch)
+
+
+def log(msg):
+    print(msg, file=sys.stderr, flush=True)
+
+
+def operating_point(c, netlist):
+    """(vcm, rsrc) of the CTLE at this corner: the slicer characterisation's (DR-7)."""
+    import slicer_char  # the pair's characterisation: the CTLE operating point
+    return slicer_char.operating_point(c, netlist)
+
+
+def pwl(name, node, pts):
+    return f"V{name} {node} 0 PWL(" + " ".join(f"{t:.7e} {v:.7g}" for t, v in pts) + ")"
+
+
+def steps_pwl(values, t_change, ramp):
+    """PWL points of a piecewise-constant signal: values[i] from t_change[i] (ramp centred there)."""
+    pts = [(0.0, values[0])]
+    for i in range(1, len(values)):
+        if values[i] != values[i - 1]:
+            pts += [(t_change[i] - ramp / 2, values[i - 1]), (t_change[i] + ramp / 2, values[i])]
+    return pts
+
+
+def tslot(s):
+    """Sampling instant (clk crossing at the pin) of slot s: even slots on clk, odd on clkb."""
+    return T0 + s * T / 2
+
+
+class Plan:
+    """The slots of the transient: each slot's level = base + the sum of coef * v(node)."""
+
+    def __init__(self):
+        self.slots = []         # dicts: base (V), coef {node: factor}, bit (expected or None), tag
+
+    def add(self, base=0.0, coef=None, bit=None, tag=None):
+        self.slots.append(dict(base=base, coef=coef or {}, bit=bit, tag=tag))
+        return len(self.slots) - 1
+
+    def pad_to_even(self, **kw):
+        if len(self.slots) % 2:
+            self.add(**kw)
+
+
+def build(c, netlist, vcm, rsrc, parts=("thr", "loop", "ap", "cin")):
+    """The pair deck and what the reader needs to know (slot plan, segment windows)."""
+    vdd = c["vdd"]
+    p = Plan()
+    upd = {}                     # integrator -> [(slot, step mV)]
+    for _ in range(WARMUP):
+        p.add(base=F, bit=1); p.add(base=F, bit=1)
+    segs = [("ieP", 0, +1), ("ieM", 0, -1), ("ioP", 1, +1), ("ioM", 1, -1)]
+    if "thr" not in parts:
+        raise common.BenchError("the thresholds are needed by every later part")
+    wanted = segs if ("loop" in parts) else segs[:1]
+    for node, half, sgn in wanted:
+        upd[node] = []
+        force = F if sgn > 0 else -F      # the other half decides 1 (selects P) or 0 (selects M)
+        # the forcing slot must precede this half's first search slot
+        if half == 0:
+            p.pad_to_even(base=force, bit=1 if sgn > 0 else 0)   # next slot is even
+            if p.slots and len(p.slots) >= 1:
+                p.slots[-1].update(base=force, bit=1 if sgn > 0 else 0)
+            for k in range(NSTEP):
+                s = p.add(coef={node: 1.0}, tag=node)
+                upd[node].append((s, STEP0 / 2 ** k))
+                p.add(base=force, bit=1 if sgn > 0 else 0)
+        else:
+            if len(p.slots) % 2 == 1:     # next slot odd: the last even slot forces
+                p.slots[-1].update(base=force, bit=1 if sgn > 0 else 0, coef={}, tag=None)
+            else:
+                p.add(base=force, bit=1 if sgn > 0 else 0)
+            for k in range(NSTEP):
+                s = p.add(coef={node: 1.0}, tag=node)
+                upd[node].append((s, STEP0 / 2 ** k))
+                p.add(base=force, bit=1 if sgn > 0 else 0)
+    loop_slots = []
+    if "loop" in parts:
+        p.pad_to_even(base=F, bit=1)
+        p.add(base=F, bit=1); p.add(base=F, bit=1)          # known previous bits
+        for od in OVERDRIVES:
+            for pat in PATTERNS:
+                for _ in range(REPEAT):
+                    for b in pat:
+                        s = len(p.slots)
+                        half = s % 2
+                        prev = p.slots[-1]["bit"]
+                        node = ("ie" if half == 0 else "io") + ("P" if prev else "M")
+                        p.add(base=(od if b else -od) * 1e-3, coef={node: 1.0}, bit=b, tag=("loop", od))
+                        loop_slots.append(s)
+    ap_first = None
+    if "ap" in parts:
+        p.pad_to_even(base=F, bit=1)
+        p.add(base=F, bit=1); p.add(base=F, bit=1)
+        ap_first = len(p.slots)
+        for j in range(1 + len(AP_STEPS)):
+            p.add(coef={"ieP": 1.0, "apstep": AP_STEP * 1e-3}, tag="ap")
+            p.add(base=F, bit=1)
+    cin = None
+    if "cin" in parts:
+        p.pad_to_even(base=F, bit=1)
+        first = len(p.slots) // 2
+        for _ in range(4):
+            p.add(base=F, bit=1); p.add(base=F, bit=1)
+        cin = (first + 1, first + 2)      # flat cycle, ramp cycle (by even cycle index)
+    p.pad_to_even(base=F, bit=1)
+    p.add(base=F, bit=1); p.add(base=F, bit=1)       # the last decisions are read before this edge
+    nslot = len(p.slots)
+
+    lines = [f"* specpair pair-of-halves timing, corner {c['name']}, tap {TAP}", common.header(c), netlist,
+             f"Vdd vdd 0 {vdd}",
+             f"Vclk clk 0 PULSE(0 {vdd} {T0 - TR / 2:.5e} {TR} {TR} {T / 2 - TR:.5e} {T})",
+             f"Vclkb clkb 0 PULSE(0 {vdd} {T0 + T / 2 - TR / 2:.5e} {TR} {TR} {T / 2 - TR:.5e} {T})"]
+    # slot levels: base PWL + coefficient PWLs
+    tchg = [0.0] + [tslot(s) - T / 4 for s in range(1, nslot)]
+    lines.append(pwl("base", "lvbase", steps_pwl([s["base"] for s in p.slots], tchg, TSLOT)))
+    nodes = sorted({n for s in p.slots for n in s["coef"]})
+    terms = ["v(lvbase)"]
+    for n in nodes:
+        lines.append(pwl(f"k{n}", f"k{n}", steps_pwl([s["coef"].get(n, 0.0) for s in p.slots], tchg, TSLOT)))
+        if n == "apstep":
+            terms.append(f"v(k{n})*tanh((v(saw)-v(itau))/0.004)")
+        else:
+            terms.append(f"v(k{n})*v({n})")
+    vd = " + ".join(terms)
+    # threshold integrators: preset to the guess, then one bisection step after each decision
+    guess = {"ieP": TAP * H1_GUESS, "ieM": -TAP * H1_GUESS, "ioP": TAP * H1_GUESS, "ioM": -TAP * H1_GUESS}
+    for n, steps in upd.items():
+        pre = [(0.0, 0.0), (0.10e-9, 0.0), (0.101e-9, guess[n] * 1e-3 / 0.1e-9), (0.199e-9, guess[n] * 1e-3 / 0.1e-9),
+               (0.2e-9, 0.0)]
+        rate = [(0.0, 0.0)]
+        for s, d in steps:
+            ta, tb = tslot(s) + UPD0, tslot(s) + UPD1
+            v = d * 1e-3 / (tb - ta)
+            rate += [(ta, 0.0), (ta + 1e-12, v), (tb - 1e-12, v), (tb, 0.0)]
+        dm = "dmux_e" if n.startswith("ie") else "dmux_o"
+        lines += [pwl(f"p{n}", f"p{n}", pre), pwl(f"r{n}", f"r{n}", rate), f"C{n} {n} 0 1p", f"R{n} {n} 0 1e15",
+                  f"B{n} 0 {n} I='1e-12*(v(p{n}) - v(r{n})*tanh((v({dm})-{vdd / 2})/0.02))'"]
+    if ap_first is not None:
+        # saw: time from the even sampling edge of the current cycle, ns as volts (-0.5..0.5)
+        saw = [(0.0, -0.5)]
+        for k in range(nslot // 2 + 1):
+            ta = T0 + k * T - T / 2
+            saw += [(ta + 1e-13, -0.5), (ta + T, 0.5)]
+        lines.append(pwl("saw", "saw", saw))
+        rate = [(0.0, 0.0)]
+        for j, d in enumerate(AP_STEPS):
+            s = ap_first + 2 * (j + 1)
+            ta, tb = tslot(s) + UPD0, tslot(s) + UPD1
+            v = d * 1e-3 / (tb - ta)        # ns of delay per second, as volts
+            rate += [(ta, 0.0), (ta + 1e-12, v), (tb - 1e-12, v), (tb, 0.0)]
+        # the decision answered by step j is that of the search's previous even slot
+        rate = [(t - T, v) if t > 0 else (t, v) for t, v in rate]
+        lines += [pwl("rtau", "rtau", rate), "Citau itau 0 1p", "Ritau itau 0 1e15",
+                  f"Bitau 0 itau I='1e-12*v(rtau)*tanh((v(dmux_e)-{vdd / 2})/0.02)'"]
+    cmr = "0"
+    if cin is not None:
+        kf, kr = cin
+        t1 = T0 + kr * T
+        lines.append(pwl("cmr", "cmr", [(0.0, 0.0), (t1 - T / 2, 0.0), (t1 + T / 2, CIN_RAMP * 1e-3),
+                                        (t1 + 1.5 * T, 0.0)]))
+        cmr = "v(cmr)"
+    taps = " ".join(["0"] * (15 - TAP) + ["vdd"] * TAP)    # tapt15..tapt1: thermometer, TAP lines on
+    trims = "vdd 0 0 0 0 0"                                   # code 32, MSB first
+    lines += [f"Esp spx 0 vol='{vcm} + 0.5*({vd}) + {cmr}'", f"Esn snx 0 vol='{vcm} - 0.5*({vd})'",
+              f"Rsp spx sp {rsrc}", f"Rsn snx sn {rsrc}", f"Cwsp sp 0 {C_WIRE}", f"Cwsn sn 0 {C_WIRE}",
+              "Vip sp spe 0",
+              f"Xpe spe sn clk clkb dmux_o dmuxb_o {taps} {trims} {trims} d_e dmux_e dmuxb_e vdd 0 specpair",
+              f"Xpo sp sn clkb clk dmux_e dmuxb_e {taps} {trims} {trims} d_o dmux_o dmuxb_o vdd 0 specpair"]
+    for n in ("dmux_e", "dmuxb_e", "dmux_o", "dmuxb_o"):
+        lines.append(f"Cw{n} {n} 0 {C_DMUX}")
+    lines += [f"Cwde d_e 0 {C_D}", f"Cwdo d_o 0 {C_D}"]
+    tstop = tslot(nslot - 1) + T / 2
+    ctl = [".control", "set num_threads=1", "run"]
+    for n in upd:
+        ctl += [f"meas tran th_{n} find v({n}) at={tstop - 1e-12:.6e}"]
+    if cin is not None:
+        kf, kr = cin
+        for name, k in (("qf", kf), ("qr", kr)):
+            t1 = T0 + k * T
+            ctl.append(f"meas tran {name} integ i(vip) from={t1 - T / 2:.6e} to={t1 + T / 2:.6e}")
+    cols = "v(clk) v(clkb) v(dmux_e) v(dmuxb_e) v(dmux_o) v(dmuxb_o) v(sp) v(sn) v(ieP) v(d_e) v(d_o)"
+    ctl += [f"wrdata waves.txt {cols}", ".endc", ".end"]
+    lines += [".options method=gear", f".tran 5p {tstop:.6e} 0 {TMAX:.3e}"] + ctl
+    return "\n".join(lines) + "\n", dict(plan=p, loop_slots=loop_slots, ap_first=ap_first, nslot=nslot,
+                                         nodes=list(upd), tstop=tstop, cin=cin)
+
+
+def crossing(t, v, level, t_from, rising, t_to=None):
+    """First crossing of level after t_from (rising or falling), linear between points; None if none."""
+    m = (t >= t_from) if t_to is None else ((t >= t_from) & (t <= t_to))
+    idx = np.nonzero(m)[0]
+    if len(idx) < 2:
+        return None
+    tt, vv = t[idx], v[idx] - level
+    hit = np.nonzero((vv[:-1] < 0) & (vv[1:] >= 0))[0] if rising else np.nonzero((vv[:-1] > 0) & (vv[1:] <= 0))[0]
+    if not len(hit):
+        return None
+    i = hit[0]
+    return tt[i] - vv[i] * (tt[i + 1] - tt[i]) / (vv[i + 1] - vv[i])
+
+
+def read_pair(c, info, folder, v):
+    """Figures of the pair's transient from its log values and its waveform file."""
+    vdd = c["vdd"]
+    d = np.loadtxt(Path(folder) / "waves.txt")
+    t = d[:, 0]
+    col = {n: d[:, 2 * i + 1] for i, n in enumerate(
+        ["clk", "clkb", "dmux_e", "dmuxb_e", "dmux_o", "dmuxb_o", "sp", "sn", "ieP", "d_e", "d_o"])}
+    out = {f"thr_{n}_mv": 1e3 * v[f"th_{n.lower()}"] for n in info["nodes"]}
+    for n in info["nodes"]:          # a search that ran to its end did not bracket
+        g = (TAP if n.endswith("P") else -TAP) * H1_GUESS
+        if abs(out[f"thr_{n}_mv"] - g) > 2 * STEP0 - 1.0:
+            raise common.BenchError(f"threshold {n}: the bisection ended at {out[f'thr_{n}_mv']:.1f} mV, "
+                                    f"the edge of its reach from {g:.0f} mV")
+    p = info["plan"].slots
+    # the loop: every slot where a half's bit differs from its own previous bit
+    loop, wrong = {}, {}
+    for s in info["loop_slots"]:
+        half = s % 2
+        b, bprev = p[s]["bit"], p[s - 2]["bit"]
+        ck = col["clk" if half == 0 else "clkb"]
+        q, qb = col["dmux_e" if half == 0 else "dmux_o"], col["dmuxb_e" if half == 0 else "dmuxb_o"]
+        ts = tslot(s)
+        tc = crossing(t, ck, vdd / 2, ts - 0.1e-9, True)
+        # the decision must be right: dmux at the next sampling edge of this half
+        od = p[s]["tag"][1]
+        k = np.searchsorted(t, ts + T - 0.02e-9)
+        wrong.setdefault(od, 0)
+        if (q[k] > vdd / 2) != bool(b) or (qb[k] > vdd / 2) == bool(b):
+            wrong[od] += 1          # the decision moved with the history by more than the overdrive
+            log(f"loop: wrong decision at slot {s} ({p[s]['tag']}, half {'eo'[half]}): bit {b}, "
+                f"dmux {q[k]:.3f} V before the half's next edge")
+            continue
+        if b == bprev or p[s - 2]["bit"] is None:
+            continue
+        t1 = crossing(t, q, vdd / 2, ts - 0.05e-9, bool(b), ts + T)
+        t2 = crossing(t, qb, vdd / 2, ts - 0.05e-9, not b, ts + T)
+        if tc is None or t1 is None or t2 is None:
+            raise common.BenchError(f"loop: no dmux/dmuxb crossing at slot {s} ({p[s]['tag']})")
+        loop.setdefault(od, []).append((1e12 * (t1 - tc), 1e12 * (t2 - tc), s, b))
+    for od, n in wrong.items():
+        out[f"loop_wrong_{od:g}mv"] = n
+        if od not in loop:
+            raise common.BenchError(f"loop: no right decision with a dmux change at {od:g} mV")
+    for od, rows in loop.items():
+        tag = f"{od:g}".replace(".", "p")
+        out[f"t_loop_{tag}mv_ps"] = max(max(a, bb) for a, bb, _, _ in rows)
+        out[f"t_dmux_{tag}mv_rise_ps"] = max(a if b else bb for a, bb, _, b in rows)
+        out[f"t_dmux_{tag}mv_fall_ps"] = max(bb if b else a for a, bb, _, b in rows)
+        out[f"t_dmux_{tag}mv_max_ps"] = max(a for a, _, _, _ in rows)   # dmux alone: the retime's d
+        out[f"t_dmux_{tag}mv_min_ps"] = min(a for a, _, _, _ in rows)
+    if info["ap_first"] is not None:
+        s = info["ap_first"] + 2 * len(AP_STEPS)        # the last search slot
+        tc = crossing(t, col["clk"], vdd / 2, tslot(s) - 0.1e-9, True)
+        vdf = col["sp"] - col["sn"] - col["ieP"]
+        tx = crossing(t, vdf, 0.0, tslot(s) - 0.2e-9, True, tslot(s) + 0.2e-9)
+        if tc is None or tx is None:
+            raise common.BenchError("aperture: no step crossing at sp/sn in the search's last cycle")
+        out["aperture_ps"] = 1e12 * (tx - tc)
+        out["aperture_tau_ps"] = 1e3 * v["tau_end"] if "tau_end" in v else float("nan")
+    if info["cin"] is not None:
+        out["cin_ff"] = 1e15 * (v["qr"] - v["qf"]) / (CIN_RAMP * 1e-3)
+    return out
+
+
+def run_pair(c, netlist, folder, vcm, rsrc, parts=("thr", "loop", "ap", "cin"), name="pair"):
+    deck, info = build(c, netlist, vcm, rsrc, parts)
+    if "ap" in parts:
+        deck = deck.replace("wrdata waves.txt", f"meas tran tau_end find v(itau) at={info['tstop'] - 1e-12:.6e}\n"
+                                                "wrdata waves.txt")
+    t0 = time.time()
+    text = common.run_ngspice(deck, folder, name)
+    import re
+    v = {m.group(1).lower(): float(m.group(2))          # meas lines carry from=/to= after the value
+         for m in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", text, re.M)}
+    out = read_pair(c, info, folder, v)
+    log(f"pair transient at {c['name']}: {info['nslot'] // 2} cycles in {time.time() - t0:.0f} s")
+    return out
+
+
+def retime_deck(c, netlist):
+    """The retime flop alone: a data edge at clk + o for each o of RT_SWEEP, rising then falling."""
+    vdd = c["vdd"]
+    offs = [o for o in RT_SWEEP for _ in (0, 1)]           # each offset once rising, once falling
+    n = len(offs) + 2
+    pts, level = [(0.0, 0.0)], 0.0
+    for k, o in enumerate(offs):
+        te = T0 + (k + 1) * T + o
+        new = vdd - level
+        pts += [(te - RT_EDGE / 2, level), (te + RT_EDGE / 2, new)]
+        level = new
+    lines = [f"* specpair retime flop: setup and hold, corner {c['name']}", common.header(c), netlist,
+             f"Vdd vdd 0 {vdd}",
+             f"Vck ck 0 PULSE(0 {vdd} {T0 - TR / 2:.5e} {TR} {TR} {T / 2 - TR:.5e} {T})",
+             pwl("dat", "dd", pts), "Xff dd ck q vdd 0 specpair_rtff", f"Cq q 0 {C_D}",
+             ".options method=gear", f".tran 2p {T0 + n * T:.6e} 0 5p", ".control", "set num_threads=1", "run",
+             "wrdata rt.txt v(ck) v(dd) v(q)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", offs
+
+
+def retime(c, netlist, folder):
+    """setup_ps, hold_ps and clk-to-q of the retime flop (its data edge RT_EDGE). Setup: the latest data
+    edge before clk after which every earlier edge is captured with clk-to-q within 10 % of the earliest's;
+    hold: the earliest data edge after clk from which every later edge leaves the old value captured,
+    again within 10 % of the latest's clk-to-q. Worst of rising and falling data."""
+    vdd = c["vdd"]
+    deck, offs = retime_deck(c, netlist)
+    common.run_ngspice(deck, folder, "retime")
+    d = np.loadtxt(Path(folder) / "rt.txt")
+    t, q = d[:, 0], d[:, 5]
+    res = []                       # (offset, rising data, captured new, clk-to-q of the capture)
+    level = 0.0
+    for k, o in enumerate(offs):
+        tc = T0 + (k + 1) * T
+        new = vdd - level
+        qend = q[np.searchsorted(t, tc + 0.45e-9)]
+        got_new = abs(qend - new) < vdd / 2
+        target = new if got_new else level
+        tq = crossing(t, q, vdd / 2, tc - 0.05e-9, target > vdd / 2, tc + 0.45e-9)
+        res.append((o, new > level, got_new, None if tq is None else tq - tc))
+        level = new
+    setup, hold, tcq = [], [], []
+    for rising in (True, False):
+        r = [x for x in res if x[1] == rising]
+        if not (r[0][2] and r[0][3] is not None) or r[-1][2] or r[-1][3] is None:
+            raise common.BenchError("retime: the sweep does not span the flop's window "
+                                    f"({'rising' if rising else 'falling'} data)")
+        base_new, base_old = r[0][3], r[-1][3]
+        tcq += [base_new, base_old]
+        ok = None
+        for o, _, got, tq in r:
+            if got and tq is not None and tq <= base_new * (1 + RT_TCQ_PUSH):
+                ok = o
+            else:
+                break
+        hl = None
+        for o, _, got, tq in reversed(r):
+            if not got and tq is not None and tq <= base_old * (1 + RT_TCQ_PUSH):
+                hl = o
+            else:
+                break
+        setup.append(-ok)
+        hold.append(hl)
+    return {"setup_ps": 1e12 * max(setup), "hold_ps": 1e12 * max(hold), "tcq_ps": 1e12 * max(tcq)}
+
+
+def timing(c, netlist=None, folder=None, vcm=None, rsrc=None):
+    """dict: t_loop_10mv_ps, t_loop_20mv_ps, t_loop_40mv_ps (clk crossing at the pin to the later of the
+    dmux and dmuxb crossings, worst over both halves, rise and fall, selected P and M, unselected
+    slicer agreeing and not), aperture_ps, cin_ff, setup_ps, hold_ps of the retime flop,
+    retime_setup_slack_ps, retime_hold_slack_ps, the four thresholds and the fastest clk-to-dmux."""
+    netlist = netlist or common.cells_netlist()
+    if vcm is None:
+        vcm, rsrc = operating_point(c, netlist)
+    folder = Path(folder or common.workdir("slicer_timing", c["name"]))
+    out = run_pair(c, netlist, folder, vcm, rsrc)
+    out.update(retime(c, netlist, folder))
+    slow = max(out[k] for k in out if k.startswith("t_dmux_") and k.endswith("_max_ps"))
+    fast = min(out[k] for k in out if k.endswith("_min_ps"))
+    out["retime_setup_slack_ps"] = 1e12 * T - slow - out["setup_ps"]
+    out["retime_hold_slack_ps"] = fast - out["hold_ps"]
+    out["vcm_v"], out["rsrc_ohm"] = vcm, rsrc
+    return out
+
+
+def aperture_ps(corner_name, netlist=None, folder=None):
+    """The slicer's aperture at a corner (even P slicer, tap TAP, both halves wired as in the lane):
+    clk crossing at the specpair pin to the effective sampling instant of sp/sn, in ps. One short
+    transient: the threshold's bisection, then the bisection in time."""
+    c = common.corner(corner_name)
+    netlist = netlist or common.cells_netlist()
+    vcm, rsrc = operating_point(c, netlist)
+    folder = Path(folder or common.workdir("slicer_timing", c["name"]))
+    return run_pair(c, netlist, folder, vcm, rsrc, parts=("thr", "ap"), name="aperture")["aperture_ps"]
+
+
+def main():
+    """CLI: the timing figures at each corner named (default tt)."""
+    for name in sys.argv[1:] or ["tt"]:
+        try:
+            c = common.corner(name)
+            f = timing(c)
+        except common.BenchError as e:
+            common.fail(str(e))
+        for k, v in f.items():
+            print(f"{name}.{k} = {float(v):.2f}")
+
+
+if __name__ == "__main__":
+    main()

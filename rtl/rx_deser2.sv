@@ -1,0 +1,42 @@
+// rx_deser2: the 2:1 stage. Takes the even and odd 4-bit halves on the falling edge of ck250
+// (the architecture, Critical timing: the deserialisers load near ck250's rising edge, so the
+// falling edge cannot race them), forms w8 in the contract's order and pairs two w8 into a word.
+// It divides ck250 by two for the word clock (generated clock, 8 ns), toggled on ck250's rising
+// edge so the word, which changes on the falling edge, is steady 2 ns either side of word_clk.
+module rx_deser2 (
+  input  logic        ck250,
+  input  logic        rst_n,     // pin reset: asynchronous assert; release synchronised here
+  input  logic [3:0]  de,        // even half, de[0] oldest
+  input  logic [3:0]  dodd,      // odd half, dodd[0] oldest (the architecture's do[3:0])
+  output logic        word_clk,  // ck250 / 2
+  output logic [15:0] word_c     // {w8 later, w8 earlier}, bit 0 oldest; changes on ck250 fall
+);
+  logic       rst_fall_n;  // reset released on the falling edge, which this stage uses
+  logic       meta_n;
+  logic [7:0] w8, w8_q;    // the w8 just taken and the one before it
+  logic       half;        // 1 when the w8 being taken completes a word
+
+  // Reset synchroniser on ck250's falling edge (the edge of every flop below but the divider;
+  // the divider leaves reset half a ck250 period after it, on the rising edge).
+  always_ff @(negedge ck250 or negedge rst_n)
+    if (!rst_n) {rst_fall_n, meta_n} <= 2'b00;
+    else        {rst_fall_n, meta_n} <= {meta_n, 1'b1};
+
+  // Time order of one ck250 period: de[0] dodd[0] de[1] dodd[1] ... de[3] dodd[3] (DR-1).
+  assign w8 = {dodd[3], de[3], dodd[2], de[2], dodd[1], de[1], dodd[0], de[0]};
+
+  always_ff @(negedge ck250 or negedge rst_fall_n)
+    if (!rst_fall_n) begin
+      w8_q   <= '0;
+      half   <= 1'b0;
+      word_c <= '0;
+    end else begin
+      w8_q <= w8;
+      half <= ~half;
+      if (half) word_c <= {w8, w8_q};
+    end
+
+  always_ff @(posedge ck250 or negedge rst_fall_n)
+    if (!rst_fall_n) word_clk <= 1'b0;
+    else             word_clk <= ~word_clk;
+endmodule

@@ -1,0 +1,441 @@
+// logic_tb: the logic bench. rx_core closes its loops around rx_model (the real-number model of
+// the analogue lane) in Verilator; a controller resets, lets the logic calibrate and train,
+// reads the outcome through the register port and checks it. Cases:
+//   nominal lane; a slicer beyond the trim's reach at each end, each of the four slicers (DR-2);
+//   offsets just inside the reach and at +-48 mV, trimmed within one LSB (DR-2); a slicer at
+//   40 mV with the CTLE's 3-sigma 12 mV on top (DR-12); de/do stuck at 0 and 1 after calibration
+//   (DR-4); the tap's MSB dead (DR-3); h1 = 0 and h1 < 0 (DR-11); time-outs in two states; a
+//   restart after a failure; the register port in manual mode.
+// The model takes its case settings as plusargs at time 0, so each case is one run:
+//   logic_tb +params=FILE +list                 prints `casedef NAME PLUSARGS` for every case
+//   logic_tb +params=FILE +case=NAME PLUSARGS   runs one case: `case NAME: pass|FAIL (expected
+//                                               ...; seen ...)`, then `cases = 1`, `failures = N`
+// benches/logic.py runs the list and adds the figures up. The bench reads the offsets, h1 and
+// tap_msb_dead back from its own plusargs, and fails the case if they are not the case's.
+`timescale 1ps/1ps
+module logic_tb;
+  // ---- the lane (model), the logic, and the bench's stuck-at switch between them ----
+  logic        rst_n = 1'b0;
+  logic [4:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic        reg_we = 1'b0;
+  wire  [15:0] reg_rdata, word;
+  wire         word_clk, zero, cal_done, train_done, fail, ck250;
+  wire  [15:1] tapt;
+  wire  [5:0]  trim_ep, trim_em, trim_op, trim_om;
+  wire  [3:0]  de_m, do_m, de_c, do_c;
+  logic        stick_de = 1'b0, stick_do = 1'b0, stuck_val = 1'b0;
+
+  assign de_c = stick_de ? {4{stuck_val}} : de_m;  // DR-4: a dead path after the slicers
+  assign do_c = stick_do ? {4{stuck_val}} : do_m;
+
+  rx_model u_model (
+    .zero, .tapt, .trim_ep, .trim_em, .trim_op, .trim_om, .ck250, .de(de_m), .dodd(do_m));
+
+  rx_core u_core (
+    .ck250, .rst_n, .de(de_c), .dodd(do_c), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .word, .word_clk, .zero, .tapt, .trim_ep, .trim_em, .trim_op, .trim_om,
+    .cal_done, .train_done, .fail);
+
+  // ---- register map and codes (the logic's datasheet) ----
+  localparam logic [4:0] A_CTRL = 5'h00, A_STATUS = 5'h01, A_FAULT = 5'h02, A_TRIM_EP = 5'h03,
+                         A_ERRCNT = 5'h08, A_PASSMAP = 5'h09, A_WINDOW = 5'h0A, A_CYCLES = 5'h0B,
+                         A_TO_CALP = 5'h0C, A_TO_CALM = 5'h0D, A_TO_TRAIN = 5'h0E;
+  localparam int S_CALP = 1, S_CALM = 2, S_TRAIN = 3, S_RUN = 5;
+  localparam int C_NO_WINDOW = 5, C_SPLIT = 6, C_TIMEOUT = 8;
+  localparam int LIMIT_WC = 6000;   // word clocks a case may take to reach run or fail
+  localparam int RUN_WC   = 256;    // word clocks (4,096 bits) counted in run
+
+  string slicer_name[4] = '{"ep", "em", "op", "om"};  // index {odd half, M slicer}
+  string cause_name[9]  = '{"none", "cal ep", "cal em", "cal op", "cal om", "no window",
+                            "window split", "verify errors", "time-out"};
+  string state_name[8]  = '{"idle", "cal P", "cal M", "train", "verify", "run", "fail", "?"};
+
+  int cases = 0, failures = 0;
+
+  // ---- the slicers' trim law from the parameter file, for the expected codes ----
+  real thr0[2];     // [0] P, [1] M: threshold at trim 0, tap 0 (V, input-referred)
+  real trim_w[2][6];
+
+  function automatic real thr_at(input int pm, input int code);
+    real t = thr0[pm];
+    for (int b = 0; b < 6; b++) if (code[b]) t += trim_w[pm][b];
+    return t;
+  endfunction
+
+  task automatic read_params();
+    string path, line, key;
+    int fd, n;
+    real v[6];
+    int seen = 0;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "logic_tb: no +params=FILE");
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "logic_tb: cannot open %s", path);
+    while ($fgets(line, fd) > 0) begin
+      // $sscanf gives -1 when the line ends before the format does: scalars read apart.
+      if ($sscanf(line, "%s", key) != 1) continue;
+      if (key == "slicer_P_thr0" || key == "slicer_M_thr0") n = $sscanf(line, "%s %g", key, v[0]);
+      else n = $sscanf(line, "%s %g %g %g %g %g %g", key, v[0], v[1], v[2], v[3], v[4], v[5]);
+      if (key == "slicer_P_thr0" && n == 2) begin thr0[0] = v[0]; seen |= 1; end
+      if (key == "slicer_M_thr0" && n == 2) begin thr0[1] = v[0]; seen |= 2; end
+      if (key == "slicer_P_trim_w" && n == 7) begin
+        for (int b = 0; b < 6; b++) trim_w[0][b] = v[b];
+        seen |= 4;
+      end
+      if (key == "slicer_M_trim_w" && n == 7) begin
+        for (int b = 0; b < 6; b++) trim_w[1][b] = v[b];
+        seen |= 8;
+      end
+    end
+    $fclose(fd);
+    if (seen != 15) $fatal(1, "logic_tb: %s lacks the slicers' thr0 or trim_w", path);
+  endtask
+
+  // ---- the lane's case settings: the model's plusargs (its header lists them) ----
+  real off[4];          // added to one slicer's threshold, V, index as slicer_name
+  real ctle_off;        // CTLE output offset at sp-sn, V
+  real h1_force;        // forced first post-cursor, V
+  bit  h1_forced, msb_dead;
+
+  typedef struct {
+    string name, kind;
+    int    s;           // slicer (offset cases), state (time-out cases)
+    real   v, c;        // slicer offset, CTLE offset
+    bit    h1_given;
+    real   h1;
+    bit    msb;
+    bit    e, d, val;   // stuck cases: de stuck, do stuck, the value
+  } case_t;
+  case_t cases_[$];
+
+  function automatic string plusargs(input case_t k);
+    string a = "";
+    if (k.kind == "beyond" || k.kind == "inside")
+      a = $sformatf("+offset_%s=%.6g", slicer_name[k.s], k.v);
+    if (k.c != 0.0)  a = {a, $sformatf(" +ctle_offset=%.6g", k.c)};
+    if (k.h1_given)  a = {a, $sformatf(" +h1=%.6g", k.h1)};
+    if (k.msb)       a = {a, " +tap_msb_dead"};
+    return a;
+  endfunction
+
+  // What this run's model was given, read back from the plusargs.
+  task automatic lane_from_plusargs();
+    real x;
+    off = '{0.0, 0.0, 0.0, 0.0};
+    for (int s = 0; s < 4; s++)
+      if ($value$plusargs({"offset_", slicer_name[s], "=%g"}, x)) off[s] = x;
+    ctle_off = 0.0;
+    if ($value$plusargs("ctle_offset=%g", x)) ctle_off = x;
+    h1_forced = $value$plusargs("h1=%g", x) != 0;
+    h1_force  = h1_forced ? x : 0.0;
+    msb_dead  = $test$plusargs("tap_msb_dead") != 0;
+  endtask
+
+  function automatic bit lane_is(input case_t k);
+    real want[4] = '{0.0, 0.0, 0.0, 0.0};
+    if (k.kind == "beyond" || k.kind == "inside") want[k.s] = k.v;
+    for (int s = 0; s < 4; s++) if (off[s] > want[s] + 1e-9 || off[s] < want[s] - 1e-9) return 0;
+    if (ctle_off > k.c + 1e-9 || ctle_off < k.c - 1e-9) return 0;
+    if (h1_forced != k.h1_given || (k.h1_given && h1_force != k.h1)) return 0;
+    return msb_dead == k.msb;
+  endfunction
+
+  // ---- the register port, driven between word clock edges ----
+  task automatic wr(input logic [4:0] a, input logic [15:0] d);
+    @(negedge word_clk); reg_addr = a; reg_wdata = d; reg_we = 1'b1;
+    @(negedge word_clk); reg_we = 1'b0;
+  endtask
+
+  task automatic rd(input logic [4:0] a, output logic [15:0] d);
+    @(negedge word_clk); reg_addr = a;
+    #1000 d = reg_rdata;
+  endtask
+
+  // ---- one run from reset, and what it ended in ----
+  typedef struct {
+    int wc;                   // word clocks from reset release to run or fail (bench's count)
+    bit ended, run, failed;
+    int state, cause, detail, fstate;
+    int trim[4];              // ep em op om
+    int tap, lo, hi, cycles;
+    bit edge_flag;
+    logic [15:0] passmap;
+  } outcome_t;
+
+  task automatic wait_end(inout outcome_t o);
+    while (!(train_done || fail) && o.wc < LIMIT_WC) begin @(posedge word_clk); o.wc++; end
+    o.ended = train_done || fail;
+  endtask
+
+  task automatic read_outcome(inout outcome_t o);
+    logic [15:0] d;
+    rd(A_STATUS, d);
+    o.state = int'(d[2:0]); o.run = (d[2:0] == 3'(S_RUN)) && d[4]; o.failed = d[5];
+    o.edge_flag = d[7];
+    rd(A_FAULT, d);
+    o.cause = int'(d[3:0]); o.detail = int'(d[5:4]); o.fstate = int'(d[10:8]);
+    for (int s = 0; s < 4; s++) begin rd(A_TRIM_EP + 5'(s), d); o.trim[s] = int'(d[5:0]); end
+    rd(A_WINDOW, d);
+    o.lo = int'(d[3:0]); o.hi = int'(d[7:4]); o.tap = int'(d[11:8]);
+    rd(A_PASSMAP, d); o.passmap = d;
+    rd(A_CYCLES, d);  o.cycles = int'(d);
+  endtask
+
+  task automatic run_from_reset(output outcome_t o);
+    o = '{default: 0};
+    rst_n = 1'b0;
+    #20000 rst_n = 1'b1;
+    wait_end(o);
+    read_outcome(o);
+  endtask
+
+  function automatic string seen(input outcome_t o);
+    string s;
+    if (!o.ended) return $sformatf("neither run nor fail after %0d word clocks", o.wc);
+    if (o.failed)
+      s = $sformatf("fail: %s (detail %0d) in %s", cause_name[o.cause > 8 ? 0 : o.cause],
+                    o.detail, state_name[o.fstate]);
+    else
+      s = $sformatf("run after %0d word clocks", o.cycles);
+    s = {s, $sformatf(", trims ep %0d em %0d op %0d om %0d, passmap %04h, window %0d..%0d, tap %0d",
+                      o.trim[0], o.trim[1], o.trim[2], o.trim[3], o.passmap, o.lo, o.hi, o.tap)};
+    if (o.edge_flag) s = {s, ", flagged: the window touches code 0 or 15"};
+    return s;
+  endfunction
+
+  task automatic report(input string name, input bit ok, input string expected, input string s);
+    cases++;
+    if (!ok) failures++;
+    $display("case %s: %s (expected %s; seen %s)", name, ok ? "pass" : "FAIL", expected, s);
+  endtask
+
+  // Residual threshold of slicer s at its trained code, against zero at the CTLE output.
+  function automatic real residual(input outcome_t o, input int s);
+    return thr_at(s % 2, o.trim[s]) + off[s] - ctle_off;
+  endfunction
+
+  // Every slicer within one LSB (its bit-0 weight) of zero.
+  function automatic bit trims_within_lsb(input outcome_t o, output string why);
+    bit ok = 1;
+    why = "";
+    for (int s = 0; s < 4; s++) begin
+      real r = residual(o, s);
+      real lsb = trim_w[s % 2][0] + 1e-6;  // one LSB, and 1 uV for the sums' rounding
+      if (r > lsb || r < -lsb) begin
+        ok = 0;
+        why = {why, $sformatf(" %s residual %.1f mV", slicer_name[s], r * 1e3)};
+      end
+    end
+    return ok;
+  endfunction
+
+  // ---- cases: each reports one line; n is the case's name ----
+  task automatic case_nominal(input string n);
+    outcome_t o; logic [15:0] d; string why; bit ok;
+    run_from_reset(o);
+    ok = o.run && !o.failed && trims_within_lsb(o, why) && o.cycles <= 2000;
+    if (o.run) begin
+      repeat (RUN_WC) @(posedge word_clk);
+      rd(A_ERRCNT, d);
+      ok &= (d == 0);
+      why = {why, $sformatf(", %0d errors in %0d bits of run", d, RUN_WC * 16)};
+    end
+    report(n, ok, "run within 2,000 word clocks, trims within one LSB, 0 errors in run",
+           {seen(o), why});
+  endtask
+
+  // One slicer offset beyond the reach: a calibration failure naming it.
+  task automatic case_beyond(input string n, input int s);
+    outcome_t o;
+    run_from_reset(o);
+    report(n, o.ended && o.failed && o.cause == 1 + s,
+           $sformatf("fail: cal %s (offset %.1f mV)", slicer_name[s], off[s] * 1e3), seen(o));
+  endtask
+
+  // One slicer offset inside the reach (the CTLE's offset too): run, every trim within one LSB.
+  task automatic case_inside(input string n, input int s);
+    outcome_t o; string why; bit ok;
+    run_from_reset(o);
+    ok = o.run && !o.failed && trims_within_lsb(o, why);
+    report(n, ok, $sformatf("run, %s at %.1f mV and CTLE %.1f mV trimmed within one LSB",
+                            slicer_name[s], off[s] * 1e3, ctle_off * 1e3), {seen(o), why});
+  endtask
+
+  // de and/or do stuck at v from the end of calibration: a training failure (DR-4).
+  task automatic case_stuck(input string n, input bit e, input bit d, input bit v);
+    outcome_t o;
+    o = '{default: 0};
+    rst_n = 1'b0;
+    #20000 rst_n = 1'b1;
+    while (!cal_done && !fail && o.wc < LIMIT_WC) begin @(posedge word_clk); o.wc++; end
+    stuck_val = v; stick_de = e; stick_do = d;
+    wait_end(o);
+    read_outcome(o);
+    report(n, o.ended && o.failed && o.cause == C_NO_WINDOW && o.fstate == S_TRAIN,
+           "fail: no window in train", seen(o));
+  endtask
+
+  task automatic case_msb_dead(input string n);
+    outcome_t o;
+    run_from_reset(o);
+    report(n, o.ended && o.failed && o.cause == C_SPLIT, "fail: window split", seen(o));
+  endtask
+
+  task automatic case_h1(input string n);
+    outcome_t o; bit ok;
+    run_from_reset(o);
+    // flagged: a run whose window touches code 0, or no window at all
+    ok = o.ended && ((o.run && o.edge_flag && o.lo == 0) ||
+                     (o.failed && o.cause == C_NO_WINDOW));
+    report(n, ok, $sformatf("h1 %.0f mV: run with its window at code 0 flagged, or no window",
+                            h1_force * 1e3), seen(o));
+  endtask
+
+  // A good run, then a time-out register written small and a restart: the time-out cause in
+  // that state.
+  task automatic case_timeout(input string n, input int st);
+    outcome_t o;
+    run_from_reset(o);
+    wr(st == S_CALP ? A_TO_CALP : A_TO_TRAIN, 16'd20);
+    wr(A_CTRL, 16'h0011);         // AUTOSTART kept, START
+    o = '{default: 0};
+    repeat (2) @(posedge word_clk);
+    wait_end(o);
+    read_outcome(o);
+    report(n, o.ended && o.failed && o.cause == C_TIMEOUT && o.fstate == st,
+           $sformatf("fail: time-out in %s", state_name[st]), seen(o));
+  endtask
+
+  // A time-out failure, then the time-out written back and START: a full run again.
+  task automatic case_restart(input string n);
+    outcome_t o; bit ok;
+    rst_n = 1'b0;
+    #20000 rst_n = 1'b1;
+    wr(A_TO_CALM, 16'd5);         // the restart below times out in cal M
+    wr(A_CTRL, 16'h0011);
+    o = '{default: 0};
+    repeat (2) @(posedge word_clk);
+    wait_end(o);
+    read_outcome(o);
+    ok = o.failed && o.cause == C_TIMEOUT && o.fstate == S_CALM;
+    wr(A_TO_CALM, 16'd400);
+    wr(A_CTRL, 16'h0011);
+    o = '{default: 0};
+    repeat (2) @(posedge word_clk);
+    wait_end(o);
+    read_outcome(o);
+    ok &= o.run && !o.failed;
+    report(n, ok, "fail: time-out in cal M, then run after START", seen(o));
+  endtask
+
+  // Manual mode: trims and tap written and read back and on the pins; ignored in auto mode.
+  task automatic case_manual(input string n);
+    outcome_t o; logic [15:0] d; bit ok = 1; string s = "";
+    int code[5] = '{5, 17, 40, 63, 9};
+    run_from_reset(o);
+    wr(A_CTRL, 16'h0006);         // MANUAL, ZERO
+    for (int i = 0; i < 5; i++) wr(A_TRIM_EP + 5'(i), 16'(code[i]));
+    repeat (2) @(posedge word_clk);
+    for (int i = 0; i < 5; i++) begin
+      rd(A_TRIM_EP + 5'(i), d);
+      if (d != 16'(code[i])) begin ok = 0; s = {s, $sformatf(" reg %0d reads %0d", i, d)}; end
+    end
+    if ({trim_ep, trim_em, trim_op, trim_om} != {6'd5, 6'd17, 6'd40, 6'd63}) begin
+      ok = 0; s = {s, " trim pins differ"};
+    end
+    if (tapt != 15'b000_0001_1111_1111) begin ok = 0; s = {s, $sformatf(" tapt %b", tapt)}; end
+    if (!zero) begin ok = 0; s = {s, " zero not set"}; end
+    wr(A_CTRL, 16'h0000);         // auto mode, no start: writes are ignored
+    wr(A_TRIM_EP, 16'd1);
+    rd(A_TRIM_EP, d);
+    if (d != 16'd5) begin ok = 0; s = {s, $sformatf(" auto-mode write took (%0d)", d)}; end
+    if (zero) begin ok = 0; s = {s, " zero still set in idle"}; end
+    report(n, ok, "manual trims, tap and zero read back and on the pins; auto writes ignored",
+           s == "" ? "as expected" : s);
+  endtask
+
+  // ---- the case table ----
+  function automatic void add(input string name, input string kind, input int s = 0,
+                              input real v = 0.0, input real c = 0.0, input bit h1_given = 0,
+                              input real h1 = 0.0, input bit msb = 0, input bit e = 0,
+                              input bit d = 0, input bit val = 0);
+    case_t k;
+    k.name = name; k.kind = kind; k.s = s; k.v = v; k.c = c; k.h1_given = h1_given; k.h1 = h1;
+    k.msb = msb; k.e = e; k.d = d; k.val = val;
+    cases_.push_back(k);
+  endfunction
+
+  task automatic make_table();
+    real top[2], bot[2];  // the reach of P and M: the largest and smallest offset trimmed out
+    for (int pm = 0; pm < 2; pm++) begin
+      top[pm] = -thr_at(pm, 0);   // above it, code 0 still decides 0
+      bot[pm] = -thr_at(pm, 63);  // below it, code 63 still decides 1
+    end
+    add("nominal", "nominal");
+    // DR-2: 6 mV (3 LSB) beyond each end of the reach, each slicer
+    for (int s = 0; s < 4; s++) begin
+      add({"cal_beyond_", slicer_name[s], "_top"}, "beyond", s, top[s % 2] + 0.006);
+      add({"cal_beyond_", slicer_name[s], "_bottom"}, "beyond", s, bot[s % 2] - 0.006);
+    end
+    // DR-2: one LSB inside each end, and +-48 mV, each slicer
+    for (int s = 0; s < 4; s++) begin
+      add({"cal_inside_", slicer_name[s], "_top"}, "inside", s, top[s % 2] - trim_w[s % 2][0]);
+      add({"cal_inside_", slicer_name[s], "_bottom"}, "inside", s, bot[s % 2] + trim_w[s % 2][0]);
+      add({"cal_48mv_", slicer_name[s], "_pos"}, "inside", s, 0.048);
+      add({"cal_48mv_", slicer_name[s], "_neg"}, "inside", s, -0.048);
+    end
+    // DR-12: the slicer's 40 mV and the CTLE's 3 sigma (12 mV) in the same direction
+    add("cal_slicer40_ctle12_ep", "inside", 0, 0.040, -0.012);
+    add("cal_slicer40_ctle12_om", "inside", 3, -0.040, 0.012);
+    // DR-4
+    add("stuck0_de_do", "stuck", .e(1), .d(1), .val(0));
+    add("stuck1_de_do", "stuck", .e(1), .d(1), .val(1));
+    add("stuck0_de", "stuck", .e(1), .d(0), .val(0));
+    add("stuck1_do", "stuck", .e(0), .d(1), .val(1));
+    // DR-3, DR-11
+    add("tap_msb_dead", "msb_dead", .msb(1));
+    add("h1_zero", "h1", .h1_given(1), .h1(0.0));
+    add("h1_negative", "h1", .h1_given(1), .h1(-0.030));
+    // sequencer and registers
+    add("timeout_cal_p", "timeout", S_CALP);
+    add("timeout_train", "timeout", S_TRAIN);
+    add("restart_after_fail", "restart");
+    add("manual_registers", "manual");
+  endtask
+
+  // ---- the run: +list, or one case ----
+  initial begin
+    string name;
+    int i;
+    read_params();
+    make_table();
+    if ($test$plusargs("list")) begin
+      foreach (cases_[j]) $display("casedef %s %s", cases_[j].name, plusargs(cases_[j]));
+    end else begin
+      if (!$value$plusargs("case=%s", name)) $fatal(1, "logic_tb: give +list or +case=NAME");
+      i = -1;
+      foreach (cases_[j]) if (cases_[j].name == name) i = j;
+      if (i < 0) $fatal(1, "logic_tb: no case '%s'", name);
+      lane_from_plusargs();
+      rst_n = 1'b0;
+      #10000;
+      if (!lane_is(cases_[i]))
+        report(name, 0, {"the model's plusargs", plusargs(cases_[i])}, "other plusargs");
+      else case (cases_[i].kind)
+        "nominal":  case_nominal(name);
+        "beyond":   case_beyond(name, cases_[i].s);
+        "inside":   case_inside(name, cases_[i].s);
+        "stuck":    case_stuck(name, cases_[i].e, cases_[i].d, cases_[i].val);
+        "msb_dead": case_msb_dead(name);
+        "h1":       case_h1(name);
+        "timeout":  case_timeout(name, cases_[i].s);
+        "restart":  case_restart(name);
+        "manual":   case_manual(name);
+        default:    $fatal(1, "logic_tb: case '%s' has no kind", name);
+      endcase
+      $display("cases = %0d", cases);
+      $display("failures = %0d", failures);
+    end
+    $finish;
+  end
+endmodule

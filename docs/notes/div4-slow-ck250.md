@@ -16,3 +16,9 @@ makes ckn, so the slave opens as ck rises; its output inverter (1.2/2.4 um) driv
 no buffer. ck -> ck250 (div4 alone, 45 fF, 50 ps clock edges): 151/178 ps rise/fall at tt,
 208/247 ps at ss (the even retime's setup arrival at ss is then about 250 ps). The price, a
 hold time of one inverter delay, is harmless in the ring, where every d is another flop's q.
+
+**Since the retime change (FC-1).** ck250 now goes only to the even deser4's load flop on ck, a
+whole ck period after the edge that launched it (setup arrival 749 ps at ss); the odd load
+retimes the even load clock, not ck250 (the design note on the odd half's load order). The fast
+divider flop stays: its delay still sets the even load flop's hold arrival (211 ps at ss, 110 ps
+at ff, against the dff's 54 / 30 ps hold).

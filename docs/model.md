@@ -1,0 +1,160 @@
+# The lane model
+
+A real-number SystemVerilog model of the analogue lane (the architecture, "Model"), run in
+Verilator. It presents the transistor lane's pins to rx_core (inputs `zero tapt[15:1] trim_ep
+trim_em trim_op trim_om`, outputs `ck250 de[3:0] dodd[3:0]`), so the real logic calibrates and
+trains on it, and it reports the eye, the eye centre and a statistical error rate. Its parameters
+come from one file per corner (the contracts page, "The model's parameter file"), written by the
+characterisation from short ngspice runs of the transistor blocks at that corner.
+
+Files (model/, one block a file): `rxm_params` (the file and the plusargs), `rxm_prbs7` (the
+far-end data), `rxm_channel`, `rxm_term`, `rxm_ctle`, `rxm_lane` (the chain to sp-sn and the
+sampling instants), `rxm_slicer`, `rxm_specpair`, `rxm_deser4`, `rxm_div4`, `rxm_clocks`,
+`rxm_eye` (eye and its centre), `rxm_ber` (statistical error rate), `rx_model` (the top).
+tb/lane_tb.sv puts rx_model and rx_core together for the model and lane benches.
+`make build` builds build/verilator/lane_tb/lane_tb and build/verilator/logic_tb/logic_tb.
+
+## Equations
+
+Far end: PRBS7 (x^7 + x^6 + 1, Fibonacci form, state 0x7F, the lane bench's generator),
+symbol s = +1 for a 1 and -1 for a 0.
+
+Channel (its pulse response p, `chan14_pulse` or `chan18_pulse`, at inp-inn with the termination
+and the CTLE's input as its load, from the bit's launch, every `dt`):
+
+    v(t) = sum_k s_k p(t - k ui)
+
+Termination: with zero = 0 the signal passes; with zero = 1 it is scaled by
+g0 = zero_residual / peak, peak = max over t of |v(t)| over a PRBS7 period, so that inp-inn
+carries the measured residual in the data's shape.
+
+CTLE (from inp-inn to sp-sn):
+
+    H(s) = gain (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2))
+    vout = vlin tanh(y / vlin) + offset          (y the linear output)
+
+H is discretised by the bilinear transform as two first-order sections, stepped at dt/10 with the
+input interpolated linearly. Because H is linear, the model filters the channel's pulse once, at
+time 0: q = H p is the chain's pulse at sp-sn, and bit n of a half, read at that half's instant
+t_h after its launch, is
+
+    v_n = vlin tanh(g(zero) sum_j s_(n-j) q(t_h + j ui) / vlin) + offset + kick + n_ctle
+
+with n_ctle seeded Gaussian noise of rms `ctle_noise`, common to both slicers of a pair. The check
+of the chain: `model_fe_pulse_error_pct` = max |q - fe_pulse| / max fe_pulse, in %, fe_pulse being
+the transistor CTLE's pulse at sp-sn fitted from a PRBS7 run.
+
+Slicers (P and M of each half, each with its own table from the file):
+
+    threshold = thr0 + sum over set trim bits b of w_b + tap(k) + case offset
+    decision  = v + n_slicer > threshold,   n_slicer seeded Gaussian of rms slicer_noise
+    t_loop    = tres20 + tau ln(20 mV / |v - threshold|)      (clk to dmux, select included)
+
+k is the tap code the thermometer gives (its count of ones). Selecting latch: dmux = (the other
+half's dmux) ? P : M. Kickback: after a pair fires, the other half's next sample gets
+kick_diff (sP + sM)/2 (s = +-1), positive towards the decisions just made; a pair whose slicers
+disagree leaves none.
+
+Timing, as logic: ck (rising at 0.5 + k ns) and ckb = not ck at the pairs' pins; the even pair
+samples bit 2m on ck, the odd pair bit 2m+1 on ckb; each pair retimes its dmux on its own next
+clock edge (d changes one clock period after its sample). The even deserialiser shifts on ckb
+and loads on the first ck edge after ck250 rises; the odd one shifts on ck and loads on the ckb
+edge 500 ps later. ck250 divides ck by 4 from a known phase. rx_core, capturing on ck250 falling,
+sees de[3:0] newest at 3 and dodd[3:0] one bit later each: w8 = {dodd3, de3, ..., dodd0, de0},
+bit 0 oldest (the contracts page, "Timing of the retimed decisions"). The model's own check of
+this order: a stand-in bench compared 380 captured bits with the PRBS7 sent, 0 errors at one lag.
+
+Sampling instants: the eye centre is found on the chain's own pulse at sp-sn, with the definition
+of the transistor lane bench (its conditional_eye and eye_width): first the phase of the largest
+opening with h1 cancelled, 2 (q(t) - sum over j != 0, 1 of |q(t + j ui)|), then the middle of the
+conditional eye's open span scanned over +-ui/2 about that phase. Each half then samples at the
+eye centre plus the case's phase offset, moved by -+(ckb_delay - ck_delay)/2, as the bench
+centres the midpoint of the two halves on the eye centre. The aperture moves both halves alike
+and is taken up by that placement.
+
+## Figures
+
+At time 0, from the model's own analysis: `h1_mv` (q at the eye centre plus one UI; the forced
+value in a +h1 case), `eye_centre_ps` (after the bit's launch at the driver),
+`model_eye_height_mv`, `model_eye_width_ui` (the conditional eye at sp-sn over two PRBS7 periods
+at each half's instant, no noise, with the compression and the kick term; height = min over the
+previous bit of (lowest 1 - highest 0), width = the span about the instants where the height
+stays > 0, scanned over +-ui/2), `model_fe_pulse_error_pct`, and the same eye figures of the
+other channel (`model_other_*`).
+
+After training (`report_ber`, called by lane_tb): `ber14_log10`, `ber18_log10` with the tap code
+each used, `noise_mv_rms`, `rj_ps_rms`, `dj_ps_pp`, `loop_misses` (decisions whose t_loop reached a
+UI while the input was not zeroed) and `t_loop_max_ps`. With +bathtub=FILE, the log10 error rate
+of both channels against the phase offset from the eye centre, every 2 ps over +-ui/2.
+
+lane_tb adds `train_done`, `train_word_clocks` (reset release to run), `fail_cause`, the trained
+codes `trim_ep trim_em trim_op trim_om tap_code`, `tap_window_lo`, `tap_window_hi` (rx_core's
+WINDOW register) and `run_bit_errors` over `run_bits` counted by the checker in run.
+
+## Error rate
+
+For a sampling offset tau, with the cursors c_j(tau) of the chain's pulse and the bits taken
+independent and equiprobable, the ISI of every cursor except the main one and h1 has the
+distribution f = conv over j of (delta(x - c_j) + delta(x + c_j))/2 (0.05 mV bins). For the bit
+s0 and the previous bit s1 (which selects P or M, so the DFE cancels h1 by the trained tap's
+threshold):
+
+    v = vlin tanh((c0 s0 + c1 s1 + x)/vlin) + offset + kick_diff s1
+    BER_v(tau) = 1/4 sum over s0, s1 of sum_x f(x) Q(s0 (v - thr(s1)) / sigma)
+    sigma^2 = slicer_noise^2 + ctle_noise^2
+
+averaged over both halves, each at its own instant with its own slicers' thresholds (the trims
+and the tap code applied). Jitter in dual-Dirac form (the class notes "Jitter in High-Speed I/O"):
+the instant moves by +-DJ/2, weight 1/2 each, convolved with Gaussian RJ. All sums are taken as
+logarithms, so a rate far below 1e-300 is still a number.
+
+The channel that drives the run uses the tap code at tapt (the trained one). The other channel
+uses the code whose (tap_P - tap_M)/2 is nearest its own h1 at its eye centre, as training would
+centre it; both use the trained trims.
+
+Assumed jitter, printed beside the rates:
+- RJ 1 ps rms. The bench's clock sources are ideal; the lane's own RJ is the clock buffer chain's
+  thermal jitter, a few hundred fs a stage over about six CMOS stages, rounded up to 1 ps. A
+  system clock's own jitter belongs to the system and adds to it.
+- DJ 20 ps peak to peak: each half's instant off the eye centre by up to 10 ps either way. The
+  model already places each half by its measured clock delay (ck_delay, ckb_delay); what that
+  leaves (the 2 ps steps of the eye scans, the aperture's spread between a pair's slicers,
+  supply-coupled delay in the clock buffer) is taken as +-10 ps, inside the lane bench's per-half
+  phase-error goal of 0.05 UI. Data-dependent jitter is not in DJ: it is the ISI distribution
+  itself.
+
+## Case knobs
+
+Plusargs at time 0, and the same knobs as variables of rx_model that a bench running several
+cases in one binary writes through the hierarchy between cases (they act from the next sample):
+
+| plusarg | variable | effect |
+|---|---|---|
+| +offset_ep=V (em, op, om) | off_ep (off_em, off_op, off_om) | added to that slicer's threshold |
+| +ctle_offset=V | ctle_off | added to the CTLE's offset at sp-sn (the file's ctle_offset) |
+| +tap_msb_dead | tap_msb_dead | the tap code reaching the slicers loses bit 3: 8..15 act as 0..7 |
+| +h1=V | h1_forced = 1 and h1 = V | cursor 1 at the sampling phase is V (0 or negative cases); writing h1 alone forces nothing |
+| +phase_ps=X | - | sampling phase offset from the eye centre |
+| +seed=N | - | seed of the Gaussian noise (default 1) |
+| +channel=14 or 18 | - | the channel that drives the run (default 14) |
+| +bathtub=FILE | - | where report_ber writes the bathtub |
+
+## Assertions
+
+tapt must be a thermometer code and no code or control may be unknown at any sample ($error,
+which stops Verilator); de and dodd must be known at ck250 falling and the word once out of reset
+(checks for a 4-state simulator: Verilator is 2-state); the DFE loop (t_loop at the decision's own
+overdrive, noise included) must end within a UI at every decision while the input is not zeroed
+(counted, the first ten printed, and the count reported as loop_misses).
+
+## What the model does not carry
+
+- The CTLE's response to the zero switch's own edge: the gain changes at the next sample.
+- Any dependence of the slicer tables on the input common mode: they are taken at the lane's CM
+  (vcm, kick_cm are read but not used in the arithmetic).
+- Metastability's effect on the decision: a slow decision is reported, not turned into an error.
+- The aperture's window (the slicer integrates over a time span): the sample is a point.
+- Supply noise, clock jitter in the run (the run samples at fixed instants; jitter enters the
+  error-rate estimate only), and the slicer's memory between decisions (hysteresis).
+- PRBS7's own ISI only in the eye figures: the error rate assumes independent bits, which see
+  longer runs than PRBS7 has.
