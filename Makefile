@@ -5,7 +5,7 @@ CORNER ?= tt
 BITS ?= 220
 export OMP_NUM_THREADS := 1
 
-.PHONY: build help lane lane-signoff model test unit dr1 dr1-faults dr5 cold timing signoff plots clean logic
+.PHONY: build help lane lane-signoff model test unit dr1 dr1-faults dr5 cold timing signoff plots clean logic logic-synth
 
 help:
 	@echo "make lane [CORNER=tt|ss|ff|ss_cold] [BITS=300]  the transistor lane: PRBS7 through the channel, figures"
@@ -18,6 +18,7 @@ help:
 	@echo "make cold                 the lane at slow parts, 1.14 V, -20 C (second review, case 1)"
 	@echo "make timing [CORNER=...]  times each bench at one corner (DR-10)"
 	@echo "make logic                the logic bench (rx_core on the model, every case) and the reset test"
+	@echo "make logic-synth          rx_core through Yosys with the kit's cells: no latch, cell count"
 	@echo "make plots                regenerates the committed PNG plots"
 
 # The main job: the whole lane at one corner, a progress line per stage on stderr, figures on stdout.
@@ -70,11 +71,12 @@ VFLAGS := --binary --timing --timescale 1ps/1ps -Wno-TIMESCALEMOD -Wno-fatal -j 
 	-MAKEFLAGS "OPT_SLOW=-O1 OPT_FAST=-O2"
 
 build/verilator/lane_tb/lane_tb: $(MODEL_SV) $(RTL_SV) tb/lane_tb.sv
-	@mkdir -p $(@D)
+	@mkdir -p $(@D); rm -f $(@D)/*.gch
 	verilator $(VFLAGS) -Mdir $(@D) --top-module lane_tb -o lane_tb $^
 
+# A rebuild over old objects reuses precompiled headers that no longer match: drop them first.
 build/verilator/logic_tb/logic_tb: $(MODEL_SV) $(RTL_SV) tb/logic_tb.sv
-	@mkdir -p $(@D)
+	@mkdir -p $(@D); rm -f $(@D)/*.gch
 	verilator $(VFLAGS) -Mdir $(@D) --top-module logic_tb -o logic_tb $^
 
 # The logic's reset test in Icarus (4-state): every rx_core output known after reset.
@@ -85,6 +87,18 @@ build/icarus/reset_tb.vvp: $(RTL_SV) tb/reset_tb.sv
 # The logic bench as signoff runs it (no corners): every case of logic_tb, then the reset test.
 logic: build/verilator/logic_tb/logic_tb build/icarus/reset_tb.vvp
 	$(PYTHON) benches/logic.py
+
+# rx_core synthesised with the kit's cells (Yosys): fails on a latch or a netlist problem; cell
+# count and area in build/logic/synth_stat.txt. The OpenROAD flow is later work.
+LIB_TYP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+logic-synth: $(RTL_SV)
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_liberty -lib $(LIB_TYP); read_slang $(RTL_SV) --top rx_core; \
+	  synth -top rx_core; check -assert; \
+	  select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*; \
+	  dfflibmap -liberty $(LIB_TYP); abc -liberty $(LIB_TYP); opt_clean; check -assert; \
+	  tee -q -o build/logic/synth_stat.txt stat -liberty $(LIB_TYP)"
+	@grep -E "cells$$|Chip area" build/logic/synth_stat.txt
 
 # Byte-compile the benches, build the Verilator binaries and read the configuration.
 build: build/verilator/lane_tb/lane_tb build/verilator/logic_tb/logic_tb build/icarus/reset_tb.vvp

@@ -13,6 +13,7 @@ with failing cases still exits 0: the figure judges it.
 """
 import argparse
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -29,10 +30,13 @@ FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
 TIMEOUT_S = 1800  # a safety net only: the benches end by their own counts
 
 
-def run(cmd, name):
-    """Run one simulation binary; its stdout, or BenchError on a crash, a time-out or no binary."""
-    if not Path(cmd[0]).exists():
-        raise common.BenchError(f"{name}: {cmd[0]} is missing (run `make build`)")
+def run(cmd, name, built):
+    """Run one simulation; its stdout, or BenchError on a crash, a time-out or a missing binary
+    (built: the file that `make build` makes for it)."""
+    if not Path(built).exists():
+        raise common.BenchError(f"{name}: {built} is missing (run `make build`)")
+    if not shutil.which(cmd[0]):
+        raise common.BenchError(f"{name}: {cmd[0]} is not on PATH")
     try:
         done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
@@ -60,7 +64,7 @@ def figures(text, names, name):
 
 def case_list(params):
     """(name, plusargs) of every case, as the bench lists them."""
-    out = run([str(LOGIC_TB), f"+params={params}", "+list"], "logic bench list")
+    out = run([str(LOGIC_TB), f"+params={params}", "+list"], "logic bench list", LOGIC_TB)
     cases = [line.split()[1:] for line in out.splitlines() if line.startswith("casedef ")]
     if not cases or any(not c for c in cases):
         raise common.BenchError("logic bench: +list gave no case, or a case line without a name")
@@ -69,7 +73,8 @@ def case_list(params):
 
 def one_case(params, name, args):
     """The case line of one run, checked against the run's own figures."""
-    out = run([str(LOGIC_TB), f"+params={params}", f"+case={name}"] + args, f"logic case {name}")
+    out = run([str(LOGIC_TB), f"+params={params}", f"+case={name}"] + args, f"logic case {name}",
+              LOGIC_TB)
     lines = [CASE.match(line) for line in out.splitlines() if line.startswith("case ")]
     if len(lines) != 1 or not lines[0] or lines[0].group(1) != name:
         raise common.BenchError(f"logic case {name}: not one parsed case line of that name")
@@ -93,7 +98,7 @@ def logic_bench(params):
 
 def reset_test():
     """The figure of the Icarus reset test, and the outputs it names as unknown."""
-    out = run(["vvp", "-n", str(RESET_TB)], "reset test")
+    out = run(["vvp", "-n", str(RESET_TB)], "reset test", RESET_TB)
     unknown = [line for line in out.splitlines() if line.startswith("unknown output")]
     return unknown, figures(out, ["reset_unknown_outputs"], "reset test")
 

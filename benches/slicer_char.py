@@ -269,9 +269,9 @@ def trim_scan_segments(sel, tap=0):
     for code in range(64):
         kw = dict(trimp=code if sel else 32, trimm=32 if sel else code, tap=tap)
         if code == 0:
-            segs.append(segment(sel, guess=-32 * LSB_GUESS, steps=(16, 8, 4, 2, 1, 0.5), **kw))
+            segs.append(segment(sel, guess=-32 * LSB_GUESS, steps=(16, 8, 4, 2, 1, 0.5, 0.25), **kw))
         else:
-            segs.append(segment(sel, jump=LSB_GUESS, steps=(1.0, 0.5), **kw))
+            segs.append(segment(sel, jump=LSB_GUESS, steps=(1.0, 0.5, 0.25), **kw))
     return segs
 
 
@@ -314,9 +314,9 @@ def tap_segments(trimp=32, trimm=32):
     for sel, sign in ((1, 1), (0, -1)):
         for k in range(16):
             if k == 0:
-                segs.append(segment(sel, trimp, trimm, 0, guess=0.0, steps=(8, 4, 2, 1, 0.5)))
+                segs.append(segment(sel, trimp, trimm, 0, guess=0.0, steps=(8, 4, 2, 1, 0.5, 0.25)))
             else:
-                segs.append(segment(sel, trimp, trimm, k, jump=sign * TAP_GUESS, steps=(4, 2, 1, 0.5)))
+                segs.append(segment(sel, trimp, trimm, k, jump=sign * TAP_GUESS, steps=(4, 2, 1, 0.5, 0.25)))
     return segs
 
 

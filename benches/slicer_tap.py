@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Slicer tap bench (the specification's tap rows): h1 at every tap code of the specpair at the
 corner in force, both trims at 32, driven at the CTLE's output common mode through its output
-resistance (DR-7). h1(c) = (V_P(c) - V_M(c))/2 (DR-6), thresholds found by the bisection of
-slicer_char in one transient.
+resistance with the lane's wire load (DR-7). h1(c) = (V_P(c) - V_M(c))/2 (DR-6). Each threshold
+is located by a short bisection and taken as the 50 % point of decisions counted at fixed levels
+(slicer_char's tap table: 32 searches, P then M, in one transient).
 
 Prints only the figure lines: tap_max_mv (h1 at code 15), tap_step_max_mv, tap_step_min_mv,
 tap_zero_abs_mv (|h1(0)|), tap_offset_max_mv (largest |V_P + V_M|/2: how far the pair's midpoint

@@ -15,7 +15,8 @@ trains to) and every trim is at 32. One transient a corner holds, in order:
    and disagreeing (the other); clk crossing at the pin to dmux and to dmuxb crossing, worst;
 3. the aperture of the even P slicer: a +-20 mV step about its threshold whose instant is
    bisected until the decision flips; aperture = the step's crossing at sp/sn minus the clk crossing;
-4. the input C of one pair's inp: charge over a cycle with and without a 50 mV ramp on sp.
+4. the input C of one pair's inp: charge over a cycle (mid-reset to mid-reset) with and without a
+   50 mV ramp on sp, the average over the clk cycle.
 
 The retime flop (specpair_rtff) gets its own short deck: a data edge swept across its clock edge,
 setup where clk-to-q grows by 10 %, hold where the old value is no longer kept. Retime slack:
@@ -214,12 +215,16 @@ def build(c, netlist, vcm, rsrc, parts=("thr", "loop", "ap", "cin")):
         rate = [(t - T, v) if t > 0 else (t, v) for t, v in rate]
         lines += [pwl("rtau", "rtau", rate), "Citau itau 0 1p", "Ritau itau 0 1e15",
                   f"Bitau 0 itau I='1e-12*v(rtau)*tanh((v(dmux_e)-{vdd / 2})/0.02)'"]
+        # time points every 2 ps about the last search edge, where the crossing at sp/sn is read
+        tl = tslot(ap_first + 2 * len(AP_STEPS))
+        grid = [(0.0, 0.0)] + [(tl - 0.1e-9 + k * 2e-12, 1e-3 * (k % 2)) for k in range(126)]
+        lines += [pwl("grid", "grid", grid), "Rgrid grid 0 1e6"]
     cmr = "0"
-    if cin is not None:
+    if cin is not None:          # windows from mid-reset to mid-reset: both clk edges inside
         kf, kr = cin
         t1 = T0 + kr * T
-        lines.append(pwl("cmr", "cmr", [(0.0, 0.0), (t1 - T / 2, 0.0), (t1 + T / 2, CIN_RAMP * 1e-3),
-                                        (t1 + 1.5 * T, 0.0)]))
+        lines.append(pwl("cmr", "cmr", [(0.0, 0.0), (t1 - T / 4, 0.0), (t1 + 3 * T / 4, CIN_RAMP * 1e-3),
+                                        (t1 + 7 * T / 4, 0.0)]))
         cmr = "v(cmr)"
     taps = " ".join(["0"] * (15 - TAP) + ["vdd"] * TAP)    # tapt15..tapt1: thermometer, TAP lines on
     trims = "vdd 0 0 0 0 0"                                   # code 32, MSB first
@@ -239,7 +244,7 @@ def build(c, netlist, vcm, rsrc, parts=("thr", "loop", "ap", "cin")):
         kf, kr = cin
         for name, k in (("qf", kf), ("qr", kr)):
             t1 = T0 + k * T
-            ctl.append(f"meas tran {name} integ i(vip) from={t1 - T / 2:.6e} to={t1 + T / 2:.6e}")
+            ctl.append(f"meas tran {name} integ i(vip) from={t1 - T / 4:.6e} to={t1 + 3 * T / 4:.6e}")
     cols = "v(clk) v(clkb) v(dmux_e) v(dmuxb_e) v(dmux_o) v(dmuxb_o) v(sp) v(sn) v(ieP) v(d_e) v(d_o)"
     ctl += [f"wrdata waves.txt {cols}", ".endc", ".end"]
     lines += [".options method=gear", f".tran 5p {tstop:.6e} 0 {TMAX:.3e}"] + ctl

@@ -27,9 +27,11 @@
 // through the hierarchy between cases; they act from the next sample on.
 //
 // Figures (`name = value`): at time 0 from the model's own analysis h1_mv, eye_centre_ps,
-// model_eye_height_mv, model_eye_width_ui, model_fe_pulse_error_pct; from report_ber(), called by
-// the bench after training, ber14_log10 and ber18_log10 with noise_mv_rms, rj_ps_rms, dj_ps_pp,
-// and the run's loop figures (loop_misses, t_loop_max_ps).
+// model_eye_height_mv, model_eye_width_ui, model_fe_pulse_error_pct, and the other channel's
+// model_other_*; from report_ber(), called by the bench after training, ber14_log10 and
+// ber18_log10 with the tap code each used, noise_mv_rms, rj_ps_rms, dj_ps_pp, and the loop
+// figures loop_misses, t_loop_max_ps (the run's slowest decision) and t_loop_eye_ps (resolve at
+// the architecture's overdrive, eye/2 - 6 mV - one trim LSB).
 //
 // Jitter assumed in the error-rate estimate (dual-Dirac, the class notes "Jitter in High-Speed I/O"):
 //   RJ 1 ps rms: the bench's clock sources are ideal, so RJ is the clock buffer chain's own thermal
@@ -112,10 +114,14 @@ module rx_model (
     rxm_ctle::init();
     rxm_slicer::init(seed);
     rxm_lane::init(channel, phase_ps * 1e-12, h1_forced, h1);
-    $display("model_corner = %s", rxm_params::s("corner"));
+    $display("model_corner = %s", rxm_params::s("corner"));     // a word: the file's corner
+    $fdisplay(32'h8000_0002, "rx_model: parameters of corner %s (vdd %s V, %s C) from %s",
+              rxm_params::s("corner"), rxm_params::s("vdd"), rxm_params::s("temp"), file);
     $display("model_channel_db = %0d", channel);
     $display("h1_mv = %.3f", rxm_lane::h1_ * 1e3);
     $display("eye_centre_ps = %.1f", rxm_lane::centre() * 1e12);
+    $display("model_instant_even_ps = %.1f", rxm_lane::t_[0] * 1e12);
+    $display("model_instant_odd_ps = %.1f", rxm_lane::t_[1] * 1e12);
     $display("model_eye_height_mv = %.3f", rxm_lane::eye_h_ * 1e3);
     $display("model_eye_width_ui = %.4f", rxm_lane::eye_w_);
     $display("model_fe_pulse_error_pct = %.3f", rxm_lane::fe_err_);
@@ -182,6 +188,9 @@ module rx_model (
     $display("dj_ps_pp = %.2f", DJ * 1e12);
     $display("loop_misses = %0d", rxm_lane::loop_misses_);
     $display("t_loop_max_ps = %.1f", rxm_lane::t_loop_max_ * 1e12);
+    // the architecture's loop figure: resolve at eye/2 - 6 mV (tap quantisation) - one trim LSB
+    $display("t_loop_eye_ps = %.1f", rxm_slicer::resolve_time(rxm_lane::eye_h_ / 2 - 0.006 -
+             rxm_slicer::trim_lsb()) * 1e12);
     if ($value$plusargs("bathtub=%s", file)) begin
       fd = $fopen(file, "w");
       if (fd == 0) $fatal(1, "rx_model: cannot write the bathtub file '%s'", file);

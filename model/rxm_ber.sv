@@ -20,7 +20,7 @@ package rxm_ber;
   localparam real STEP = 2e-12;                 // phase grid of BER_v
   localparam real LN10 = 2.302585092994046;
 
-  real pdf_[NBIN], old_[NBIN];
+  real pdf_[NBIN], old_[NBIN], lnp_[NBIN], term_[NBIN];
 
   // ln Q(x), Q the Gaussian tail; erfc in the form of Numerical Recipes' erfcc (fractional error
   // below 1.2e-7 everywhere), whose logarithm is taken term by term so that no tail underflows
@@ -68,16 +68,22 @@ package rxm_ber;
       end
       lo -= d; hi += d;
     end
+    for (int i = lo; i <= hi; i++) lnp_[i] = (pdf_[i] > 0.0) ? $ln(pdf_[i]) : -1e308;
     for (int s0 = -1; s0 <= 1; s0 += 2)
       for (int s1 = -1; s1 <= 1; s1 += 2) begin
         real thr = (s1 > 0) ? thr_p : thr_m;
+        real top = -1e308, sum = 0.0;
+        // the terms ln f(x) + ln Q(margin / sigma), then their log-sum about the largest
         for (int i = lo; i <= hi; i++) begin
           real y, v;
-          if (pdf_[i] <= 0.0) continue;
+          if (pdf_[i] <= 0.0) begin term_[i] = -1e308; continue; end
           y = gain * (c[-j0] * s0 + c[1 - j0] * s1) + (i - mid) * BIN;
           v = rxm_ctle::out(y) + kick * s1;
-          acc = lse(acc, $ln(pdf_[i]) + ln_q(s0 * (v - thr) / sigma));
+          term_[i] = lnp_[i] + ln_q(s0 * (v - thr) / sigma);
+          if (term_[i] > top) top = term_[i];
         end
+        for (int i = lo; i <= hi; i++) if (term_[i] > top - 700.0) sum += $exp(term_[i] - top);
+        acc = lse(acc, top + $ln(sum));
       end
     return acc - $ln(4.0);
   endfunction

@@ -78,5 +78,6 @@ package rxm_slicer;
   function automatic real aperture();   return aperture_;  endfunction
   function automatic real kick_diff();  return kick_diff_; endfunction
   function automatic real tap(int side, int k); return tap_[side][k]; endfunction
+  function automatic real trim_lsb();   return (trim_w_[P][0] + trim_w_[M][0]) / 2; endfunction
 
 endpackage

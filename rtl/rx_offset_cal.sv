@@ -5,7 +5,8 @@
 // other half's two parked slicers then give every bit the value that selects the searched slicer
 // (dmux = previous ? P : M), so it decides every other bit of the stream. Each bit's slicer is
 // {odd bit, previous bit 0}: even bits of the word are the even half's, odd bits the odd half's.
-// (Both P slicers searched at once starve one of them: see the note logic-cal-starved-slicer.)
+// (Both P slicers searched at once starve one of them: the design note "Logic: both P slicers
+// searched at once starve one of them".)
 //   trial:   set the bit under test, wait SETTLE words, count COUNT words of decisions;
 //            a majority of ones means the threshold is still below zero: the bit stays set.
 //   code 0:  never tried by the search; if it ends there, one more trial at 0, and a fail if

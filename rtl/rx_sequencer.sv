@@ -1,8 +1,8 @@
 // rx_sequencer: reset -> cal P -> cal M -> train -> verify -> run (the architecture, Logic).
-// Cal P searches ep, then op; cal M searches em, then om (one slicer at a time: the note
-// logic-cal-starved-slicer). Every state but idle, run and fail has a time-out in word clocks
-// (from the registers); a failure or a time-out latches its cause and the state it happened in,
-// and stops in fail. It also chooses what the lane's pins see: the searched trim, the parked
+// Cal P searches ep, then op; cal M searches em, then om (one slicer at a time: the design note
+// "Logic: both P slicers searched at once starve one of them"). Every state but idle, run and
+// fail has a time-out in word clocks (from the registers); a failure or a time-out latches its
+// cause and the state it happened in, and stops in fail. It also chooses what the lane's pins see: the searched trim, the parked
 // trims and zero = 1 in calibration, the swept tap in training, the registers' values otherwise
 // (and always in manual mode).
 module rx_sequencer (

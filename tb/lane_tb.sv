@@ -4,7 +4,9 @@
 // outcome through the register port. Prints (`name = value`, one a line), after the model's own
 // figures at time 0:
 //   train_done          1 when the logic reached run, 0 when it failed or ran out of word clocks
-//   train_word_clocks   word clocks from reset release to run (to the failure or the limit if none)
+//   train_word_clocks   word clocks from reset release to run; when the lane does not reach run,
+//                       the bench's limit (+limit_wc, 25,000): "not within the limit"
+//   fail_word_clocks    word clocks from reset release to the logic's fail state (0 if none)
 //   fail_cause          the logic's cause code (0 none; the logic's datasheet lists them)
 //   trim_ep, trim_em, trim_op, trim_om, tap_code   the trained codes, for the transistor lane
 //   tap_window_lo, tap_window_hi                   the edges of the chosen error-free tap run
@@ -54,6 +56,7 @@ module lane_tb;
                               // prints its count, and the row judges it
     automatic int run_wc = 256;         // word clocks (4,096 bits) counted in run
     automatic int wc = 0;
+    automatic int fail_wc = 0;
     logic [15:0] d, st, fault, win, errs;
     void'($value$plusargs("limit_wc=%d", limit_wc));
     void'($value$plusargs("run_wc=%d", run_wc));
@@ -62,10 +65,21 @@ module lane_tb;
       @(posedge word_clk);
       wc++;
     end
+    fail_wc = wc;
+    // a lane that failed has no time to run: the bench waits out its limit, as the fail state
+    // holds, so that train_word_clocks says "not within limit_wc" and never a short time
+    while (!train_done && wc < limit_wc) begin
+      @(posedge word_clk);
+      wc++;
+    end
     rd(A_STATUS, st);
     rd(A_FAULT, fault);
     $display("train_done = %0d", (train_done && st[2:0] == 3'(S_RUN)) ? 1 : 0);
     $display("train_word_clocks = %0d", wc);
+    if (!train_done)
+      $fdisplay(32'h8000_0002, "lane_tb: no run within %0d word clocks (the logic stopped after %0d)",
+                limit_wc, fail_wc);
+    $display("fail_word_clocks = %0d", fail ? fail_wc : 0);
     $display("fail_cause = %0d", fault[3:0]);
     rd(A_TRIM_EP, d); $display("trim_ep = %0d", d[5:0]);
     rd(A_TRIM_EM, d); $display("trim_em = %0d", d[5:0]);

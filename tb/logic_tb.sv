@@ -5,7 +5,8 @@
 //   offsets just inside the reach and at +-48 mV, trimmed within one LSB (DR-2); a slicer at
 //   40 mV with the CTLE's 3-sigma 12 mV on top (DR-12); de/do stuck at 0 and 1 after calibration
 //   (DR-4); the tap's MSB dead (DR-3); h1 = 0 and h1 < 0 (DR-11); time-outs in two states; a
-//   restart after a failure; the register port in manual mode.
+//   restart after a failure; the register port in manual mode; the checker's count (one wrong
+//   bit, saturation).
 // The model takes its case settings as plusargs at time 0, so each case is one run:
 //   logic_tb +params=FILE +list                 prints `casedef NAME PLUSARGS` for every case
 //   logic_tb +params=FILE +case=NAME PLUSARGS   runs one case: `case NAME: pass|FAIL (expected
@@ -24,9 +25,10 @@ module logic_tb;
   wire  [15:1] tapt;
   wire  [5:0]  trim_ep, trim_em, trim_op, trim_om;
   wire  [3:0]  de_m, do_m, de_c, do_c;
-  logic        stick_de = 1'b0, stick_do = 1'b0, stuck_val = 1'b0;
+  logic        stick_de = 1'b0, stick_do = 1'b0, stuck_val = 1'b0, flip = 1'b0;
 
-  assign de_c = stick_de ? {4{stuck_val}} : de_m;  // DR-4: a dead path after the slicers
+  // DR-4: a dead path after the slicers; flip: one wrong bit for the checker
+  assign de_c = stick_de ? {4{stuck_val}} : de_m ^ {3'b000, flip};
   assign do_c = stick_do ? {4{stuck_val}} : do_m;
 
   rx_model u_model (
@@ -56,6 +58,7 @@ module logic_tb;
   // ---- the slicers' trim law from the parameter file, for the expected codes ----
   real thr0[2];     // [0] P, [1] M: threshold at trim 0, tap 0 (V, input-referred)
   real trim_w[2][6];
+  real ctle_off_file;  // the CTLE's output offset in the file (the model's, unless +ctle_offset)
 
   function automatic real thr_at(input int pm, input int code);
     real t = thr0[pm];
@@ -74,10 +77,12 @@ module logic_tb;
     while ($fgets(line, fd) > 0) begin
       // $sscanf gives -1 when the line ends before the format does: scalars read apart.
       if ($sscanf(line, "%s", key) != 1) continue;
-      if (key == "slicer_P_thr0" || key == "slicer_M_thr0") n = $sscanf(line, "%s %g", key, v[0]);
+      if (key == "slicer_P_thr0" || key == "slicer_M_thr0" || key == "ctle_offset")
+        n = $sscanf(line, "%s %g", key, v[0]);
       else n = $sscanf(line, "%s %g %g %g %g %g %g", key, v[0], v[1], v[2], v[3], v[4], v[5]);
       if (key == "slicer_P_thr0" && n == 2) begin thr0[0] = v[0]; seen |= 1; end
       if (key == "slicer_M_thr0" && n == 2) begin thr0[1] = v[0]; seen |= 2; end
+      if (key == "ctle_offset" && n == 2)   begin ctle_off_file = v[0]; seen |= 16; end
       if (key == "slicer_P_trim_w" && n == 7) begin
         for (int b = 0; b < 6; b++) trim_w[0][b] = v[b];
         seen |= 4;
@@ -88,7 +93,7 @@ module logic_tb;
       end
     end
     $fclose(fd);
-    if (seen != 15) $fatal(1, "logic_tb: %s lacks the slicers' thr0 or trim_w", path);
+    if (seen != 31) $fatal(1, "logic_tb: %s lacks the slicers' thr0 or trim_w, or ctle_offset", path);
   endtask
 
   // ---- the lane's case settings: the model's plusargs (its header lists them) ----
@@ -124,7 +129,7 @@ module logic_tb;
     off = '{0.0, 0.0, 0.0, 0.0};
     for (int s = 0; s < 4; s++)
       if ($value$plusargs({"offset_", slicer_name[s], "=%g"}, x)) off[s] = x;
-    ctle_off = 0.0;
+    ctle_off = ctle_off_file;
     if ($value$plusargs("ctle_offset=%g", x)) ctle_off = x;
     h1_forced = $value$plusargs("h1=%g", x) != 0;
     h1_force  = h1_forced ? x : 0.0;
@@ -133,9 +138,11 @@ module logic_tb;
 
   function automatic bit lane_is(input case_t k);
     real want[4] = '{0.0, 0.0, 0.0, 0.0};
+    real want_c;
     if (k.kind == "beyond" || k.kind == "inside") want[k.s] = k.v;
     for (int s = 0; s < 4; s++) if (off[s] > want[s] + 1e-9 || off[s] < want[s] - 1e-9) return 0;
-    if (ctle_off > k.c + 1e-9 || ctle_off < k.c - 1e-9) return 0;
+    want_c = (k.c != 0.0) ? k.c : ctle_off_file;
+    if (ctle_off > want_c + 1e-9 || ctle_off < want_c - 1e-9) return 0;
     if (h1_forced != k.h1_given || (k.h1_given && h1_force != k.h1)) return 0;
     return msb_dead == k.msb;
   endfunction
@@ -308,9 +315,10 @@ module logic_tb;
 
   // A time-out failure, then the time-out written back and START: a full run again.
   task automatic case_restart(input string n);
-    outcome_t o; bit ok;
+    outcome_t o; bit ok; string first;
     rst_n = 1'b0;
     #20000 rst_n = 1'b1;
+    repeat (4) @(posedge word_clk);  // the port's domain leaves reset two word clocks in
     wr(A_TO_CALM, 16'd5);         // the restart below times out in cal M
     wr(A_CTRL, 16'h0011);
     o = '{default: 0};
@@ -318,6 +326,7 @@ module logic_tb;
     wait_end(o);
     read_outcome(o);
     ok = o.failed && o.cause == C_TIMEOUT && o.fstate == S_CALM;
+    first = seen(o);
     wr(A_TO_CALM, 16'd400);
     wr(A_CTRL, 16'h0011);
     o = '{default: 0};
@@ -325,7 +334,7 @@ module logic_tb;
     wait_end(o);
     read_outcome(o);
     ok &= o.run && !o.failed;
-    report(n, ok, "fail: time-out in cal M, then run after START", seen(o));
+    report(n, ok, "fail: time-out in cal M, then run after START", {first, "; then ", seen(o)});
   endtask
 
   // Manual mode: trims and tap written and read back and on the pins; ignored in auto mode.
@@ -352,6 +361,31 @@ module logic_tb;
     if (zero) begin ok = 0; s = {s, " zero still set in idle"}; end
     report(n, ok, "manual trims, tap and zero read back and on the pins; auto writes ignored",
            s == "" ? "as expected" : s);
+  endtask
+
+  // The checker in run: one wrong bit counts 3 errors (itself and the two bits it predicts);
+  // de and do stuck for 4,100 words saturate the count at 0xFFFF (16 errors a word).
+  task automatic case_checker(input string n);
+    outcome_t o; logic [15:0] d1, d2; bit ok;
+    run_from_reset(o);
+    ok = o.run;
+    if (o.run) begin
+      repeat (8) @(posedge word_clk);
+      wr(A_CTRL, 16'h0018);         // CLEAR, AUTOSTART kept
+      repeat (8) @(posedge word_clk);
+      @(posedge ck250); #1000 flip = 1'b1;   // one even bit of one ck250 period inverted
+      @(posedge ck250); #1000 flip = 1'b0;
+      repeat (16) @(posedge word_clk);
+      rd(A_ERRCNT, d1);
+      stuck_val = 1'b0; stick_de = 1'b1; stick_do = 1'b1;
+      repeat (4100) @(posedge word_clk);
+      rd(A_ERRCNT, d2);
+      stick_de = 1'b0; stick_do = 1'b0;
+      ok = (d1 == 16'd3) && (d2 == 16'hFFFF);
+      report(n, ok, "3 errors for one wrong bit, then the count saturated at 65535 by a stuck stream",
+             $sformatf("%0d errors, then %0d", d1, d2));
+    end else
+      report(n, 0, "a run to count in", seen(o));
   endtask
 
   // ---- the case table ----
@@ -401,6 +435,7 @@ module logic_tb;
     add("timeout_train", "timeout", S_TRAIN);
     add("restart_after_fail", "restart");
     add("manual_registers", "manual");
+    add("checker_count", "checker");
   endtask
 
   // ---- the run: +list, or one case ----
@@ -431,6 +466,7 @@ module logic_tb;
         "timeout":  case_timeout(name, cases_[i].s);
         "restart":  case_restart(name);
         "manual":   case_manual(name);
+      "checker":  case_checker(name);
         default:    $fatal(1, "logic_tb: case '%s' has no kind", name);
       endcase
       $display("cases = %0d", cases);

@@ -228,3 +228,28 @@ def test_model_run_errors(tmp_path):
         model_bench.run_model(tmp_path / "p", tmp_path, binary=_fake_model(tmp_path, short))
     with pytest.raises(common.BenchError, match="unparsed"):
         model_bench.run_model(tmp_path / "p", tmp_path, binary=_fake_model(tmp_path, FAKE_FIGURES + "echo 'x = abc'\n"))
+
+
+def test_slicer_timing_keys_from_the_pair_bench(tmp_path, monkeypatch):
+    # the resolve law t(v) = tres20 + tau ln(20 mV / v) is fitted to the pair bench's loop times
+    import types
+    fake = types.ModuleType("slicer_timing")
+    law = {od: 220.0 + 30.0 * np.log(20.0 / od) for od in (10, 20, 40)}
+    fake.timing = lambda c, netlist, folder, vcm, rsrc: {
+        "aperture_ps": 41.0, "cin_ff": 31.5, "setup_ps": 56.0, "hold_ps": -6.0,
+        **{f"t_loop_{od}mv_ps": v for od, v in law.items()}}
+    monkeypatch.setitem(sys.modules, "slicer_timing", fake)
+    p = characterise.Params()
+    got = characterise.slicer_timing(common.corner("tt"), "", tmp_path, p, 0.85, 430.0)
+    assert p.items["slicer_aperture"][0][0] == pytest.approx(41e-12)
+    assert p.items["slicer_tres20"][0][0] == pytest.approx(220e-12)
+    assert p.items["slicer_tau"][0][0] == pytest.approx(30e-12)
+    assert got["c_pin"] == pytest.approx(31.5e-15)
+    assert got["flop_setup"] == pytest.approx(56e-12) and got["flop_hold"] == pytest.approx(-6e-12)
+
+
+def test_slicer_keys_missing_when_the_pair_bench_is_absent(tmp_path, monkeypatch):
+    monkeypatch.setitem(sys.modules, "slicer_timing", None)     # import fails
+    p = characterise.Params()
+    assert characterise.slicer_timing(common.corner("tt"), "", tmp_path, p, 0.85, 430.0) == {}
+    assert set(characterise.TIMING_KEYS) <= set(p.missing)

@@ -34,11 +34,13 @@ The pair has no forcing mux (FC-1). With the input zeroed, the logic parks slice
 their trim: at code 0 a slicer's threshold is about 64 mV below its own offset, so it decides 1;
 at code 63 about 62 mV above, so it decides 0 (offsets up to the specification's 40 mV plus the
 CTLE's 12 mV). Which slicer made a bit is known from the previous bit (dmux = previous ? P : M),
-so the logic counts each slicer's own decisions:
-- cal P: both M slicers parked at code 0 (a 1 after every 0), both P slicers searched at once;
-  a P decision is every bit whose previous bit is 1.
-- cal M: both P slicers parked at code 63 (a 0 after every 1), both M slicers searched at once;
-  an M decision is every bit whose previous bit is 0.
+so the logic counts each slicer's own decisions. One slicer is searched at a time, the other three
+parked at the same end, so that the searched slicer decides every other bit (with two searched at
+once, one trial code deciding 0 starves the other of decisions: design note "Logic: both P slicers searched at
+once starve one of them"):
+- cal P: ep, then op; the other three slicers parked at code 0 (a P decision follows every 1,
+  a parked M slicer's 1 follows every 0).
+- cal M: em, then om; the other three parked at code 63.
 - A parked slicer whose own decisions are not the parked value fails calibration with that
   slicer named (it is beyond the trim's reach).
 The transistor slicer offset bench runs the same decision sequence on one pair with its select

@@ -44,6 +44,7 @@ same values).
 | vcm at inp/inn (V) | 0.884 | 0.840 | 0.927 | 0.840 | for the CTLE |
 | CM at sp/sn, operating point (V) | 0.853 | 0.834 | 0.866 | 0.849 | 0.80..0.90 |
 | CM at sp/sn at the sampling instants, PRBS (V) | 0.853 | 0.834 | 0.866 | 0.849 | |
+| StrongARM input device (6u/0.13u) at that CM: Vth / overdrive (V) | 0.453 / 0.400 | 0.471 / 0.363 | 0.415 / 0.451 | 0.518 / 0.331 | overdrive >= 0.25 |
 | output resistance at sp (ohm, 1 MHz) | 429 | 477 | 385 | 471 | for the slicer benches (DR-7) |
 | CTLE power (mW) | 1.98 | 1.50 | 2.63 | 1.45 | <= 4, target 2 at tt |
 | rx_term power, vcm divider (mW) | 0.12 | 0.10 | 0.15 | 0.10 | |
@@ -91,10 +92,31 @@ channel/channel.spice:channel18 --bits 400 --no-ac`: at tt cursor 172.9, h-1 9.1
 h3 21.1 mV and an eye conditioned on the previous bit of 141.7 mV; at ss 161.9, 9.1, 62.3, 29.9,
 18.9 mV and 139.4 mV.
 
+Overdrive: `fe_pulse` prints the threshold of the StrongARM's input device (6u/0.13u, 4 fingers)
+biased at the CTLE's output CM (source at vss, the tail switch on; drain at vdd/2) and CM less it,
+the pair's overdrive that the architecture's ctle row asks to be >= 0.25 V: 0.331 V at ss_cold is
+the least over the locked, ss_cold and crossed corners (runs of 2026-12-20, `python3
+benches/fe_pulse.py CORNER`; the ss_cold figure from the run with the channel).
+
 Output CM over the full cross of process (each with its resistor corner), 1.14 / 1.26 V and -20 / 105 C
 (operating points only, scratch script): 0.796..0.913 V. At the project's corners it is inside
 0.80..0.90 V with 34 mV to spare; the cross corners ff/1.14 V/105 C and ss/1.26 V are not, an open
-item with its cause in the design notes (ctle, output CM at cross corners).
+item with its cause in the design notes (ctle, output CM at cross corners). The first of them is
+the project's corner ff_hot_lv: 0.796 V there, 4 mV under the window, with 0.432 V of overdrive.
+
+## Crossed corners
+
+rx_term and ctle at ss_cold, ff_hot_lv (ff, 1.14 V, 105 C, bcs passives), ss_pbcs (ss, 1.14 V,
+105 C, bcs passives) and ff_pwcs (ff, 1.26 V, -20 C, wcs passives): the run record "Crossed
+corners of the front end and clocks". Termination 91.7..107.3 ohm, zero residual under 1 uV,
+h1 54.8..61.4 mV, overdrive 0.331..0.440 V, offset mean +-3 sigma within -7.43..5.91 mV, CTLE
+power 1.45..2.23 mW: all inside their contracts. The passives at bcs against ss or hot ff
+transistors give the least peaking (4.55 dB at ss_pbcs) and the smallest conditioned eye
+(217.2 mV), still above the 120 mV goal at ss. The output CM misses the block's own
+0.80..0.90 V window at ff_hot_lv only (0.796 V), a listed miss there. The offset at these
+corners comes from `python3 benches/fe_offset.py CORNER`, the ctle_offset deck over 12 seeds
+with the project's mismatch header (the same figures as `signoff sim` where signoff reaches
+the corner).
 
 ![CTLE gain and pulse response at sp-sn](img/ctle_response.png)
 
@@ -103,5 +125,5 @@ item with its cause in the design notes (ctle, output CM at cross corners).
 ## What was not run
 
 The transistor lane (slicers, deserialisers) is the lane bench's; the figures above take the slicer
-pairs as 40 fF per node. Corners other than tt, ss, ff and ss_cold, and mismatch at other than the
-12 seeds per corner, were not run. The offset statistic rests on 12 samples.
+pairs as 40 fF per node. Corners other than tt, ss, ff, ss_cold and the three crossed corners
+above, and mismatch at other than the 12 seeds per corner, were not run. The offset statistic rests on 12 samples.

@@ -85,7 +85,7 @@ against the parked value fails that slicer (detail 3). Parked slicers are judged
 searched one, since a stuck parked slicer starves the search.
 
 The contracts search both P (then both M) slicers at once; that starves one of them whenever the
-other's trial decides 0 (docs/notes/logic-cal-starved-slicer.md), so the logic searches one at a
+other's trial decides 0 (the design note "Logic: both P slicers searched at once starve one of them"), so the logic searches one at a
 time within the same two states.
 
 ## Tap training (DR-3, DR-4, DR-11)
@@ -108,15 +108,48 @@ than 3 or more than 11 ones (any 16 bits of PRBS7 hold 3 to 11) counts 16 errors
 Every state but idle, run and fail counts its word clocks; reaching the state's time-out register
 fails with cause 8. On a good lane the states take about: cal P and cal M 2 x 98 word clocks
 each (7 trials of 14 words a slicer at most), train 16 x 14 + 2, verify 70. From reset release to
-run: about 650 word clocks (design target 2,000; the specification's row 20,000). The reset values
+run: 648 word clocks on the nominal lane (design target 2,000; the specification's row 20,000). The reset values
 of the time-outs (400, 400, 700, 200: 1,700 together) bound a failing lane's sequence under the
 design target too.
 
-## Size
+## Register port timing
 
-Synthesised with Yosys (read_slang, synth, the kit's typical Liberty for flops and gates):
-see "Figures" below for the run.
+Writes are taken on the rising edge of word_clk; drive reg_addr, reg_wdata and reg_we between
+rising edges. The word-clock domain leaves reset two word_clk edges after rst_n rises (its
+synchroniser): writes are taken from the third rising edge after release. reg_rdata follows
+reg_addr combinationally.
 
 ## Figures
 
-(filled from the runs below)
+Logic bench, `python3 benches/logic.py` (after `make build`), 2026-12-20, on the lane model with
+the hand-written design values of tests/cases/logic/nominal.params (written by its generator
+beside it, not a characterisation): 39 cases, 0 failures; reset_unknown_outputs = 0. The same
+under `signoff sim` on a scratch configuration holding only the logic bench: logic_bench 0,
+logic_cases 39, logic_reset 0, all met. Nominal lane: run after 648 word clocks (from the start
+of cal P), trims ep 32, em 31, op 32, om 31 (every residual within one 2 mV LSB), error-free tap
+codes 1..12, tap 6, 0 PRBS7 errors in 4,096 bits of run. Each case's line (expected and seen) is
+what the bench prints; the cases are listed in the bench's header.
+
+| case group | what it shows | result |
+|---|---|---|
+| cal_beyond_{ep,em,op,om}_{top,bottom} | a slicer 6 mV beyond either end of the reach (+70, -68 mV) fails naming that slicer (DR-2) | 8 of 8 |
+| cal_inside_*_{top,bottom}, cal_48mv_*_{pos,neg} | one LSB inside each end and +-48 mV: run, every trim within one LSB (DR-2) | 16 of 16 |
+| cal_slicer40_ctle12_{ep,om} | 40 mV slicer and 12 mV CTLE offset together (52 mV) calibrate (DR-12) | 2 of 2 |
+| stuck0_de_do, stuck1_de_do, stuck0_de, stuck1_do | de/do stuck after calibration: "no window" in train (DR-4) | 4 of 4 |
+| tap_msb_dead | codes 8..15 act as 0..7: "window split" (DR-3) | 1 of 1 |
+| h1_zero, h1_negative | the window at code 0 flagged (DR-11) | 2 of 2 |
+| timeout_cal_p, timeout_train, restart_after_fail | time-out cause and state; START after a failure runs again | 3 of 3 |
+| manual_registers, checker_count | the register port in manual mode; 3 errors for one wrong bit, the count saturating at 65,535 | 2 of 2 |
+
+The logic fault, tests/cases/faults/logic_search_inverted.patch (the search's decision
+inverted), applied with `patch -p1` to a copy of the project in /tmp, rebuilt with `make
+build/verilator/logic_tb/logic_tb build/icarus/reset_tb.vvp` and run with
+`python3 benches/logic.py`: cases = 39, failures = 20, the nominal case among them (trims at
+0 and 63).
+
+Size: `make logic-synth` (Yosys 0.69: read_slang, synth, check, an assertion that no latch is
+left, the kit's flops and gates from sg13g2_stdcell_typ_1p20V_25C.lib by dfflibmap and abc),
+2026-12-20: no latch, no check problem; 2,521 cells (383 flip-flops), 39,672 um^2 (design target
+3,000 cells). A latch planted in a copy (an incomplete combinational assignment) stops it with
+"Assertion failed: selection is not empty". Timing and routing come with the OpenROAD flow (later
+work).

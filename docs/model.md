@@ -74,8 +74,9 @@ and is taken up by that placement.
 
 ## Figures
 
-At time 0, from the model's own analysis: `h1_mv` (q at the eye centre plus one UI; the forced
+At time 0, from the model's own analysis: `model_corner` (the file's corner, a word), `h1_mv` (q at the eye centre plus one UI; the forced
 value in a +h1 case), `eye_centre_ps` (after the bit's launch at the driver),
+`model_instant_even_ps`, `model_instant_odd_ps` (each half's sampling instant after the launch),
 `model_eye_height_mv`, `model_eye_width_ui` (the conditional eye at sp-sn over two PRBS7 periods
 at each half's instant, no noise, with the compression and the kick term; height = min over the
 previous bit of (lowest 1 - highest 0), width = the span about the instants where the height
@@ -84,10 +85,12 @@ other channel (`model_other_*`).
 
 After training (`report_ber`, called by lane_tb): `ber14_log10`, `ber18_log10` with the tap code
 each used, `noise_mv_rms`, `rj_ps_rms`, `dj_ps_pp`, `loop_misses` (decisions whose t_loop reached a
-UI while the input was not zeroed) and `t_loop_max_ps`. With +bathtub=FILE, the log10 error rate
+UI while the input was not zeroed), `t_loop_max_ps` (the run's slowest decision) and
+`t_loop_eye_ps` (the architecture's loop figure: resolve at eye/2 - 6 mV - one trim LSB). With +bathtub=FILE, the log10 error rate
 of both channels against the phase offset from the eye centre, every 2 ps over +-ui/2.
 
-lane_tb adds `train_done`, `train_word_clocks` (reset release to run), `fail_cause`, the trained
+lane_tb adds `train_done`, `train_word_clocks` (reset release to run; a lane that never reaches
+run shows the bench's limit, 25,000, never a short time), `fail_word_clocks`, `fail_cause`, the trained
 codes `trim_ep trim_em trim_op trim_om tap_code`, `tap_window_lo`, `tap_window_hi` (rx_core's
 WINDOW register) and `run_bit_errors` over `run_bits` counted by the checker in run.
 
@@ -146,6 +149,23 @@ which stops Verilator); de and dodd must be known at ck250 falling and the word 
 (checks for a 4-state simulator: Verilator is 2-state); the DFE loop (t_loop at the decision's own
 overdrive, noise included) must end within a UI at every decision while the input is not zeroed
 (counted, the first ten printed, and the count reported as loop_misses).
+
+## Checks of the model itself
+
+Run on 2026-12-20 (Verilator 5.046, the binaries of `make build`):
+- Eye definition against the lane bench's own functions (benches/lane.py conditional_eye and
+  eye_width, on a waveform built in numpy from the same pulse through H(s) by FFT, at the
+  model's instants; a development script under build/): logic bench's nominal file, model
+  135.18 mV and 0.620 UI against 135.26 mV and 0.620 UI; tt front end from the characterisation
+  (slicer keys from the nominal file, the slicer characterisation not yet written), 271.59 mV and
+  0.928 UI against 271.89 mV and 0.932 UI.
+- Bit order: a stand-in bench (build/ only) compared 380 bits captured as rx_core captures them
+  with the PRBS7 sent: 0 errors at one lag. With rx_core (lane_tb, nominal file): run after 651
+  word clocks, trims 32/31/32/31, tap 6, window 1..12, 0 errors in 4,096 bits of run.
+- Sampling phase: +phase_ps=150 leaves a 12 mV eye and training finds no window; -200 and +230
+  close the eye (lane_tb, nominal file).
+- A missing key, a missing +params and a file that cannot be opened each stop the model with a
+  message and exit 1; a tapt that is not a thermometer code stops it with exit 1.
 
 ## What the model does not carry
 

@@ -20,7 +20,8 @@ design note on div4's slow ck250).
 ld_e), so the odd load always follows the even one by half a period and nothing from the divider
 has a half-period path. rx_lane and the DR-1 bench wire it so.
 
-**Run.** `python3 benches/dr1_deser.py --corner C` for tt, ss, ff, ss_cold (and the crossed
-corners: run record "Crossed corners of the front end and clocks"): 0 errors in 264 at each; the odd ldi setup margin (ld_e
-at the ckb flop, after the dff's own setup) is the tightest of the deserialiser's flops, 166 ps at
-ss. Run record "DR-1 after the retime change".
+**Run.** `python3 benches/dr1_deser.py --corner C` at tt, ss, ff, ss_cold and the crossed
+corners ff_hot_lv, ss_pbcs, ff_pwcs (2026-12-20): 0 errors in 264 at each. The least margins
+after the dff's own setup and hold are the odd ldi setup (ld_e at the ckb flop: 166 ps at ss) and
+the even ldi hold (ck250 at the ck flop, the divider's delay less the hold: 80 ps at ff). Run
+records "DR-1 after the retime change" and "Crossed corners of the front end and clocks".

@@ -28,3 +28,13 @@ odd slicers resolve.
 **Fix (not done in this issue).** Bring T_loop at ss under 330 ps with margin (take the fsel_en/fsel forcing out of the loop's path, faster latch and select stage, smaller load on dmux), and make
 the selecting latch hold through its slicers' reset whatever its select does; then re-run the
 lane at ss. The row prbs_errors stays pending at ss with this figure until then.
+
+**Fix done (FC-1, second cut, 2026-12-20).** The forcing mux and its inverter are out of the loop
+(the lead's change to the pair's ports); the selecting latch drives both outputs in one stage
+from the slicers (design note: the selecting latch's second gate), so the loop's select settles
+with the first latch output instead of a gate later; the latch holds through its slicers' reset
+whatever its select does (every branch is off in reset; a keeper holds q/qb); the retime flop
+runs on the pair's own next clk, one period after the sample. On the pair's timing bench (both
+halves wired as in the lane) T_loop at 20 mV is 315 ps at ss and at ss_cold, and the retime
+slack is hundreds of ps at every corner (the run record of the slicer timing). Not yet done here:
+the lane run at ss and ss_cold (the lane bench is another helper's), which is the test of FC-1.

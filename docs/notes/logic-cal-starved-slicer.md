@@ -23,3 +23,6 @@ The contracts' page ("Calibration reaches one slicer") still says "both P slicer
 needs the lead's change.
 
 **Run.** Logic bench on the stand-in after the fix: the offset cases trimmed to within one LSB.
+Then `python3 benches/logic.py` on the lane model with tests/cases/logic/nominal.params
+(2026-12-20): all 26 calibration cases pass (8 beyond the reach fail naming their slicer, 16
+inside it and 2 with the CTLE's offset trim within one LSB); nominal run after 648 word clocks.

@@ -11,4 +11,5 @@ index beside the old slicer's code.
 **Fix.** The sequencer registers the index of the slicer just searched (wr_slicer) with the write
 strobe, so the register block writes the code into the slicer it belongs to.
 
-**Run.** Logic bench on the stand-in: the offset cases read back each slicer's own code.
+**Run.** Logic bench on the stand-in: the offset cases read back each slicer's own code; on the
+lane model (`python3 benches/logic.py`, 2026-12-20) likewise, every offset case.

@@ -19,3 +19,14 @@ probe levels changed at the clk edge; they overstated the loop time and are not 
 StrongARM outputs drive 2u PMOS / 1.5u NMOS), the trim's common-mode current (64 units of
 ~25 uA on the x nodes) lowers the integration gain and could be made smaller with a bias that
 tracks the pair's gm.
+
+**Second cut (FC-1), 2026-12-20.** The forcing mux is gone (the other half's q/qb drive the select
+devices straight); the pair's timing bench (benches/slicer_timing.py) now measures the loop as the
+lane closes it: both halves wired as in the lane, tap code 7, each overdrive taken from the
+selected slicer's measured threshold, clk to the later of dmux and dmuxb (the other half needs
+both). On that bench the NAND latch's second output came a gate late: 571 ps at ss at 20 mV
+(design note: the selecting latch's second gate). The latch now drives q and qb in one stage
+each; T_loop at 20 mV is 315 ps at ss and ss_cold (tt 230 ps), inside the 330 ps of the
+architecture, Critical timing. Figures of every corner: the run record of the slicer timing
+(docs/runs/slicer-timing.md). The first-cut figures above (slicer_char.timing, one pair, dmux only,
+tap 0) are not comparable with these.

@@ -1,0 +1,29 @@
+# Specpair: the selecting latch's second output came a gate late
+
+**Seen.** The pair's timing bench (benches/slicer_timing.py: both halves wired as in the lane,
+each select driven by the other half's real latch, tap code 7, trims 32) on the NAND set-reset
+latch of the first cut, forcing mux already removed: at tt the decisions of 0 took 376..447 ps
+from clk to dmux even at 200 mV of overdrive, against 204..290 ps for the 1s. A single-pair deck
+(select held, the other half's select devices as load, +-20 mV) gave clk to the later of q and
+qb of 418 ps at tt and 571 ps at ss (the earlier one 255 / 341 ps): the architecture's loop
+budget is 330 ps at ss.
+
+**Cause.** In a NAND set-reset latch only one output moves straight from the slicer (q rises
+through the PMOS pair when outn falls; qb rises when outp falls). The other output moves only
+after the first has swung, through a three-high NMOS stack (state, select, slicer), into ~25 fF
+(the lane's 10 fF of wire, the other half's four select devices, the retime flop). The other
+half needs both q and qb on its select devices, so the loop waits for the second gate: ~160 ps
+at tt, ~220 ps at ss.
+
+**Fix.** circuits/srlatch.spice drives each of q and qb in one stage from each slicer output:
+a PMOS branch (select at the rail, slicer output at the node) pulls up straight from the falling
+output, and an NMOS branch (select at vss) pulls down from a small local inverter on the other
+output, so both outputs move together; a minimum keeper holds them through the slicers' reset
+(every branch is off then, whatever the select does). Sizes from the pair's timing bench at ss,
+20 mV (select PMOS / slicer PMOS / NMOS): 3u/1.5u/2u 339 ps, 4u/2.5u/1.5u 319 ps, 4u/2.5u/2u
+315 ps (kept), 5u/3u/2.5u 313 ps. With the new latch the slowest path is the PMOS branch, 15..50 ps
+behind the NMOS branch; the slicer is most of the rest.
+
+**Run.** `python3 benches/slicer_timing.py ss` (and the other corners), figures in the run record
+of the slicer timing (docs/runs/slicer-timing.md). The single-pair decks of the comparison were
+development runs under build/ and are not kept.

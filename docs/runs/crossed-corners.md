@@ -1,0 +1,77 @@
+# Crossed corners of the front end and clocks
+
+The specification's ranges (supply 1.2 V +-5 %, -20..105 C, passives on either side of the
+transistors) allow crossings that the locked corners (tt, ss, ff: passives and supply follow the
+transistors) never visit. The project's own corners for them are in benches/common.py
+(EXTRA_CORNERS):
+
+| corner | transistors | vdd | temp | res / cap |
+|---|---|---|---|---|
+| ss_cold | ss | 1.14 V | -20 C | wcs |
+| ff_hot_lv | ff | 1.14 V | 105 C | bcs |
+| ss_pbcs | ss | 1.14 V | 105 C | bcs |
+| ff_pwcs | ff | 1.26 V | -20 C | wcs |
+
+Each block's shortest bench ran once at each, outside CI, on 2026-12-20 on the circuits after
+commit 54347ad (deser4 with the load-clock chain of the run record "DR-1 after the retime change";
+rx_term and ctle unchanged). Slicer and lane crossings are the slicer pair's and the lane's
+records. Commands (C the corner):
+
+- rx_term, ctle (linearity): `python3 benches/fe_checks.py C`
+- ctle (bias, response, pulse through the 14 dB channel): `python3 benches/fe_pulse.py C --chan channel/channel.spice:channel14 --bits 400`
+- ctle offset: `python3 benches/fe_offset.py C` (the ctle_offset deck, 12 mismatch seeds, the
+  project's header); cross-checked where signoff can reach the corner:
+  `signoff sim -j 1 signoff/lane.toml ctle_offset --corner ss --at temp=-20` (ss_cold) and
+  `--corner ff --at vdd=1.14 --at temp=105` (ff_hot_lv) gave the same figures to the 1 uV that
+  the script prints, as did the script at tt against `--corner tt`. ss_pbcs and ff_pwcs cross the passives, which signoff's corners tie
+  to the transistors, so only the script reaches them.
+- clkbuf, deser4: `python3 benches/dr1_deser.py --corner C` (clkbuf figures from its clock-only
+  pre-run)
+- div4: `python3 benches/div4_reset.py --corner C`
+
+| block | figure | ss_cold | ff_hot_lv | ss_pbcs | ff_pwcs | contract | held |
+|---|---|---|---|---|---|---|---|
+| rx_term | termination, differential (ohm) | 107.3 | 91.7 | 91.7 | 107.3 | 85..115 | yes |
+| rx_term | pin C, zero = 0 / 1 (fF) | 271 / 111 | 275 / 115 | 264 / 116 | 285 / 110 | about 200 (stated) | stated |
+| rx_term | zero residual at inp/inn, PRBS at the pads (mV) | 0.0008 | 0.0006 | 0.0007 | 0.0005 | <= 2 | yes |
+| ctle | h1 at sp/sn, 14 dB channel (mV) | 59.2 | 55.0 | 54.8 | 61.4 | 40..110 | yes |
+| ctle | cursor at sp/sn (mV) | 252.2 | 187.6 | 181.7 | 276.1 | | |
+| ctle | eye conditioned on the previous bit (mV) | 333.5 | 226.6 | 217.2 | 367.7 | >= 120 at ss (floor 80) | yes |
+| ctle | output CM, operating point / at the sampling instants (V) | 0.849 / 0.849 | 0.796 / 0.796 | 0.847 / 0.847 | 0.855 / 0.855 | gives the StrongARM pair >= 0.25 V overdrive | yes (next row) |
+| ctle | StrongARM input device: Vth at that CM / overdrive (V) | 0.518 / 0.331 | 0.364 / 0.432 | 0.471 / 0.376 | 0.415 / 0.440 | overdrive >= 0.25 | yes |
+| ctle | output CM in the block's design window 0.80..0.90 V | yes | no: 0.796 | yes | yes | design target (ctle.spice) | listed miss (below) |
+| ctle | gain DC / 1 GHz / peak (dB, at GHz) | 2.85 / 6.20 / 7.28 at 2.24 | 1.59 / 3.70 / 5.06 at 2.82 | 1.33 / 3.35 / 4.55 at 2.67 | 3.49 / 7.11 / 8.49 at 2.52 | | |
+| ctle | DC out / linear at +-250 mV in; compression at 1 GHz, 250 mV peak (dB) | 0.967; -0.95 | 0.957; -0.73 | 0.969; -0.54 | 0.965; -1.02 | linear to +-250 mV | yes |
+| ctle | offset at sp/sn, 12 seeds: sigma; mean -3 sigma .. mean +3 sigma (mV) | 1.93; -6.55..5.01 | 1.86; -5.99..5.18 | 1.70; -5.55..4.67 | 2.22; -7.43..5.91 | within +-12 | yes |
+| ctle | power (mW) | 1.45 | 2.04 | 1.75 | 2.23 | <= 4 | yes |
+| clkbuf | duty (%) | 50.54 | 50.04..50.05 | 50.35..50.36 | 50.15..50.16 | 50 +- 3 | yes |
+| clkbuf | ck/ckb crossing skew (ps) | 6.5 | 1.3 | 4.7 | 2.2 | <= 10 | yes |
+| clkbuf | 20-80 edge, worst (ps) | 41.5 | 32.4 | 45.2 | 25.7 | <= 60 | yes |
+| clkbuf | delay, rise / fall (ps) | 106.1 / 111.5 | 77.8 / 78.2 | 112.0 / 115.5 | 63.2 / 64.7 | measured | |
+| div4 | reset failures (three releases, one assertion) | 0 | 0 | 0 | 0 | 0 | yes |
+| div4 | ck -> ck250, rise / fall (ps) | 199.9 / 240.2 | 141.5 / 162.1 | 208.2 / 246.4 | 114.1 / 131.4 | | |
+| deser4 | DR-1 bit errors / compared | 0 / 264 | 0 / 264 | 0 / 264 | 0 / 264 | 0 / >= 127 | yes |
+| deser4 | least flop margin after the dff's setup / hold (ps) | 149 (even ldi hold) | 104 (even ldi hold) | 157 (even ldi hold) | 80 (even ldi hold) | >= 30 | yes |
+| deser4 | odd ldi setup margin (ld_e on ckb) (ps) | 178 | 287 | 166 | 334 | >= 30 | yes |
+| deser4 | do at ck250 falling, setup arrival (ps) | 216 | 316 | 210 | 354 | less the logic's flop | |
+
+ss_pbcs and ff_pwcs differ from ss and ff only in the passives, so the clock blocks (no resistor
+or capacitor of the kit in them) give the ss and ff figures there exactly; they are in the table
+from their own runs all the same.
+
+## Listed miss: the CTLE's output CM at ff_hot_lv
+
+At ff, 1.14 V, 105 C with bcs passives the CTLE's output CM is 0.796 V, 4 mV under the 0.80..0.90 V
+window that ctle.spice states as its design target. The contract of the architecture's ctle row is
+the slicer pair's overdrive, >= 0.25 V: 0.432 V there (the fast devices' threshold is low where
+the CM is low), and the least over all seven corners is 0.331 V at ss_cold. The block was not
+changed: the cause (vdd and the diode's Vgs move the CM by about 115 mV over the full cross, more
+than the window) and the repair (a replica-bias loop) are in the design note "ctle: output CM
+leaves 0.80..0.90 V at cross corners outside the project's set"; the slicer pair's tables at
+ff_hot_lv must be taken at this CM (DR-7), which is the slicer pair's record.
+
+## What was not run
+
+The slicer pair and the lane at these corners (other records). The ctle offset's 12 seeds are
+the row's sample count; no wider mismatch run. ss at 1.26 V and ff at 1.14 V with wcs passives,
+other crossings the ranges allow, are not project corners and were not run.
