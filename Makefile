@@ -5,7 +5,7 @@ CORNER ?= tt
 BITS ?= 220
 export OMP_NUM_THREADS := 1
 
-.PHONY: build help lane lane-signoff model test unit dr1 dr1-faults dr5 cold timing signoff plots clean logic logic-synth
+.PHONY: build help lane lane-signoff model test unit dr1 dr1-faults crossed dr5 cold timing signoff plots clean logic logic-synth
 
 help:
 	@echo "make lane [CORNER=tt|ss|ff|ss_cold] [BITS=300]  the transistor lane: PRBS7 through the channel, figures"
@@ -14,6 +14,7 @@ help:
 	@echo "make signoff              signoff run on every configuration in signoff/ (as CI does)"
 	@echo "make dr1 [CORNER=...]     divider and both deserialisers with a split PRBS7 (DR-1)"
 	@echo "make dr1-faults [CORNER=...]  the DR-1 bench on copies with its deliberate test bugs (must fail)"
+	@echo "make crossed              front-end and clock blocks at the crossed corners (outside CI)"
 	@echo "make dr5                  the lane at tt with 50 ps added to the bench clocks (DR-5)"
 	@echo "make cold                 the lane at slow parts, 1.14 V, -20 C (second review, case 1)"
 	@echo "make timing [CORNER=...]  times each bench at one corner (DR-10)"
@@ -47,6 +48,16 @@ dr1-faults:
 	  grep -E "^dr1_(bit_errors|bits_compared|margin_misses)|margin_ps.*under" $$d/out.txt | sed "s#^#$$n: #"; \
 	  if [ $$rc -ne 1 ]; then echo "$$n: bench exit $$rc, not 1: not caught"; exit 1; fi; echo "$$n: caught"; done
 
+# The crossed corners (run record "Crossed corners of the front end and clocks"): each front-end
+# and clock block's shortest bench once at each corner, outside CI (about 35 minutes, one thread).
+crossed:
+	@set -e; for c in ss_cold ff_hot_lv ss_pbcs ff_pwcs; do echo "== $$c"; \
+	  $(PYTHON) benches/fe_checks.py $$c; \
+	  $(PYTHON) benches/fe_pulse.py $$c --chan channel/channel.spice:channel14 --bits 400; \
+	  $(PYTHON) benches/fe_offset.py $$c; \
+	  $(PYTHON) benches/div4_reset.py --corner $$c; \
+	  $(PYTHON) benches/dr1_deser.py --corner $$c; done
+
 dr5:
 	$(PYTHON) benches/lane.py --corner tt --cki-skew-ps 50
 
@@ -55,6 +66,10 @@ cold:
 	$(PYTHON) benches/lane.py --corner ss_cold --bits $(BITS)
 	SIGNOFF_CORNER=ss_cold $(PYTHON) benches/slicer_tap.py
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'benches'); import slicer_char, common; print(slicer_char.timing(common.corner('ss_cold')))"
+
+# DR-9: the tap table at ss with +-40 mV of pair offset trimmed out (reach and largest step)
+dr9:
+	$(PYTHON) benches/tap_sweep.py ss
 
 timing:
 	$(PYTHON) benches/time_benches.py --corner $(CORNER)

@@ -328,13 +328,14 @@ def tap_table(c, netlist=None, folder=None, vcm=None, rsrc=None, trimp=32, trimm
     return [(p - m) / 2 for p, m in zip(vp, vm)], vp, vm
 
 
-def repeat_test(c, netlist=None, folder=None, vcm=None, rsrc=None, sel=1, force=100.0):
-    """Threshold after a forced 1 minus after a forced 0 (mV), P slicer, codes 32, tap 0 (FC-3):
-    two searches, each decision of the first (bisection and counted staircase of 7 levels STEP
-    apart) following one cycle at +force mV, each of the second one at -force mV."""
+def repeat_test(c, netlist=None, folder=None, vcm=None, rsrc=None, sel=1, force=100.0, tap=0, guess=0.0):
+    """Threshold after a forced 1 minus after a forced 0 (mV), P slicer, trims 32, tap 0 unless
+    given (FC-3): two searches from guess (mV), each decision of the first (bisection and counted
+    staircase of 7 levels STEP apart) following one cycle at +force mV from the located point,
+    each of the second one at -force mV."""
     stair = [STEP * (j - 3) for j in range(7)]
-    segs = [segment(sel, guess=0.0, steps=(8, 4, 2, 1, 0.5, 0.25), count=stair, force=force),
-            segment(sel, guess=0.0, steps=(8, 4, 2, 1, 0.5, 0.25), count=stair, force=-force)]
+    segs = [segment(sel, tap=tap, guess=guess, steps=(8, 4, 2, 1, 0.5, 0.25), count=stair, force=force),
+            segment(sel, tap=tap, guess=guess, steps=(8, 4, 2, 1, 0.5, 0.25), count=stair, force=-force)]
     thr, ragged = run_segments(c, segs, netlist, folder, "repeat", vcm, rsrc)
     log(f"repeat at {c['name']}: after forced 1s {thr[0]:.3f} mV, after forced 0s {thr[1]:.3f} mV")
     return thr[0] - thr[1]

@@ -44,12 +44,12 @@ XMPN cp cn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
 * nodes short of vdd at the end of reset in an early version)
 XMR1 cn clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMR2 cp clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-XMR3 x1 clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-XMR4 x2 clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMR3 x1 clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMR4 x2 clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 * equalisers in reset: the x nodes and the cputs end each reset equal whatever the last decision
 * was (FC-3: without them x1 - x2 at the next sample differed by 2.6 mV between a decision after
 * a 1 and after a 0, the loser's x node still short of vdd; the threshold moved by > 0.75 mV)
-XME1 x1 clk x2 vdd sg13_lv_pmos w=0.8u l=0.13u
+XME1 x1 clk x2 vdd sg13_lv_pmos w=1.5u l=0.13u
 XME2 cp clk cn vdd sg13_lv_pmos w=0.5u l=0.13u
 *
 * output buffers: two inverters a side, so the core's outputs see one small gate whose output is
@@ -134,36 +134,36 @@ XMFA xa clk vss vss sg13_lv_nmos w=4u l=0.13u ng=4
 * tap device k on each side, gate = thermometer line k of its side; 0.15u/0.25u: ~10 mV a step at ss
 * (0.28u gave 146 mV at code 15, below the 150 mV row). Device 1 is 0.15u/0.50u: with all equal
 * the first step was ~20 mV at ss in two runs (the first current from zero moves the threshold most)
-XMH2_1 x2 ta1 xa vss sg13_lv_nmos w=0.15u l=0.50u
-XMH1_1 x1 tb1 xa vss sg13_lv_nmos w=0.15u l=0.50u
-XMH2_2 x2 ta2 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_2 x1 tb2 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH2_3 x2 ta3 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_3 x1 tb3 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH2_4 x2 ta4 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_4 x1 tb4 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH2_5 x2 ta5 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_5 x1 tb5 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH2_6 x2 ta6 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_6 x1 tb6 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH2_7 x2 ta7 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_7 x1 tb7 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH2_8 x2 ta8 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_8 x1 tb8 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH2_9 x2 ta9 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_9 x1 tb9 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH2_10 x2 ta10 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_10 x1 tb10 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH2_11 x2 ta11 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_11 x1 tb11 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH2_12 x2 ta12 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_12 x1 tb12 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH2_13 x2 ta13 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_13 x1 tb13 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH2_14 x2 ta14 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_14 x1 tb14 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH2_15 x2 ta15 xa vss sg13_lv_nmos w=0.15u l=0.25u
-XMH1_15 x1 tb15 xa vss sg13_lv_nmos w=0.15u l=0.25u
+XMH2_1 x2 ta1 xa vss sg13_lv_nmos w=0.15u l=0.45u
+XMH1_1 x1 tb1 xa vss sg13_lv_nmos w=0.15u l=0.45u
+XMH2_2 x2 ta2 xa vss sg13_lv_nmos w=0.15u l=0.41u
+XMH1_2 x1 tb2 xa vss sg13_lv_nmos w=0.15u l=0.41u
+XMH2_3 x2 ta3 xa vss sg13_lv_nmos w=0.15u l=0.41u
+XMH1_3 x1 tb3 xa vss sg13_lv_nmos w=0.15u l=0.41u
+XMH2_4 x2 ta4 xa vss sg13_lv_nmos w=0.15u l=0.39u
+XMH1_4 x1 tb4 xa vss sg13_lv_nmos w=0.15u l=0.39u
+XMH2_5 x2 ta5 xa vss sg13_lv_nmos w=0.15u l=0.37u
+XMH1_5 x1 tb5 xa vss sg13_lv_nmos w=0.15u l=0.37u
+XMH2_6 x2 ta6 xa vss sg13_lv_nmos w=0.15u l=0.36u
+XMH1_6 x1 tb6 xa vss sg13_lv_nmos w=0.15u l=0.36u
+XMH2_7 x2 ta7 xa vss sg13_lv_nmos w=0.15u l=0.34u
+XMH1_7 x1 tb7 xa vss sg13_lv_nmos w=0.15u l=0.34u
+XMH2_8 x2 ta8 xa vss sg13_lv_nmos w=0.15u l=0.33u
+XMH1_8 x1 tb8 xa vss sg13_lv_nmos w=0.15u l=0.33u
+XMH2_9 x2 ta9 xa vss sg13_lv_nmos w=0.15u l=0.31u
+XMH1_9 x1 tb9 xa vss sg13_lv_nmos w=0.15u l=0.31u
+XMH2_10 x2 ta10 xa vss sg13_lv_nmos w=0.15u l=0.30u
+XMH1_10 x1 tb10 xa vss sg13_lv_nmos w=0.15u l=0.30u
+XMH2_11 x2 ta11 xa vss sg13_lv_nmos w=0.15u l=0.28u
+XMH1_11 x1 tb11 xa vss sg13_lv_nmos w=0.15u l=0.28u
+XMH2_12 x2 ta12 xa vss sg13_lv_nmos w=0.15u l=0.27u
+XMH1_12 x1 tb12 xa vss sg13_lv_nmos w=0.15u l=0.27u
+XMH2_13 x2 ta13 xa vss sg13_lv_nmos w=0.15u l=0.26u
+XMH1_13 x1 tb13 xa vss sg13_lv_nmos w=0.15u l=0.26u
+XMH2_14 x2 ta14 xa vss sg13_lv_nmos w=0.15u l=0.24u
+XMH1_14 x1 tb14 xa vss sg13_lv_nmos w=0.15u l=0.24u
+XMH2_15 x2 ta15 xa vss sg13_lv_nmos w=0.15u l=0.24u
+XMH1_15 x1 tb15 xa vss sg13_lv_nmos w=0.15u l=0.24u
 .ends strongarm
 
 * --- the trim bits' local inverters (minimum sizes: they switch only when a code is written) ---

@@ -60,21 +60,16 @@ x2 d2 ck q2 vdd vss sb_ff
 e1 ck250 vss q1 vss 1
 .ends div4
 
-.subckt deser4 d ck ckl ck250 q3 q2 q1 q0 vdd vss
-xs3 d ck s3 vdd vss sb_ff
-xs2 s3 ck s2 vdd vss sb_ff
-xs1 s2 ck s1 vdd vss sb_ff
-xs0 s1 ck s0 vdd vss sb_ff
-xld ck250 ckl ld vdd vss sb_ff
-bl ldnow vss v = (v(ck250,vss) > 0.6 && v(ld,vss) < 0.6) ? 1 : 0
-bn3 n3 vss v = v(ldnow,vss) > 0.5 ? v(s3,vss) : v(q3,vss)
-bn2 n2 vss v = v(ldnow,vss) > 0.5 ? v(s2,vss) : v(q2,vss)
-bn1 n1 vss v = v(ldnow,vss) > 0.5 ? v(s1,vss) : v(q1,vss)
-bn0 n0 vss v = v(ldnow,vss) > 0.5 ? v(s0,vss) : v(q0,vss)
-xq3 n3 ckl q3 vdd vss sb_ff
-xq2 n2 ckl q2 vdd vss sb_ff
-xq1 n1 ckl q1 vdd vss sb_ff
-xq0 n0 ckl q0 vdd vss sb_ff
+.subckt deser4 d ck ckl ldi q3 q2 q1 q0 ld vdd vss
+xs0 d ck s0 vdd vss sb_ff
+xs1 s0 ck s1 vdd vss sb_ff
+xs2 s1 ck s2 vdd vss sb_ff
+xs3 s2 ck s3 vdd vss sb_ff
+xld ldi ckl ld vdd vss sb_ff
+xq3 s0 ld q3 vdd vss sb_ff
+xq2 s1 ld q2 vdd vss sb_ff
+xq1 s2 ld q1 vdd vss sb_ff
+xq0 s3 ld q0 vdd vss sb_ff
 .ends deser4
 
 * speculative pair: thresholds +h1 (P) and -h1 (M) from the thermometer tap code (11 mV a step),

@@ -15,7 +15,7 @@ transistors) never visit. The project's own corners for them are in benches/comm
 Each block's shortest bench ran once at each, outside CI, on 2026-12-20 on the circuits after
 commit 54347ad (deser4 with the load-clock chain of the run record "DR-1 after the retime change";
 rx_term and ctle unchanged). Slicer and lane crossings are the slicer pair's and the lane's
-records. Commands (C the corner):
+records. Commands (C the corner; `make crossed` runs them all in turn):
 
 - rx_term, ctle (linearity): `python3 benches/fe_checks.py C`
 - ctle (bias, response, pulse through the 14 dB channel): `python3 benches/fe_pulse.py C --chan channel/channel.spice:channel14 --bits 400`

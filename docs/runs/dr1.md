@@ -53,8 +53,13 @@ The deserialiser's internal clock-to-q: shift flop 115..227 ps, ld -> q 152..346
 
 The retime's clock-to-q only moves d against the shift edge: d_e changes at ck + tcq and the even
 register shifts on ckb, half a period later, so the setup arrival is 500 ps - tcq (226 ps at ss
-with the stand-in's 272 ps). A run with a slower retime, `python3 benches/dr1_deser.py --corner
-ss --retime-ps 400`, is listed below.
+with the stand-in's 272 ps). The specpair's own retime flop is 15..22 ps slower than the
+stand-in: toggling into 10 fF and a dff pin (a scratch deck of its subcircuit from the slicer
+pair's file, same date) it gave 204..207 ps at tt, 286..293 ps at ss, 151 ps at ff and
+279..287 ps at ss_cold. A run with a retime of 400 ps at ss, `python3 benches/dr1_deser.py
+--corner ss --retime-ps 400`, gave 0 errors in 264 and 0 margins under 30 ps, the least being
+the shift register's d setup margin, 82 ps (even) and 84 ps (odd): the window takes the real
+flop's 293 ps at ss with more than 100 ps of clock-to-q to spare.
 
 ## The bench catches a wrong load clock
 
@@ -62,8 +67,12 @@ Deliberate test bugs, each a patch applied to a copy under build/ (`make dr1-fau
 
 | copy | tt | ss |
 |---|---|---|
-| the two load clocks swapped (even deser4 loads on ckb, odd on ck: each on its own shift phase), tests/cases/dr1_swap_load_clocks.patch | exit 1: 16 bit errors in 264; odd register-to-output setup margin -3.1 ps | (see below) |
-| the odd load flop retimes ck250 instead of ld_e (DR-1's failing case), tests/cases/dr1_odd_loads_from_ck250.patch | exit 1: 66 bit errors in 264 | (see below) |
+| the two load clocks swapped (even deser4 loads on ckb, odd on ck: each on its own shift phase), tests/cases/dr1_swap_load_clocks.patch | exit 1: 16 bit errors in 264; odd register-to-output setup margin -3.1 ps | exit 1: 16 bit errors in 264; the same margin -6.1 ps |
+| the odd load flop retimes ck250 instead of ld_e (DR-1's failing case), tests/cases/dr1_odd_loads_from_ck250.patch | exit 1: 66 bit errors in 264 | exit 1: 66 bit errors in 264 |
+
+With the load clocks swapped each register loads on the edge that shifts it, a race between the
+shift and the load that the words show only in part (16 errors); the margin check catches it
+as well (the worst load's setup margin is below zero).
 
 ## What was not run
 
