@@ -42,6 +42,9 @@ C_DMUX = 10e-15          # the lane's wire load on dmux and dmuxb (to the other 
 WARMUP = 6               # cycles before the first segment: vb and the footers reach their cycle
 STEP = 0.25              # mV: spacing of the counted staircase
 COUNT = (-0.375, -0.125, 0.125, 0.375)   # mV: the counted levels about the located point
+COUNT6 = tuple(STEP * (j - 2.5) for j in range(6))   # +-0.625 mV: trim scans
+COUNT8 = tuple(STEP * (j - 3.5) for j in range(8))   # +-0.875 mV: the tap table (a decision that
+                                                      # remembers ~1.7 mV still gives its 50 % point)
 # After the clk rise of a decision: level changes (jumps, staircase, forced levels) in [JMP0, JMP1]
 # (the slicer is in reset), bisection steps in [UPD0, UPD1] (dmux is final whatever the resolve
 # time: an undecided StrongARM is reset at +0.5 ns); dmux is read at READ. 70 ps are left for the
@@ -269,9 +272,9 @@ def trim_scan_segments(sel, tap=0):
     for code in range(64):
         kw = dict(trimp=code if sel else 32, trimm=32 if sel else code, tap=tap)
         if code == 0:
-            segs.append(segment(sel, guess=-32 * LSB_GUESS, steps=(16, 8, 4, 2, 1, 0.5, 0.25), **kw))
+            segs.append(segment(sel, guess=-32 * LSB_GUESS, steps=(16, 8, 4, 2, 1, 0.5, 0.25), count=COUNT6, **kw))
         else:
-            segs.append(segment(sel, jump=LSB_GUESS, steps=(1.0, 0.5, 0.25), **kw))
+            segs.append(segment(sel, jump=LSB_GUESS, steps=(1.0, 0.5, 0.25), count=COUNT6, **kw))
     return segs
 
 
@@ -314,9 +317,10 @@ def tap_segments(trimp=32, trimm=32):
     for sel, sign in ((1, 1), (0, -1)):
         for k in range(16):
             if k == 0:
-                segs.append(segment(sel, trimp, trimm, 0, guess=0.0, steps=(8, 4, 2, 1, 0.5, 0.25)))
+                segs.append(segment(sel, trimp, trimm, 0, guess=0.0, steps=(8, 4, 2, 1, 0.5, 0.25), count=COUNT8))
             else:
-                segs.append(segment(sel, trimp, trimm, k, jump=sign * TAP_GUESS, steps=(4, 2, 1, 0.5, 0.25)))
+                segs.append(segment(sel, trimp, trimm, k, jump=sign * TAP_GUESS, steps=(4, 2, 1, 0.5, 0.25),
+                                    count=COUNT8))
     return segs
 
 

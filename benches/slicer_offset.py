@@ -44,16 +44,18 @@ T0 = 0.5e-9              # first rising clk crossing
 TR = 40e-12              # clock edge, 0-100 %
 C_WIRE = 20e-15          # the lane's wire on sp/sn, per side
 C_DMUX = 10e-15          # the lane's wire on dmux/dmuxb
-WARMUP = 4               # cycles before the first search
+WARMUP = 2               # cycles before the first bisection
 NCOUNT = 3               # decisions of each slicer counted a trial (odd: no tie)
 UPD0, UPD1 = 0.70e-9, 0.93e-9   # after a clk rise: bisection step or count (dmux is held)
+TMAX = 20e-12            # largest time step (50 ps moved a reach by 11 mV and a code by one, seed 3 at tt)
 SEL_AT = 0.60e-9         # after a clk rise: the select moves (both slicers in reset)
 UP_GUESS, DOWN_GUESS = 62.0, -64.0   # mV from the code-32 threshold to codes 63 and 0 (the contracts)
 # (name, slicer, code or "fin", start: ("abs", mV) or ("rel", node, mV), first step mV, steps)
-SEGMENTS = [("p32", "P", 32, ("abs", 0.0), 32.0, 8), ("p63", "P", 63, ("rel", "p32", UP_GUESS), 16.0, 7),
-            ("p0", "P", 0, ("rel", "p32", DOWN_GUESS), 16.0, 7),
-            ("m32", "M", 32, ("abs", 0.0), 32.0, 8), ("m63", "M", 63, ("rel", "m32", UP_GUESS), 16.0, 7),
-            ("m0", "M", 0, ("rel", "m32", DOWN_GUESS), 16.0, 7)]
+# the reaches to codes 63 and 0 to 0.5 mV, the thresholds at codes 32 and final to 0.25 mV
+SEGMENTS = [("p32", "P", 32, ("abs", 0.0), 32.0, 8), ("p63", "P", 63, ("rel", "p32", UP_GUESS), 16.0, 6),
+            ("p0", "P", 0, ("rel", "p32", DOWN_GUESS), 16.0, 6),
+            ("m32", "M", 32, ("abs", 0.0), 32.0, 8), ("m63", "M", 63, ("rel", "m32", UP_GUESS), 16.0, 6),
+            ("m0", "M", 0, ("rel", "m32", DOWN_GUESS), 16.0, 6)]
 FINAL = [("pfin", "P", "fin", ("abs", 0.0), 16.0, 7), ("mfin", "M", "fin", ("abs", 0.0), 16.0, 7)]
 
 
@@ -192,7 +194,7 @@ def deck(c, netlist, vcm, rsrc, hdr):
             meas.append(f"meas tran n{sl}{j} find v(c{sl}) at={tclk(last - 1) + UPD1 + 1e-12:.6e}")
         for b in range(6):
             meas.append(f"meas tran k{sl}{b} find v(b{sl}{b}) at={tstop - 1e-12:.6e}")
-    L += [".options method=gear", f".tran 5p {tstop:.6e} 0 20p", ".control", "set num_threads=1", "run"] + \
+    L += [".options method=gear", f".tran 5p {tstop:.6e} 0 {TMAX:.3e}", ".control", "set num_threads=1", "run"] + \
         meas + [".endc", ".end"]
     return "\n".join(L) + "\n", segs, trials
 
@@ -221,9 +223,28 @@ def search_result(v, sl):
     return code, fail
 
 
+def operating_point(c, hdr, netlist, folder):
+    """(vcm, rsrc): the CTLE's output common mode and output resistance per side at this corner and
+    sample, inputs at the termination's common mode (0.736 vdd, as the slicer characterisation
+    takes it). One CTLE instance, two operating points (10 uA into sp in the second), so its own
+    mismatch is the same in both: two instances of a mismatch sample differ by their offsets."""
+    if ".subckt ctle " not in netlist.lower():
+        raise common.BenchError("no ctle cell in the netlist: the slicer's drive needs the CTLE's output")
+    vin = 0.736 * c["vdd"]
+    deck = [f"* ctle operating point, corner {c['name']}", hdr, netlist, f"Vdd vdd 0 {c['vdd']}",
+            f"Vip ip 0 {vin}", f"Vin in 0 {vin}", "Xc ip in sp sn vdd 0 ctle", "Ip 0 sp 0",
+            ".control", "op", "let a1 = v(sp)", "let b1 = v(sn)", "print a1 b1",
+            "alter ip dc = 10u", "op", "let a2 = v(sp)", "print a2", ".endc", ".end"]
+    v = common.values(common.run_ngspice("\n".join(deck) + "\n", folder, "ctle_op"))
+    vcm, rsrc = (v["a1"] + v["b1"]) / 2, (v["a2"] - v["a1"]) / 10e-6
+    if not 50.0 < rsrc < 5000.0:
+        raise common.BenchError(f"CTLE output resistance {rsrc:.0f} ohm at {c['name']}: not a driving point")
+    log(f"ctle output at {c['name']}: cm {vcm:.4f} V, {rsrc:.0f} ohm per side")
+    return vcm, rsrc
+
+
 def run(c, hdr, netlist, folder):
-    import slicer_char  # the CTLE's operating point at the corner (DR-7)
-    vcm, rsrc = slicer_char.operating_point(c, netlist)
+    vcm, rsrc = operating_point(c, hdr, netlist, folder)
     text, segs, trials = deck(c, netlist, vcm, rsrc, hdr)
     t0 = time.time()
     logtext = common.run_ngspice(text, folder, "offset")

@@ -450,7 +450,7 @@ def main():
         except common.BenchError as e:
             common.fail(str(e))
         for k, v in f.items():
-            print(f"{name}.{k} = {float(v):.2f}")
+            print(f"{name}.{k} = {float(v):.4f}" if k == "vcm_v" else f"{name}.{k} = {float(v):.2f}")
 
 
 if __name__ == "__main__":

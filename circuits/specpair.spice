@@ -25,7 +25,9 @@ XSM inp inn clk trimm5 trimm4 trimm3 trimm2 trimm1 trimm0
 + sam smn vdd vss strongarm
 * the selecting latch: dmux = selq ? P : M, held for a clk period
 XL san sap smn sam selq selqb dmux dmuxb vdd vss srlatch
-* retime on this pair's own next rising clk
+* retime on this pair's own next rising clk: dmux has settled for a period less the loop time, and
+* holds for one clk-to-dmux after the edge. The flop's own setup 36..86 ps and hold -6..-4 ps (ff..ss_cold),
+* slack >= 468 ps setup and >= 190 ps hold at every corner (the run record of the slicer timing)
 XFF dmux clk d vdd vss specpair_rtff
 .ends specpair
 

@@ -4,9 +4,10 @@
 * straight from the falling output (outn for q, outp for qb), and an NMOS branch pulls down from a
 * local inverter on the other output. So q and qb both move one stage after the slicer's output,
 * at the same time; a NAND set-reset latch moved the second of them only after the first, a gate
-* later (clk to the later of q and qb 571 ps at ss at 20 mV against 335 ps here: the design note on
-* the specpair's loop time). sel/selb are the other half's q/qb, straight on the branch devices
-* at the rail side of each branch (no gate between, FC-1).
+* later (clk to the later of q and qb 571 ps at ss at 20 mV against 335 ps with this structure,
+* single-pair deck: design note "Specpair: the selecting latch's second output came a gate late").
+* sel/selb are the other half's q/qb, straight on the select devices at the rail side of each
+* branch (no gate between, FC-1).
 *   q  up:   (selb low and sbp low) or (sel low and sbm low)      sbp, sbm: the slicers' outn
 *   q  down: (sel high and rp high) or (selb high and rm high)    rp, rm: inverted outp
 *   qb up:   (selb low and rbp low) or (sel low and rbm low)      rbp, rbm: the slicers' outp
@@ -26,29 +27,29 @@ XIP3 sm sbm vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XIN3 sm sbm vss vss sg13_lv_nmos w=0.6u l=0.13u
 XIP4 rm rbm vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XIN4 rm rbm vss vss sg13_lv_nmos w=0.6u l=0.13u
-* q pull-up: select PMOS 4u at the rail (held on for a whole period, its node pa precharged), slicer
-* PMOS 2.5u at q (the slicer's load): the pair pulls ~30 fF (q, wire, the other half's select
-* devices, the retime flop) up in ~60 ps at ss. T_loop at 20 mV at ss (the pair's timing bench,
-* select PMOS / slicer PMOS / NMOS): 3u/1.5u/2u 339 ps, 4u/2.5u/1.5u 319 ps, 4u/2.5u/2u 315 ps,
-* 5u/3u/2.5u 313 ps: the slicer, not the latch, is now most of the loop.
+* Select devices, one per select line and branch kind, at the rail and shared by the q and qb
+* branches of that slicer (only one of the two conducts in a decision): each select line drives one
+* 4u PMOS and one 2u NMOS, half the load of a device per branch, and that load is the other half's
+* q/qb, inside the loop. T_loop at 20 mV at ss on the pair's timing bench, same StrongARM: a device
+* per branch 393 ps, shared 379 ps (design note: the selecting latch's second gate).
 XMP1 pa selb vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMP2 q sbp pa vdd sg13_lv_pmos w=2.5u l=0.13u
 XMP3 pb sel vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMP4 q sbm pb vdd sg13_lv_pmos w=2.5u l=0.13u
-* q pull-down: 2u NMOS pairs, the select at vss
-XMN1 q rp na vss sg13_lv_nmos w=2u l=0.13u
 XMN2 na sel vss vss sg13_lv_nmos w=2u l=0.13u
-XMN3 q rm nb vss sg13_lv_nmos w=2u l=0.13u
 XMN4 nb selb vss vss sg13_lv_nmos w=2u l=0.13u
-* qb: the mirror image
-XMP5 pc selb vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMP6 qb rbp pc vdd sg13_lv_pmos w=2.5u l=0.13u
-XMP7 pd sel vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMP8 qb rbm pd vdd sg13_lv_pmos w=2.5u l=0.13u
-XMN5 qb sp nc vss sg13_lv_nmos w=2u l=0.13u
-XMN6 nc sel vss vss sg13_lv_nmos w=2u l=0.13u
-XMN7 qb sm nd vss sg13_lv_nmos w=2u l=0.13u
-XMN8 nd selb vss vss sg13_lv_nmos w=2u l=0.13u
+* pull-ups: slicer PMOS 2.5u at q/qb (the slicer output's load with one local inverter); the pair
+* pulls ~30 fF (q, wire, the other half's two select devices, the retime flop) up in ~60 ps at ss.
+* Sizes at ss, 20 mV (select PMOS / slicer PMOS / NMOS): with a device per branch 3u/1.5u/2u 339 ps,
+* 4u/2.5u/2u 315 ps, 5u/3u/2.5u 313 ps (StrongARM without output buffers); shared 3u/2.5u/1.5u
+* 382 ps, 4u/2.5u/2u 379 ps, 4u/3.5u/1.5u 395 ps (StrongARM with its FC-3 output buffers)
+XMP2 q sbp pa vdd sg13_lv_pmos w=2.5u l=0.13u
+XMP4 q sbm pb vdd sg13_lv_pmos w=2.5u l=0.13u
+XMP6 qb rbp pa vdd sg13_lv_pmos w=2.5u l=0.13u
+XMP8 qb rbm pb vdd sg13_lv_pmos w=2.5u l=0.13u
+* pull-downs: 2u NMOS from the local inverters, over the shared select NMOS
+XMN1 q rp na vss sg13_lv_nmos w=2u l=0.13u
+XMN3 q rm nb vss sg13_lv_nmos w=2u l=0.13u
+XMN5 qb sp na vss sg13_lv_nmos w=2u l=0.13u
+XMN7 qb sm nb vss sg13_lv_nmos w=2u l=0.13u
 * keeper: minimum cross-coupled inverters; they hold q/qb through reset (no branch on) and the
 * branches overpower them by ~10x
 XKP1 q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u

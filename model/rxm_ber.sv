@@ -12,7 +12,7 @@
 // Jitter, dual-Dirac (the class notes "Jitter in High-Speed I/O"): the sampling instant moves by
 // +-DJ/2 with weight 1/2 each plus Gaussian RJ of rms rj:
 //   BER(tau) = 1/2 sum_(+-) integral BER_v(tau +- DJ/2 + x) N(x; 0, rj) dx
-// Everything is summed as logarithms, so rates far below 1e-300 stay exact in log10.
+// Everything is summed as logarithms, so rates far below 1e-300 still come out as numbers.
 package rxm_ber;
 
   localparam real BIN = 5e-5;

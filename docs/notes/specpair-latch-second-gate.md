@@ -27,3 +27,14 @@ behind the NMOS branch; the slicer is most of the rest.
 **Run.** `python3 benches/slicer_timing.py ss` (and the other corners), figures in the run record
 of the slicer timing (docs/runs/slicer-timing.md). The single-pair decks of the comparison were
 development runs under build/ and are not kept.
+
+**Later the same day: the StrongARM's output buffers, and shared select devices.** The StrongARM
+work added two inverters on each slicer output (FC-3: the latch's PMOS, drain on q, moved the
+threshold with the decision held). On the same bench at ss the loop went from 315 to 394 ps at
+20 mV; the latch's two outputs still cross within 0..10 ps of each other. The select devices are
+now one per select line and branch kind, shared by the q and qb branches of a slicer (only one
+conducts in a decision): each select line, the other half's q or qb, drives one 4u PMOS and one 2u
+NMOS instead of two of each. Same bench and StrongARM copy at ss, 20 mV: 393 ps with a device per
+branch, 379 ps shared (kept); 3u/1.5u shared select 382 ps; slicer PMOS 3.5u with 1.5u NMOS 395 ps.
+Runs: `benches/slicer_timing.py` run_pair(parts thr, loop) on a frozen copy of the StrongARM under
+build/ (it was changing under the runs; each run's deck holds its netlist).
