@@ -74,6 +74,11 @@ dr9:
 timing:
 	$(PYTHON) benches/time_benches.py --corner $(CORNER)
 
+# FC-1: the speculative pair's loop, aperture, input C and retime window (both halves as in the lane)
+.PHONY: pair-timing
+pair-timing:
+	$(PYTHON) benches/slicer_timing.py $(CORNER)
+
 test: unit
 
 # Verilator binaries: the model with rx_core (lane_tb, for the model and lane benches) and the

@@ -17,8 +17,11 @@ under a comment line naming the run that gave it. The runs:
   zero      PRBS7 at the pads with zero = 1 (zero_residual)
   clockonly the whole lane deck with the data line idle: ck and ckb at the pairs' pins (ck_delay,
             ckb_delay)
-  slicer    the slicer pair's tables and timing, from the functions of benches/slicer_char.py
-            and benches/slicer_timing.py at this corner
+  slicer    the pair's timing from benches/slicer_timing.py timing() (aperture, loop time at
+            10/20/40 mV for the resolve law, pin C, the retime flop's setup and hold); the trim's
+            thr0 and per-bit weights from code 0 and each single-bit code, each located afresh
+            (trim_weights below, with benches/slicer_char.py's search and count); the tap table,
+            kickback and noise from benches/slicer_char.py tap_table, kickback, noise_sigma
 A key whose run is not available is left out and named on a "# MISSING" line: the model then
 stops (a missing key is an error of the model), so no default stands in for a measurement.
 """
@@ -471,25 +474,78 @@ def slicer_timing(c, cells, folder, params, vcm, rsrc):
     return got
 
 
+TRIM_CODES = [0, 1, 2, 4, 8, 16, 32]        # code 0 and each bit alone: thr0 and the per-bit weights
+TRIM_STEPS = (64, 32, 16, 8, 4, 2, 1, 0.5, 0.25)  # mV: each code located afresh over +-127.75 mV from its
+                                            # guess, so a bit that weighs nothing (a dead bit) is found too;
+                                            # the last step 0.25 mV leaves the located point within the
+                                            # counted levels (+-0.375 mV: a last step of 0.5 did not)
+TRIM_LSB_GUESS = 2.0                        # mV: the design LSB, for the searches' starting points only
+TRIM_SETTLE = 3                             # cycles at each new code before its search (a jump from code 16
+                                            # to 32 at the search's start misled its first decision at ss)
+
+
+def trim_weights(c, cells, folder, vcm, rsrc):
+    """thr0 and w0..w5 (mV) of each slicer: code 0 and each single-bit code, one search each (the other
+    slicer at 32, tap 0), in one transient of benches/slicer_char.py's search and count machinery.
+    threshold(code) = thr0 + sum of the set bits' w is the contract's form, so the single-bit codes
+    give it directly; the 64-code scan with its DNL is the slicer bench's (FC-2)."""
+    import slicer_char
+    segs = []
+    for sel in (1, 0):
+        for code in TRIM_CODES:
+            guess = TRIM_LSB_GUESS * (code - 32)
+            kw = dict(trimp=code if sel else 32, trimm=32 if sel else code, tap=0)
+            # settle: the new code's current sources reach their cycle before the search (decisions not used)
+            segs.append(slicer_char.segment(sel, guess=guess, steps=(), count=[0.0] * TRIM_SETTLE, **kw))
+            segs.append(slicer_char.segment(sel, guess=guess, steps=TRIM_STEPS, **kw))
+    thr, ragged = slicer_char.run_segments(c, segs, cells, folder, "trim_bits", vcm, rsrc, strict=False)
+    thr = thr[1::2]                              # the searches; the settling segments' results are not used
+    bad = [f"{'PM'[i // len(TRIM_CODES)]} code {TRIM_CODES[i % len(TRIM_CODES)]}" for i, x in enumerate(thr)
+           if not math.isfinite(x)]
+    if bad:
+        raise common.BenchError(f"trim_bits at {c['name']}: no 50 % point at the located level for {', '.join(bad)}")
+    out = {}
+    for i, side in enumerate("PM"):
+        t = thr[i * len(TRIM_CODES):(i + 1) * len(TRIM_CODES)]
+        out[side] = (t[0], [t[k + 1] - t[0] for k in range(6)])
+    return out, sum(1 for r in ragged if r[0] % 2 == 1)
+
+
 def slicer_tables(c, cells, folder, params, vcm, rsrc):
-    f, how = _function("slicer_char", ["characterise"])
-    if f is None:
+    """The slicer keys: trim weights (trim_weights above), the tap table, kickback and noise from
+    benches/slicer_char.py tap_table, kickback and noise_sigma at this corner, the pair driven at the
+    front end's CM through the CTLE's output resistance (DR-7)."""
+    try:
+        import slicer_char
+    except ImportError as e:
         for k in SLICER_KEYS:
-            params.miss(k, how)
+            params.miss(k, f"benches/slicer_char.py cannot be imported ({e})")
         return {}
-    out = f(c, netlist=cells, folder=folder / "slicer_char", vcm=vcm, rsrc=rsrc)
-    src = f"{how} at {c['name']}"
-    got = {}
-    for key in SLICER_KEYS:
-        if key not in out:
-            params.miss(key, f"{how} gave no {key}")
-        else:
-            params.put(key, out[key], src + (f" ({out.get(key + '_src')})" if out.get(key + "_src") else ""))
-            got[key] = out[key]
-    for name in ("vcm_table", "kick_mv"):
-        if name in out:
-            got[name] = out[name]
-    return got
+    f = folder / "slicer_char"
+    f.mkdir(parents=True, exist_ok=True)
+    where = f"at {c['name']}, sp/sn at {vcm:.3f} V through {rsrc:.0f} ohm"
+    trims, ragged = trim_weights(c, cells, f, vcm, rsrc)
+    for side in "PM":
+        thr0, w = trims[side]
+        src = (f"trim_bits run {where}: codes 0, 1, 2, 4, 8, 16, 32 of the {side} slicer (other at 32, tap 0), "
+               f"each the 50 % point of counted decisions (benches/slicer_char.py search); {ragged} code(s) of "
+               "both slicers whose decisions were not a clean step")
+        params.put(f"slicer_{side}_thr0", thr0 * 1e-3, src)
+        params.put(f"slicer_{side}_trim_w", [x * 1e-3 for x in w], f"the same run: threshold at code 2^b less thr0")
+        say(f"[char {c['name']}]   trim {side}: thr0 {thr0:.2f} mV, weights "
+            + " ".join(f"{x:.2f}" for x in w) + f" mV, reach at code 63 {thr0 + sum(w):.2f} mV")
+    h1, vp, vm = slicer_char.tap_table(c, cells, f, vcm, rsrc)
+    src = f"benches/slicer_char.py tap_table {where}: tap codes 0..15, both trims at 32"
+    params.put("slicer_P_tap", [(x - vp[0]) * 1e-3 for x in vp], src + ": P threshold less its value at code 0")
+    params.put("slicer_M_tap", [(x - vm[0]) * 1e-3 for x in vm], src + ": M threshold less its value at code 0")
+    kick = slicer_char.kickback(c, cells, f, vcm, rsrc)
+    src = f"benches/slicer_char.py kickback {where}: P slicer, input alternating, at the other half's instant"
+    params.put("kick_diff", kick["kick_diff_mv"] * 1e-3, src)
+    params.put("kick_cm", kick["kick_cm_mv"] * 1e-3, src)
+    sigma = slicer_char.noise_sigma(c, cells, f, vcm, rsrc)
+    params.put("slicer_noise", sigma * 1e-3, f"benches/slicer_char.py noise_sigma {where}: seeded trrandom input "
+               "noise of the pair's thermal density, decisions counted, probit fit")
+    return {"trim_P": trims["P"], "trim_M": trims["M"], "h1_table_mv": h1}
 
 
 # ----------------------------------------------------------------------------------------------

@@ -18,10 +18,11 @@ that does not repeat), and one that is all 0 or all 1 is an error (no 50 % point
 Stand-in sources (E, B, V) live in this bench only.
 
 Functions other benches call (mV, ps):
-  trim_table, tap_table, repeat_test, noise_sigma, kickback, characterise (the model's keys, SI),
+  trim_table, trim_reach, tap_table, repeat_test, noise_sigma, kickback, characterise (the model's
+  keys, SI),
   operating_point, timing, aperture_ps.
-CLI: python3 benches/slicer_char.py [--trim] [--tap] [--repeat] [--noise] [--kick] [corner ...]
-(default: all of them at tt).
+CLI: python3 benches/slicer_char.py [--trim] [--reach] [--tap] [--repeat] [--noise] [--kick]
+[corner ...] (default: trim, tap, repeat, noise and kick at tt; --reach is the short trim check).
 """
 import math
 import re
@@ -274,7 +275,9 @@ def trim_scan_segments(sel, tap=0):
         if code == 0:
             segs.append(segment(sel, guess=-32 * LSB_GUESS, steps=(16, 8, 4, 2, 1, 0.5, 0.25), count=COUNT6, **kw))
         else:
-            segs.append(segment(sel, jump=LSB_GUESS, steps=(1.0, 0.5, 0.25), count=COUNT6, **kw))
+            # two cycles at the start point first: a switched-off unit's source node recharges over
+            # the cycles after a code change (ragged staircases at ff without them)
+            segs.append(segment(sel, jump=LSB_GUESS, steps=(0.0, 0.0, 1.0, 0.5, 0.25), count=COUNT6, **kw))
     return segs
 
 
@@ -311,23 +314,60 @@ def trim_table(c, netlist=None, folder=None, vcm=None, rsrc=None, slicers="PM"):
     return out
 
 
-def tap_segments(trimp=32, trimm=32):
-    """P slicer at tap codes 0..15, then M slicer at 0..15 (trims as given)."""
+def trim_reach(c, netlist=None, folder=None, vcm=None, rsrc=None, sel=1):
+    """Quick trim figures of one slicer (a short run: codes 0, 32, 63 only): {"thr0", "thr32",
+    "thr63", "reach_lo", "reach_hi", "lsb_end"} in mV (lsb_end = (thr63 - thr0) / 63). No DNL."""
+    segs = [segment(sel, trimp=k if sel else 32, trimm=32 if sel else k, guess=LSB_GUESS * (k - 32),
+                    steps=(16, 8, 4, 2, 1, 0.5, 0.25), count=COUNT6) for k in (0, 32, 63)]
+    thr, _ = run_segments(c, segs, netlist, folder, "reach", vcm, rsrc)
+    return {"thr0": thr[0], "thr32": thr[1], "thr63": thr[2], "reach_lo": thr[1] - thr[0],
+            "reach_hi": thr[2] - thr[1], "lsb_end": (thr[2] - thr[0]) / 63}
+
+
+BIT_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+
+
+def trim_bits(c, netlist=None, folder=None, vcm=None, rsrc=None):
+    """{"P": {"thr0", "w", "codes", "thr"}, "M": {...}}: each slicer's thresholds at BIT_CODES (each
+    bit alone, the ends) in one transient, and thr0 and w0..w5 fitted by least squares to them:
+    the model's trim keys at a tenth of the full scans' cost (the scans give DNL; this does not)."""
+    import numpy as np
+    segs = []
+    for sel in (1, 0):
+        for k in BIT_CODES:
+            segs.append(segment(sel, trimp=k if sel else 32, trimm=32 if sel else k,
+                                guess=LSB_GUESS * (sum(2 ** b for b in range(6) if (k >> b) & 1) - 32),
+                                steps=(16, 8, 4, 2, 1, 0.5, 0.25), count=COUNT6))
+    thr, _ = run_segments(c, segs, netlist, folder, "bits", vcm, rsrc)
+    out = {}
+    n = len(BIT_CODES)
+    for i, side in enumerate("PM"):
+        th = thr[i * n:(i + 1) * n]
+        a = np.array([[1.0] + [float((k >> b) & 1) for b in range(6)] for k in BIT_CODES])
+        sol, *_ = np.linalg.lstsq(a, np.array(th), rcond=None)
+        out[side] = {"thr0": float(sol[0]), "w": [float(x) for x in sol[1:]], "codes": list(BIT_CODES), "thr": th}
+    return out
+
+
+def tap_segments(trimp=32, trimm=32, center=0.0):
+    """P slicer at tap codes 0..15, then M slicer at 0..15 (trims as given; center: the expected
+    threshold at tap code 0, mV)."""
     segs = []
     for sel, sign in ((1, 1), (0, -1)):
         for k in range(16):
             if k == 0:
-                segs.append(segment(sel, trimp, trimm, 0, guess=0.0, steps=(8, 4, 2, 1, 0.5, 0.25), count=COUNT8))
+                segs.append(segment(sel, trimp, trimm, 0, guess=center, steps=(8, 4, 2, 1, 0.5, 0.25), count=COUNT8))
             else:
                 segs.append(segment(sel, trimp, trimm, k, jump=sign * TAP_GUESS, steps=(4, 2, 1, 0.5, 0.25),
                                     count=COUNT8))
     return segs
 
 
-def tap_table(c, netlist=None, folder=None, vcm=None, rsrc=None, trimp=32, trimm=32):
+def tap_table(c, netlist=None, folder=None, vcm=None, rsrc=None, trimp=32, trimm=32, center=0.0):
     """(h1[16], vp[16], vm[16]) in mV: h1(k) = (V_P(k) - V_M(k))/2 (DR-6), both trims at 32 unless
-    given. One transient of 32 searches."""
-    thr, ragged = run_segments(c, tap_segments(trimp, trimm), netlist, folder, "tap", vcm, rsrc)
+    given (center: the threshold expected at tap code 0 with those trims). One transient of 32
+    searches."""
+    thr, ragged = run_segments(c, tap_segments(trimp, trimm, center), netlist, folder, "tap", vcm, rsrc)
     vp, vm = thr[:16], thr[16:]
     return [(p - m) / 2 for p, m in zip(vp, vm)], vp, vm
 
@@ -380,9 +420,8 @@ def noise_sigma(c, netlist=None, folder=None, vcm=None, rsrc=None, seed=7):
     levels = [span * (j / (NOISE_LEVELS - 1) - 0.5) for j in range(NOISE_LEVELS)]
     stair = [x for x in levels for _ in range(NOISE_REPEAT)]
     segs = [segment(1, guess=0.0, steps=(8, 4, 2, 1, 0.5, 0.25, 0.125), count=stair)]
-    hdr = common.header(c, seed=seed)
     deck, plan, _ = segments_deck(c, netlist, segs, vcm, rsrc, noise=nz)
-    deck = deck.replace(common.header(c), hdr, 1)
+    deck = deck.replace(".control", f".option seed={seed}\n.control", 1)   # the trrandom source's seed
     v = common.values(common.run_ngspice(deck, folder, "noise"))
     b = plan[0][4] + 1e3 * v["b0"]
     ones = np.array([v[f"q0_{j}"] > c["vdd"] / 2 for j in range(len(stair))], float)
@@ -452,16 +491,18 @@ def kickback(c, netlist=None, folder=None, vcm=None, rsrc=None, aperture_ps=None
 # ----------------------------------------------------------------------------------------------
 
 def characterise(c, netlist=None, folder=None, vcm=None, rsrc=None):
-    """The slicer keys of the model's parameter file (SI units), each from a run at corner c."""
+    """The slicer keys of the model's parameter file (SI units), each from a run at corner c: trim
+    weights from trim_bits (the full 64-code scans, with DNL, are trim_table's), the tap table,
+    kickback (with its aperture run) and the noise run."""
     netlist, folder, vcm, rsrc = _setup(c, netlist, folder, vcm, rsrc)
-    tr = trim_table(c, netlist, folder, vcm, rsrc)
+    tr = trim_bits(c, netlist, folder, vcm, rsrc)
     h1, vp, vm = tap_table(c, netlist, folder, vcm, rsrc)
     kick = kickback(c, netlist, folder, vcm, rsrc)
     sigma = noise_sigma(c, netlist, folder, vcm, rsrc)
     out = {"kick_diff": kick["kick_diff_mv"] * 1e-3, "kick_cm": kick["kick_cm_mv"] * 1e-3,
            "slicer_noise": sigma * 1e-3}
     for side, v in (("P", vp), ("M", vm)):
-        out[f"slicer_{side}_thr0"] = tr[side]["thr0_fit"] * 1e-3
+        out[f"slicer_{side}_thr0"] = tr[side]["thr0"] * 1e-3
         out[f"slicer_{side}_trim_w"] = [w * 1e-3 for w in tr[side]["w"]]
         out[f"slicer_{side}_tap"] = [(x - v[0]) * 1e-3 for x in v]
     return out
@@ -543,6 +584,9 @@ def main():
                         print(f"{name}.{side}.trim_{k} = {r[k]:.3f}")
                     print(f"{name}.{side}.trim_monotonic = {int(r['monotonic'])}")
                     print(f"{name}.{side}.trim_ragged_segments = {r['ragged']}")
+            if "reach" in what:
+                for k, x in trim_reach(c, netlist, folder, vcm, rsrc).items():
+                    print(f"{name}.P.{k} = {x:.3f}")
             if "tap" in what:
                 h1, vp, vm = tap_table(c, netlist, folder, vcm, rsrc)
                 steps = [h1[k + 1] - h1[k] for k in range(15)]

@@ -118,24 +118,16 @@ def build(c, netlist, vcm, rsrc, parts=("thr", "loop", "ap", "cin")):
     for node, half, sgn in wanted:
         upd[node] = []
         force = F if sgn > 0 else -F      # the other half decides 1 (selects P) or 0 (selects M)
-        # the forcing slot must precede this half's first search slot
-        if half == 0:
-            p.pad_to_even(base=force, bit=1 if sgn > 0 else 0)   # next slot is even
-            if p.slots and len(p.slots) >= 1:
-                p.slots[-1].update(base=force, bit=1 if sgn > 0 else 0)
-            for k in range(NSTEP):
-                s = p.add(coef={node: 1.0}, tag=node)
-                upd[node].append((s, STEP0 / 2 ** k))
-                p.add(base=force, bit=1 if sgn > 0 else 0)
+        bit = 1 if sgn > 0 else 0
+        # the other half's slot just before this half's first search slot must force the select
+        if len(p.slots) % 2 == half:      # the last slot is the other half's: it forces
+            p.slots[-1].update(base=force, bit=bit, coef={}, tag=None)
         else:
-            if len(p.slots) % 2 == 1:     # next slot odd: the last even slot forces
-                p.slots[-1].update(base=force, bit=1 if sgn > 0 else 0, coef={}, tag=None)
-            else:
-                p.add(base=force, bit=1 if sgn > 0 else 0)
-            for k in range(NSTEP):
-                s = p.add(coef={node: 1.0}, tag=node)
-                upd[node].append((s, STEP0 / 2 ** k))
-                p.add(base=force, bit=1 if sgn > 0 else 0)
+            p.add(base=force, bit=bit)
+        for k in range(NSTEP):
+            s = p.add(coef={node: 1.0}, tag=node)
+            upd[node].append((s, STEP0 / 2 ** k))
+            p.add(base=force, bit=bit)
     loop_slots = []
     if "loop" in parts:
         p.pad_to_even(base=F, bit=1)

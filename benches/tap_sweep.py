@@ -4,10 +4,12 @@ review, DR-9; the architecture, Blocks: strongarm).
 
 A pair offset of +40 mV trimmed out leaves the input devices at the operating point of a slicer
 whose trim holds its threshold at +40 mV: the trims of both slicers are set to the code whose
-threshold is nearest +40 mV (and -40 mV), read from the P slicer's trim table at this corner, and
-the tap table is taken there (h1 = (V_P - V_M)/2, which an offset common to both slicers leaves
-unchanged). Prints, for trims at 32 and at each of the two codes: h1 at code 15, the largest and
-smallest step, and the trim code used. Development script (a make target), not a signoff bench.
+threshold is nearest +40 mV (and -40 mV), found from the P slicer's thresholds at the codes about
+32 +- 40 mV / 2 mV (one short run of counted-decision searches), and the tap table is taken there
+(h1 = (V_P - V_M)/2, which an offset common to both slicers leaves unchanged). Trims at 32 are
+slicer_tap's case. Prints, for each of the two codes: the code, its threshold, h1 at code 15, the
+largest and smallest step and h1 at every code; then the worst reach and step of the two.
+Development script (make dr9), not a signoff bench.
 
 CLI: python3 benches/tap_sweep.py [corner]   (default ss, the corner of the tap rows)
 """
@@ -21,9 +23,27 @@ import slicer_char  # noqa: E402
 OFFSET_MV = 40.0
 
 
-def nearest_code(thr, target):
-    """The trim code whose threshold is nearest target (mV)."""
-    return min(range(64), key=lambda k: abs(thr[k] - target))
+def nearest_code(thr, target, codes=None):
+    """The trim code whose threshold is nearest target (mV); thr indexed like codes (default 0..63)."""
+    codes = list(codes) if codes is not None else list(range(len(thr)))
+    return codes[min(range(len(codes)), key=lambda i: abs(thr[i] - target))]
+
+
+CANDIDATES = list(range(8, 17)) + list(range(48, 57))   # about 32 -+ 40 mV / 2 mV a code
+
+
+def candidate_thresholds(c, netlist, folder, vcm, rsrc):
+    """P slicer's thresholds (mV) at the CANDIDATES codes, one run."""
+    segs = []
+    for i, code in enumerate(CANDIDATES):
+        if i == 0 or code != CANDIDATES[i - 1] + 1:
+            segs.append(slicer_char.segment(1, trimp=code, guess=2.0 * (code - 32), steps=(8, 4, 2, 1, 0.5, 0.25),
+                                            count=slicer_char.COUNT6))
+        else:
+            segs.append(slicer_char.segment(1, trimp=code, jump=slicer_char.LSB_GUESS, steps=(1.0, 0.5, 0.25),
+                                            count=slicer_char.COUNT6))
+    thr, _ = slicer_char.run_segments(c, segs, netlist, folder, "codes", vcm, rsrc)
+    return thr
 
 
 def summary(h1):
@@ -38,29 +58,29 @@ def main():
         folder = common.workdir("tap_sweep", name)
         netlist = common.cells_netlist()
         vcm, rsrc = slicer_char.operating_point(c, netlist, folder)
-        thr = slicer_char.trim_table(c, netlist, folder, vcm, rsrc, slicers="P")["P"]["thr"]
-        cases = [("none", 32), ("+40", nearest_code(thr, OFFSET_MV)), ("-40", nearest_code(thr, -OFFSET_MV))]
+        thr = candidate_thresholds(c, netlist, folder, vcm, rsrc)
+        cases = [("+40", nearest_code(thr, OFFSET_MV, CANDIDATES)), ("-40", nearest_code(thr, -OFFSET_MV, CANDIDATES))]
         rows = []
         for label, code in cases:
-            h1, vp, vm = slicer_char.tap_table(c, netlist, folder / f"trim{code}", vcm, rsrc, trimp=code, trimm=code)
-            rows.append((label, code, h1))
+            h1, vp, vm = slicer_char.tap_table(c, netlist, folder / f"trim{code}", vcm, rsrc, trimp=code, trimm=code,
+                                               center=thr[CANDIDATES.index(code)])
+            rows.append((label, code, thr[CANDIDATES.index(code)], h1))
     except common.BenchError as e:
         common.fail(str(e))
     print(f"corner = {name}")
     print(f"vcm_v = {vcm:.4f}")
-    for label, code, h1 in rows:
+    for label, code, thr_mv, h1 in rows:
         reach, smax, smin = summary(h1)
-        tag = {"none": "off0", "+40": "offp40", "-40": "offm40"}[label]
+        tag = {"+40": "offp40", "-40": "offm40"}[label]
         print(f"{tag}.trim_code = {code}")
-        print(f"{tag}.trim_thr_mv = {thr[code]:.2f}")
+        print(f"{tag}.trim_thr_mv = {thr_mv:.2f}")
         print(f"{tag}.tap_max_mv = {reach:.2f}")
         print(f"{tag}.tap_step_max_mv = {smax:.2f}")
         print(f"{tag}.tap_step_min_mv = {smin:.2f}")
         print(f"{tag}.h1_mv = " + " ".join(f"{x:.2f}" for x in h1))
-    worst_reach = min(summary(h1)[0] for _, _, h1 in rows)
-    worst_step = max(summary(h1)[1] for _, _, h1 in rows)
-    print(f"worst.tap_max_mv = {worst_reach:.2f}")
-    print(f"worst.tap_step_max_mv = {worst_step:.2f}")
+    print(f"worst.tap_max_mv = {min(summary(r[3])[0] for r in rows):.2f}")
+    print(f"worst.tap_step_max_mv = {max(summary(r[3])[1] for r in rows):.2f}")
+    print(f"worst.tap_step_min_mv = {min(summary(r[3])[2] for r in rows):.2f}")
 
 
 if __name__ == "__main__":

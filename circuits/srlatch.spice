@@ -16,8 +16,8 @@
 * latch keeps its decision for the whole reset whatever sel does then.
 * Ports: sbp rbp (P slicer outn outp), sbm rbm (M slicer outn outp), sel selb, q qb, vdd vss.
 .subckt srlatch sbp rbp sbm rbm sel selb q qb vdd vss
-* local inverters: 0.8u/0.6u, each drives one 2u NMOS (~3 fF); the slicer output sees one inverter and
-* one 2.5u PMOS, the same on every output. NMOS-heavy for a switching point below vdd/2, so the
+* local inverters: 0.8u/0.6u, each drives one 2u NMOS (~3 fF); the slicer output sees one inverter,
+* one 2.5u PMOS and one balancing capacitor (below), the same on every output. NMOS-heavy for a switching point below vdd/2, so the
 * common-mode dip of both slicer outputs early in a decision does not fire them.
 XIP1 sp sbp vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XIN1 sp sbp vss vss sg13_lv_nmos w=0.6u l=0.13u
@@ -50,6 +50,17 @@ XMN1 q rp na vss sg13_lv_nmos w=2u l=0.13u
 XMN3 q rm nb vss sg13_lv_nmos w=2u l=0.13u
 XMN5 qb sp na vss sg13_lv_nmos w=2u l=0.13u
 XMN7 qb sm nb vss sg13_lv_nmos w=2u l=0.13u
+* load balance (FC-3): each slicer output turns on a pull-up PMOS whose drain is q or qb, the
+* decision held, and the PMOS shows its full channel when its drain sits at vdd: outn carried ~0.6 fF
+* more after a 1, and the slicer's threshold moved +1.74 mV at tt and ss between a decision after a
+* 1 and after a 0 (the design note on the slicer's memory). A PMOS capacitor of about that channel
+* from each output to the other latch output (source and drain on qb for outn, on q for outp) puts
+* the same load on both outputs whichever decision is held: -0.25 mV at tt and ss with 1.2u; 2.5u
+* overcompensated (-1.49 mV at tt), measured by the StrongARM work on a copy of this latch.
+XCB1 qb sbp qb vdd sg13_lv_pmos w=1.2u l=0.13u
+XCB2 qb sbm qb vdd sg13_lv_pmos w=1.2u l=0.13u
+XCB3 q rbp q vdd sg13_lv_pmos w=1.2u l=0.13u
+XCB4 q rbm q vdd sg13_lv_pmos w=1.2u l=0.13u
 * keeper: minimum cross-coupled inverters; they hold q/qb through reset (no branch on) and the
 * branches overpower them by ~10x
 XKP1 q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u

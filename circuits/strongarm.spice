@@ -35,26 +35,41 @@ XMIN x2 inn tail vss sg13_lv_nmos w=6u l=0.13u ng=4
 * alike and only their common swing remains at the inputs
 XKD1 x2 inp x2 vss sg13_lv_nmos w=3u l=0.13u ng=2
 XKD2 x1 inn x1 vss sg13_lv_nmos w=3u l=0.13u ng=2
-* cross-coupled NMOS (sources on x) and PMOS: 2u/1.5u. The outputs drive the selecting latch
-* directly: two inverters a side between them isolated the outputs from the latch's state (FC-3)
-* but added ~80 ps to the DFE loop at ss (394 ps against 330, the pair's timing run); the latch
-* makes its own input load independent of the decision it holds instead (see its file)
-XMNP outn outp x1 vss sg13_lv_nmos w=2u l=0.13u ng=2
-XMNN outp outn x2 vss sg13_lv_nmos w=2u l=0.13u ng=2
-XMPP outn outp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
-XMPN outp outn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
-* reset: outputs (0.8u) and x nodes (2u) back to vdd within the 500 ps of reset at ss: with 0.8u on
-* the x nodes, heavier now (trim units, tap devices, dummies), they were still ~70 mV short at ss
-* and the shortfall depended on the last decision (1.24 mV of memory at tap code 8, FC-3)
-XMR1 outn clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-XMR2 outp clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+* cross-coupled NMOS (sources on x) and PMOS: 2u/1.5u; core outputs cp/cn
+XMNP cn cp x1 vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMNN cp cn x2 vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMPP cn cp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
+XMPN cp cn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
+* reset: core outputs (0.8u) and x nodes (2u) back to vdd within the 500 ps of reset at ss: with
+* 0.8u on the x nodes, heavier now (trim units, tap devices, dummies), they were still ~70 mV short
+* at ss and the shortfall depended on the last decision (1.24 mV of memory at tap code 8, FC-3)
+XMR1 cn clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMR2 cp clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMR3 x1 clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMR4 x2 clk vdd vdd sg13_lv_pmos w=2u l=0.13u
-* equalisers in reset: the x nodes and the outputs end each reset equal whatever the last decision
+* equalisers in reset: the x nodes and the core outputs end each reset equal whatever the last decision
 * was (FC-3: without them x1 - x2 at the next sample differed by 2.6 mV between a decision after
 * a 1 and after a 0, the loser's x node still short of vdd; the threshold moved by > 0.75 mV)
 XME1 x1 clk x2 vdd sg13_lv_pmos w=1.5u l=0.13u
-XME2 outp clk outn vdd sg13_lv_pmos w=0.5u l=0.13u
+XME2 cp clk cn vdd sg13_lv_pmos w=0.5u l=0.13u
+*
+* output buffers: two inverters a side, so the core's outputs see one small gate whose output is
+* low at the start of every decision, and never the selecting latch, whose input load depends on
+* the decision it holds (FC-3: on the latch's pull-up PMOS, drain on q, the threshold moved by
+* +1.74 mV at tt and ss between a decision after a 1 and after a 0, and the tap steps at ss
+* scattered 9.4..12.6 mV). First inverter skewed low (1.0u/0.3u): both core outputs sag together
+* before they part, which must not reach the latch; second inverter 1.2u/0.6u drives the latch's
+* ~5 fF. Polarity kept: outputs high in reset, one falls. Cost: ~80 ps of DFE loop at ss (the
+* pair's timing run: 394 ps at 20 mV, 315 ps without); a latch whose input load does not depend
+* on its state would let them go (the design note on the slicer's memory).
+XB1PP bp cp vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+XB1PN bp cp vss vss sg13_lv_nmos w=0.3u l=0.13u
+XB1NP bn cn vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+XB1NN bn cn vss vss sg13_lv_nmos w=0.3u l=0.13u
+XB2PP outp bp vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XB2PN outp bp vss vss sg13_lv_nmos w=0.6u l=0.13u
+XB2NP outn bn vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XB2NN outn bn vss vss sg13_lv_nmos w=0.6u l=0.13u
 *
 * --- offset trim ---
 * unit bias, made to track the input pair (the LSB is a unit current over the pair's gm): two
@@ -65,8 +80,8 @@ XME2 outp clk outn vdd sg13_lv_pmos w=0.5u l=0.13u
 * holds vb against the units' kicks and filters what the data leaves on the replicas.
 XRR1 pr vdd vss vss sg13_lv_nmos w=0.15u l=0.6u
 XPD pr pr vdd vdd sg13_lv_pmos w=1.2u l=0.3u
-XPM vb pr vdd vdd sg13_lv_pmos w=0.75u l=0.3u
-XRB vdd vb vss rhigh w=0.5u l=32u
+XPM vb pr vdd vdd sg13_lv_pmos w=0.73u l=0.3u
+XRB vdd vb vss rhigh w=0.5u l=33u
 XMB vb vb vss vss sg13_lv_nmos w=0.15u l=0.3u m=6
 XMBC vss vb vss vss sg13_lv_nmos w=4u l=4u
 * clocked footer of the units: 6u, so ys falls in ~10 ps and the units start with the pair
@@ -119,9 +134,11 @@ XSF2 sf2 vss ys vss sg13_lv_nmos w=0.15u l=0.13u
 * --- speculative tap ---
 * clocked footer of the tap devices: 4u carries ~0.4 mA at code 15 with a small drop
 XMFA xa clk vss vss sg13_lv_nmos w=4u l=0.13u ng=4
-* tap device k on each side, gate = thermometer line k of its side; 0.15u/0.25u: ~10 mV a step at ss
-* (0.28u gave 146 mV at code 15, below the 150 mV row). Device 1 is 0.15u/0.50u: with all equal
-* the first step was ~20 mV at ss in two runs (the first current from zero moves the threshold most)
+* tap device k on each side, gate = thermometer line k of its side, all 0.15u wide; the lengths are
+* shaped against the threshold law (FC-4, DR-9): with equal 0.25u devices the steps at ss fell from
+* 15.8 mV (code 2) to 9.4 mV (code 15) as the pair's differential current compresses, so later
+* devices are shorter. Lengths from two corrections of measured tap tables at ss (step ~ L^-0.71):
+* 10.6..11.5 mV a step and 164.8 mV at code 15 at ss (the pair's datasheet)
 XMH2_1 x2 ta1 xa vss sg13_lv_nmos w=0.15u l=0.45u
 XMH1_1 x1 tb1 xa vss sg13_lv_nmos w=0.15u l=0.45u
 XMH2_2 x2 ta2 xa vss sg13_lv_nmos w=0.15u l=0.41u

@@ -27,6 +27,7 @@ package rxm_lane;
 
   // figures of the analysis at time 0
   real h1_, eye_h_, eye_w_, fe_err_;
+  real h1t_;                     // the decided tap's h1: the tap code nearest h1, (P - M)/2
   real h1_other_, eye_h_other_, eye_w_other_;   // the other channel's, at its own eye centre
 
   function automatic real centre();
@@ -34,7 +35,7 @@ package rxm_lane;
   endfunction
 
   function automatic void init(int chan, real phase, bit h1_forced, real h1_value);
-    real w, mid, peak = 0.0, err = 0.0;
+    real w, mid, h1t, peak = 0.0, err = 0.0;
     chan_ = chan;
     ui_ = rxm_params::p("ui");
     dt_ = rxm_params::p("dt");
@@ -80,22 +81,25 @@ package rxm_lane;
       h1_add_ = h1_value - h1_;
       h1_ = h1_value;
     end
-    eye_h_ = rxm_eye::height(q_, dt_, ui_, t_[0], t_[1], h1_add_, kick_);
-    rxm_eye::width(q_, dt_, ui_, t_[0], t_[1], h1_add_, kick_, w, mid);
+    h1t_ = rxm_slicer::h1_of_code(rxm_slicer::code_nearest(h1_));
+    eye_h_ = rxm_eye::height(q_, dt_, ui_, t_[0], t_[1], h1_add_, kick_, h1t_);
+    rxm_eye::width(q_, dt_, ui_, t_[0], t_[1], h1_add_, kick_, h1t_, w, mid);
     eye_w_ = w / ui_;
     // the other channel, for the error-rate estimate and its diagnosis (no case knob applies)
     if (chan_ == 18) begin
       h1_other_ = rxm_channel::at(q14_, dt_, centre14_ + ui_);
+      h1t = rxm_slicer::h1_of_code(rxm_slicer::code_nearest(h1_other_));
       eye_h_other_ = rxm_eye::height(q14_, dt_, ui_, centre14_ + phase_ - skew_ / 2,
-                                     centre14_ + phase_ + skew_ / 2, 0.0, kick_);
+                                     centre14_ + phase_ + skew_ / 2, 0.0, kick_, h1t);
       rxm_eye::width(q14_, dt_, ui_, centre14_ + phase_ - skew_ / 2, centre14_ + phase_ + skew_ / 2,
-                     0.0, kick_, w, mid);
+                     0.0, kick_, h1t, w, mid);
     end else begin
       h1_other_ = rxm_channel::at(q18_, dt_, centre18_ + ui_);
+      h1t = rxm_slicer::h1_of_code(rxm_slicer::code_nearest(h1_other_));
       eye_h_other_ = rxm_eye::height(q18_, dt_, ui_, centre18_ + phase_ - skew_ / 2,
-                                     centre18_ + phase_ + skew_ / 2, 0.0, kick_);
+                                     centre18_ + phase_ + skew_ / 2, 0.0, kick_, h1t);
       rxm_eye::width(q18_, dt_, ui_, centre18_ + phase_ - skew_ / 2, centre18_ + phase_ + skew_ / 2,
-                     0.0, kick_, w, mid);
+                     0.0, kick_, h1t, w, mid);
     end
     eye_w_other_ = w / ui_;
   endfunction

@@ -78,6 +78,16 @@ package rxm_slicer;
   function automatic real aperture();   return aperture_;  endfunction
   function automatic real kick_diff();  return kick_diff_; endfunction
   function automatic real tap(int side, int k); return tap_[side][k]; endfunction
+  // h1 of tap code k, (P - M)/2 of the tables, and the code whose h1 is nearest a pulse's h1
+  function automatic real h1_of_code(int k); return (tap_[P][k] - tap_[M][k]) / 2; endfunction
+  function automatic int code_nearest(real h1);
+    int best = 0;
+    for (int k = 1; k < 16; k++) begin
+      real e = h1_of_code(k) - h1, eb = h1_of_code(best) - h1;
+      if ((e < 0 ? -e : e) < (eb < 0 ? -eb : eb)) best = k;
+    end
+    return best;
+  endfunction
   function automatic real trim_lsb();   return (trim_w_[P][0] + trim_w_[M][0]) / 2; endfunction
 
 endpackage

@@ -56,3 +56,5 @@ def test_nearest_code():
     thr = binary_table()
     assert tap_sweep.nearest_code(thr, 40.0) == 52
     assert tap_sweep.nearest_code(thr, -40.0) == 12
+    sub = [thr[k] for k in tap_sweep.CANDIDATES]
+    assert tap_sweep.nearest_code(sub, 40.0, tap_sweep.CANDIDATES) == 52

@@ -72,13 +72,34 @@ eye centre plus the case's phase offset, moved by -+(ckb_delay - ck_delay)/2, as
 centres the midpoint of the two halves on the eye centre. The aperture moves both halves alike
 and is taken up by that placement.
 
+## Parameters
+
+Every key of the contracts page is required (a missing one stops the model). Where each is used:
+
+| key | used as |
+|---|---|
+| ui, dt | the bit period (must be 5e-10 s) and the step of every table |
+| chan14_pulse, chan18_pulse | p of the channel FIR (the run's channel, and the other for its figures and error rate) |
+| fe_pulse | only the check of the chain (model_fe_pulse_error_pct) |
+| zero_residual | g0 of the termination with zero = 1 |
+| ctle_gain, ctle_fz, ctle_fp1, ctle_fp2 | H(s) |
+| ctle_vlin, ctle_offset, ctle_noise | compression, offset, noise at sp-sn |
+| kick_diff | the kick term of the run, the eye figures and the error rate |
+| slicer_P/M_thr0, _trim_w, _tap | each slicer's threshold |
+| slicer_noise | each slicer's own noise |
+| slicer_tres20, slicer_tau | t_loop |
+| ck_delay, ckb_delay | the halves' instants about the eye centre |
+| corner, vdd, temp, vcm, kick_cm, slicer_aperture | read and checked present; not in the arithmetic (the corner is printed; the aperture moves both halves alike, see above) |
+
 ## Figures
 
 At time 0, from the model's own analysis: `model_corner` (the file's corner, a word), `h1_mv` (q at the eye centre plus one UI; the forced
 value in a +h1 case), `eye_centre_ps` (after the bit's launch at the driver),
 `model_instant_even_ps`, `model_instant_odd_ps` (each half's sampling instant after the launch),
 `model_eye_height_mv`, `model_eye_width_ui` (the conditional eye at sp-sn over two PRBS7 periods
-at each half's instant, no noise, with the compression and the kick term; height = min over the
+at each half's instant, no noise, with the compression and the kick term: the other half's
+pair decides bit n-1 against +-h1 of the decided tap, the code whose h1 is nearest the pulse's, and
+kicks by kick_diff (sP + sM)/2; height = min over the
 previous bit of (lowest 1 - highest 0), width = the span about the instants where the height
 stays > 0, scanned over +-ui/2), `model_fe_pulse_error_pct`, and the same eye figures of the
 other channel (`model_other_*`).
@@ -103,6 +124,8 @@ s0 and the previous bit s1 (which selects P or M, so the DFE cancels h1 by the t
 threshold):
 
     v = vlin tanh((c0 s0 + c1 s1 + x)/vlin) + offset + kick_diff s1
+
+(the previous bit's pair taken as agreeing, so its kick is a full kick_diff towards that bit)
     BER_v(tau) = 1/4 sum over s0, s1 of sum_x f(x) Q(s0 (v - thr(s1)) / sigma)
     sigma^2 = slicer_noise^2 + ctle_noise^2
 
@@ -155,10 +178,14 @@ overdrive, noise included) must end within a UI at every decision while the inpu
 Run on 2026-12-20 (Verilator 5.046, the binaries of `make build`):
 - Eye definition against the lane bench's own functions (benches/lane.py conditional_eye and
   eye_width, on a waveform built in numpy from the same pulse through H(s) by FFT, at the
-  model's instants; a development script under build/): logic bench's nominal file, model
-  135.18 mV and 0.620 UI against 135.26 mV and 0.620 UI; tt front end from the characterisation
-  (slicer keys from the nominal file, the slicer characterisation not yet written), 271.59 mV and
-  0.928 UI against 271.89 mV and 0.932 UI.
+  model's instants; a development script under build/), on copies of the files with kick_diff 0
+  so that both sides take the same signal: logic bench's nominal file, model 135.18 mV and
+  0.620 UI against 135.26 mV and 0.620 UI; tt front end from the characterisation (slicer keys
+  from the nominal file, the slicer characterisation not yet written), 271.59 mV and 0.928 UI
+  against 271.89 mV and 0.932 UI. With the files' kick_diff (1 mV) the model gives 134.65 mV and
+  0.616 UI (nominal) and 271.59 mV and 0.928 UI (tt); with 10 mV, 265.08 mV and 0.924 UI (tt).
+- Error rate against a numpy sum over the same ISI distribution (18 dB channel at tt, tap 66 mV,
+  no jitter, no compression): 3.5e-6 against the model's 10^-5.33 with jitter and compression.
 - Bit order: a stand-in bench (build/ only) compared 380 bits captured as rx_core captures them
   with the PRBS7 sent: 0 errors at one lag. With rx_core (lane_tb, nominal file): run after 651
   word clocks, trims 32/31/32/31, tap 6, window 1..12, 0 errors in 4,096 bits of run.

@@ -1,87 +1,53 @@
-# specpair: speculative slicer pair (first cut, schematic)
+# specpair: speculative slicer pair (second cut, schematic)
 
 One half of the half-rate, loop-unrolled one-tap DFE (the architecture, Blocks: strongarm,
-srlatch/mux2, specpair). Files: circuits/strongarm.spice, circuits/srlatch.spice,
-circuits/mux2.spice, circuits/specpair.spice. Benches: benches/slicer_char.py (thresholds by
-bisection, timing, CTLE operating point), benches/slicer_tap.py (the tap rows).
+srlatch, specpair). Files: circuits/strongarm.spice (this page's slicer), circuits/srlatch.spice
+and circuits/specpair.spice (the selecting latch, the pair and its retime flop: the pair's
+timing run, docs/runs/slicer-timing.md). Benches: benches/slicer_char.py (thresholds, trim and
+tap tables, repeatability, kickback, noise, the model's slicer keys), benches/slicer_tap.py (the
+specification's tap rows, a signoff bench), benches/tap_sweep.py (DR-9, `make dr9`),
+benches/slicer_timing.py and benches/slicer_offset.py (the pair's timing and mismatch benches).
 
-## Ports
+## Ports (the project's contracts page)
 
-- specpair: inp inn clk clkb sel fsel_en fsel trimp5..trimp0 trimm5..trimm0 tap3..tap0 d dmux vdd vss
-- strongarm: inp inn clk trim5..trim0 tap3..tap0 tsgn outp outn vdd vss
-- srlatch (selecting NAND SR latch): sbp rbp sbm rbm sel selb q qb vdd vss
-- mux2: a b s y vdd vss (y = s ? a : b)
+- strongarm: inp inn clk trim5..trim0 ta15..ta1 tb15..tb1 outp outn vdd vss. Reset (outputs
+  high) while clk is low; inp above inn by more than the threshold: outn falls (a 1).
+- specpair: inp inn clk clkb selq selqb tapt15..tapt1 trimp5..trimp0 trimm5..trimm0 d dmux dmuxb
+  vdd vss. P's ta lines and M's tb lines are the thermometer code; the other side is tied low.
 
-## How it works
+## How the StrongARM works
 
-- Two StrongARMs (NMOS input, reset while clk is low) share sp/sn and clk. Threshold = trim +
-  tsgn x h1: P has tsgn = 1 (+h1), M has tsgn = 0 (-h1). Both are currents drawn from one
-  integration node during evaluation, no summer.
-- Trim: 64 mirror-biased units (0.15u/0.3u, bias rhigh 0.5u x 7u into a one-unit diode) on their
-  own clocked footer, steered in binary groups by the code: x2 carries code units, x1 64 - code.
-  Constant total current and constant load on each x node at every code.
-- Tap: 15 thermometer devices per side (0.15u/0.25u) on a clocked footer, gates = decoded code
-  AND side. The decoder is static CMOS (22 gates + 30 NOR2) inside each StrongARM.
-- The latch takes the selected slicer's outputs (the DFE 2:1 selection folded into the NAND SR
-  latch): dmux = sel ? P : M, held until this half fires again. fsel_en = 1 forces sel = fsel.
-- d: static master-slave flop on clkb delayed by two inverters (56 ps tt, 70 ps ss).
+- Core: NMOS input pair 6u/0.13u on an 8u clocked tail; cross-coupled 2u NMOS (sources on the
+  integration nodes x1/x2) and 1.5u PMOS; reset PMOS 0.8u on the core outputs and 2u on the x
+  nodes; PMOS equalisers in reset between x1 and x2 (1.5u) and between the core outputs (0.5u).
+- Kickback neutralisation (FC-5): each input also sees the other side's x node through a 3u dummy
+  (source and drain on that node), so only the x nodes' common swing reaches the inputs.
+- Output buffers (FC-3): two inverters a side (1.0u/0.3u skewed low, then 1.2u/0.6u), so the core
+  never sees the latch, whose input load depends on the decision it holds. They cost ~80 ps of
+  DFE loop at ss (see Open issues).
+- Offset trim (FC-2): 64 mirror units (0.15u/0.3u, gate on vb) with drains straight on x1/x2,
+  switched at the source, one 0.15u switch per unit: bit b is 2^b units on x2 (switches on the
+  bit) and 2^b on x1 (switches on its complement), one more unit always on x1; 64 units conduct at
+  every code, x2 carries code units and x1 64 - code. The unit bias sums a long replica of the
+  input device (0.15u/0.6u, gate on vdd, mirrored by a 1.2u:0.73u PMOS pair) and rhigh
+  (0.5u x 33u) into a diode of 6 units (the design note on the trim).
+- Tap (FC-4): 15 thermometer devices a side on their own clocked footer, 0.15u wide, lengths
+  shaped against the threshold law (0.45u for device 1 down to 0.24u for device 15).
+- Devices: 101 a StrongARM (89 in its body, 12 in the trim bits' inverters), 254 in the pair with
+  the latch (28) and the retime flop (24). Every device of the trim is one instance with m = 2^b.
 
-## Measured (first cut, bench drive: CTLE output CM and resistance at the corner)
+## How the thresholds are measured (FC-3)
 
-CTLE operating point used (slicer_char.operating_point on circuits/ctle.spice): tt 0.853 V /
-429 ohm, ss 0.834 V / 477 ohm, ff 0.866 V / 385 ohm, ss_cold 0.849 V / 471 ohm per side.
+As calibration uses the slicer: decisions counted at fixed input levels, the threshold their 50 %
+point. Each search (one slicer through selq, one set of codes, codes stepped by PWL while the
+slicer resets) first locates the threshold with a few bisection cycles, started from the previous
+search's point plus the expected step, then counts one decision at each of a fixed staircase of
+levels 0.25 mV apart about that point (6 levels for the trim scans, 8 for the tap table); the
+threshold is the count's 50 % point (good to 0.125 mV). A staircase that is all 0 or all 1 is an
+error; one whose decisions are not a clean step is reported (a decision that does not repeat).
+The pair is driven at the CTLE's output common mode through its output resistance at the corner
+(operating_point on circuits/ctle.spice: tt 0.853 V / 429 ohm, ss 0.834 V / 477 ohm, ff 0.866 V /
+385 ohm, ss_cold 0.849 V / 471 ohm per side), with 20 fF of wire on sp and sn and 10 fF on dmux,
+dmuxb and d; clocks 1 GHz, 40 ps edges.
 
-Timing (slicer_char.timing, P slicer, trims 32, tap 0; clk to dmux, worst of rise and fall;
-input C of inp; aperture = clk crossing at the pin to the sampling instant at sp/sn):
-
-| corner | T_loop 10 mV | 20 mV | 40 mV | C_in | aperture | CPU |
-|---|---|---|---|---|---|---|
-| tt | 284 ps | 268 ps | 253 ps | 17.9 fF | 26.7 ps | 123 s |
-| ss | 399 ps | 373 ps | 347 ps | 17.3 fF | 31.6 ps | 118 s |
-| ff | 210 ps | 200 ps | 190 ps | 19.9 fF | 24.4 ps | 122 s |
-| ss_cold | 419 ps | 380 ps | 346 ps | 17.7 fF | 31.2 ps | 126 s |
-
-Command: `python3 -c "import sys; sys.path.insert(0,'benches'); import slicer_char as sc, common;
-print(sc.timing(common.corner('ss')))"` from the repository (circuits/ netlist, CTLE operating
-point from circuits/ctle.spice); the overdrive is taken from 0 V, the slicer's own offset at code
-32 (about -5 mV by the trim scans) is not removed.
-
-T_loop at ss misses the 330 ps budget (DR-8) by ~43 ps at 20 mV: see open issues.
-
-Trim range (input stepped by 5 mV per cycle, decision read per cycle; trims P at 0 or 63):
-
-| corner | code 0 | code 63 |
-|---|---|---|
-| tt | -60..-65 mV | +65..+80 mV |
-| ff | -65..-80 mV | +75..+90 mV |
-| ss | -60..-65 mV | +65..+70 mV |
-| ss_cold | -55..-60 mV | +65..+70 mV |
-
-Function (16 bits, +-40 mV, tt and ss): dmux and d carry the bits sent, d one half period
-after dmux. Supply power of one specpair at tt from vdd: 0.293 mW (244 uA, clocks from ideal
-sources, so clock input power is not in it); two pairs 0.59 mW against the 1.4 mW budget.
-
-Tap at ss, trims 32 (`SIGNOFF_CORNER=ss python3 benches/slicer_tap.py`, 966 CPU s, CTLE
-operating point 0.834 V / 477 ohm): tap_max_mv = 155.5, tap_step_max_mv = 18.3,
-tap_step_min_mv = 0.72, tap_zero_abs_mv = 0.17, tap_offset_max_mv = 7.0.
-h1(0..15) = -0.16 11.26 24.61 39.95 46.51 59.18 77.50 86.12 96.17 102.42 119.07 120.53 136.68
-137.39 152.55 155.49 mV. The reach passes the 150 mV row (not the 160 mV target); the step rows
-fail (max 18.3 > 12, min 0.72 < 1), see open issue 2. An earlier run with device 1 at
-0.15u/0.25u (the same bisection, tap.py dev deck) gave 166.9 mV at code 15 and a first step of 20 mV.
-
-## Open issues (first cut)
-
-1. T_loop at ss is 373 ps at 20 mV (budget 330). The kit's FO4 inverter is 90 ps at ss; the
-   StrongARM takes ~250-300 ps at 20 mV. The retime on the delayed clkb keeps d correct at ss,
-   but the DFE loop margin at ss is ~100 ps, not 170.
-2. Threshold repeatability: near the threshold the decision flips back and forth over a 5..15 mV
-   span when the input steps by 5 mV a cycle (trim scans above), and the bisection results scatter
-   by a few mV: the tap step figures (10.7..11.5 mV targets) cannot be resolved yet. The cause is
-   not found (candidates: a slow node that remembers the previous decision; metastable decisions
-   not resolved before reset at ss).
-3. Tap weights: device 1 is 0.15u/0.50u, devices 2..15 0.15u/0.25u; no per-device correction of
-   the threshold law yet (it needs open issue 2 solved first).
-4. Trim code 0 at ss_cold reaches -55..-60 mV, at the edge of the 60 mV contract.
-5. The bisection benches cost ~1 s of CPU per clock cycle (141 devices a StrongARM, PSP): the tap
-   table (334 cycles) takes ~14 minutes at ss, the timing transient ~100 s; both over the DR-10
-   budget.
+FIGURES

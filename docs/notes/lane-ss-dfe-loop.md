@@ -33,8 +33,11 @@ lane at ss. The row prbs_errors stays pending at ss with this figure until then.
 (the lead's change to the pair's ports); the selecting latch drives both outputs in one stage
 from the slicers (design note: the selecting latch's second gate), so the loop's select settles
 with the first latch output instead of a gate later; the latch holds through its slicers' reset
-whatever its select does (every branch is off in reset; a keeper holds q/qb); the retime flop
-runs on the pair's own next clk, one period after the sample. On the pair's timing bench (both
-halves wired as in the lane) T_loop at 20 mV is 315 ps at ss and at ss_cold, and the retime
-slack is hundreds of ps at every corner (the run record of the slicer timing). Not yet done here:
+whatever its select does (every branch is off in reset; a keeper holds q/qb); its select
+devices are shared by the q and qb branches (half the load on the other half's outputs); the
+retime flop runs on the pair's own next clk, one period after the sample. On the pair's timing
+bench (both halves wired as in the lane, tap 7) T_loop at 20 mV is 318 ps at ss, 314 ps at
+ss_cold, 318 ps at ss_pbcs, with the StrongARM driving the latch directly (no output buffers; the
+latch balances its own input load, FC-3); the retime slack is >= 549 ps setup and >= 132 ps hold
+at every corner (the run record of the slicer timing). Not yet done here:
 the lane run at ss and ss_cold (the lane bench is another helper's), which is the test of FC-1.

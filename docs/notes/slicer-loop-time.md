@@ -26,7 +26,9 @@ lane closes it: both halves wired as in the lane, tap code 7, each overdrive tak
 selected slicer's measured threshold, clk to the later of dmux and dmuxb (the other half needs
 both). On that bench the NAND latch's second output came a gate late: 571 ps at ss at 20 mV
 (design note: the selecting latch's second gate). The latch now drives q and qb in one stage
-each; T_loop at 20 mV is 315 ps at ss and ss_cold (tt 230 ps), inside the 330 ps of the
-architecture, Critical timing. Figures of every corner: the run record of the slicer timing
-(docs/runs/slicer-timing.md). The first-cut figures above (slicer_char.timing, one pair, dmux only,
-tap 0) are not comparable with these.
+each, with shared select devices and capacitors that balance its input load (FC-3); T_loop at
+20 mV is 318 ps at ss, 314 ps at ss_cold, 232 ps at tt, inside the 330 ps of the architecture,
+Critical timing, with the StrongARM driving the latch directly (its output buffers cost ~80 ps:
+design note "Specpair: T_loop at ss above 330 ps once the slicer outputs are buffered"). Figures
+of every corner: the run record of the slicer timing. The first-cut figures above
+(slicer_char.timing, one pair, dmux only, tap 0) are not comparable with these.

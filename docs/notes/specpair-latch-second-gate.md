@@ -38,3 +38,9 @@ NMOS instead of two of each. Same bench and StrongARM copy at ss, 20 mV: 393 ps 
 branch, 379 ps shared (kept); 3u/1.5u shared select 382 ps; slicer PMOS 3.5u with 1.5u NMOS 395 ps.
 Runs: `benches/slicer_timing.py` run_pair(parts thr, loop) on a frozen copy of the StrongARM under
 build/ (it was changing under the runs; each run's deck holds its netlist).
+
+**Then: the balancing capacitors, and the buffers out again.** The latch now carries a 1.2u PMOS
+capacitor from each slicer output to the other latch output (FC-3: the input load no longer
+depends on the decision held), so the StrongARM drives it directly. On one frozen netlist (this
+latch, the StrongARM of commit 15dac57, no buffers), T_loop at 20 mV: 318 ps at ss, 314 ps at
+ss_cold, 318 ps at ss_pbcs, 232 ps at tt; the capacitors cost ~20 ps at ss (294 ps without).

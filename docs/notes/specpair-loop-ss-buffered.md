@@ -23,5 +23,19 @@ The buffers stay: without them the latch's PMOS, drain on q, loads the core by t
 - Neither reaches 330 ps alone: the core's resolve (~190 ps at 20 mV at ss to parting) must come
   down, the StrongARM work's "lighter x nodes" (FC-1, FC-6).
 
+**Fix (second step).** The buffers were there only because the latch's input load depended on
+the decision it held (FC-3). The latch now carries a 1.2u PMOS capacitor from each slicer output
+to the other latch output, so each output's load is the same whichever decision is held (the
+StrongARM work measured -0.25 mV of memory at tt and ss with it on a copy of this latch, against
++1.74 mV without), and the StrongARM can drive the latch directly again. Without the buffers and
+with the shared select devices, T_loop at 20 mV was 294 ps at ss and 297 ps at ss_cold before the
+capacitors (StrongARM of commit 15dac57); with them, the run record of the slicer timing.
+
 **Run.** `python3 benches/slicer_timing.py ss` (run record of the slicer timing); the option
 decks under build/specpair_w1/exp (development, not kept).
+
+**Checked (FC-3 with the capacitors).** `slicer_char.repeat_test` (P slicer, trims 32, tap 0,
+threshold after forced 1s minus after forced 0s) on the frozen netlist of the run record (this
+latch with the capacitors, StrongARM of commit 15dac57 without buffers): -0.25 mV at tt and at ss
+(+0.37 mV after 1s, +0.62 mV after 0s; the counted staircase is 0.25 mV a step), inside the 1 mV
+of FC-3. Run 2026-12-20 04:33, `repeat_test(corner, frozen netlist)` from Python, tt and ss.

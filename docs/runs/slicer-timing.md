@@ -23,48 +23,84 @@ input C; a second short deck sweeps a data edge across the retime flop's clock e
 - retime slack: setup: 1000 ps - slowest clk-to-dmux (any overdrive) - setup; hold: fastest
   clk-to-dmux - hold (the retime edge is the pair's own next sampling edge).
 
-## Run of 2026-12-20 (second cut: selecting latch with one stage to each output)
+## Run of 2026-12-20, 04:16..04:33 UTC (the pair as it stands)
 
-Commands: `python3 benches/slicer_timing.py tt` and the same with ss, ff, ss_cold, ff_hot_lv,
-ss_pbcs, ff_pwcs (two at a time, one ngspice each), 03:20..03:37 UTC. Netlist (each run's deck,
-build/work/slicer_timing/CORNER/pair.sp, holds it): circuits/srlatch.spice of this change,
-circuits/specpair.spice of commit def1699, and circuits/strongarm.spice with the StrongARM work's
-two-inverter output buffers (FC-3): tt, ss, ff and ss_cold ran on its working copy of 03:18, which
-differs from commit 92a19bf only in the trim bias (XPM 0.86u, XRB l=28u); ff_hot_lv, ss_pbcs and
-ff_pwcs on commit 92a19bf. Times in ps unless named; CTLE operating point per side.
+Commands, one corner each, two at a time, on one netlist frozen for all seven:
+`SIGNOFF_NETLIST=build/st_final2/netlist.spice SIGNOFF_DIR=build/st_final2/CORNER python3
+benches/slicer_timing.py CORNER` for tt, ss, ff, ss_cold, ff_hot_lv, ss_pbcs, ff_pwcs. The
+netlist: circuits/ctle.spice, specpair.spice and srlatch.spice of this change (selecting latch
+with one stage to each output, shared select devices, the FC-3 balancing capacitors) and
+circuits/strongarm.spice of commit 15dac57 (no output buffers). It was frozen because the
+StrongARM file changed several times under the earlier runs; each run's deck (pair.sp in its
+folder) holds it. Times in ps unless named; CTLE operating point per side.
 
 | corner | T_loop 10 mV | 20 mV | 40 mV | 200 mV | fastest clk to dmux | aperture | C_in fF | setup | hold | clk to q | setup slack | hold slack | CTLE cm / R | wall s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 303 | 286 | 273 | 253 | 243 | 35.0 | 14.3 | 56 | -6 | 199 | 641 | 249 | 0.853 V / 429 | 230 |
-| ss | 420 | **394** | 371 | 335 | 326 | 42.1 | 18.3 | 80 | -6 | 283 | 500 | 332 | 0.834 V / 477 | 228 |
-| ff | 221 | 213 | 204 | 191 | 186 | 31.5 | 12.5 | 36 | -4 | 145 | 743 | 190 | 0.866 V / 385 | 220 |
-| ss_cold | 446 | **398** | 369 | 341 | 325 | 43.5 | 16.2 | 86 | -4 | 278 | 468 | 329 | 0.850 V / 471 | 202 |
-| ff_hot_lv | 269 | 260 | 251 | 234 | 226 | 32.9 | 13.8 | 44 | -4 | 180 | 687 | 230 | 0.796 V / 390 | 218 |
-| ss_pbcs | 419 | **392** | 370 | 333 | 325 | 38.6 | 18.9 | 80 | -6 | 283 | 501 | 331 | 0.847 V / 393 | 221 |
-| ff_pwcs | 221 | 213 | 206 | 191 | 187 | 35.2 | 13.6 | 36 | -4 | 145 | 743 | 191 | 0.855 V / 466 | 223 |
+| tt | 257 | 232 | 212 | 178 | 169 | 37.5 | 11.8 | 56 | -6 | 199 | 687 | 175 | 0.853 V / 429 | 205 |
+| ss | 356 | 318 | 290 | 240 | 229 | 45.7 | 13.5 | 80 | -6 | 283 | 565 | 235 | 0.834 V / 477 | 190 |
+| ff | 185 | 170 | 158 | 137 | 128 | 31.2 | 13.2 | 36 | -4 | 145 | 779 | 132 | 0.866 V / 385 | 207 |
+| ss_cold | 365 | 314 | 282 | 240 | 226 | 44.2 | 13.6 | 86 | -4 | 278 | 549 | 230 | 0.850 V / 471 | 201 |
+| ff_hot_lv | 231 | 213 | 197 | 166 | 156 | 33.6 | 11.3 | 44 | -4 | 180 | 725 | 160 | 0.796 V / 390 | 195 |
+| ss_pbcs | 355 | 318 | 288 | 238 | 228 | 42.7 | 13.7 | 80 | -6 | 283 | 565 | 234 | 0.847 V / 393 | 198 |
+| ff_pwcs | 187 | 171 | 159 | 139 | 130 | 31.6 | 13.1 | 36 | -4 | 145 | 777 | 134 | 0.855 V / 466 | 214 |
 
-No wrong decision at any overdrive or corner. Thresholds at tap 7 (even P / M): tt +117 / -116 mV,
-ss +93 / -93, ff +140 / -138, ss_cold +101 / -100, ff_hot_lv +114 / -113, ss_pbcs +89 / -89,
-ff_pwcs +145 / -144 mV.
+No wrong decision at any overdrive or corner. Even-half thresholds at tap 7 (P / M): tt +85 / -84,
+ss +69 / -68, ff +100 / -99, ss_cold +75 / -75, ff_hot_lv +79 / -78, ss_pbcs +67 / -66, ff_pwcs
++102 / -102 mV.
 
-**Holds:** retime slack >= 30 ps at every corner (setup slack >= 468 ps, hold slack >= 190 ps);
-no loop error at 10 mV anywhere. **Not met:** T_loop <= 330 ps at 20 mV at ss (394), ss_cold
-(398) and ss_pbcs (392).
+**Holds:** T_loop <= 330 ps at 20 mV at every corner (318 ps at ss and ss_pbcs, 314 ps at
+ss_cold: 12..16 ps of margin); retime slack >= 30 ps at every corner (setup >= 549 ps, hold
+>= 132 ps). At 10 mV the loop takes 355..365 ps at the slow corners.
+**Depends on:** the StrongARM without its output buffers (commit 15dac57). With the buffers of the
+working tree of 04:10 the loop is ~80 ps longer (the earlier run below); the balancing
+capacitors cost ~20 ps at ss (294 ps at ss and 297 ps at ss_cold without them, 04:09 runs of
+the same bench on the same StrongARM).
 
-Where the time goes at ss, 20 mV: the two latch outputs cross within 0..10 ps of each other
-(the PMOS branch 381..394 ps, the NMOS branch 380..387 ps), so the latch is balanced; the
-StrongARM's new output buffers (two inverters, FC-3) added ~80 ps to the loop (the run below).
+## Earlier runs of 2026-12-20 (for the design notes)
 
-## Earlier run of 2026-12-20, StrongARM without output buffers
+- 03:13..03:17, latch with a device per branch, StrongARM of commit def1699: T_loop at 20 mV
+  230 ps tt, 315 ps ss_cold (315 ps at ss in the latch's size comparison).
+- 03:20..03:37, the same latch, StrongARM with two-inverter output buffers (FC-3): T_loop at
+  20 mV tt 286, ss 394, ff 213, ss_cold 398, ff_hot_lv 260, ss_pbcs 392, ff_pwcs 213 ps; retime
+  slack >= 468 / 190 ps. (tt, ss, ff, ss_cold on the StrongARM working copy of 03:18, the rest on
+  commit 92a19bf, which differ only in the trim bias.)
+- 04:09, shared select devices, no balancing capacitors, StrongARM of commit 15dac57: 294 ps at
+  ss, 297 ps at ss_cold.
 
-The same bench and latch at 03:13..03:17 UTC, circuits/strongarm.spice of commit def1699:
-T_loop at 20 mV 230 ps at tt (10 / 40 / 200 mV: 248 / 213 / 188), 315 ps at ss_cold (10 / 40 /
-200 mV: 366 / 281 / 245), and at ss 315 ps (a run of the loop part alone, the latch's size
-comparison of the design note on its second gate). Retime slack at ss_cold 548 / 240 ps. With that
-slicer the loop met 330 ps at ss and ss_cold; the NAND latch before it gave 571 ps at ss (the
-design note). The slicer's FC-3 buffers are the reason the figures above are ~80 ps higher.
+## Slicer offset bench, 12 mismatch samples at tt (2026-12-20)
+
+Command: `signoff sim signoff/lane.toml slicer_offset --corner tt --samples 12 -j 2 --out
+build/signoff/so_tt12`, 04:00..04:10 UTC (benches/slicer_offset.py: per sample one CTLE operating
+point and one transient of 113 clk cycles: each slicer's thresholds at codes 32, 63 and 0, the
+logic's search with the other slicer parked, the threshold at the final code). Netlist: signoff's,
+with circuits/srlatch.spice of 03:51 (shared select devices, before the balancing capacitors) and
+circuits/strongarm.spice as the StrongARM work left it at 03:55, without output buffers (each
+sample's deck, offset.sp, holds it). Thresholds are read
+on the bisection's grid: 0.25 mV steps at codes 32 and final, 0.5 mV at 63 and 0.
+
+| sample | code-32 threshold P / M mV | codes P / M | left after trim P / M mV | trim range mV | wall s |
+|---|---|---|---|---|---|
+| 1 | +0.25 / -18.59 | 31 / 40 | -2.73 / -1.24 | 60.7 | 94 |
+| 2 | +1.24 / -4.21 | 32 / 34 | -0.25 / -0.25 | 63.5 | 99 |
+| 3 | -8.18 / -5.20 | 36 / 33 | +2.23 / **-4.71** | 63.5 | 99 |
+| 4 | +18.09 / +2.73 | 23 / 31 | +0.25 / +1.24 | 63.5 | 98 |
+| 5 | +1.24 / +1.24 | 32 / 32 | -1.24 / -0.25 | *59.8* | 103 |
+| 6 | +5.20 / +2.23 | 27 / 32 | -2.73 / -0.25 | 62.7 | 93 |
+| 7 | +4.71 / +8.67 | 30 / 28 | +2.23 / -2.73 | *59.3* | 104 |
+| 8 | +2.73 / +4.71 | 31 / 28 | +0.25 / -2.73 | 60.3 | 101 |
+| 9 | -1.24 / -5.20 | 32 / 33 | -1.24 / -2.73 | 61.5 | 105 |
+| 10 | -10.66 / +16.11 | 37 / 24 | -2.23 / -2.73 | *56.8* | 105 |
+| 11 | +2.23 / -2.73 | 32 / 32 | -0.25 / -2.73 | 63.5 | 98 |
+| 12 | -5.20 / +2.23 | 35 / 28 | +1.24 / -2.73 | 63.5 | 97 |
+
+Rows (signoff's table): offset_after_trim 0.25..4.71 mV, met (row <= 12); trim_range
+56.8..63.5 mV, met (row >= 40); offset_spread mean +- 3 sigma 32.1 mV, met (row +-40). Design
+targets: offset after trim <= 4 mV missed in sample 3 (M: -5.20 mV at code 32, -4.71 at 33, and
+the search found code 34 above zero: a trim step of more than 4.7 mV at 33 -> 34, the trim's DNL,
+FC-2); trim range >= 60 mV missed in samples 5, 7 and 10 (56.8 mV the least). No search failed.
+Each sample took 93..105 s (two at once on a shared machine), over the 60 CPU s aimed at.
 
 ## Not run
 
-The lane at ss and ss_cold with this pair (the lane bench is another helper's); the bench at a
-tap code other than 7.
+The lane at ss and ss_cold with this pair (the lane bench is another helper's; FC-1's own test);
+the timing bench at tap codes other than 7.
