@@ -65,7 +65,7 @@ dr5:
 cold:
 	$(PYTHON) benches/lane.py --corner ss_cold --bits $(BITS)
 	SIGNOFF_CORNER=ss_cold $(PYTHON) benches/slicer_tap.py
-	$(PYTHON) -c "import sys; sys.path.insert(0, 'benches'); import slicer_char, common; print(slicer_char.timing(common.corner('ss_cold')))"
+	$(PYTHON) benches/slicer_timing.py ss_cold
 
 # DR-9: the tap table at ss with +-40 mV of pair offset trimmed out (reach and largest step)
 dr9:

@@ -480,6 +480,10 @@ TRIM_STEPS = (64, 32, 16, 8, 4, 2, 1, 0.5, 0.25)  # mV: each code located afresh
                                             # the last step 0.25 mV leaves the located point within the
                                             # counted levels (+-0.375 mV: a last step of 0.5 did not)
 TRIM_LSB_GUESS = 2.0                        # mV: the design LSB, for the searches' starting points only
+TRIM_COUNT = [0.25 * (j - 3.5) for j in range(8)]
+                                            # mV: 8 counted levels, 0.25 mV apart (the spacing run_segments
+                                            # takes), +-0.875 mV about the located point: after the search's
+                                            # large steps a decision 0.4 mV outside +-0.375 mV was seen at tt
 TRIM_SETTLE = 3                             # cycles at each new code before its search (a jump from code 16
                                             # to 32 at the search's start misled its first decision at ss)
 
@@ -490,6 +494,8 @@ def trim_weights(c, cells, folder, vcm, rsrc):
     threshold(code) = thr0 + sum of the set bits' w is the contract's form, so the single-bit codes
     give it directly; the 64-code scan with its DNL is the slicer bench's (FC-2)."""
     import slicer_char
+    if slicer_char.STEP != 0.25:
+        raise common.BenchError(f"benches/slicer_char.py counts levels {slicer_char.STEP} mV apart; TRIM_COUNT takes 0.25")
     segs = []
     for sel in (1, 0):
         for code in TRIM_CODES:
@@ -497,7 +503,7 @@ def trim_weights(c, cells, folder, vcm, rsrc):
             kw = dict(trimp=code if sel else 32, trimm=32 if sel else code, tap=0)
             # settle: the new code's current sources reach their cycle before the search (decisions not used)
             segs.append(slicer_char.segment(sel, guess=guess, steps=(), count=[0.0] * TRIM_SETTLE, **kw))
-            segs.append(slicer_char.segment(sel, guess=guess, steps=TRIM_STEPS, **kw))
+            segs.append(slicer_char.segment(sel, guess=guess, steps=TRIM_STEPS, count=TRIM_COUNT, **kw))
     thr, ragged = slicer_char.run_segments(c, segs, cells, folder, "trim_bits", vcm, rsrc, strict=False)
     thr = thr[1::2]                              # the searches; the settling segments' results are not used
     bad = [f"{'PM'[i // len(TRIM_CODES)]} code {TRIM_CODES[i % len(TRIM_CODES)]}" for i, x in enumerate(thr)

@@ -50,11 +50,19 @@ ss +69 / -68, ff +100 / -99, ss_cold +75 / -75, ff_hot_lv +79 / -78, ss_pbcs +67
 
 **Holds:** T_loop <= 330 ps at 20 mV at every corner (318 ps at ss and ss_pbcs, 314 ps at
 ss_cold: 12..16 ps of margin); retime slack >= 30 ps at every corner (setup >= 549 ps, hold
->= 132 ps). At 10 mV the loop takes 355..365 ps at the slow corners.
+>= 132 ps). At 10 mV the loop takes 355..365 ps at the slow corners. On the same frozen
+netlist the slicer's memory (slicer_char.repeat_test: threshold after forced 1s minus after
+forced 0s, P slicer, trims 32, tap 0) is -0.25 mV at tt and at ss (FC-3: <= 1 mV), 04:33 UTC.
 **Depends on:** the StrongARM without its output buffers (commit 15dac57). With the buffers of the
 working tree of 04:10 the loop is ~80 ps longer (the earlier run below); the balancing
 capacitors cost ~20 ps at ss (294 ps at ss and 297 ps at ss_cold without them, 04:09 runs of
 the same bench on the same StrongARM).
+
+**Commit ae4728d (04:39) as committed:** this latch with the StrongARM's output buffers back in:
+`SIGNOFF_NETLIST=build/st_head/netlist.spice SIGNOFF_DIR=build/st_head/ss python3
+benches/slicer_timing.py ss` (the netlist: ctle, specpair, srlatch and strongarm of ae4728d),
+04:47 UTC: T_loop 426 / 398 / 377 / 335 ps at 10 / 20 / 40 / 200 mV at ss, retime slack 494 /
+331 ps. FC-1 is met only with the buffers out (the table above).
 
 ## Earlier runs of 2026-12-20 (for the design notes)
 
@@ -99,6 +107,35 @@ targets: offset after trim <= 4 mV missed in sample 3 (M: -5.20 mV at code 32, -
 the search found code 34 above zero: a trim step of more than 4.7 mV at 33 -> 34, the trim's DNL,
 FC-2); trim range >= 60 mV missed in samples 5, 7 and 10 (56.8 mV the least). No search failed.
 Each sample took 93..105 s (two at once on a shared machine), over the 60 CPU s aimed at.
+
+## Slicer offset bench, second run of 12 samples at tt (2026-12-20, 04:35..04:45 UTC)
+
+Command: `signoff sim signoff/lane.toml slicer_offset --corner tt --samples 12 -j 2 --out
+build/signoff/so_tt12b`. Netlist: signoff's, with circuits/srlatch.spice as it stands (balancing
+capacitors) and circuits/strongarm.spice as the StrongARM work left it at 04:24 (with its
+two-inverter output buffers again, and a changed trim).
+
+| sample | code-32 threshold P / M mV | codes P / M | left after trim P / M mV | trim range mV | wall s |
+|---|---|---|---|---|---|
+| 1 | -1.74 / +17.60 | 32 / 24 | -1.74 / -1.74 | *52.8* | 126 |
+| 2 | -0.74 / +8.67 | 32 / 28 | -0.74 / -1.24 | 60.7 | 116 |
+| 3 | -6.69 / +10.16 | 35 / 27 | -0.74 / -1.24 | *56.8* | 124 |
+| 4 | +18.59 / -1.24 | 22 / 32 | -0.74 / -1.24 | *59.3* | 122 |
+| 5 | -2.23 / +6.69 | 33 / 30 | -0.74 / -0.25 | *57.3* | 104 |
+| 6 | +7.19 / +1.24 | 27 / 31 | -1.74 / -0.74 | *59.8* | 101 |
+| 7 | +6.20 / -4.71 | 30 / 34 | -0.74 / -0.74 | *55.8* | 97 |
+| 8 | +5.20 / -2.23 | 30 / 32 | -0.25 / -2.23 | *56.8* | 104 |
+| 9 | +0.25 / +0.25 | 31 / 32 | -2.73 / -0.25 | 60.7 | 122 |
+| 10 | -12.14 / +7.19 | 38 / 28 | -1.24 / -1.24 | *58.3* | 124 |
+| 11 | -0.25 / +4.71 | 32 / 30 | -0.25 / -0.74 | *53.3* | 129 |
+| 12 | -4.21 / -11.65 | 34 / 37 | -0.74 / -0.74 | 60.3 | 128 |
+
+Rows: offset_after_trim 0.74..2.73 mV, met (and the 4 mV design target in every sample);
+trim_range 52.8..60.7 mV, met (row >= 40), the 60 mV design target missed in 9 of 12 (the
+StrongARM's trim of that time); offset_spread mean +- 3 sigma 33.5 mV, met (row +-40). Every
+threshold left after the search is at or below zero: the logic keeps the highest code whose
+trial gave ones, so the residual lies between minus one step and zero, not within half a step.
+97..129 s a sample, two at once.
 
 ## Not run
 
