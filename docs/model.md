@@ -189,6 +189,12 @@ Run on 2026-12-20 (Verilator 5.046, the binaries of `make build`):
 - Bit order: a stand-in bench (build/ only) compared 380 bits captured as rx_core captures them
   with the PRBS7 sent: 0 errors at one lag. With rx_core (lane_tb, nominal file): run after 651
   word clocks, trims 32/31/32/31, tap 6, window 1..12, 0 errors in 4,096 bits of run.
+- The first complete parameter file from the characterisation (ss, written 05:02 by the lane
+  bench's run, copied to build/model_dev): `lane_tb +params=FILE`, 6.6 s: h1 65.1 mV, eye centre
+  6611 ps, eye 259.3 mV and 0.940 UI, model_fe_pulse_error_pct 2.66; run after 651 word clocks,
+  trims 31/31/31/31, tap 7, window 0..15 (the whole range error-free), 0 errors in 4,096 bits;
+  ber14_log10 -804.6 (tap 7), ber18_log10 -6.04 (tap 6), noise 0.795 mV rms; loop: slowest
+  decision 449.8 ps, t_loop_eye_ps 324.1 (the architecture's 330 ps).
 - Sampling phase: +phase_ps=150 leaves a 12 mV eye and training finds no window; -200 and +230
   close the eye (lane_tb, nominal file).
 - A missing key, a missing +params and a file that cannot be opened each stop the model with a

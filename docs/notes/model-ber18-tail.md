@@ -5,7 +5,8 @@ nominal file, the slicer characterisation not yet written), the model trained on
 (+channel=18: run after 651 word clocks, tap 6, window 1..11, 0 errors in 4,096 bits of run) and
 its PRBS7 conditional eye is open, 130.7 mV and 0.728 UI. Yet the statistical estimate gives
 ber18_log10 = -5.33 (-5.86 with the 14 dB training's tap 7), far from the stretch row's -12. The
-14 dB channel gives -494 at the same settings.
+14 dB channel gives -494 at the same settings. The first complete characterisation (ss) gives the same picture:
+ber18_log10 = -6.04 (tap 6) against ber14_log10 = -804.6, noise 0.795 mV rms.
 
 **Cause.** Not noise (1.12 mV rms) nor jitter: the cursors at sp-sn at the 18 dB eye centre are
 h0 174.2 mV, h1 73.8 mV (cancelled by the tap), and the rest sum to 198.9 mV (rms 53.5 mV):
