@@ -484,6 +484,7 @@ TRIM_COUNT = [0.25 * (j - 3.5) for j in range(8)]
                                             # mV: 8 counted levels, 0.25 mV apart (the spacing run_segments
                                             # takes), +-0.875 mV about the located point: after the search's
                                             # large steps a decision 0.4 mV outside +-0.375 mV was seen at tt
+TAP_TRIM_WINDOW = 8.0                       # mV: see tap_table_trim
 TRIM_SETTLE = 3                             # cycles at each new code before its search (a jump from code 16
                                             # to 32 at the search's start misled its first decision at ss)
 
@@ -517,6 +518,18 @@ def trim_weights(c, cells, folder, vcm, rsrc):
     return out, sum(1 for r in ragged if r[0] % 2 == 1)
 
 
+def tap_table_trim(thr0, w):
+    """The trim code at which a slicer's tap table is taken: 32, as the contract says, when the threshold
+    there lies within TAP_TRIM_WINDOW of zero (the tap search's reach from 0 at tap code 0); otherwise
+    the code whose threshold (thr0 + weights of its bits) lies nearest zero, so that a slicer with a
+    dead trim bit still gets its tap table measured."""
+    def thr(code):
+        return thr0 + sum(x for b, x in enumerate(w) if (code >> b) & 1)
+    if abs(thr(32)) <= TAP_TRIM_WINDOW:
+        return 32
+    return min(range(64), key=lambda code: abs(thr(code)))
+
+
 def slicer_tables(c, cells, folder, params, vcm, rsrc):
     """The slicer keys: trim weights (trim_weights above), the tap table, kickback and noise from
     benches/slicer_char.py tap_table, kickback and noise_sigma at this corner, the pair driven at the
@@ -540,8 +553,10 @@ def slicer_tables(c, cells, folder, params, vcm, rsrc):
         params.put(f"slicer_{side}_trim_w", [x * 1e-3 for x in w], f"the same run: threshold at code 2^b less thr0")
         say(f"[char {c['name']}]   trim {side}: thr0 {thr0:.2f} mV, weights "
             + " ".join(f"{x:.2f}" for x in w) + f" mV, reach at code 63 {thr0 + sum(w):.2f} mV")
-    h1, vp, vm = slicer_char.tap_table(c, cells, f, vcm, rsrc)
-    src = f"benches/slicer_char.py tap_table {where}: tap codes 0..15, both trims at 32"
+    tap_trim = {side: tap_table_trim(*trims[side]) for side in "PM"}
+    h1, vp, vm = slicer_char.tap_table(c, cells, f, vcm, rsrc, trimp=tap_trim["P"], trimm=tap_trim["M"])
+    src = (f"benches/slicer_char.py tap_table {where}: tap codes 0..15, trims P {tap_trim['P']}, "
+           f"M {tap_trim['M']}")
     params.put("slicer_P_tap", [(x - vp[0]) * 1e-3 for x in vp], src + ": P threshold less its value at code 0")
     params.put("slicer_M_tap", [(x - vm[0]) * 1e-3 for x in vm], src + ": M threshold less its value at code 0")
     kick = slicer_char.kickback(c, cells, f, vcm, rsrc)

@@ -6,7 +6,7 @@ drives it (DR-7): sp/sn at the CTLE's output common mode, each side through the 
 resistance, with the lane's wire load on sp/sn and on dmux/dmuxb; 1 GHz complementary clocks with
 40 ps edges. selq/selqb are held by the bench: selq = 1 shows the P slicer on dmux, 0 the M slicer.
 
-A threshold is taken as calibration uses the slicer (the first-cut review, FC-3): the 50 % point
+A threshold is taken as calibration uses the slicer (the design review, FC-3): the 50 % point
 of decisions counted at fixed input levels. Each segment of a run (one slicer, one set of codes,
 the codes stepped by PWL while the slicer resets) has two parts:
   - locate: a short bisection by a bench integrator (after each decision the input moves by -+d,
@@ -18,9 +18,9 @@ that does not repeat), and one that is all 0 or all 1 is an error (no 50 % point
 Stand-in sources (E, B, V) live in this bench only.
 
 Functions other benches call (mV, ps):
-  trim_table, trim_reach, tap_table, repeat_test, noise_sigma, kickback, characterise (the model's
-  keys, SI),
-  operating_point, timing, aperture_ps.
+  trim_table (64 codes, DNL), trim_bits (the model's weights), trim_reach (codes 0, 32, 63),
+  tap_table, repeat_test, noise_sigma, kickback, characterise (the model's keys, SI),
+  operating_point, timing (the aperture), aperture_ps.
 CLI: python3 benches/slicer_char.py [--trim] [--reach] [--tap] [--repeat] [--noise] [--kick]
 [corner ...] (default: trim, tap, repeat, noise and kick at tt; --reach is the short trim check).
 """
@@ -44,8 +44,7 @@ WARMUP = 6               # cycles before the first segment: vb and the footers r
 STEP = 0.25              # mV: spacing of the counted staircase
 COUNT = (-0.375, -0.125, 0.125, 0.375)   # mV: the counted levels about the located point
 COUNT6 = tuple(STEP * (j - 2.5) for j in range(6))   # +-0.625 mV: trim scans
-COUNT8 = tuple(STEP * (j - 3.5) for j in range(8))   # +-0.875 mV: the tap table (a decision that
-                                                      # remembers ~1.7 mV still gives its 50 % point)
+COUNT8 = tuple(STEP * (j - 3.5) for j in range(8))   # +-0.875 mV: the tap table, trim_reach
 # After the clk rise of a decision: level changes (jumps, staircase, forced levels) in [JMP0, JMP1]
 # (the slicer is in reset), bisection steps in [UPD0, UPD1] (dmux is final whatever the resolve
 # time: an undecided StrongARM is reset at +0.5 ns); dmux is read at READ. 70 ps are left for the
@@ -315,10 +314,14 @@ def trim_table(c, netlist=None, folder=None, vcm=None, rsrc=None, slicers="PM"):
 
 
 def trim_reach(c, netlist=None, folder=None, vcm=None, rsrc=None, sel=1):
-    """Quick trim figures of one slicer (a short run: codes 0, 32, 63 only): {"thr0", "thr32",
-    "thr63", "reach_lo", "reach_hi", "lsb_end"} in mV (lsb_end = (thr63 - thr0) / 63). No DNL."""
+    """Quick trim figures of one slicer (a short run: codes 0, 32, 63 only, each decision after a
+    forced 0): {"thr0", "thr32", "thr63", "reach_lo", "reach_hi", "lsb_end"} in mV (lsb_end =
+    (thr63 - thr0) / 63). No DNL."""
+    # each decision follows a forced 0 (one cycle 100 mV below the located point): at ss_cold a
+    # decision within ~0.5 mV of the threshold is not resolved in the evaluation and repeats the
+    # last one, which a staircase climbing from below otherwise reads as a higher threshold
     segs = [segment(sel, trimp=k if sel else 32, trimm=32 if sel else k, guess=LSB_GUESS * (k - 32),
-                    steps=(16, 8, 4, 2, 1, 0.5, 0.25), count=COUNT6) for k in (0, 32, 63)]
+                    steps=(16, 8, 4, 2, 1, 0.5, 0.25), count=COUNT8, force=-100.0) for k in (0, 32, 63)]
     thr, _ = run_segments(c, segs, netlist, folder, "reach", vcm, rsrc)
     return {"thr0": thr[0], "thr32": thr[1], "thr63": thr[2], "reach_lo": thr[1] - thr[0],
             "reach_hi": thr[2] - thr[1], "lsb_end": (thr[2] - thr[0]) / 63}
@@ -358,7 +361,9 @@ def tap_segments(trimp=32, trimm=32, center=0.0):
             if k == 0:
                 segs.append(segment(sel, trimp, trimm, 0, guess=center, steps=(8, 4, 2, 1, 0.5, 0.25), count=COUNT8))
             else:
-                segs.append(segment(sel, trimp, trimm, k, jump=sign * TAP_GUESS, steps=(4, 2, 1, 0.5, 0.25),
+                # reach +-15.75 mV about the expected step, so a step of twice its size (a unit at
+                # twice its width) still gives its figure instead of an error
+                segs.append(segment(sel, trimp, trimm, k, jump=sign * TAP_GUESS, steps=(8, 4, 2, 1, 0.5, 0.25),
                                     count=COUNT8))
     return segs
 

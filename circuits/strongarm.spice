@@ -35,49 +35,34 @@ XMIN x2 inn tail vss sg13_lv_nmos w=6u l=0.13u ng=4
 * alike and only their common swing remains at the inputs
 XKD1 x2 inp x2 vss sg13_lv_nmos w=3u l=0.13u ng=2
 XKD2 x1 inn x1 vss sg13_lv_nmos w=3u l=0.13u ng=2
-* cross-coupled NMOS (sources on x) and PMOS: 2u/1.5u; core outputs cp/cn
-XMNP cn cp x1 vss sg13_lv_nmos w=2u l=0.13u ng=2
-XMNN cp cn x2 vss sg13_lv_nmos w=2u l=0.13u ng=2
-XMPP cn cp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
-XMPN cp cn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
-* reset: core outputs (0.8u) and x nodes (2u) back to vdd within the 500 ps of reset at ss: with
+* cross-coupled NMOS (sources on x) and PMOS: 2u/1.5u. The outputs drive the selecting latch
+* directly; the latch balances its input load against the decision it holds (FC-3). Two inverters
+* a side between them did the same here (0.00 mV of memory) but cost ~80 ps of DFE loop at ss
+* (394 ps at 20 mV in the pair's timing run against 315 without; the design note on the memory)
+XMNP outn outp x1 vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMNN outp outn x2 vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMPP outn outp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
+XMPN outp outn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
+* reset: outputs (0.8u) and x nodes (2u) back to vdd within the 500 ps of reset at ss: with
 * 0.8u on the x nodes, heavier now (trim units, tap devices, dummies), they were still ~70 mV short
 * at ss and the shortfall depended on the last decision (1.24 mV of memory at tap code 8, FC-3)
-XMR1 cn clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-XMR2 cp clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMR1 outn clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMR2 outp clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMR3 x1 clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMR4 x2 clk vdd vdd sg13_lv_pmos w=2u l=0.13u
-* equalisers in reset: the x nodes and the core outputs end each reset equal whatever the last decision
+* equalisers in reset: the x nodes and the outputs end each reset equal whatever the last decision
 * was (FC-3: without them x1 - x2 at the next sample differed by 2.6 mV between a decision after
 * a 1 and after a 0, the loser's x node still short of vdd; the threshold moved by > 0.75 mV)
 XME1 x1 clk x2 vdd sg13_lv_pmos w=1.5u l=0.13u
-XME2 cp clk cn vdd sg13_lv_pmos w=0.5u l=0.13u
-*
-* output buffers: two inverters a side, so the core's outputs see one small gate whose output is
-* low at the start of every decision, and never the selecting latch, whose input load depends on
-* the decision it holds (FC-3: on the latch's pull-up PMOS, drain on q, the threshold moved by
-* +1.74 mV at tt and ss between a decision after a 1 and after a 0, and the tap steps at ss
-* scattered 9.4..12.6 mV). First inverter skewed low (1.0u/0.3u): both core outputs sag together
-* before they part, which must not reach the latch; second inverter 1.2u/0.6u drives the latch's
-* ~5 fF. Polarity kept: outputs high in reset, one falls. Cost: ~80 ps of DFE loop at ss (the
-* pair's timing run: 394 ps at 20 mV, 315 ps without); a latch whose input load does not depend
-* on its state would let them go (the design note on the slicer's memory).
-XB1PP bp cp vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-XB1PN bp cp vss vss sg13_lv_nmos w=0.3u l=0.13u
-XB1NP bn cn vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-XB1NN bn cn vss vss sg13_lv_nmos w=0.3u l=0.13u
-XB2PP outp bp vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XB2PN outp bp vss vss sg13_lv_nmos w=0.6u l=0.13u
-XB2NP outn bn vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XB2NN outn bn vss vss sg13_lv_nmos w=0.6u l=0.13u
+XME2 outp clk outn vdd sg13_lv_pmos w=0.5u l=0.13u
 *
 * --- offset trim ---
-* unit bias, made to track the input pair (the LSB is a unit current over the pair's gm): two
-* replicas of the input device (0.15u/0.13u, gates on inp and on inn, so the data's first-order
-* swing cancels) draw ~2 x 25 uA at the input common mode into a PMOS diode; a half-size PMOS
-* mirrors it into the units' diode (6 units, ~4 uA a unit). A unit current from rhigh made the
-* LSB 16 % larger at ss than at tt (the design note on the trim). The 4u x 4u MOS capacitor
-* holds vb against the units' kicks and filters what the data leaves on the replicas.
+* unit bias, made to track the input pair (the LSB is a unit current over the pair's gm): a long
+* replica of the input device (0.15u/0.6u, gate on vdd) into a PMOS diode, mirrored 1.2u:0.73u
+* into the units' diode (6 units), plus rhigh (0.5u x 33u, about a quarter of the LSB at tt) into
+* the same diode. rhigh alone made the LSB 16 % larger at ss than at tt, a replica at the input
+* common mode 20 % smaller at ss_cold; the sum spans 0.87..1.08 of tt over the corners (the design
+* note on the trim). The 4u x 4u MOS capacitor holds vb against the units' kicks.
 XRR1 pr vdd vss vss sg13_lv_nmos w=0.15u l=0.6u
 XPD pr pr vdd vdd sg13_lv_pmos w=1.2u l=0.3u
 XPM vb pr vdd vdd sg13_lv_pmos w=0.73u l=0.3u

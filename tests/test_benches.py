@@ -253,3 +253,10 @@ def test_slicer_keys_missing_when_the_pair_bench_is_absent(tmp_path, monkeypatch
     p = characterise.Params()
     assert characterise.slicer_timing(common.corner("tt"), "", tmp_path, p, 0.85, 430.0) == {}
     assert set(characterise.TIMING_KEYS) <= set(p.missing)
+
+
+def test_tap_table_trim_is_32_unless_a_dead_bit_moves_the_slicer():
+    healthy = (-62.0, [2.0, 4.0, 8.0, 16.0, 32.0, 62.5])
+    assert characterise.tap_table_trim(*healthy) == 32
+    dead_msb = (-65.7, [2.25, 4.25, 8.5, 16.75, 33.5, 0.3])
+    assert characterise.tap_table_trim(*dead_msb) == 63

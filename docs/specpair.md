@@ -22,9 +22,10 @@ benches/slicer_timing.py and benches/slicer_offset.py (the pair's timing and mis
   nodes; PMOS equalisers in reset between x1 and x2 (1.5u) and between the core outputs (0.5u).
 - Kickback neutralisation (FC-5): each input also sees the other side's x node through a 3u dummy
   (source and drain on that node), so only the x nodes' common swing reaches the inputs.
-- Output buffers (FC-3): two inverters a side (1.0u/0.3u skewed low, then 1.2u/0.6u), so the core
-  never sees the latch, whose input load depends on the decision it holds. They cost ~80 ps of
-  DFE loop at ss (see Open issues).
+- Outputs: straight to the selecting latch, which balances its input load against the decision
+  it holds (FC-3, its file). Two inverters a side between the core and the latch, which this work
+  had first, are gone: they cost ~80 ps of DFE loop at ss (see Timing); the tables below marked
+  "buffered" were taken with them.
 - Offset trim (FC-2): 64 mirror units (0.15u/0.3u, gate on vb) with drains straight on x1/x2,
   switched at the source, one 0.15u switch per unit: bit b is 2^b units on x2 (switches on the
   bit) and 2^b on x1 (switches on its complement), one more unit always on x1; 64 units conduct at
@@ -33,8 +34,8 @@ benches/slicer_timing.py and benches/slicer_offset.py (the pair's timing and mis
   (0.5u x 33u) into a diode of 6 units (the design note on the trim).
 - Tap (FC-4): 15 thermometer devices a side on their own clocked footer, 0.15u wide, lengths
   shaped against the threshold law (0.45u for device 1 down to 0.24u for device 15).
-- Devices: 101 a StrongARM (89 in its body, 12 in the trim bits' inverters), 254 in the pair with
-  the latch (28) and the retime flop (24). Every device of the trim is one instance with m = 2^b.
+- Devices: 93 a StrongARM (81 in its body, 12 in the trim bits' inverters), 238 in the pair with
+  the latch (28) and the retime flop (24). Each bit group of the trim is one instance with m = 2^b.
 
 ## How the thresholds are measured (FC-3)
 
@@ -50,4 +51,126 @@ The pair is driven at the CTLE's output common mode through its output resistanc
 385 ohm, ss_cold 0.849 V / 471 ohm per side), with 20 fF of wire on sp and sn and 10 fF on dmux,
 dmuxb and d; clocks 1 GHz, 40 ps edges.
 
-FIGURES
+## Offset trim (FC-2)
+
+This circuit, the short run (`python3 benches/slicer_char.py --reach CORNER`: codes 0, 32, 63,
+each decision after a forced 0), 2026-12-20 05:11..05:14 UTC:
+
+| corner | code 0 | code 32 | code 63 | reach lo / hi | LSB (end to end) |
+|---|---|---|---|---|---|
+| tt | -66.24 | +0.50 | +63.50 | 66.7 / 63.0 | 2.059 |
+| ss | -62.26 | +0.75 | +60.01 | 63.0 / **59.3** | 1.941 |
+
+Buffered (the circuit with the two output inverters; the trim and core otherwise as now). All 64 codes of the P slicer in one transient per corner (`trim_table`; the other slicer at 32,
+tap 0). LSB = (thr(63) - thr(0)) / 63; DNL = largest |step / LSB - 1|; reach from code 32;
+w0..w5 = least-squares per-bit weights. Runs of 2026-12-20 (UTC): the bench function
+`trim_table(corner, slicers="P")` called from a development wrapper (not kept; the CLI
+`python3 benches/slicer_char.py --trim CORNER` runs the same function for both slicers). The tt
+scan ran at 03:44 with 4 counted levels and no settling cycles after a code change, on a circuit
+that differs from this one only in tap device 3 (0.41u, off at tap code 0); ss at 04:10 and ff
+at 04:30 ran with 6 levels and two settling cycles, on this circuit.
+
+| corner | LSB mV | DNL LSB | monotonic | code 0 | code 32 | code 63 | reach lo / hi | w0..w5 mV | ragged | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.034 | 0.27 | yes | -65.74 | +0.44 | +62.42 | 66.2 / 62.0 | 2.08 4.13 8.17 16.32 32.56 64.86 | 0 | 405 |
+| ss | 1.916 | 0.23 | yes | -61.76 | +0.44 | +58.93 | 62.2 / **58.5** | 1.94 3.85 7.72 15.39 30.63 61.03 | 0 | 491 |
+| ff | **2.200** | 0.24 | yes | -71.22 | +0.44 | +67.39 | 71.7 / 66.9 | 2.22 4.50 8.86 17.66 35.25 70.32 | 11 of 64 | 634 |
+| ss_cold | 1.810 (end to end) | - | - | -57.78 | +0.75 | +56.28 | **58.5 / 55.5** | - | scan stopped | 62 (short run) |
+
+Buffered, ss_cold: the full scan stopped at code 12 (a staircase all 0; the design note on the scans at
+ss_cold and ff); the row gives the short run (`python3 benches/slicer_char.py --reach ss_cold`,
+04:57 UTC: codes 0, 32, 63 only, each decision after a forced 0, no DNL). Crossed corners, the
+same short run, buffered (04:59..05:05 UTC):
+
+| corner | code 0 | code 32 | code 63 | reach lo / hi | LSB (end to end) |
+|---|---|---|---|---|---|
+| ff_hot_lv | -72.46 | +0.50 | +67.48 | 73.0 / 67.0 | 2.221 |
+| ss_pbcs | -68.23 | +0.75 | +64.99 | 69.0 / 64.2 | 2.115 |
+| ff_pwcs | -70.22 | +0.25 | +66.23 | 70.5 / 66.0 | 2.166 |
+
+**Holds (buffered scans):** binary weights (each bit 1.98..2.02x the one below), monotonic, DNL
+<= 0.27 LSB at tt, ss and ff. **Not met:** LSB <= 2 mV together with >= +-60 mV: this circuit's
+LSB is 2.06 mV at tt (2.20 at ff, buffered), and the reach is 59.3 mV at ss (code 63) and 55.5 at
+ss_cold (buffered). The full scans were not repeated on this circuit. The unit current tracks the
+pair's gm to 0.87..1.08 of tt across the corners; the window asks 0.97..1.0 (the design note on the
+trim). The M slicer's full scan was not run on this circuit (the same subcircuit; trim_bits gives
+its weights for the model).
+
+## Tap (FC-4, DR-9, the specification's tap rows)
+
+`signoff sim signoff/lane.toml slicer_tap --corner ss`, 2026-12-20 05:20..05:27 UTC, this circuit
+and bench (391 s, 454 cycles; CTLE 0.834 V / 477 ohm): tap_max_mv 164.48, tap_step_max_mv
+11.361, tap_step_min_mv 10.614, tap_zero_abs_mv 0.001, tap_offset_max_mv 0.748: rows tap_reach,
+tap_step, tap_monotonic and tap_zero met on the schematic. (05:10 with the tap searches' reach
+of +-7.75 mV: 164.40, 11.361, 10.614, 0.001, 0.785; buffered, 04:10: 164.81, 11.485, 10.614,
+0.001, 0.498.)
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| h1 mV | 0.00 | 11.36 | 22.35 | 33.34 | 44.07 | 54.86 | 65.47 | 76.46 | 87.20 | 98.31 | 109.17 | 120.28 | 131.40 | 142.26 | 153.62 | 164.48 |
+
+Circuit fault 1 (tests/cases/faults/tap_unit_double.patch applied to a copy in /tmp, the same
+signoff command at ss, 05:20..05:27 UTC): h1 = 0.00 11.36 22.22 33.34 43.95 54.81 65.50 76.36
+91.46 102.19 112.93 123.80 134.66 145.40 156.51 167.12 mV, tap_step_max_mv 15.093: row tap_step
+missed, exit 1 (caught). (At 05:14 the bench's tap searches reached only +-7.75 mV about the
+expected step and the faulty step ended the run with an error, exit 1 with no figure; the
+searches now reach +-15.75 mV.)
+
+DR-9 (`make dr9`, docs/runs/dr9.md, buffered): with +40 / -40 mV of pair offset trimmed out
+(trims 53 / 11) h1(15) = 165.7 / 165.8 mV, steps 10.74..11.61 mV; not rerun on this circuit.
+The buffered fault run (04:17..04:24 UTC) gave tap_step_max_mv 15.095 (caught).
+
+## Decisions that repeat (FC-3)
+
+`python3 benches/slicer_char.py --repeat CORNER` (threshold after a forced 1 minus after a forced
+0, P slicer, codes 32, tap 0; 7 counted levels 0.25 mV apart, so the figure is good to 0.25 mV),
+2026-12-20. FC-3 asks <= 1 mV at tt, ss and ff.
+- This circuit: -0.25 mV at tt (05:11 UTC); -0.25 mV at ss (05:07, the same netlist built from
+  the buffered file by a development deck); the tap table at ss below has no ragged staircase.
+- Buffered: 0.00 mV at tt (05:02), ss (04:55) and ff (04:29), -0.25 mV at ss_cold (04:56); 0.00
+  mV at tap code 8 at ss (a development call on the tap lengths of that time).
+- No buffers with the latch before its load balance: +1.74 mV at tt and ss (the design note on
+  the slicer's memory).
+
+## Kickback (FC-5) and noise
+
+`python3 benches/slicer_char.py --kick CORNER` (input +-30 mV alternating; instants = clk crossing +
+the aperture measured in the same call), 2026-12-20, buffered (not repeated on this circuit):
+
+| corner | aperture ps | left at the next instant (towards the decision) | lost at the own instant | CM drop at an instant |
+|---|---|---|---|---|
+| tt | 38.8 | +0.08 mV | 1.8 % | 5.2 mV |
+| ss | 49.6 | +0.17 mV | 1.0 % | 6.2 mV |
+| ff | 31.9 | -0.02 mV | 2.6 % | -1.3 mV (a rise) |
+
+The common mode moves by tens of mV within ~100 ps of the clk edge (at tt: -57 mV 10 ps after
+the crossing, -64 mV at 30 ps, back to -3 mV at 130 ps), so its value at the instant depends on
+the aperture to a few ps; the model takes it as measured at its corner. Without the dummies (tt, development deck, earlier
+circuit): 19.3 % lost at the own instant and +3.6 mV left at the next.
+
+Noise (`python3 benches/slicer_char.py --noise tt`, 04:49..05:02 UTC, seed 7, buffered): the input pair's
+thermal noise (2 x 4kT / gm, gm = 3.83 mS at the start of evaluation) as a seeded trrandom
+source at the input (0.93 mV rms per 5 ps sample), decisions counted 6 times at each of 16 fixed
+levels; the probit fit gives 0.29 mV rms input-referred at tt. Other noise sources of the slicer
+(the latch pair, the trim units) are not in this figure. Not run at other corners.
+
+## Timing
+
+The pair's timing run (docs/runs/slicer-timing.md, the specpair work's bench) on this slicer as
+of 03:18 UTC (output buffers, x-node reset 0.8u): T_loop at 20 mV 286 ps at tt, 394 ps at ss, 398
+ps at ss_cold (budget 330 ps), no wrong decision at 10..200 mV at any corner, retime setup slack
+>= 468 ps and hold slack >= 190 ps; without the buffers (x-node reset 0.8u, the latch then) 315
+ps at ss and ss_cold. That bench has not been rerun on this circuit. A single-pair check of this
+work (P selected, codes 32, tap 0, +-20 mV alternating, clk crossing to dmux crossing, ss, 05:07
+UTC): 298 ps on this circuit, 379 ps with the buffers (development deck, not kept). Energy: not
+measured here (the lane's figure).
+
+## Open issues
+
+1. DFE loop at ss and ss_cold: the pair's timing bench must be rerun on this circuit (buffers
+   gone; the single-pair check gives 298 ps at ss at 20 mV against 330).
+2. Trim: LSB <= 2 mV and >= +-60 mV together at every corner (see the trim table).
+3. The full trim scan at ss_cold does not complete (decisions within ~0.5 mV of the threshold do
+   not resolve within the evaluation), and 11 of 64 staircases at ff were ragged.
+4. Characterisation cost: ~500..600 CPU s a corner against about 120 (the design note on the
+   characterisation's cost).

@@ -29,3 +29,9 @@ Two more misses of the first version of that search, each seen at tt and ss:
 
 **Run.** `SIGNOFF_CORNER=tt python3 benches/model.py` in a copy (build/fault_trim_msb) with the
 patch applied, 2026-12-20.
+
+Left open: the kickback run of benches/slicer_char.py drives the P slicer at trim code 32 with
++-30 mV; with the MSB dead the slicer sits at about -64 mV there and decides 1 throughout, and the
+run stops ("kickback: decision 5 is not the bit driven", tt, 05:22 UTC). It needs the trim codes
+as arguments (the characterisation would pass the code nearest 0 mV, as it does for the tap table,
+benches/characterise.py tap_table_trim).

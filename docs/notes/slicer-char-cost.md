@@ -4,7 +4,7 @@
 table, noise and kickback) in about 120 CPU s. Measured on the second cut (benches/
 slicer_char.py, one ngspice a run): the 64-code trim scan of one slicer took 405 s at tt (458
 cycles) and 491 s at ss (586 cycles); the tap table 353 s at ss (424 cycles; 249 s with 4 counted
-levels instead of 8); the repeat test 57 s at ff (58 cycles).
+levels instead of 8; 454 cycles since its searches reach +-15.75 mV about the expected step); the repeat test 57 s at ff (58 cycles).
 
 **Cause.** A clock cycle of the pair costs 0.6 s of CPU at tt and 0.85 s at ss: 254 PSP devices,
 ~60 time points and ~200 Newton iterations a cycle, nearly all of it device evaluation (the

@@ -32,3 +32,10 @@ Critical timing, with the StrongARM driving the latch directly (its output buffe
 design note "Specpair: T_loop at ss above 330 ps once the slicer outputs are buffered"). Figures
 of every corner: the run record of the slicer timing. The first-cut figures above
 (slicer_char.timing, one pair, dmux only, tap 0) are not comparable with these.
+
+**Second cut (2026-12-20).** Without the forcing mux and with the pair's new latch, the pair's
+timing run gave 315 ps at ss and ss_cold at 20 mV. The StrongARM's output buffers, added for
+FC-3 (the design note on the slicer's memory), brought it to 394 / 398 ps; the larger x-node
+reset PMOS (2u, same note) added ~10 ps more in a single-pair check at ss (360 -> 370 ps). The
+way back under 330 ps is a latch whose input load does not depend on its state, so the buffers
+can go (single-pair check at ss: 298 ps with such a latch and no buffers); asked of the latch.

@@ -33,8 +33,10 @@ latch output (PMOS 1.2u/0.13u, source and drain on qb for sbp and sbm, on q for 
 that the output's load is the same whichever state is held. On a development copy of the latch
 (no buffers): -0.25 mV at tt and ss, -0.50 mV at ff, -0.25 mV at tap 8 at ss; 2.5u
 overcompensates (-1.49 mV at tt). The single-pair loop check at ss at 20 mV: 289 ps without the
-capacitors, 298 ps with them, 370 ps with the buffers. This change is asked of the latch's owner;
-until it is made, the pair remembers +1.74 mV at tt and ss.
+capacitors, 298 ps with them, 370 ps with the buffers. The latch has carried these capacitors
+since 2026-12-20 04:09 UTC (its file); the StrongARM still has its buffers, and all of the
+pair's datasheet figures are with them. Next: take the buffers out and check the tap lengths and
+the trim bias again at ss.
 
 **Run.** `python3 benches/slicer_char.py --repeat tt` (and ss, ff), 2026-12-20, on the circuits
 of each step; the latch and ideal-latch variants were development decks, not kept.

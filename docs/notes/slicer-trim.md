@@ -47,7 +47,11 @@ Normalised to tt, with the core of that time:
 - a replica of the input device with its gates on inp/inn: ss 0.97, ff 1.05, ss_cold 0.80;
 - a long replica (0.15u/0.6u) with its gate on vdd: ss 0.91, ff 1.05, ss_cold 1.0.
 The circuit sums the long replica (mirrored by a PMOS pair) and rhigh (about one quarter of the
-LSB at tt): 0.95..1.07 with that core. With the final core (buffered outputs) the spread is
-wider, ss_cold 0.91 and ff 1.05 of tt (bits check, 2026-12-20): the unit current is set so that
-ss_cold still reaches about +-60 mV, and the LSB is then above 2 mV at tt and ff (the pair's
-datasheet gives the scans). A bias that tracks the pair across temperature as well is open.
+LSB at tt): 0.95..1.07 with the unbuffered core. With the final core (buffered outputs) the full
+scans give LSB 2.03 mV at tt, 1.92 at ss, 2.20 at ff (0.94 and 1.08 of tt) and ss_cold lower
+still (the pair's datasheet): the unit current is set so that tt and ss sit near 2 mV; then ff is
+above 2 mV and ss (code 63) and ss_cold fall short of 60 mV. **Not solved:** a bias that tracks
+the pair's gm within the 3 % that LSB <= 2 mV and >= +-60 mV together allow.
+
+**Run.** Full scans: `trim_table` of benches/slicer_char.py at tt, ss and ff, 2026-12-20 (the
+pair's datasheet); the bias variants were `bits` checks (development decks, not kept).

@@ -1,8 +1,10 @@
 # DR-9 check: the tap with +-40 mV of pair offset trimmed out
 
 Run: `make dr9` (`python3 benches/tap_sweep.py ss`), 2026-12-20 04:35..04:49 UTC, on the
-circuits/strongarm.spice of this change (tap lengths 0.45..0.24 um, two-inverter output buffers,
-source-switched trim) with circuits/specpair.spice and circuits/srlatch.spice of commit 92a19bf.
+circuits/strongarm.spice of that time (tap lengths 0.45..0.24 um as now, source-switched trim, and
+two-inverter output buffers since removed; not rerun without them), with the working copies of
+circuits/specpair.spice and circuits/srlatch.spice of that time (the latch as committed at 04:09
+and 04:39 UTC; the buffers kept its load off the slicer).
 CTLE operating point at ss: 0.834 V, 477 ohm per side. The pair offset is trimmed out by setting
 both slicers' trims to the code whose threshold is nearest +40 mV (and -40 mV), read from the P
 slicer's thresholds at codes 8..16 and 48..56 in the same run (h1 = (V_P - V_M)/2 does not depend
@@ -12,7 +14,7 @@ decisions counted at 8 fixed levels 0.25 mV apart. CPU: 143 s (codes) + 2 x ~330
 
 | case | trim code | its threshold | h1 at code 15 | largest step | smallest step |
 |---|---|---|---|---|---|
-| trims at 32 (slicer_tap, 04:10 UTC) | 32 | +0.44 mV (P, scan of 04:10) | 164.81 mV | 11.49 mV | 10.61 mV |
+| trims at 32 (slicer_tap, 04:10 UTC, same circuit) | 32 | +0.44 mV (P, scan of 04:10) | 164.81 mV | 11.49 mV | 10.61 mV |
 | +40 mV trimmed out | 53 | +40.13 mV | 165.68 mV | 11.61 mV | 10.74 mV |
 | -40 mV trimmed out | 11 | -40.08 mV | 165.80 mV | 11.61 mV | 10.74 mV |
 
