@@ -22,7 +22,7 @@ Lengths now 0.45, 0.41, 0.39, 0.39, 0.37, 0.36, 0.34, 0.33, 0.31, 0.30, 0.28, 0.
 
 **Run.** `signoff sim signoff/lane.toml slicer_tap --corner ss`, 2026-12-20 04:10 UTC (with the
 output buffers of that time): tap_max_mv 164.81, tap_step_max_mv 11.485, tap_step_min_mv 10.614,
-tap_zero_abs_mv 0.001, tap_offset_max_mv 0.498; 05:10 UTC, without them (the circuit as it
-stands): 164.40, 11.361, 10.614, 0.001, 0.785. Rows tap_reach, tap_step, tap_monotonic and
+tap_zero_abs_mv 0.001, tap_offset_max_mv 0.498; 05:20 UTC, without them (the circuit and bench
+as they stand): 164.48, 11.361, 10.614, 0.001, 0.748. Rows tap_reach, tap_step, tap_monotonic and
 tap_zero met in both. The corrections were development
 runs of the same tap table (`slicer_char.tap_table` at ss), not kept.
