@@ -2,10 +2,10 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt
-BITS ?= 220
+BITS ?= 180
 export OMP_NUM_THREADS := 1
 
-.PHONY: build help lane lane-signoff model test unit dr1 dr1-faults crossed dr5 cold timing signoff plots clean logic logic-synth
+.PHONY: dr9 build help lane lane-signoff model test unit dr1 dr1-faults crossed dr5 cold timing signoff plots clean logic logic-synth
 
 help:
 	@echo "make lane [CORNER=tt|ss|ff|ss_cold] [BITS=300]  the transistor lane: PRBS7 through the channel, figures"

@@ -559,11 +559,11 @@ def slicer_tables(c, cells, folder, params, vcm, rsrc):
            f"M {tap_trim['M']}")
     params.put("slicer_P_tap", [(x - vp[0]) * 1e-3 for x in vp], src + ": P threshold less its value at code 0")
     params.put("slicer_M_tap", [(x - vm[0]) * 1e-3 for x in vm], src + ": M threshold less its value at code 0")
-    kick = slicer_char.kickback(c, cells, f, vcm, rsrc)
+    kick = slicer_char.kickback(c, cells, f, vcm, rsrc, trimp=tap_trim["P"], trimm=tap_trim["M"])
     src = f"benches/slicer_char.py kickback {where}: P slicer, input alternating, at the other half's instant"
     params.put("kick_diff", kick["kick_diff_mv"] * 1e-3, src)
     params.put("kick_cm", kick["kick_cm_mv"] * 1e-3, src)
-    sigma = slicer_char.noise_sigma(c, cells, f, vcm, rsrc)
+    sigma = slicer_char.noise_sigma(c, cells, f, vcm, rsrc, trimp=tap_trim["P"], trimm=tap_trim["M"])
     params.put("slicer_noise", sigma * 1e-3, f"benches/slicer_char.py noise_sigma {where}: seeded trrandom input "
                "noise of the pair's thermal density, decisions counted, probit fit")
     return {"trim_P": trims["P"], "trim_M": trims["M"], "h1_table_mv": h1}

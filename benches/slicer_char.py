@@ -408,11 +408,11 @@ def input_pair_gm(c, netlist, folder, vcm):
     return v["gmx"]
 
 
-def noise_sigma(c, netlist=None, folder=None, vcm=None, rsrc=None, seed=7):
+def noise_sigma(c, netlist=None, folder=None, vcm=None, rsrc=None, seed=7, trimp=32, trimm=32):
     """Input-referred rms noise of the P slicer (mV): the input pair's thermal noise (2 * 4kT *
     gamma / gm, gamma = 1, gm at the start of evaluation) as a seeded trrandom source at the input,
     decisions counted at fixed levels about the threshold and the rms of the fitted Gaussian
-    (probit least squares)."""
+    (probit least squares). trimp/trimm: as in kickback()."""
     import numpy as np
     netlist, folder, vcm, rsrc = _setup(c, netlist, folder, vcm, rsrc)
     gm = input_pair_gm(c, netlist, folder, vcm)
@@ -424,7 +424,7 @@ def noise_sigma(c, netlist=None, folder=None, vcm=None, rsrc=None, seed=7):
     span = 4 * 1e3 * sig * math.sqrt(2 * ts / 100e-12)   # about 4 sigma of the expected result
     levels = [span * (j / (NOISE_LEVELS - 1) - 0.5) for j in range(NOISE_LEVELS)]
     stair = [x for x in levels for _ in range(NOISE_REPEAT)]
-    segs = [segment(1, guess=0.0, steps=(8, 4, 2, 1, 0.5, 0.25, 0.125), count=stair)]
+    segs = [segment(1, trimp=trimp, trimm=trimm, guess=0.0, steps=(8, 4, 2, 1, 0.5, 0.25, 0.125), count=stair)]
     deck, plan, _ = segments_deck(c, netlist, segs, vcm, rsrc, noise=nz)
     deck = deck.replace(".control", f".option seed={seed}\n.control", 1)   # the trrandom source's seed
     v = common.values(common.run_ngspice(deck, folder, "noise"))
@@ -445,14 +445,16 @@ def noise_sigma(c, netlist=None, folder=None, vcm=None, rsrc=None, seed=7):
     return float(sigma)
 
 
-def kickback(c, netlist=None, folder=None, vcm=None, rsrc=None, aperture_ps=None):
+def kickback(c, netlist=None, folder=None, vcm=None, rsrc=None, aperture_ps=None, trimp=32, trimm=32):
     """What the P slicer leaves at sp/sn at the sampling instants, input alternating +-KICK_AMP
     (last 6 of 10 cycles; instants = clk crossing + the aperture, measured here unless given):
       kick_diff_mv  v(sp)-v(sn) less the driven level at the next instant on sp/sn (the other
                     half's, half a period later), positive towards the decision just made;
       kick_cm_mv    common-mode drop below vcm at an instant in the lane: this pair's own drop at
                     its instant plus what it leaves at the other half's instant;
-      kick_self_pct the differential lost at the pair's own instant, in % of the driven level."""
+      kick_self_pct the differential lost at the pair's own instant, in % of the driven level.
+    trimp/trimm: the slicers' trim codes (those the tap table was taken at, so that a slicer far from
+    zero at code 32 still decides the bits driven)."""
     netlist, folder, vcm, rsrc = _setup(c, netlist, folder, vcm, rsrc)
     ap = (aperture_ps if aperture_ps is not None else timing(c, netlist, folder, vcm, rsrc)["aperture_ps"]) * 1e-12
     vdd = c["vdd"]
@@ -465,8 +467,9 @@ def kickback(c, netlist=None, folder=None, vcm=None, rsrc=None, aperture_ps=None
     lines = [f"* slicer kickback at the sampling instants, corner {c['name']}", common.header(c), netlist,
              f"Vdd vdd 0 {vdd}"] + clocks(vdd) + [pwl("vd", "vd", pts)] + drive(vcm, rsrc, "v(vd)") + dut()
     lines += [f"V{n} {n} 0 {x}" for n, x in (("selq", vdd), ("selqb", 0))]
-    lines += [f"V{n} {n} 0 {vdd if n in ('tp5', 'tm5') else 0}"
-              for n in [f"tp{b}" for b in range(6)] + [f"tm{b}" for b in range(6)] + [f"tt{j}" for j in range(1, 16)]]
+    lines += [f"Vtp{b} tp{b} 0 {vdd if (trimp >> b) & 1 else 0}" for b in range(6)]
+    lines += [f"Vtm{b} tm{b} 0 {vdd if (trimm >> b) & 1 else 0}" for b in range(6)]
+    lines += [f"Vtt{j} tt{j} 0 0" for j in range(1, 16)]
     meas = []
     for k in range(4, ncyc):
         for tag, t in (("o", T0 + k * T + ap), ("n", T0 + k * T + T / 2 + ap)):
@@ -544,8 +547,9 @@ def timing(c, netlist=None, folder=None, vcm=None, rsrc=None):
     lines = [f"* slicer aperture, corner {c['name']}", common.header(c), netlist, f"Vdd vdd 0 {vdd}"] + \
         clocks(vdd) + [pwl("saw", "saw", saw), pwl("rate", "rate", rate)] + drive(vcm, rsrc, vd) + dut()
     lines += [f"V{n} {n} 0 {x}" for n, x in (("selq", vdd), ("selqb", 0))]
-    lines += [f"V{n} {n} 0 {vdd if n in ('tp5', 'tm5') else 0}"
-              for n in [f"tp{b}" for b in range(6)] + [f"tm{b}" for b in range(6)] + [f"tt{j}" for j in range(1, 16)]]
+    lines += [f"Vtp{b} tp{b} 0 {vdd if (trimp >> b) & 1 else 0}" for b in range(6)]
+    lines += [f"Vtm{b} tm{b} 0 {vdd if (trimm >> b) & 1 else 0}" for b in range(6)]
+    lines += [f"Vtt{j} tt{j} 0 0" for j in range(1, 16)]
     lines += ["Cint integ 0 1p", "Rint integ 0 1e15", f"Bint 0 integ I='1e-12*v(rate)*tanh((v(dmux)-{vdd / 2})/0.02)'"]
     tl = tclk(ncyc - 1)
     lines += [".options method=gear", f".tran 5p {tl + UPD1 + 0.05e-9:.6e} 0 10p", ".control", "set num_threads=1",
