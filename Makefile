@@ -20,7 +20,7 @@ help:
 	@echo "make timing [CORNER=...]  times each bench at one corner (DR-10)"
 	@echo "make logic                the logic bench (rx_core on the model, every case) and the reset test"
 	@echo "make logic-synth          rx_core through Yosys with the kit's cells: no latch, cell count"
-	@echo "make plots                regenerates the committed PNG plots"
+	@echo "make plots [CORNER=ss RUN=folder LABEL=...]  the committed PNGs from a lane run (eye, training trace, bathtub)"
 
 # The main job: the whole lane at one corner, a progress line per stage on stderr, figures on stdout.
 lane:
@@ -130,9 +130,14 @@ signoff:
 	  case $$cfg in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$cfg"; signoff run $$cfg; done
 
-plots:
+# The committed PNGs: channel loss, the eye at sp/sn of a lane run, the model's training trace and
+# bathtub on that run's parameter file. RUN is the lane bench's run folder, LABEL names the run.
+RUN ?= build/work/lane/$(CORNER)
+LABEL ?= lane bench at $(CORNER), $(RUN)
+plots: build/verilator/lane_tb/lane_tb
 	$(PYTHON) benches/plot_channel.py
-	$(PYTHON) benches/plot_eye.py
+	$(PYTHON) benches/plot_eye.py --run $(RUN) --out docs/img/eye_$(CORNER).png --label "$(LABEL)"
+	$(PYTHON) benches/plot_model.py --params $(RUN)/model.params --corner $(CORNER) --label "$(LABEL)"
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@
 //   then the model's error-rate figures (rx_model.report_ber at the trained codes).
 // Exits 0 after printing, also when training failed (the bench judges the figures); a missing
 // parameter or a crash ends it non-zero.
-//   lane_tb +params=FILE [rx_model's plusargs] [+limit_wc=N] [+run_wc=N]
+//   lane_tb +params=FILE [rx_model's plusargs] [+limit_wc=N] [+run_wc=N] [+trace=FILE]
 `timescale 1ps/1ps
 module lane_tb;
   localparam logic [4:0] A_STATUS = 5'h01, A_FAULT = 5'h02, A_TRIM_EP = 5'h03, A_TRIM_EM = 5'h04,
@@ -43,6 +43,25 @@ module lane_tb;
   // no unknown on the word once out of reset (a 4-state simulator's check; 2-state in Verilator)
   always @(posedge word_clk)
     if (rst_n && $isunknown(word)) $error("lane_tb: unknown word %b", word);
+
+  // +trace=FILE: one line a word clock from reset release, for the training-trace plot
+  // (benches/plot_training.py): word clock, state, the four trims, tap code, the checker's errors
+  int trace_fd = 0;
+  int trace_wc = 0;
+  initial begin
+    string tf;
+    if ($value$plusargs("trace=%s", tf)) begin
+      trace_fd = $fopen(tf, "w");
+      if (trace_fd == 0) $fatal(1, "lane_tb: cannot write %s", tf);
+      $fdisplay(trace_fd, "# word_clock state trim_ep trim_em trim_op trim_om tap errors (lane_tb +trace)");
+    end
+  end
+  always @(posedge word_clk)
+    if (rst_n && trace_fd != 0) begin
+      trace_wc++;
+      $fdisplay(trace_fd, "%0d %0d %0d %0d %0d %0d %0d %0d", trace_wc, u_core.state, trim_ep, trim_em,
+                trim_op, trim_om, $countones(tapt), u_core.errors);
+    end
 
   // a register read between word clock edges (the port's read data is combinational)
   task automatic rd(input logic [4:0] a, output logic [15:0] d);
@@ -96,6 +115,7 @@ module lane_tb;
       $display("run_bits = %0d", 16 * run_wc);
     end
     u_model.report_ber();
+    if (trace_fd != 0) $fclose(trace_fd);
     $finish;
   end
 endmodule

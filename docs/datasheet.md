@@ -1,10 +1,12 @@
-# rx2g datasheet (first cut, schematic level)
+# rx2g datasheet (second cut, schematic level, trained by its own logic)
 
-A 2 Gb/s NRZ receiver lane on IHP SG13G2 1.2 V CMOS: pad to 4+4 bits at 250 MHz. This sheet is
-the first cut of every block of the data path as transistors; nothing is drawn yet, and the logic
-and model that set the codes are later work (the codes below are set by the lane bench). Every
-figure names the run that made it. The specification's rows and their state are in the README's
-results table and in the pending list.
+A 2 Gb/s NRZ receiver lane on IHP SG13G2 1.2 V CMOS: pad to a 16-bit word at 125 MHz. Every block
+of the data path is transistors (hand-written SPICE on the kit's devices); the logic (rx_core,
+SystemVerilog) calibrates the slicers and trains the tap on a real-number model of the lane whose
+parameters come from block simulations at the same corner, and the transistor lane then runs on
+the codes it found. Nothing is drawn yet (the drawn slicer pair is the next issue). Every figure
+names the run that made it; the specification's rows and their state are in the README's results
+table (from the clean-clone CI run) and in the pending list.
 
 ## Operating conditions
 
@@ -12,47 +14,76 @@ results table and in the pending list.
 |---|---|
 | supply | 1.2 V +-5 % (one supply; the lane's top level splits it by block group for measurement) |
 | temperature | -20 to 105 C |
-| corners simulated | tt (1.20 V, 27 C); ss (1.14 V, 105 C, resistors and capacitors wcs); ff (1.26 V, -20 C, bcs); and the project's own ss_cold (ss, 1.14 V, -20 C) |
+| corners | tt (1.20 V, 27 C); ss (1.14 V, 105 C, passives wcs); ff (1.26 V, -20 C, bcs); the project's crossings: ss_cold (ss, 1.14 V, -20 C), ff_hot_lv (ff, 1.14 V, 105 C, bcs), ss_pbcs (ss transistors, bcs passives), ff_pwcs (ff transistors, wcs passives) |
 | data rate | 2 Gb/s NRZ, half-rate clocks 1 GHz (ck, ckb from the bench through clkbuf) |
-| channel | about 90 cm of FR-4 backplane trace with two connectors, 14.3 dB at 1 GHz with 200 fF per pin at each end (bench fixture) |
+| channel | about 90 cm of FR-4 backplane trace with two connectors, 14.3 dB at 1 GHz with 200 fF per pin at each end (bench fixture); 18.3 dB version for the stretch row |
 | drive | 800 mVppd into a matched 100 ohm, 40 ps edges, board AC coupling 100 nF per side |
 
-## Pins of rx_lane (top level)
+## Pins of rx_lane (analogue top level) and rx_core (logic)
 
 | pin | direction | meaning |
 |---|---|---|
 | padp, padn | in | the lane's pads; padp above padn is a 1 |
-| zero | in | 1: input zeroed (series switches open, inp shorted to inn at vcm), for offset calibration |
+| zero | in (from rx_core) | 1: input zeroed (series switches open, inp shorted to inn at vcm), for offset calibration |
 | cki, ckbi | in | complementary 1 GHz clocks |
 | rstb | in | divider reset, active low |
-| fsel_en, fsel | in | 1 forces both pairs' select to fsel (calibration sees one slicer of each pair) |
-| tep/tem/top/tom[5:0] | in | offset trim codes of the even P, even M, odd P, odd M slicers; offset binary, 32 = none |
-| tap[3:0] | in | speculative tap code, h1 = code x ~11 mV |
-| de[3:0], do[3:0] | out | even and odd bits, 250 MHz; oldest first de0 do0 de1 do1 ... de3 do3 |
-| ck250 | out | 250 MHz clock; the logic captures de/do on its falling edge |
+| tep/tem/top/tom[5:0] | in (from rx_core) | offset trims of the even P, even M, odd P, odd M slicers; offset binary, 32 = none, threshold rises with the code |
+| tapt[15:1] | in (from rx_core) | the tap code's thermometer lines (tapt[k] = code >= k), h1 about 11 mV a code |
+| de[3:0], do[3:0] | out (to rx_core) | even and odd bits, 250 MHz; oldest first de0 do0 de1 do1 ... de3 do3 |
+| ck250 | out (to rx_core) | 250 MHz; rx_core captures de/do on its falling edge |
 | vdda, vdds, vddc, vddd, vss | supply | front end; slicer pairs; clock buffer; divider and deserialisers; ground |
+
+rx_core's ports, registers, states, fail causes and time-outs are in the logic's datasheet
+("rx_core: the lane's logic"); how calibration reaches one slicer without a device in the DFE loop
+is in the contracts page.
 
 ## Blocks
 
-| block | circuit | figures |
+| block | circuit | figures (run) |
 |---|---|---|
-| rx_term | pads (40 fF metal + kit ESD diodes), 2x50 ohm rppd to vcm = 0.736 vdd, transmission-gate series switches, zeroing gates | termination 94.5..107.3 ohm diff, zero residual < 1 uV: front-end document, Figures by corner |
-| ctle | one NMOS pair 40u/0.26u, 1:8 mirrored tails, 300 ohm / 0.8 pF degeneration, 440 ohm rppd loads, own bias | 5.5 dB at 1 GHz, peak 6.8 dB at 2.5 GHz (tt), h1 55..66 mV at sp/sn, output CM 0.83..0.87 V, 2.0 mW at tt, offset 3 sigma within +-7 mV: front-end document |
-| specpair | two StrongARMs (6-bit trim by binary current units, 15-unit thermometer tap steered by tsgn), one NAND SR latch that takes the selected slicer (the DFE's 2:1 mux folded into the latch; mux2 forms the select from sel or fsel), static retime flop on clkb delayed by two inverters | the slicer pair's notes in docs/notes |
-| clkbuf | two-stage inverter chain with cross-couplers | delay 64..112 ps, duty 50.2..50.6 %, skew <= 6.5 ps, 20-80 edges <= 45 ps (DR-1 bench, all four corners) |
-| div4 | twisted ring of two reset flops | ck to ck250 113..254 ps; reset to a known phase at every corner |
-| deser4 | four shift flops on ck, a load flop retiming ck250 on ckl, four output flops | 0 errors over 264 bits with a split PRBS7 at tt, ss, ff, ss_cold (DR-1 bench) |
+| rx_term | pads (40 fF metal + kit ESD diodes), 2x50 ohm rppd to vcm = 0.736 vdd, transmission-gate series switches, zeroing gates | termination 91.7..107.3 ohm diff over seven corners, zero residual < 1 uV (front-end document; run record "Crossed corners of the front end and clocks") |
+| ctle | one NMOS pair 40u/0.26u, 1:8 mirrored tails, 300 ohm / 0.8 pF degeneration, 440 ohm rppd loads, own bias | gain 1.35, zero 0.70 GHz, poles 1.39 / 6.23 GHz (fit at tt, characterisation); h1 54.8..65.1 mV at sp/sn at every corner; StrongARM overdrive >= 0.331 V; offset 3 sigma within +-7.4 mV; 2.0 mW at tt |
+| strongarm | NMOS-input StrongARM, equalisers in reset, cross-coupled dummies against kickback, 64 source-switched trim units (6 bits, binary), 15 tap devices a side with lengths shaped against the threshold law, no decoder (93 devices) | trim LSB 2.03 / 1.92 / 2.20 mV and DNL 0.27 / 0.23 / 0.24 LSB at tt / ss / ff, monotonic; reach from code 32 66.7 / 63.0 mV at tt, 63.0 / 59.3 mV at ss; decision memory -0.25 mV at tt and ss; kickback left at the next instant +0.08..+0.17 mV; noise 0.29 mV rms at tt (the slicer pair's datasheet) |
+| srlatch | selecting latch: each output driven in one stage from each slicer output, shared select devices driven by the other half's latch outputs, load balanced against the held decision, minimum keeper | DFE loop (clk to the later of dmux and dmuxb) at 20 mV: 232 / 318 / 170 ps at tt / ss / ff, 314 ps at ss_cold (run record of the pair's timing) |
+| specpair | two StrongARMs (P at +h1, M at -h1 by wiring), the selecting latch, a static retime flop on the pair's own next clk | retime flop setup 36..86 ps, hold -4..-6 ps; retime slack >= 549 ps setup, >= 132 ps hold at seven corners; input C 11.3..13.7 fF a pin; aperture 31..46 ps |
+| clkbuf | two-stage inverter chain with cross-couplers | duty 50.04..50.54 %, skew <= 6.5 ps, 20-80 edges <= 45.2 ps at seven corners (DR-1 bench) |
+| div4 | twisted ring of two reset flops | resets to a known phase at seven corners |
+| deser4 | four shift flops on the phase opposite to the pair's retime, a load flop (even: ck250 on ck; odd: the even load on ckb), four output flops | 0 errors in 264 with a split PRBS7 at seven corners; least margin 80 ps; de changes 1.21..1.44 ns and do 1.66..1.83 ns after ck250 rises (run record "DR-1 after the retime move") |
 
-## Lane results
+## Codes
 
-The whole transistor lane's figures at tt, ss and ff, with the run that made them, are in the
-README, Results. In short (clean-clone run of .ci/run at commit a82e70e): 0 bit errors in 196 at tt
-and ff, 3 at ss (pending); eye at sp/sn 218..229 mV and 0.92..0.95 UI; 1.93 pJ/bit at tt.
+| code | range | meaning |
+|---|---|---|
+| trim (each slicer) | 0..63 | threshold = thr(0) + sum of the set bits' weights; about 2 mV a code, code 32 = no trim |
+| tap | 0..15 | h1 = (V_P - V_M)/2: 11.36 mV largest and 10.61 mV smallest step, 164.5 mV at code 15 at ss, |h1(0)| 0.001 mV (slicer_tap at ss, the pair's datasheet) |
+
+## Training, by the logic on the model
+
+Offset calibration (one slicer at a time, the other three parked at a trim end), then tap training
+(16 codes, 128 bits each, longest error-free run's centre, verified over 1,024 bits). On the model
+at ss (run record "The lane on trained codes"): run after 651 word clocks (row <= 20,000; design
+<= 2,000), trims 31 / 31 / 31 / 31, tap 7, window 0..15 (every code error-free: the eye is wide).
+
+## Error-rate estimate (the model)
+
+Statistical: the ISI distribution from the pulse response at the eye centre with the DFE
+cancelling h1 at the trained tap, Gaussian noise (slicer and CTLE, 0.795 mV rms at ss), RJ 1 ps
+rms and DJ 20 ps pp in dual-Dirac form (the model's header gives the reasons). At ss: log10 error
+rate -804.6 over the 14 dB channel and -6.04 over the 18 dB channel (the stretch row asks -12:
+missed; the cursors after h1 add up to 199 mV against a 174 mV main cursor there, design note on
+the 18 dB estimate). Bathtub: docs/img/bathtub_ss.png.
+
+## Energy
+
+1.74 pJ/bit at ss on trained codes (CTLE and termination 1.60 mW, slicer pairs 0.88, clock buffer
+0.77, divider and deserialisers 0.22; run record "The lane on trained codes"); the row binds at
+tt (<= 8 pJ/bit): the README's table.
 
 ## Further documents
 
-- Front end (rx_term, ctle): its own document, "Front end: rx_term and ctle", with every figure by
-  corner.
-- Slicer pair (strongarm, srlatch, mux2, specpair): "specpair: speculative slicer pair".
-- Channel fixture: the channel's README.
+- Front end (rx_term, ctle): "Front end: rx_term and ctle".
+- Slicer pair: "specpair: speculative slicer pair"; its timing: the run record of the pair's
+  timing; DR-9's sweep: "DR-9 check".
+- Logic: "rx_core: the lane's logic". Model: its own document. Contracts between them: the
+  contracts page.
 - Design notes (docs/notes): one per design failure met, with cause and fix.
