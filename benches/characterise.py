@@ -461,6 +461,8 @@ def slicer_timing(c, cells, folder, params, vcm, rsrc):
             params.miss(k, f"{how} gave no t_loop at 10, 20 and 40 mV")
     if "cin_ff" in out:
         got["c_pin"] = out["cin_ff"] * 1e-15
+    if "aperture_ps" in out:
+        got["aperture_ps"] = out["aperture_ps"]
     if "setup_ps" in out and "hold_ps" in out:
         got["flop_setup"], got["flop_hold"] = out["setup_ps"] * 1e-12, out["hold_ps"] * 1e-12
     for k in ("retime_setup_slack_ps", "retime_hold_slack_ps"):
@@ -530,7 +532,7 @@ def tap_table_trim(thr0, w):
     return min(range(64), key=lambda code: abs(thr(code)))
 
 
-def slicer_tables(c, cells, folder, params, vcm, rsrc):
+def slicer_tables(c, cells, folder, params, vcm, rsrc, aperture_ps=None):
     """The slicer keys: trim weights (trim_weights above), the tap table, kickback and noise from
     benches/slicer_char.py tap_table, kickback and noise_sigma at this corner, the pair driven at the
     front end's CM through the CTLE's output resistance (DR-7)."""
@@ -559,7 +561,8 @@ def slicer_tables(c, cells, folder, params, vcm, rsrc):
            f"M {tap_trim['M']}")
     params.put("slicer_P_tap", [(x - vp[0]) * 1e-3 for x in vp], src + ": P threshold less its value at code 0")
     params.put("slicer_M_tap", [(x - vm[0]) * 1e-3 for x in vm], src + ": M threshold less its value at code 0")
-    kick = slicer_char.kickback(c, cells, f, vcm, rsrc, trimp=tap_trim["P"], trimm=tap_trim["M"])
+    kick = slicer_char.kickback(c, cells, f, vcm, rsrc, aperture_ps=aperture_ps, trimp=tap_trim["P"],
+                                trimm=tap_trim["M"])
     src = f"benches/slicer_char.py kickback {where}: P slicer, input alternating, at the other half's instant"
     params.put("kick_diff", kick["kick_diff_mv"] * 1e-3, src)
     params.put("kick_cm", kick["kick_cm_mv"] * 1e-3, src)
@@ -634,7 +637,8 @@ def characterise(c, folder, cells=None, with_clock=True, with_slicer=True):
         stage("clock-only lane run", clock_only, c, cells, folder, p)
     # the slicer tables at the CTLE's output CM through its output resistance (DR-7)
     if with_slicer:
-        stage("slicer tables", slicer_tables, c, cells, folder, p, info["vcm"], ac["rout_ohm"])
+        stage("slicer tables", slicer_tables, c, cells, folder, p, info["vcm"], ac["rout_ohm"],
+              timing.get("aperture_ps"))
     info["stages_cpu_s"] = stages
     info["characterise_cpu_s"] = cpu_now() - start
     info["missing"] = dict(p.missing)

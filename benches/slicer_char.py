@@ -547,9 +547,8 @@ def timing(c, netlist=None, folder=None, vcm=None, rsrc=None):
     lines = [f"* slicer aperture, corner {c['name']}", common.header(c), netlist, f"Vdd vdd 0 {vdd}"] + \
         clocks(vdd) + [pwl("saw", "saw", saw), pwl("rate", "rate", rate)] + drive(vcm, rsrc, vd) + dut()
     lines += [f"V{n} {n} 0 {x}" for n, x in (("selq", vdd), ("selqb", 0))]
-    lines += [f"Vtp{b} tp{b} 0 {vdd if (trimp >> b) & 1 else 0}" for b in range(6)]
-    lines += [f"Vtm{b} tm{b} 0 {vdd if (trimm >> b) & 1 else 0}" for b in range(6)]
-    lines += [f"Vtt{j} tt{j} 0 0" for j in range(1, 16)]
+    lines += [f"V{n} {n} 0 {vdd if n in ('tp5', 'tm5') else 0}"
+              for n in [f"tp{b}" for b in range(6)] + [f"tm{b}" for b in range(6)] + [f"tt{j}" for j in range(1, 16)]]
     lines += ["Cint integ 0 1p", "Rint integ 0 1e15", f"Bint 0 integ I='1e-12*v(rate)*tanh((v(dmux)-{vdd / 2})/0.02)'"]
     tl = tclk(ncyc - 1)
     lines += [".options method=gear", f".tran 5p {tl + UPD1 + 0.05e-9:.6e} 0 10p", ".control", "set num_threads=1",
