@@ -60,24 +60,25 @@ is in the contracts page.
 ## Training, by the logic on the model
 
 Offset calibration (one slicer at a time, the other three parked at a trim end), then tap training
-(16 codes, 128 bits each, longest error-free run's centre, verified over 1,024 bits). On the model
-at ss (run record "The lane on trained codes"): run after 651 word clocks (row <= 20,000; design
-<= 2,000), trims 31 / 31 / 31 / 31, tap 7, window 0..15 (every code error-free: the eye is wide).
+(16 codes, 128 bits each, longest error-free run's centre, verified over 1,024 bits). In the
+clean-clone CI run of commit 7e5549a (the README's results): run after 651 word clocks at tt, ss
+and ff (row <= 20,000; design <= 2,000); trims 31 / 31 / 31 / 31 at every corner; tap 7 at tt and
+ss, 5 at ff (windows 0..14 at tt: every code or nearly every code error-free, as the eye is wide).
 
 ## Error-rate estimate (the model)
 
 Statistical: the ISI distribution from the pulse response at the eye centre with the DFE
 cancelling h1 at the trained tap, Gaussian noise (slicer and CTLE, 0.795 mV rms at ss), RJ 1 ps
-rms and DJ 20 ps pp in dual-Dirac form (the model's header gives the reasons). At ss: log10 error
-rate -804.6 over the 14 dB channel and -6.04 over the 18 dB channel (the stretch row asks -12:
-missed; the cursors after h1 add up to 199 mV against a 174 mV main cursor there, design note on
+rms and DJ 20 ps pp in dual-Dirac form (the model's header gives the reasons). At ss (run record
+"The lane on trained codes"): log10 error rate -804.6 over the 14 dB channel and -6.04 over the
+18 dB channel; over the three corners of the CI run -6.01..-4.65 (the stretch row asks -12: missed; the cursors after h1 add up to 199 mV against a 174 mV main cursor there, design note on
 the 18 dB estimate). Bathtub: docs/img/bathtub_ss.png.
 
 ## Energy
 
-1.74 pJ/bit at ss on trained codes (CTLE and termination 1.60 mW, slicer pairs 0.88, clock buffer
-0.77, divider and deserialisers 0.22; run record "The lane on trained codes"); the row binds at
-tt (<= 8 pJ/bit): the README's table.
+Every lane supply, on trained codes, in the clean-clone CI run of commit 7e5549a: 2.13 pJ/bit at
+tt (front end 2.11 mW, slicer pairs 1.01, clock buffer 0.88, divider and deserialisers 0.25),
+1.71 at ss, 2.66 at ff; the row binds at tt (<= 8 pJ/bit; design 4.5).
 
 ## Further documents
 

@@ -29,9 +29,9 @@ its fix in this project, or the later work that will. "Pending" rows are also on
 
 | FC | fault | test or run that shows the fix | state |
 |---|---|---|---|
-| FC-1 | DFE loop and retime late at ss | the forcing mux and its inverter out of the loop (the other half's latch outputs straight on the select devices; calibration parks slicers at trim ends, the contracts page); a selecting latch with one stage to each output; the retime on the pair's own next clk; the pair's timing bench at seven corners; the lane on trained codes at ss | loop at 20 mV 318 ps at ss, 314 at ss_cold, 318 at ss_pbcs (budget 330); retime slack >= 132 ps everywhere; lane at ss 0 errors in 156 (run record "The lane on trained codes", with the slicer's former output buffers, loop seen 358 ps); DR-1 held after the phase change |
+| FC-1 | DFE loop and retime late at ss | the forcing mux and its inverter out of the loop (the other half's latch outputs straight on the select devices; calibration parks slicers at trim ends, the contracts page); a selecting latch with one stage to each output; the retime on the pair's own next clk; the pair's timing bench at seven corners; the lane on trained codes at ss | loop at 20 mV 318 ps at ss, 314 at ss_cold, 318 at ss_pbcs (budget 330); retime slack >= 132 ps everywhere; lane on trained codes 0 errors in 156 at tt, ss and ff with the loop seen at 192 / 260 / 146 ps and retime slack >= 132 ps (clean-clone CI run of commit 7e5549a, the README); DR-1 held after the phase change |
 | FC-2 | trim DAC neither binary nor monotonic | a source switch per unit (m = 2^b), 64 units conducting at every code; all 64 codes scanned in one transient (`slicer_char.trim_table`), DNL printed | monotonic at tt, ss, ff; DNL 0.27 / 0.23 / 0.24 LSB; LSB 2.03 / 1.92 / 2.20 mV (the pair's datasheet; scans taken with the former output buffers); LSB <= 2 mV with +-60 mV together missed by 0.2 mV and 0.7 mV (pending list) |
 | FC-3 | decisions that do not repeat | equalisers in reset, heavier x-node reset, the latch's input load balanced against the held decision; `slicer_char.repeat_test`: threshold after forced 1s minus after forced 0s, counted decisions at fixed levels | -0.25 mV at tt and ss on the final circuit (limit 1 mV); ff 0.00 mV with the former buffers (the design note on the slicer's memory) |
 | FC-4 | tap steps uneven | tap device lengths shaped against the threshold law; slicer_tap at ss; `make dr9` | slicer_tap at ss: 164.5 mV at code 15, steps 10.61..11.36 mV, |h1(0)| 0.001 mV (rows tap_reach, tap_step, tap_monotonic, tap_zero met); DR-9's sweep +-40 mV trimmed out: 165.7 mV, steps 10.74..11.61 mV (run record "DR-9 check") |
-| FC-5 | kickback that no model carries | cross-coupled dummies on the x nodes; `slicer_char.kickback` prints what remains; the model carries kick_diff and kick_cm; the front-end deck loaded with both pairs' measured pin C; the lane compares the CM | kick left at the next instant +0.08 / +0.17 / -0.02 mV at tt / ss / ff (19.3 % of the signal lost at the pair's own instant without the dummies, 1.0..2.6 % with); model eye 6.3 % above the lane's at ss (row 20 %, design 5 %: the tables see one pair, the lane two; CM 21.6 mV from the tables', goal 20: pending list) |
-| FC-6 | run time | no decoder in the slicers (the logic's thermometer), 93 devices a StrongARM (270 before); `make timing` | lane transistor run 449 CPU s at ss (budget 600, met); characterisation 1,650 CPU s at ss (budget 200: missed, pending list) |
+| FC-5 | kickback that no model carries | cross-coupled dummies on the x nodes; `slicer_char.kickback` prints what remains; the model carries kick_diff and kick_cm; the front-end deck loaded with both pairs' measured pin C; the lane compares the CM | kick left at the next instant +0.08 / +0.17 / -0.02 mV at tt / ss / ff (19.3 % of the signal lost at the pair's own instant without the dummies, 1.0..2.6 % with); model eye 7.3 / 6.5 / 5.9 % above the lane's at tt / ss / ff (row 20 % met, design 5 % not); sp/sn CM 11.2 / 4.1 / 13.3 mV from the slicer tables' (goal 20 met; CI run of commit 7e5549a) |
+| FC-6 | run time | no decoder in the slicers (the logic's thermometer), 93 devices a StrongARM (270 before); `make timing`; the CI run's CPU figures | transistor lane 442..492 CPU s a corner (budget 600, met); characterisation 1,454..1,498 CPU s a corner (budget 200: missed), so CI took 43 minutes and 212 CPU-minutes (pending list) |
