@@ -8,8 +8,8 @@ export OMP_NUM_THREADS := 1
 .PHONY: dr9 build help lane lane-signoff model test unit dr1 dr1-faults crossed dr5 cold timing signoff plots clean logic logic-synth
 
 help:
-	@echo "make lane [CORNER=tt|ss|ff|ss_cold] [BITS=300]  the transistor lane: PRBS7 through the channel, figures"
-	@echo "make model [CORNER=...]   channel and termination figures (the model bench)"
+	@echo "make lane [CORNER=tt|ss|ff|ss_cold] [BITS=300]  characterise, train on the model, then the transistor lane on the trained codes"
+	@echo "make model [CORNER=...]   the model bench: characterisation, the model with the real logic, its figures"
 	@echo "make test                 the project's own tests (bench functions, bad input, DR-1 at tt)"
 	@echo "make signoff              signoff run on every configuration in signoff/ (as CI does)"
 	@echo "make dr1 [CORNER=...]     divider and both deserialisers with a split PRBS7 (DR-1)"
@@ -18,6 +18,8 @@ help:
 	@echo "make dr5                  the lane at tt with 50 ps added to the bench clocks (DR-5)"
 	@echo "make cold                 the lane at slow parts, 1.14 V, -20 C (second review, case 1)"
 	@echo "make timing [CORNER=...]  times each bench at one corner (DR-10)"
+	@echo "make dr9                  the tap with +-40 mV of pair offset trimmed out, at ss (DR-9)"
+	@echo "make pair-timing [CORNER=...]  the slicer pair's DFE loop, aperture, input C and retime slack"
 	@echo "make logic                the logic bench (rx_core on the model, every case) and the reset test"
 	@echo "make logic-synth          rx_core through Yosys with the kit's cells: no latch, cell count"
 	@echo "make plots [CORNER=ss RUN=folder LABEL=...]  the committed PNGs from a lane run (eye, training trace, bathtub)"
