@@ -20,3 +20,11 @@ scale and the simulator's time step at the fastest edges.
 and 63, each searched from its own guess) in the pair's datasheet. A scan at ss_cold needs a
 wider staircase or repeated decisions at each level, or a slicer that resolves a few tenths of a
 mV within the evaluation at ss_cold (FC-6's lighter slicer).
+
+**Seen again (lead, 2026-12-20 06:40..06:57 UTC).** `python3 benches/lane.py --corner ss_cold` on
+commit 25fd6f5: the characterisation stops in its trim weights (benches/characterise.py, codes 0,
+1, 2, 4, 8, 32 of both slicers each searched afresh): "no 50 % point at the located level" for
+every code but 16, so the lane on trained codes does not run at ss_cold (the second review's case
+1 stays open). Not mended in this session: the same cause as above (decisions near the threshold
+not resolved within the evaluation at ss_cold), so the fix belongs to the slicer's resolve at
+ss_cold or to a search that tolerates an unresolved decision.
