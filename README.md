@@ -91,7 +91,7 @@ compared after settling):
 Open, and why (also on the pending list): the logic's OpenROAD flow and the drawn pair are the next
 issues; the characterisation takes about 1,500 CPU s a corner against 200, so CI runs 43 minutes
 and 212 CPU-minutes; the trim's LSB and reach miss the architecture's 2 mV and 60 mV together by a
-few per cent (the specification's 40 mV holds); the dead-trim-MSB circuit fault is caught at tt but stops the
+few per cent (the specification's 40 mV holds); the dead-trim-MSB circuit fault is caught at tt and ss but stops the
 characterisation at ff; the lane on trained codes cannot run at ss_cold yet (its trim search
 stops there); the 18 dB stretch row is missed (-4.65 at ff,
 post-cursors beyond h1 larger than the main cursor); over the 14 dB channel every tap code is
