@@ -20,8 +20,8 @@ under a comment line naming the run that gave it. The runs:
   slicer    the pair's timing from benches/slicer_timing.py timing() (aperture, loop time at
             10/20/40 mV for the resolve law, pin C, the retime flop's setup and hold); the trim's
             thr0 and per-bit weights from code 0 and each single-bit code, each located afresh
-            (trim_weights below, with benches/slicer_char.py's search and count); the tap table,
-            kickback and noise from benches/slicer_char.py tap_table, kickback, noise_sigma
+            and the tap tables from runs of benches/slicer_soft.py (slicer_tables below), kickback
+            from benches/slicer_char.py kickback, noise from benches/slicer_soft.py noise
 A key whose run is not available is left out and named on a "# MISSING" line: the model then
 stops (a missing key is an error of the model), so no default stands in for a measurement.
 """
@@ -477,54 +477,27 @@ def slicer_timing(c, cells, folder, params, vcm, rsrc):
 
 
 TRIM_CODES = [0, 1, 2, 4, 8, 16, 32]        # code 0 and each bit alone: thr0 and the per-bit weights
-TRIM_STEPS = (64, 32, 16, 8, 4, 2, 1, 0.5, 0.25)  # mV: each code located afresh over +-127.75 mV from its
-                                            # guess, so a bit that weighs nothing (a dead bit) is found too;
-                                            # the last step 0.25 mV leaves the located point within the
-                                            # counted levels (+-0.375 mV: a last step of 0.5 did not)
-TRIM_LSB_GUESS = 2.0                        # mV: the design LSB, for the searches' starting points only
-TRIM_COUNT = [0.25 * (j - 3.5) for j in range(8)]
-                                            # mV: 8 counted levels, 0.25 mV apart (the spacing run_segments
-                                            # takes), +-0.875 mV about the located point: after the search's
-                                            # large steps a decision 0.4 mV outside +-0.375 mV was seen at tt
+TRIM_LSB_GUESS = 2.0                        # mV: the design LSB, for the first guesses only
 TAP_TRIM_WINDOW = 8.0                       # mV: see tap_table_trim
-TRIM_SETTLE = 3                             # cycles at each new code before its search (a jump from code 16
-                                            # to 32 at the search's start misled its first decision at ss)
 
 
-def trim_weights(c, cells, folder, vcm, rsrc):
-    """thr0 and w0..w5 (mV) of each slicer: code 0 and each single-bit code, one search each (the other
-    slicer at 32, tap 0), in one transient of benches/slicer_char.py's search and count machinery.
-    threshold(code) = thr0 + sum of the set bits' w is the contract's form, so the single-bit codes
-    give it directly; the 64-code scan with its DNL is the slicer bench's (FC-2)."""
-    import slicer_char
-    if slicer_char.STEP != 0.25:
-        raise common.BenchError(f"benches/slicer_char.py counts levels {slicer_char.STEP} mV apart; TRIM_COUNT takes 0.25")
-    segs = []
-    for sel in (1, 0):
-        for code in TRIM_CODES:
-            guess = TRIM_LSB_GUESS * (code - 32)
-            kw = dict(trimp=code if sel else 32, trimm=32 if sel else code, tap=0)
-            # settle: the new code's current sources reach their cycle before the search (decisions not used)
-            segs.append(slicer_char.segment(sel, guess=guess, steps=(), count=[0.0] * TRIM_SETTLE, **kw))
-            segs.append(slicer_char.segment(sel, guess=guess, steps=TRIM_STEPS, count=TRIM_COUNT, **kw))
-    thr, ragged = slicer_char.run_segments(c, segs, cells, folder, "trim_bits", vcm, rsrc, strict=False)
-    thr = thr[1::2]                              # the searches; the settling segments' results are not used
-    bad = [f"{'PM'[i // len(TRIM_CODES)]} code {TRIM_CODES[i % len(TRIM_CODES)]}" for i, x in enumerate(thr)
-           if not math.isfinite(x)]
-    if bad:
-        raise common.BenchError(f"trim_bits at {c['name']}: no 50 % point at the located level for {', '.join(bad)}")
-    out = {}
-    for i, side in enumerate("PM"):
-        t = thr[i * len(TRIM_CODES):(i + 1) * len(TRIM_CODES)]
-        out[side] = (t[0], [t[k + 1] - t[0] for k in range(6)])
-    return out, sum(1 for r in ragged if r[0] % 2 == 1)
+def trim_points():
+    """Each slicer at code 0 and each single-bit code (the other at 32, tap 0)."""
+    import slicer_soft
+    return [slicer_soft.point(sel, trimp=code if sel else 32, trimm=32 if sel else code,
+                              guess=TRIM_LSB_GUESS * (code - 32)) for sel in (1, 0) for code in TRIM_CODES]
+
+
+def trim_from(thr):
+    """{side: (thr0, [w0..w5])} from the thresholds of trim_points() (mV)."""
+    n = len(TRIM_CODES)
+    return {side: (thr[i * n], [thr[i * n + b + 1] - thr[i * n] for b in range(6)]) for i, side in enumerate("PM")}
 
 
 def tap_table_trim(thr0, w):
     """The trim code at which a slicer's tap table is taken: 32, as the contract says, when the threshold
-    there lies within TAP_TRIM_WINDOW of zero (the tap search's reach from 0 at tap code 0); otherwise
-    the code whose threshold (thr0 + weights of its bits) lies nearest zero, so that a slicer with a
-    dead trim bit still gets its tap table measured."""
+    there lies within TAP_TRIM_WINDOW of zero; otherwise the code whose threshold (thr0 + weights of its
+    bits) lies nearest zero, so that a slicer with a dead trim bit still gets its tap table measured."""
     def thr(code):
         return thr0 + sum(x for b, x in enumerate(w) if (code >> b) & 1)
     if abs(thr(32)) <= TAP_TRIM_WINDOW:
@@ -533,43 +506,47 @@ def tap_table_trim(thr0, w):
 
 
 def slicer_tables(c, cells, folder, params, vcm, rsrc, aperture_ps=None):
-    """The slicer keys: trim weights (trim_weights above), the tap table, kickback and noise from
-    benches/slicer_char.py tap_table, kickback and noise_sigma at this corner, the pair driven at the
-    front end's CM through the CTLE's output resistance (DR-7)."""
-    try:
-        import slicer_char
-    except ImportError as e:
-        for k in SLICER_KEYS:
-            params.miss(k, f"benches/slicer_char.py cannot be imported ({e})")
-        return {}
+    """The slicer keys: trim weights and tap tables from soft runs (benches/slicer_soft.py),
+    kickback from benches/slicer_char.py kickback, noise from slicer_soft.noise, at this corner, the
+    pair driven at the front end's CM through the CTLE's output resistance (DR-7)."""
+    import slicer_char
+    import slicer_soft
     f = folder / "slicer_char"
     f.mkdir(parents=True, exist_ok=True)
     where = f"at {c['name']}, sp/sn at {vcm:.3f} V through {rsrc:.0f} ohm"
-    trims, ragged = trim_weights(c, cells, f, vcm, rsrc)
+    thr, run = slicer_soft.run(c, trim_points(), cells, f, "trim", vcm, rsrc)
+    how = (f"benches/slicer_soft.py run {where}: each threshold from two decisions straddling it, split by "
+           f"the regeneration law (tau {run['tau'] * 1e12:.1f} ps from a calibration point, residual "
+           f"{run['cal_resid']:.3f} mV), {run['passes']} passes, {run['cycles']} cycles")
+    trims = trim_from(thr)
     for side in "PM":
         thr0, w = trims[side]
-        src = (f"trim_bits run {where}: codes 0, 1, 2, 4, 8, 16, 32 of the {side} slicer (other at 32, tap 0), "
-               f"each the 50 % point of counted decisions (benches/slicer_char.py search); {ragged} code(s) of "
-               "both slicers whose decisions were not a clean step")
-        params.put(f"slicer_{side}_thr0", thr0 * 1e-3, src)
-        params.put(f"slicer_{side}_trim_w", [x * 1e-3 for x in w], f"the same run: threshold at code 2^b less thr0")
+        params.put(f"slicer_{side}_thr0", thr0 * 1e-3, how + f"; {side} slicer at trim code 0 (other at 32, tap 0)")
+        params.put(f"slicer_{side}_trim_w", [x * 1e-3 for x in w], "the same run: threshold at code 2^b less thr0")
         say(f"[char {c['name']}]   trim {side}: thr0 {thr0:.2f} mV, weights "
             + " ".join(f"{x:.2f}" for x in w) + f" mV, reach at code 63 {thr0 + sum(w):.2f} mV")
     tap_trim = {side: tap_table_trim(*trims[side]) for side in "PM"}
-    h1, vp, vm = slicer_char.tap_table(c, cells, f, vcm, rsrc, trimp=tap_trim["P"], trimm=tap_trim["M"])
-    src = (f"benches/slicer_char.py tap_table {where}: tap codes 0..15, trims P {tap_trim['P']}, "
-           f"M {tap_trim['M']}")
+    at = {side: trims[side][0] + sum(x for b, x in enumerate(trims[side][1]) if (tap_trim[side] >> b) & 1)
+          for side in "PM"}
+    h1, vp, vm, run = slicer_soft.tap_table(c, cells, f, vcm, rsrc, trimp=tap_trim["P"], trimm=tap_trim["M"],
+                                            center=(at["P"] + at["M"]) / 2)
+    src = (f"benches/slicer_soft.py tap_table {where} (tau {run['tau'] * 1e12:.1f} ps, {run['passes']} passes, "
+           f"{run['cycles']} cycles): tap codes 0..15, trims P {tap_trim['P']}, M {tap_trim['M']}")
     params.put("slicer_P_tap", [(x - vp[0]) * 1e-3 for x in vp], src + ": P threshold less its value at code 0")
     params.put("slicer_M_tap", [(x - vm[0]) * 1e-3 for x in vm], src + ": M threshold less its value at code 0")
+    say(f"[char {c['name']}]   tap: h1 at codes 0, 7, 15 {h1[0]:.2f} / {h1[7]:.2f} / {h1[15]:.2f} mV, steps "
+        f"{min(h1[k + 1] - h1[k] for k in range(15)):.2f}..{max(h1[k + 1] - h1[k] for k in range(15)):.2f} mV")
     kick = slicer_char.kickback(c, cells, f, vcm, rsrc, aperture_ps=aperture_ps, trimp=tap_trim["P"],
                                 trimm=tap_trim["M"])
     src = f"benches/slicer_char.py kickback {where}: P slicer, input alternating, at the other half's instant"
     params.put("kick_diff", kick["kick_diff_mv"] * 1e-3, src)
     params.put("kick_cm", kick["kick_cm_mv"] * 1e-3, src)
-    sigma = slicer_char.noise_sigma(c, cells, f, vcm, rsrc, trimp=tap_trim["P"], trimm=tap_trim["M"])
-    params.put("slicer_noise", sigma * 1e-3, f"benches/slicer_char.py noise_sigma {where}: seeded trrandom input "
-               "noise of the pair's thermal density, decisions counted, probit fit")
-    return {"trim_P": trims["P"], "trim_M": trims["M"], "h1_table_mv": h1}
+    pt = slicer_soft.point(1, trimp=tap_trim["P"], trimm=tap_trim["M"])
+    sigma = slicer_soft.noise(c, pt, vp[0], run["tau"], netlist=cells, folder=f, vcm=vcm, rsrc=rsrc)
+    params.put("slicer_noise", sigma * 1e-3, f"benches/slicer_soft.py noise {where}: seeded trrandom input noise "
+               f"of the pair's thermal density, 24 decisions at the threshold -+{slicer_soft.LEVELS[1]:g} mV, overdrives "
+               "by the regeneration law")
+    return {"trim_P": trims["P"], "trim_M": trims["M"], "h1_table_mv": h1, "soft_tau_ps": run["tau"] * 1e12}
 
 
 # ----------------------------------------------------------------------------------------------

@@ -2,8 +2,10 @@
 """Slicer tap bench (the specification's tap rows): h1 at every tap code of the specpair at the
 corner in force, both trims at 32, driven at the CTLE's output common mode through its output
 resistance with the lane's wire load (DR-7). h1(c) = (V_P(c) - V_M(c))/2 (DR-6). Each threshold
-is located by a short bisection and taken as the 50 % point of decisions counted at fixed levels
-(slicer_char's tap table: 32 searches, P then M, in one transient).
+is read from two decisions that straddle it, split by the slicer's regeneration law
+(benches/slicer_soft.py tap_table: codes 0 and 15 of each slicer first, then the other 28 guessed
+between them; the design note "Characterisation: soft readings of the slicer"). The counted
+search of benches/slicer_char.py (tap_table there) gave the same table within 0.1 mV at ss.
 
 Prints only the figure lines: tap_max_mv (h1 at code 15), tap_step_max_mv, tap_step_min_mv,
 tap_zero_abs_mv (|h1(0)|), tap_offset_max_mv (largest |V_P + V_M|/2: how far the pair's midpoint
@@ -15,12 +17,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
 import slicer_char  # noqa: E402
+import slicer_soft  # noqa: E402
 
 
 def main():
     try:
         c = common.corner()
-        h1, vp, vm = slicer_char.tap_table(c, folder=common.workdir("slicer_tap"))
+        h1, vp, vm, _ = slicer_soft.tap_table(c, folder=common.workdir("slicer_tap"))
     except common.BenchError as e:
         common.fail(str(e))
     steps = [h1[k + 1] - h1[k] for k in range(15)]

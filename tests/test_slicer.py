@@ -58,3 +58,46 @@ def test_nearest_code():
     assert tap_sweep.nearest_code(thr, -40.0) == 12
     sub = [thr[k] for k in tap_sweep.CANDIDATES]
     assert tap_sweep.nearest_code(sub, 40.0, tap_sweep.CANDIDATES) == 52
+
+
+# --- soft readings (benches/slicer_soft.py): the regeneration law and the bracket ---------------
+
+import math  # noqa: E402
+
+import slicer_soft as ss  # noqa: E402
+
+
+def law(x, thr, tau=40e-12, t0=250e-12):
+    """(sign, time) of a decision at level x under the regeneration law |x - thr| = C exp(-t / tau)."""
+    return (1 if x > thr else -1, t0 - tau * math.log(abs(x - thr)))
+
+
+def test_regen_fit_recovers_threshold_and_tau():
+    levels = [0.5 + o for o in ss.CAL_LEVELS]
+    thr, tau, resid = ss.regen_fit(levels, [law(x, 0.8) for x in levels])
+    assert thr == pytest.approx(0.8, abs=0.01)
+    assert tau == pytest.approx(40e-12, rel=0.01)
+    assert resid < 0.01
+
+
+def test_bracket_splits_the_levels_by_overdrive():
+    for thr in (-2.5, 0.0, 1.7):
+        lv = [ss.LEVELS[0], ss.LEVELS[1]]
+        assert ss.bracket(lv, [law(x, thr) for x in lv], 40e-12) == pytest.approx(thr, abs=1e-9)
+
+
+def test_bracket_refuses_levels_on_one_side_or_unresolved():
+    lv = [10.0, 16.0]
+    assert ss.bracket(lv, [law(x, 5.0) for x in lv], 40e-12) is None
+    assert ss.bracket(lv, [(-1, None), (1, 200e-12)], 40e-12) is None
+    assert ss.bracket(lv, [(1, 200e-12), (-1, 200e-12)], 40e-12) is None   # decisions out of order
+
+
+def test_soft_deck_plans_settle_and_read_cycles():
+    pts = [ss.point(1, guess=0.0), ss.point(0, trimm=5, guess=-50.0)]
+    text, plan = ss.deck(common.corner("tt"), "", pts, 0.85, 430.0)
+    first = sc.WARMUP + ss.SETTLE
+    assert plan[0] == (first, [ss.LEVELS[0], ss.LEVELS[1]])
+    assert plan[1][0] == first + len(ss.LEVELS) + ss.SETTLE
+    assert plan[1][1] == [-50.0 + o for o in ss.LEVELS]
+    assert "v(xdut.sap)" in text and "v(xdut.smn)" in text
