@@ -19,9 +19,9 @@ under a comment line naming the run that gave it. The runs:
             ckb_delay)
   slicer    the pair's timing from benches/slicer_timing.py timing() (aperture, loop time at
             10/20/40 mV for the resolve law, pin C, the retime flop's setup and hold); the trim's
-            thr0 and per-bit weights from code 0 and each single-bit code, each located afresh
-            and the tap tables from runs of benches/slicer_soft.py (slicer_tables below), kickback
-            from benches/slicer_char.py kickback, noise from benches/slicer_soft.py noise
+            thr0 and per-bit weights (code 0 and each single-bit code), the tap tables and the noise
+            from benches/slicer_soft.py (slicer_tables below); the kickback from benches/
+            slicer_char.py kickback at the timing run's aperture
 A key whose run is not available is left out and named on a "# MISSING" line: the model then
 stops (a missing key is an error of the model), so no default stands in for a measurement.
 """
@@ -117,12 +117,14 @@ class Params:
 # front end: ac, noise, compression, offset
 # ----------------------------------------------------------------------------------------------
 
-def fe_load_lines(tag, c_pin):
-    """The lane's loads on one front end's nets: wire C on inp/inn, wire and both pairs' pins on sp/sn."""
+def fe_load_lines(tag, c_pin, inputs=True):
+    """The lane's loads on one front end's nets: wire C on inp/inn (inputs), wire and both pairs' pins on
+    sp/sn."""
     c_sp = C_WIRE_SP + 2 * c_pin
-    return [f"cwip{tag} inp{tag} 0 {C_WIRE_IN:.4g}    $ rx_term to CTLE wire", f"cwin{tag} inn{tag} 0 {C_WIRE_IN:.4g}",
-            f"clsp{tag} sp{tag} 0 {c_sp:.4g}    $ wire to both pairs and both pairs' pins",
-            f"clsn{tag} sn{tag} 0 {c_sp:.4g}"]
+    wires = [f"cwip{tag} inp{tag} 0 {C_WIRE_IN:.4g}    $ rx_term to CTLE wire",
+             f"cwin{tag} inn{tag} 0 {C_WIRE_IN:.4g}"] if inputs else []
+    return wires + [f"clsp{tag} sp{tag} 0 {c_sp:.4g}    $ wire to both pairs and both pairs' pins",
+                    f"clsn{tag} sn{tag} 0 {c_sp:.4g}"]
 
 
 def fe_ac_deck(c, cells, c_pin):
@@ -139,7 +141,9 @@ def fe_ac_deck(c, cells, c_pin):
               "xctle2 inp2 inn2 sp2 sn2 vdd 0 ctle",
               "* a third copy, inputs at rest, a test current into sp3: the output resistance per side",
               "xctle3 inp2 inn2 sp3 sn3 vdd 0 ctle", "Iout 0 sp3 dc 0 ac 1"]
-    lines += fe_load_lines("2", c_pin) + fe_load_lines("3", c_pin)
+    # the third copy shares the second's inputs: its own input wires would be nodes on capacitors alone,
+    # which left the operating point singular (a transient-op fallback with the termination's vcm at 37 mV)
+    lines += fe_load_lines("2", c_pin) + fe_load_lines("3", c_pin, inputs=False)
     lines += [".control", "set wr_singlescale", "op",
               "let off = v(sp2) - v(sn2)", "let vcmop = 0.5*(v(sp) + v(sn))",
               'echo "ctle_offset_v = $&off"', 'echo "vcm_op = $&vcmop"',
@@ -505,11 +509,10 @@ def tap_table_trim(thr0, w):
     return min(range(64), key=lambda code: abs(thr(code)))
 
 
-def slicer_tables(c, cells, folder, params, vcm, rsrc, aperture_ps=None):
-    """The slicer keys: trim weights and tap tables from soft runs (benches/slicer_soft.py),
-    kickback from benches/slicer_char.py kickback, noise from slicer_soft.noise, at this corner, the
-    pair driven at the front end's CM through the CTLE's output resistance (DR-7)."""
-    import slicer_char
+def slicer_tables(c, cells, folder, params, vcm, rsrc):
+    """The slicer keys but kickback: trim weights and tap tables from soft runs (benches/slicer_soft.py),
+    noise from slicer_soft.noise, at this corner, the pair driven at the CTLE's output CM through its
+    output resistance (DR-7)."""
     import slicer_soft
     f = folder / "slicer_char"
     f.mkdir(parents=True, exist_ok=True)
@@ -536,17 +539,25 @@ def slicer_tables(c, cells, folder, params, vcm, rsrc, aperture_ps=None):
     params.put("slicer_M_tap", [(x - vm[0]) * 1e-3 for x in vm], src + ": M threshold less its value at code 0")
     say(f"[char {c['name']}]   tap: h1 at codes 0, 7, 15 {h1[0]:.2f} / {h1[7]:.2f} / {h1[15]:.2f} mV, steps "
         f"{min(h1[k + 1] - h1[k] for k in range(15)):.2f}..{max(h1[k + 1] - h1[k] for k in range(15)):.2f} mV")
-    kick = slicer_char.kickback(c, cells, f, vcm, rsrc, aperture_ps=aperture_ps, trimp=tap_trim["P"],
-                                trimm=tap_trim["M"])
-    src = f"benches/slicer_char.py kickback {where}: P slicer, input alternating, at the other half's instant"
-    params.put("kick_diff", kick["kick_diff_mv"] * 1e-3, src)
-    params.put("kick_cm", kick["kick_cm_mv"] * 1e-3, src)
     pt = slicer_soft.point(1, trimp=tap_trim["P"], trimm=tap_trim["M"])
     sigma = slicer_soft.noise(c, pt, vp[0], run["tau"], netlist=cells, folder=f, vcm=vcm, rsrc=rsrc)
     params.put("slicer_noise", sigma * 1e-3, f"benches/slicer_soft.py noise {where}: seeded trrandom input noise "
                f"of the pair's thermal density, 24 decisions at the threshold -+{slicer_soft.LEVELS[1]:g} mV, overdrives "
                "by the regeneration law")
-    return {"trim_P": trims["P"], "trim_M": trims["M"], "h1_table_mv": h1, "soft_tau_ps": run["tau"] * 1e12}
+    return {"trim_P": trims["P"], "trim_M": trims["M"], "h1_table_mv": h1, "soft_tau_ps": run["tau"] * 1e12,
+            "tap_trim": tap_trim}
+
+
+def slicer_kick(c, cells, folder, params, vcm, rsrc, aperture_ps, tap_trim):
+    """kick_diff and kick_cm from benches/slicer_char.py kickback at the aperture of the pair's timing
+    run, the slicers at the trims of their tap tables."""
+    import slicer_char
+    kick = slicer_char.kickback(c, cells, folder / "slicer_char", vcm, rsrc, aperture_ps=aperture_ps,
+                                trimp=tap_trim["P"], trimm=tap_trim["M"])
+    src = (f"benches/slicer_char.py kickback at {c['name']}, sp/sn at {vcm:.3f} V through {rsrc:.0f} ohm: P slicer, "
+           "input alternating, at the other half's instant")
+    params.put("kick_diff", kick["kick_diff_mv"] * 1e-3, src)
+    params.put("kick_cm", kick["kick_cm_mv"] * 1e-3, src)
 
 
 # ----------------------------------------------------------------------------------------------
@@ -612,10 +623,12 @@ def characterise(c, folder, cells=None, with_clock=True, with_slicer=True):
     stage("zeroing residual", zero_residual, c, cells, folder, c_pin, p)
     if with_clock:
         stage("clock-only lane run", clock_only, c, cells, folder, p)
-    # the slicer tables at the CTLE's output CM through its output resistance (DR-7)
+    # the slicer tables at the front end's CM through the CTLE's output resistance (DR-7); kickback at
+    # the timing run's aperture
     if with_slicer:
-        stage("slicer tables", slicer_tables, c, cells, folder, p, info["vcm"], ac["rout_ohm"],
-              timing.get("aperture_ps"))
+        tabs = stage("slicer tables", slicer_tables, c, cells, folder, p, info["vcm"], ac["rout_ohm"])
+        stage("slicer kickback", slicer_kick, c, cells, folder, p, info["vcm"], ac["rout_ohm"],
+              timing.get("aperture_ps"), tabs["tap_trim"])
     info["stages_cpu_s"] = stages
     info["characterise_cpu_s"] = cpu_now() - start
     info["missing"] = dict(p.missing)

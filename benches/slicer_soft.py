@@ -34,12 +34,17 @@ import slicer_char as sc  # noqa: E402
 FRAC = 0.60          # reading instant: the slicer's output CM falls through 0.6 vdd after clk rises
 FRAC_WIDE = 0.90     # early reading for far points: linear over ~+-20 mV at tt, compressed beyond
 LEVELS = (-3.0, 3.0)  # mV about the guess: the two read cycles of a point (a 6 mV window to straddle)
-SETTLE = 1           # cycles at a point's codes and guess before its readings (read, not used)
+SETTLE = 1           # cycles at a point's codes before its readings, at SETTLE_AT above the guess (none
+                     # after a neighbour: see neighbour())
+SETTLE_AT = 10.0     # mV: a clear 1, so that the first read (-3 mV) follows a 1 as the second follows a 0
+                     # (a settling cycle at the guess itself, near the threshold, decides late and moved
+                     # the next decision's time: 0.45 mV at ss at tap code 1)
 LIN = 0.20           # |reading| within LIN vdd counts as linear (tt: +-14 mV of input)
 DECIDED = 0.5        # a decision is made when |outp - outn| reaches half of vdd
 CAL_GUESS = 0.5      # mV: the calibration point's guess (P, trims 32, tap 0: 0.44..0.51 mV at tt..ss_cold)
 STEP_OFF = 0.7       # mV: a point with a level left unresolved is read again about that level + this
-CAL_LEVELS = (-6.0, -3.0, -1.5, 1.5, 3.0, 6.0)   # mV about it: decisions resolved on both sides
+CAL_LEVELS = (-6.0, 6.0, -3.0, 3.0, -1.5, 1.5)   # mV about it: decisions resolved on both sides, each
+                                                 # after one of the other sign as in a point's reads
 PASSES = 8           # count of passes before a point is an error
 SLOPE_WIDE = 2.0     # mV of reading per mV at FRAC_WIDE before a pass has measured it (tt 2.2, ss_cold 2.9)
 TMAX = 20e-12        # largest time step (5 ps moved the zero by 0.014 mV at tt)
@@ -53,6 +58,13 @@ def point(sel, trimp=32, trimm=32, tap=0, guess=0.0):
     return dict(sel=sel, trimp=trimp, trimm=trimm, tap=tap, guess=float(guess))
 
 
+def neighbour(a, b):
+    """True where point b follows point a in a deck without a settling cycle: the same slicer and trims,
+    the tap one code apart (a thermometer line: the next read settles within 0.01 mV, ss; a trim
+    code or slicer change moved the first read by up to 0.8 mV)."""
+    return a is not None and all(a[k] == b[k] for k in ("sel", "trimp", "trimm")) and abs(a["tap"] - b["tap"]) <= 1
+
+
 def deck(c, netlist, points, vcm, rsrc, noise=None, levels=LEVELS, settle=SETTLE):
     """One transient over the points; returns (deck text, [(first read cycle, levels mV)]). levels:
     the offsets (mV) read about each point's guess, one tuple for all or a list of one a point."""
@@ -60,10 +72,13 @@ def deck(c, netlist, points, vcm, rsrc, noise=None, levels=LEVELS, settle=SETTLE
     vdd = c["vdd"]
     tclk = lambda k: sc.T0 + k * sc.T
     plan, n, tseg, lv = [], sc.WARMUP, [], []
+    prev = None
     for p, offs in zip(points, per):
         tseg.append(tclk(n) - 0.45 * sc.T if n > sc.WARMUP else 0.0)
-        cyc = [p["guess"]] * settle + [p["guess"] + o for o in offs]
-        plan.append((n + settle, [p["guess"] + o for o in offs]))
+        st = 0 if settle and neighbour(prev, p) else settle
+        cyc = [p["guess"] + SETTLE_AT] * st + [p["guess"] + o for o in offs]
+        plan.append((n + st, [p["guess"] + o for o in offs]))
+        prev = p
         lv += cyc
         n += len(cyc)
     ncyc = n
@@ -190,12 +205,12 @@ def next_guess(raw, vdd, sel, cyc, lv, dec, ys, last):
     return float(g), (xc, yw)
 
 
-def run(c, points, netlist=None, folder=None, name="soft", vcm=None, rsrc=None, guide=None):
+def run(c, points, netlist=None, folder=None, name="soft", vcm=None, rsrc=None, guide=None, cal=None):
     """Thresholds (mV) of the points and the run's figures: {"tau" (s, the calibration point's),
     "cal_resid" (mV), "passes", "cycles", "soft_bias" (mV: largest |soft zero - threshold|)}.
-    Each pass begins with the calibration point until its decisions fall on both sides: the P slicer
-    at trims 32, tap 0 read at CAL_LEVELS about its guess, whose decisions give tau (it is located
-    like any point where they do not: a faulty P slicer may sit far from zero). Points with "later"
+    Each pass begins with the calibration point until its decisions fall on both sides: cal, or the
+    P slicer at trims 32, tap 0, read at CAL_LEVELS about its guess, whose decisions give tau (it is
+    located like any point where they do not: a faulty P slicer may sit far from zero). Points with "later"
     set wait until every other point is read; guide(thr, pts), if given, then sets their guesses
     (and codes) from those thresholds."""
     netlist, folder, vcm, rsrc = sc._setup(c, netlist, folder, vcm, rsrc)
@@ -206,7 +221,7 @@ def run(c, points, netlist=None, folder=None, name="soft", vcm=None, rsrc=None, 
     todo = [i for i, p in enumerate(pts) if not p.get("later")]
     later = [i for i, p in enumerate(pts) if p.get("later")]
     seen = {}                                   # point -> (centre, mean early reading) of its last pass
-    cal = point(1, guess=CAL_GUESS)
+    cal = dict(cal or point(1, guess=CAL_GUESS))
     for npass in range(1, PASSES + 1):
         run_pts = ([cal] if tau is None else []) + [pts[i] for i in todo]
         lvs = ([CAL_LEVELS] if tau is None else []) + [LEVELS] * len(todo)
@@ -217,14 +232,14 @@ def run(c, points, netlist=None, folder=None, name="soft", vcm=None, rsrc=None, 
         if tau is None:
             first, lv = plan.pop(0)
             cyc = list(range(first, first + len(lv)))
-            dec = decisions(raw, vdd, 1, cyc)
+            dec = decisions(raw, vdd, cal["sel"], cyc)
             if all(d[1] is not None for d in dec) and len({d[0] for d in dec}) == 2:
                 cal_thr, tau, resid = regen_fit(lv, dec)
-                sc.log(f"{name} at {c['name']}: calibration point P trims 32 tap 0: threshold {cal_thr:.3f} mV, "
+                sc.log(f"{name} at {c['name']}: calibration point {sc._desc(cal)}: threshold {cal_thr:.3f} mV, "
                        f"tau {tau * 1e12:.1f} ps, largest residual {resid:.3f} mV")
             else:
-                ys = readings(raw, vdd, 1, cyc, FRAC)
-                cal["guess"], seen["cal"] = next_guess(raw, vdd, 1, cyc, lv, dec, ys, seen.get("cal"))
+                ys = readings(raw, vdd, cal["sel"], cyc, FRAC)
+                cal["guess"], seen["cal"] = next_guess(raw, vdd, cal["sel"], cyc, lv, dec, ys, seen.get("cal"))
                 sc.log(f"{name} at {c['name']}: calibration point not straddled in pass {npass}; "
                        f"read again about {cal['guess']:.2f} mV")
         again, record = [], []
@@ -282,7 +297,7 @@ def noise(c, pt, thr, tau, seed=7, n=12, netlist=None, folder=None, vcm=None, rs
     ts = NOISE_TS
     sig = math.sqrt(2 * 4 * kt / gm / (2 * ts))
     src = f"Vnz vn 0 dc 0 trrandom(2 {ts} 0 {sig:.4e} 0)"
-    pts = [dict(pt, guess=thr + o) for o in [LEVELS[0]] * n + [LEVELS[1]] * n]
+    pts = [dict(pt, guess=thr + o) for _ in range(n) for o in LEVELS]       # alternating, as in a point's reads
     text, plan = deck(c, netlist, pts, vcm, rsrc, noise=src, levels=(0.0,), settle=0)
     text = text.replace(".control", f".option seed={seed}\n.control", 1)
     common.run_ngspice(text, folder, "soft_noise")
@@ -292,7 +307,7 @@ def noise(c, pt, thr, tau, seed=7, n=12, netlist=None, folder=None, vcm=None, rs
         raise common.BenchError(f"soft noise at {c['name']}: a decision left unresolved at {LEVELS} mV about the threshold")
     t = np.array([d[1] for d in dec])
     u = np.array([d[0] for d in dec]) * np.exp(-(t - t.mean()) / tau)
-    lo, hi = u[:n], u[n:]
+    lo, hi = u[0::2], u[1::2]
     scale = (LEVELS[1] - LEVELS[0]) / (hi.mean() - lo.mean())
     if scale <= 0:
         raise common.BenchError(f"soft noise at {c['name']}: the two levels' decisions are not in order")
@@ -320,7 +335,7 @@ def tap_table(c, netlist=None, folder=None, vcm=None, rsrc=None, trimp=32, trimm
             for p in pts:
                 if p.get("later") and p["sel"] == sel:
                     p["guess"] = t0 + (t15 - t0) * p["tap"] / 15
-    thr, info = run(c, first + later, netlist, folder, name, vcm, rsrc, guide=guide)
+    thr, info = run(c, first + later, netlist, folder, name, vcm, rsrc, guide=guide, cal=first[0])
     vp, vm = {}, {}
     for p, x in zip(first + later, thr):
         (vp if p["sel"] else vm)[p["tap"]] = x

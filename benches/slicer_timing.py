@@ -57,7 +57,8 @@ CIN_RAMP = 50.0          # mV on sp over one cycle, for the input C
 UPD0, UPD1 = 0.70e-9, 0.93e-9  # after a half's sampling edge: its bisection step (dmux is held)
 TMAX = 20e-12            # largest time step of the pair's transient (10 ps moved figures by ~2 ps)
 RT_TCQ_PUSH = 0.10       # setup: where clk-to-q has grown by this fraction
-RT_SWEEP = np.arange(-160e-12, 100.1e-12, 2e-12)  # data edge minus clk edge, retime deck
+RT_SWEEP = np.arange(-160e-12, 100.1e-12, 4e-12)  # data edge minus clk edge, retime deck (4 ps: setup and
+                                                   # hold to 4 ps; 2 ps cost twice the cycles)
 RT_EDGE = 50e-12         # the data edge of the retime deck, 0-100 % (dmux from the latch)
 
 
