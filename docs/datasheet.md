@@ -55,15 +55,54 @@ is in the contracts page.
 | code | range | meaning |
 |---|---|---|
 | trim (each slicer) | 0..63 | threshold = thr(0) + sum of the set bits' weights; about 2 mV a code, code 32 = no trim |
-| tap | 0..15 | h1 = (V_P - V_M)/2: 11.36 mV largest and 10.61 mV smallest step, 164.5 mV at code 15 at ss, |h1(0)| 0.001 mV (slicer_tap at ss, the pair's datasheet) |
+| tap | 0..15 | h1 = (V_P - V_M)/2: 11.41 mV largest and 10.69 mV smallest step, 164.5 mV at code 15 at ss, |h1(0)| 0.001 mV (slicer_tap at ss in the clean-clone CI run of commit 1f11b3b) |
+
+## Trim and tap tables (the characterisation at each corner)
+
+From the parameter files that the lane bench's characterisation wrote in the clean-clone CI run of
+commit 1f11b3b (each threshold read from two decisions straddling it, split by the slicer's
+regeneration law: benches/slicer_soft.py; the pair driven at the CTLE's output CM through its
+output resistance). Trim: each slicer at code 0 and each single-bit code, the other at 32, tap 0.
+
+| corner | slicer | thr(0) mV | bit weights w0..w5 mV | code 63 mV |
+|---|---|---|---|---|
+| tt | P | -66.39 | 2.06 / 4.19 / 8.44 / 16.92 / 33.78 / 66.86 | 65.85 |
+| tt | M | -66.40 | 2.07 / 4.20 / 8.45 / 16.92 / 33.78 / 66.87 | 65.89 |
+| ss | P | -62.38 | 1.99 / 3.98 / 7.97 / 15.92 / 31.76 / 62.84 | 62.07 |
+| ss | M | -62.40 | 2.00 / 3.99 / 7.98 / 15.93 / 31.77 / 62.85 | 62.13 |
+| ff | P | -72.85 | 2.36 / 4.69 / 9.32 / 18.59 / 37.07 / 73.24 | 72.42 |
+| ff | M | -72.77 | 2.28 / 4.60 / 9.24 / 18.51 / 36.99 / 73.16 | 72.01 |
+
+| corner | h1 at tap codes 0..15 (mV), both trims at 32 |
+|---|---|
+| tt | 0.0 14.2 28.4 42.6 56.4 70.2 83.9 97.7 111.3 125.1 138.8 152.9 166.8 180.5 194.5 208.0 |
+| ss | 0.0 11.4 22.3 33.4 44.1 54.9 65.6 76.5 87.3 98.3 109.2 120.4 131.5 142.5 153.7 164.6 |
+| ff | 0.0 17.2 34.6 52.0 68.6 85.3 101.6 118.1 134.4 150.7 166.7 182.8 198.9 214.4 230.4 245.2 |
+
+Slicer noise 0.217 / 0.268 / 0.208 mV rms (the input pair's thermal noise at the input, 24
+decisions); tau of the regeneration 43.4 / 66.6 / 27.5 ps at tt / ss / ff (the soft readings'
+calibration point). The full 64-code scans with their DNL are the slicer pair's document's.
+
+## Loop and retime timing (the pair of halves)
+
+The characterisation's timing run in the same CI run (benches/slicer_timing.py: both pairs wired as
+in the lane, tap 7, trims 32, sp/sn at the CTLE's output CM):
+
+| corner | DFE loop, clk to the later of dmux / dmuxb, at 10 / 20 / 40 mV | aperture | pin C | retime flop setup / hold | retime slack in the lane, setup / hold |
+|---|---|---|---|---|---|
+| tt | 257 / 232 / 212 ps | 37.5 ps | 11.8 fF | 56 / -4 ps | 754 / 175 ps |
+| ss | 355 / 318 / 290 ps | 44.7 ps | 13.5 fF | 80 / -4 ps | 658 / 242 ps |
+| ff | 185 / 170 / 158 ps | 31.2 ps | 13.2 fF | 36 / -4 ps | 818 / 132 ps |
+
+The loop seen in the lane on trained codes: 193 / 262 / 146 ps (budget 330 at ss, FC-1).
 
 ## Training, by the logic on the model
 
 Offset calibration (one slicer at a time, the other three parked at a trim end), then tap training
 (16 codes, 128 bits each, longest error-free run's centre, verified over 1,024 bits). In the
-clean-clone CI run of commit 7e5549a (the README's results): run after 651 word clocks at tt, ss
+clean-clone CI run of commit 1f11b3b (the README's results): run after 651 word clocks at tt, ss
 and ff (row <= 20,000; design <= 2,000); trims 31 / 31 / 31 / 31 at every corner; tap 7 at tt and
-ss, 5 at ff (windows 0..14 at tt: every code or nearly every code error-free, as the eye is wide).
+ss, 5 at ff (windows 0..14, 0..15, 0..11: nearly every code error-free, as the eye is wide).
 
 ## Error-rate estimate (the model)
 
@@ -71,12 +110,12 @@ Statistical: the ISI distribution from the pulse response at the eye centre with
 cancelling h1 at the trained tap, Gaussian noise (slicer and CTLE, 0.795 mV rms at ss), RJ 1 ps
 rms and DJ 20 ps pp in dual-Dirac form (the model's header gives the reasons). At ss (run record
 "The lane on trained codes"): log10 error rate -804.6 over the 14 dB channel and -6.04 over the
-18 dB channel; over the three corners of the CI run -6.01..-4.65 (the stretch row asks -12: missed; the cursors after h1 add up to 199 mV against a 174 mV main cursor there, design note on
+18 dB channel; over the three corners of the CI run of commit 1f11b3b -6.01..-4.66 (the stretch row asks -12: missed; the cursors after h1 add up to 199 mV against a 174 mV main cursor there, design note on
 the 18 dB estimate). Bathtub: docs/img/bathtub_ss.png.
 
 ## Energy
 
-Every lane supply, on trained codes, in the clean-clone CI run of commit 7e5549a: 2.13 pJ/bit at
+Every lane supply, on trained codes, in the clean-clone CI run of commit 1f11b3b: 2.13 pJ/bit at
 tt (front end 2.11 mW, slicer pairs 1.01, clock buffer 0.88, divider and deserialisers 0.25),
 1.71 at ss, 2.66 at ff; the row binds at tt (<= 8 pJ/bit; design 4.5).
 

@@ -51,6 +51,15 @@ The pair is driven at the CTLE's output common mode through its output resistanc
 385 ohm, ss_cold 0.849 V / 471 ohm per side), with 20 fF of wire on sp and sn and 10 fF on dmux,
 dmuxb and d; clocks 1 GHz, 40 ps edges.
 
+The characterisation and the slicer tap bench read a threshold in fewer cycles
+(benches/slicer_soft.py, design note "Characterisation: soft readings of the slicer"): two cycles
+at -3 and +3 mV about a guess; where their decisions differ, the threshold splits the 6 mV in the
+ratio of the two overdrives, each C exp(-t / tau) by the instant t at which |outp - outn| reaches
+vdd/2, with tau from a calibration point of six levels each run (43 / 67 / 28 / 95 ps at tt / ss /
+ff / ss_cold). Against the counted search at nine points: within 0.28 mV at tt, 0.63 mV at ss
+(where the counted staircase reads high), and complete at ss_cold where the counted search stops.
+Calibration's binary search (the offset bench) and the FC-2 and FC-3 scans stay counted.
+
 ## Offset trim (FC-2)
 
 This circuit, the short run (`python3 benches/slicer_char.py --reach CORNER`: codes 0, 32, 63,
@@ -97,6 +106,10 @@ trim). The M slicer's full scan was not run on this circuit (the same subcircuit
 its weights for the model).
 
 ## Tap (FC-4, DR-9, the specification's tap rows)
+
+In the clean-clone CI run of commit 1f11b3b (thresholds from decision times, 139 cycles):
+tap_max_mv 164.46, tap_step_max_mv 11.408, tap_step_min_mv 10.689, tap_zero_abs_mv 0.001; the
+circuit fault 1 run of the same CI 15.056 mV (caught). The counted search before it:
 
 `signoff sim signoff/lane.toml slicer_tap --corner ss`, 2026-12-20 05:20..05:27 UTC, this circuit
 and bench (391 s, 454 cycles; CTLE 0.834 V / 477 ohm): tap_max_mv 164.48, tap_step_max_mv

@@ -45,5 +45,23 @@ keeps acting after that instant. The decision time carries all of the evaluation
   timing run (two pairs, ~87 cycles, 99 s at tt, and the retime flop's sweep, 31 s) and the tables'
   ~180..290 cycles.
 
+Three more misses of the first versions, each mended:
+- a settling cycle at the guess itself (near the threshold) decides late and moved the next
+  decision's time: P at tap 1, ss, 0.45 mV off. The settling cycle sits 10 mV above the guess (a
+  clear 1), the calibration point's levels alternate in sign, and a point one tap code from the
+  last one (same slicer and trims) needs no settling cycle (the next read within 0.01 mV).
+- the calibration point (P, trims 32, tap 0) is where a faulty P slicer is not: with circuit fault 2
+  (dead trim MSB) its six levels all decided 1 at tt, ss and ff, and the run stopped. It is now
+  located like any point until its decisions straddle (two extra passes under the fault); the tap
+  run calibrates on its own first point.
+- starting the pair-of-halves timing run's searches from the tap table (+-5.4 mV) ended at the edge
+  of their reach at tt and ss: that deck's thresholds differ by 13 mV (design note "Slicer: the next
+  bit moves the threshold through the late input"); the timing run keeps its own bisection.
+
+After these and the front end's operating-point repair: 299 / 328 / 349 CPU s at tt / ss / ff
+(`python3 benches/characterise.py`, three corners at once), 305 / 310 / 345 in the lane bench of the
+clean-clone CI run of commit 1f11b3b (slicer tables 139..180 s, pair timing 107..117 s). The
+architecture's 200 CPU s stays missed (pending list).
+
 The counted search stays the instrument of the FC-2 scans, the FC-3 repeat test, the slicer_tap
 and slicer_offset benches: it uses the slicer as calibration does.

@@ -34,20 +34,25 @@ built yet (pending list).
 
 ## The lane on trained codes at ss_cold (2026-12-20, second cut)
 
-Command: `python3 benches/lane.py --corner ss_cold` (what `make cold` runs first), on the working
-tree of commit bb6a636 (the characterisation reading thresholds from decision times, design note
-"Characterisation: soft readings of the slicer"), 09:00..09:15 UTC, one ngspice at a time.
+Command: `python3 benches/lane.py --corner ss_cold` (what `make cold` runs first), on the code of
+commit 1f11b3b (started from the working tree minutes before that commit, whose benches and
+circuits it already held; the characterisation reading thresholds from decision times, design note "Characterisation: soft
+readings of the slicer"; the front end's operating point no longer singular, design note
+"Characterisation: the front end's operating point fell back to a transient op"), about 09:36..10:00
+UTC, one ngspice at a time (partly during the clean-clone CI run of that commit).
 
-- Characterisation: complete, 0 keys missing, 398 CPU s (the counted searches of the first version
-  stopped here: design note "Slicer: trim scans that did not complete at ss_cold"). Trim LSB
-  1.6..1.9 mV at bit 0, reach at code 63 56.3 mV (P) and 57.9 mV (M); tap h1 187.0 mV at code 15,
-  steps 11.97..12.95 mV; tau 95.0 ps; slicer noise 0.207 mV rms.
-- The model with the real logic: train_done 1 after 651 word clocks; trims 31 / 31 / 31 / 31, tap 7
-  (window 0..15: every code error-free, see the pending list's training_window_wide); the model's
-  eye 310.3 mV / 0.936 UI; ber18_log10 -6.84.
+- Characterisation: complete, 0 keys missing, 328 CPU s (the counted searches of the first version
+  stopped here: design note "Slicer: trim scans that did not complete at ss_cold"). Pair timing at
+  the CTLE's CM: aperture 44.2 ps.
+- The model with the real logic: train_done 1 after 651 word clocks; trims 31 / 31 / 31 / 31, tap 7;
+  the model's eye 310.1 mV / 0.936 UI; ber18_log10 -6.88.
 - The transistor lane on those codes, 180 bits of PRBS7: **0 bit errors in 156 compared**; eye at
-  sp/sn 292.5 mV / 0.956 UI; model_eye_error_pct 6.09; energy 1.684 pJ/bit; loop seen 256.1 ps;
-  retime slack 657.9 ps setup, 236.5 ps hold; sp/sn CM 12.7 mV from the tables'; CPU: lane 341 s.
+  sp/sn 294.3 mV / 0.956 UI; model_eye_error_pct 5.38; energy 1.684 pJ/bit; loop seen 256.2 ps;
+  retime slack 655.5 ps setup, 236.8 ps hold; sp/sn CM 27.8 mV below the tables' (goal 20: the
+  pending list's sp_cm_vs_tables); CPU: lane 340 s.
+
+An earlier run on the working tree of commit bb6a636 (09:00..09:15 UTC), whose pair timing still
+ran with sp/sn at vdd, gave the same codes and 0 errors in 156 (eye 292.5 mV, model eye error 6.1 %).
 
 The second review's case 1 (the lane at ss_cold with 0 errors) holds on the second cut. It is a
 make target's run (`make cold`), recorded here, not a CI row: the locked corners stay tt, ss, ff.
