@@ -70,8 +70,35 @@ than the window) and the repair (a replica-bias loop) are in the design note "ct
 leaves 0.80..0.90 V at cross corners outside the project's set"; the slicer pair's tables at
 ff_hot_lv must be taken at this CM (DR-7), which is the slicer pair's record.
 
+## The slicer pair's trim and tap at the crossings
+
+`python3` on benches/slicer_soft.py at each corner (the characterisation's trim points: each slicer
+at code 0 and each single-bit code; then slicer_soft.tap_table, both trims at 32), the pair driven at
+the CTLE's output CM through its output resistance at that corner (slicer_char.operating_point),
+2026-12-20, 10:30 UTC, commit 843145e, one ngspice a corner, 106..121 CPU s each. The lane-level
+rows bind the tap at ss; these are the crossings' figures against the same limits.
+
+| figure | ss_cold | ff_hot_lv | ss_pbcs | ff_pwcs | limit (where it binds) | held |
+|---|---|---|---|---|---|---|
+| CTLE output CM / resistance at which the pair is driven | 0.850 V / 471 ohm | 0.796 V / 390 ohm | 0.847 V / 393 ohm | 0.855 V / 466 ohm | | |
+| trim LSB at bit 0, P / M (mV) | 1.76 / 1.83 | 2.38 / 2.39 | 2.10 / 2.25 | 2.28 / 2.19 | design <= 2 | no at ff_hot_lv, ss_pbcs and ff_pwcs |
+| trim reach from code 32, down / up, the worse slicer (mV) | 58.4 / 56.8 | 75.1 / 74.0 | 69.8 / 68.2 | 71.2 / 69.5 | >= 40 (design 60) | 40 yes; 60 no at ss_cold |
+| h1 at tap code 15 (mV) | 187.0 | 187.9 | 154.4 | 264.9 | >= 150 (ss) | yes |
+| tap step, largest / smallest (mV) | 12.93 / 11.96 | 13.38 / 11.68 | 10.88 / 10.06 | 18.51 / 16.59 | <= 12 / >= 1 (ss) | no at ss_cold and ff_hot_lv (listed below) |
+| abs h1 at code 0 (mV) | 0.000 | 0.002 | 0.002 | 0.001 | <= 3 (ss) | yes |
+
+**Listed miss: the tap step at ss_cold (12.93 mV) and ff_hot_lv (13.38 mV).** The tap rows bind at
+the locked ss corner (10.69..11.41 mV in the CI run of commit 1f11b3b); the crossings move the
+tap units' current with temperature and supply as the input pair's gm does not: h1(15) is 154.4 mV
+at ss_pbcs (slow, hot, the least) and 187.0 mV at ss_cold, a ratio of 1.21, while a 15-step tap
+that holds 150 mV at the least and 12 mV a step at the most allows 180 / 150 = 1.20. Not mended:
+the tap devices are switched by the thermometer lines at full supply; tap units biased like the
+trim's (a unit current over the pair's gm) would track, at the cost of a new tap cell and its
+shaping (pending list, tap_step_crossed). The trim's LSB and reach spread the same way (pending
+list, trim_lsb_and_reach).
+
 ## What was not run
 
-The slicer pair and the lane at these corners (other records). The ctle offset's 12 seeds are
+The lane at the three crossings other than ss_cold (its record: "Slow parts at 1.14 V and -20 C"). The ctle offset's 12 seeds are
 the row's sample count; no wider mismatch run. ss at 1.26 V and ff at 1.14 V with wcs passives,
 other crossings the ranges allow, are not project corners and were not run.
