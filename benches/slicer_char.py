@@ -18,9 +18,9 @@ that does not repeat), and one that is all 0 or all 1 is an error (no 50 % point
 Stand-in sources (E, B, V) live in this bench only.
 
 Functions other benches call (mV, ps):
-  trim_table (64 codes, DNL), trim_bits (the model's weights), trim_reach (codes 0, 32, 63),
-  tap_table, repeat_test, noise_sigma, kickback, characterise (the model's keys, SI),
-  operating_point, timing (the aperture), aperture_ps.
+  trim_table (64 codes, DNL), trim_bits (codes 0, 1, 2, 4, 8, 16, 32, 63), trim_reach (codes 0, 32, 63),
+  tap_table, repeat_test, noise_sigma, kickback, operating_point, timing (the aperture),
+  aperture_ps. The model's slicer keys are benches/characterise.py's (from benches/slicer_soft.py).
 CLI: python3 benches/slicer_char.py [--trim] [--reach] [--tap] [--repeat] [--noise] [--kick]
 [corner ...] (default: trim, tap, repeat, noise and kick at tt; --reach is the short trim check).
 """
@@ -491,28 +491,6 @@ def kickback(c, netlist=None, folder=None, vcm=None, rsrc=None, aperture_ps=None
     log(f"kickback at {c['name']} (instants at clk + {ap * 1e12:.1f} ps): diff {out['kick_diff_mv']:.3f} mV at the "
         f"next instant (towards the decision), cm drop {out['kick_cm_mv']:.2f} mV, own instant loses "
         f"{out['kick_self_pct']:.1f} % of the input")
-    return out
-
-
-# ----------------------------------------------------------------------------------------------
-# the model's keys
-# ----------------------------------------------------------------------------------------------
-
-def characterise(c, netlist=None, folder=None, vcm=None, rsrc=None):
-    """The slicer keys of the model's parameter file (SI units), each from a run at corner c: trim
-    weights from trim_bits (the full 64-code scans, with DNL, are trim_table's), the tap table,
-    kickback (with its aperture run) and the noise run."""
-    netlist, folder, vcm, rsrc = _setup(c, netlist, folder, vcm, rsrc)
-    tr = trim_bits(c, netlist, folder, vcm, rsrc)
-    h1, vp, vm = tap_table(c, netlist, folder, vcm, rsrc)
-    kick = kickback(c, netlist, folder, vcm, rsrc)
-    sigma = noise_sigma(c, netlist, folder, vcm, rsrc)
-    out = {"kick_diff": kick["kick_diff_mv"] * 1e-3, "kick_cm": kick["kick_cm_mv"] * 1e-3,
-           "slicer_noise": sigma * 1e-3}
-    for side, v in (("P", vp), ("M", vm)):
-        out[f"slicer_{side}_thr0"] = tr[side]["thr0"] * 1e-3
-        out[f"slicer_{side}_trim_w"] = [w * 1e-3 for w in tr[side]["w"]]
-        out[f"slicer_{side}_tap"] = [(x - v[0]) * 1e-3 for x in v]
     return out
 
 

@@ -1,25 +1,25 @@
 #!/usr/bin/env python3
-"""Slicer pair thresholds from soft readings: the characterisation's fast path.
+"""Slicer pair thresholds from decision times: the characterisation's fast path.
 
-A StrongARM regenerates from the difference between its input and its threshold: early in the
-regeneration the differential at its outputs is still a linear function of that difference. The
-reading of a cycle is outp - outn of the slicer at the instant its outputs' common mode falls
-through FRAC of vdd after clk rises (an instant that moves with the corner as the slicer does).
-Two cycles at two input levels about a guess give the reading's slope and its zero: the
-threshold. At tt (2026-12-20, P slicer, trims 32, tap 0, 13 levels in one run) the readings at
-0.6 vdd are linear within 5 % over +-10 mV, and their zero lies 0.03 mV below the 50 % point of
-the decisions; at ss_cold they are as clean, where decisions within ~0.5 mV of the threshold are
-not resolved in the evaluation (design note "Characterisation: soft readings of the slicer").
-A counted threshold needs ~14..20 cycles; a soft one needs three (one to settle at the new codes,
-two read). The counted search (benches/slicer_char.py) stays the FC-2, FC-3 and offset benches'
-instrument, as calibration uses the slicer.
+A StrongARM regenerates from the difference between its input and its threshold: the larger the
+difference, the sooner its outputs part. A point (one slicer, one set of codes) is read in two
+cycles at LEVELS (-3 and +3 mV) about a guess. Where the two decisions differ, the threshold lies
+between the levels and splits them in the ratio of the two overdrives, each C exp(-t / tau) by
+the instant t at which |outp - outn| reaches DECIDED vdd after clk rises (bracket()); tau comes
+from a calibration point each run, read at six levels (regen_fit()). The split hardly depends on
+tau when the threshold lies between the levels. Where both decisions agree, the point is read
+again in the next pass about a new guess (next_guess()): the zero of its soft readings (outp -
+outn at the instant the outputs' common mode falls through FRAC of vdd, linear over about +-10 mV
+at tt) or, further out, of its early readings (FRAC_WIDE), secant over passes. The soft zero
+alone misses the threshold by up to 1.5 mV at the trim's ends (the trim current acts after that
+instant); the decision time carries the whole evaluation. PASSES passes at most; a point still
+unread then is an error. Design note "Characterisation: soft readings of the slicer".
 
-The deck is slicer_char's bench (the specpair at the CTLE's output CM through its output
-resistance, DR-7), with the input stepped by PWL in each reset. A point whose two readings are
-not both within the linear range, or whose zero lies more than REACH from them, is read again in
-the next pass about a new guess: the zero of its readings where they are linear, else the zero of
-its early readings (FRAC_WIDE, wider range, compressed: it falls short and never overshoots).
-PASSES passes at most; a point still unread then is an error.
+A counted threshold needs ~14..20 cycles; a point here needs two or three (a settling cycle after
+a code change, then two read), and reads where the counted search stops (ss_cold). The counted
+search (benches/slicer_char.py) stays the FC-2, FC-3 and offset benches' instrument, as
+calibration uses the slicer. The deck is slicer_char's bench (the specpair at the CTLE's output CM
+through its output resistance, DR-7), with the input stepped by PWL in each reset.
 """
 import sys
 from pathlib import Path
