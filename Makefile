@@ -5,10 +5,13 @@ CORNER ?= tt
 BITS ?= 180
 export OMP_NUM_THREADS := 1
 
-.PHONY: dr9 build help lane lane-signoff model test unit dr1 dr1-faults crossed dr5 cold timing signoff plots clean logic logic-synth
+.PHONY: dr9 build help lane lane-signoff model test unit dr1 dr1-faults crossed dr5 cold timing signoff plots clean logic logic-synth layout extract layout-png
 
 help:
 	@echo "make lane [CORNER=tt|ss|ff|ss_cold] [BITS=300]  characterise, train on the model, then the transistor lane on the trained codes"
+	@echo "make layout               the drawn slicer pair: build/layout/specpair.gds from layout/specpair.py (KLayout, the kit's PCells)"
+	@echo "make layout-png           docs/img/specpair_layout.png from that GDS"
+	@echo "make extract              its extraction (signoff extract, Magic), fingers merged: build/extracted/specpair_sim.spice"
 	@echo "make model [CORNER=...]   the model bench: characterisation, the model with the real logic, its figures"
 	@echo "make test                 the project's own tests (bench functions, bad input, DR-1 at tt)"
 	@echo "make signoff              signoff run on every configuration in signoff/ (as CI does)"
@@ -24,15 +27,35 @@ help:
 	@echo "make logic-synth          rx_core through Yosys with the kit's cells: no latch, cell count"
 	@echo "make plots [CORNER=ss RUN=folder LABEL=...]  the committed PNGs from a lane run (eye, training trace, bathtub)"
 
+# The drawn slicer pair: the layout script places the kit's PCells and draws its wires (KLayout in
+# batch mode with the kit's PCell library); the extraction is signoff's (Magic, matched against the
+# schematic), with each device's fingers merged back into one instance for ngspice
+# (layout/merge_fingers.py). Benches and `make lane` simulate build/extracted/specpair_sim.spice.
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PAIR_SCH := circuits/specpair.spice circuits/strongarm.spice circuits/srlatch.spice
+layout: build/layout/specpair.gds
+build/layout/specpair.gds: layout/specpair.py $(PAIR_SCH)
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/specpair.py -rd out=$@
+
+# The committed picture of the layout (docs/img/specpair_layout.png), from the GDS just built.
+layout-png: build/layout/specpair.gds
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=docs/img/specpair_layout.png
+
+extract: build/extracted/specpair_sim.spice
+build/extracted/specpair_sim.spice: build/layout/specpair.gds layout/merge_fingers.py
+	signoff extract layout/magic.toml specpair
+	$(PYTHON) layout/merge_fingers.py build/extracted/specpair.spice $@
+
 # The main job: the whole lane at one corner, a progress line per stage on stderr, figures on stdout.
-lane:
+lane: build/extracted/specpair_sim.spice
 	$(PYTHON) benches/lane.py --corner $(CORNER) --bits $(BITS)
 
 # The same bench as signoff runs it (one bench, one corner).
 lane-signoff:
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
-model:
+model: build/extracted/specpair_sim.spice
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/model.py
 
 unit:
@@ -60,17 +83,17 @@ crossed:
 	  $(PYTHON) benches/div4_reset.py --corner $$c; \
 	  $(PYTHON) benches/dr1_deser.py --corner $$c; done
 
-dr5:
+dr5: build/extracted/specpair_sim.spice
 	$(PYTHON) benches/lane.py --corner tt --cki-skew-ps 50
 
 # Second review, case 1: slow parts at 1.14 V and -20 C (the project's corner ss_cold).
-cold:
+cold: build/extracted/specpair_sim.spice
 	$(PYTHON) benches/lane.py --corner ss_cold --bits $(BITS)
 	SIGNOFF_CORNER=ss_cold $(PYTHON) benches/slicer_tap.py
 	$(PYTHON) benches/slicer_timing.py ss_cold
 
 # DR-9: the tap table at ss with +-40 mV of pair offset trimmed out (reach and largest step)
-dr9:
+dr9: build/extracted/specpair_sim.spice
 	$(PYTHON) benches/tap_sweep.py ss
 
 timing:
@@ -78,7 +101,7 @@ timing:
 
 # FC-1: the speculative pair's loop, aperture, input C and retime window (both halves as in the lane)
 .PHONY: pair-timing
-pair-timing:
+pair-timing: build/extracted/specpair_sim.spice
 	$(PYTHON) benches/slicer_timing.py $(CORNER)
 
 test: unit
@@ -123,9 +146,11 @@ logic-synth: $(RTL_SV)
 	@grep -E "cells$$|Chip area" build/logic/synth_stat.txt
 
 # Byte-compile the benches, build the Verilator binaries and read the configuration.
-build: build/verilator/lane_tb/lane_tb build/verilator/logic_tb/logic_tb build/icarus/reset_tb.vvp
-	$(PYTHON) -m py_compile benches/*.py
+build: build/verilator/lane_tb/lane_tb build/verilator/logic_tb/logic_tb build/icarus/reset_tb.vvp \
+	build/extracted/specpair_sim.spice
+	$(PYTHON) -m py_compile benches/*.py layout/merge_fingers.py
 	signoff validate signoff/lane.toml
+	signoff validate signoff/specpair.toml
 
 signoff:
 	@set -e; for cfg in signoff/*.toml; do \

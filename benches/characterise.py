@@ -450,19 +450,22 @@ def slicer_timing(c, cells, folder, params, vcm, rsrc):
     else:
         params.miss("slicer_aperture", f"{how} gave no aperture_ps")
     ods = [od for od in (10, 20, 40) if f"t_loop_{od}mv_ps" in out]
-    if len(ods) == 3:
+    if len(ods) < 3:
+        say(f"slicer timing at {c['name']}: no loop time at " + ", ".join(f"{od} mV" for od in (10, 20, 40)
+                                                                     if od not in ods) + " (the loop did not close there)")
+    if len(ods) >= 2 and 20 in ods:
         x = np.log(20.0 / np.array(ods, float))
         y = np.array([out[f"t_loop_{od}mv_ps"] for od in ods]) * 1e-12
         tau, t20 = np.polyfit(x, y, 1)
         fit_err = np.abs(np.polyval([tau, t20], x) - y).max()
         params.put("slicer_tres20", t20, src + ": clk at the pin to the later of dmux and dmuxb, worst of both "
-                   f"halves, fitted with slicer_tau to t_loop at 10, 20, 40 mV ({', '.join(f'{v * 1e12:.0f}' for v in y)} ps; "
+                   f"halves, fitted with slicer_tau to t_loop at {', '.join(str(od) for od in ods)} mV ({', '.join(f'{v * 1e12:.0f}' for v in y)} ps; "
                    f"largest fit error {fit_err * 1e12:.1f} ps)")
         params.put("slicer_tau", tau, "the same fit: t(v) = tres20 + tau ln(20 mV / v)")
         got["t_loop_20mv"] = out["t_loop_20mv_ps"] * 1e-12
     else:
         for k in ("slicer_tres20", "slicer_tau"):
-            params.miss(k, f"{how} gave no t_loop at 10, 20 and 40 mV")
+            params.miss(k, f"{how} gave no t_loop at 20 mV and one more of 10 and 40 mV")
     if "cin_ff" in out:
         got["c_pin"] = out["cin_ff"] * 1e-15
     if "aperture_ps" in out:

@@ -83,12 +83,22 @@ def header(c, seed=None):
     return text  # the diode corner sections include the ESD diodes' models
 
 
+DRAWN_PAIR = ROOT / "build/extracted/specpair_sim.spice"     # `make extract`
+PAIR_FILES = ("specpair.spice", "strongarm.spice", "srlatch.spice")
+
+
 def cells_netlist(files=None):
-    """The leaf cells' subcircuits: signoff's netlist where it runs us, else the project's own files."""
+    """The leaf cells' subcircuits: signoff's netlist where it runs us, else the project's own files,
+    with the drawn slicer pair's extracted netlist (`make extract`) in place of its schematic; a
+    missing extraction is an error (`make extract` first). files: the schematic files alone."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    files = files or sorted((ROOT / "circuits").glob("*.spice"))
-    return "\n".join(Path(f).read_text() for f in files if Path(f).name != "rx_lane.spice")
+    if files:
+        return "\n".join(Path(f).read_text() for f in files)
+    if not DRAWN_PAIR.exists():
+        raise BenchError(f"no {DRAWN_PAIR.relative_to(ROOT)}: run `make extract` (the drawn slicer pair)")
+    files = [f for f in sorted((ROOT / "circuits").glob("*.spice")) if f.name != "rx_lane.spice" and f.name not in PAIR_FILES]
+    return "\n".join(Path(f).read_text() for f in files + [DRAWN_PAIR])
 
 
 def ngspice_env():

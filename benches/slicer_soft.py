@@ -33,7 +33,10 @@ import slicer_char as sc  # noqa: E402
 
 FRAC = 0.60          # reading instant: the slicer's output CM falls through 0.6 vdd after clk rises
 FRAC_WIDE = 0.90     # early reading for far points: linear over ~+-20 mV at tt, compressed beyond
-LEVELS = (-3.0, 3.0)  # mV about the guess: the two read cycles of a point (a 6 mV window to straddle)
+LEVELS = (-6.0, 6.0)  # mV about the guess: the two read cycles of a point (a 12 mV window to straddle:
+                     # the drawn pair leaves 6 mV about its threshold undecided within the evaluation
+                     # half period at tt, the schematic 1.5 mV; design note "Layout: what the drawn
+                     # pair's wiring did to the DFE loop")
 SETTLE = 1           # cycles at a point's codes before its readings, at SETTLE_AT above the guess (none
                      # after a neighbour: see neighbour())
 SETTLE_AT = 10.0     # mV: a clear 1, so that the first read (-3 mV) follows a 1 as the second follows a 0
@@ -43,11 +46,15 @@ LIN = 0.20           # |reading| within LIN vdd counts as linear (tt: +-14 mV of
 DECIDED = 0.5        # a decision is made when |outp - outn| reaches half of vdd
 CAL_GUESS = 0.5      # mV: the calibration point's guess (P, trims 32, tap 0: 0.44..0.51 mV at tt..ss_cold)
 STEP_OFF = 0.7       # mV: a point with a level left unresolved is read again about that level + this
-CAL_LEVELS = (-6.0, 6.0, -3.0, 3.0, -1.5, 1.5)   # mV about it: decisions resolved on both sides, each
-                                                 # after one of the other sign as in a point's reads
+CAL_LEVELS = (-12.0, 12.0, -9.0, 9.0, -6.0, 6.0)  # mV about it: decisions resolved on both sides,
+                                                  # each after one of the other sign as in a point's reads
+CAL_WIDE = (-32.0, 32.0, -16.0, 16.0, -12.0, 12.0, -8.0, 8.0)   # the first read: the drawn pair's
+                     # untrimmed threshold sits tens of mV off the schematic's (the design note above)
 PASSES = 8           # count of passes before a point is an error
 SLOPE_WIDE = 2.0     # mV of reading per mV at FRAC_WIDE before a pass has measured it (tt 2.2, ss_cold 2.9)
 TMAX = 20e-12        # largest time step (5 ps moved the zero by 0.014 mV at tt)
+NOISE_TD = 3e-12     # the noise source's delay: its steps never meet a clock edge's breakpoint (on the
+                     # drawn pair a step at the clock's 480 ps stopped ngspice: "Timestep too small")
 NOISE_TS = 10e-12    # sample time of the noise source: flat to 50 GHz, its hold costs 1.7 % of rms at 10 GHz
                      # (sinc); 5 ps took 4.4 CPU s a cycle at tt against ~2 at 10 ps
 NODES = {1: ("xdut.sap", "xdut.san"), 0: ("xdut.sam", "xdut.smn")}   # P, M slicers' outp, outn
@@ -161,7 +168,7 @@ def regen_fit(levels, dec):
     s = np.array([d[0] for d in dec], float)
     t = np.array([d[1] for d in dec], float)
     best = None
-    for tau in np.linspace(10e-12, 120e-12, 1101):
+    for tau in np.linspace(10e-12, 250e-12, 2401):     # the drawn pair: 84 ps at tt, above 120 at ss
         v = s * np.exp(-(t - t.mean()) / tau)
         a = np.stack([np.ones(len(x)), v], axis=1)
         sol = np.linalg.lstsq(a, x, rcond=None)[0]
@@ -217,14 +224,14 @@ def run(c, points, netlist=None, folder=None, name="soft", vcm=None, rsrc=None, 
     vdd = c["vdd"]
     pts = [dict(p) for p in points]
     thr = [None] * len(pts)
-    cycles, tau, bias, resid = 0, None, 0.0, None
+    cycles, tau, bias, resid, shift = 0, None, 0.0, None, 0.0
     todo = [i for i, p in enumerate(pts) if not p.get("later")]
     later = [i for i, p in enumerate(pts) if p.get("later")]
     seen = {}                                   # point -> (centre, mean early reading) of its last pass
     cal = dict(cal or point(1, guess=CAL_GUESS))
     for npass in range(1, PASSES + 1):
         run_pts = ([cal] if tau is None else []) + [pts[i] for i in todo]
-        lvs = ([CAL_LEVELS] if tau is None else []) + [LEVELS] * len(todo)
+        lvs = ([CAL_WIDE if npass == 1 else CAL_LEVELS] if tau is None else []) + [LEVELS] * len(todo)
         text, plan = deck(c, netlist, run_pts, vcm, rsrc, levels=lvs)
         common.run_ngspice(text, folder, f"{name}_{npass}")
         raw = rawfile.read_raw(Path(folder) / "soft.raw")
@@ -233,12 +240,16 @@ def run(c, points, netlist=None, folder=None, name="soft", vcm=None, rsrc=None, 
             first, lv = plan.pop(0)
             cyc = list(range(first, first + len(lv)))
             dec = decisions(raw, vdd, cal["sel"], cyc)
-            if all(d[1] is not None for d in dec) and len({d[0] for d in dec}) == 2:
-                cal_thr, tau, resid = regen_fit(lv, dec)
+            ok = [k for k, d in enumerate(dec) if d[1] is not None]    # levels left undecided sit at
+            if len(ok) >= 4 and len({dec[k][0] for k in ok}) == 2:     # the threshold: fit the others
+                cal_thr, tau, resid = regen_fit([lv[k] for k in ok], [dec[k] for k in ok])
+                shift = cal_thr - cal["guess"]     # the pair's offset from the guess moves every point
                 sc.log(f"{name} at {c['name']}: calibration point {sc._desc(cal)}: threshold {cal_thr:.3f} mV, "
                        f"tau {tau * 1e12:.1f} ps, largest residual {resid:.3f} mV")
             else:
                 ys = readings(raw, vdd, cal["sel"], cyc, FRAC)
+                sc.log(f"{name} at {c['name']}: calibration point: levels {' '.join(f'{x:.1f}' for x in lv)} mV, "
+                       "decisions " + " ".join(f"{d[0]:+d}@{'-' if d[1] is None else f'{d[1] * 1e12:.0f}'}" for d in dec))
                 cal["guess"], seen["cal"] = next_guess(raw, vdd, cal["sel"], cyc, lv, dec, ys, seen.get("cal"))
                 sc.log(f"{name} at {c['name']}: calibration point not straddled in pass {npass}; "
                        f"read again about {cal['guess']:.2f} mV")
@@ -261,13 +272,16 @@ def run(c, points, netlist=None, folder=None, name="soft", vcm=None, rsrc=None, 
             if tau is None and len({d[0] for d in dec}) == 2:
                 again.append((i, pts[i]["guess"]))      # straddled: read again once tau is known
                 continue
+            if npass == 1 and tau is not None and abs(shift) > LEVELS[1]:
+                again.append((i, pts[i]["guess"] + shift))   # the first pass: off by the pair's offset
+                continue
             g, seen[i] = next_guess(raw, vdd, sel, cyc, lv, dec, ys, seen.get(i))
             again.append((i, g))
         (Path(folder) / f"{name}_{npass}.txt").write_text("\n".join(record) + "\n")
         if later and not again:                 # every first point read: the later ones join
             if guide:
                 guide(thr, pts)
-            again += [(i, pts[i]["guess"]) for i in later]
+            again += [(i, pts[i]["guess"] + (0.0 if guide else shift)) for i in later]
             later = []
         if not again:
             break
@@ -296,7 +310,7 @@ def noise(c, pt, thr, tau, seed=7, n=12, netlist=None, folder=None, vcm=None, rs
     kt = 1.380649e-23 * (c["temp"] + 273.15)
     ts = NOISE_TS
     sig = math.sqrt(2 * 4 * kt / gm / (2 * ts))
-    src = f"Vnz vn 0 dc 0 trrandom(2 {ts} 0 {sig:.4e} 0)"
+    src = f"Vnz vn 0 dc 0 trrandom(2 {ts} {NOISE_TD} {sig:.4e} 0)"
     pts = [dict(pt, guess=thr + o) for _ in range(n) for o in LEVELS]       # alternating, as in a point's reads
     text, plan = deck(c, netlist, pts, vcm, rsrc, noise=src, levels=(0.0,), settle=0)
     text = text.replace(".control", f".option seed={seed}\n.control", 1)

@@ -274,7 +274,7 @@ def read_pair(c, info, folder, v):
                                     f"the edge of its reach from {g:.0f} mV")
     p = info["plan"].slots
     # the loop: every slot where a half's bit differs from its own previous bit
-    loop, wrong = {}, {}
+    loop, wrong, late = {}, {}, {}
     for s in info["loop_slots"]:
         half = s % 2
         b, bprev = p[s]["bit"], p[s - 2]["bit"]
@@ -295,13 +295,20 @@ def read_pair(c, info, folder, v):
             continue
         t1 = crossing(t, q, vdd / 2, ts - 0.05e-9, bool(b), ts + T)
         t2 = crossing(t, qb, vdd / 2, ts - 0.05e-9, not b, ts + T)
-        if tc is None or t1 is None or t2 is None:
-            raise common.BenchError(f"loop: no dmux/dmuxb crossing at slot {s} ({p[s]['tag']})")
+        if tc is None:
+            raise common.BenchError(f"loop: no clk crossing at slot {s}")
+        if t1 is None or t2 is None:
+            # right at the next edge but not moved within the cycle: the previous decision was
+            # late or wrong (counted), so no loop time is read here
+            late[od] = late.get(od, 0) + 1
+            log(f"loop: no dmux/dmuxb crossing within the cycle at slot {s} ({p[s]['tag']})")
+            continue
         loop.setdefault(od, []).append((1e12 * (t1 - tc), 1e12 * (t2 - tc), s, b))
     for od, n in wrong.items():
         out[f"loop_wrong_{od:g}mv"] = n
-        if od not in loop:
-            raise common.BenchError(f"loop: no right decision with a dmux change at {od:g} mV")
+        out[f"loop_late_{od:g}mv"] = late.get(od, 0)
+        if od not in loop:     # the loop does not close at this overdrive: no time to give
+            log(f"loop: no right decision with a dmux change at {od:g} mV: no loop time at {od:g} mV")
     for od, rows in loop.items():
         tag = f"{od:g}".replace(".", "p")
         out[f"t_loop_{tag}mv_ps"] = max(max(a, bb) for a, bb, _, _ in rows)
@@ -364,6 +371,13 @@ def retime(c, netlist, folder):
     hold: the earliest data edge after clk from which every later edge leaves the old value captured,
     again within 10 % of the latest's clk-to-q. Worst of rising and falling data."""
     vdd = c["vdd"]
+    if ".subckt specpair_rtff" not in netlist.lower():
+        # the drawn pair is one flat netlist: the flop's window comes from its schematic (its own
+        # file), and the pair's run above holds the flop as drawn
+        text = (common.ROOT / "circuits/specpair.spice").read_text()
+        i = text.lower().index(".subckt specpair_rtff")
+        netlist = text[i:text.lower().index(".ends", i)] + ".ends\n"
+        log("retime: the flop's setup and hold from its schematic (circuits/specpair.spice): the drawn pair is flat")
     deck, offs = retime_deck(c, netlist)
     common.run_ngspice(deck, folder, "retime")
     d = np.loadtxt(Path(folder) / "rt.txt")

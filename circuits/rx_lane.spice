@@ -1,7 +1,9 @@
 * rx_lane: the receiver lane's top level, pad to 4+4 bits at 250 MHz.
 * Not a signoff cell: benches .include it after the leaf cells. It only wires blocks.
-* Every net that crosses blocks carries an explicit wire-load capacitor until the blocks
-* are drawn; each value is the estimated route length times about 0.2 fF/um (Metal2-3).
+* Every net that crosses blocks carries an explicit wire-load capacitor; each value is the
+* estimated route length times about 0.2 fF/um (Metal2-3). The slicer pair is drawn and simulated
+* as extracted, its own wiring inside it; none of these stood for that wiring (each runs between
+* blocks), so all stay until the lane itself is drawn.
 * Supplies are split by block group so that the lane bench can report energy per group:
 *   vdda: rx_term bias and CTLE; vdds: both speculative pairs; vddc: clock buffer;
 *   vddd: divider and both deserialisers.

@@ -1,4 +1,4 @@
-# specpair: speculative slicer pair (second cut, schematic)
+# specpair: speculative slicer pair (second cut, drawn)
 
 One half of the half-rate, loop-unrolled one-tap DFE (the architecture, Blocks: strongarm,
 srlatch, specpair). Files: circuits/strongarm.spice (this page's slicer), circuits/srlatch.spice
@@ -7,6 +7,50 @@ timing run, docs/runs/slicer-timing.md). Benches: benches/slicer_char.py (thresh
 tap tables, repeatability, kickback, noise, the model's slicer keys), benches/slicer_tap.py (the
 specification's tap rows, a signoff bench), benches/tap_sweep.py (DR-9, `make dr9`),
 benches/slicer_timing.py and benches/slicer_offset.py (the pair's timing and mismatch benches).
+
+## Layout (the drawn pair)
+
+layout/specpair.py (`make layout`, KLayout in batch mode with the kit's PCell library) reads the
+devices and their nets from the three schematic files and draws them from the kit's PCells
+(SG13_dev nmos, pmos, rhigh, ptap1, ntap1) with its own wires; build/layout/specpair.gds is never
+committed. The whole pair is one set of rows, bottom up: the two StrongARMs' cores (input pairs in
+common centroid, ABBA with end dummies, next to the centre line), the selecting latch between them,
+the retime flop, the tap devices, the trim units and their switches, the trim bits' inverters and
+the unit bias, the bias resistors; P's devices on the left, M's mirrored on the right. Each row has
+substrate or well ties at its ends (and in the middle of long middle rows, LU.a/b), each PMOS row
+one well. Wiring: each device's source and drain strips rise on Metal1 to two Metal2 straps over
+it, neighbours on one net share a strap; each kept terminal rises on Metal3 to its net's Metal4
+track in the channel over the row (the loop's nets on the nearest tracks, spaced; the supplies on
+the highest); nets in more than one row and the ports run on Metal5 spines placed among their
+terminals. Pins: inputs, the decision and the DFE loop nets by the bottom edge, codes and vdd by
+the top, clk and clkb by the left (Metal4); every port is labelled in the top cell.
+
+![the drawn pair](img/specpair_layout.png)
+
+(The picture: `make layout-png` from the GDS of the committed script, 2026-12-20.)
+
+Checks (`signoff run signoff/specpair.toml`, the configuration of kind analog with the locked
+tap row): DRC zero errors in the kit's deck, LVS matched, area 15,616 um^2 (119.9 x 130.3 um),
+1,563 fF of wiring capacitance in Magic's extraction (signoff's figures specpair.area_um2 and
+specpair.wiring_fF in the run ending 13:34 UTC on the committed layout). The layout fault
+(tests/cases/faults/layout_via_missing.patch: one Via4 left out on P's unit-bias net) fails LVS.
+
+The netlist the benches simulate: `make extract` runs `signoff extract` (Magic; a build-only
+configuration, layout/magic.toml) and layout/merge_fingers.py merges each device's fingers back into
+one instance (ngspice's time grows with the instance count: the pair's timing run took 6.9 minutes
+on the raw extraction against 1.8 merged) and gives the devices whose source and drain are one net
+their own diffusion (design note "Layout: Magic's diffusion on a device with source and drain on
+one net"). Both configurations name build/extracted/specpair_sim.spice as the pair's extracted
+netlist; signoff checks it against the schematic and against Magic's capacitance.
+
+**State.** The drawn pair is about 1.8 times slower than its schematic and its loop does not close
+at ss: the design note "Layout: what the drawn pair's wiring did to the DFE loop" has the figures,
+where the time goes and the three recorded attempts. In the lane at tt and ff it trains and
+carries data (0 errors in 156; eye 254.0 / 245.2 mV), after its retime flop was made three times
+larger for its wiring; at ss the characterisation cannot read its P slicer, whose "0" decisions
+are not made within the evaluation, so the rows at ss are pending. The figures in the sections
+below are the schematic pair's (the clean-clone CI run of commit 1f11b3b and the run records
+named).
 
 ## Ports (the project's contracts page)
 
