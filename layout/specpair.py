@@ -334,7 +334,8 @@ class Leaf:
         span_rows = {n: (-1 if n in ports_bottom else min(rows_of[n]), nrow if n in ports_top else max(rows_of[n]))
                      for n in spined}
         used = []
-        for n in sorted(spined - set(POWER), key=lambda n: -(span_rows[n][1] - span_rows[n][0])):
+        # the tallest spines first; names break ties, so the drawing never depends on set order
+        for n in sorted(spined - set(POWER), key=lambda n: (-(span_rows[n][1] - span_rows[n][0]), n)):
             per_row = {}
             for i, (_, _, cols, _, _) in enumerate(placed):
                 xs = [x0 + x for m, x, _ in cols if m == n]

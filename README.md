@@ -7,7 +7,9 @@ NRZ signal from the pad, through about 90 cm of FR-4 backplane with two connecto
 speculative StrongARM slicer pairs with 6-bit offset trim and a 15-step thermometer tap, transistor
 1:4 deserialisers with their divider, and its own logic (rx_core: 2:1 stage, registers, PRBS7
 checker, offset calibration, tap training, sequencer) that calibrates and trains the lane on a
-real-number model of it, whose parameters come from block simulations at the same corner.
+real-number model of it, whose parameters come from block simulations at the same corner. The
+speculative slicer pair is drawn from the kit's parameterised cells (layout/specpair.py) and every
+bench simulates its extraction in both halves of the lane.
 
 ```
  driver 800 mVppd, 40 ps edges -> AC coupling -> channel (14 dB at 1 GHz, 200 fF/pin each end)
@@ -17,7 +19,7 @@ real-number model of it, whose parameters come from block simulations at the sam
  [ctle]     source-degenerated pair, R loads, RC degeneration, own bias
    sp/sn    <- slicer input node: the eye is measured here
    +--> [specpair even] clk=ck   sel=dmux_o -> d_e   (StrongARM +h1, StrongARM -h1, selecting latch,
-   +--> [specpair odd ] clk=ckb  sel=dmux_e -> d_o    retime flop on the pair's own next clk)
+   +--> [specpair odd ] clk=ckb  sel=dmux_e -> d_o    retime flop on the pair's own next clk; drawn)
                                                       <- trims (4 x 6 bits), tapt[15:1]
  d_e -> [deser4 even] shift on ckb, load on ck  -> de[3:0] @ 250 MHz
  d_o -> [deser4 odd ] shift on ck,  load on ckb -> do[3:0] @ 250 MHz
@@ -130,8 +132,9 @@ model and the reset test). Other targets, the longer sweeps among them (`make dr
 The project needs **signoff** (on PATH, `signoff help`), which judges what the project built
 against the specification's rows: only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN`
 means every failing item is on the pending list, `signoff/pending`, which says what is not met yet
-and why. It also needs ngspice 45, Verilator 5, Icarus Verilog, Yosys, Python 3 with numpy and
-matplotlib, and the IHP SG13G2 kit under `$PDK_ROOT`.
+and why. It also needs ngspice 45, Verilator 5, Icarus Verilog, Yosys, KLayout, Magic and Netgen
+(the layout, its extraction and LVS), Python 3 with numpy and matplotlib, and the IHP SG13G2 kit
+under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -147,8 +150,12 @@ matplotlib, and the IHP SG13G2 kit under `$PDK_ROOT`.
   from decision times for the characterisation and the tap bench) and deck (`ctle_offset.sp`); development
   benches (`slicer_char.py`, `slicer_timing.py`, `dr1_deser.py`, `tap_sweep.py`, `fe_*.py`), plot
   generators, behavioural stand-ins (bench development only).
+- `layout/`: the drawn slicer pair's script (`specpair.py`, `make layout`), the merge of Magic's
+  extraction into the netlist the benches simulate (`merge_fingers.py`, `make extract`, with the
+  build-only `magic.toml`), the layout picture's generator (`png.py`, `make layout-png`).
 - `signoff/`: `lane.limits.toml` and `specpair.limits.toml` (exact copies of the locked files),
-  `lane.toml` (cells, benches, faults), `pending` (what is not met yet, with reasons).
+  `lane.toml` (cells, benches, faults), `specpair.toml` (the drawn pair: DRC, LVS, extraction, the
+  tap row on it, the layout fault), `pending` (what is not met yet, with reasons).
 - `docs/`: datasheet, contracts between circuits, logic, model and benches, the logic's and the
   model's documents, the slicer pair's and the front end's, the review table (DR-1..DR-12,
   FC-1..FC-6), run records (`docs/runs/`), design notes (`docs/notes/`), plots (`docs/img/`).
