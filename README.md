@@ -31,39 +31,52 @@ bench simulates its extraction in both halves of the lane.
 
 ## Results
 
-Run: a clean clone of commit 1f11b3b, `bash .ci/run` with an empty HOME, 2026-12-20 09:42..10:11
-UTC: verdict SIGNOFF OPEN (every failing item is on the pending list: the logic's OpenROAD flow,
-not built yet), faults 3 of 3 caught, the project's tests 32 passed; 29.4 minutes and 92
-CPU-minutes on 8 cores (`time`: 5,490 s user, 46 s system), within the aim of about 30 minutes and
-150 CPU-minutes (one single-threaded run of the lane at ss_cold shared the machine for its first 18
-minutes). "On the schematic": nothing is drawn or extracted yet (the drawn pair is the next
-issue). The table is signoff's own (build/signoff/lane/spec/table.md of that run), copied here:
+Run: a clean clone of commit 44e6922, `bash .ci/run` with an empty HOME, 2026-12-20 14:17..14:34
+UTC: both configurations SIGNOFF OPEN (every failing item is on the pending list), the project's
+tests 32 passed; 17.0 minutes and 78.6 CPU-minutes on 8 cores (`time`: 4,671 s user, 44 s system).
+The slicer pair is drawn and every bench simulates its extraction in both halves: at tt and ff the
+lane trains and carries data on it, at ss it does not yet (below). Signoff's tables of that run
+(build/signoff/NAME/spec/table.md), copied here; "on the schematic" in them names the other blocks,
+which are not drawn.
+
+The drawn pair (signoff/specpair.toml, kind analog): DRC zero errors in the kit's deck, LVS matched,
+extraction 1,566 fF of wiring, area 15,669 um^2 (119.9 x 130.7 um); the layout fault (one via left
+out) fails LVS, caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| PRBS7 bit errors at 2 Gb/s over the 14 dB channel, transistor lane | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| bits compared with those sent, after settling, transistor lane | at least 127 | 156 | bits | tt | 156 | 156 | met on the schematic |
-| eye height at the slicer inputs, conditioned on the previous bit | at least 80 | 244.7 | mV | ss | 244.7 | 244.7 | met on the schematic |
-| the same eye height at every corner (design target) | at least 80 | 243.03 | mV | ff | 243.03 | 253.39 | met on the schematic (stretch) |
-| eye width at the slicer inputs, conditioned on the previous bit | at least 0.35 | 0.956 | UI | ss | 0.956 | 0.956 | met on the schematic |
-| energy per bit from every lane supply: CTLE, slicers, muxes, deserialisers, divider, clock buffers, bias | at most 8 | 2.1255 | pJ/bit | tt | 2.1255 | 2.1255 | met on the schematic |
-| model eye height against the transistor lane's, magnitude of the difference | at most 20 | 6.3847 | % | tt | 5.8553 | 6.3847 | met on the schematic |
-| calibration and tap training end in the run state (1) and not in a fail state (0) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| word clocks from reset release to the run state, model | at most 20000 | 651 | word clocks | tt | 651 | 651 | met on the schematic |
-| log10 of the estimated error rate over the 18 dB channel, noise and jitter as printed | at most -12 | -4.66 |  | ff | -6.01 | -4.66 | missed on the schematic (stretch) |
-| channel loss at 1 GHz, 100 ohm differential, with 200 fF per pin at each end | at least 14, at most 14.6 | 14.3 | dB | tt | 14.3 | 14.3 | met on the schematic |
-| loss at 1 GHz of the 18 dB channel used by the stretch row | at least 18, at most 18.6 | 18.3 | dB | tt | 18.3 | 18.3 | met on the schematic |
-| channel pulse response from the transient against the inverse FFT of its S21, peak error over the pulse's peak | at most 5 | 0.1276 | % | tt | 0.1276 | 0.1276 | met on the schematic |
-| differential termination resistance at the pads | at least 85, at most 115 | 94.47 | ohm | ff | 94.47 | 104.8 | met on the schematic |
-| peak differential at the CTLE input with zeroing on and full PRBS at the pads | at most 2 | 0.0007735 | mV | ss | 0.0004826 | 0.0007735 | met on the schematic |
+| speculative tap h1 at code 15, input-referred differential, extracted slicer pair | at least 150 |  | mV |  |  |  | not measured |
+
+![the drawn slicer pair](docs/img/specpair_layout.png)
+
+The lane (signoff/lane.toml); faults: the logic's caught; the two circuit faults cannot catch
+anything while their rows are not measured at ss (pending):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors at 2 Gb/s over the 14 dB channel, transistor lane | at most 0 |  | bits |  |  |  | not measured |
+| bits compared with those sent, after settling, transistor lane | at least 127 |  | bits |  |  |  | not measured |
+| eye height at the slicer inputs, conditioned on the previous bit | at least 80 |  | mV |  |  |  | not measured |
+| the same eye height at every corner (design target) | at least 80 |  | mV |  |  |  | not measured (stretch) |
+| eye width at the slicer inputs, conditioned on the previous bit | at least 0.35 |  | UI |  |  |  | not measured |
+| energy per bit from every lane supply: CTLE, slicers, muxes, deserialisers, divider, clock buffers, bias | at most 8 | 2.689 | pJ/bit | tt | 2.689 | 2.689 | met on the schematic |
+| model eye height against the transistor lane's, magnitude of the difference | at most 20 |  | % |  |  |  | not measured |
+| calibration and tap training end in the run state (1) and not in a fail state (0) | at least 1 |  |  |  |  |  | not measured |
+| word clocks from reset release to the run state, model | at most 20000 |  | word clocks |  |  |  | not measured |
+| log10 of the estimated error rate over the 18 dB channel, noise and jitter as printed | at most -12 |  |  |  |  |  | not measured (stretch) |
+| channel loss at 1 GHz, 100 ohm differential, with 200 fF per pin at each end | at least 14, at most 14.6 |  | dB |  |  |  | not measured |
+| loss at 1 GHz of the 18 dB channel used by the stretch row | at least 18, at most 18.6 |  | dB |  |  |  | not measured |
+| channel pulse response from the transient against the inverse FFT of its S21, peak error over the pulse's peak | at most 5 |  | % |  |  |  | not measured |
+| differential termination resistance at the pads | at least 85, at most 115 |  | ohm |  |  |  | not measured |
+| peak differential at the CTLE input with zeroing on and full PRBS at the pads | at most 2 |  | mV |  |  |  | not measured |
 | CTLE output offset at the slicer inputs with its input zeroed, mean +- 3 sigma | at least -12, at most 12 | -6.4375 | mV | tt, 3sigma of 12 samples | -6.4375 | 5.1988 | met on the schematic |
-| input-referred slicer offset after the binary-search trim, magnitude, every mismatch sample | at most 12 | 4.213 | mV | tt sample 11 | 0.248 | 4.213 | met on the schematic |
-| smaller of the trim's reach up and down from the untrimmed threshold, input-referred | at least 40 | 56.315 | mV | tt sample 10 | 56.315 | 63.507 | met on the schematic |
-| untrimmed input-referred offset, mean +- 3 sigma, inside the trim range | at least -40, at most 40 | 29.393 | mV | tt, 3sigma of 12 samples | -27.658 | 29.393 | met on the schematic |
-| speculative tap h1 at code 15, input-referred differential | at least 150 | 164.46 | mV | ss | 164.46 | 164.46 | met on the schematic |
-| largest step of h1 between adjacent tap codes | at most 12 | 11.408 | mV | ss | 11.408 | 11.408 | met on the schematic |
-| smallest step of h1 between adjacent tap codes | at least 1 | 10.689 | mV | ss | 10.689 | 10.689 | met on the schematic |
-| magnitude of h1 at tap code 0 | at most 3 | 0.001 | mV | ss | 0.001 | 0.001 | met on the schematic |
+| input-referred slicer offset after the binary-search trim, magnitude, every mismatch sample | at most 12 | 3.717 | mV | tt sample 6 | 0.248 | 3.717 | met on the schematic |
+| smaller of the trim's reach up and down from the untrimmed threshold, input-referred | at least 40 | 54.804 | mV | tt sample 12 | 54.804 | 61.744 | met on the schematic |
+| untrimmed input-referred offset, mean +- 3 sigma, inside the trim range | at least -40, at most 40 | 55.19 | mV | tt, 3sigma of 12 samples | 2.7971 | 55.19 | missed on the schematic |
+| speculative tap h1 at code 15, input-referred differential | at least 150 |  | mV |  |  |  | not measured |
+| largest step of h1 between adjacent tap codes | at most 12 |  | mV |  |  |  | not measured |
+| smallest step of h1 between adjacent tap codes | at least 1 |  | mV |  |  |  | not measured |
+| magnitude of h1 at tap code 0 | at most 3 |  | mV |  |  |  | not measured |
 | failed checks of the self-checking logic bench, every case | at most 0 | 0 |  | tt | 0 | 0 | met |
 | cases run, among them one where calibration can't succeed | at least 5 | 39 |  | tt | 39 | 39 | met |
 | outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -71,50 +84,56 @@ issue). The table is signoff's own (build/signoff/lane/spec/table.md of that run
 | worst setup slack, slow and fast Liberty corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast Liberty corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 
-The lane bench's other figures in the same run: the logic calibrated and trained on the model at
-the corner, then the whole transistor lane ran on the codes it found (180 bits of PRBS7 sent, 156
-compared after settling):
+The lane bench's other figures in the same run, on the drawn pair (the logic calibrated and trained
+on the model at the corner, then the whole transistor lane ran on the codes it found; 180 bits of
+PRBS7 sent, 156 compared after settling):
 
-| figure | tt | ss | ff | goal |
-|---|---|---|---|---|
-| trained codes: trims ep / em / op / om, tap (error-free window) | 31 / 31 / 31 / 31, 7 (0..14) | 31 / 31 / 31 / 31, 7 (0..15) | 31 / 31 / 31 / 31, 5 (0..11) | |
-| training time on the model (word clocks) | 651 | 651 | 651 | <= 20,000 (design 2,000) |
-| bit errors / bits compared, transistor lane | 0 / 156 | 0 / 156 | 0 / 156 | 0 / >= 127 |
-| eye at sp/sn, conditioned on the previous bit (mV, UI) | 253.4, 0.94 | 244.7, 0.96 | 243.0, 0.92 | >= 80, 0.35 at ss (design 120, 0.5) |
-| model eye (mV) and its error against the lane's | 269.6, 6.4 % | 259.0, 5.9 % | 257.5, 5.9 % | <= 20 % (design 5 %) |
-| h1 at sp/sn (mV, the model) | 70.4 | 65.1 | 76.2 | 40..110 (DR-11) |
-| energy (pJ/bit), every lane supply | 2.13 | 1.71 | 2.66 | <= 8 at tt (design 4.5; issue's goal 2.5) |
-| power: front end / slicer pairs / clock buffer / divider and deserialisers (mW) | 2.11 / 1.01 / 0.88 / 0.25 | 1.60 / 0.83 / 0.76 / 0.22 | 2.78 / 1.23 / 1.02 / 0.29 | |
-| DFE loop seen in the lane (ps) | 193 | 262 | 146 | <= 330 (FC-1) |
-| retime slack, setup / hold, past the flop's own (ps) | 754 / 175 | 658 / 242 | 818 / 132 | >= 30 (DR-8) |
-| phase error even / odd half (UI) | 0.018 / 0.012 | 0.012 / 0.006 | 0.016 / 0.008 | <= 0.05 (DR-5) |
-| aperture (ps, the pair's timing run) | 37.5 | 44.7 | 31.2 | |
-| sp/sn CM at the instants against the slicer tables' (mV) | 27.6 | 19.0 | 30.7 | <= 20 (DR-7, FC-5): missed at tt and ff, pending list |
-| CPU s: characterisation / model / transistor lane | 305 / 3 / 345 | 310 / 4 / 344 | 345 / 5 / 376 | 200 / - / 600 (DR-10, FC-6) |
+| figure | tt | ff | goal |
+|---|---|---|---|
+| trained codes: trims ep / em / op / om, tap (error-free window) | 29 / 18 / 29 / 18, 7 (0..15) | 28 / 19 / 28 / 19, 6 (0..13) | |
+| training time on the model (word clocks) | 651 | 651 | <= 20,000 (design 2,000) |
+| bit errors / bits compared, transistor lane | 0 / 156 | 0 / 156 | 0 / >= 127 |
+| eye at sp/sn, conditioned on the previous bit (mV, UI) | 254.5, 0.944 | 245.2, 0.920 | >= 80, 0.35 at ss (design 120, 0.5) |
+| model eye (mV) and its error against the lane's | 263.5, 3.5 % | 254.3, 3.7 % | <= 20 % (design 5 %) |
+| energy (pJ/bit), every lane supply | 2.69 | 3.28 | <= 8 at tt (design 4.5) |
+| power: front end / slicer pairs / clock buffer / divider and deserialisers (mW) | 2.11 / 1.90 / 1.12 / 0.25 | 2.78 / 2.22 / 1.28 / 0.29 | |
+| DFE loop seen in the lane (ps) | 325 | 246 | <= 330 (FC-1) |
+| the pair's timing run: T_loop at 10 / 20 / 40 mV (ps); pin C (fF) | 476 / 415 / 372; 31.8 | 341 / 304 / 274; 29.2 | |
+| retime slack, setup / hold (ps) | 619 / 279 | 714 / 203 | >= 30 (DR-8) |
+| CPU s: characterisation / model / transistor lane | 430 / 5 / 385 | 381 / 3 / 418 | 200 / - / 600 (DR-10, FC-6) |
 
-At ss_cold (a make target, not a CI row: `make cold`, run record "Slow parts at 1.14 V and -20 C"):
-trims 31 x 4, tap 7; 0 bit errors in 156; eye 294.3 mV / 0.956 UI; model eye error 5.4 %; energy
-1.68 pJ/bit (`python3 benches/lane.py --corner ss_cold` on the code of commit 1f11b3b).
+At ss the characterisation stops: the drawn pair's P slicer does not make its "0" decisions within
+the 500 ps of evaluation, and the pair's loop does not close at 20 mV (633 ps at 10 mV, 641 ps at
+40 mV, against a 500 ps UI). The drawn pair is about 1.8 times slower than its schematic, all of it
+from its wiring (x nodes 43..47 fF, slicer outputs 17..20 fF, latch outputs 26..30 fF): the design
+note "Layout: what the drawn pair's wiring did to the DFE loop" has the figures, where the time
+goes and three recorded attempts; the next step is a compact drawing of the StrongARM's core and the
+latch with mirrored wiring. On the way the latch was made twice and the retime flop three times
+their first sizes for the drawn wiring, and the characterisation's readings were widened for the
+slower, offset pair (design note "Characterisation: the soft readings on the drawn pair").
 
-Open, and why (also on the pending list): the logic's OpenROAD flow and the drawn pair are the next
-issues; the characterisation takes 305..351 CPU s a corner against the architecture's 200 (from
-~1,500: the slicer's thresholds are read from decision times now); the trim's LSB and reach miss
-the architecture's 2 mV and 60 mV together by a few per cent (the specification's 40 mV holds);
-the sp/sn common mode in the lane sags 31..38 mV under both pairs' kickback where the one-pair
-kickback run predicts 5..12 mV, so the slicer tables sit 19..31 mV above the lane's CM (goal 20);
-the model leaves out the slicer's late input (about 5 % of the next bit); the 18 dB stretch row is
-missed (-4.66 at ff, post-cursors beyond h1 larger than the main cursor); over the 14 dB channel
-nearly every tap code is error-free, so training centres at the window's middle and flags its edges.
+Before the pair was drawn, the clean-clone CI run of commit 1f11b3b judged the lane on the schematic
+pair: every gating row met at tt, ss and ff but the flow's (0 errors in 156; eye 244.7 mV / 0.956 UI at
+ss; 2.13 pJ/bit at tt; tap 164.46 mV at code 15 at ss, steps 10.69..11.41 mV; model eye error
+5.9..6.4 %), faults 3 of 3 caught. Its plots at ss stay below, marked with that run.
+
+Open, and why (the pending list has each item): the rows at ss, the tap rows (they bind at ss) and
+two faults on the drawn pair, as above; the untrimmed offset's spread (2.80..55.19 mV against +-40:
+the drawn pair's own offset, trimmed out by calibration to 3.72 mV at most); the logic's OpenROAD
+flow (the next issue); the characterisation's CPU (430 s a corner against 200); and the
+architecture goals listed there (trim LSB and reach, sp/sn CM against the tables, the slicer's late
+input, the wide training window, the 18 dB stretch row).
 
 ![channel loss](docs/img/channel_loss.png)
-![eye at ss](docs/img/eye_ss.png)
-![training on the model at ss](docs/img/training_ss.png)
-![bathtub at ss](docs/img/bathtub_ss.png)
+![eye at tt, the drawn pair](docs/img/eye_tt.png)
+![training on the model at tt, the drawn pair](docs/img/training_tt.png)
+![bathtub at tt, the drawn pair](docs/img/bathtub_tt.png)
+![eye at ss, the schematic pair](docs/img/eye_ss.png)
 
-The eye plots (tt: docs/img/eye_tt.png) are drawn by `benches/plot_eye.py` from the lane bench's
-eye data in the run above (commit 1f11b3b); the training trace and the bathtub by `benches/plot_model.py` from the
-model with the real logic on that run's parameter file at ss (`make plots CORNER=ss RUN=... LABEL=...`);
-the channel's loss by `benches/plot_channel.py`.
+The plots at tt are drawn by `benches/plot_eye.py` and `benches/plot_model.py` from the lane bench's
+folder of the CI run of commit 44e6922 (`make plots CORNER=tt RUN=... LABEL=...`); those at ss
+(eye_ss, training_ss, bathtub_ss) from the CI run of commit 1f11b3b, on the schematic pair; the
+channel's loss by `benches/plot_channel.py`; the layout by `make layout-png`.
 
 ## Commands
 

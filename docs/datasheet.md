@@ -57,18 +57,19 @@ is in the contracts page.
 | item | value |
 |---|---|
 | drawing | layout/specpair.py: the kit's PCells (SG13_dev), the script's own wires on Metal1..Metal5; pins: inputs, decision and loop nets bottom, codes and vdd top, clocks left (docs/specpair.md, Layout) |
-| area | 15,616 um^2, 119.9 x 130.3 um (signoff's specpair.area_um2) |
-| wiring capacitance | 1,563 fF in all (signoff's specpair.wiring_fF); per net (Magic): x nodes 43..47 fF, slicer outputs 17..20 fF, dmux / dmuxb 30 / 26 fF, selq / selqb 6 fF, inp / inn 18 / 17 fF, clk 82 fF |
+| area | 15,669 um^2, 119.9 x 130.7 um (signoff's specpair.area_um2) |
+| wiring capacitance | 1,566 fF in all (signoff's specpair.wiring_fF); per net (Magic): x nodes 43..47 fF, slicer outputs 17..20 fF, dmux / dmuxb 30 / 26 fF, selq / selqb 6 fF, inp / inn 18 / 17 fF, clk 82 fF |
 | DRC, LVS | zero errors in the kit's deck; matched (signoff) |
 | speed against the schematic, ss | clk to the slicer's output 161..173 ps (94), clk to dmux 306..397 ps (186..210), at +-250 mV, one pair |
 | DFE loop at ss, 10 / 20 / 40 mV | 633 / does not close / 641 ps (schematic: 318 ps at 20 mV): over the 500 ps UI |
 | pin C, one pair's inp | 33 fF at ss (schematic 11..14 fF) |
-| the lane on the drawn pair (signoff run of signoff/lane.toml, 13:32..13:51 UTC) | tt: trained (trims 29 / 18 / 29 / 18, tap 7), 0 bit errors in 156, eye 254.0 mV / 0.944 UI, model eye error 3.9 %, 2.69 pJ/bit; ff: 0 in 156, 245.2 mV / 0.920 UI, 3.5 %, 3.28 pJ/bit; ss: not measured (the characterisation cannot read the P slicer) |
+| the lane on the drawn pair (the CI run of commit 44e6922) | tt: trained (trims 29 / 18 / 29 / 18, tap 7), 0 bit errors in 156, eye 254.5 mV / 0.944 UI, model eye error 3.5 %, 2.69 pJ/bit, loop seen 325 ps; ff: 0 in 156, 245.2 mV / 0.920 UI, 3.7 %, 3.28 pJ/bit; ss: not measured (the characterisation cannot read the P slicer) |
+| pair timing run on the drawn pair (same run), T_loop at 10 / 20 / 40 mV | tt 476 / 415 / 372 ps, ff 341 / 304 / 274 ps; pin C 31.8 / 29.2 fF; aperture 61.3 / 53.6 ps |
 | retime flop | every device three times its first size, for its drawn wiring: d 339..346 ps after clk at tt (quick deck) |
 | untrimmed thresholds, trims 32, tap 0, tt | P +5.8 mV, M +31.5 mV (schematic 0.5 mV both); the calibration trims them out (trims 29 / 18 at tt in the lane) |
 
-Figures: signoff run of signoff/specpair.toml ending 13:34 UTC, 2026-12-20, on the committed
-layout; the speed, loop, pin C and offset figures from the runs named in the design note "Layout:
+Figures: the clean-clone CI run of commit 44e6922 (2026-12-20, 14:17..14:34 UTC) for the area,
+the wiring and the lane; the speed, loop, pin C and offset figures from the runs named in the design note "Layout:
 what the drawn pair's wiring did to the DFE loop" (development extractions of 11:50..12:35 UTC and
 the lane's characterisation at 12:13 UTC). The lane rows are pending on the drawn pair.
 

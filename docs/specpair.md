@@ -27,12 +27,12 @@ the top, clk and clkb by the left (Metal4); every port is labelled in the top ce
 
 ![the drawn pair](img/specpair_layout.png)
 
-(The picture: `make layout-png` from the GDS of the committed script, 2026-12-20.)
+(The picture: `make layout-png` from the GDS of commit 44e6922's script.)
 
 Checks (`signoff run signoff/specpair.toml`, the configuration of kind analog with the locked
-tap row): DRC zero errors in the kit's deck, LVS matched, area 15,616 um^2 (119.9 x 130.3 um),
-1,563 fF of wiring capacitance in Magic's extraction (signoff's figures specpair.area_um2 and
-specpair.wiring_fF in the run ending 13:34 UTC on the committed layout). The layout fault
+tap row): DRC zero errors in the kit's deck, LVS matched, area 15,669 um^2 (119.9 x 130.7 um),
+1,566 fF of wiring capacitance in Magic's extraction (signoff's figures specpair.area_um2 and
+specpair.wiring_fF in the clean-clone CI run of commit 44e6922). The layout fault
 (tests/cases/faults/layout_via_missing.patch: one Via4 left out on P's unit-bias net) fails LVS.
 
 The netlist the benches simulate: `make extract` runs `signoff extract` (Magic; a build-only
@@ -46,7 +46,7 @@ netlist; signoff checks it against the schematic and against Magic's capacitance
 **State.** The drawn pair is about 1.8 times slower than its schematic and its loop does not close
 at ss: the design note "Layout: what the drawn pair's wiring did to the DFE loop" has the figures,
 where the time goes and the three recorded attempts. In the lane at tt and ff it trains and
-carries data (0 errors in 156; eye 254.0 / 245.2 mV), after its retime flop was made three times
+carries data (0 errors in 156; eye 254.5 / 245.2 mV, the CI run of commit 44e6922), after its retime flop was made three times
 larger for its wiring; at ss the characterisation cannot read its P slicer, whose "0" decisions
 are not made within the evaluation, so the rows at ss are pending. The figures in the sections
 below are the schematic pair's (the clean-clone CI run of commit 1f11b3b and the run records

@@ -62,12 +62,13 @@ times its first size: d moves 339..346 ps after clk (quick deck, tt), and the la
 carries data (below). The characterisation's readings were made to read the slower, offset pair
 (design note "Characterisation: the soft readings on the drawn pair").
 
-**State** (the lane configuration's run, `signoff run signoff/lane.toml`, 13:32..13:51 UTC, the
-drawn pair in both halves): at tt the logic trains (trims 29 / 18 / 29 / 18, tap 7), 0 bit errors
-in 156, eye 254.0 mV / 0.944 UI, model eye error 3.9 %, 2.69 pJ/bit, loop seen 325 ps; at ff 0 in
-156, eye 245.2 mV / 0.920 UI, model 3.5 %; at ss the characterisation stops: the P slicer's "0"
-decisions are not made within the 500 ps of evaluation (a ramp at ss, 13:01 UTC: none from 18 mV
-below its threshold up), so every row at ss, the tap rows among them, stays pending. What is left:
+**State** (the clean-clone CI run of commit 44e6922, 2026-12-20, 14:17..14:34 UTC, the drawn pair
+in both halves): at tt the logic trains (trims 29 / 18 / 29 / 18, tap 7), 0 bit errors in 156, eye
+254.5 mV / 0.944 UI, model eye error 3.5 %, 2.69 pJ/bit, loop seen 325 ps, the pair's timing run
+476 / 415 / 372 ps at 10 / 20 / 40 mV; at ff 0 in 156, eye 245.2 mV / 0.920 UI, model 3.7 %; at ss
+the characterisation stops: the P slicer's "0" decisions are not made within the 500 ps of
+evaluation (a ramp at ss, 13:01 UTC: none from 18 mV below its threshold up), so every row at ss,
+the tap rows among them, stays pending. What is left:
 a compact drawing of the core and the latch (outputs and latch nodes near 5 fF, q/qb near 10 fF,
 the x nodes near 25 fF), with the outputs' and the x nodes' wiring mirrored so that the slicers'
 offsets come back near zero; then the timing, the tables and the lane at ss again.
