@@ -68,7 +68,18 @@ in both halves): at tt the logic trains (trims 29 / 18 / 29 / 18, tap 7), 0 bit 
 476 / 415 / 372 ps at 10 / 20 / 40 mV; at ff 0 in 156, eye 245.2 mV / 0.920 UI, model 3.7 %; at ss
 the characterisation stops: the P slicer's "0" decisions are not made within the 500 ps of
 evaluation (a ramp at ss, 13:01 UTC: none from 18 mV below its threshold up), so every row at ss,
-the tap rows among them, stays pending. What is left:
-a compact drawing of the core and the latch (outputs and latch nodes near 5 fF, q/qb near 10 fF,
-the x nodes near 25 fF), with the outputs' and the x nodes' wiring mirrored so that the slicers'
-offsets come back near zero; then the timing, the tables and the lane at ss again.
+the tap rows among them, stays pending.
+
+Why the "0" decisions stall at ss (ramps across the P slicer's threshold at ss, tap 7, on the
+extraction of commit 44e6922 with some capacitors taken out, 14:38 UTC): with the x nodes' wire
+capacitors out, or the latch's, "0" is still never decided within 500 ps; with the slicer outputs'
+out, or with only the 5.4 fF between sap and san (4.7 fF between sam and smn) out, the "0"
+decisions come back (405..495 ps from 12 mV below the threshold). The outputs' mutual capacitance,
+a Miller load on the regeneration, is what stalls them: the cross-coupled devices' gate and drain
+columns (0.44 um apart), the reset and equaliser straps and the outputs' spines lie side by side.
+
+What is left:
+the outputs of each StrongARM drawn apart (the first step: sap-san near 1 fF), then a compact
+drawing of the core and the latch (outputs and latch nodes near 5 fF, q/qb near 10 fF, the x nodes
+near 25 fF), with the outputs' and the x nodes' wiring mirrored so that the slicers' offsets come
+back near zero; then the timing, the tables and the lane at ss again.
