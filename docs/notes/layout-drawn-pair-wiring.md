@@ -78,6 +78,11 @@ decisions come back (405..495 ps from 12 mV below the threshold). The outputs' m
 a Miller load on the regeneration, is what stalls them: the cross-coupled devices' gate and drain
 columns (0.44 um apart), the reset and equaliser straps and the outputs' spines lie side by side.
 
+A fourth attempt (14:43 UTC, not kept): the drain and gate columns of the devices whose drain and
+gate are the two outputs drawn 0.88 um apart instead of 0.44: sap-san 5.4 -> 3.7 fF, sam-smn 4.7 ->
+3.0 fF, and still no "0" decision at ss within 500 ps (the same ramp). The outputs' coupling must
+come down further, which the row-and-channel drawing does not give.
+
 What is left:
 the outputs of each StrongARM drawn apart (the first step: sap-san near 1 fF), then a compact
 drawing of the core and the latch (outputs and latch nodes near 5 fF, q/qb near 10 fF, the x nodes
