@@ -3,10 +3,11 @@
 
 A StrongARM regenerates from the difference between its input and its threshold: the larger the
 difference, the sooner its outputs part. A point (one slicer, one set of codes) is read in two
-cycles at LEVELS (-3 and +3 mV) about a guess. Where the two decisions differ, the threshold lies
+cycles at LEVELS (-6 and +6 mV; -3 and +3 before the pair was drawn) about a guess. Where the two decisions differ, the threshold lies
 between the levels and splits them in the ratio of the two overdrives, each C exp(-t / tau) by
 the instant t at which |outp - outn| reaches DECIDED vdd after clk rises (bracket()); tau comes
-from a calibration point each run, read at six levels (regen_fit()). The split hardly depends on
+from a calibration point each run (regen_fit(): first read at CAL_WIDE, then CAL_LEVELS, the
+levels left undecided dropped; once it is read, the first pass's other points move by its offset). The split hardly depends on
 tau when the threshold lies between the levels. Where both decisions agree, the point is read
 again in the next pass about a new guess (next_guess()): the zero of its soft readings (outp -
 outn at the instant the outputs' common mode falls through FRAC of vdd, linear over about +-10 mV
@@ -39,7 +40,7 @@ LEVELS = (-6.0, 6.0)  # mV about the guess: the two read cycles of a point (a 12
                      # pair's wiring did to the DFE loop")
 SETTLE = 1           # cycles at a point's codes before its readings, at SETTLE_AT above the guess (none
                      # after a neighbour: see neighbour())
-SETTLE_AT = 10.0     # mV: a clear 1, so that the first read (-3 mV) follows a 1 as the second follows a 0
+SETTLE_AT = 10.0     # mV: a clear 1, so that the first read (-6 mV) follows a 1 as the second follows a 0
                      # (a settling cycle at the guess itself, near the threshold, decides late and moved
                      # the next decision's time: 0.45 mV at ss at tap code 1)
 LIN = 0.20           # |reading| within LIN vdd counts as linear (tt: +-14 mV of input)

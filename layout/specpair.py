@@ -158,14 +158,13 @@ class Dev:
     def columns(self, x0):
         return [(self.nets[2], x0 + self.xs, "S"), (self.nets[0], x0 + self.xd, "D"), (self.nets[1], x0 + self.xg, "G")]
 
-    def draw(self, cell, x0, base, f, ys, yd, keep="SDG"):
-        """Active's edge y = 0 at `base`; f = +1 draws the straps above the device, -1 below (the
-        row flipped). ys, yd: the straps' height over that edge. The terminals in `keep` rise to
+    def draw(self, cell, x0, base, ys, yd, keep="SDG"):
+        """Active's lower edge at `base`, the straps above the device at ys, yd over that edge (the
+        gate's bar below it). The terminals in `keep` rise to
         Metal3 (the others reach a neighbour's strap, which the row joins to theirs): returns their
         points. self.straps: each terminal's Metal2 piece (x from, x to, y)."""
-        Y = lambda yl: base + f * yl                                  # noqa: E731
-        cell.insert(pya.DCellInstArray(self.cell.cell_index(),
-                                       pya.DTrans(pya.DTrans.M0 if f < 0 else pya.DTrans.R0, pya.DVector(s(x0), s(base)))))
+        Y = lambda yl: base + yl                                      # noqa: E731
+        cell.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(s(x0), s(base))))
         d, g, sn = self.nets[0], self.nets[1], self.nets[2]
         # gate: poly bar beyond the fingers' ends, a contact on each finger, Metal1 over the bar
         cx = [(a + b) / 2 for a, b in self.gates]
@@ -214,8 +213,7 @@ class Res:
     def columns(self, x0):
         return [(self.nets[0], x0 + 0.72, "A"), (self.nets[1], x0 + self.l + 1.28, "B")]
 
-    def draw(self, cell, x0, base, f, ys, yd, keep=None):
-        assert f > 0
+    def draw(self, cell, x0, base, ys, yd, keep=None):
         # rotated: the body from x0 + 1 to x0 + 1 + l, 0.5 wide, at base + 0.3 (its implants 0.6
         # beyond the ends, clear of the row's substrate ties)
         cell.insert(pya.DCellInstArray(self.cell.cell_index(),
@@ -243,10 +241,9 @@ class Tap:
     def columns(self, x0):
         return [(self.nets[0], x0 + self.width / 2, "T")]
 
-    def draw(self, cell, x0, base, f, ys, yd, keep=None):
-        Y = lambda yl: base + f * yl                                  # noqa: E731
-        cell.insert(pya.DCellInstArray(self.cell.cell_index(),
-                                       pya.DTrans(pya.DTrans.M0 if f < 0 else pya.DTrans.R0, pya.DVector(s(x0), s(base)))))
+    def draw(self, cell, x0, base, ys, yd, keep=None):
+        Y = lambda yl: base + yl                                      # noqa: E731
+        cell.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(s(x0), s(base))))
         xc = x0 + self.width / 2
         box(cell, "Metal1", xc - 0.13, Y(0.12), xc + 0.13, Y(ys + 0.145))
         via(cell, "Via1", xc, Y(ys))
@@ -291,16 +288,16 @@ class Leaf:
     by wide spines at both ends of the rows. `apart`: nets drawn with an empty slot on each side
     (the differential nodes, less coupling)."""
 
-    def __init__(self, name, rows, ports_top=(), ports_bottom=(), apart=(), align=1.0, fast=()):
-        """align: where a row shorter than the longest sits, 0 (left) to 1 (right); fast: nets that
-        take the tracks nearest the row like the `apart` ones, without their spacing."""
+    def __init__(self, name, rows, ports_top=(), ports_bottom=(), apart=(), fast=()):
+        """fast: nets that take the tracks nearest the row like the `apart` ones, without their
+        spacing."""
         c = self.cell = LY.create_cell(name)
         ties = {"p": ("ntap1", "vdd"), "n": ("ptap1", "vss")}
         rows = [(kind, [Tap(*ties[kind])] + items + [Tap(*ties[kind])]) for kind, items in rows]
         right = max(sum(it.right + GAP for it in items) for kind, items in rows) - GAP
         placed = []
         for kind, items in rows:
-            x, row = align * (right + GAP - sum(it.right + GAP for it in items)), []
+            x, row = right + GAP - sum(it.right + GAP for it in items), []   # rows end together (right)
             for it in items:
                 row.append((it, x))
                 x += it.right + GAP
@@ -391,7 +388,7 @@ class Leaf:
         for i, ((kind, row, cols, keep, bridges), (span, slot, nsl), (base, top, t0)) in enumerate(zip(placed, chans, geo)):
             pts = []
             for it, x in row:
-                pts += it.draw(c, x0 + x, base, 1, top + 0.40, top + YD, keep[id(it)])
+                pts += it.draw(c, x0 + x, base, top + 0.40, top + YD, keep[id(it)])
             for term, run in bridges:
                 for a, b in zip(run, run[1:]):
                     y = a.straps[term][2]
@@ -429,7 +426,6 @@ class Leaf:
             if n in ports_top or n in ports_bottom:
                 self.spine_x[n] = power_x[n][0]
         self.width = x0 + right + 2.4
-        self.rows_x = (x0, x0 + right)
         self.ports_top, self.ports_bottom = list(ports_top), list(ports_bottom)
 
 
@@ -459,8 +455,8 @@ def row_items(devs, names):
     return out
 
 
-def check_placed(devs, pairs):
-    drawn = {it.name for pair in pairs for _, items in pair for it in items}
+def check_placed(devs, rows):
+    drawn = {it.name for _, items in rows for it in items}
     missing = [d[0] for d in devs.values() if d[0] not in drawn]
     assert not missing, f"devices not placed: {missing}"
 
@@ -475,7 +471,7 @@ class Space:
     def columns(self, x0):
         return []
 
-    def draw(self, cell, x0, base, f, ys, yd, keep=None):
+    def draw(self, cell, x0, base, ys, yd, keep=None):
         return []
 
 
@@ -546,7 +542,7 @@ def pair_leaf():
             b = b[:len(b) // 2] + [Tap(*tie)] + b[len(b) // 2:]
         rows.append((kind, [Space(wa - w(a))] + a + [Tap(*tie), Space((wb - w(b)) / 2)] + b +
                      [Space((wb - w(b)) / 2), Tap(*tie)] + cc + [Space(wc - w(cc))]))
-    check_placed(devs, [rows])
+    check_placed(devs, rows)
     top = [f"tapt{k}" for k in range(15, 0, -1)] + [f"trim{x}{b}" for x in "pm" for b in range(5, -1, -1)] + ["vdd"]
     bottom = ["inp", "inn", "clk", "d", "dmux", "dmuxb", "selq", "selqb", "vss"]
     apart = ["inp", "inn", "sap", "san", "sam", "smn", "dmux", "dmuxb", "XSP.x1", "XSP.x2", "XSM.x1", "XSM.x2"]

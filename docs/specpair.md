@@ -97,10 +97,11 @@ dmuxb and d; clocks 1 GHz, 40 ps edges.
 
 The characterisation and the slicer tap bench read a threshold in fewer cycles
 (benches/slicer_soft.py, design note "Characterisation: soft readings of the slicer"): two cycles
-at -3 and +3 mV about a guess; where their decisions differ, the threshold splits the 6 mV in the
-ratio of the two overdrives, each C exp(-t / tau) by the instant t at which |outp - outn| reaches
-vdd/2, with tau from a calibration point of six levels each run (43 / 67 / 28 / 95 ps at tt / ss /
-ff / ss_cold). Against the counted search at nine points: within 0.28 mV at tt, 0.63 mV at ss
+at -3 and +3 mV about a guess (-6 and +6 mV since the pair is drawn: design note
+"Characterisation: the soft readings on the drawn pair"); where their decisions differ, the
+threshold splits the window in the ratio of the two overdrives, each C exp(-t / tau) by the instant
+t at which |outp - outn| reaches vdd/2, with tau from a calibration point each run (43 / 67 / 28 /
+95 ps at tt / ss / ff / ss_cold on the schematic; 84 ps at tt, 56 ps at ff on the drawn pair). Against the counted search at nine points: within 0.28 mV at tt, 0.63 mV at ss
 (where the counted staircase reads high), and complete at ss_cold where the counted search stops.
 Calibration's binary search (the offset bench) and the FC-2 and FC-3 scans stay counted.
 
