@@ -34,6 +34,9 @@ bench simulates its extraction in both halves of the lane.
 Run: a clean clone of commit 44e6922, `bash .ci/run` with an empty HOME, 2026-12-20 14:17..14:34
 UTC: both configurations SIGNOFF OPEN (every failing item is on the pending list), the project's
 tests 32 passed; 17.0 minutes and 78.6 CPU-minutes on 8 cores (`time`: 4,671 s user, 44 s system).
+The last clean-clone run, of commit 52bc160 (the layout script simplified, its drawing unchanged
+shape by shape), 14:49..15:07 UTC, gave the same verdicts, tables and figures below (but the CPU
+times: 17.9 minutes and 86.5 CPU-minutes in all, characterisation 481 / 451 CPU s at tt / ff).
 The slicer pair is drawn and every bench simulates its extraction in both halves: at tt and ff the
 lane trains and carries data on it, at ss it does not yet (below). Signoff's tables of that run
 (build/signoff/NAME/spec/table.md), copied here; "on the schematic" in them names the other blocks,
