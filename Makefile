@@ -22,9 +22,13 @@ help:
 	@echo "make cold                 the lane at slow parts, 1.14 V, -20 C (second review, case 1)"
 	@echo "make timing [CORNER=...]  times each bench at one corner (DR-10)"
 	@echo "make dr9                  the tap with +-40 mV of pair offset trimmed out, at ss (DR-9)"
+	@echo "make wirecap              wire C per net of the drawn pair's extraction against the Layout budgets, and its area"
+	@echo "make dp6                  tap steps and trim DNL at ss over the 12 mismatch samples; trim scan vs the model's weights (DP-6)"
 	@echo "make pair-timing [CORNER=...]  the slicer pair's DFE loop, aperture, input C and retime slack"
 	@echo "make logic                the logic bench (rx_core on the model, every case) and the reset test"
 	@echo "make logic-synth          rx_core through Yosys with the kit's cells: no latch, cell count"
+	@echo "make flow                 rx_core through the kit's OpenROAD flow (flow/run.sh, build/flow), both corners' slack"
+	@echo "make flow-png             docs/img/flow_routed.png from the flow's routed GDS"
 	@echo "make plots [CORNER=ss RUN=folder LABEL=...]  the committed PNGs from a lane run (eye, training trace, bathtub)"
 
 # The drawn slicer pair: the layout script places the kit's PCells and draws its wires (KLayout in
@@ -34,7 +38,9 @@ help:
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PAIR_SCH := circuits/specpair.spice circuits/strongarm.spice circuits/srlatch.spice
 layout: build/layout/specpair.gds
-build/layout/specpair.gds: layout/specpair.py $(PAIR_SCH)
+PAIR_LAYOUT := layout/specpair.py layout/strongarm.py layout/strongarm_trim.py layout/srlatch.py \
+	layout/rtff.py layout/draw.py
+build/layout/specpair.gds: $(PAIR_LAYOUT) $(PAIR_SCH)
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/specpair.py -rd out=$@
 
@@ -99,6 +105,17 @@ dr9: build/extracted/specpair_sim.spice
 timing:
 	$(PYTHON) benches/time_benches.py --corner $(CORNER)
 
+# Wire C per net of the drawn pair (Magic's extraction) and the block's area against the wiring
+# budgets of the architecture's Layout section: a report, exit 0 whatever the budgets say.
+.PHONY: wirecap dp6
+wirecap: build/extracted/specpair_sim.spice
+	$(PYTHON) layout/wirecap.py build/extracted/specpair.spice --gds build/layout/specpair.gds
+
+# DP-6: tap steps and trim DNL of the extracted pair at ss over the 12 fixed mismatch samples, and the
+# 64-code trim scan at tt against the model's per-bit weights (two ngspice runs at a time).
+dp6: build/extracted/specpair_sim.spice
+	$(PYTHON) benches/mismatch_sweep.py --corner ss --jobs 2
+
 # FC-1: the speculative pair's loop, aperture, input C and retime window (both halves as in the lane)
 .PHONY: pair-timing
 pair-timing: build/extracted/specpair_sim.spice
@@ -134,7 +151,7 @@ logic: build/verilator/logic_tb/logic_tb build/icarus/reset_tb.vvp
 	$(PYTHON) benches/logic.py
 
 # rx_core synthesised with the kit's cells (Yosys): fails on a latch or a netlist problem; cell
-# count and area in build/logic/synth_stat.txt. The OpenROAD flow is later work.
+# count and area in build/logic/synth_stat.txt. The OpenROAD flow is `make flow`.
 LIB_TYP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 logic-synth: $(RTL_SV)
 	@mkdir -p build/logic
@@ -144,6 +161,21 @@ logic-synth: $(RTL_SV)
 	  dfflibmap -liberty $(LIB_TYP); abc -liberty $(LIB_TYP); opt_clean; check -assert; \
 	  tee -q -o build/logic/synth_stat.txt stat -liberty $(LIB_TYP)"
 	@grep -E "cells$$|Chip area" build/logic/synth_stat.txt
+
+# rx_core through the kit's stock OpenROAD flow (ORFS at $(FLOW_HOME), ihp-sg13g2): flow/run.sh, in
+# build/flow; then the flow bench's figures from its reports (the bench `flow` runs both itself).
+.PHONY: flow flow-png
+FLOW_GDS := build/flow/results/ihp-sg13g2/rx_core/base/6_final.gds
+flow:
+	bash flow/run.sh
+	$(PYTHON) benches/flow.py --no-run
+
+$(FLOW_GDS):
+	bash flow/run.sh
+
+# The committed picture of the routed logic (docs/img/flow_routed.png), from the flow's GDS.
+flow-png: $(FLOW_GDS)
+	klayout -zz -r flow/png.py -rd gds=$< -rd png=docs/img/flow_routed.png
 
 # Byte-compile the benches, build the Verilator binaries and read the configuration.
 build: build/verilator/lane_tb/lane_tb build/verilator/logic_tb/logic_tb build/icarus/reset_tb.vvp \

@@ -14,7 +14,9 @@ under a comment line naming the run that gave it. The runs:
   fe_tran   one transient of three front ends: a single symbol through channel14 and through
             channel18 (chan14_pulse, chan18_pulse at inp-inn), and PRBS7 through channel14
             (fe_pulse at sp-sn by the least-squares fit of the lane bench, vcm)
-  zero      PRBS7 at the pads with zero = 1 (zero_residual)
+  zero      PRBS7 at the pads with zero = 1 (zero_residual), sp/sn loaded by the wire and both pairs
+            at the architecture's pin C budget: it needs no slicer, so it runs first (or the model
+            bench's run, made before this characterisation, is taken)
   clockonly the whole lane deck with the data line idle: ck and ckb at the pairs' pins (ck_delay,
             ckb_delay)
   slicer    the pair's timing from benches/slicer_timing.py timing() (aperture, loop time at
@@ -53,6 +55,8 @@ C_WIRE_IN = 10e-15     # rx_term to CTLE wire per side (rx_lane's cw_inp, cw_inn
 C_WIRE_SP = 20e-15     # CTLE to both pairs per side (rx_lane's cw_sp, cw_sn)
 R_LOGIC = "2k"         # output resistance of a small stdcell driving the zero net
 ZERO_BITS = 127        # one whole PRBS7 period at the pads
+C_PIN_ZERO = 20e-15    # the zero run's load a pair pin: the architecture's pin C budget of a pair (Budgets),
+                       # so that the run needs no slicer (0 / 20 / 40 fF gave 0.6264 / 0.6282 / 0.6319 uV, tt)
 CLOCK_ONLY_T = 5e-9    # clock-only run of the lane deck
 FIT_F_MAX = 3e9        # CTLE fitted up to 3 GHz: the 14 dB channel leaves little above (wider bands
                        # cost accuracy below 2 GHz: 0.7 % there fitted to 3 GHz, 4.7 % fitted to 8 GHz, tt)
@@ -378,7 +382,8 @@ def zero_residual(c, cells, folder, c_pin, params):
         raise common.BenchError(f"zeroing run: only {v['pad_v'] * 1e3:.1f} mV at the pads, the PRBS did not arrive")
     params.put("zero_residual", abs(v["residual_v"]),
                f"zero run at {c['name']}: peak |inp-inn| with zero = 1 (driven through {R_LOGIC}) while "
-               f"channel14 puts PRBS7 on the pads ({v['pad_v'] * 1e3:.0f} mV peak differential)")
+               f"channel14 puts PRBS7 on the pads ({v['pad_v'] * 1e3:.0f} mV peak differential); sp/sn loaded by "
+               f"the wire and both pairs' pin C at {c_pin * 1e15:.0f} fF each")
     say(f"[char {c['name']}]   zero residual {abs(v['residual_v']) * 1e3:.3f} mV with {v['pad_v'] * 1e3:.0f} mV at the pads")
     return {"zero_residual_mv": abs(v["residual_v"]) * 1e3}
 
@@ -565,8 +570,11 @@ def slicer_kick(c, cells, folder, params, vcm, rsrc, aperture_ps, tap_trim):
 
 # ----------------------------------------------------------------------------------------------
 
-def characterise(c, folder, cells=None, with_clock=True, with_slicer=True):
+def characterise(c, folder, cells=None, with_clock=True, with_slicer=True, zero=None):
     """Run every characterisation at corner c in folder; write folder/model.params.
+
+    zero: the zeroing run already made at this corner and load (the model bench's, before this
+    characterisation), as (value in V, its source line); it is then not repeated.
 
     Returns (params, info): info holds the figures the benches print or use beside the file
     (vcm at the table's CM, pin C, loop time, retime setup and hold, CPU seconds)."""
@@ -600,6 +608,12 @@ def characterise(c, folder, cells=None, with_clock=True, with_slicer=True):
         info.update(r or {})
         return r
 
+    # the zeroing residual first: it needs no slicer (its load is the pin C budget, C_PIN_ZERO)
+    if zero is None:
+        stage("zeroing residual", zero_residual, c, cells, folder, C_PIN_ZERO, p)
+    else:
+        p.put("zero_residual", zero[0], zero[1])
+        info["zero_residual_mv"] = zero[0] * 1e3
     # the CTLE's operating point (output CM and resistance, which the slicer benches drive the pair
     # with: DR-7), then the pairs' pin capacitance, which loads every front-end run (FC-5)
     op = stage("front end: operating point", frontend_ac, c, cells, folder / "op", 0.0, Params(), "wire C only")
@@ -623,7 +637,6 @@ def characterise(c, folder, cells=None, with_clock=True, with_slicer=True):
                                                     info["ctle_fit"])
     say(f"[char {c['name']}]   chan14_pulse through the fitted CTLE against fe_pulse: peak error "
         f"{info['ctle_pulse_error_pct']:.1f} % of fe_pulse's peak")
-    stage("zeroing residual", zero_residual, c, cells, folder, c_pin, p)
     if with_clock:
         stage("clock-only lane run", clock_only, c, cells, folder, p)
     # the slicer tables at the front end's CM through the CTLE's output resistance (DR-7); kickback at

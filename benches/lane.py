@@ -242,9 +242,11 @@ def conditional_eye(t, vd, instants, sent_bits, bit_of_instant, span=UI, step=2e
     """Eye height (V) at each offset delta about the instants, min over the previous bit's two values.
 
     For previous bit c in {0, 1}: lowest sample among bits that are 1 minus highest among bits that
-    are 0. Returns deltas and height per delta.
+    are 0. The offsets run a whole span (one UI) either side of the instants, so that an eye whose
+    centre is off the instant is seen whole (a scan of half a UI either side cut it where the scan
+    ended). Returns deltas and height per delta.
     """
-    deltas = np.arange(-span / 2, span / 2 + step / 2, step)
+    deltas = np.arange(-span, span + step / 2, step)
     b = np.array([sent_bits[k] for k in bit_of_instant])
     p = np.array([sent_bits[k - 1] for k in bit_of_instant])
     heights = []
@@ -273,6 +275,14 @@ def eye_width(deltas, heights):
     while hi < len(deltas) - 1 and heights[hi + 1] > 0:
         hi += 1
     return deltas[hi] - deltas[lo], (deltas[hi] + deltas[lo]) / 2
+
+
+def eye_phase(t, vd, instants, sent_bits, bit_of_instant):
+    """Width (UI) of the conditional eye about the instants and the phase error (UI): the instants
+    less the middle of that open span, so negative when the eye's centre lies after the instants."""
+    deltas, heights = conditional_eye(t, vd, instants, sent_bits, bit_of_instant)
+    width, mid = eye_width(deltas, heights)
+    return width / UI, -mid / UI
 
 
 def read_bits(t, raw, vdd):
@@ -477,9 +487,7 @@ def run(c, args):
     phase = {}
     for h, label in ((0, "even"), (1, "odd")):
         sel = hs == h
-        dh, hh = conditional_eye(t, vd, inst[sel], bits, [k for k, s in zip(ks, sel) if s])
-        w, m = eye_width(dh, hh)
-        phase[label] = -m / UI                               # instant minus the half's own eye centre
+        _, phase[label] = eye_phase(t, vd, inst[sel], bits, [k for k, s in zip(ks, sel) if s])
     # h1 at the actual instants, fitted on the lane run
     kk = np.array(ks)
     s = 2 * np.asarray(bits, float) - 1
@@ -554,6 +562,8 @@ def run(c, args):
     if not args.dev_codes:
         figures["model_eye_error_pct"] = abs(model["model_eye_height_mv"] - eye_mv) / eye_mv * 100 if eye_mv > 0 \
             else float("inf")
+        # the on-chip vertical margin (the logic's margined score) against half the transistor eye
+        figures["margin_vs_eye"] = model["margin_mv"] / (eye_mv / 2) if eye_mv > 0 else float("inf")
     # the eye's traces, for the plot generator (benches/plot_eye.py); stays in the run folder
     span = np.arange(-UI, UI + 1e-12, 2e-12)
     np.savez_compressed(folder / "eye.npz", span=span, traces=np.array([np.interp(ti + span, t, vd) for ti in inst]),

@@ -4,10 +4,13 @@ closing its loops around the lane model, then the Icarus reset test. Both are bu
 
 The model takes a case's settings as plusargs at time 0, so the logic bench runs once per case:
 `logic_tb +list` gives each case's name and plusargs, and each case runs as its own process.
-Prints every `case ...` line, then the figures `cases = N` and `failures = N` (added up over the
-runs), then `reset_unknown_outputs = N` from the reset test. Exits non-zero when a binary is
-missing, crashes, or stops without its lines and figures, or when they disagree. A run that ends
-with failing cases still exits 0: the figure judges it.
+Prints every `case ...` line, then the figures `cases = N`, `failures = N` and `misses = N` (added
+up over the runs), then `reset_unknown_outputs = N` from the reset test. A case listed in
+tests/cases/logic/misses.txt that fails is a listed miss: its line says `miss` instead of `FAIL`
+and it counts in misses, not in failures; a listed case that passes is printed as it is, with a
+note on stderr. Exits non-zero when a binary is missing, crashes, or stops without its lines and
+figures, when they disagree, or when the list of misses names a case the bench does not have. A
+run that ends with failing cases still exits 0: the figure judges it.
 
     python3 benches/logic.py [--params FILE]   (default: tests/cases/logic/nominal.params)
 """
@@ -25,6 +28,7 @@ ROOT = common.ROOT
 LOGIC_TB = ROOT / "build/verilator/logic_tb/logic_tb"
 RESET_TB = ROOT / "build/icarus/reset_tb.vvp"
 PARAMS = ROOT / "tests/cases/logic/nominal.params"
+MISSES = ROOT / "tests/cases/logic/misses.txt"
 CASE = re.compile(r"^case (\S+): (pass|FAIL) \(.*\)$")
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
 TIMEOUT_S = 1800  # a safety net only: the benches end by their own counts
@@ -84,16 +88,40 @@ def one_case(params, name, args):
     return lines[0].group(0), lines[0].group(2) == "FAIL"
 
 
+def listed_misses(path=MISSES):
+    """The names of the listed misses (name, then the reason, one a line; # starts a comment)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise common.BenchError(f"logic bench: cannot read the list of misses {path}: {e}")
+    names = [line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if any(len(line.split()) < 2 for line in text.splitlines()
+           if line.strip() and not line.startswith("#")):
+        raise common.BenchError(f"logic bench: a listed miss in {path} gives no reason")
+    return set(names)
+
+
 def logic_bench(params):
-    """Every case's line, and the figures added up."""
+    """Every case's line (a listed miss's FAIL as miss), and the figures added up."""
     if not Path(params).exists():
         raise common.BenchError(f"logic bench: parameter file {params} is missing")
-    lines, misses = [], 0
-    for name, args in case_list(params):
-        line, missed = one_case(params, name, args)
+    listed = listed_misses()
+    cases = case_list(params)
+    unknown = sorted(listed - {name for name, _ in cases})
+    if unknown:
+        raise common.BenchError(f"logic bench: the list of misses names no case of the bench: {', '.join(unknown)}")
+    lines, failures, misses = [], 0, 0
+    for name, args in cases:
+        line, failed = one_case(params, name, args)
+        if failed and name in listed:
+            line = line.replace(f"case {name}: FAIL (", f"case {name}: miss (", 1)
+            misses += 1
+        elif failed:
+            failures += 1
+        elif name in listed:
+            print(f"logic bench: the listed miss {name} passed: take it off {MISSES.name}", file=sys.stderr)
         lines.append(line)
-        misses += missed
-    return lines, {"cases": len(lines), "failures": misses}
+    return lines, {"cases": len(lines), "failures": failures, "misses": misses}
 
 
 def reset_test():
@@ -116,6 +144,7 @@ def main():
         print(line)
     print(f"cases = {fig['cases']}")
     print(f"failures = {fig['failures']}")
+    print(f"misses = {fig['misses']}")
     print(f"reset_unknown_outputs = {rfig['reset_unknown_outputs']}")
 
 

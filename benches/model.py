@@ -11,7 +11,11 @@ At one corner (signoff's, or SIGNOFF_CORNER outside signoff):
                        same fixture times the same pulse: peak error over the pulse's peak, in %
   term_r_diff_ohm      differential resistance at the pads of rx_term (zero = 0, CTLE as its load)
   zero_residual_mv     peak |v(inp) - v(inn)| with zero = 1 while the pads carry full PRBS7 (driver,
-                       channel14, rx_term, the CTLE as load), a magnitude in mV (the characterisation's run)
+                       channel14, rx_term, the CTLE as load, its outputs loaded by the wire and both
+                       pairs at the architecture's pin C budget), a magnitude in mV; the characterisation
+                       takes this run for its zero_residual key
+  These five need no slicer: each is measured and printed before the characterisation starts, so
+  they stand at every corner whatever the slicer's characterisation does afterwards.
   ctle_pulse_error_pct chan14_pulse through the fitted CTLE against fe_pulse (the fit's own check)
   then every figure the model prints (tb/lane_tb: rx_model with the real rx_core, trained on the
   parameter file that benches/characterise.py wrote in the run folder): train_done, train_word_clocks,
@@ -20,8 +24,9 @@ At one corner (signoff's, or SIGNOFF_CORNER outside signoff):
   characterise_cpu_s and model_cpu_s.
 
 Figures go to stdout as `name = number`, progress to stderr. Any failed simulation, missing
-subcircuit, missing parameter or missing figure ends the command with a non-zero exit; a training
-that fails on the model is a figure (train_done = 0, exit 0). Files go to the run folder only.
+subcircuit, missing parameter or missing figure ends the command with a non-zero exit, the figures
+printed before it standing; a training that fails on the model is a figure (train_done = 0, exit 0).
+Files go to the run folder only.
 
   SIGNOFF_CORNER=tt python3 benches/model.py     (outside signoff: the project's circuits/*.spice)
 """
@@ -178,9 +183,29 @@ def term_r(folder, c, cells):
     return {"term_r_diff_ohm": v["rdiff"]}
 
 
+def show(figures):
+    """Print figures at once (`name = value`, four digits), so that a later failure leaves them standing."""
+    for name, value in figures.items():
+        if value is None or not np.isfinite(value):
+            raise common.BenchError(f"no figure for {name}")
+        print(f"{name} = {value:.4g}", flush=True)
+
+
+def zero_row(folder, c, cells):
+    """zero_residual_mv before the slicer's characterisation: characterise.zero_residual with sp/sn
+    loaded at the pin C budget. Returns the figure and the run's parameter-file entry (value, source),
+    which the characterisation then takes instead of repeating the run."""
+    import characterise
+    p = characterise.Params()
+    got = characterise.zero_residual(c, cells, folder, characterise.C_PIN_ZERO, p)
+    values, source = p.items["zero_residual"]
+    return {"zero_residual_mv": got["zero_residual_mv"]}, (values[0], source)
+
+
 # the model's figures that this bench requires (tb/lane_tb prints them, `name = value`)
 MODEL_FIGURES = ["train_done", "train_word_clocks", "trim_ep", "trim_em", "trim_op", "trim_om", "tap_code",
-                 "h1_mv", "eye_centre_ps", "model_eye_height_mv", "model_eye_width_ui", "ber14_log10", "ber18_log10"]
+                 "h1_mv", "eye_centre_ps", "model_eye_height_mv", "model_eye_width_ui", "ber14_log10", "ber18_log10",
+                 "tap_h1_mv", "margin_lsb", "margin_mv"]
 LANE_TB = common.ROOT / "build/verilator/lane_tb/lane_tb"   # built by `make build`
 MODEL_TIMEOUT_S = 600
 
@@ -223,12 +248,13 @@ def run_model(params_path, folder, plusargs=(), binary=None):
     return figures
 
 
-def characterise_and_model(c, folder, cells, plusargs=()):
+def characterise_and_model(c, folder, cells, plusargs=(), zero=None):
     """The characterisation at this corner, then the model with the real logic on its parameter file.
+    zero: a zeroing run already made (zero_row), which the characterisation then takes.
     Returns (params, info, model figures, CPU seconds of each stage)."""
     import characterise  # noqa: E402  (it imports lane.py's fits)
     t0 = characterise.cpu_now()
-    params, info = characterise.characterise(c, folder, cells)
+    params, info = characterise.characterise(c, folder, cells, zero=zero)
     t1 = characterise.cpu_now()
     if params.missing:
         raise common.BenchError("the model cannot run: the parameter file lacks "
@@ -254,19 +280,16 @@ def main():
         require_subckts(cells, ["rx_term", "ctle", "specpair", "clkbuf", "div4", "deser4"])
         require_transistors(cells, ["rx_term", "ctle", "specpair", "clkbuf", "div4", "deser4"])
         chan = channel_text()
-        figures = {}
-        figures.update(channel_loss(folder, chan))
-        figures.update(pulse_check(folder, chan))
-        figures.update(term_r(folder, c, cells))
-        params, info, model, cpu = characterise_and_model(c, folder, cells)
+        # the rows that need no slicer, each printed as soon as it is measured (DP-5)
+        show(channel_loss(folder, chan))
+        show(pulse_check(folder, chan))
+        show(term_r(folder, c, cells))
+        zero_fig, zero = zero_row(folder, c, cells)
+        show(zero_fig)
+        say(f"[model {c['name']}] the characterisation (the slicer pair and the front end)")
+        params, info, model, cpu = characterise_and_model(c, folder, cells, zero=zero)
     except common.BenchError as e:
         common.fail(str(e))
-    figures["zero_residual_mv"] = info["zero_residual_mv"]
-    for name in ("channel_loss_db", "channel18_loss_db", "pulse_fft_error_pct", "term_r_diff_ohm", "zero_residual_mv"):
-        value = figures.get(name)
-        if value is None or not np.isfinite(value):
-            common.fail(f"no figure for {name}")
-        print(f"{name} = {value:.4g}")
     print(f"ctle_pulse_error_pct = {info['ctle_pulse_error_pct']:.3g}")
     for name, value in model.items():          # every figure the model prints, as it printed it
         print(f"{name} = {value:.6g}")

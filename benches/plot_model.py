@@ -3,10 +3,11 @@
 
 Runs the model with the real logic (build/verilator/lane_tb/lane_tb) on a parameter file that the
 characterisation wrote (a run folder of the model or lane bench), with +trace and +bathtub, and
-draws two PNGs: the training trace (each slicer's trim code, the tap code and the checker's errors
-against word clocks, the sequencer's states shaded) and the bathtub (log10 of the estimated error
-rate against the sampling phase, 14 dB and 18 dB channels). The label names the run that made the
-parameter file; it goes into both titles. Needs matplotlib.
+draws two PNGs: the training trace (each slicer's trim code, the tap code, the training's margin
+offset on every trim (the margined score's steps) and the checker's errors against word clocks, the
+sequencer's states shaded) and the bathtub (log10 of the estimated error rate against the sampling
+phase, 14 dB and 18 dB channels). The label names the run that made the parameter file; it goes
+into both titles. Needs matplotlib. --outdir writes the PNGs elsewhere than docs/img (a trial).
 
   python3 benches/plot_model.py --params RUN/model.params --label "CI run of commit X, ss" --corner ss
 """
@@ -38,7 +39,9 @@ def run_model(params, folder):
 
 def plot_trace(plt, tr, label, out):
     wc, state = tr[:, 0], tr[:, 1].astype(int)
-    fig, (ax, ae) = plt.subplots(2, 1, figsize=(7.5, 4.6), sharex=True, height_ratios=[3, 1])
+    if tr.shape[1] < 9:
+        sys.exit("error: the trace has no margin offset column (lane_tb older than the margined score)")
+    fig, (ax, am, ae) = plt.subplots(3, 1, figsize=(7.5, 5.6), sharex=True, height_ratios=[3, 1.2, 1])
     for code, name in STATES.items():
         sel = wc[state == code]
         if len(sel):
@@ -51,6 +54,9 @@ def plot_trace(plt, tr, label, out):
     ax.set_ylabel("code")
     ax.legend(fontsize=7, ncol=5, loc="lower right")
     ax.set_title(f"rx2g training on the model: {label}", fontsize=9)
+    am.step(wc, tr[:, 8], where="post", lw=1, color="C2")
+    am.axhline(0, color="k", lw=0.5)
+    am.set_ylabel("trim offset\n(LSB)")
     ae.step(wc, tr[:, 7], where="post", lw=1, color="C3")
     ae.set_ylabel("errors / word")
     ae.set_xlabel("word clocks after reset release (8 ns each)")
@@ -77,14 +83,16 @@ def main():
     ap.add_argument("--params", required=True, help="a model.params written by the characterisation")
     ap.add_argument("--label", required=True, help="the run that made the parameter file")
     ap.add_argument("--corner", default="ss")
+    ap.add_argument("--outdir", default=str(ROOT / "docs/img"), help="where the PNGs go")
     args = ap.parse_args()
+    outdir = Path(args.outdir)
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     tr, tub = run_model(Path(args.params).resolve(), ROOT / "build/plots" / args.corner)
-    plot_trace(plt, tr, args.label, ROOT / f"docs/img/training_{args.corner}.png")
-    plot_bathtub(plt, tub, args.label, ROOT / f"docs/img/bathtub_{args.corner}.png")
-    print(f"wrote docs/img/training_{args.corner}.png and docs/img/bathtub_{args.corner}.png")
+    plot_trace(plt, tr, args.label, outdir / f"training_{args.corner}.png")
+    plot_bathtub(plt, tub, args.label, outdir / f"bathtub_{args.corner}.png")
+    print(f"wrote {outdir / f'training_{args.corner}.png'} and {outdir / f'bathtub_{args.corner}.png'}")
 
 
 if __name__ == "__main__":

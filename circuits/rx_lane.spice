@@ -37,10 +37,10 @@ xpe sp sn ck ckb dmux_o dmuxb_o tapt15 tapt14 tapt13 tapt12 tapt11 tapt10 tapt9 
 + tep5 tep4 tep3 tep2 tep1 tep0 tem5 tem4 tem3 tem2 tem1 tem0 d_e dmux_e dmuxb_e vdds vss specpair
 xpo sp sn ckb ck dmux_e dmuxb_e tapt15 tapt14 tapt13 tapt12 tapt11 tapt10 tapt9 tapt8 tapt7 tapt6 tapt5 tapt4 tapt3 tapt2 tapt1
 + top5 top4 top3 top2 top1 top0 tom5 tom4 tom3 tom2 tom1 tom0 d_o dmux_o dmuxb_o vdds vss specpair
-cw_dmux_e dmux_e vss 10f  $ even pair's latch outputs to the odd pair's select devices, ~50 um (the DFE loop)
-cw_dmuxb_e dmuxb_e vss 10f
-cw_dmux_o dmux_o vss 10f
-cw_dmuxb_o dmuxb_o vss 10f
+cw_dmux_e dmux_e vss 2f   $ even pair's latch outputs to the odd pair's select devices (the DFE loop): the two
+cw_dmuxb_e dmuxb_e vss 2f $ pairs drawn by hand (about 44 x 64 um) face each other across their top edges,
+cw_dmux_o dmux_o vss 2f   $ where both bring out their loop pins, ~10 um of wire a net with margin
+cw_dmuxb_o dmuxb_o vss 2f
 cw_d_e d_e vss 10f        $ retimed decision to its deserialiser, ~50 um
 cw_d_o d_o vss 10f
 

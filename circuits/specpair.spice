@@ -33,39 +33,40 @@ XFF dmux clk d vdd vss specpair_rtff
 
 * specpair_rtff: static master-slave flip-flop, rising edge of ck, q = d. Transmission gates
 * with local clock inverters; every storage node has a keeper, so q holds for any clock stop.
-* Every device is three times the size it was first drawn at: as drawn, each inner node carries
-* 5..19 fF of wire (ckn / ckp 19 / 18 fF) and at the first sizes the local clock phases lagged
-* clk so far that the flop took dmux 300..400 ps after clk, inside the next decision, and d moved
-* 680..900 ps after clk (the lane at tt on the drawn pair, 42 bit errors in 154; design note
-* "Layout: what the drawn pair's wiring did to the DFE loop"). The sizes below name the first ones.
+* At its first sizes again: the first drawing of the pair put 5..19 fF of wire on its inner nodes,
+* its clock phases lagged and it was drawn three times larger (design note "Layout: what the drawn
+* pair's wiring did to the DFE loop"); drawn by hand its nodes carry a few fF.
 .subckt specpair_rtff dd ck q vdd vss
-* local clock phases: ckn = not ck, ckp = ck (one small inverter load on ck)
-XPC1 ckn ck vdd vdd sg13_lv_pmos w=1.8u l=0.13u
-XNC1 ckn ck vss vss sg13_lv_nmos w=0.9u l=0.13u
-XPC2 ckp ckn vdd vdd sg13_lv_pmos w=1.8u l=0.13u
-XNC2 ckp ckn vss vss sg13_lv_nmos w=0.9u l=0.13u
+* local clock phase: ckn = not ck; the other phase is ck itself (as the divider's dffr does), so q
+* follows clk after one inverter less: drawn with a second inverter (ckp) the flop at these sizes
+* moved d 440..480 ps after clk at ss, at the deserialiser's shift 500 ps after it (35 bit errors
+* in 144, the lane at ss; design note "Layout: the retime flop too slow at ss"). Both latches are
+* open together for one inverter delay after clk rises: harmless here, as dmux moves only when this
+* pair decides again, 250..450 ps after clk (the hold slack the pair's timing run prints).
+XPC1 ckn ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XNC1 ckn ck vss vss sg13_lv_nmos w=0.3u l=0.13u
 * input inverter: keeps the transmission gate's charge sharing off dmux (the DFE loop node)
-XPI n1 dd vdd vdd sg13_lv_pmos w=1.8u l=0.13u
-XNI n1 dd vss vss sg13_lv_nmos w=0.9u l=0.13u
+XPI n1 dd vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XNI n1 dd vss vss sg13_lv_nmos w=0.3u l=0.13u
 * master: transparent while ck is low; weak gated keeper (0.3u/0.15u) while ck is high
-XN1 n1 ckn m vss sg13_lv_nmos w=0.9u l=0.13u
-XP1 n1 ckp m vdd sg13_lv_pmos w=0.9u l=0.13u
-XPM mb m vdd vdd sg13_lv_pmos w=1.8u l=0.13u
-XNM mb m vss vss sg13_lv_nmos w=0.9u l=0.13u
-XPMF mf mb vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-XNMF mf mb vss vss sg13_lv_nmos w=0.45u l=0.13u
-XN2 mf ckp m vss sg13_lv_nmos w=0.45u l=0.13u
-XP2 mf ckn m vdd sg13_lv_pmos w=0.45u l=0.13u
+XN1 n1 ckn m vss sg13_lv_nmos w=0.3u l=0.13u
+XP1 n1 ck m vdd sg13_lv_pmos w=0.3u l=0.13u
+XPM mb m vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XNM mb m vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPMF mf mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XNMF mf mb vss vss sg13_lv_nmos w=0.15u l=0.13u
+XN2 mf ck m vss sg13_lv_nmos w=0.15u l=0.13u
+XP2 mf ckn m vdd sg13_lv_pmos w=0.15u l=0.13u
 * slave: transparent while ck is high; keeper while ck is low
-XN3 mb ckp s vss sg13_lv_nmos w=0.9u l=0.13u
-XP3 mb ckn s vdd sg13_lv_pmos w=0.9u l=0.13u
-XPS sb s vdd vdd sg13_lv_pmos w=1.8u l=0.13u
-XNS sb s vss vss sg13_lv_nmos w=0.9u l=0.13u
-XPSF sf sb vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-XNSF sf sb vss vss sg13_lv_nmos w=0.45u l=0.13u
-XN4 sf ckn s vss sg13_lv_nmos w=0.45u l=0.13u
-XP4 sf ckp s vdd sg13_lv_pmos w=0.45u l=0.13u
+XN3 mb ck s vss sg13_lv_nmos w=0.3u l=0.13u
+XP3 mb ckn s vdd sg13_lv_pmos w=0.3u l=0.13u
+XPS sb s vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XNS sb s vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPSF sf sb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XNSF sf sb vss vss sg13_lv_nmos w=0.15u l=0.13u
+XN4 sf ckn s vss sg13_lv_nmos w=0.15u l=0.13u
+XP4 sf ck s vdd sg13_lv_pmos w=0.15u l=0.13u
 * output inverter: drives d into ~10 fF of wire and the deserialiser's first flop
-XPO q sb vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-XNO q sb vss vss sg13_lv_nmos w=1.8u l=0.13u
+XPO q sb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XNO q sb vss vss sg13_lv_nmos w=0.6u l=0.13u
 .ends specpair_rtff

@@ -43,11 +43,12 @@ XMNP outn outp x1 vss sg13_lv_nmos w=2u l=0.13u ng=2
 XMNN outp outn x2 vss sg13_lv_nmos w=2u l=0.13u ng=2
 XMPP outn outp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
 XMPN outp outn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
-* reset: outputs (0.8u) and x nodes (2u) back to vdd within the 500 ps of reset at ss: with
+* reset: outputs (0.75u) and x nodes (2u) back to vdd within the 500 ps of reset at ss: with
 * 0.8u on the x nodes, heavier now (trim units, tap devices, dummies), they were still ~70 mV short
 * at ss and the shortfall depended on the last decision (1.24 mV of memory at tap code 8, FC-3)
-XMR1 outn clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-XMR2 outp clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+* (0.75u: the cross-coupled PMOS's finger, so that each shares its output diffusion in the drawing)
+XMR1 outn clk vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+XMR2 outp clk vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 XMR3 x1 clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMR4 x2 clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 * equalisers in reset: the x nodes and the outputs end each reset equal whatever the last decision

@@ -21,9 +21,10 @@
 //   +ctle_offset=V   added to the CTLE's output offset at sp-sn (the file's ctle_offset), V
 //   +tap_msb_dead    the tap code reaching the slicers loses bit 3: codes 8..15 act as 0..7
 //   +h1=V            the pulse's first post-cursor at the sampling phase forced to V (0 or negative)
+//   +drive=A         the far-end swing scaled by A (default 1): a smaller drive narrows the eye
 //   +bathtub=FILE    report_ber() writes the bathtub (log10 error rate against phase) to FILE
 // The case knobs are also variables of this module (off_ep, off_em, off_op, off_om, ctle_off,
-// h1_forced and h1, tap_msb_dead), which a bench running several cases in one binary may write
+// h1_forced and h1, tap_msb_dead, drive), which a bench running several cases in one binary may write
 // through the hierarchy between cases; they act from the next sample on.
 //
 // Figures (`name = value`): at time 0 from the model's own analysis h1_mv, eye_centre_ps,
@@ -72,6 +73,7 @@ module rx_model (
   bit h1_forced = 0;          // cursor 1 forced to h1 (V)
   real h1 = 0.0;
   bit tap_msb_dead = 0;
+  real drive = 1.0;           // the far-end swing, against the contract's 800 mVppd
   int channel = 14;
   int seed = 1;
 
@@ -81,11 +83,13 @@ module rx_model (
   rxm_specpair #(.HALF(0)) u_even (
     .clk(ck), .selq(dmux_o), .tapt(tapt), .trimp(trim_ep), .trimm(trim_em), .zero(zero),
     .offset_p(off_ep), .offset_m(off_em), .tap_msb_dead(tap_msb_dead), .h1_forced(h1_forced),
-    .h1(h1), .ctle_off(ctle_off), .kick_in(kick_o), .d(d_e), .dmux(dmux_e), .kick_out(kick_e));
+    .h1(h1), .ctle_off(ctle_off), .drive(drive), .kick_in(kick_o), .d(d_e), .dmux(dmux_e),
+    .kick_out(kick_e));
   rxm_specpair #(.HALF(1)) u_odd (
     .clk(ckb), .selq(dmux_e), .tapt(tapt), .trimp(trim_op), .trimm(trim_om), .zero(zero),
     .offset_p(off_op), .offset_m(off_om), .tap_msb_dead(tap_msb_dead), .h1_forced(h1_forced),
-    .h1(h1), .ctle_off(ctle_off), .kick_in(kick_e), .d(d_o), .dmux(dmux_o), .kick_out(kick_o));
+    .h1(h1), .ctle_off(ctle_off), .drive(drive), .kick_in(kick_e), .d(d_o), .dmux(dmux_o),
+    .kick_out(kick_o));
 
   rxm_deser4 u_deser_e (.d(d_e), .ck_shift(ckb), .ck_load(ck), .ld(ld_e), .q(de));
   rxm_deser4 u_deser_o (.d(d_o), .ck_shift(ck), .ck_load(ckb), .ld(ld_o), .q(dodd));
@@ -111,9 +115,11 @@ module rx_model (
     phase_ps = rxm_params::plus_real("phase_ps", 0.0);
     h1_forced = rxm_params::plus_given("h1");
     h1 = rxm_params::plus_real("h1", 0.0);
+    drive = rxm_params::plus_real("drive", 1.0);
+    if (drive <= 0.0) $fatal(1, "rx_model: +drive=%g: a positive scale", drive);
     rxm_ctle::init();
     rxm_slicer::init(seed);
-    rxm_lane::init(channel, phase_ps * 1e-12, h1_forced, h1);
+    rxm_lane::init(channel, phase_ps * 1e-12, h1_forced, h1, drive);
     $display("model_corner = %s", rxm_params::s("corner"));     // a word: the file's corner
     $fdisplay(32'h8000_0002, "rx_model: parameters of corner %s (vdd %s V, %s C) from %s",
               rxm_params::s("corner"), rxm_params::s("vdd"), rxm_params::s("temp"), file);
@@ -141,14 +147,20 @@ module rx_model (
     int code, code_o, n;
     string file;
     int fd;
-    real q_o[$];
+    real q14[$], q18[$];
     sigma = $sqrt(rxm_slicer::noise() ** 2 + rxm_ctle::noise() ** 2);
+    // both channels' pulses at the case's drive as it stands now (1 unless +drive)
+    rxm_lane::scaled(rxm_lane::q14_, drive, q14);
+    rxm_lane::scaled(rxm_lane::q18_, drive, q18);
     // a forced h1 (the case knob as it stands now) moves cursor 1 of the run's channel
-    h1_add = h1_forced ? h1 - rxm_channel::at(rxm_lane::q_, rxm_lane::dt_, rxm_lane::centre() + rxm_lane::ui_) : 0.0;
+    h1_add = 0.0;
+    if (h1_forced)
+      h1_add = h1 - ((channel == 18) ? rxm_channel::at(q18, rxm_lane::dt_, rxm_lane::centre() + rxm_lane::ui_)
+                                     : rxm_channel::at(q14, rxm_lane::dt_, rxm_lane::centre() + rxm_lane::ui_));
     code = rxm_slicer::tap_code(tapt);
     if (tap_msb_dead) code = code & 7;
-    h1o = (channel == 14) ? rxm_channel::at(rxm_lane::q18_, rxm_lane::dt_, rxm_lane::centre18_ + rxm_lane::ui_)
-                          : rxm_channel::at(rxm_lane::q14_, rxm_lane::dt_, rxm_lane::centre14_ + rxm_lane::ui_);
+    h1o = (channel == 14) ? rxm_channel::at(q18, rxm_lane::dt_, rxm_lane::centre18_ + rxm_lane::ui_)
+                          : rxm_channel::at(q14, rxm_lane::dt_, rxm_lane::centre14_ + rxm_lane::ui_);
     code_o = 0;
     best = 1e9;
     for (int k = 0; k < 16; k++) begin
@@ -169,11 +181,11 @@ module rx_model (
       thr18[3] = rxm_slicer::threshold(rxm_slicer::M, trim_om, c18, off_om);
     end
     n = $rtoi((rxm_lane::ui_ / 2 + DJ / 2 + 7 * RJ) / rxm_ber::STEP) + 1;
-    rxm_ber::ln_ber_v(rxm_lane::q14_, rxm_lane::dt_, rxm_lane::ui_,
+    rxm_ber::ln_ber_v(q14, rxm_lane::dt_, rxm_lane::ui_,
                       rxm_lane::centre14_ + rxm_lane::phase_ - rxm_lane::skew_ / 2,
                       rxm_lane::centre14_ + rxm_lane::phase_ + rxm_lane::skew_ / 2,
                       channel == 14 ? h1_add : 0.0, thr14, sigma, rxm_lane::kick_, n, lb14);
-    rxm_ber::ln_ber_v(rxm_lane::q18_, rxm_lane::dt_, rxm_lane::ui_,
+    rxm_ber::ln_ber_v(q18, rxm_lane::dt_, rxm_lane::ui_,
                       rxm_lane::centre18_ + rxm_lane::phase_ - rxm_lane::skew_ / 2,
                       rxm_lane::centre18_ + rxm_lane::phase_ + rxm_lane::skew_ / 2,
                       channel == 18 ? h1_add : 0.0, thr18, sigma, rxm_lane::kick_, n, lb18);

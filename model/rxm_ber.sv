@@ -12,7 +12,11 @@
 // Jitter, dual-Dirac (the class notes "Jitter in High-Speed I/O"): the sampling instant moves by
 // +-DJ/2 with weight 1/2 each plus Gaussian RJ of rms rj:
 //   BER(tau) = 1/2 sum_(+-) integral BER_v(tau +- DJ/2 + x) N(x; 0, rj) dx
-// Everything is summed as logarithms, so rates far below 1e-300 still come out as numbers.
+// over the whole line: ln BER_v is linear between the points of its phase grid (as ln_at reads
+// it) and constant beyond the grid's ends, so the integral is a sum of closed forms, one a grid
+// interval and one each end, with no tail cut off (a sum stopped at +-6 rj lost every rate below
+// about 1e-9). Everything is summed as logarithms, so rates far below 1e-300 still come out as
+// numbers.
 package rxm_ber;
 
   localparam real BIN = 5e-5;
@@ -33,6 +37,22 @@ package rxm_ber;
         t * (1.48851587 + t * (-0.82215223 + t * 0.17087277))))))));
     if (z < 0) return $ln(1.0 - 0.5 * $exp(ln_erfc));      // Q = 1 - erfc(|z|)/2
     return ln_erfc - 0.6931471805599453;                    // Q = erfc(z)/2
+  endfunction
+
+  // ln Q(x) + x^2/2 for x >= 0: the same erfcc less its Gaussian factor, so that the factor can be
+  // cancelled by hand where a tail meets a steep ln BER_v
+  function automatic real ln_qr(real x);
+    real az = x / 1.4142135623730951;
+    real t = 1.0 / (1.0 + 0.5 * az);
+    return $ln(t) - 1.26551223 + t * (1.00002368 + t * (0.37409196 + t * (0.09678418 +
+        t * (-0.18628806 + t * (0.27886807 + t * (-1.13520398 + t * (1.48851587 +
+        t * (-0.82215223 + t * 0.17087277)))))))) - 0.6931471805599453;
+  endfunction
+
+  // ln(1 - exp(d)), d < 0 (a series where 1 - exp(d) would cancel)
+  function automatic real ln1m_exp(real d);
+    if (d > -1e-5) return $ln(-d * (1.0 + d / 2));
+    return $ln(1.0 - $exp(d));
   endfunction
 
   // ln(exp(a) + exp(b))
@@ -109,16 +129,48 @@ package rxm_ber;
     return lb[i] + (f - i) * (lb[i + 1] - lb[i]);
   endfunction
 
-  // log10 BER at offset tau with dual-Dirac DJ (peak to peak) and RJ (rms)
+  localparam real LN_FLOOR = -1e7;              // ln BER_v below this counts as this (1e-4342945)
+
+  // ln of integral_(x0)^(x1) exp(y) N(x; 0, s) dx, y linear from y0 at x0 to y1 at x1. With
+  // X0 = x0/s, H = (x1 - x0)/s and G = (y1 - y0)/H - X0 (the slope of ln(exp(y) N) at x0, times s):
+  //   = exp(y0 - X0^2/2 + G^2/2) (Q(G - H) - Q(G))
+  // taken where no two large terms cancel: for G >= H (rising across the interval) and G <= 0
+  // (falling) both Q on their tails, their Gaussian factors cancelled by hand (ln_qr); between, as
+  // it stands.
+  function automatic real ln_piece(real y0, real y1, real x0, real x1, real s);
+    real X0 = x0 / s, H = (x1 - x0) / s;
+    real G = (y1 - y0) / H - X0;
+    if (G >= H)
+      return y1 - (X0 + H) * (X0 + H) / 2 + ln_qr(G - H)
+             + ln1m_exp(-H * (G - H / 2) + ln_qr(G) - ln_qr(G - H));
+    if (G <= 0)
+      return y0 - X0 * X0 / 2 + ln_qr(-G) + ln1m_exp(-H * (H / 2 - G) + ln_qr(H - G) - ln_qr(-G));
+    return y0 - X0 * X0 / 2 + G * G / 2 + $ln(1.0 - $exp(ln_q(H - G)) - $exp(ln_q(G)));
+  endfunction
+
+  // ln of integral exp(ln_at(lb, n, c + x)) N(x; 0, s) dx over the whole line: each grid interval
+  // in closed form, and beyond each end the end value times the Gaussian's tail
+  function automatic real ln_smooth(ref real lb[$], input int n, input real c, input real s);
+    int last = lb.size() - 1;
+    real acc, y0, y1;
+    y0 = (lb[0] < LN_FLOOR) ? LN_FLOOR : lb[0];
+    acc = y0 + ln_q((c + n * STEP) / s);         // x below the grid's first point, -n STEP - c
+    for (int i = 0; i < last; i++) begin
+      y1 = (lb[i + 1] < LN_FLOOR) ? LN_FLOOR : lb[i + 1];
+      acc = lse(acc, ln_piece(y0, y1, (i - n) * STEP - c, (i + 1 - n) * STEP - c, s));
+      y0 = y1;
+    end
+    return lse(acc, y0 + ln_q(((last - n) * STEP - c) / s));
+  endfunction
+
+  // log10 BER at offset tau with dual-Dirac DJ (peak to peak) and RJ (rms); RJ 0 leaves the two
+  // Diracs alone
   function automatic real log10_ber(ref real lb[$], input int n, input real tau, input real dj,
                                     input real rj);
     real acc = -1e308;
     for (int side = -1; side <= 1; side += 2)
-      for (int k = -24; k <= 24; k++) begin              // +-6 rj in quarter steps
-        real x = k * rj / 4;
-        real w = $exp(-0.5 * (k / 4.0) * (k / 4.0)) / (4.0 * 2.5066282746310002);
-        acc = lse(acc, $ln(0.5 * w) + ln_at(lb, n, tau + side * dj / 2 + x));
-      end
+      acc = lse(acc, $ln(0.5) + ((rj > 0) ? ln_smooth(lb, n, tau + side * dj / 2, rj)
+                                          : ln_at(lb, n, tau + side * dj / 2)));
     return acc / LN10;
   endfunction
 

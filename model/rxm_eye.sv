@@ -55,11 +55,13 @@ package rxm_eye;
     return h;
   endfunction
 
-  // width (s) and middle (s, an offset) of the open span about offset 0, scanned over +-ui/2
+  // width (s) and middle (s, an offset) of the open span about offset 0, scanned over +-ui (the
+  // transistor bench's span: a half-UI scan cut an eye whose centre sat off the instant, the
+  // review of the drawn pair, DP-7)
   function automatic void width(ref real q[$], input real dt, input real ui, input real te,
                                 input real to, input real h1_add, input real kick, input real h1t,
                                 output real w, output real mid);
-    int n = $rtoi(ui / 2 / STEP);
+    int n = $rtoi(ui / STEP);
     int lo, hi;
     w = 0.0;
     mid = 0.0;

@@ -4,7 +4,8 @@
 //
 // The chain's pulse at sp-sn is q = H_ctle * p (rxm_ctle.filter, linear); bit n of a half is read
 // at that half's instant t_h after its launch:
-//   v_n = vlin tanh(g_term(zero) sum_j s_(n-j) q(t_h + j ui) / vlin) + offset_ctle
+//   v_n = vlin tanh(g_term(zero) a sum_j s_(n-j) q(t_h + j ui) / vlin) + offset_ctle
+// (a: the case's drive, the far-end swing against the contract's 800 mVppd; 1 unless +drive)
 // The instants: the eye centre (rxm_eye.centre, on the chain's own pulse at sp-sn) plus the case's
 // phase offset, each half moved by half the difference of its clock's delay to the pair's pins
 // (ckb_delay - ck_delay), as the bench centres the midpoint of the two halves on the eye centre.
@@ -20,6 +21,7 @@ package rxm_lane;
   real skew_ = 0.0;              // ckb_delay - ck_delay
   real t_[2];                    // the halves' instants after the launch: 0 even, 1 odd
   real h1_add_ = 0.0;            // +h1 at time 0: what moves cursor 1 to the forced value (figures)
+  real drive_ = 1.0;             // +drive at time 0: the figures' pulses are scaled by it
   bit h1_forced_ = 0;
   real ce_[$], co_[$];           // cursors of the run's pulse at the halves' instants
   int je_, jo_;
@@ -34,8 +36,15 @@ package rxm_lane;
     return (chan_ == 18) ? centre18_ : centre14_;
   endfunction
 
-  function automatic void init(int chan, real phase, bit h1_forced, real h1_value);
+  // a pulse scaled by the drive (the figures' copy; the run scales its sum, sp_sn)
+  function automatic void scaled(ref real q[$], input real a, ref real qa[$]);
+    qa = {};
+    foreach (q[i]) qa.push_back(a * q[i]);
+  endfunction
+
+  function automatic void init(int chan, real phase, bit h1_forced, real h1_value, real drive);
     real w, mid, h1t, peak = 0.0, err = 0.0;
+    real qa[$], qo[$];
     chan_ = chan;
     ui_ = rxm_params::p("ui");
     dt_ = rxm_params::p("dt");
@@ -74,31 +83,37 @@ package rxm_lane;
     t_[1] = centre() + phase_ + skew_ / 2;
     rxm_channel::cursors(q_, dt_, ui_, t_[0], ce_, je_);
     rxm_channel::cursors(q_, dt_, ui_, t_[1], co_, jo_);
+    // the figures at the case's drive (the eye centre stays the full swing's: the clocks are placed
+    // for the lane, not for the case)
+    drive_ = drive;
+    scaled(q_, drive, qa);
     // h1 at the eye centre; +h1 forces cursor 1 of both halves to the case's value
-    h1_ = rxm_channel::at(q_, dt_, centre() + ui_);
+    h1_ = rxm_channel::at(qa, dt_, centre() + ui_);
     h1_forced_ = h1_forced;
     if (h1_forced) begin
       h1_add_ = h1_value - h1_;
       h1_ = h1_value;
     end
     h1t_ = rxm_slicer::h1_of_code(rxm_slicer::code_nearest(h1_));
-    eye_h_ = rxm_eye::height(q_, dt_, ui_, t_[0], t_[1], h1_add_, kick_, h1t_);
-    rxm_eye::width(q_, dt_, ui_, t_[0], t_[1], h1_add_, kick_, h1t_, w, mid);
+    eye_h_ = rxm_eye::height(qa, dt_, ui_, t_[0], t_[1], h1_add_, kick_, h1t_);
+    rxm_eye::width(qa, dt_, ui_, t_[0], t_[1], h1_add_, kick_, h1t_, w, mid);
     eye_w_ = w / ui_;
     // the other channel, for the error-rate estimate and its diagnosis (no case knob applies)
     if (chan_ == 18) begin
-      h1_other_ = rxm_channel::at(q14_, dt_, centre14_ + ui_);
+      scaled(q14_, drive, qo);
+      h1_other_ = rxm_channel::at(qo, dt_, centre14_ + ui_);
       h1t = rxm_slicer::h1_of_code(rxm_slicer::code_nearest(h1_other_));
-      eye_h_other_ = rxm_eye::height(q14_, dt_, ui_, centre14_ + phase_ - skew_ / 2,
+      eye_h_other_ = rxm_eye::height(qo, dt_, ui_, centre14_ + phase_ - skew_ / 2,
                                      centre14_ + phase_ + skew_ / 2, 0.0, kick_, h1t);
-      rxm_eye::width(q14_, dt_, ui_, centre14_ + phase_ - skew_ / 2, centre14_ + phase_ + skew_ / 2,
+      rxm_eye::width(qo, dt_, ui_, centre14_ + phase_ - skew_ / 2, centre14_ + phase_ + skew_ / 2,
                      0.0, kick_, h1t, w, mid);
     end else begin
-      h1_other_ = rxm_channel::at(q18_, dt_, centre18_ + ui_);
+      scaled(q18_, drive, qo);
+      h1_other_ = rxm_channel::at(qo, dt_, centre18_ + ui_);
       h1t = rxm_slicer::h1_of_code(rxm_slicer::code_nearest(h1_other_));
-      eye_h_other_ = rxm_eye::height(q18_, dt_, ui_, centre18_ + phase_ - skew_ / 2,
+      eye_h_other_ = rxm_eye::height(qo, dt_, ui_, centre18_ + phase_ - skew_ / 2,
                                      centre18_ + phase_ + skew_ / 2, 0.0, kick_, h1t);
-      rxm_eye::width(q18_, dt_, ui_, centre18_ + phase_ - skew_ / 2, centre18_ + phase_ + skew_ / 2,
+      rxm_eye::width(qo, dt_, ui_, centre18_ + phase_ - skew_ / 2, centre18_ + phase_ + skew_ / 2,
                      0.0, kick_, h1t, w, mid);
     end
     eye_w_other_ = w / ui_;
@@ -118,15 +133,17 @@ package rxm_lane;
   endfunction
 
   // noiseless sp-sn at bit n's instant in half h (0 even, 1 odd), without the kick; the case's
-  // knobs: h1_forced puts h1 in cursor 1, ctle_off adds to the CTLE's offset
-  function automatic real sp_sn(int n, int h, logic zero, bit h1_forced, real h1, real ctle_off);
+  // knobs: drive scales the far-end swing, h1_forced puts h1 in cursor 1 (at any drive), ctle_off
+  // adds to the CTLE's offset
+  function automatic real sp_sn(int n, int h, logic zero, bit h1_forced, real h1, real ctle_off,
+                                real drive);
     real y;
     if (h == 0) begin
-      y = rxm_channel::fir(ce_, je_, n);
-      if (h1_forced) y += (h1 - ce_[1 - je_]) * rxm_prbs7::sym(n - 1);
+      y = drive * rxm_channel::fir(ce_, je_, n);
+      if (h1_forced) y += (h1 - drive * ce_[1 - je_]) * rxm_prbs7::sym(n - 1);
     end else begin
-      y = rxm_channel::fir(co_, jo_, n);
-      if (h1_forced) y += (h1 - co_[1 - jo_]) * rxm_prbs7::sym(n - 1);
+      y = drive * rxm_channel::fir(co_, jo_, n);
+      if (h1_forced) y += (h1 - drive * co_[1 - jo_]) * rxm_prbs7::sym(n - 1);
     end
     return rxm_ctle::out(rxm_term::gain(zero) * y) + ctle_off;
   endfunction

@@ -89,5 +89,12 @@ package rxm_slicer;
     return best;
   endfunction
   function automatic real trim_lsb();   return (trim_w_[P][0] + trim_w_[M][0]) / 2; endfunction
+  // the threshold's move when a slicer's trim goes from code to code + k (k may be negative), from
+  // its own trim table: the training's margin offset in volts
+  function automatic real trim_move(int side, int code, int k);
+    real t = 0.0;
+    for (int b = 0; b < 6; b++) t += (((code + k) >> b) & 1) * trim_w_[side][b] - ((code >> b) & 1) * trim_w_[side][b];
+    return t;
+  endfunction
 
 endpackage

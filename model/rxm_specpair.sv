@@ -24,6 +24,7 @@ module rxm_specpair #(parameter int HALF = 0) (   // 0: even (clk = ck), 1: odd 
   input  bit          h1_forced,    // case: cursor 1 of the pulse at the sampling phase is h1
   input  real         h1,
   input  real         ctle_off,     // case: added to the CTLE's offset
+  input  real         drive,        // case: the far-end swing scaled by it
   input  real         kick_in,
   output logic        d,
   output logic        dmux,
@@ -52,7 +53,7 @@ module rxm_specpair #(parameter int HALF = 0) (   // 0: even (clk = ck), 1: odd 
       $error("rx_model: tapt %b is not a thermometer code", tapt);
     code = rxm_slicer::tap_code(tapt);
     if (tap_msb_dead) code = code & 7;
-    v = rxm_lane::sp_sn(n, HALF, zero, h1_forced, h1, ctle_off) + kick_in + rxm_ctle::noise() * rxm_slicer::gauss();
+    v = rxm_lane::sp_sn(n, HALF, zero, h1_forced, h1, ctle_off, drive) + kick_in + rxm_ctle::noise() * rxm_slicer::gauss();
     thr_p = rxm_slicer::threshold(rxm_slicer::P, trimp, code, offset_p);
     thr_m = rxm_slicer::threshold(rxm_slicer::M, trimm, code, offset_m);
     p = (v + rxm_slicer::noise() * rxm_slicer::gauss()) > thr_p;

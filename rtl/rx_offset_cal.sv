@@ -12,8 +12,11 @@
 //   code 0:  never tried by the search; if it ends there, one more trial at 0, and a fail if
 //            its majority is still zeros (offset beyond the trim's top reach).
 //   code 63: the last trial gave ones: a fail (beyond the bottom reach).
-//   parked:  a parked slicer whose own decisions over the search are mostly not its parked
-//            value fails; parked slicers are judged first, since a stuck one starves the search.
+//   parked:  the other half's two parked slicers, whose decisions select the searched one, are
+//            counted; one whose decisions over the search are mostly not its parked value fails.
+//            They are judged first, since a stuck one starves the search. The searched slicer's
+//            own half-mate decides nothing while they are sound (every bit selects the searched
+//            slicer); it is counted when the other half is searched.
 // Slicers are numbered {odd half, M slicer}: 0 ep, 1 em, 2 op, 3 om.
 module rx_offset_cal #(
   parameter int SETTLE = 6,  // words from a trim step to the first counted word (pipeline ~4)
@@ -38,7 +41,7 @@ module rx_offset_cal #(
   logic              zcheck;    // the extra trial at code 0 is running
   logic              last;      // last bit of the previous word: selects bit 0's slicer
   logic signed [7:0] cnt;       // searched slicer: ones minus zeros this trial
-  logic signed [9:0] park [4];  // parked slicers: right minus wrong over the search
+  logic signed [9:0] park [2];  // the other half's parked P and M: right minus wrong over the search
   logic              ones;      // result of the last trial
 
   // Per word: the votes for 1 of each slicer, 2 x (its ones) - (its decisions), from 8-bit
@@ -84,7 +87,7 @@ module rx_offset_cal #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       st <= IDLE; nword <= '0; bitn <= '0; zcheck <= 1'b0; code <= 6'd32; cnt <= '0;
-      for (int k = 0; k < 4; k++) park[k] <= '0;
+      park[0] <= '0; park[1] <= '0;
       ones <= 1'b0; done <= 1'b0; fail <= 1'b0; fail_slicer <= '0; fail_detail <= '0;
     end else begin
       done <= 1'b0;
@@ -92,7 +95,7 @@ module rx_offset_cal #(
       if (start) begin
         st <= SETTLE_W; nword <= '0; bitn <= 3'd5; zcheck <= 1'b0;
         code <= 6'd32;  // MSB under test first
-        for (int k = 0; k < 4; k++) park[k] <= '0;
+        park[0] <= '0; park[1] <= '0;
         fail_slicer <= '0; fail_detail <= '0;
       end else if (!en) begin
         st <= IDLE;
@@ -105,8 +108,9 @@ module rx_offset_cal #(
           COUNT_W: begin
             nword <= nword + 4'd1;
             cnt   <= sum;
-            for (int k = 0; k < 4; k++)
-              if (2'(k) != slicer) park[k] <= pv ? park[k] + 10'(vote[k]) : park[k] - 10'(vote[k]);
+            for (int j = 0; j < 2; j++)
+              park[j] <= pv ? park[j] + 10'(vote[{!slicer[1], 1'(j)}])
+                            : park[j] - 10'(vote[{!slicer[1], 1'(j)}]);
             if (nword == 4'(COUNT - 1)) begin
               nword <= '0;
               ones  <= maj;
@@ -130,10 +134,8 @@ module rx_offset_cal #(
           JUDGE: begin
             st   <= IDLE;
             fail <= 1'b1;
-            if      (slicer != 2'd0 && park[0] < 0) begin fail_slicer <= 2'd0; fail_detail <= 2'd3; end
-            else if (slicer != 2'd1 && park[1] < 0) begin fail_slicer <= 2'd1; fail_detail <= 2'd3; end
-            else if (slicer != 2'd2 && park[2] < 0) begin fail_slicer <= 2'd2; fail_detail <= 2'd3; end
-            else if (slicer != 2'd3 && park[3] < 0) begin fail_slicer <= 2'd3; fail_detail <= 2'd3; end
+            if      (park[0] < 0) begin fail_slicer <= {!slicer[1], 1'b0}; fail_detail <= 2'd3; end
+            else if (park[1] < 0) begin fail_slicer <= {!slicer[1], 1'b1}; fail_detail <= 2'd3; end
             else if (code == '0 && !ones)         begin fail_slicer <= slicer; fail_detail <= 2'd1; end
             else if (code == 6'd63 && ones)       begin fail_slicer <= slicer; fail_detail <= 2'd2; end
             else begin fail <= 1'b0; done <= 1'b1; end

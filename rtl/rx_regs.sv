@@ -13,8 +13,13 @@
 //   0x0B CYCLES   ro  word clocks from the start of cal P to run (saturating)
 //   0x0C TO_CALP  rw  time-out of cal P in word clocks     0x0D TO_CALM     0x0E TO_TRAIN
 //   0x0F TO_VERIFY rw
-// Time-outs at reset: about twice what each state takes on a good lane (cal P or M ~200, sweep
-// ~230, verify ~70 word clocks), and together under the 2,000 word clocks of the design target.
+//   0x10 MARGIN   ro  [4:0] the trained code's vertical margin in trim LSBs (every trim moved by
+//                     +-margin still gave no error)  [5] it passed at the trims' reach (a lower
+//                     bound)  [12:8] the margin the chosen window was taken at
+//   0x11 TRAIN_W  rw  [3:0] training narrows the window until it is at most this many codes wide
+//                     and off both ends of the range (reset 3)
+// Time-outs at reset: about twice what cal P or M takes on a good lane (~200 word clocks), the
+// longest training (sweep, narrowing and margin search) with room, and verify ~3 times its 70.
 module rx_regs (
   input  logic        clk,         // word clock
   input  logic        rst_n,
@@ -26,6 +31,7 @@ module rx_regs (
   // control
   output logic        start, manual, zero_man, autostart,
   output logic [15:0] to_calp, to_calm, to_train, to_verify,
+  output logic [3:0]  train_w,     // TRAIN_W
   // trims and tap: written by the port in manual mode, by the sequence at the end of each phase
   output logic [5:0]  trim_ep, trim_em, trim_op, trim_om,
   output logic [3:0]  tap,
@@ -41,6 +47,8 @@ module rx_regs (
   input  logic [15:0] passmap,
   input  logic [3:0]  win_lo, win_hi,
   input  logic [15:0] cycles,
+  input  logic [4:0]  margin, win_k,
+  input  logic        margin_reach,
   input  logic [4:0]  errors,      // checker's count for the latest word
   input  logic        run_entry
 );
@@ -48,7 +56,7 @@ module rx_regs (
                          A_TRIM_EM = 5'h04, A_TRIM_OP = 5'h05, A_TRIM_OM = 5'h06, A_TAP = 5'h07,
                          A_ERRCNT = 5'h08, A_PASSMAP = 5'h09, A_WINDOW = 5'h0A, A_CYCLES = 5'h0B,
                          A_TO_CALP = 5'h0C, A_TO_CALM = 5'h0D, A_TO_TRAIN = 5'h0E,
-                         A_TO_VERIFY = 5'h0F;
+                         A_TO_VERIFY = 5'h0F, A_MARGIN = 5'h10, A_TRAIN_W = 5'h11;
 
   logic        clear;
   logic [15:0] errcnt;
@@ -61,7 +69,8 @@ module rx_regs (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       start <= 1'b0; clear <= 1'b0; manual <= 1'b0; zero_man <= 1'b0; autostart <= 1'b1;
-      to_calp <= 16'd400; to_calm <= 16'd400; to_train <= 16'd700; to_verify <= 16'd200;
+      to_calp <= 16'd400; to_calm <= 16'd400; to_train <= 16'd1400; to_verify <= 16'd200;
+      train_w <= 4'd3;
       trim_ep <= 6'd32; trim_em <= 6'd32; trim_op <= 6'd32; trim_om <= 6'd32; tap <= '0;
       errcnt <= '0;
     end else begin
@@ -74,6 +83,7 @@ module rx_regs (
           A_TO_CALM:   to_calm   <= wdata;
           A_TO_TRAIN:  to_train  <= wdata;
           A_TO_VERIFY: to_verify <= wdata;
+          A_TRAIN_W:   train_w   <= wdata[3:0];
           default: ;
         endcase
       end
@@ -109,6 +119,8 @@ module rx_regs (
       A_TO_CALM:   rdata = to_calm;
       A_TO_TRAIN:  rdata = to_train;
       A_TO_VERIFY: rdata = to_verify;
+      A_MARGIN:    rdata = {3'd0, win_k, 2'd0, margin_reach, margin};
+      A_TRAIN_W:   rdata = {12'd0, train_w};
       default:     rdata = '0;
     endcase
 endmodule

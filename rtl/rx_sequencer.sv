@@ -2,9 +2,12 @@
 // Cal P searches ep, then op; cal M searches em, then om (one slicer at a time: the design note
 // "Logic: both P slicers searched at once starve one of them"). Every state but idle, run and
 // fail has a time-out in word clocks (from the registers); a failure or a time-out latches its
-// cause and the state it happened in, and stops in fail. It also chooses what the lane's pins see: the searched trim, the parked
-// trims and zero = 1 in calibration, the swept tap in training, the registers' values otherwise
-// (and always in manual mode).
+// cause and the state it happened in, and stops in fail. It also chooses what the lane's pins see:
+// the searched trim, the parked trims and zero = 1 in calibration; in training the trained tap and
+// every trim moved by the training's margin offset from its calibrated code (the register); the
+// registers' values otherwise (and always in manual mode). A calibration failure writes the
+// searched slicer's register only when the failure is that slicer's own (its search ended at a
+// trim end): when a parked slicer fails, the searched one keeps its last good code.
 module rx_sequencer (
   input  logic        clk,          // word clock
   input  logic        rst_n,
@@ -27,6 +30,8 @@ module rx_sequencer (
   // tap training
   output logic        train_start, verify_start, train_en,
   input  logic [3:0]  train_tap,
+  input  logic [5:0]  train_moff,   // margin offset on every trim in training (two's complement)
+  output logic [4:0]  trim_reach,   // how far every calibrated trim can move both ways (LSB)
   input  logic        train_swept, train_ok, train_bad,
   input  logic [1:0]  train_kind,
   // results to write into the registers
@@ -94,7 +99,8 @@ module rx_sequencer (
         case (state)
           CALP, CALM:
             if (cal_ok || cal_bad) begin
-              wr_trim <= 1'b1; wr_slicer <= cal_slicer_sel;
+              // a parked slicer's failure leaves the searched slicer's register as it was
+              wr_trim <= cal_ok || cal_slicer == cal_slicer_sel; wr_slicer <= cal_slicer_sel;
               if (cal_bad) begin
                 fail_state <= state; state <= FAIL; fail <= 1'b1;
                 cause <= 4'd1 + {2'b00, cal_slicer}; detail <= cal_detail;
@@ -133,9 +139,27 @@ module rx_sequencer (
   logic [5:0] park;
   assign park = (state == CALM) ? 6'd63 : 6'd0;
 
+  // The training's reach: the room of the calibrated trims both ways, min(code, 63 - code), the
+  // least of the four (63 - code is the code inverted; the room is at most 31).
+  function automatic logic [4:0] room(input logic [5:0] c);
+    return c[4:0] ^ {5{c[5]}};
+  endfunction
+  logic [4:0] r_e, r_o;
+  assign r_e        = (room(reg_ep) < room(reg_em)) ? room(reg_ep) : room(reg_em);
+  assign r_o        = (room(reg_op) < room(reg_om)) ? room(reg_op) : room(reg_om);
+  assign trim_reach = (r_e < r_o) ? r_e : r_o;
+
+  // Outside calibration every trim is its register plus the training's margin offset, which is
+  // 0 but in training (a margined trial).
+  logic [5:0] moff;
+  assign moff = (train_en && !manual) ? train_moff : 6'd0;
+
   always_comb begin
     zero    = manual ? zero_man : cal_en;
-    trim_ep = reg_ep; trim_em = reg_em; trim_op = reg_op; trim_om = reg_om;
+    trim_ep = reg_ep + moff;
+    trim_em = reg_em + moff;
+    trim_op = reg_op + moff;
+    trim_om = reg_om + moff;
     tap     = reg_tap;
     if (!manual) begin
       if (cal_en) begin
@@ -145,7 +169,7 @@ module rx_sequencer (
         trim_om = (cal_slicer_sel == 2'd3) ? cal_code : park;
         tap     = '0;
       end else if (train_en) begin
-        tap = train_tap;
+        tap     = train_tap;
       end
     end
   end

@@ -10,6 +10,13 @@
 //   fail_cause          the logic's cause code (0 none; the logic's datasheet lists them)
 //   trim_ep, trim_em, trim_op, trim_om, tap_code   the trained codes, for the transistor lane
 //   tap_window_lo, tap_window_hi                   the edges of the chosen error-free tap run
+//   tap_window_margin_lsb                          the margin (trim LSBs) that window was taken at
+//   tap_h1_mv           h1 of the trained code, (P - M)/2 of the model's tap tables
+//   margin_lsb          the trained code's vertical margin: every trim moved by +-margin_lsb LSB
+//                       from its trained code still gave no error in 128 bits (rx_core's MARGIN)
+//   margin_at_reach     1 when that held at the trims' reach (the margin is at least that)
+//   margin_mv           the same in mV: the least threshold move among the four slicers at
+//                       +-margin_lsb from their trained trims, from the model's trim tables
 //   run_bit_errors, run_bits                       PRBS7 errors the checker counted in run
 //   then the model's error-rate figures (rx_model.report_ber at the trained codes).
 // Exits 0 after printing, also when training failed (the bench judges the figures); a missing
@@ -19,7 +26,7 @@
 module lane_tb;
   localparam logic [4:0] A_STATUS = 5'h01, A_FAULT = 5'h02, A_TRIM_EP = 5'h03, A_TRIM_EM = 5'h04,
                          A_TRIM_OP = 5'h05, A_TRIM_OM = 5'h06, A_TAP = 5'h07, A_ERRCNT = 5'h08,
-                         A_WINDOW = 5'h0A;
+                         A_WINDOW = 5'h0A, A_MARGIN = 5'h10;
   localparam int S_RUN = 5;
 
   logic        rst_n = 1'b0;
@@ -45,7 +52,8 @@ module lane_tb;
     if (rst_n && $isunknown(word)) $error("lane_tb: unknown word %b", word);
 
   // +trace=FILE: one line a word clock from reset release, for the training-trace plot
-  // (benches/plot_training.py): word clock, state, the four trims, tap code, the checker's errors
+  // (benches/plot_model.py): word clock, state, the four trims, tap code, the checker's errors and
+  // the training's margin offset on every trim (LSB, signed)
   int trace_fd = 0;
   int trace_wc = 0;
   initial begin
@@ -53,14 +61,14 @@ module lane_tb;
     if ($value$plusargs("trace=%s", tf)) begin
       trace_fd = $fopen(tf, "w");
       if (trace_fd == 0) $fatal(1, "lane_tb: cannot write %s", tf);
-      $fdisplay(trace_fd, "# word_clock state trim_ep trim_em trim_op trim_om tap errors (lane_tb +trace)");
+      $fdisplay(trace_fd, "# word_clock state trim_ep trim_em trim_op trim_om tap errors margin_offset (lane_tb +trace)");
     end
   end
   always @(posedge word_clk)
     if (rst_n && trace_fd != 0) begin
       trace_wc++;
-      $fdisplay(trace_fd, "%0d %0d %0d %0d %0d %0d %0d %0d", trace_wc, u_core.state, trim_ep, trim_em,
-                trim_op, trim_om, $countones(tapt), u_core.errors);
+      $fdisplay(trace_fd, "%0d %0d %0d %0d %0d %0d %0d %0d %0d", trace_wc, u_core.state, trim_ep, trim_em,
+                trim_op, trim_om, $countones(tapt), u_core.errors, $signed(u_core.u_seq.moff));
     end
 
   // a register read between word clock edges (the port's read data is combinational)
@@ -76,7 +84,9 @@ module lane_tb;
     automatic int run_wc = 256;         // word clocks (4,096 bits) counted in run
     automatic int wc = 0;
     automatic int fail_wc = 0;
-    logic [15:0] d, st, fault, win, errs;
+    logic [15:0] d, st, fault, win, errs, mg;
+    int trims[4];
+    real mv;
     void'($value$plusargs("limit_wc=%d", limit_wc));
     void'($value$plusargs("run_wc=%d", run_wc));
     #20000 rst_n = 1'b1;      // the model's figures are printed at time 0; 5 ck250 periods of reset
@@ -100,14 +110,27 @@ module lane_tb;
                 limit_wc, fail_wc);
     $display("fail_word_clocks = %0d", fail ? fail_wc : 0);
     $display("fail_cause = %0d", fault[3:0]);
-    rd(A_TRIM_EP, d); $display("trim_ep = %0d", d[5:0]);
-    rd(A_TRIM_EM, d); $display("trim_em = %0d", d[5:0]);
-    rd(A_TRIM_OP, d); $display("trim_op = %0d", d[5:0]);
-    rd(A_TRIM_OM, d); $display("trim_om = %0d", d[5:0]);
+    rd(A_TRIM_EP, d); $display("trim_ep = %0d", d[5:0]); trims[0] = int'(d[5:0]);
+    rd(A_TRIM_EM, d); $display("trim_em = %0d", d[5:0]); trims[1] = int'(d[5:0]);
+    rd(A_TRIM_OP, d); $display("trim_op = %0d", d[5:0]); trims[2] = int'(d[5:0]);
+    rd(A_TRIM_OM, d); $display("trim_om = %0d", d[5:0]); trims[3] = int'(d[5:0]);
     rd(A_TAP, d);     $display("tap_code = %0d", d[3:0]);
+    $display("tap_h1_mv = %.3f", rxm_slicer::h1_of_code(int'(d[3:0])) * 1e3);
     rd(A_WINDOW, win);
     $display("tap_window_lo = %0d", win[3:0]);
     $display("tap_window_hi = %0d", win[7:4]);
+    rd(A_MARGIN, mg);
+    $display("tap_window_margin_lsb = %0d", mg[12:8]);
+    $display("margin_lsb = %0d", mg[4:0]);
+    $display("margin_at_reach = %0d", mg[5]);
+    mv = 1.0;
+    for (int s = 0; s < 4; s++) begin
+      if (rxm_slicer::trim_move(s % 2, trims[s], int'(mg[4:0])) < mv)
+        mv = rxm_slicer::trim_move(s % 2, trims[s], int'(mg[4:0]));
+      if (-rxm_slicer::trim_move(s % 2, trims[s], -int'(mg[4:0])) < mv)
+        mv = -rxm_slicer::trim_move(s % 2, trims[s], -int'(mg[4:0]));
+    end
+    $display("margin_mv = %.3f", mv * 1e3);
     if (train_done) begin
       repeat (run_wc) @(posedge word_clk);
       rd(A_ERRCNT, errs);

@@ -260,3 +260,30 @@ def test_tap_table_trim_is_32_unless_a_dead_bit_moves_the_slicer():
     assert characterise.tap_table_trim(*healthy) == 32
     dead_msb = (-65.7, [2.25, 4.25, 8.5, 16.75, 33.5, 0.3])
     assert characterise.tap_table_trim(*dead_msb) == 63
+
+
+def test_model_bench_prints_the_rows_needing_no_slicer_before_a_failed_characterisation(monkeypatch, capsys, tmp_path):
+    # the review of the drawn slicer pair, DP-5: channel, termination and zeroing rows stand at every
+    # corner whatever the slicer's characterisation does; the failure still ends the bench non-zero
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(common, "cells_netlist", lambda: "")
+    for name in ("require_subckts", "require_transistors"):
+        monkeypatch.setattr(model_bench, name, lambda *a: None)
+    monkeypatch.setattr(model_bench, "channel_text", lambda: "")
+    monkeypatch.setattr(model_bench, "channel_loss", lambda f, ch: {"channel_loss_db": 14.3, "channel18_loss_db": 18.3})
+    monkeypatch.setattr(model_bench, "pulse_check", lambda f, ch: {"pulse_fft_error_pct": 0.13})
+    monkeypatch.setattr(model_bench, "term_r", lambda f, c, cells: {"term_r_diff_ohm": 99.8})
+    monkeypatch.setattr(model_bench, "zero_row", lambda f, c, cells: ({"zero_residual_mv": 0.0006}, (6e-7, "run")))
+
+    def stops(c, folder, cells, zero=None):
+        assert zero == (6e-7, "run")                 # the zeroing run is handed on, not repeated
+        raise common.BenchError("trim at ss: 14 point(s) not read within 8 passes")
+    monkeypatch.setattr(model_bench, "characterise_and_model", stops)
+    with pytest.raises(SystemExit) as done:
+        model_bench.main()
+    assert done.value.code != 0
+    out = capsys.readouterr()
+    for row in ("channel_loss_db = 14.3", "channel18_loss_db = 18.3", "pulse_fft_error_pct = 0.13",
+                "term_r_diff_ohm = 99.8", "zero_residual_mv = 0.0006"):
+        assert row in out.out.splitlines()
+    assert "not read within 8 passes" in out.err

@@ -1,0 +1,270 @@
+# The StrongARM slicer (circuits/strongarm.spice) drawn by hand: the core here, the trim and tap
+# array under it (strongarm_trim.py). One cell serves both slicers of the pair: P and M are two
+# instances of it (the pair ties one side's tap gates low, at the top level).
+#
+# Symmetry: the cell's axis is x = 0; the x1 half (x < 0) and the x2 half are mirror images with
+# the nets exchanged (x1 <-> x2, inp <-> inn, outn <-> outp), so both integration nodes carry the
+# same wire. The input pair is a cross-quad (common centroid): the upper input row is A|B, the lower
+# B|A, each piece two fingers of 1.5 um about its tail contact, the kickback dummies (XKD) at the
+# row ends as end dummies on the x nodes.
+#
+# Rows, top to bottom (every gate l = 0.13 um, contact to contact 0.51 um):
+#   tail switch XMT, gates contacted above, the clock over them
+#   input row 1 (A|B), gates contacted above; inputs arrive from the top edge
+#   input row 2 (B|A), gates contacted below; the tails of both rows joined straight
+#   cross-coupled NMOS (XMNP left, XMNN right), gates contacted below, each lined up with
+#     its PMOS's gates so one Metal1 link makes the inverter
+#   PMOS: x1 reset, XMPP, outn reset, outputs' equaliser on the axis, outp reset, XMPN, x2 reset,
+#     gates contacted above (the NMOS/PMOS gap holds both contact rows)
+#   x equaliser XME1 on the axis
+# The outputs leave the core in the NMOS/PMOS gap toward the latch (right edge).
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from draw import LY, Strip, box, diff_via, gate_contact, label, s, tie, via, wire   # noqa: E402
+
+L13 = 0.13
+
+
+def core(c):
+    """Draws the core into cell c above y = 0; returns its points for the array and the top level."""
+    # --- PMOS (top-aligned at yp, gates contacted above, in the NMOS/PMOS gap) ---
+    yp = 3.0
+    sa_l = Strip(c, "pmos", -4.155, yp, 1.0, ["x1", (L13, "clk"), "vdd", (L13, "clk"), "x1"], flip=True)      # XMR3
+    sb_l = Strip(c, "pmos", -2.535, yp, 0.75, ["vdd", (L13, "outp"), "outn", (L13, "outp"), "vdd",
+                                               (L13, "clk"), "outn"], flip=True)                           # XMPP, XMR1
+    sc = Strip(c, "pmos", -0.405, yp, 0.5, ["outn", (L13, "clk"), "outp"], flip=True)                      # XME2
+    sb_r = Strip(c, "pmos", 0.705, yp, 0.75, ["outp", (L13, "clk"), "vdd", (L13, "outn"), "outp",
+                                              (L13, "outn"), "vdd"], flip=True)                            # XMR2, XMPN
+    sa_r = Strip(c, "pmos", 2.835, yp, 1.0, ["x2", (L13, "clk"), "vdd", (L13, "clk"), "x2"], flip=True)       # XMR4
+    # x equaliser XME1 (1.5 um) on the axis, under XME2; its gate runs on into XME2's (both clk)
+    se = Strip(c, "pmos", -0.405, 2.2, 1.5, ["x1", (L13, "clk"), "x2"], flip=True)
+    # --- cross-coupled NMOS, gates contacted below, each over its PMOS's gates ---
+    ynx = 4.9
+    nl = Strip(c, "nmos", -2.535, ynx, 1.0, ["x1", (L13, "outp"), "outn", (L13, "outp"), "x1"])             # XMNP
+    nr = Strip(c, "nmos", 1.215, ynx, 1.0, ["x2", (L13, "outn"), "outp", (L13, "outn"), "x2"])              # XMNN
+    # --- input rows (cross-quad), kickback dummies at the row ends ---
+    yi2 = nl.top + 1.15
+    i2l = Strip(c, "nmos", -2.13, yi2, 1.5, ["x2", (L13, "inp"), "x2", (L13, "inn"), "tail", (L13, "inn"), "x2"])
+    i2r = Strip(c, "nmos", 0.30, yi2, 1.5, ["x1", (L13, "inp"), "tail", (L13, "inp"), "x1", (L13, "inn"), "x1"])
+    yi1 = yi2 + 2.05
+    i1l = Strip(c, "nmos", -2.13, yi1, 1.5, ["x1", (L13, "inn"), "x1", (L13, "inp"), "tail", (L13, "inp"), "x1"])
+    i1r = Strip(c, "nmos", 0.30, yi1, 1.5, ["x2", (L13, "inn"), "tail", (L13, "inn"), "x2", (L13, "inp"), "x2"])
+    # --- tail switch: 6 fingers of 1.33 um about a vss contact on the axis ---
+    yt = yi1 + 2.6
+    rt = Strip(c, "nmos", -1.68, yt, 1.33, ["tail"] + sum([[(L13, "clk"), n] for n in
+                                                           ["vss", "tail", "vss", "tail", "vss", "tail"]], []))
+    XT = 2.985                                           # the x trunks (Metal3), at XMR3's inner x diffusion
+    pts = {"x1": (-XT, 0.0), "x2": (XT, 0.0), "clk": (0.0, 0.0)}
+
+    # === PMOS gates and the inverters' links ===
+    for st in (sa_l, sb_l, sc, sb_r, sa_r):
+        for xg, l, net, w in st.gates:
+            if not (st is sc):                            # XME2's gate is reached through XME1's poly
+                gate_contact(c, st, xg, l, below=False)
+    yh_p, yh_n = 3.84, 4.27                              # the two cross links (outp lower, outn upper)
+    for xg, l, net, w in nl.gates + nr.gates:
+        gate_contact(c, nl if xg < 0 else nr, xg, l, below=True)
+        wire(c, "Metal1", [(xg, yp + 0.26), (xg, ynx - 0.26)], 0.16)          # PMOS gate to NMOS gate
+    gl = [g[0] for g in nl.gates]
+    gr = [g[0] for g in nr.gates]
+    wire(c, "Metal1", [(gl[0], yh_p), (0.255, yh_p)], 0.16)   # left inverter's gates (outp) to outp's diffusion
+    wire(c, "Metal1", [(gr[1], yh_n), (-0.255, yh_n), (-0.255, yh_n)], 0.16)
+    via(c, 0.255, yh_p, 1, 2)
+    via(c, -0.255, yh_n, 1, 2)
+    # XME1 / XME2 gate: one poly line on the axis
+    box(c, "GatPoly", -0.065, se.top, 0.065, sc.y0)
+    # === output diffusions ===
+    yo = 2.62                                            # mid-height of the 0.75 um PMOS devices
+    for x in (-1.875, -0.855, -0.255, 1.875, 0.855, 0.255):
+        via(c, x, yo, 1, 2, vertical=abs(x) < 0.5)
+    wire(c, "Metal2", [(-1.875, yo), (-0.255, yo), (-0.255, yh_n)])
+    wire(c, "Metal2", [(1.875, yo), (0.255, yo), (0.255, yh_p)])
+    via(c, -1.875, ynx + 0.25, 1, 2, vertical=False)
+    via(c, 1.875, ynx + 0.25, 1, 2, vertical=False)
+    wire(c, "Metal2", [(-1.875, yo), (-1.875, ynx + 0.25)])
+    wire(c, "Metal2", [(1.875, yo), (1.875, ynx + 0.25)])
+    # outputs out to the latch (right edge): outp on Metal2 at yo, outn on Metal1 at yh_n
+    wire(c, "Metal2", [(1.875, yo), (4.5, yo)])
+    wire(c, "Metal1", [(gr[1], yh_n), (4.8, yh_n)], 0.16)
+    pts["outp"] = (4.5, yo)
+    pts["outn"] = (4.8, yh_n)
+    # === vdd: the PMOS sources down to a Metal2 line under the row ===
+    yv = 1.75
+    for st in (sa_l, sb_l, sb_r, sa_r):
+        for x in st.xs("vdd"):
+            wire(c, "Metal1", [(x, yv), (x, st.y0 + 0.1)], 0.16)
+            via(c, x, yv, 1, 2, vertical=False)
+    wire(c, "Metal2", [(-4.95, yv), (4.95, yv)])
+    for sx in (-1, 1):                                   # well ties beyond the x resets
+        tie(c, "ntap1", sx * 4.95, 2.25)
+        wire(c, "Metal1", [(sx * 4.95, 2.25), (sx * 4.95, yv)], 0.26)
+        via(c, sx * 4.95, yv, 1, 2, vertical=False)
+    pts["vdd"] = (4.6, yv)
+    # === x nodes: trunks on Metal3 at -+XT from the array (y 0) up to the first input row ===
+    yx = {}
+    for net, sx in (("x1", -1), ("x2", 1)):
+        wire(c, "Metal3", [(sx * XT, 0.0), (sx * XT, yi1 + 0.4)])
+        for st in (sa_l if sx < 0 else sa_r,):
+            via(c, sx * XT, 2.2, 1, 3, vertical="hhh")   # XMR3 / XMR4 x diffusions, joined on Metal3
+            via(c, sx * 4.005, 2.2, 1, 3, vertical="hhh")
+            wire(c, "Metal3", [(sx * 4.005, 2.2), (sx * XT, 2.2)])
+        # XME1's diffusion, on Metal2 at y 1.0
+        via(c, sx * 0.255, 1.0, 1, 2)
+        via(c, sx * XT, 1.0, 2, 3, vertical="hv")
+        wire(c, "Metal2", [(sx * 0.255, 1.0), (sx * XT, 1.0)])
+        # cross-coupled NMOS sources, on Metal2 at ynx + 0.75
+        n = nl if sx < 0 else nr
+        for x in n.xs(net):
+            via(c, x, ynx + 0.75, 1, 2, vertical=False)
+        wire(c, "Metal2", [(sx * XT, ynx + 0.75), (sx * 1.365, ynx + 0.75)])
+        via(c, sx * XT, ynx + 0.75, 2, 3, vertical="hv")
+    # input rows: x diffusions joined on Metal2 in each row at 0.4 above its lower edge
+    for st, net in ((i1l, "x1"), (i1r, "x2"), (i2l, "x2"), (i2r, "x1")):
+        xs = st.xs(net)
+        for x in xs:
+            via(c, x, st.y0 + 0.4, 1, 2)
+        wire(c, "Metal2", [(min(xs), st.y0 + 0.4), (max(xs), st.y0 + 0.4)])
+    # row 1's x1 (left) and x2 (right) straight to the trunks
+    for st, sx in ((i1l, -1), (i1r, 1)):
+        wire(c, "Metal2", [(sx * XT, st.y0 + 0.4), (sx * 1.98, st.y0 + 0.4)])
+        via(c, sx * XT, st.y0 + 0.4, 2, 3, vertical="hv")
+    # row 2's x2 (left) and x1 (right) cross over on Metal4, each to the other side's trunk
+    ya, yb = yi2 - 0.3, yi2 + 1.2
+    via(c, -1.47, yi2 + 0.4, 2, 4, vertical="vvv")
+    wire(c, "Metal4", [(-1.47, yi2 + 0.4), (-1.47, ya), (XT, ya)])
+    via(c, XT, ya, 3, 4, vertical="vh")
+    via(c, 1.47, yi2 + 0.4, 2, 4, vertical="vvv")
+    wire(c, "Metal4", [(1.47, yi2 + 0.4), (1.47, yb), (-XT, yb)])
+    via(c, -XT, yb, 3, 4, vertical="vh")
+    # === tails: rows 1 and 2 joined straight, then up to the tail switch on Metal3 ===
+    for sx in (-1, 1):
+        x = sx * 0.96
+        wire(c, "Metal1", [(x, yi2 + 1.4), (x, yi1 + 0.1)], 0.16)
+        via(c, x, yi1 + 1.15, 1, 4)                      # on Metal4, clear of the inputs' trunks
+        wire(c, "Metal4", [(x, yi1 + 1.15), (x, yt + 1.0)])
+        via(c, x, yt + 1.0, 2, 4, vertical="hvv")
+    for x in rt.xs("tail"):
+        via(c, x, yt + 1.0, 1, 2, vertical=False)
+    wire(c, "Metal2", [(-1.53, yt + 1.0), (1.53, yt + 1.0)])
+    # vss of the tail switch: Metal2 at yt + 0.3, out to the sides
+    for x in rt.xs("vss"):
+        via(c, x, yt + 0.3, 1, 2, vertical=False)
+    wire(c, "Metal2", [(-4.6, yt + 0.3), (4.6, yt + 0.3)])
+    pts["vss"] = (4.6, yt + 0.3)
+    # substrate ties beside the NMOS rows, joined by Metal1 columns to the vss line
+    for sx in (-1, 1):
+        for y in (ynx + 0.5, yi2 + 0.75, yi1 + 0.75):
+            tie(c, "ptap1", sx * 4.3, y)
+        wire(c, "Metal1", [(sx * 4.3, ynx + 0.5), (sx * 4.3, yt + 0.3)], 0.16)
+        via(c, sx * 4.3, yt + 0.3, 1, 2, vertical=False)
+    # === inputs: pad rows above row 1 and below row 2, two Metal2 lines each ===
+    span = {}
+    for st, below in ((i1l, False), (i1r, False), (i2l, True), (i2r, True)):
+        for xg, l, net, w in st.gates:
+            xc, yc = gate_contact(c, st, xg, l, below=below, d=0.55)
+            span.setdefault((below, net), []).append(xc)
+            # row side: inn; far side: inp
+            ysgn = (1 if below else -1) * (1 if net == "inn" else -1)
+            yl = yc + ysgn * 0.21
+            box(c, "Metal1", xc - 0.145, min(yc, yl) - 0.105, xc + 0.145, max(yc, yl) + 0.105)
+            via(c, xc, yl, 1, 2, vertical=False)
+    yA, yB = i1l.top + 0.55, i2l.y0 - 0.55
+    for yc, sg, below in ((yA, -1, False), (yB, 1, True)):       # each line over its own pads only
+        for net, y in (("inn", yc + sg * 0.21), ("inp", yc - sg * 0.21)):
+            xs = span[(below, net)] + [-0.55 if net == "inp" else 0.55]
+            wire(c, "Metal2", [(min(xs), y), (max(xs), y)])
+    for net, x in (("inp", -0.55), ("inn", 0.55)):         # trunks 0.9 um apart: less C between them
+        ys = [yA + (0.21 if net == "inp" else -0.21), yB + (-0.21 if net == "inp" else 0.21)]
+        for y in ys:
+            via(c, x, y, 2, 3, vertical="hv")
+        wire(c, "Metal3", [(x, min(ys)), (x, rt.top + 0.8)])
+        pts[net] = (x, rt.top + 0.8)
+    # === clock: tail-switch gates on a Metal1 bar; Metal5 trunk on the axis from the array ===
+    ycl = rt.top + 0.26
+    for xg, l, net, w in rt.gates:
+        gate_contact(c, rt, xg, l, below=False)
+    wire(c, "Metal1", [(rt.gates[0][0], ycl), (rt.gates[-1][0], ycl)], 0.16)
+    wire(c, "Metal1", [(-1.6, ycl), (1.6, ycl)], 0.16)
+    for x in (-1.53, 1.53):
+        via(c, x, ycl + 0.05, 1, 5, vertical="hhvhh")
+    wire(c, "Metal5", [(-1.53, ycl + 0.05), (1.53, ycl + 0.05)])
+    # from the array's clock stub (Metal3, its end at y -0.5) to XME1's gate and the trunk
+    wire(c, "Metal3", [(0.0, -0.5), (0.0, 0.0)])
+    via(c, 0.0, 0.0, 1, 5)
+    xg, yg = gate_contact(c, se, 0.0, L13, below=True)
+    wire(c, "Metal1", [(0.0, 0.0), (0.0, yg - 0.1)], 0.26)
+    wire(c, "Metal5", [(0.0, 0.0), (0.0, ycl)])
+    # PMOS clock gates: a Metal4 line over the NMOS/PMOS gap's lower contact row
+    ygp = yp + 0.26
+    via(c, 0.0, ygp, 4, 5, vertical="hv")
+    for st in (sa_l, sb_l, sb_r, sa_r):
+        g = st.gx("clk")
+        wire(c, "Metal1", [(min(g), ygp), (max(g), ygp)], 0.16)
+        x = g[0] if st in (sa_l, sb_l) else g[-1]
+        if len(g) == 1:                                  # a lone gate: Metal1 for its area
+            box(c, "Metal1", x - 0.145, ygp - 0.08, x + 0.145, ygp + 0.24)
+        via(c, x, ygp + 0.05, 1, 4, vertical="hhvh")
+    wire(c, "Metal4", [(-3.75, ygp), (3.75, ygp)])
+    pts["top"] = ycl + 0.3
+    return pts
+
+
+def strongarm():
+    """The whole StrongARM cell: the core over the trim and tap array, joined, with its supply
+    rails on Metal4 at its outer edge (x < 0). Returns the cell, the core's points and the
+    array's."""
+    from strongarm_trim import draw_trim
+    c = LY.create_cell("strongarm")
+    pts = core(c)
+    tp = draw_trim(c, 0.0)
+    # x1 and x2: the core's trunks down to the array's stubs (Metal3)
+    for net, sx in (("x1", -1), ("x2", 1)):
+        xs, ys = tp[net]
+        wire(c, "Metal3", [(sx * 2.985, 0.0), (sx * 2.985, -0.25), (xs, -0.25), (xs, ys)])
+    # supplies: rails at the outer edge, joined to the core's lines and the array's stubs
+    _, xvdd, ybot = tp["vdd"]
+    _, xvss, _ = tp["vss"]
+    XS, XD = -8.0, -8.6                                  # vss and vdd rails (Metal4)
+    yb = ybot - 0.4
+    wire(c, "Metal4", [(XS, yb), (XS, pts["vss"][1])])
+    wire(c, "Metal4", [(XD, yb - 0.6), (XD, pts["vdd"][1])])
+    for net, xr in (("vss", XS), ("vdd", XD)):
+        y = pts[net][1]
+        wire(c, "Metal2", [(-4.6, y), (xr, y)])
+        via(c, xr, y, 2, 4, vertical="hvv")
+    # the array's stubs down to Metal5 lines under it, out to the rails
+    for net, xa, xr, y in (("vss", xvss, XS, yb), ("vdd", xvdd, XD, yb - 0.6)):
+        wire(c, "Metal3", [(xa, ybot), (xa, y)])
+        via(c, xa, y, 3, 5, vertical="vhh")
+        via(c, xr, y, 4, 5, vertical="vh")
+        wire(c, "Metal5", [(xa, y), (xr, y)])
+    return c, pts, tp
+
+
+def main():
+    """Development view (build/dev): the core alone (-rd part=core) or the whole cell, its points
+    labelled."""
+    out = globals().get("out")
+    if globals().get("part") == "core":
+        c = LY.create_cell("sa_core")
+        pts = core(c)
+    else:
+        c, pts, tp = strongarm()
+        for net, v in tp.items():
+            if len(v) != 3:
+                continue
+            m, x, y = v
+            if (net.startswith(("ta", "tb")) or net in [f"trim{b}" for b in range(6)]):
+                label(c, m, net, x - 0.07, y, x + 0.07, y + 0.14)
+    for net in ("inp", "inn", "outp", "outn", "vdd", "vss") + (("x1", "x2", "clk") if globals().get("part") == "core" else ("clk",)):
+        x, y = pts[net]
+        m = {"x1": "Metal3", "x2": "Metal3", "clk": "Metal5", "inp": "Metal3", "inn": "Metal3",
+             "outp": "Metal2", "outn": "Metal1", "vdd": "Metal2", "vss": "Metal2"}[net]
+        label(c, m, net, x - 0.07, y - 0.07, x + 0.07, y + 0.07)
+    LY.write(out)
+
+
+if "out" in globals():
+    main()

@@ -46,8 +46,8 @@ is in the contracts page.
 | rx_term | pads (40 fF metal + kit ESD diodes), 2x50 ohm rppd to vcm = 0.736 vdd, transmission-gate series switches, zeroing gates | termination 91.7..107.3 ohm diff over seven corners, zero residual < 1 uV (front-end document; run record "Crossed corners of the front end and clocks") |
 | ctle | one NMOS pair 40u/0.26u, 1:8 mirrored tails, 300 ohm / 0.8 pF degeneration, 440 ohm rppd loads, own bias | gain 1.35, zero 0.70 GHz, poles 1.39 / 6.23 GHz (fit at tt, characterisation); h1 54.8..65.1 mV at sp/sn at every corner; StrongARM overdrive >= 0.331 V; offset 3 sigma within +-7.4 mV; 2.0 mW at tt |
 | strongarm | NMOS-input StrongARM, equalisers in reset, cross-coupled dummies against kickback, 64 source-switched trim units (6 bits, binary), 15 tap devices a side with lengths shaped against the threshold law, no decoder (93 devices) | trim LSB 2.03 / 1.92 / 2.20 mV and DNL 0.27 / 0.23 / 0.24 LSB at tt / ss / ff, monotonic; reach from code 32 66.7 / 63.0 mV at tt, 63.0 / 59.3 mV at ss; decision memory -0.25 mV at tt and ss; kickback left at the next instant +0.08..+0.17 mV; noise 0.29 mV rms at tt (the slicer pair's datasheet) |
-| srlatch | selecting latch: each output driven in one stage from each slicer output, shared select devices driven by the other half's latch outputs, load balanced against the held decision, minimum keeper; every device but the keepers at twice its first size for the drawn pair's wiring | DFE loop (clk to the later of dmux and dmuxb) at 20 mV, schematic at the first sizes: 232 / 318 / 170 ps at tt / ss / ff, 314 ps at ss_cold (run record of the pair's timing); drawn: see "The drawn slicer pair" |
-| specpair | two StrongARMs (P at +h1, M at -h1 by wiring), the selecting latch, a static retime flop on the pair's own next clk | schematic at the flop's first sizes: retime flop setup 36..86 ps, hold -4..-6 ps; retime slack >= 549 ps setup, >= 132 ps hold at seven corners; input C 11.3..13.7 fF a pin; aperture 31..46 ps |
+| srlatch | selecting latch: each output driven in one stage from each slicer output, shared select devices driven by the other half's latch outputs, load balanced against the held decision, minimum keeper; at its first sizes (the pair drawn by hand) | DFE loop (clk to the later of dmux and dmuxb) at 20 mV, schematic at the first sizes: 232 / 318 / 170 ps at tt / ss / ff, 314 ps at ss_cold (run record of the pair's timing); drawn: see "The drawn slicer pair" |
+| specpair | two StrongARMs (P at +h1, M at -h1 by wiring), the selecting latch, a static retime flop on the pair's own next clk (one local clock inverter) | drawn and extracted: see "The drawn slicer pair"; the schematic with its former flop (two clock inverters): retime flop setup 36..86 ps, hold -4..-6 ps, retime slack >= 549 ps setup, >= 132 ps hold at seven corners, input C 11.3..13.7 fF a pin, aperture 31..46 ps |
 | clkbuf | two-stage inverter chain with cross-couplers | duty 50.04..50.54 %, skew <= 6.5 ps, 20-80 edges <= 45.2 ps at seven corners (DR-1 bench) |
 | div4 | twisted ring of two reset flops | resets to a known phase at seven corners |
 | deser4 | four shift flops on the phase opposite to the pair's retime, a load flop (even: ck250 on ck; odd: the even load on ckb), four output flops | 0 errors in 264 with a split PRBS7 at seven corners; least margin 80 ps; de changes 1.21..1.44 ns and do 1.66..1.83 ns after ck250 rises (run record "DR-1 after the retime move") |
@@ -56,22 +56,23 @@ is in the contracts page.
 
 | item | value |
 |---|---|
-| drawing | layout/specpair.py: the kit's PCells (SG13_dev), the script's own wires on Metal1..Metal5; pins: inputs, decision and loop nets bottom, codes and vdd top, clocks left (docs/specpair.md, Layout) |
-| area | 15,669 um^2, 119.9 x 130.7 um (signoff's specpair.area_um2) |
-| wiring capacitance | 1,566 fF in all (signoff's specpair.wiring_fF); per net (Magic): x nodes 43..47 fF, slicer outputs 17..20 fF, dmux / dmuxb 30 / 26 fF, selq / selqb 6 fF, inp / inn 18 / 17 fF, clk 82 fF |
+| drawing | by hand, explicit coordinates, one script a cell: layout/strongarm.py (core), strongarm_trim.py (trim and tap), srlatch.py (latch), rtff.py (retime flop), specpair.py (the pair: P and its mirror M, the latch between their outputs); the kit's PCells (SG13_dev); pins: inputs and loop nets top, codes, d and supplies bottom, clocks left (the slicer pair's document, Layout) |
+| area | 2,940 um^2, 44.5 x 66.1 um (signoff's specpair.area_um2) |
+| wiring capacitance | 724 fF in all (signoff's specpair.wiring_fF); per net (`make wirecap`): x nodes 20.9..21.2 fF, slicer outputs 6.4..6.6 fF (1.9 fF between the two of a slicer), latch nodes 1.9..3.1 fF, dmux / dmuxb 11.6 / 10.4 fF, selq / selqb 4.3 fF, inp / inn 11.9 / 11.7 fF (5.0 fF between), clk 19.8 fF |
 | DRC, LVS | zero errors in the kit's deck; matched (signoff) |
-| speed against the schematic, ss | clk to the slicer's output 161..173 ps (94), clk to dmux 306..397 ps (186..210), at +-250 mV, one pair |
-| DFE loop at ss, 10 / 20 / 40 mV | 633 / does not close / 641 ps (schematic: 318 ps at 20 mV): over the 500 ps UI |
-| pin C, one pair's inp | 33 fF at ss (schematic 11..14 fF) |
-| the lane on the drawn pair (the CI run of commit 44e6922) | tt: trained (trims 29 / 18 / 29 / 18, tap 7), 0 bit errors in 156, eye 254.5 mV / 0.944 UI, model eye error 3.5 %, 2.69 pJ/bit, loop seen 325 ps; ff: 0 in 156, 245.2 mV / 0.920 UI, 3.7 %, 3.28 pJ/bit; ss: not measured (the characterisation cannot read the P slicer) |
-| pair timing run on the drawn pair (same run), T_loop at 10 / 20 / 40 mV | tt 476 / 415 / 372 ps, ff 341 / 304 / 274 ps; pin C 31.8 / 29.2 fF; aperture 61.3 / 53.6 ps |
-| retime flop | every device three times its first size, for its drawn wiring: d 339..346 ps after clk at tt (quick deck) |
-| untrimmed thresholds, trims 32, tap 0, tt | P +5.8 mV, M +31.5 mV (schematic 0.5 mV both); the calibration trims them out (trims 29 / 18 at tt in the lane) |
+| DFE loop, 10 / 20 / 40 mV (pair timing run, both halves as in the lane, tap 7) | ss 463 / 419 / 382 ps, ss_cold 497 / 416 / 378 ps, no decision wrong or late (goal 330 ps at 20 mV: pending list, loop_goal_ss) |
+| thresholds at tap 7, trims 32, ss | P +69.5 mV, M -67.9 mV |
+| pin C, one pair's inp | 26.6 fF at ss, 24.6 fF at ss_cold (13.5 fF of it devices) |
+| aperture | 57.1 ps at ss |
+| retime flop | its first sizes, one clock inverter (the other phase is ck itself): d 267..392 ps after clk in the lane at ss, before the deserialiser's shift 500 ps after it; retime slack 508 / 332 ps setup / hold at ss |
+| untrimmed offset (12 samples, tt, slicer_offset) | -9.2..+13.1 mV, mean +- 3 sigma -22.9..+27.1 mV; after the trim 0.25..1.74 mV |
+| tap on the drawn pair at ss (slicer_tap) | 156.3 mV at code 15, steps 10.0..11.0 mV, |h1(0)| 0.24 mV |
 
-Figures: the clean-clone CI run of commit 44e6922 (2026-12-20, 14:17..14:34 UTC) for the area,
-the wiring and the lane; the speed, loop, pin C and offset figures from the runs named in the design note "Layout:
-what the drawn pair's wiring did to the DFE loop" (development extractions of 11:50..12:35 UTC and
-the lane's characterisation at 12:13 UTC). The lane rows are pending on the drawn pair.
+Figures: development runs of 2026-12-20 on the committed drawing (`make pair-timing`, `make wirecap`,
+`signoff sim signoff/lane.toml slicer_offset`, `signoff sim signoff/specpair.toml slicer_tap
+--corner ss`, the lane bench at ss); the README has the clean-clone CI run's figures. The first
+drawing (the row-and-channel script) and what its wiring did: design note "Layout: what the drawn
+pair's wiring did to the DFE loop"; the redraw: design note "Layout: the slicer pair drawn by hand".
 
 ## Codes
 

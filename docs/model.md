@@ -67,7 +67,7 @@ this order: a stand-in bench compared 380 captured bits with the PRBS7 sent, 0 e
 Sampling instants: the eye centre is found on the chain's own pulse at sp-sn, with the definition
 of the transistor lane bench (its conditional_eye and eye_width): first the phase of the largest
 opening with h1 cancelled, 2 (q(t) - sum over j != 0, 1 of |q(t + j ui)|), then the middle of the
-conditional eye's open span scanned over +-ui/2 about that phase. Each half then samples at the
+conditional eye's open span scanned over +-ui about that phase (DP-7). Each half then samples at the
 eye centre plus the case's phase offset, moved by -+(ckb_delay - ck_delay)/2, as the bench
 centres the midpoint of the two halves on the eye centre. The aperture moves both halves alike
 and is taken up by that placement.
@@ -101,7 +101,7 @@ at each half's instant, no noise, with the compression and the kick term: the ot
 pair decides bit n-1 against +-h1 of the decided tap, the code whose h1 is nearest the pulse's, and
 kicks by kick_diff (sP + sM)/2; height = min over the
 previous bit of (lowest 1 - highest 0), width = the span about the instants where the height
-stays > 0, scanned over +-ui/2), `model_fe_pulse_error_pct`, and the same eye figures of the
+stays > 0, scanned over +-ui), `model_fe_pulse_error_pct`, and the same eye figures of the
 other channel (`model_other_*`).
 
 After training (`report_ber`, called by lane_tb): `ber14_log10`, `ber18_log10` with the tap code
@@ -130,9 +130,35 @@ threshold):
     sigma^2 = slicer_noise^2 + ctle_noise^2
 
 averaged over both halves, each at its own instant with its own slicers' thresholds (the trims
-and the tap code applied). Jitter in dual-Dirac form (the class notes "Jitter in High-Speed I/O"):
-the instant moves by +-DJ/2, weight 1/2 each, convolved with Gaussian RJ. All sums are taken as
-logarithms, so a rate far below 1e-300 is still a number.
+and the tap code applied), on a 2 ps grid of tau. Jitter in dual-Dirac form (the class notes
+"Jitter in High-Speed I/O"): the instant moves by +-DJ/2, weight 1/2 each, convolved with
+Gaussian RJ:
+
+    BER(tau) = 1/2 sum over +- of integral BER_v(tau +- DJ/2 + x) N(x; 0, RJ) dx
+
+over the whole line, in closed form: ln BER_v is linear between the grid's points and constant
+beyond its ends, so each grid interval gives exp(y0 - X0^2/2 + G^2/2) (Q(G - H) - Q(G)) (X0, H
+the interval's start and length in RJ, G the slope of the integrand's logarithm at its start,
+times RJ), and each end the end value times the Gaussian's tail. Each term is taken in the form in
+which no two large logarithms cancel. All sums are taken as logarithms, so a rate far below
+1e-300 is still a number.
+
+The sum used to stop at +-6 RJ (quarter-RJ steps), so below about 1e-9 the random tail vanished
+and the estimate was optimistic: on a clean eye RJpp/RJrms came out 12.0 at every rate from 1e-9
+down. tests/test_ber.py runs the SystemVerilog function itself (tests/ber_tb.sv, Verilator) on a
+clean eye (every sample past either edge wrong, none between) against the table of the class
+notes' section "Jitter and BER" (RJpp/RJrms against BER, 1e-3..1e-16; 14.069 at 1e-12, Q = 7.03 an
+edge) at RJ 0.5, 1 and 5 ps: every row within half a unit of its last printed digit plus 0.001,
+both edges alike; with DJ 20 ps each edge moves in by DJ/2 to where 0.5 Q(x) + 0.5 Q(x + DJ/RJ)
+= BER, within 0.002 ps. The table's 1e-9 row, which repeats the 1e-8 row's 11.224 (the notes' own
+formula gives 11.996, as the function does), is a listed miss. The old sum fails every row (its
+quarter-RJ steps give 6.0 at 1e-3 and 7.5 at 1e-4, and 12.0 from 1e-9 down).
+
+The 14 dB and 18 dB estimates with the closed form, on the parameter file of `signoff sim
+signoff/lane.toml model --corner tt` (2026-12-20, the drawn pair's extraction of that day; model
+binary from commit afe5daa's model, rtl and tb with this rxm_ber): ber14_log10 -794.10 (tap 7),
+ber18_log10 -5.26 (tap 6), noise 0.641 mV rms, RJ 1 ps rms, DJ 20 ps pp; the old sum on the same
+file gave -807.17 and -5.26 (the 18 dB rate sits above 1e-9, where the old tail still reached).
 
 The channel that drives the run uses the tap code at tapt (the trained one). The other channel
 uses the code whose (tap_P - tap_M)/2 is nearest its own h1 at its eye centre, as training would

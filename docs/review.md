@@ -7,16 +7,16 @@ its fix in this project, or the later work that will. "Pending" rows are also on
 | DR | fault | test or run that shows the fix | state |
 |---|---|---|---|
 | DR-1 | deserialiser load order swaps every bit pair | `make dr1` (benches/dr1_deser.py): clock buffer, divider and both deserialisers with a split PRBS7, the retimed decisions changing a flop's clock-to-q after their own pair's clock, bits read on ck250's falling edge in the contract's order; `make dr1-faults` plants two deliberate test bugs on copies (load clocks swapped; odd half loading from ck250) and needs both caught; the lane bench's bit_errors | held after the retime moved (FC-1): 0 errors in 264 at tt, ss, ff, ss_cold and the three other crossed corners, every margin >= 30 ps past the flops' own setup and hold (least 80 ps, even load hold at ff); both deliberate bugs caught (16 and 66 errors in 264); run record "DR-1 after the retime move" |
-| DR-2 | offset calibration never tries code 0 | logic bench (`make logic`): each of the four slicers at +70 and -68 mV (beyond the trim) ends in fail with that slicer named; one LSB inside each end and +-48 mV on each slicer trim within one LSB | held: the 24 cases pass (logic bench, 39 cases, 0 failures; the logic's datasheet) |
+| DR-2 | offset calibration never tries code 0 | logic bench (`make logic`): each of the four slicers at +70 and -68 mV (beyond the trim) ends in fail with that slicer named; one LSB inside each end and +-48 mV on each slicer calibrate; a sweep of 229 offsets checks where each trim lands | held: the cases pass (logic bench, 49 cases, 0 failures, one listed miss of the tap training); the trims land within -0.75..+0.75 LSB (P) and -1.50..-0.50 LSB (M: the parked pair's kick moves its input), the bounds the bench now checks (the logic's datasheet) |
 | DR-3 | split window accepted, no verify; model fault moves no row | logic bench: the model's tap MSB dead ends in "window split"; training verifies the chosen code over 1,024 bits; circuit fault 2 (dead trim MSB) | held in the logic bench (case tap_msb_dead: window split); circuit fault 2 (the P slicer's trim MSB dead) entered against training_done and caught at tt, ss and ff in the clean-clone CI run of commit 1f11b3b (train_done 0 at every corner: calibration fails on the even P slicer, its trim at 63) |
 | DR-4 | PRBS7 checker passes a stuck stream | logic bench: de/do forced to 0 and to 1 after calibration end in a training failure (no window); the 3..11-ones rule over the whole PRBS7 sequence in tests/test_benches.py | held: 4 stuck cases pass |
-| DR-5 | sampling phase rests on numbers nothing measures | the lane bench: clock-only pre-run at the pair pins, aperture from the slicer characterisation at the corner, each half's phase error printed; `make dr5` adds 50 ps to the bench clocks | held: phase errors 0.018..0.030 UI at tt, ss, ff (goal 0.05); with 50 ps added, 0.076 / 0.072 UI (run record "DR-5 check") |
+| DR-5 | sampling phase rests on numbers nothing measures | the lane bench: clock-only pre-run at the pair pins, aperture from the slicer characterisation at the corner, each half's phase error printed; `make dr5` adds 50 ps to the bench clocks | held: phase errors 0.002..0.010 UI at tt, ss, ff on the pair drawn by hand (the lane bench, development runs of 18:00..18:19 UTC; goal 0.05); with 50 ps (0.1 UI) added at tt, 0.118 / 0.112 UI read with the scan over +-1 UI (DP-7; 0.070 with the old half-UI scan, which had read 0.018..0.030 and 0.076 / 0.072 before), on the first drawing (run record "DR-5 check") |
 | DR-6 | near-zero figures fail the unit check; tap_zero zero by construction | near-zero figures printed as magnitudes and listed in their bench's as_printed (signoff/lane.toml); h1(c) = (V_P(c) - V_M(c))/2 with both trims at 32 in the slicer tap bench | held for the benches built: in the CI run of commit 1f11b3b zero_residual_mv (0.0005..0.0008) and tap_zero_abs_mv (0.001) passed as printed, no unit failure at any corner; the planted slip on tap_zero comes with the circuit fault (pending) |
 | DR-7 | slicer tables at a common mode the lane never presents | the lane prints the sp/sn common mode at the sampling instants and its distance from the front end's operating point (sp_cm_dev_mv, goal <= 20 mV); slicer benches drive the pair at the CTLE's operating point through its output resistance | open: the common mode at the instants sags 44..63 mV (the slicers' kickback through the CTLE's ~430 ohm), so the slicer benches, which model the source resistance but not the lane's other pair, see a different CM; next: characterise with both pairs' kickback or buffer sp/sn |
 | DR-8 | DFE loop budget leaves no room for the retime | the pair's timing bench (benches/slicer_timing.py, `make pair-timing`): loop at 10/20/40 mV with both halves wired as in the lane, the retime flop's own setup and hold, the retime slack; the lane prints the loop it sees and the slack | held: the retime moved to the pair's own next clk (FC-1): setup slack >= 549 ps and hold slack >= 132 ps at all seven corners; the loop at 20 mV 318 ps at ss, 314 at ss_cold (run record of the pair's timing) |
 | DR-9 | tap target on both tap rows; threshold law and trim bend it | slicer_tap at ss; the sweep with +-40 mV of pair offset trimmed out | open: reach 155.5 mV at ss (design 160), steps 0.72..18.3 mV (rows tap_step and tap_monotonic pending); the sweep is later work |
 | DR-10 | characterisation repeated nine times overruns CI | `make timing` times each bench at one corner and fails past 15 minutes for a lane corner | open: `make timing CORNER=tt` fails as it should: a lane corner takes 1,220 s against 15 minutes (run record "Bench times at one corner"); the whole CI run took 20.6 minutes on 8 cores |
-| DR-11 | CTLE peaking as a floor cancels h1 | the model prints h1 and the window edges at every corner; logic bench cases h1 = 0 and h1 = -30 mV end with the window at code 0 flagged | held: h1 at sp/sn 54.8..65.1 mV at every corner simulated (front end's crossed-corner run and the model at ss); the two logic cases pass. Seen: over the 14 dB channel the eye is so open that every code is error-free, so training centres at code 7 and flags both edges (pending list, training_window_wide) |
+| DR-11 | CTLE peaking as a floor cancels h1 | the model prints h1 and the window edges at every corner; logic bench cases h1 = 0 and h1 = -30 mV end with the window at code 0 flagged | held: h1 at sp/sn 54.8..65.1 mV at every corner simulated (front end's crossed-corner run and the model at ss); the two logic cases pass. Seen: over the 14 dB channel the eye is so open that every code is error-free, so training centres at code 7 and flags both edges (pending list, training_window_wide). Training now scores each code at a margin (every trim moved by +-k LSB; the logic's datasheet, "Tap training: the margined score"): with h1 forced to 40..100 mV on the model the trained code is within one code of the tabled h1 (5 of 5, logic bench 2026-12-20); a 257 mV eye still leaves the window on code 0 within the trims' reach, and with the drawn pair's M trims at 15 the code is two off (a listed miss); the lane on the new codes is to come |
 | DR-12 | trim range budgeted without the CTLE's offset | ctle_offset (12 seeds); the trim's reach; logic bench: slicer +40 mV with CTLE +12 mV calibrates | held for the logic (2 cases pass); trim reach 59.3..66.7 mV from code 32 (the pair's datasheet), above the specification's 40, 0.7 mV short of the architecture's 60 at ss (pending list, trim_lsb_and_reach) |
 
 ## Second review of the plan (cases found by reading; simulated here where a part exists)
@@ -35,3 +35,18 @@ its fix in this project, or the later work that will. "Pending" rows are also on
 | FC-4 | tap steps uneven | tap device lengths shaped against the threshold law; slicer_tap at ss; `make dr9` | slicer_tap at ss (thresholds from decision times since commit bb6a636): 164.46 mV at code 15, steps 10.69..11.41 mV, |h1(0)| 0.001 mV (rows tap_reach, tap_step, tap_monotonic, tap_zero met; CI run of commit 1f11b3b; the counted search gave 164.48, 10.61..11.36 in the run of 7e5549a); circuit fault 1 (one tap unit at twice its width) caught at 15.06 mV; DR-9's sweep +-40 mV trimmed out: 165.7 mV, steps 10.74..11.61 mV (run record "DR-9 check") |
 | FC-5 | kickback that no model carries | cross-coupled dummies on the x nodes; `slicer_char.kickback` prints what remains; the model carries kick_diff and kick_cm; the front-end deck loaded with both pairs' measured pin C; the lane compares the CM | kick left at the next instant +0.08 / +0.17 / -0.02 mV at tt / ss / ff (19.3 % of the signal lost at the pair's own instant without the dummies, 1.0..2.6 % with); model eye 6.4 / 5.9 / 5.9 % above the lane's at tt / ss / ff (row 20 % met, design 5 % not; CI run of commit 1f11b3b); sp/sn CM 27.6 / 19.0 / 30.7 mV below the slicer tables' (goal 20 missed at tt and ff, pending list: the one-pair kickback run, now at the right aperture, predicts 5..12 mV of the lane's 31..38 mV sag; the 11.2 / 4.1 / 13.3 mV of the run of commit 7e5549a came from an aperture measured with sp/sn at vdd, design note "Characterisation: the front end's operating point fell back to a transient op") |
 | FC-6 | run time | no decoder in the slicers (the logic's thermometer), 93 devices a StrongARM (270 before); thresholds from decision times instead of counted searches (design note "Characterisation: soft readings of the slicer"); `make timing`; the CI run's CPU figures | transistor lane 344..376 CPU s a corner (budget 600, met); characterisation 305..351 CPU s a corner (budget 200: missed, pending list; ~1,500 before); CI 29.4 minutes and 92 CPU-minutes (clean-clone run of commit 1f11b3b; 43.3 and 212 before) |
+
+## Review of the drawn slicer pair (DP-1..DP-7)
+
+Figures from the development runs of 2026-12-20 on the pair drawn by hand (signoff sim, one bench
+at one corner, and the make targets named); the README has the clean-clone CI run's.
+
+| DP | fault | test or run that shows the fix | state |
+|---|---|---|---|
+| DP-1 | slicer outputs and latch nodes carry five to ten times their load | the pair drawn by hand (cross-coupled NMOS under their PMOS, linked in Metal1; the latch between the two StrongARMs' outputs); `make wirecap` per net; `make pair-timing` at ss and ss_cold | loop at 10 / 20 / 40 mV 463 / 419 / 382 ps at ss and 497 / 416 / 378 ps at ss_cold, no decision wrong or late (first drawing: 633 / none / 641 at ss); outputs 6.4..6.6 fF (17..20), 1.9 fF between them (5.4), latch nodes <= 3.1 fF (8.8), dmux 11.6 fF (30); latch and flop back at their first sizes; energy 2.25 pJ/bit at tt (schematic 2.13, first drawing 2.69). Budgets (outputs 5, latch 2, dmux 5) and the 330 ps goal not met (pending list: wiring_budgets, loop_goal_ss; design note "Layout: the slicer pair drawn by hand") |
+| DP-2 | x nodes carry 43..47 fF: trim and tap over seven rows | each trim unit and its switch on one diffusion, two units to an x contact, 16 short rows a side under the core; the tap devices in two rows of shared diffusion; footers centred | x nodes 20.9..21.2 fF (budget 18: missed by 3 fF; the trim and tap off x, the review's alternative, is the next step, pending list wiring_budgets); their wire costs the loop 33 ps at ss |
+| DP-3 | P and M, x1 and x2 not mirror images: the wiring offsets the slicers | one StrongARM cell, its x1 and x2 halves mirror images with the nets exchanged; P and M two instances, differing only in which tap side the top ties low | x1 - x2 0.21 / 0.26 fF (P / M; 4.4 / 3.5 before); thresholds at tap 7 at ss +69.5 / -67.9 mV (+72.4 / -24.6 before); untrimmed thresholds over 12 samples at ss mean +0.4 mV (make dp6); trained trims 32..33 at tt, ss, ff; h1 at code 0 0.24 mV at ss (row tap_zero); the x nodes' coupling to the outputs differs by 0.40 fF (budget 0.1, the outputs leave over the x2 half) |
+| DP-4 | the layout script is a row-and-channel router | one short script a cell by explicit coordinates (layout/strongarm.py, strongarm_trim.py, srlatch.py, rtff.py, specpair.py, with draw.py's primitives) | DRC clean, LVS matched; area 2,940 um^2 (15,669 before; about 2,000 was the estimate: pending list wiring_budgets), 724 fF of wiring (1,566) |
+| DP-5 | pending list understates what is known; rows needing no slicer blocked | the model bench (and the lane bench's same steps) measures channel, termination and zeroing first and prints them before the slicer's characterisation; a test that they print and that a later failure still exits non-zero | the rows print at every corner; at ss the characterisation now reads the drawn pair, so every row at ss is measured (lane at ss: 0 errors in 156, eye 241.7 mV / 0.952 UI, model within 5.96 %) |
+| DP-6 | trim and tap tuned on nominal devices only | `make dp6` (benches/mismatch_sweep.py): tap table and trim transitions at ss over the 12 seeds, the 64-code scan at tt against the model's weights; run record "DP-6: tap and trim over mismatch" | tap steps <= 11.87 mV in every sample (goal met); trim DNL 0.52..2.37 LSB, goal 0.5 missed in every sample (0.31 LSB nominal), the model's weights 1.27 LSB from the scan (goal 0.25): pending list dp6_mismatch, trim_weights_vs_scan |
+| DP-7 | the lane's eye scanned only half a UI either side | the conditional eye scanned over +-1 UI in the lane bench and in the model (rxm_eye); tests/test_eye.py: a synthetic eye 0.25 UI off the instant gives its width and +-0.25 UI; `make dr5` again | the test passes (the old scan gave 0.088 UI); with 50 ps added at tt the phase errors read 0.118 / 0.112 UI (0.070 with the old scan), on the first drawing (run record "DR-5 check") |

@@ -8,49 +8,67 @@ tap tables, repeatability, kickback, noise, the model's slicer keys), benches/sl
 specification's tap rows, a signoff bench), benches/tap_sweep.py (DR-9, `make dr9`),
 benches/slicer_timing.py and benches/slicer_offset.py (the pair's timing and mismatch benches).
 
-## Layout (the drawn pair)
+## Layout (the pair drawn by hand)
 
-layout/specpair.py (`make layout`, KLayout in batch mode with the kit's PCell library) reads the
-devices and their nets from the three schematic files and draws them from the kit's PCells
-(SG13_dev nmos, pmos, rhigh, ptap1, ntap1) with its own wires; build/layout/specpair.gds is never
-committed. The whole pair is one set of rows, bottom up: the two StrongARMs' cores (input pairs in
-common centroid, ABBA with end dummies, next to the centre line), the selecting latch between them,
-the retime flop, the tap devices, the trim units and their switches, the trim bits' inverters and
-the unit bias, the bias resistors; P's devices on the left, M's mirrored on the right. Each row has
-substrate or well ties at its ends (and in the middle of long middle rows, LU.a/b), each PMOS row
-one well. Wiring: each device's source and drain strips rise on Metal1 to two Metal2 straps over
-it, neighbours on one net share a strap; each kept terminal rises on Metal3 to its net's Metal4
-track in the channel over the row (the loop's nets on the nearest tracks, spaced; the supplies on
-the highest); nets in more than one row and the ports run on Metal5 spines placed among their
-terminals. Pins: inputs, the decision and the DFE loop nets by the bottom edge, codes and vdd by
-the top, clk and clkb by the left (Metal4); every port is labelled in the top cell.
+The pair is drawn by explicit coordinates, one short KLayout script a cell, on the kit's PCells
+(SG13_dev nmos, pmos, rhigh, ptap1, ntap1); `make layout` runs layout/specpair.py in batch mode and
+writes build/layout/specpair.gds, never committed. No router, no track packing: every wire is
+placed by the script of its cell (the architecture, Layout; the review of the drawn pair, DP-4).
 
-![the drawn pair](img/specpair_layout.png)
+- layout/strongarm.py: the StrongARM's core, mirror-symmetric about its own vertical axis with the
+  nets exchanged (x1 <-> x2, inp <-> inn, outn <-> outp). Top to bottom: the tail switch (six
+  fingers about a vss contact on the axis); the input pair as a cross-quad (row 1 A|B, row 2 B|A,
+  two-finger pieces about their tail contact, the two rows' tails joined straight) with the
+  kickback dummies at the row ends as end dummies; the cross-coupled NMOS, each under its PMOS with
+  the gates lined up so one Metal1 link makes the inverter, the two links crossing in Metal1 and
+  Metal2 in the gap between the rows; the PMOS row (x resets, XMPP, the output resets, the
+  outputs' equaliser on the axis) and the x equaliser under it on the same poly. The outputs
+  leave in that gap toward the latch, outn on Metal1 above outp on Metal2.
+- layout/strongarm_trim.py: under the core, the x2 half drawn once and placed mirrored for x1: the
+  tap devices in two rows of shared diffusion, the footers centred (XMFA's fingers between XMFY's),
+  the 16 trim rows a side (ys | S | s | U | x | U | s | S | ys: each unit and its switch on one
+  diffusion, two units to an x contact, rows paired upside down to share a bar), x on a Metal3
+  column over each group, then the bits' lines, inverters and the unit bias (rhigh in two 16.5 um
+  pieces).
+- layout/srlatch.py: the selecting latch, P's side the mirror of M's, the select devices centred.
+- layout/rtff.py: the retime flop, two rows back to back on one vdd rail, under the latch.
+- layout/specpair.py: two instances of the one StrongARM cell (P, and M its mirror image), the
+  latch between their outputs, the flop under it; inputs and the loop's nets (selq, selqb, dmux,
+  dmuxb) by the top edge, crossing once on other metals; codes (tapt, trims), d and the supplies by
+  the bottom; clk and clkb by the left. P takes the tap code on its x2 side and ties its x1 side
+  low, M the reverse, at this level. Every port is labelled on metal here.
+- layout/draw.py: the primitives these share (a box, a via with its pads, a strip of PCells on one
+  diffusion, a gate contact).
 
-(The picture: `make layout-png` from the GDS of commit 44e6922's script.)
+![the pair drawn by hand](img/specpair_layout.png)
 
-Checks (`signoff run signoff/specpair.toml`, the configuration of kind analog with the locked
-tap row): DRC zero errors in the kit's deck, LVS matched, area 15,669 um^2 (119.9 x 130.7 um),
-1,566 fF of wiring capacitance in Magic's extraction (signoff's figures specpair.area_um2 and
-specpair.wiring_fF in the clean-clone CI run of commit 44e6922). The layout fault
-(tests/cases/faults/layout_via_missing.patch: one Via4 left out on P's unit-bias net) fails LVS.
+(The picture: `make layout-png` from the GDS of the drawing committed with it.)
+
+Checks (`signoff run signoff/specpair.toml`, kind analog, with the locked tap row): DRC zero errors
+in the kit's deck and LVS matched at every change; area 2,940 um^2 (44.5 x 66.2 um) and 724 fF of
+wiring in Magic's extraction (the first drawing: 15,669 um^2, 1,566 fF). The wire per net against
+the architecture's budgets is `make wirecap`'s (design note "Layout: the slicer pair drawn by
+hand" has the table, and the pending list's wiring_budgets what is not met). The layout fault
+(tests/cases/faults/layout_via_missing.patch: the Via3 of M's inp trunk left out) fails LVS.
 
 The netlist the benches simulate: `make extract` runs `signoff extract` (Magic; a build-only
 configuration, layout/magic.toml) and layout/merge_fingers.py merges each device's fingers back into
-one instance (ngspice's time grows with the instance count: the pair's timing run took 6.9 minutes
-on the raw extraction against 1.8 merged) and gives the devices whose source and drain are one net
-their own diffusion (design note "Layout: Magic's diffusion on a device with source and drain on
-one net"). Both configurations name build/extracted/specpair_sim.spice as the pair's extracted
-netlist; signoff checks it against the schematic and against Magic's capacitance.
+one instance (ngspice's time grows with the instance count) and gives the devices whose source and
+drain are one net their own diffusion (design note "Layout: Magic's diffusion on a device with
+source and drain on one net"; the pending list's tool row magic_sd_area). Both configurations name
+build/extracted/specpair_sim.spice as the pair's extracted netlist; signoff checks it against the
+schematic and against Magic's capacitance.
 
-**State.** The drawn pair is about 1.8 times slower than its schematic and its loop does not close
-at ss: the design note "Layout: what the drawn pair's wiring did to the DFE loop" has the figures,
-where the time goes and the three recorded attempts. In the lane at tt and ff it trains and
-carries data (0 errors in 156; eye 254.5 / 245.2 mV, the CI run of commit 44e6922), after its retime flop was made three times
-larger for its wiring; at ss the characterisation cannot read its P slicer, whose "0" decisions
-are not made within the evaluation, so the rows at ss are pending. The figures in the sections
-below are the schematic pair's (the clean-clone CI run of commit 1f11b3b and the run records
-named).
+**State** (development runs of 2026-12-20 on this drawing; the README has the CI run's): the loop
+closes at ss with no decision wrong or late at 10 / 20 / 40 mV (463 / 419 / 382 ps; ss_cold 497 /
+416 / 378 ps), the untrimmed thresholds sit near zero (P +69.5 / M -67.9 mV at tap 7 at ss; trained
+trims 32..33 at every corner), the tap reaches 156.3 mV at code 15 at ss with steps 10.0..11.0 mV,
+and the lane trains and carries data at tt, ss and ff (0 errors in 156; eye 241.7 mV / 0.952 UI at
+ss). Two circuit changes came with the drawing: the output resets at 0.75 um (the cross-coupled
+PMOS's finger, to share its diffusion) and the retime flop without its second clock inverter (its
+other phase is ck itself: design note "Layout: the retime flop too slow at ss"); the latch and the
+flop are back at their first sizes. The sections below keep the schematic pair's figures where
+they say so.
 
 ## Ports (the project's contracts page)
 
