@@ -1,0 +1,122 @@
+"""Tests of the flow bench's report parser (benches/flow.py) on excerpts of the flow's reports.
+
+tests/cases/flow/clean: a routed run with no router violation (its reports shortened, see the
+folder's README); tests/cases/flow/violations: the router's DRC report of a run stopped after its
+first iteration. Each garbled or missing input, made here in a copy, must stop the parser with an
+error, never give a figure.
+"""
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import common  # noqa: E402
+import flow  # noqa: E402
+
+CASES = ROOT / "tests/cases/flow"
+
+
+def copy(tmp_path, case="clean"):
+    dst = tmp_path / case
+    shutil.copytree(CASES / case, dst)
+    return dst
+
+
+def edit(path, old, new):
+    """Every occurrence of old replaced by new."""
+    text = path.read_text()
+    assert text.count(old) >= 1, f"{old!r} not in {path.name}"
+    path.write_text(text.replace(old, new))
+
+
+def test_clean_run_figures():
+    fig = flow.figures(CASES / "clean", CASES / "clean")
+    assert fig["route_violations"] == 0
+    assert fig["setup_slack_slow_ns"] == pytest.approx(0.0230)
+    assert fig["setup_slack_fast_ns"] == pytest.approx(0.1260)
+    assert fig["hold_slack_slow_ns"] == pytest.approx(0.2809)
+    assert fig["hold_slack_fast_ns"] == pytest.approx(0.1192)
+    assert fig["setup_slack_ns"] == pytest.approx(0.0230)   # the worse of the two corners
+    assert fig["hold_slack_ns"] == pytest.approx(0.1192)
+    assert fig["finish_setup_slack_ns"] == pytest.approx(-0.95)
+    assert fig["finish_hold_slack_ns"] == pytest.approx(-0.24)
+    assert fig["flow_cells"] == 3991
+    assert fig["flow_area_um2"] == pytest.approx(59198.4)
+
+
+def test_violations_are_counted():
+    case = CASES / "violations"
+    drc = (case / "5_route_drc.rpt").read_text()
+    n = drc.count("violation type:")
+    assert n > 0
+    log = f"[INFO DRT-0199]   Number of violations = {n}.\n[INFO DRT-0180] Post processing.\n"
+    assert flow.route_violations(drc, log) == n
+
+
+def test_violations_against_a_log_that_disagrees():
+    drc = (CASES / "violations/5_route_drc.rpt").read_text()
+    log = "[INFO DRT-0199]   Number of violations = 0.\n[INFO DRT-0180] Post processing.\n"
+    with pytest.raises(common.BenchError, match="violations"):
+        flow.route_violations(drc, log)
+
+
+@pytest.mark.parametrize("name", ["5_route_drc.rpt", "5_2_route.log", "6_finish.rpt",
+                                  "6_rx_slack_slow.rpt", "6_rx_slack_fast.rpt"])
+def test_a_missing_report_fails(tmp_path, name):
+    case = copy(tmp_path)
+    (case / name).unlink()
+    with pytest.raises(common.BenchError, match="missing"):
+        flow.figures(case, case)
+
+
+GARBLED = [
+    # (file, text replaced, replacement, what the error names)
+    ("5_route_drc.rpt", None, "the router stopped early\n", "not understood"),
+    ("5_2_route.log", "Number of violations = 0.", "Number of violations: none", "not understood"),
+    ("5_2_route.log", "[INFO DRT-0199]", "[INFO DRT-0000]", "no 'Number of violations'"),
+    ("5_2_route.log", "[INFO DRT-0180] Post processing.", "", "post processing"),
+    ("6_finish.rpt", "worst slack max -0.95", "worst slack max n/a", "not understood"),
+    ("6_finish.rpt", "finish report_worst_slack", "finish report_worst", "no section"),
+    ("6_finish.rpt", "-0.24   slack (VIOLATED)", "-0.24   slack (unknown)", "not understood"),
+    ("6_rx_slack_slow.rpt", "setup 0.0230", "setup 0.0230 ns", "not understood"),
+    ("6_rx_slack_fast.rpt", "hold 0.1192", "", "no line for hold"),
+    ("6_rx_slack_fast.rpt", "setup 0.1260", "setup 0.1260\nsetup 0.2", "twice"),
+    ("6_rx_slack_fast.rpt", "cells 3991", "cells 3990", "different cells"),
+]
+
+
+@pytest.mark.parametrize("name,old,new,error", GARBLED)
+def test_a_garbled_report_fails(tmp_path, name, old, new, error):
+    case = copy(tmp_path)
+    if old is None:
+        (case / name).write_text(new)
+    else:
+        edit(case / name, old, new)
+    with pytest.raises(common.BenchError, match=error):
+        flow.figures(case, case)
+
+
+def test_the_bench_exits_non_zero_without_a_figure(tmp_path):
+    case = copy(tmp_path)
+    (case / "6_rx_slack_fast.rpt").unlink()
+    done = subprocess.run([sys.executable, str(ROOT / "benches/flow.py"), "--no-run",
+                           "--reports", str(case), "--logs", str(case)],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "=" not in done.stdout
+    assert "6_rx_slack_fast.rpt" in done.stderr
+
+
+def test_the_bench_prints_its_figures():
+    done = subprocess.run([sys.executable, str(ROOT / "benches/flow.py"), "--no-run",
+                           "--reports", str(CASES / "clean"), "--logs", str(CASES / "clean")],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    lines = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert lines["route_violations"] == "0"
+    assert float(lines["setup_slack_ns"]) == pytest.approx(0.023)
+    assert float(lines["hold_slack_ns"]) == pytest.approx(0.1192)

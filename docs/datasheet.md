@@ -74,6 +74,28 @@ Figures: development runs of 2026-12-20 on the committed drawing (`make pair-tim
 drawing (the row-and-channel script) and what its wiring did: design note "Layout: what the drawn
 pair's wiring did to the DFE loop"; the redraw: design note "Layout: the slicer pair drawn by hand".
 
+## The logic through the OpenROAD flow
+
+| item | value |
+|---|---|
+| flow | the kit's stock OpenROAD flow (ORFS, ihp-sg13g2) on rx_core by flow/run.sh (`make flow`, and the bench `flow`): slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5 % derate; settings in flow/config.mk, constraints in flow/rx_core.sdc |
+| cells, area | 3,960 cells (fillers aside), 58,707 um^2 of cells; after the flow's synthesis 3,778 cells (403 flip-flops), 52,885 um^2 |
+| block | 398.6 x 398.6 um (158,900 um^2): the core at 40 % cell area inside the supply ring (TopMetal1, TopMetal2) |
+| clock trees | ck250: 5 buffers to 28 sinks; word clock: 96 buffers to 375 registers, 4..5 levels, 1.44..1.73 ns after ck250's pin at slow, 0.62..0.75 ns at fast |
+| routing | 0 violations at the detailed router's end |
+| slack, each corner alone, after extraction | setup +0.034 ns at slow, +0.131 ns at fast; hold +0.283 ns at slow, +0.120 ns at fast |
+| slowest path | dodd to the word register's load mux and its flop on ck250's falling edge: do 1.828 ns after ck250 rises (the deserialisers' worst, run record "DR-1 after the retime change"), port and its buffer 0.13 ns, mux 0.17 ns, setup 0.19 ns, against the falling edge at 2.0 ns plus 0.35 ns of ck250's tree: +0.034 ns at slow |
+| run time | 18.9 minutes, 32.8 CPU-minutes (two threads), 13.6 minutes of them in detailed routing |
+
+Figures: `signoff sim signoff/lane.toml flow`, 2026-12-20 18:54..19:13 UTC, on the RTL of commit
+0fddf00 (the flow's scripts not yet committed then); the clock latencies from
+flow/sta_corner.tcl's sessions on that run's routed design. docs/img/flow_routed.png is drawn by
+flow/png.py (`make flow-png`) from that run's GDS: Metal2..Metal5 and the supply grid, Metal1 and
+the cells' inner layers hidden. Why the slack is timed one corner at a time, and how the word clock
+got its tree: the design note "Flow: the word clock got no tree, and its corners mixed".
+
+![rx_core routed by the flow (run of 18:54 UTC; drawn by flow/png.py)](img/flow_routed.png)
+
 ## Codes
 
 | code | range | meaning |

@@ -4,7 +4,7 @@
 generated on the output pin of rx_deser2's divider register) built a tree for ck250 only: the
 tree builder found the word clock's net and skipped it ("Net ... already has clock buffer
 output108. Skipping...", CTS-0105), because the flow had put the word_clk port's buffer on that
-net. The 370 word-clock registers were then reached through the data repair's buffers: 2.5 to
+net. The word-clock registers were then reached through the data repair's buffers: 2.5 to
 7.8 ns of clock latency, 358 slew violations and -6.19 ns of worst setup slack after routing. A
 buffer of our own after the divider (flow/post_floorplan.tcl, sg13g2_buf_8), with the generated
 clock moved to its output, was skipped the same way (CTS-0105 against that buffer).
@@ -18,13 +18,16 @@ register.
 word-clock register (the divider's output keeps its feedback inverter and the word_clk port),
 renames it, and marks it as the netlist's own (setSourceType NETLIST); flow/rx_core.sdc generates
 the word clock on wclk_root/X once it exists. The builder then makes a 96-buffer tree for the
-word clock (370 sinks, 4 to 5 levels, 1.0 to 1.3 ns at the slow corner).
+word clock (375 registers, 4 to 5 levels): they see the word clock 1.44..1.73 ns after ck250's pin
+at the slow corner and 0.62..0.75 ns at the fast one, the divider included (`signoff sim
+signoff/lane.toml flow`, 2026-12-20 18:54..19:13 UTC).
 
 **Also seen: the corners mix on the word clock.** The flow's session loads the slow and fast
-Liberty at once. There the word clock's latency at the fast corner carries the slow corner's
-divider (clock-to-q 0.48 ns against 0.18): the flow's final report gave -0.24 ns of hold slack at
-the fast corner on reg_addr to reg_rdata, where the fast corner alone gives +0.12 ns (both with
-the same layout). The flow bench therefore takes its slack figures from flow/sta_corner.tcl, one
-corner in each session, with the constraints read afresh (as signoff times a block), and prints
-the flow's own figures beside them, unjudged. The flow still repairs against the mixed view, so
-it adds some hold buffers that one corner at a time does not need.
+Liberty at once. There the word clock's latency at one corner carries the other corner's divider
+(clock-to-q 0.48 ns at slow against 0.18 at fast): in the run above, the flow's final report gave
+-0.52 ns of setup slack at the slow corner and -0.25 ns of hold slack at the fast one on reg_addr
+to reg_rdata, where each corner alone, on the same layout, gives +0.06 ns and +0.40 ns. The flow
+bench therefore takes its slack figures from flow/sta_corner.tcl, one corner in each session,
+with the constraints read afresh (as signoff times a block), and prints the flow's own figures
+beside them, unjudged. The flow still repairs against the mixed view, so it adds some hold
+buffers that one corner at a time does not need.
