@@ -1,14 +1,14 @@
-# rx2g datasheet (second cut, schematic level, trained by its own logic)
+# rx2g datasheet (second cut: the slicer pair drawn by hand, trained by its own logic)
 
 A 2 Gb/s NRZ receiver lane on IHP SG13G2 1.2 V CMOS: pad to a 16-bit word at 125 MHz. Every block
 of the data path is transistors (hand-written SPICE on the kit's devices); the logic (rx_core,
-SystemVerilog) calibrates the slicers and trains the tap on a real-number model of the lane whose
-parameters come from block simulations at the same corner, and the transistor lane then runs on
-the codes it found. The speculative slicer pair is drawn (below, "The drawn slicer pair") and every
-bench now simulates its extraction in both halves; on it the lane trains and carries data at tt
-and ff, not yet at ss (its loop is too slow there), so the tables further down are still those of
-the schematic pair, from the clean-clone CI run of commit 1f11b3b, and say so. Every figure names the run that made it; the specification's rows and their state are in the
-README's results table (from the clean-clone CI run) and in the pending list.
+SystemVerilog, through the kit's OpenROAD flow) calibrates the slicers and trains the tap on a
+real-number model of the lane whose parameters come from block simulations at the same corner, and
+the transistor lane then runs on the codes it found. The speculative slicer pair is drawn by hand
+(below, "The drawn slicer pair") and every bench simulates its extraction in both halves; on it
+the lane trains and carries data at tt, ss and ff. The tables below are from the clean-clone CI
+run of commit bff46e4 unless they name another run; every figure names the run that made it; the
+specification's rows and their state are in the README's results table and the pending list.
 
 ## Operating conditions
 
@@ -101,69 +101,88 @@ got its tree: the design note "Flow: the word clock got no tree, and its corners
 | code | range | meaning |
 |---|---|---|
 | trim (each slicer) | 0..63 | threshold = thr(0) + sum of the set bits' weights; about 2 mV a code, code 32 = no trim |
-| tap | 0..15 | h1 = (V_P - V_M)/2: 11.41 mV largest and 10.69 mV smallest step, 164.5 mV at code 15 at ss, |h1(0)| 0.001 mV (slicer_tap at ss in the clean-clone CI run of commit 1f11b3b) |
+| tap | 0..15 | h1 = (V_P - V_M)/2: 11.32 mV largest and 10.34 mV smallest step, 161.9 mV at code 15 at ss, |h1(0)| 0.27 mV (slicer_tap at ss on the drawn pair in the clean-clone CI run of commit bff46e4; 156.8 mV on the pair alone, specpair.toml) |
 
 ## Trim and tap tables (the characterisation at each corner)
 
 From the parameter files that the lane bench's characterisation wrote in the clean-clone CI run of
-commit 1f11b3b (each threshold read from two decisions straddling it, split by the slicer's
-regeneration law: benches/slicer_soft.py; the pair driven at the CTLE's output CM through its
-output resistance). Trim: each slicer at code 0 and each single-bit code, the other at 32, tap 0.
+commit bff46e4, on the pair drawn by hand (each threshold read from two decisions straddling it,
+split by the slicer's regeneration law: benches/slicer_soft.py; the pair driven at the CTLE's
+output CM through its output resistance). Trim: each slicer at code 0 and each single-bit code,
+the other at 32, tap 0.
 
 | corner | slicer | thr(0) mV | bit weights w0..w5 mV | code 63 mV |
 |---|---|---|---|---|
-| tt | P | -66.39 | 2.06 / 4.19 / 8.44 / 16.92 / 33.78 / 66.86 | 65.85 |
-| tt | M | -66.40 | 2.07 / 4.20 / 8.45 / 16.92 / 33.78 / 66.87 | 65.89 |
-| ss | P | -62.38 | 1.99 / 3.98 / 7.97 / 15.92 / 31.76 / 62.84 | 62.07 |
-| ss | M | -62.40 | 2.00 / 3.99 / 7.98 / 15.93 / 31.77 / 62.85 | 62.13 |
-| ff | P | -72.85 | 2.36 / 4.69 / 9.32 / 18.59 / 37.07 / 73.24 | 72.42 |
-| ff | M | -72.77 | 2.28 / 4.60 / 9.24 / 18.51 / 36.99 / 73.16 | 72.01 |
+| tt | P | -69.17 | 2.15 / 4.15 / 8.81 / 16.98 / 34.19 / 66.74 | 63.85 |
+| tt | M | -69.60 | 2.14 / 4.14 / 8.75 / 16.91 / 34.09 / 66.62 | 63.05 |
+| ss | P | -64.24 | 2.03 / 3.86 / 8.41 / 15.92 / 32.12 / 62.35 | 60.45 |
+| ss | M | -64.81 | 2.02 / 3.87 / 8.38 / 15.91 / 32.12 / 62.38 | 59.88 |
+| ff | P | -76.20 | 2.37 / 4.67 / 9.67 / 18.93 / 37.62 / 73.29 | 70.34 |
+| ff | M | -76.68 | 2.33 / 4.65 / 9.63 / 18.89 / 37.57 / 73.21 | 69.59 |
 
 | corner | h1 at tap codes 0..15 (mV), both trims at 32 |
 |---|---|
-| tt | 0.0 14.2 28.4 42.6 56.4 70.2 83.9 97.7 111.3 125.1 138.8 152.9 166.8 180.5 194.5 208.0 |
-| ss | 0.0 11.4 22.3 33.4 44.1 54.9 65.6 76.5 87.3 98.3 109.2 120.4 131.5 142.5 153.7 164.6 |
-| ff | 0.0 17.2 34.6 52.0 68.6 85.3 101.6 118.1 134.4 150.7 166.7 182.8 198.9 214.4 230.4 245.2 |
+| tt | 0.0 13.9 27.5 41.2 54.4 67.7 80.9 94.3 107.6 121.1 134.5 148.1 161.7 175.1 188.9 202.2 |
+| ss | 0.0 11.3 22.1 32.9 43.2 53.7 64.2 74.8 85.4 96.1 106.9 117.8 128.8 139.6 150.8 161.6 |
+| ff | 0.0 16.6 32.9 49.4 65.1 81.1 96.8 112.7 128.4 144.3 160.0 175.9 191.7 207.3 223.2 238.3 |
 
-Slicer noise 0.217 / 0.268 / 0.208 mV rms (the input pair's thermal noise at the input, 24
-decisions); tau of the regeneration 43.4 / 66.6 / 27.5 ps at tt / ss / ff (the soft readings'
-calibration point). The full 64-code scans with their DNL are the slicer pair's document's.
+Slicer noise 0.233 / 0.294 / 0.200 mV rms (input-referred, 24 decisions); tau of the regeneration
+36.2 / 64.8 / 22.5 ps at tt / ss / ff. The 64-code scan with nominal devices at tt: LSB 2.08 mV,
+DNL 0.31 LSB; over the 12 mismatch samples at ss the trim's DNL is 0.52..2.37 LSB and the tap's
+largest step 11.87 mV (run record "DP-6: tap and trim over mismatch").
 
 ## Loop and retime timing (the pair of halves)
 
-The characterisation's timing run in the same CI run (benches/slicer_timing.py: both pairs wired as
-in the lane, tap 7, trims 32, sp/sn at the CTLE's output CM):
+The characterisation's timing run in the same CI run (benches/slicer_timing.py: both drawn pairs
+wired as in the lane, tap 7, trims 32, sp/sn at the CTLE's output CM):
 
-| corner | DFE loop, clk to the later of dmux / dmuxb, at 10 / 20 / 40 mV | aperture | pin C | retime flop setup / hold | retime slack in the lane, setup / hold |
-|---|---|---|---|---|---|
-| tt | 257 / 232 / 212 ps | 37.5 ps | 11.8 fF | 56 / -4 ps | 754 / 175 ps |
-| ss | 355 / 318 / 290 ps | 44.7 ps | 13.5 fF | 80 / -4 ps | 658 / 242 ps |
-| ff | 185 / 170 / 158 ps | 31.2 ps | 13.2 fF | 36 / -4 ps | 818 / 132 ps |
+| corner | DFE loop, clk to the later of dmux / dmuxb, at 10 / 20 / 40 mV | aperture | pin C | retime slack in the lane, setup / hold |
+|---|---|---|---|---|
+| tt | 323 / 295 / 273 ps | 45.2 ps | 23.7 fF | 638 / 236 ps |
+| ss | 474 / 423 / 384 ps | 55.2 ps | 25.1 fF | 506 / 332 ps |
+| ff | 234 / 217 / 203 ps | 35.8 ps | 23.2 fF | 729 / 176 ps |
 
-The loop seen in the lane on trained codes: 193 / 262 / 146 ps (budget 330 at ss, FC-1).
+ss_cold (development run, `make pair-timing CORNER=ss_cold`): 497 / 416 / 378 ps, no decision
+wrong or late. The loop seen in the lane on trained codes: 254 / 351 / 191 ps at tt / ss / ff; the
+architecture's goal of 330 ps at 20 mV at ss is missed (pending list, loop_goal_ss).
 
 ## Training, by the logic on the model
 
 Offset calibration (one slicer at a time, the other three parked at a trim end), then tap training
-(16 codes, 128 bits each, longest error-free run's centre, verified over 1,024 bits). In the
-clean-clone CI run of commit 1f11b3b (the README's results): run after 651 word clocks at tt, ss
-and ff (row <= 20,000; design <= 2,000); trims 31 / 31 / 31 / 31 at every corner; tap 7 at tt and
-ss, 5 at ff (windows 0..14, 0..15, 0..11: nearly every code error-free, as the eye is wide).
+with the margined score (the logic's document): the 16 codes at margin 0, then every slicer's trim
+moved by +-k LSB alike, k raised by 4 LSB while the passing window touches an end or is wider than
+3 codes, the window's centre taken, verified over 1,024 bits at the calibrated trims; the vertical
+margin (the largest k at which the chosen code still passes) read in a register (0x10).
+
+| figure (clean-clone CI run of commit bff46e4) | tt | ss | ff |
+|---|---|---|---|
+| word clocks to run (row <= 20,000; design 2,000) | 1,395 | 1,367 | 1,395 |
+| trims ep / em / op / om | 33 / 33 / 33 / 33 | 32 / 33 / 33 / 33 | 33 / 33 / 33 / 33 |
+| window at margin 0 .. trained code | 1..9, 5 | 1..11, 6 | 2..7, 4 |
+| h1: model / trained code's table / fitted on the transistor lane | 74.3 / 67.7 / 71.1 mV | 69.0 / 64.2 / 66.6 mV | 79.2 / 65.1 / 74.5 mV |
+| vertical margin (model) / half the transistor eye | 62.5 / 118.2 mV (0.53) | 58.5 / 114.3 mV (0.51) | 68.6 / 114.2 mV (0.60) |
+
+The margin stops at the trims' reach (30 LSB from codes 33): it reads the eye only up to there
+(pending list, trim_reach_in_training). With h1 forced to 40..100 mV on the model the trained code
+is the tabled code nearest h1 within one code in every case (logic bench).
 
 ## Error-rate estimate (the model)
 
 Statistical: the ISI distribution from the pulse response at the eye centre with the DFE
-cancelling h1 at the trained tap, Gaussian noise (slicer and CTLE, 0.795 mV rms at ss), RJ 1 ps
-rms and DJ 20 ps pp in dual-Dirac form (the model's header gives the reasons). At ss (run record
-"The lane on trained codes"): log10 error rate -804.6 over the 14 dB channel and -6.04 over the
-18 dB channel; over the three corners of the CI run of commit 1f11b3b -6.01..-4.66 (the stretch row asks -12: missed; the cursors after h1 add up to 199 mV against a 174 mV main cursor there, design note on
-the 18 dB estimate). Bathtub: docs/img/bathtub_ss.png.
+cancelling h1 at the trained tap, Gaussian noise (slicer and CTLE), RJ 1 ps rms and DJ 20 ps pp in
+dual-Dirac form, the random tail carried to the lowest rate printed (the model's document, Error
+rate; tests/test_ber.py against the class notes' table). In the clean-clone CI run of commit
+bff46e4: log10 error rate -527.1 / -523.1 / -286.4 over the 14 dB channel and -5.17 / -5.53 / -4.87
+over the 18 dB channel at tt / ss / ff (the stretch row asks -12: missed; the cursors after h1 add
+up to more than the main cursor there, design note on the 18 dB estimate). Bathtub:
+docs/img/bathtub_ss.png.
 
 ## Energy
 
-Every lane supply, on trained codes, in the clean-clone CI run of commit 1f11b3b: 2.13 pJ/bit at
-tt (front end 2.11 mW, slicer pairs 1.01, clock buffer 0.88, divider and deserialisers 0.25),
-1.71 at ss, 2.66 at ff; the row binds at tt (<= 8 pJ/bit; design 4.5).
+Every lane supply, on trained codes, on the drawn pair, in the clean-clone CI run of commit
+bff46e4: 2.24 pJ/bit at tt (front end 2.11 mW, slicer pairs 1.20, clock buffer 0.92, divider and
+deserialisers 0.25), 1.82 at ss, 2.78 at ff; the row binds at tt (<= 8 pJ/bit; design 4.5). The
+schematic pair gave 2.13 pJ/bit at tt, the first drawing 2.69.
 
 ## Further documents
 
