@@ -232,21 +232,21 @@ levels; the probit fit gives 0.29 mV rms input-referred at tt. Other noise sourc
 
 ## Timing
 
-The pair's timing run (docs/runs/slicer-timing.md, the specpair work's bench) on this slicer as
-of 03:18 UTC (output buffers, x-node reset 0.8u): T_loop at 20 mV 286 ps at tt, 394 ps at ss, 398
-ps at ss_cold (budget 330 ps), no wrong decision at 10..200 mV at any corner, retime setup slack
->= 468 ps and hold slack >= 190 ps; without the buffers (x-node reset 0.8u, the latch then) 315
-ps at ss and ss_cold. That bench has not been rerun on this circuit. A single-pair check of this
-work (P selected, codes 32, tap 0, +-20 mV alternating, clk crossing to dmux crossing, ss, 05:07
-UTC): 298 ps on this circuit, 379 ps with the buffers (development deck, not kept). Energy: not
-measured here (the lane's figure).
+On the pair drawn by hand, the characterisation's timing run of the clean-clone CI run of commit
+bff46e4 (both pairs wired as in the lane, tap 7, trims 32): T_loop at 10 / 20 / 40 mV 323 / 295 /
+273 ps at tt, 474 / 423 / 384 ps at ss, 234 / 217 / 203 ps at ff; ss_cold 497 / 416 / 378 ps
+(`make pair-timing CORNER=ss_cold`, development run); no decision wrong or late at any of these;
+aperture 45.2 / 55.2 / 35.8 ps; pin C 23.7 / 25.1 / 23.2 fF; retime slack in the lane >= 506 ps
+setup and >= 176 ps hold. The loop seen in the lane on trained codes: 254 / 351 / 191 ps. The
+architecture's goal of 330 ps at 20 mV at ss is not met (where the time goes: design note
+"Layout: the slicer pair drawn by hand"). The schematic's figures of the earlier sections
+(286 ps at tt, 394 at ss with the former output buffers; 318 ps at ss without them) are the
+run records'.
 
 ## Open issues
 
-1. DFE loop at ss and ss_cold: the pair's timing bench must be rerun on this circuit (buffers
-   gone; the single-pair check gives 298 ps at ss at 20 mV against 330).
-2. Trim: LSB <= 2 mV and >= +-60 mV together at every corner (see the trim table).
-3. The full trim scan at ss_cold does not complete (decisions within ~0.5 mV of the threshold do
-   not resolve within the evaluation), and 11 of 64 staircases at ff were ragged.
-4. Characterisation cost: ~500..600 CPU s a corner against about 120 (the design note on the
-   characterisation's cost).
+The pending list has each with its figures: the loop's 330 ps goal at ss (423 ps); the wiring
+budgets (x nodes, outputs, latch nodes, dmux, inputs) and the pin C; the trim's DNL over mismatch
+(0.52..2.37 LSB against 0.5; nominal 0.31) and the model's trim weights against the 64-code scan
+(1.27 LSB against 0.25); the trim's LSB (2.03..2.37 mV against 2); the characterisation's CPU
+(414..445 s a corner against 200).

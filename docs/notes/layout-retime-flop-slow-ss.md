@@ -18,4 +18,6 @@ the pair is flat in the extraction), so the drawn flop's delay went unseen until
 divider's dffr, so the slave opens one inverter after clk. Both latches are then open together for
 that one inverter delay, which is harmless here because dmux moves only when this pair decides
 again, 250..450 ps after the edge (the hold slack of the pair's timing run). Drawn in
-`layout/rtff.py` (the ck spine fed on Metal5 from the pin), DRC clean and LVS matched.
+`layout/rtff.py` (the ck spine fed on Metal5 from the pin), DRC clean and LVS matched. In the lane at ss d then moved 267..392 ps after clk and
+the lane made no error in 156 (development run, 18:19 UTC), as at every corner of the clean-clone
+CI run of commit bff46e4 (retime slack >= 506 ps setup, >= 176 ps hold).
