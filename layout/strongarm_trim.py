@@ -45,25 +45,15 @@ def strip(cell, x0, y0, w, seq):
     return st.diffs, [(g, l, n) for g, l, n, _ in st.gates]
 
 
-def v1(cell, x, y, m1=(0.105, 0.215)):
-    """Via1 on a contact column or gate pad at (x, y), its Metal1 pad (0.09 um^2)."""
-    box(cell, "Metal1", x - m1[0], y - m1[1], x + m1[0], y + m1[1])
-    box(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+PAD = {1: (0.105, 0.215), 2: (0.19, 0.19), 3: (0.1, 0.36), 4: (0.1, 0.36)}   # half width, half height
 
 
-def v2(cell, x, y, m2=(0.19, 0.19)):
-    box(cell, "Metal2", x - m2[0], y - m2[1], x + m2[0], y + m2[1])
-    box(cell, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def v3(cell, x, y, m3=(0.1, 0.36)):
-    box(cell, "Metal3", x - m3[0], y - m3[1], x + m3[0], y + m3[1])
-    box(cell, "Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def v4(cell, x, y, m4=(0.1, 0.36)):
-    box(cell, "Metal4", x - m4[0], y - m4[1], x + m4[0], y + m4[1])
-    box(cell, "Via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+def v(cell, n, x, y, pad=None):
+    """Via n (1..4) at (x, y) with a pad of the metal under it (Metal1's makes 0.09 um^2 with the
+    column or gate pad it sits on)."""
+    a, b = pad or PAD[n]
+    box(cell, f"Metal{n}", x - a, y - b, x + a, y + b)
+    box(cell, f"Via{n}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def gate_stack(cell, xg, l, yc, top_metal, yin, lo=-0.36, hi=0.36):
@@ -101,11 +91,11 @@ def half(t):
         yxa = ym + up * 0.5                    # xa track (Metal2), x track (Metal3)
         yx = ym + up * 0.95
         for xc, n in diffs:
-            v1(h, xc, ym)
+            v(h, 1, xc, ym)
             if n == "xa":
                 box(h, "Metal2", xc - 0.1, ym - up * 0.145, xc + 0.1, yxa + up * 0.1)
             else:
-                v2(h, xc, ym)
+                v(h, 2, xc, ym)
                 box(h, "Metal3", xc - 0.1, ym - up * 0.145, xc + 0.1, yx + up * 0.1)
         xas = [xc for xc, n in diffs if n == "xa"]
         xs = [xc for xc, n in diffs if n == "x"]
@@ -145,7 +135,7 @@ def half(t):
     def stack(xp, yc, m2, m3, poly):
         box(h, "GatPoly", xp - 0.15, poly[0], xp + 0.15, poly[1])
         box(h, "Cont", xp - 0.08, yc - 0.08, xp + 0.08, yc + 0.08)
-        v1(h, xp, yc, (0.15, 0.15))
+        v(h, 1, xp, yc, (0.15, 0.15))
         box(h, "Metal2", xp - m2[0], m2[1], xp + m2[0], m2[2])
         box(h, "Via2", xp - 0.095, yc - 0.095, xp + 0.095, yc + 0.095)
         box(h, "Metal3", xp - 0.1, m3[0], xp + 0.1, m3[1])
@@ -158,8 +148,8 @@ def half(t):
         ym = y + 0.15
         for xc, nn in diffs:
             if nn in ("x", "ys"):
-                v1(h, xc, ym)
-                v2(h, xc, ym)
+                v(h, 1, xc, ym)
+                v(h, 2, xc, ym)
         # the unit side: vb bar and s track (over a flipped row, under a normal one)
         if flip:
             ts = (y + 0.545, y + 0.705)
@@ -251,10 +241,10 @@ def footer(cell, yF):
     yc = yF + 1.40
     box(cell, "GatPoly", -0.15, yF + 1.18, 0.15, yc + 0.15)
     box(cell, "Cont", -0.08, yc - 0.08, 0.08, yc + 0.08)
-    v1(cell, 0, yc, (0.15, 0.15))
-    v2(cell, 0, yc)
+    v(cell, 1, 0, yc, (0.15, 0.15))
+    v(cell, 2, 0, yc)
     for x in (-0.51, 0.51, -1.53, 1.53, -2.55, 2.55):       # xa and ys: Via1 at the middle
-        v1(cell, x, yF + 0.5)
+        v(cell, 1, x, yF + 0.5)
     for x in (0.0, -1.02, 1.02, -2.04, 2.04):              # vss: columns down to the bar
         box(cell, "Metal1", x - 0.08, yF - 0.4, x + 0.08, yF + 0.1)
     box(cell, "Metal1", -3.58, yF - 0.4, 3.58, yF - 0.24)
@@ -281,9 +271,9 @@ def draw_trim(cell, top):
         box(cell, "Metal2", x - 0.1, P["yysbar"] - 0.1, x + 0.1, yF + 0.5 + 0.145)
     # vss: up from the footer's bar to Metal4 at x = 0, down to the bottom
     yv = yF - 0.32
-    v1(cell, 0, yv)
-    v2(cell, 0, yv)
-    v3(cell, 0, yv, (0.19, 0.19))
+    v(cell, 1, 0, yv)
+    v(cell, 2, 0, yv)
+    v(cell, 3, 0, yv, (0.19, 0.19))
     yend = P["yend"]
     X = {b: XC + p for b, p in PLINE.items()}
     # --- the bottom band: bus rows (Metal2) joining the trim lines to the inverters, the
@@ -307,16 +297,16 @@ def draw_trim(cell, top):
     row = {n: yb0 + 0.5 * k for n, k in LEVEL.items()}
     # vss: the Metal4 column at x = 0 down to the inverters' vss rail
     box(cell, "Metal4", -0.1, yN - 0.37 - 0.145, 0.1, yv + 0.19)
-    v3(cell, 0, yN - 0.37)
-    v2(cell, 0, yN - 0.37)
-    v1(cell, 0, yN - 0.37)
+    v(cell, 3, 0, yN - 0.37)
+    v(cell, 2, 0, yN - 0.37)
+    v(cell, 1, 0, yN - 0.37)
     # vb: poly pads at x = 0 under each row, Metal1 column at x = 0, then Metal3 at x = 0.45
     for y in P["vbpads"]:
         box(cell, "GatPoly", -0.15, y - 0.15, 0.15, y + 0.15)
         box(cell, "Cont", -0.08, y - 0.08, 0.08, y + 0.08)
     box(cell, "Metal1", -0.08, yv0 - 0.215, 0.08, max(P["vbpads"]) + 0.13)
-    v1(cell, 0, yv0)
-    v2(cell, 0, yv0)
+    v(cell, 1, 0, yv0)
+    v(cell, 2, 0, yv0)
     box(cell, "Metal3", -0.145, yv0 - 0.1, 0.55, yv0 + 0.1)
     box(cell, "Metal3", 0.35, yQ - 1.0 - 0.145, 0.55, yv0 + 0.1)
     # trim lines from the array down to their rows
@@ -334,10 +324,10 @@ def draw_trim(cell, top):
         box(cell, "Metal2", min(xs) - 0.145, row[n] - 0.1, max(xs) + 0.145, row[n] + 0.1)
     for n in ("VB",):
         box(cell, "Via2", 0.45 - 0.095, row[n] - 0.095, 0.45 + 0.095, row[n] + 0.095)
-    v1(cell, 7.0, row["VB"], (0.105, 0.215))
-    v1(cell, -7.0, row["VDDX"], (0.105, 0.215))
-    v2(cell, 0, row["VSSX"], (0.1, 0.1))
-    v3(cell, 0, row["VSSX"])
+    v(cell, 1, 7.0, row["VB"], (0.105, 0.215))
+    v(cell, 1, -7.0, row["VDDX"], (0.105, 0.215))
+    v(cell, 2, 0, row["VSSX"], (0.1, 0.1))
+    v(cell, 3, 0, row["VSSX"])
     # inverters: NMOS at yN, PMOS at yP, gate pad at the slot, output Metal1 at xi + 0.27
     pins = {}
     for b, sl in SLOT.items():
@@ -349,15 +339,15 @@ def draw_trim(cell, top):
         box(cell, "GatPoly", min(sl, xi - 0.065), yg - 0.065, max(sl, xi + 0.065), yg + 0.065)
         box(cell, "GatPoly", sl - 0.15, yg - 0.15, sl + 0.15, yg + 0.15)
         box(cell, "Cont", sl - 0.08, yg - 0.08, sl + 0.08, yg + 0.08)
-        v1(cell, sl, yg, (0.15, 0.15))
-        v2(cell, sl, yg, (0.1, 0.36))
+        v(cell, 1, sl, yg, (0.15, 0.15))
+        v(cell, 2, sl, yg, (0.1, 0.36))
         box(cell, "Metal3", sl - 0.1, ybot, sl + 0.1, row[f"T{b}"] + 0.145)
         box(cell, "Via2", sl - 0.095, row[f"T{b}"] - 0.095, sl + 0.095, row[f"T{b}"] + 0.095)
         pins[f"trim{b}"] = ("Metal3", sl, ybot)
         box(cell, "Metal1", xi + o * 0.175, yN + 0.02, xi + o * 0.365, yP + 0.28)   # drains
         xo = sl + 0.77 * o
-        v1(cell, xo, yg)
-        v2(cell, xo, yg, (0.1, 0.36))
+        v(cell, 1, xo, yg)
+        v(cell, 2, xo, yg, (0.1, 0.36))
         box(cell, "Metal3", xo - 0.1, yg - 0.145, xo + 0.1, row[f"C{b}"] + 0.145)
         box(cell, "Via2", xo - 0.095, row[f"C{b}"] - 0.095, xo + 0.095, row[f"C{b}"] + 0.095)
         box(cell, "Metal1", xi - o * 0.365, yN - 0.45, xi - o * 0.205, yN + 0.28)  # source, vss
@@ -384,7 +374,7 @@ def draw_trim(cell, top):
         box(cell, "Metal1", x - 0.08, yQ - 3.7, x + 0.08, yN - 0.29)
     box(cell, "GatPoly", -5.05, yQ + 0.48, -4.75, yQ + 0.85)
     box(cell, "Cont", -4.98, yQ + 0.62, -4.82, yQ + 0.78)
-    v1(cell, -4.9, yQ + 0.7, (0.15, 0.15))
+    v(cell, 1, -4.9, yQ + 0.7, (0.15, 0.15))
     box(cell, "Metal2", -5.0, yQ - 0.46, -4.8, yQ + 0.845)
     seq = ["vss"]
     for k in range(6):
@@ -395,7 +385,7 @@ def draw_trim(cell, top):
         if n == "vss":
             box(cell, "Metal1", xc - 0.08, yQ, xc + 0.08, yN - 0.29)
         elif n == "vb":
-            v1(cell, xc, yQ + 0.15)
+            v(cell, 1, xc, yQ + 0.15)
             box(cell, "Metal2", xc - 0.1, yQ - 0.46, xc + 0.1, yQ + 0.295)
     xpr = diffs[-1][0]
     ugs = [g for g, l, n in gates if n == "vb"]
@@ -405,13 +395,13 @@ def draw_trim(cell, top):
     xc0 = diffs[3][0]                                      # a vb contact's x, over the bar
     box(cell, "GatPoly", xc0 - 0.15, yQ - 0.75, xc0 + 0.15, yQ - 0.435)
     box(cell, "Cont", xc0 - 0.08, yQ - 0.68, xc0 + 0.08, yQ - 0.52)
-    v1(cell, xc0, yQ - 0.6, (0.15, 0.15))
+    v(cell, 1, xc0, yQ - 0.6, (0.15, 0.15))
     box(cell, "Metal2", xc0 - 0.1, yQ - 1.0, xc0 + 0.1, yQ - 0.26)
     box(cell, "Metal2", -5.0, yQ - 0.46, max(ugs) + 0.3, yQ - 0.26)       # vb wire 1
     gr = [g for g, l, n in gates if n == "vdd"][0]
     box(cell, "GatPoly", gr - 0.3, yQ - 0.51, gr + 0.3, yQ - 0.105)
     box(cell, "Cont", gr - 0.08, yQ - 0.44, gr + 0.08, yQ - 0.28)
-    v1(cell, gr, yQ - 0.36, (0.15, 0.15))
+    v(cell, 1, gr, yQ - 0.36, (0.15, 0.15))
     # PMOS: XPD (pr | pr | vdd) and XPM (vdd | pr | vb), top edges at yQ + 0.3
     draw.place(cell, draw.pcell("pmos", w="1.200u", l="0.300u", ng="1"), 4.3, yQ - 0.9)
     draw.place(cell, draw.pcell("pmos", w="0.730u", l="0.300u", ng="1"), 5.5, yQ - 0.43)
@@ -425,21 +415,21 @@ def draw_trim(cell, top):
     box(cell, "Metal1", 5.05, yQ - 0.4, 5.73, yQ - 0.24)                   # vdd: XPD to XPM
     draw.place(cell, draw.pcell("ntap1", w="1u", l="0.6u"), 4.9, yQ - 1.9)
     box(cell, "Metal1", 5.05, yQ - 1.6, 5.21, yQ - 0.8)
-    v1(cell, 5.13, yQ - 0.5)
-    v2(cell, 5.13, yQ - 0.5)                                               # vdd up to the
+    v(cell, 1, 5.13, yQ - 0.5)
+    v(cell, 2, 5.13, yQ - 0.5)                                               # vdd up to the
     box(cell, "Metal3", 5.03, yQ - 0.645, 5.23, yP + 0.9 + 0.145)          # well tie by the
-    v2(cell, 5.13, yP + 0.9)                                               # inverters' rail
-    v1(cell, 5.13, yP + 0.9)
+    v(cell, 2, 5.13, yP + 0.9)                                               # inverters' rail
+    v(cell, 1, 5.13, yP + 0.9)
     box(cell, "Metal2", gr - 0.145, yQ - 0.46, 5.23, yQ - 0.26)            # XRR1's gate to vdd
-    v1(cell, 6.33, yQ - 0.2, (0.105, 0.215))
+    v(cell, 1, 6.33, yQ - 0.2, (0.105, 0.215))
     box(cell, "Metal2", 6.23, yQ - 1.1, 6.43, yQ + 0.015)
     box(cell, "Metal2", xc0 - 0.1, yQ - 1.1, 6.43, yQ - 0.9)               # vb wire 2
     for y in (yQ - 1.0, yQ - 0.36):
         box(cell, "Via2", 0.355, y - 0.095, 0.545, y + 0.095)
     # supplies' stubs at the bottom edge
     for x, y in ((-7.0, yP + 0.56), (7.3, yN - 0.37)):
-        v1(cell, x, y, (0.105, 0.145))
-        v2(cell, x, y, (0.19, 0.19))
+        v(cell, 1, x, y, (0.105, 0.145))
+        v(cell, 2, x, y, (0.19, 0.19))
         box(cell, "Metal3", x - 0.1, ybot, x + 0.1, y + 0.145)
     pins["vdd"] = ("Metal3", -7.0, ybot)
     pins["vss"] = ("Metal3", 7.3, ybot)
