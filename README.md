@@ -42,7 +42,11 @@ user, 107 s system), over the 30 minutes and about 150 CPU-minutes aimed at (pen
 ci_time). Signoff's tables of that run (build/signoff/NAME/spec/table.md), copied here; "on the
 schematic" in them names the blocks other than the pair, which are not drawn. Since commit bff46e4
 only documents, plots (drawn from that run's folders) and the pending list's own items (keys with
-no colon, which signoff does not judge) changed.
+no colon, which signoff does not judge) changed, and one layout script folded its four via helpers
+into one (commit 7497098, the drawing unchanged shape by shape); a clean-clone CI run of that
+commit, 20:08..21:02 UTC, gave the same verdicts (both SIGNOFF PASS, 27 of 27 rows, faults 3 of 3,
+tests 124 passed and 3 expected failures) in 54.3 minutes and 188 CPU-minutes (11,168 s user, 131 s
+system; the machine's load varies between runs).
 
 The drawn pair (signoff/specpair.toml, kind analog): DRC zero errors in the kit's deck, LVS
 matched, 724 fF of wiring in the extraction, area 2,940 um^2 (44.5 x 66.1 um; the first drawing
