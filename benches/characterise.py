@@ -513,13 +513,19 @@ TAP_OFF_GUESS = -2.0                        # this ratio times the pair's timing
                                             # 1.10..1.14 times the pair's, their offset -1.5..-2.6 mV, ss..ff: in
                                             # the pair's run the other half's +-250 mV precedes each decision)
 TAP_GUESS_STEP = 13.0                       # mV a tap code: the first guess without the pair's timing run
+FAR_APART = 8.0                             # mV: P and M at tap code TAP_FIRST whose mean lies further from zero
+                                            # than this do not share an offset (a dead trim bit: 31 mV; with
+                                            # nominal devices within 1 mV, tt..ff): each slicer's points are
+                                            # then guessed from its own threshold in the pair's timing run
 
 
-def trim_points():
-    """Each slicer at code 0 and each single-bit code (the other at 32, tap 0)."""
+def trim_points(at32=None):
+    """Each slicer at code 0 and each single-bit code (the other at 32, tap 0); at32: {sel: the
+    threshold expected at code 32} (default 0)."""
     import slicer_soft
+    at32 = at32 or {1: 0.0, 0: 0.0}
     return [slicer_soft.point(sel, trimp=code if sel else 32, trimm=32 if sel else code,
-                              guess=TRIM_LSB_GUESS * (code - 32)) for sel in (1, 0) for code in TRIM_CODES]
+                              guess=at32[sel] + TRIM_LSB_GUESS * (code - 32)) for sel in (1, 0) for code in TRIM_CODES]
 
 
 def trim_from(thr):
@@ -536,19 +542,38 @@ def table_points(pair_thr=None):
     the other tap codes, which wait for those four points and are guessed on the line through them
     (table_guide()). Code 32 is read twice on purpose: after the calibration point as the tap table's code
     0 and after code 16 as the trim's code 32, each as before (one trim code's cycle of settling leaves
-    the second 0.38 mV below the first, tt)."""
+    the second 0.38 mV below the first, tt).
+
+    Where the pair's P and M do not share an offset (far_apart()), each slicer's code-32 points are
+    guessed at its own threshold in the pair's run less TAP_FIRST design tap steps, and M's points are
+    marked "own": the calibration point (P) does not move them."""
     import slicer_soft
+    at32 = {1: TAP_OFF_GUESS, 0: TAP_OFF_GUESS}
     if pair_thr:
         h = (pair_thr["ieP"] + pair_thr["ioP"] - pair_thr["ieM"] - pair_thr["ioM"]) / 4
         off = sum(pair_thr.values()) / 4 + TAP_OFF_GUESS
         g = (off + TAP_PAIR_RATIO * h, off - TAP_PAIR_RATIO * h)
+        if far_apart(pair_thr):
+            at32 = {1: (pair_thr["ieP"] + pair_thr["ioP"]) / 2 - TAP_FIRST * TAP_GUESS_STEP,
+                    0: (pair_thr["ieM"] + pair_thr["ioM"]) / 2 + TAP_FIRST * TAP_GUESS_STEP}
     else:
         g = (TAP_FIRST * TAP_GUESS_STEP, -TAP_FIRST * TAP_GUESS_STEP)
-    pts = [slicer_soft.point(1, guess=TAP_OFF_GUESS)] + trim_points()
-    pts += [slicer_soft.point(1, tap=TAP_FIRST, guess=g[0]), slicer_soft.point(0, guess=TAP_OFF_GUESS),
+    far = pair_thr is not None and far_apart(pair_thr)
+    pts = [slicer_soft.point(1, guess=at32[1])] + trim_points(at32 if far else None)
+    pts += [slicer_soft.point(1, tap=TAP_FIRST, guess=g[0]), slicer_soft.point(0, guess=at32[0]),
             slicer_soft.point(0, tap=TAP_FIRST, guess=g[1])]
+    if far:
+        for p in pts:
+            if p["sel"] == 0:
+                p["own"] = True
     pts += [dict(slicer_soft.point(sel, tap=k), later=True) for sel in (1, 0) for k in range(1, 16) if k != TAP_FIRST]
     return pts
+
+
+def far_apart(pair_thr):
+    """True where the pair's run puts P and M at tap code TAP_FIRST about a mean further than FAR_APART
+    from zero: the two slicers do not share an offset (a dead trim bit)."""
+    return abs(sum(pair_thr.values()) / 4) > FAR_APART
 
 
 def table_anchors():
@@ -603,7 +628,9 @@ def slicer_tables(c, cells, folder, params, vcm, rsrc, pair_thr=None):
     where = f"at {c['name']}, sp/sn at {vcm:.3f} V through {rsrc:.0f} ohm"
     t0 = cpu_now()
     pts = table_points(pair_thr)
-    thr, run = slicer_soft.run(c, pts, cells, f, "tables", vcm, rsrc, guide=table_guide, needs=table_needs())
+    far = pair_thr is not None and far_apart(pair_thr)      # the calibration point (P, trims 32, tap 0) where
+    cal = slicer_soft.point(1, guess=pts[0]["guess"]) if far else None   # the pair's run puts it
+    thr, run = slicer_soft.run(c, pts, cells, f, "tables", vcm, rsrc, guide=table_guide, needs=table_needs(), cal=cal)
     t1 = cpu_now()
     how = (f"benches/slicer_soft.py run {where}: each threshold from two decisions straddling it, split by "
            f"the regeneration law (tau {run['tau'] * 1e12:.1f} ps from a calibration point, residual "
@@ -624,7 +651,8 @@ def slicer_tables(c, cells, folder, params, vcm, rsrc, pair_thr=None):
         at = {side: trims[side][0] + sum(x for b, x in enumerate(trims[side][1]) if (tap_trim[side] >> b) & 1)
               for side in "PM"}
         h1, vp, vm, run = slicer_soft.tap_table(c, cells, f, vcm, rsrc, trimp=tap_trim["P"], trimm=tap_trim["M"],
-                                                center=(at["P"] + at["M"]) / 2)
+                                                center={1: at["P"], 0: at["M"]},
+                                                shape={1: [x - vp[0] for x in vp], 0: [x - vm[0] for x in vm]})
         src = (f"benches/slicer_soft.py tap_table {where} (tau {run['tau'] * 1e12:.1f} ps, {run['passes']} passes, "
                f"{run['cycles']} cycles): tap codes 0..15, trims P {tap_trim['P']}, M {tap_trim['M']}")
     say(f"[char {c['name']}]   tap thresholds at code {TAP_FIRST}: P {vp[TAP_FIRST]:.2f}, M {vm[TAP_FIRST]:.2f} mV")

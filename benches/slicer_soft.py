@@ -52,6 +52,9 @@ CAL_LEVELS = (-12.0, 12.0, -9.0, 9.0, -6.0, 6.0)  # mV about it: decisions resol
 CAL_WIDE = (-32.0, 32.0, -16.0, 16.0, -12.0, 12.0, -8.0, 8.0)   # the first read: the drawn pair's
                      # untrimmed threshold sits tens of mV off the schematic's (the design note above)
 PASSES = 8           # count of passes before a point is an error
+TRUST = 24.0         # mV: the farthest threshold beyond a point's two agreeing decisions that their times
+                     # are trusted to place (dead trim bit at ss: 14 mV placed within 1.4 mV; 102 mV placed
+                     # at 44: the time flattens far out)
 SLOPE_WIDE = 2.0     # mV of reading per mV at FRAC_WIDE before a pass has measured it (tt 2.2, ss_cold 2.9)
 TMAX = 20e-12        # largest time step (5 ps moved the zero by 0.014 mV at tt)
 NOISE_TD = 3e-12     # the noise source's delay: its steps never meet a clock edge's breakpoint (on the
@@ -195,12 +198,30 @@ def bracket(levels, dec, tau):
     return float(levels[0] + (levels[1] - levels[0]) * u1 / (u1 + u2))
 
 
-def next_guess(raw, vdd, sel, cyc, lv, dec, ys, last):
+def beyond(levels, dec, tau):
+    """Threshold (mV) beyond two levels whose decisions agree, by the regeneration law with tau: the
+    nearer level decides later, and the two times fix C and so the distance; None where the times
+    do not order so, or the distance exceeds TRUST (the law is fitted over the calibration's levels;
+    further out the decision time flattens)."""
+    (s1, t1), (s2, t2) = dec
+    if s1 != s2 or s1 == 0 or t1 is None or t2 is None or tau is None:
+        return None
+    u1, u2 = np.exp(-t1 / tau), np.exp(-t2 / tau)
+    if s1 < 0 and u1 > u2:               # both below the threshold: the upper level is the nearer
+        c = (levels[1] - levels[0]) / (u1 - u2)
+        return float(levels[1] + c * u2) if c * u2 <= TRUST else None
+    if s1 > 0 and u2 > u1:               # both above: the lower level is the nearer
+        c = (levels[1] - levels[0]) / (u2 - u1)
+        return float(levels[0] - c * u1) if c * u1 <= TRUST else None
+    return None
+
+
+def next_guess(raw, vdd, sel, cyc, lv, dec, ys, last, tau=None):
     """Where to read a point again whose decisions did not straddle its threshold: off a level left
     unresolved (within tenths of a mV of it) by STEP_OFF; else the zero of its readings where they
-    are linear; else, far, the early readings' secant over this point's passes (last: (centre, mean
-    early reading) of its previous pass, or None), or their zero at SLOPE_WIDE. Returns (guess,
-    (centre, mean early reading))."""
+    are linear; else, by the two decisions' times (beyond()); else, far, the early readings' secant
+    over this point's passes (last: (centre, mean early reading) of its previous pass, or None), or
+    their zero at SLOPE_WIDE. Returns (guess, (centre, mean early reading))."""
     xc = float(np.mean(lv))
     yw = float(np.mean(readings(raw, vdd, sel, cyc, FRAC_WIDE)))
     if any(d[1] is None for d in dec):
@@ -211,6 +232,9 @@ def next_guess(raw, vdd, sel, cyc, lv, dec, ys, last):
         slope, icpt = np.polyfit(np.array(lv)[k], ys[k], 1)
         if slope > 0:
             return float(-icpt / slope), (xc, yw)
+    g = beyond(lv, dec, tau) if len(lv) == 2 else None
+    if g is not None:
+        return g, (xc, yw)
     g = xc - yw / SLOPE_WIDE
     if last and last[0] != xc and (yw - last[1]) / (xc - last[0]) > 0:
         g = xc - yw * (xc - last[0]) / (yw - last[1])
@@ -222,7 +246,8 @@ def run(c, points, netlist=None, folder=None, name="soft", vcm=None, rsrc=None, 
     "cal_resid" (mV), "passes", "cycles", "soft_bias" (mV: largest |soft zero - threshold|)}.
     Each pass begins with the calibration point until its decisions fall on both sides: cal, or the
     P slicer at trims 32, tap 0, read at CAL_LEVELS about its guess, whose decisions give tau (it is
-    located like any point where they do not: a faulty P slicer may sit far from zero). Points with "later"
+    located like any point where they do not: a faulty P slicer may sit far from zero; its offset from
+    the guess then moves the first pass's other points, but those marked "own"). Points with "later"
     set wait until every other point is read (needs: until the points of those indexes are read);
     guide(thr, pts), if given, then sets their guesses (and codes) from those thresholds."""
     netlist, folder, vcm, rsrc = sc._setup(c, netlist, folder, vcm, rsrc)
@@ -277,10 +302,10 @@ def run(c, points, netlist=None, folder=None, name="soft", vcm=None, rsrc=None, 
             if tau is None and len({d[0] for d in dec}) == 2:
                 again.append((i, pts[i]["guess"]))      # straddled: read again once tau is known
                 continue
-            if npass == 1 and tau is not None and abs(shift) > LEVELS[1]:
+            if npass == 1 and tau is not None and abs(shift) > LEVELS[1] and not pts[i].get("own"):
                 again.append((i, pts[i]["guess"] + shift))   # the first pass: off by the pair's offset
-                continue
-            g, seen[i] = next_guess(raw, vdd, sel, cyc, lv, dec, ys, seen.get(i))
+                continue                                     # ("own": guessed apart from the calibration point)
+            g, seen[i] = next_guess(raw, vdd, sel, cyc, lv, dec, ys, seen.get(i), tau)
             again.append((i, g))
         (Path(folder) / f"{name}_{npass}.txt").write_text("\n".join(record) + "\n")
         if later and (not again if needs is None else all(thr[j] is not None for j in needs)):
@@ -340,12 +365,21 @@ def noise(c, pt, thr, tau, seed=7, n=NOISE_N, netlist=None, folder=None, vcm=Non
 TAP_GUESS = 13.0     # mV a tap code: the first guess at code 15 (ss 11.0, tt 13.9, ff 16.4 at trims 32)
 
 
-def tap_table(c, netlist=None, folder=None, vcm=None, rsrc=None, trimp=32, trimm=32, center=CAL_GUESS, name="tap"):
+def tap_table(c, netlist=None, folder=None, vcm=None, rsrc=None, trimp=32, trimm=32, center=CAL_GUESS, name="tap",
+              shape=None):
     """(h1[16], vp[16], vm[16], run figures) in mV: each slicer's threshold at tap codes 0..15 at the
-    trims given (center: the threshold expected at tap code 0 there), h1(k) = (V_P(k) - V_M(k))/2
-    (DR-6). Codes 0 and 15 of each slicer are read first; codes 1..14 then join, guessed on the
-    line between them."""
-    first = [point(sel, trimp, trimm, k, center + sign * k * TAP_GUESS)
+    trims given (center: the threshold expected at tap code 0 there, or {sel: it} for each slicer),
+    h1(k) = (V_P(k) - V_M(k))/2 (DR-6). Codes 0 and 15 of each slicer are read first; codes 1..14
+    then join, guessed on the line between them. shape ({sel: 16 thresholds less code 0's}, from a
+    tap table already read at other trims): every code is read in the first pass, guessed at the
+    centre plus its shape."""
+    centre = center if isinstance(center, dict) else {1: center, 0: center}
+    if shape is not None:
+        first = [point(sel, trimp, trimm, k, centre[sel] + shape[sel][k]) for sel in (1, 0) for k in range(16)]
+        thr, info = run(c, first, netlist, folder, name, vcm, rsrc, cal=first[0])
+        vp, vm = thr[:16], thr[16:]
+        return [(p - m) / 2 for p, m in zip(vp, vm)], vp, vm, info
+    first = [point(sel, trimp, trimm, k, centre[sel] + sign * k * TAP_GUESS)
              for sel, sign in ((1, 1), (0, -1)) for k in (0, 15)]
     later = [dict(point(sel, trimp, trimm, k), later=True) for sel in (1, 0) for k in range(1, 15)]
 

@@ -9,12 +9,12 @@ trains to) and every trim is at 32. One transient a corner holds, in order:
 
 1. thresholds: each of the four slicers (even P, odd P, even M, odd M) by a bisection over its
    half's decisions, while the other half is forced to the level that selects it (+-F); the even P
-   search starts at a guess and reaches +-96 mV, each later one starts where an earlier one landed
-   (odd P at even P, even M at minus even P, odd M at even M: the two pairs are one netlist and P
-   and M lie about the pair's small offset) and reaches +-5.6 mV, to the same 0.375 mV step; a
-   search that ends at the edge of that reach (slicers far apart: a dead trim bit, mismatch) runs the
-   transient again with every search from its own guess over +-96 mV (design note "Characterisation:
-   the pair's timing run lost a slicer far from its neighbour");
+   and even M searches start at their guesses and reach +-96 mV, the odd ones start where their
+   even twin landed (odd P at even P, odd M at even M: the two pairs are one netlist) and reach
+   +-5.6 mV, to the same 0.375 mV step; P and M each get their own search, since a slicer with a dead
+   trim bit sits tens of mV from the other (design note "Characterisation: the pair's timing run lost
+   a slicer far from its neighbour"); an odd search that ends at the edge of its reach (the pairs
+   apart by mismatch) runs the transient again with every search from its own guess over +-96 mV;
 2. the loop: bit patterns 1100 and 1001 at each overdrive from the selected slicer's measured
    threshold, so that every half's dmux changes every cycle, selected by the other half's real
    latch output moving just before it samples, with the unselected slicer agreeing (one pattern)
@@ -54,12 +54,12 @@ H1_GUESS = 10.5          # mV a tap step: the bisections start at +-TAP * H1_GUE
 F = 0.25                 # V: forced level of a half that selects the other half's slicer
 STEP0 = 48.0             # mV: the first search's first bisection step (reach +-96 mV about the guess)
 NSTEP = 8                # steps 48 .. 0.375 mV
-COPY_STEP0 = 3.0         # mV: first step of a search that starts where an earlier one landed (reach +-5.6 mV;
+COPY_STEP0 = 3.0         # mV: first step of a search that starts where its even twin landed (reach +-5.6 mV;
                          # the four thresholds lay within 2.3 mV of +-each other at commit 0f2dd44, tt, ss, ff)
 COPY_NSTEP = 4           # steps 3 .. 0.375 mV
 COPY_TAU = 10e-12        # the copy's time constant: 20 of them in its window
 # (search node, half, sign, source node or None): the source's landing times sign is the start
-SEARCHES = (("ieP", 0, +1, None), ("ioP", 1, +1, "ieP"), ("ieM", 0, -1, "ieP"), ("ioM", 1, -1, "ieM"))
+SEARCHES = (("ieP", 0, +1, None), ("ioP", 1, +1, "ieP"), ("ieM", 0, -1, None), ("ioM", 1, -1, "ieM"))
 # Each search from its own guess over the whole reach: the transient again with these when a search that
 # started from another slicer's landing ends at the edge of its reach (slicers far apart: a dead trim bit,
 # mismatch), at the cost of a second transient

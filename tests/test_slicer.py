@@ -171,13 +171,13 @@ def test_one_soft_run_gives_both_trims_and_both_tap_tables(tmp_path, monkeypatch
 import slicer_timing as st  # noqa: E402
 
 
-def test_timing_deck_copies_each_later_search_from_an_earlier_one():
+def test_timing_deck_copies_each_odd_search_from_its_even_twin():
     deck, info = st.build(common.corner("tt"), "", 0.85, 430.0)
     b = {ln.split()[0]: ln for ln in deck.splitlines() if ln.startswith("B")}
-    assert "+1*v(ieP)" in b["BioP"] and "-1*v(ieP)" in b["BieM"] and "+1*v(ieM)" in b["BioM"]
-    assert "v(sieP)" in b["BieP"] and "v(pitau)" in b["Bitau"]
+    assert "+1*v(ieP)" in b["BioP"] and "+1*v(ieM)" in b["BioM"]
+    assert "v(sieP)" in b["BieP"] and "v(sieM)" in b["BieM"] and "v(pitau)" in b["Bitau"]
     steps = {n: sum(1 for s in info["plan"].slots if s["tag"] == n) for n in ("ieP", "ioP", "ieM", "ioM")}
-    assert steps == {"ieP": st.NSTEP, "ioP": st.COPY_NSTEP, "ieM": st.COPY_NSTEP, "ioM": st.COPY_NSTEP}
+    assert steps == {"ieP": st.NSTEP, "ioP": st.COPY_NSTEP, "ieM": st.NSTEP, "ioM": st.COPY_NSTEP}
     assert sum(1 for s in info["plan"].slots if s["tag"] == "ap") == 1 + len(st.AP_STEPS)
     assert len(info["loop_slots"]) == len(st.OVERDRIVES) * len(st.PATTERNS) * st.REPEAT * 4
 
@@ -196,3 +196,62 @@ def test_retime_window_reads_setup_and_hold_where_the_captures_first_fail():
     assert ok_c <= ok and hl_c >= hl                    # the coarse sweep brackets the 4 ps edges
     with pytest.raises(common.BenchError, match="does not span"):
         st.retime_window([cap(o) for o in st.RT_SWEEP if o > -100e-12], True)
+
+
+def dead_msb_truth(p, sel):
+    """table_truth() with the P slicer's trim MSB dead (code 32 acts as code 0) and M 6 mV up."""
+    if sel:
+        return -2.0 + 2.1 * ((p["trimp"] & 31) - 32) + 13.5 * p["tap"]
+    return 4.0 + 2.1 * (p["trimm"] - 32) - 13.5 * p["tap"]
+
+
+def test_slicers_far_apart_are_each_guessed_from_their_own_pair_threshold(tmp_path, monkeypatch):
+    # the pair's run at tap 7 as the pair with P's MSB dead gives it (its h1 1/1.12 of the tables')
+    h = 13.5 * characterise.TAP_FIRST / characterise.TAP_PAIR_RATIO
+    pair = {"ieP": -2.0 - 2.1 * 32 + h, "ioP": -2.0 - 2.1 * 32 + h, "ieM": 4.0 - h, "ioM": 4.0 - h}
+    assert characterise.far_apart(pair)
+    assert not characterise.far_apart({"ieP": 84.3, "ioP": 84.3, "ieM": -84.3, "ioM": -84.3})
+    pts = characterise.table_points(pair)
+    assert all(p.get("own") for p in pts if p["sel"] == 0 and not p.get("later"))
+    assert not any(p.get("own") for p in pts if p["sel"] == 1)
+    seen = {}
+
+    def fake_deck(c, netlist, points, vcm, rsrc, noise=None, levels=ss.LEVELS, settle=ss.SETTLE):
+        per = levels if isinstance(levels, list) else [levels] * len(points)
+        plan, n = [], sc.WARMUP
+        for p, offs in zip(points, per):
+            n += settle
+            plan.append((n, [p["guess"] + o for o in offs]))
+            for o in offs:
+                seen[n] = (p, p["guess"] + o)
+                n += 1
+        return "", plan
+
+    def fake_readings(raw, vdd, sel, cycles, frac):      # linear near the threshold, saturated beyond
+        return np.array([float(np.clip(3.0 * (seen[k][1] - dead_msb_truth(seen[k][0], sel)), -300, 300))
+                         for k in cycles])
+
+    monkeypatch.setattr(ss, "deck", fake_deck)
+    monkeypatch.setattr(ss, "decisions", lambda raw, vdd, sel, cycles: [law(seen[k][1], dead_msb_truth(seen[k][0], sel))
+                                                                        for k in cycles])
+    monkeypatch.setattr(ss, "readings", fake_readings)
+    monkeypatch.setattr(ss.common, "run_ngspice", lambda *a, **k: "")
+    monkeypatch.setattr(ss.rawfile, "read_raw", lambda *a, **k: None)
+    cal = ss.point(1, guess=pts[0]["guess"])
+    thr, info = ss.run(common.corner("tt"), pts, "", tmp_path, "tables", 0.85, 430.0,
+                       guide=characterise.table_guide, needs=characterise.table_needs(), cal=cal)
+    trims, vp, vm = characterise.tables_from(pts, thr)
+    assert trims["P"][1] == pytest.approx([2.1 * 2 ** b for b in range(5)] + [0.0], abs=1e-6)
+    assert trims["M"][0] == pytest.approx(4.0 - 2.1 * 32, abs=1e-6)
+    assert vm == pytest.approx([4.0 - 13.5 * k for k in range(16)], abs=1e-6)
+    print("passes", info["passes"])
+
+
+def test_two_agreeing_decisions_place_a_near_threshold_by_their_times():
+    tau = 63.5e-12
+    for thr, levels in ((-64.2, (-91.7, -79.7)), (-64.2, (-46.2, -34.2))):
+        dec = [law(x, thr, tau=tau) for x in levels]
+        assert ss.beyond(levels, dec, tau) == pytest.approx(thr, abs=1e-6)
+    far = [law(x, -64.2, tau=tau) for x in (-150.0, -138.0)]
+    assert ss.beyond((-150.0, -138.0), far, tau) is None          # past TRUST: not trusted
+    assert ss.beyond((-6.0, 6.0), [law(x, 0.5, tau=tau) for x in (-6.0, 6.0)], tau) is None   # straddled
