@@ -5,7 +5,11 @@ closing its loops around the lane model, then the Icarus reset test. Both are bu
 The model takes a case's settings as plusargs at time 0, so the logic bench runs once per case:
 `logic_tb +list` gives each case's name and plusargs, and each case runs as its own process.
 Prints every `case ...` line, then the figures `cases = N`, `failures = N` and `misses = N` (added
-up over the runs), then `reset_unknown_outputs = N` from the reset test. A case listed in
+up over the runs), then `reset_unknown_outputs = N` from the reset test. Beside them, judged by no
+row: the longest cal P, cal M, train and verify seen in any case (word clocks a phase took when it
+ended in the next state or in a failure of its own; each run prints its own, `phase_wc ...`), the
+sequencer's time-outs out of reset (`timeout_wc ...`, which every run must give alike) and their
+sum, and the least margin of a time-out over the longest phase it bounds, in %. A case listed in
 tests/cases/logic/misses.txt that fails is a listed miss: its line says `miss` instead of `FAIL`
 and it counts in misses, not in failures; a listed case that passes is printed as it is, with a
 note on stderr. Exits non-zero when a binary is missing, crashes, or stops without its lines and
@@ -31,6 +35,8 @@ PARAMS = ROOT / "tests/cases/logic/nominal.params"
 MISSES = ROOT / "tests/cases/logic/misses.txt"
 CASE = re.compile(r"^case (\S+): (pass|FAIL) \(.*\)$")
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
+PHASES = ("calp", "calm", "train", "verify")
+PHASE_LINE = re.compile(r"^(phase_wc|timeout_wc) calp (\d+) calm (\d+) train (\d+) verify (\d+)$")
 TIMEOUT_S = 1800  # a safety net only: the benches end by their own counts
 
 
@@ -75,8 +81,22 @@ def case_list(params):
     return [(c[0], c[1:]) for c in cases]
 
 
+def phase_lines(text, name):
+    """{'phase_wc': [...], 'timeout_wc': [...]}: the run's two lines, each exactly once."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith(("phase_wc", "timeout_wc")):
+            m = PHASE_LINE.match(line.strip())
+            if not m or m.group(1) in found:
+                raise common.BenchError(f"logic case {name}: phase line not understood or twice: {line.strip()}")
+            found[m.group(1)] = [int(m.group(i)) for i in range(2, 6)]
+    if len(found) != 2:
+        raise common.BenchError(f"logic case {name}: no phase_wc or timeout_wc line")
+    return found
+
+
 def one_case(params, name, args):
-    """The case line of one run, checked against the run's own figures."""
+    """The case line of one run, checked against the run's own figures, and its phase lines."""
     out = run([str(LOGIC_TB), f"+params={params}", f"+case={name}"] + args, f"logic case {name}",
               LOGIC_TB)
     lines = [CASE.match(line) for line in out.splitlines() if line.startswith("case ")]
@@ -85,7 +105,7 @@ def one_case(params, name, args):
     fig = figures(out, ["cases", "failures"], f"logic case {name}")
     if fig["cases"] != 1 or fig["failures"] != (lines[0].group(2) == "FAIL"):
         raise common.BenchError(f"logic case {name}: its figures disagree with its case line")
-    return lines[0].group(0), lines[0].group(2) == "FAIL"
+    return lines[0].group(0), lines[0].group(2) == "FAIL", phase_lines(out, name)
 
 
 def listed_misses(path=MISSES):
@@ -111,8 +131,15 @@ def logic_bench(params):
     if unknown:
         raise common.BenchError(f"logic bench: the list of misses names no case of the bench: {', '.join(unknown)}")
     lines, failures, misses = [], 0, 0
+    longest, timeouts = [0] * len(PHASES), None
     for name, args in cases:
-        line, failed = one_case(params, name, args)
+        line, failed, ph = one_case(params, name, args)
+        longest = [max(a, b) for a, b in zip(longest, ph["phase_wc"])]
+        if timeouts is None:
+            timeouts = ph["timeout_wc"]
+        elif ph["timeout_wc"] != timeouts:
+            raise common.BenchError(f"logic case {name}: time-outs out of reset {ph['timeout_wc']}, "
+                                    f"another case's {timeouts}")
         if failed and name in listed:
             line = line.replace(f"case {name}: FAIL (", f"case {name}: miss (", 1)
             misses += 1
@@ -121,7 +148,24 @@ def logic_bench(params):
         elif name in listed:
             print(f"logic bench: the listed miss {name} passed: take it off {MISSES.name}", file=sys.stderr)
         lines.append(line)
-    return lines, {"cases": len(lines), "failures": failures, "misses": misses}
+    if 0 in timeouts:
+        raise common.BenchError(f"logic bench: a time-out read 0 out of reset ({timeouts})")
+    fig = {"cases": len(lines), "failures": failures, "misses": misses}
+    for p, n in zip(PHASES, longest):
+        fig[f"phase_{p}_wc"] = n
+    for p, n in zip(PHASES, timeouts):
+        fig[f"timeout_{p}_wc"] = n
+    fig["timeout_sum_wc"] = sum(timeouts)
+    # A time-out fires when the phase's count reaches it: a phase of n word clocks needs n <= time-out.
+    # On logic that works every phase ends in some case; where cases fail, a phase may never end
+    # (a broken search), and the failures already judge the run: the margin is then not given.
+    if 0 not in longest:
+        fig["timeout_margin_pct"] = min((t - n) * 100 // n for t, n in zip(timeouts, longest))
+    elif failures == 0:
+        raise common.BenchError(f"logic bench: a phase never ended in any case (longest {longest})")
+    else:
+        print(f"logic bench: no time-out margin, a phase never ended (longest {longest})", file=sys.stderr)
+    return lines, fig
 
 
 def reset_test():
@@ -145,6 +189,9 @@ def main():
     print(f"cases = {fig['cases']}")
     print(f"failures = {fig['failures']}")
     print(f"misses = {fig['misses']}")
+    for key in fig:
+        if key.startswith(("phase_", "timeout_")):
+            print(f"{key} = {fig[key]}")
     print(f"reset_unknown_outputs = {rfig['reset_unknown_outputs']}")
 
 

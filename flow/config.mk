@@ -45,8 +45,20 @@ export DETAILED_ROUTE_ARGS  = -droute_end_iter 64 -verbose 1 -drc_report_iter_st
 # as set before the tree).
 export CTS_CLUSTER_SIZE       = 8
 export CTS_BUF_DISTANCE       = 100
+# Leaf clusters within 100 um: at the tree builder's default of 50 um the word clock's 375
+# registers made 70 clusters (96 buffers), at 100 um 49 (62 buffers).
+export CTS_CLUSTER_DIAMETER   = 100
+# The flow's own arguments to the tree builder with those three, and no dummy loads (53 cells that
+# only balance the tree's branches; the design note "Flow: where rx_core's cells go").
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+  -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+  -sink_clustering_max_diameter $(CTS_CLUSTER_DIAMETER) -dont_use_dummy_load
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(RX_ROOT)/flow/post_cts.tcl
+
+# No buffers of the flow's own on the ports (82 cells): each input's driver and each output's load
+# is in the constraints, and the repair buffers a port where its slew or load needs it.
+export DONT_BUFFER_PORTS = 1
 
 # Filler cells without the decap cells (`signoff help closing`, ihp-sg13g2).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -24,7 +24,7 @@ module rx_core (
   output logic        fail
 );
   logic        rst_w_n;                 // reset of the word-clock domain
-  logic [15:0] word_c;                  // the word in the ck250 domain
+  logic [15:0] word_c;                  // the last two halves taken on ck250, {later, earlier}
   logic [4:0]  errors;
   logic        lock;
   logic        start, manual, zero_man, autostart;

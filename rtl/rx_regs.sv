@@ -18,8 +18,11 @@
 //                     bound)  [12:8] the margin the chosen window was taken at
 //   0x11 TRAIN_W  rw  [3:0] training narrows the window until it is at most this many codes wide
 //                     and off both ends of the range (reset 3)
-// Time-outs at reset: about twice what cal P or M takes on a good lane (~200 word clocks), the
-// longest training (sweep, narrowing and margin search) with room, and verify ~3 times its 70.
+// Time-outs at reset, 2,000 word clocks together (the architecture's design target for a failing
+// lane): cal P and cal M 240 each (a state searches two slicers, 6 trials of 14 words each, 7 with
+// the extra trial at code 0: 174..202), train 1,400 (the longest training counted from its state
+// machine, every narrowing step, code dropped and margin trial, about 1,260), verify 100 (72).
+// The design note "Logic: the sequencer's time-outs over the design target" has the phases seen.
 module rx_regs (
   input  logic        clk,         // word clock
   input  logic        rst_n,
@@ -69,7 +72,7 @@ module rx_regs (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       start <= 1'b0; clear <= 1'b0; manual <= 1'b0; zero_man <= 1'b0; autostart <= 1'b1;
-      to_calp <= 16'd400; to_calm <= 16'd400; to_train <= 16'd1400; to_verify <= 16'd200;
+      to_calp <= 16'd240; to_calm <= 16'd240; to_train <= 16'd1400; to_verify <= 16'd100;
       train_w <= 4'd3;
       trim_ep <= 6'd32; trim_em <= 6'd32; trim_op <= 6'd32; trim_om <= 6'd32; tap <= '0;
       errcnt <= '0;

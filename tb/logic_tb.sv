@@ -297,6 +297,37 @@ module logic_tb;
     $display("case %s: %s (expected %s; seen %s)", name, ok ? "pass" : "FAIL", expected, s);
   endtask
 
+  // ---- how long each timed phase took: word clocks in cal P, cal M, train and verify, for every
+  // phase of this run that ended in the next state or in a failure of its own (a time-out, a reset
+  // or a START in the middle is not a phase's length); the longest of each, and the time-outs the
+  // registers hold out of reset, are printed at the end (`phase_wc ...`, `timeout_wc ...`), and
+  // benches/logic.py takes the longest over the cases ----
+  localparam int S_VERIFY = 4, S_FAIL = 6;
+  int phase_max[8] = '{default: 0};
+  int to_reset[8] = '{default: 0};
+  bit to_read = 0;
+  int ph_state = 0, ph_len = 0;
+  always @(posedge word_clk) begin
+    automatic int s = int'(u_core.state);  // the state of the word clock that ends at this edge
+    if (!rst_n) begin
+      ph_state = 0; ph_len = 0;
+    end else begin
+      if (!to_read && u_core.rst_w_n) begin  // out of reset, before any write can land
+        to_reset[S_CALP] = int'(u_core.to_calp);   to_reset[S_CALM] = int'(u_core.to_calm);
+        to_reset[S_TRAIN] = int'(u_core.to_train); to_reset[S_VERIFY] = int'(u_core.to_verify);
+        to_read = 1;
+      end
+      if (s == ph_state) ph_len++;
+      else begin
+        if (ph_state >= S_CALP && ph_state <= S_VERIFY &&
+            (s == ph_state + 1 || (s == S_FAIL && int'(u_core.cause) != C_TIMEOUT)) &&
+            ph_len > phase_max[ph_state])
+          phase_max[ph_state] = ph_len;
+        ph_state = s; ph_len = 1;
+      end
+    end
+  end
+
   // Residual threshold of slicer s at its trained code, against zero at the CTLE output.
   function automatic real residual(input outcome_t o, input int s);
     return thr_at(s % 2, o.trim[s]) + off[s] - ctle_off;
@@ -507,7 +538,7 @@ module logic_tb;
     read_outcome(o);
     ok = o.failed && o.cause == C_TIMEOUT && o.fstate == S_CALM;
     first = seen(o);
-    wr(A_TO_CALM, 16'd400);
+    wr(A_TO_CALM, 16'd240);       // its value out of reset
     wr(A_CTRL, 16'h0011);
     o = '{default: 0};
     repeat (2) @(posedge word_clk);
@@ -668,6 +699,10 @@ module logic_tb;
         "margin_drive": case_margin_drive(name);
         default:    $fatal(1, "logic_tb: case '%s' has no kind", name);
       endcase
+      $display("phase_wc calp %0d calm %0d train %0d verify %0d", phase_max[S_CALP],
+               phase_max[S_CALM], phase_max[S_TRAIN], phase_max[S_VERIFY]);
+      $display("timeout_wc calp %0d calm %0d train %0d verify %0d", to_reset[S_CALP],
+               to_reset[S_CALM], to_reset[S_TRAIN], to_reset[S_VERIFY]);
       $display("cases = %0d", cases);
       $display("failures = %0d", failures);
     end

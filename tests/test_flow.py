@@ -141,3 +141,26 @@ def test_the_router_keeps_the_flows_own_arguments():
     args = lines[0].split("=", 1)[1].split()
     assert args == ["-droute_end_iter", m.group(1), "-verbose", "1", "-drc_report_iter_step", "5",
                     "-min_access_points", "1"]
+
+
+def test_the_tree_builder_keeps_the_flows_own_arguments():
+    """flow/config.mk's CTS_ARGS replaces the flow's arguments to the tree builder whole: it must
+    keep every switch the flow's own call gives ($FLOW_HOME's scripts/cts.tcl, its cts_args list)
+    and pass the three settings of config.mk by their own flags, adding only -dont_use_dummy_load."""
+    home = os.environ.get("FLOW_HOME")
+    assert home, "FLOW_HOME is not set (the ORFS flow directory)"
+    cts = (Path(home) / "scripts/cts.tcl").read_text()
+    m = re.search(r"set cts_args \[list \\\n(.*?)\]\n", cts, re.S)
+    assert m, "scripts/cts.tcl has no cts_args list"
+    own = m.group(1).replace("\\", "").split()
+    assert own and all(a.startswith("-") for a in own)
+    text = (ROOT / "flow/config.mk").read_text().replace("\\\n", " ")
+    values = dict(re.findall(r"^export (CTS_\w+)\s*=\s*(\S+)\s*$", text, re.M))
+    lines = [line for line in text.splitlines() if line.startswith("export CTS_ARGS")]
+    assert len(lines) == 1
+    args = re.sub(r"\$\((\w+)\)", lambda v: values[v.group(1)], lines[0].split("=", 1)[1]).split()
+    expected = own + ["-distance_between_buffers", values["CTS_BUF_DISTANCE"],
+                      "-sink_clustering_size", values["CTS_CLUSTER_SIZE"],
+                      "-sink_clustering_max_diameter", values["CTS_CLUSTER_DIAMETER"],
+                      "-dont_use_dummy_load"]
+    assert args == expected
