@@ -79,19 +79,20 @@ pair's wiring did to the DFE loop"; the redraw: design note "Layout: the slicer 
 | item | value |
 |---|---|
 | flow | the kit's stock OpenROAD flow (ORFS, ihp-sg13g2) on rx_core by flow/run.sh (`make flow`, and the bench `flow`): slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5 % derate; settings in flow/config.mk, constraints in flow/rx_core.sdc |
-| cells, area | 3,963 cells (fillers aside), 58,765 um^2 of cells; after the flow's synthesis 3,778 cells (403 flip-flops), 52,885 um^2 |
-| block | 398.6 x 398.6 um (158,900 um^2): the core at 40 % cell area inside the supply ring (TopMetal1, TopMetal2) |
-| clock trees | ck250: 5 buffers to 28 sinks; word clock: 96 buffers to 375 registers, 4..5 levels, 1.44..1.73 ns after ck250's pin at slow, 0.62..0.75 ns at fast (the run of 18:54 UTC below, before the routing settings of the design note "Flow: the detailed router's run time"; not read again) |
-| routing | 0 violations at the detailed router's end (756, 70, 47, 0 after its passes); Metal2 held back 80 % in global routing, one access point a pin |
-| slack, each corner alone, after extraction | setup +0.038 ns at slow, +0.133 ns at fast; hold +0.282 ns at slow, +0.119 ns at fast |
-| slowest path | dodd to the word register's load mux and its flop on ck250's falling edge: do 1.828 ns after ck250 rises (the deserialisers' worst, run record "DR-1 after the retime change"), port and its buffer 0.13 ns, mux 0.17 ns, setup 0.19 ns, against the falling edge at 2.0 ns plus 0.35 ns of ck250's tree: +0.034 ns at slow in the run of 18:54 UTC; the same path (dodd[1] to word_c[11]) +0.038 ns in the CI run |
-| run time | 8.4 minutes, 11.6 CPU-minutes (two threads; 1 on a machine of 2 cores), 2.3 minutes of them in detailed routing (18.9 minutes and 32.8 CPU-minutes, 13.6 in detailed routing, before the design note "Flow: the detailed router's run time") |
+| cells, area | 3,719 cells (fillers aside), 54,261 um^2 of cells; after the flow's synthesis 3,711 cells (394 flip-flops), 51,257 um^2; against the architecture's 3,000 (pending list, flow_cells; where they go: design note "Flow: where rx_core's cells go") |
+| block | 393.0 x 393.0 um (154,400 um^2): the core at 40 % cell area inside the supply ring (TopMetal1, TopMetal2) |
+| clock trees | ck250: 5 buffers to 19 sinks (the divider and 18 clock inverters, one for each flop on the falling edge); word clock: 62 buffers to 375 registers in 49 leaf clusters within 100 um, 4 levels, no dummy loads |
+| routing | 0 violations at the detailed router's end (716, 81, 70, 0 after its passes); Metal2 held back 80 % in global routing, one access point a pin |
+| slack, each corner alone, after extraction | setup +0.260 ns at slow, +0.235 ns at fast; hold +0.238 ns at slow, +0.118 ns at fast |
+| slowest path | dodd straight into its flop on ck250's falling edge (the 2:1 stage's w8; design note "Flow: the word's load mux on the slowest input path"): do 1.828 ns after ck250 rises (the deserialisers' worst, run record "DR-1 after the retime change", applied at both corners), against the falling edge at 2.0 ns plus ck250's tree: +0.235 ns at fast (port 0.010 ns, setup 0.076 ns, tree 0.150 ns), +0.289 ns at slow (0.024, 0.199, 0.340 ns); the register read, reg_addr to reg_rdata, +0.260 ns at slow; +0.038 ns before, through the word register's load mux |
+| run time | 6.8 minutes and 6.8 CPU-minutes on one thread, 2.3 minutes of them in detailed routing (the run below, beside a model bench); 8.4 minutes and 11.6 CPU-minutes on two threads in the CI run of commit fc5c23f (18.9 minutes and 32.8 CPU-minutes, 13.6 in detailed routing, before the design note "Flow: the detailed router's run time") |
 
-Figures: the flow bench in the clean-clone CI run of commit fc5c23f (2026-12-21, 00:51..01:00
-UTC) unless a row names the run of `signoff sim signoff/lane.toml flow`, 2026-12-20 18:54..19:13
-UTC, on the RTL of commit 0fddf00 with the flow's first settings (the clock latencies from
-flow/sta_corner.tcl's sessions on that run's routed design). docs/img/flow_routed.png is drawn by
-flow/png.py (`make flow-png`) from the CI run's GDS: Metal2..Metal5 and the supply grid, Metal1 and
+Figures: `signoff sim signoff/lane.toml flow` (NUM_CORES=1), 2026-12-21 04:32..04:39 UTC, on the
+RTL and flow settings of the design notes "Flow: the word's load mux on the slowest input path"
+and "Flow: where rx_core's cells go" (the paths from flow/sta_corner.tcl's logs of that run),
+unless a row names another run. docs/img/flow_routed.png is drawn by
+flow/png.py (`make flow-png`) from the GDS of the clean-clone CI run of commit fc5c23f, before
+these settings (not drawn again): Metal2..Metal5 and the supply grid, Metal1 and
 the cells' inner layers hidden. Why the slack is timed one corner at a time, and how the word clock
 got its tree: the design note "Flow: the word clock got no tree, and its corners mixed".
 
@@ -158,6 +159,7 @@ margin (the largest k at which the chosen code still passes) read in a register 
 | figure (clean-clone CI run of commit fc5c23f) | tt | ss | ff |
 |---|---|---|---|
 | word clocks to run (row <= 20,000; design 2,000) | 1,395 | 1,367 | 1,395 |
+| of them cal P / cal M / train / verify, against the time-outs 240 / 240 / 1,400 / 100 (1,980 together; development runs of the model bench, 2026-12-21 03:57..04:13 UTC, each run's model.params through lane_tb with +trace; design note "Logic: the sequencer's time-outs over the design target") | 174 / 174 / 971 / 72 | 174 / 174 / 943 / 72 | 174 / 174 / 971 / 72 |
 | trims ep / em / op / om | 33 / 33 / 33 / 33 | 32 / 33 / 33 / 33 | 33 / 33 / 33 / 33 |
 | window at margin 0 .. trained code | 1..9, 5 | 1..11, 6 | 2..7, 4 |
 | h1: model / trained code's table / fitted on the transistor lane | 74.3 / 67.7 / 71.1 mV | 69.0 / 64.3 / 66.6 mV | 79.2 / 65.1 / 74.5 mV |

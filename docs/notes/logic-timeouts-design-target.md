@@ -40,7 +40,13 @@ still take any 16-bit value.
   a failure of its own and prints the longest and the time-outs out of reset (`phase_*_wc`,
   `timeout_*_wc`, `timeout_sum_wc`, `timeout_margin_pct`, judged by no row). `python3
   benches/logic.py`, 04:09 UTC: 49 cases, 0 failures, 1 listed miss (the same as before);
-  phases 179 / 188 / 957 / 72, time-outs 240 / 240 / 1,400 / 100, sum 1,980, least margin 27 %.
+  phases 179 / 188 / 957 / 72, time-outs 240 / 240 / 1,400 / 100, sum 1,980, least margin 27 %;
+  `signoff sim signoff/lane.toml logic`, 04:49 UTC, the same figures, rows logic_bench,
+  logic_cases and logic_reset met. The logic fault (tests/cases/faults/logic_search_inverted.patch)
+  still applies (`git apply --check`) and, applied to a copy under build/work/h6/fault and rebuilt
+  there, fails the bench: 49 cases, 29 failures (04:30..04:33 UTC).
+- The model with the final RTL: `signoff sim signoff/lane.toml model --corner tt -j 1 --out
+  build/work/h6/model_tt_final`, 04:32..04:39 UTC: training_done 1, 1,395 word clocks.
 - The training over a grid of lanes: tb/train_span_tb.sv (rx_tap_train alone, a code passing at
   margin k when |code - h1| + k LSB <= eye/2, in tap codes, with up to 0.3 codes more lost on the
   -k side; reach 4..31, LSB 0.15..0.22 codes, h1 0..15 codes, half-eye 0.5..20 codes; 73,440
