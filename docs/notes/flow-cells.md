@@ -34,11 +34,16 @@ the machine shared with other workers' runs):
 | a ripple carry chain for $lcu in place of the Kogge-Stone map | the flow's synthesis alone, 04:28 | 3,960 after synthesis (493 buffers), against 3,711 (447) | - | - | - | no |
 | ABC's clock period 2,000 or 8,000 ps (ABC_CLOCK_PERIOD_IN_PS) | the flow's synthesis alone, 04:29 | 3,711 either way | - | - | - | no effect |
 | no port buffers (DONT_BUFFER_PORTS), no dummy loads, word-clock clusters within 100 um | flow run, 04:19..04:26, 2 threads | 3,719 | +0.235 | +0.118 | 0 | yes |
+| with those, a netlist of Yosys's own default mapping handed to the flow (SYNTH_NETLIST_FILES; read_slang, synth -flatten, dfflibmap and abc with the typical Liberty and the platform's dont-use cells, then the flow's own setundef, splitnets, hilomap and insbuf steps) | the flow from build/work/h6/ownsyn/rx_core.v, 04:53..04:55, 2 threads | 2,896 in, 3,219 after the tree and its repair | -0.442 after the repair (reg_addr to reg_rdata) | 16 endpoints not repaired | global routing ended congested (GRT-0116) | no |
 
 - The area script cut synthesis's buffers (235 against 447) but mapped with 456 inverters against
   151, so after the buffers are removed its logic is larger (3,346 against 3,258 with synthesis's
   names) and slower: the register read, reg_addr[1] to reg_rdata[0], missed by 0.178 ns at slow.
 - The ripple chains came out larger: ABC's speed script rebuilds a long chain for delay.
+- Yosys's own mapping (the one `make logic-synth` counts) is smaller but slower on the register
+  read, which the repair could not bring back (setup -0.442 ns after the tree; the hold repair
+  left 16 endpoints); its smaller area gave a smaller core at the same 40 % (108,761 um^2 against
+  127,062 um^2 in the kept run), where the global router ended congested. Not carried further.
 - The kept settings (flow/config.mk): no port buffers (-82; the constraints give each input its
   driver and each output its load, and the repair still buffers a port's net where its fanout,
   slew or load needs it: 58 port nets carry one of its buffers in that run), no dummy loads (-53),
@@ -54,5 +59,6 @@ run named there.
 **What is left.** 3,719 cells against 3,000: synthesis's logic and flops (about 3,280 against
 Yosys's 2,845), the fanout repair (325; the reset alone 59), the clock trees (67 buffers and 18
 clock inverters) and the timing repair (44). Below 3,000 would take a synthesis the flow does not
-make by its own scripts (a netlist of our own handed to it) or fewer registers and compares in
-the RTL; neither was made.
+make by its own scripts and a register read that meets its 2 ns with an area-minded mapping (a
+netlist of our own handed to the flow missed it by 0.44 ns, above), or fewer registers and
+compares in the RTL; neither was made.
