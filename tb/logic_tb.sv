@@ -317,7 +317,8 @@ module logic_tb;
         to_reset[S_TRAIN] = int'(u_core.to_train); to_reset[S_VERIFY] = int'(u_core.to_verify);
         to_read = 1;
       end
-      if (s == ph_state) ph_len++;
+      if (s == ph_state)   // a START within the state counts it again from 0, as its time-out does
+        ph_len = (int'(u_core.u_seq.tcount) == 0) ? 1 : ph_len + 1;
       else begin
         if (ph_state >= S_CALP && ph_state <= S_VERIFY &&
             (s == ph_state + 1 || (s == S_FAIL && int'(u_core.cause) != C_TIMEOUT)) &&

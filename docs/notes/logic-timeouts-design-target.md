@@ -12,7 +12,7 @@ clocks fires its time-out only when n exceeds it):
 
 | phase | counted from the state machine | model, tt / ss / ff | logic bench, longest over its 49 cases |
 |---|---|---|---|
-| cal P | 2 x 87 = 174 (6 trials of 14 words a slicer), 202 with the extra trial at code 0 for both | 174 / 174 / 174 | 179 |
+| cal P | 2 x 87 = 174 (6 trials of 14 words a slicer), 202 with the extra trial at code 0 for both | 174 / 174 / 174 | 174 |
 | cal M | the same | 174 / 174 / 174 | 188 |
 | train | about 1,260 at most (every narrowing step, code dropped and margin trial; the logic's datasheet); 1,111 the longest over a grid of lanes (below) | 971 / 943 / 971 | 957 |
 | verify | 6 + 64 words and 2 of hand-over: 72 | 72 / 72 / 72 | 72 |
@@ -22,7 +22,7 @@ four phases).
 
 **Fix.** The time-outs share 2,000 by the phases: TO_CALP 240, TO_CALM 240, TO_TRAIN 1,400,
 TO_VERIFY 100, 1,980 together. Over the longest phase seen anywhere (model at three corners and
-the logic bench) that is 34 % (cal P, 179), 27 % (cal M, 188), 44 % (train, 971 at tt and ff) and
+the logic bench) that is 37 % (cal P, 174), 27 % (cal M, 188), 44 % (train, 971 at tt and ff) and
 38 % (verify, 72); over the counted worst cases 19 % (cal, 202), 11 % (train, about 1,260) and
 38 % (verify). No search was shortened: the architecture's trial (>= 128 bits after a settle of
 6 words) and the sweep of 16 codes were left as they are, since the phases fit. The registers
@@ -40,8 +40,11 @@ still take any 16-bit value.
   a failure of its own and prints the longest and the time-outs out of reset (`phase_*_wc`,
   `timeout_*_wc`, `timeout_sum_wc`, `timeout_margin_pct`, judged by no row). `python3
   benches/logic.py`, 04:09 UTC: 49 cases, 0 failures, 1 listed miss (the same as before);
-  phases 179 / 188 / 957 / 72, time-outs 240 / 240 / 1,400 / 100, sum 1,980, least margin 27 %;
-  `signoff sim signoff/lane.toml logic`, 04:49 UTC, the same figures, rows logic_bench,
+  phases 174 / 188 / 957 / 72, time-outs 240 / 240 / 1,400 / 100, sum 1,980, least margin 27 %
+  (a first count gave cal P 179: it ran on through the START that case restart_after_fail writes
+  within cal P, which restarts the state and its count; the bench now counts as the time-out
+  does, from that START; 04:57 UTC);
+  `signoff sim signoff/lane.toml logic`, 04:49 UTC and again at 04:58 UTC, rows logic_bench,
   logic_cases and logic_reset met. The logic fault (tests/cases/faults/logic_search_inverted.patch)
   still applies (`git apply --check`) and, applied to a copy under build/work/h6/fault and rebuilt
   there, fails the bench: 49 cases, 29 failures (04:30..04:33 UTC).
