@@ -11,7 +11,7 @@ by origin:
 | origin | cells |
 |---|---|
 | synthesis's gates and flip-flops (403), after the flow removed synthesis's 452 buffers; with the 18 clock inverters the flow clones for the flops on ck250's fall | 3,353 |
-| the repair of fanout, slew and load after placement (`place*`); 59 of them the word-clock domain's reset, 375 flops against the Liberty's fanout limit of 8 | 335 |
+| the repair of fanout, slew and load after placement (`place*`); 59 of them (counted in the next run below, build/work/h6/bufsrc.tcl) the word-clock domain's reset, 375 flops against the Liberty's fanout limit of 8 | 335 |
 | the clock trees: ck250 5 buffers, the word clock 96 (70 clusters of up to 8 within 50 um) | 101 |
 | the tree builder's dummy loads (`clkload*`), which only balance its branches | 53 |
 | the ports' buffers (31 inputs, 51 outputs) | 82 |
