@@ -24,9 +24,11 @@ measures the lane's vertical margin) the sections below say why.
 | trim_ep, trim_em, trim_op, trim_om | out | 6 each | offset trims of the four slicers (even/odd half, P/M) |
 | cal_done, train_done, fail | out | 1 each | calibration ended, run state reached, fail state |
 
-Word order (DR-1): w8 = {dodd[3], de[3], ..., dodd[0], de[0]} taken on each ck250 fall; word =
-{w8 later, w8 earlier}. The word changes on the ck250 fall; word_clk toggles on the ck250 rise, so
-the word is steady 2 ns either side of a word_clk edge.
+Word order (DR-1): w8 = {dodd[3], de[3], ..., dodd[0], de[0]} taken from the ports into flops on
+each ck250 fall, the previous half kept beside it; the word register pairs them on the word clock,
+word = {w8 later, w8 earlier}, with no load mux on the ports' path (design note "Flow: the word's load
+mux on the slowest input path"). The halves change on the ck250 fall; word_clk toggles on the ck250
+rise, so both are steady 2 ns either side of a word_clk edge.
 
 ## Registers (16 bits, address reg_addr)
 
@@ -41,7 +43,7 @@ the word is steady 2 ns either side of a word_clk edge.
 | 0x09 | PASSMAP | ro | bit k: tap code k was error-free in the sweep (margin 0) |
 | 0x0A | WINDOW | ro | [3:0] first and [7:4] last code of the chosen window (taken at the margin in MARGIN[12:8]; after a split, the sweep's longest run); [11:8] the tap code in the register |
 | 0x0B | CYCLES | ro | word clocks from the start of cal P to run (saturating) |
-| 0x0C..0x0F | TO_CALP, TO_CALM, TO_TRAIN, TO_VERIFY | rw | time-out of each state in word clocks (reset 400, 400, 1,400, 200) |
+| 0x0C..0x0F | TO_CALP, TO_CALM, TO_TRAIN, TO_VERIFY | rw | time-out of each state in word clocks (reset 240, 240, 1,400, 100) |
 | 0x10 | MARGIN | ro | [4:0] the trained code's vertical margin in trim LSBs: every trim moved by +MARGIN and by -MARGIN LSB from its calibrated code still gave no error in 128 bits; [5] it passed at the trims' reach (the margin is at least that); [12:8] the margin the chosen window was taken at |
 | 0x11 | TRAIN_W | rw | [3:0] width target (reset 3): training narrows the window until it is at most this many codes wide and off both ends of the range |
 
@@ -164,9 +166,11 @@ the margin search; verify 70. From reset release to run: 1,376 word clocks on th
 1,306..1,376 with h1 forced to 40..100 mV, 670..1,378 over every case that reaches run (design
 target 2,000; the specification's row 20,000); 648 before the margined score. The longest training
 (every step of the reach, all 15 codes dropped, every margin trial; counted from the state machine,
-not run) is about 1,260 word clocks, so TO_TRAIN resets to 1,400. The reset values of the time-outs (400, 400, 1,400, 200: 2,400 together)
-bound a failing lane's sequence under the specification's 20,000, not under the design target's
-2,000 (1,700 before the margined score).
+not run) is about 1,260 word clocks, so TO_TRAIN resets to 1,400. The reset values of the time-outs
+(240, 240, 1,400, 100: 1,980 together) bound a failing lane's sequence under the design target's
+2,000, at least 27 % over the longest phase the model (tt, ss, ff) and the logic bench's cases
+show (cal P 174, cal M 188, train 971, verify 72 word clocks; the logic bench prints them); design
+note "Logic: the sequencer's time-outs over the design target" (400, 400, 1,400, 200 before: 2,400).
 
 ## Register port timing
 
@@ -233,7 +237,8 @@ inverted), applied with `patch -p1` to a copy of the project under build/work/, 
 
 Size: `make logic-synth` (Yosys 0.69: read_slang, synth, check, an assertion that no latch is
 left, the kit's flops and gates from sg13g2_stdcell_typ_1p20V_25C.lib by dfflibmap and abc),
-2026-12-20: no latch, no check problem; 2,882 cells (403 flip-flops), 44,320 um^2 (design target
+2026-12-21: no latch, no check problem; 2,845 cells (394 flip-flops; 2,882 and 403 before the word's
+load mux went, 2026-12-20), 43,545 um^2 (design target
 3,000 cells; 2,521 cells before the margined score). The margined score first came to 3,240 cells;
 calibration's parked-slicer counters went from four to the two that can decide (design note
 "Logic: the margined score over the cell budget"). A latch planted in a copy (an incomplete
