@@ -488,6 +488,8 @@ def slicer_timing(c, cells, folder, params, vcm, rsrc):
         got["c_pin"] = out["cin_ff"] * 1e-15
     if "aperture_ps" in out:
         got["aperture_ps"] = out["aperture_ps"]
+    if "cm_inst_v" in out:
+        got["pair_cm_v"] = out["cm_inst_v"]
     thr = {n: out[f"thr_{n}_mv"] for n in ("ieP", "ieM", "ioP", "ioM") if f"thr_{n}_mv" in out}
     if len(thr) == 4:
         got["pair_thr_mv"] = thr
@@ -500,7 +502,8 @@ def slicer_timing(c, cells, folder, params, vcm, rsrc):
     say(f"[char {c['name']}]   pair timing: aperture {out.get('aperture_ps', float('nan')):.1f} ps, "
         f"t_loop 10/20/40 mV {loops} ps, "
         f"pin C {out.get('cin_ff', float('nan')):.1f} fF, flop setup {out.get('setup_ps', float('nan')):.0f} ps, "
-        f"hold {out.get('hold_ps', float('nan')):.0f} ps")
+        f"hold {out.get('hold_ps', float('nan')):.0f} ps, sp/sn CM at the instants {out.get('cm_inst_v', float('nan')):.4f} V "
+        f"(driven at {vcm:.4f} V)")
     return got
 
 
@@ -508,10 +511,12 @@ TRIM_CODES = [0, 1, 2, 4, 8, 16, 32]        # code 0 and each bit alone: thr0 an
 TRIM_LSB_GUESS = 2.0                        # mV: the design LSB, for the first guesses only
 TAP_TRIM_WINDOW = 8.0                       # mV: see tap_table_trim
 TAP_FIRST = 7                               # the tap code read beside the trim codes (the pair's timing run's)
-TAP_PAIR_RATIO = 1.12                       # first guess of a slicer's threshold at TAP_FIRST: TAP_OFF_GUESS plus
-TAP_OFF_GUESS = -2.0                        # this ratio times the pair's timing run's (the tables' h1 there was
-                                            # 1.10..1.14 times the pair's, their offset -1.5..-2.6 mV, ss..ff: in
-                                            # the pair's run the other half's +-250 mV precedes each decision)
+TAP_PAIR_RATIO = 1.02                       # first guess of a slicer's threshold at TAP_FIRST: TAP_OFF_GUESS plus
+TAP_OFF_GUESS = -3.0                        # this ratio times the pair's timing run's (the tables' h1 there was
+                                            # 1.024 times the pair's at tt, ss and ff, their offset -2.5..-3.9 mV,
+                                            # with the tables at the pair's CM, 2026-12-21 04:44..05:00 UTC; 1.10..1.14
+                                            # and -1.5..-2.6 mV at the CTLE's CM: in the pair's run the other half's
+                                            # +-250 mV precedes each decision)
 TAP_GUESS_STEP = 13.0                       # mV a tap code: the first guess without the pair's timing run
 FAR_APART = 8.0                             # mV: P and M at tap code TAP_FIRST whose mean lies further from zero
                                             # than this do not share an offset (a dead trim bit: 31 mV; with
@@ -617,11 +622,13 @@ def tap_table_trim(thr0, w):
     return min(range(64), key=lambda code: abs(thr(code)))
 
 
-def slicer_tables(c, cells, folder, params, vcm, rsrc, pair_thr=None):
+def slicer_tables(c, cells, folder, params, vcm, rsrc, pair_thr=None, cm_delay=None):
     """The slicer keys but kickback: trim weights and tap tables from one soft run (benches/slicer_soft.py,
-    table_points()), noise from slicer_soft.noise, at this corner, the pair driven at the CTLE's output CM
-    through its output resistance (DR-7). pair_thr: the pair's timing run's thresholds (mV), for the
-    first guesses at tap code TAP_FIRST."""
+    table_points()), noise from slicer_soft.noise, at this corner, the pair driven at vcm (the common
+    mode that both pairs leave at their sampling instants in the pair's timing run) through the CTLE's
+    output resistance (DR-7). pair_thr: the pair's timing run's thresholds (mV), for the first guesses
+    at tap code TAP_FIRST. cm_delay (s): the aperture, at which the tables' own instants' CM is read
+    (table_cm_v, which the lane compares with its own)."""
     import slicer_soft
     f = folder / "slicer_char"
     f.mkdir(parents=True, exist_ok=True)
@@ -630,12 +637,14 @@ def slicer_tables(c, cells, folder, params, vcm, rsrc, pair_thr=None):
     pts = table_points(pair_thr)
     far = pair_thr is not None and far_apart(pair_thr)      # the calibration point (P, trims 32, tap 0) where
     cal = slicer_soft.point(1, guess=pts[0]["guess"]) if far else None   # the pair's run puts it
-    thr, run = slicer_soft.run(c, pts, cells, f, "tables", vcm, rsrc, guide=table_guide, needs=table_needs(), cal=cal)
+    thr, run = slicer_soft.run(c, pts, cells, f, "tables", vcm, rsrc, guide=table_guide, needs=table_needs(), cal=cal,
+                               cm_delay=cm_delay)
     t1 = cpu_now()
     how = (f"benches/slicer_soft.py run {where}: each threshold from two decisions straddling it, split by "
            f"the regeneration law (tau {run['tau'] * 1e12:.1f} ps from a calibration point, residual "
            f"{run['cal_resid']:.3f} mV), {run['passes']} passes, {run['cycles']} cycles, trims and tap codes "
            "in one run")
+    table_run = run
     trims, vp, vm = tables_from(pts, thr)
     for side in "PM":
         thr0, w = trims[side]
@@ -668,8 +677,36 @@ def slicer_tables(c, cells, folder, params, vcm, rsrc, pair_thr=None):
                f"of the pair's thermal density, {2 * slicer_soft.NOISE_N} decisions at the threshold "
                f"-+{slicer_soft.LEVELS[1]:g} mV, overdrives "
                "by the regeneration law")
-    return {"trim_P": trims["P"], "trim_M": trims["M"], "h1_table_mv": h1, "soft_tau_ps": run["tau"] * 1e12,
-            "tap_trim": tap_trim}
+    out = {"trim_P": trims["P"], "trim_M": trims["M"], "h1_table_mv": h1, "soft_tau_ps": run["tau"] * 1e12,
+           "tap_trim": tap_trim}
+    if table_run["cm"] is not None:
+        out["table_cm_v"] = table_run["cm"]
+        say(f"[char {c['name']}]   sp/sn CM at the tables' sampling instants {table_run['cm']:.4f} V (driven at {vcm:.4f} V)")
+    return out
+
+
+def table_drive(c, cells, folder, vcm, rsrc, pair_cm, aperture_ps):
+    """{"table_drive_v"}: the CM at which the one-pair slicer runs are driven so that their sampling
+    instants sit at pair_cm (both pairs' CM at their instants, the pair's timing run): the drive d with
+    d - dip(d) = pair_cm, dip(d) the dip one pair leaves at its own instants driven at d
+    (benches/slicer_char.py cm_dip, at tap code TAP_FIRST, the timing run's and the middle of the
+    tables' codes: the tap units load the inputs too), which grows with d (about 0.2 mV a mV at tt);
+    read at the front end's CM vcm and at vcm's answer, the drive by the secant through the two. vcm
+    itself where the timing run gave no CM or no aperture."""
+    import slicer_char
+    if pair_cm is None or aperture_ps is None:
+        say(f"[char {c['name']}]   no CM or aperture from the pair's timing run: the slicer tables at the front end's CM")
+        return {"table_drive_v": vcm}
+    f = folder / "slicer_char"
+    d0, dip0 = vcm, slicer_char.cm_dip(c, cells, f, vcm, rsrc, aperture_ps, name="cm_dip_0", tap=TAP_FIRST) * 1e-3
+    d1 = pair_cm + dip0
+    dip1 = slicer_char.cm_dip(c, cells, f, d1, rsrc, aperture_ps, name="cm_dip_1", tap=TAP_FIRST) * 1e-3
+    s = (dip1 - dip0) / (d1 - d0) if d1 != d0 else 0.0
+    d = (pair_cm + dip0 - s * d0) / (1 - s) if s < 1 else d1
+    say(f"[char {c['name']}]   both pairs' CM at their instants {pair_cm:.4f} V; one pair's dip at its own "
+        f"{dip0 * 1e3:.1f} mV driven at {d0:.4f} V, {dip1 * 1e3:.1f} mV at {d1:.4f} V: the slicer tables driven at "
+        f"{d:.4f} V")
+    return {"table_drive_v": d, "one_pair_dip_mv": (d - pair_cm) * 1e3}
 
 
 def slicer_kick(c, cells, folder, params, vcm, rsrc, aperture_ps, tap_trim):
@@ -678,8 +715,8 @@ def slicer_kick(c, cells, folder, params, vcm, rsrc, aperture_ps, tap_trim):
     import slicer_char
     kick = slicer_char.kickback(c, cells, folder / "slicer_char", vcm, rsrc, aperture_ps=aperture_ps,
                                 trimp=tap_trim["P"], trimm=tap_trim["M"])
-    src = (f"benches/slicer_char.py kickback at {c['name']}, sp/sn at {vcm:.3f} V through {rsrc:.0f} ohm: P slicer, "
-           "input alternating, at the other half's instant")
+    src = (f"benches/slicer_char.py kickback at {c['name']}, sp/sn at {vcm:.3f} V through {rsrc:.0f} ohm (the CM of "
+           "the slicer tables' drive: kick_cm is the drop below it): P slicer, input alternating, at the other half's instant")
     params.put("kick_diff", kick["kick_diff_mv"] * 1e-3, src)
     params.put("kick_cm", kick["kick_cm_mv"] * 1e-3, src)
 
@@ -757,10 +794,16 @@ def characterise(c, folder, cells=None, with_clock=True, with_slicer=True, zero=
         stage("clock-only lane run", clock_only, c, cells, folder, p)
     # the slicer tables at the front end's CM through the CTLE's output resistance (DR-7); kickback at
     # the timing run's aperture
+    # the slicer tables, noise and kickback: one pair, driven through the CTLE's output resistance so
+    # that the CM at its sampling instants is the one both pairs leave at theirs in the pair's timing
+    # run (as in the lane; DR-7): that CM plus the dip one pair leaves at its own instants
     if with_slicer:
-        tabs = stage("slicer tables", slicer_tables, c, cells, folder, p, info["vcm"], ac["rout_ohm"],
-                     timing.get("pair_thr_mv"))
-        stage("slicer kickback", slicer_kick, c, cells, folder, p, info["vcm"], ac["rout_ohm"],
+        ap = timing.get("aperture_ps")
+        drive = stage("slicer tables' drive", table_drive, c, cells, folder, info["vcm"], ac["rout_ohm"],
+                      timing.get("pair_cm_v"), ap)
+        tabs = stage("slicer tables", slicer_tables, c, cells, folder, p, drive["table_drive_v"], ac["rout_ohm"],
+                     timing.get("pair_thr_mv"), None if ap is None else ap * 1e-12)
+        stage("slicer kickback", slicer_kick, c, cells, folder, p, drive["table_drive_v"], ac["rout_ohm"],
               timing.get("aperture_ps"), tabs["tap_trim"])
     info["stages_cpu_s"] = stages
     info["characterise_cpu_s"] = cpu_now() - start

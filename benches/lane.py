@@ -548,11 +548,9 @@ def transistor_lane(c, folder, cells, placed, nbits, skew_ps=0.0):
     # DFE loop seen (the architecture, Critical timing) and the retime (DR-8, FC-1)
     tl = loop_times(t, raw, vdd, w0, w1)
     setup_w, hold_w = retime_windows(t, raw, vdd, w0, w1)
-    # the CM at which the slicer tables were taken, at their sampling instants: the front end's CM that
-    # the slicer bench drives, less the drop its pair's own kick leaves there (kick_cm)
-    vcm_table = None
-    if "vcm" in params.items and "kick_cm" in params.items:
-        vcm_table = param(params, "vcm") - param(params, "kick_cm")
+    # the CM at which the slicer tables were taken, at their sampling instants, as the characterisation
+    # read it from its tables' run (DR-7)
+    vcm_table = info.get("table_cm_v")
 
     eye_mv = height * 1e3
     figures = {
@@ -591,7 +589,7 @@ def transistor_lane(c, folder, cells, placed, nbits, skew_ps=0.0):
         figures["sp_cm_table_v"] = vcm_table
         figures["sp_cm_vs_table_mv"] = abs(float(np.mean(cm_inst)) - vcm_table) * 1e3
     else:
-        missing.append("sp_cm_vs_table_mv (the CM the slicer tables were taken at: vcm and kick_cm)")
+        missing.append("sp_cm_vs_table_mv (the CM at the slicer tables' sampling instants: the characterisation gave none)")
     for key in ("kick_diff", "kick_cm"):
         if key in params.items:
             figures[key + "_mv"] = param(params, key) * 1e3

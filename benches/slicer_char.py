@@ -496,6 +496,38 @@ def kickback(c, netlist=None, folder=None, vcm=None, rsrc=None, aperture_ps=None
     return out
 
 
+def cm_dip(c, netlist, folder, vcm, rsrc, aperture_ps, ncyc=6, name="cm_dip", tap=0):
+    """The common-mode dip (mV) that one pair leaves at its own sampling instants (clk crossing plus
+    aperture_ps) below its drive vcm: input alternating -+KICK_AMP, trims 32, tap code tap, P
+    selected, the mean over cycles 2..ncyc-1. In the lane the other pair's reset at the same clock edge
+    takes back about half of it, so a one-pair deck driven at the lane's CM samples well below it
+    (DR-7). The tap units load the inputs too: at tt, driven at 0.893 V, 68.5 / 80.5 / 91.0 mV at tap
+    codes 0 / 7 / 15 (the input's amplitude, 30 or 6 mV, moved it by 0.1 mV)."""
+    vdd = c["vdd"]
+    ap = aperture_ps * 1e-12
+    lv = [KICK_AMP * (1 if k % 2 == 0 else -1) for k in range(ncyc)]
+    pts = [(0.0, lv[0] * 1e-3)]
+    for k in range(1, ncyc):
+        t = T0 + (k - 1) * T
+        pts += [(t + 0.70e-9, lv[k - 1] * 1e-3), (t + 0.78e-9, lv[k] * 1e-3)]
+    lines = [f"* one pair's common-mode dip at its sampling instants, corner {c['name']}", common.header(c), netlist,
+             f"Vdd vdd 0 {vdd}"] + clocks(vdd) + [pwl("vd", "vd", pts)] + drive(vcm, rsrc, "v(vd)") + dut()
+    lines += [f"V{n} {n} 0 {x}" for n, x in (("selq", vdd), ("selqb", 0))]
+    lines += [f"Vtp{b} tp{b} 0 {vdd if b == 5 else 0}" for b in range(6)]
+    lines += [f"Vtm{b} tm{b} 0 {vdd if b == 5 else 0}" for b in range(6)]
+    lines += [f"Vtt{j} tt{j} 0 {vdd if j <= tap else 0}" for j in range(1, 16)]
+    meas = []
+    for k in range(2, ncyc):
+        t = T0 + k * T + ap
+        meas += [f"meas tran p{k} find v(sp) at={t:.7e}", f"meas tran n{k} find v(sn) at={t:.7e}"]
+    lines += [".options method=gear", f".tran 5p {T0 + ncyc * T:.6e} 0 10p", ".control", "set num_threads=1",
+              "run"] + meas + [".endc", ".end"]
+    v = common.values(common.run_ngspice("\n".join(lines) + "\n", folder, name))
+    dip = sum(1e3 * (vcm - (v[f"p{k}"] + v[f"n{k}"]) / 2) for k in range(2, ncyc)) / (ncyc - 2)
+    log(f"cm dip at {c['name']} (instants at clk + {aperture_ps:.1f} ps, driven at {vcm:.4f} V): {dip:.2f} mV")
+    return dip
+
+
 # ----------------------------------------------------------------------------------------------
 # timing (kept for the lane's aperture until benches/slicer_timing.py serves it)
 # ----------------------------------------------------------------------------------------------

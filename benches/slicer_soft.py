@@ -114,7 +114,7 @@ def deck(c, netlist, points, vcm, rsrc, noise=None, levels=LEVELS, settle=SETTLE
     lines += sc.drive(vcm, rsrc, "v(vd)" + (" + v(vn)" if noise else "")) + sc.dut()
     if noise:
         lines.append(noise)
-    saves = " ".join(f"v({x})" for pair in NODES.values() for x in pair)
+    saves = " ".join(f"v({x})" for pair in NODES.values() for x in pair) + " v(sp) v(sn)"
     lines += [f".save {saves}", ".options method=gear", f".tran 5p {tclk(ncyc - 1) + 0.5 * sc.T:.6e} 0 {TMAX:.3e}",
               ".control", "set num_threads=1", "set filetype=binary", "run", f"write soft.raw {saves}",
               ".endc", ".end"]
@@ -241,9 +241,18 @@ def next_guess(raw, vdd, sel, cyc, lv, dec, ys, last, tau=None):
     return float(g), (xc, yw)
 
 
-def run(c, points, netlist=None, folder=None, name="soft", vcm=None, rsrc=None, guide=None, cal=None, needs=None):
+def cm_at_instants(raw, cycles, delay):
+    """sp/sn common mode (V) at each cycle's sampling instant: its clk crossing plus delay (s)."""
+    t, cm = raw["time"], 0.5 * (raw["v(sp)"] + raw["v(sn)"])
+    return np.interp([sc.T0 + k * sc.T + delay for k in cycles], t, cm)
+
+
+def run(c, points, netlist=None, folder=None, name="soft", vcm=None, rsrc=None, guide=None, cal=None, needs=None,
+        cm_delay=None):
     """Thresholds (mV) of the points and the run's figures: {"tau" (s, the calibration point's),
-    "cal_resid" (mV), "passes", "cycles", "soft_bias" (mV: largest |soft zero - threshold|)}.
+    "cal_resid" (mV), "passes", "cycles", "soft_bias" (mV: largest |soft zero - threshold|), "cm"
+    (V: the mean sp/sn common mode at the read cycles' sampling instants, clk crossing plus cm_delay
+    s, where cm_delay is given)}.
     Each pass begins with the calibration point until its decisions fall on both sides: cal, or the
     P slicer at trims 32, tap 0, read at CAL_LEVELS about its guess, whose decisions give tau (it is
     located like any point where they do not: a faulty P slicer may sit far from zero; its offset from
@@ -254,7 +263,7 @@ def run(c, points, netlist=None, folder=None, name="soft", vcm=None, rsrc=None, 
     vdd = c["vdd"]
     pts = [dict(p) for p in points]
     thr = [None] * len(pts)
-    cycles, tau, bias, resid, shift = 0, None, 0.0, None, 0.0
+    cycles, tau, bias, resid, shift, cms = 0, None, 0.0, None, 0.0, []
     todo = [i for i, p in enumerate(pts) if not p.get("later")]
     later = [i for i, p in enumerate(pts) if p.get("later")]
     seen = {}                                   # point -> (centre, mean early reading) of its last pass
@@ -287,6 +296,8 @@ def run(c, points, netlist=None, folder=None, name="soft", vcm=None, rsrc=None, 
         for i, (first, lv) in zip(todo, plan):
             sel = pts[i]["sel"]
             cyc = list(range(first, first + len(lv)))
+            if cm_delay is not None:
+                cms += list(cm_at_instants(raw, cyc, cm_delay))
             dec = decisions(raw, vdd, sel, cyc)
             ys = readings(raw, vdd, sel, cyc, FRAC)
             record.append(f"{sc._desc(pts[i])}: levels {' '.join(f'{x:.3f}' for x in lv)} mV, decisions "
@@ -326,7 +337,8 @@ def run(c, points, netlist=None, folder=None, name="soft", vcm=None, rsrc=None, 
                                 + "; ".join(sc._desc(pts[i]) for i in todo[:4]))
     sc.log(f"{name} at {c['name']}: {len(pts)} thresholds in {npass} pass(es), {cycles} cycles; tau "
            f"{tau * 1e12:.1f} ps; soft zero off the threshold by <= {bias:.3f} mV")
-    return thr, {"tau": tau, "cal_resid": resid, "passes": npass, "cycles": cycles, "soft_bias": bias}
+    return thr, {"tau": tau, "cal_resid": resid, "passes": npass, "cycles": cycles, "soft_bias": bias,
+                 "cm": float(np.mean(cms)) if cms else None}
 
 
 def noise(c, pt, thr, tau, seed=7, n=NOISE_N, netlist=None, folder=None, vcm=None, rsrc=None):

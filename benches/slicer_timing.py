@@ -23,7 +23,9 @@ trains to) and every trim is at 32. One transient a corner holds, in order:
    bisected (its instant at the source, from 32 ps after the clk crossing, reach -31.75..95.75 ps)
    until the decision flips; aperture = the step's crossing at sp/sn minus the clk crossing;
 4. the input C of one pair's inp: charge over a cycle (mid-reset to mid-reset) with and without a
-   50 mV ramp on sp, the average over the clk cycle.
+   50 mV ramp on sp, the average over the clk cycle;
+5. the sp/sn common mode at the loop's sampling instants (clk crossing plus the aperture): what both
+   pairs' kick leaves there, as in the lane; the slicer tables are taken at it (DR-7).
 
 The retime flop (specpair_rtff) gets its own short deck: a data edge swept across its clock edge,
 setup where clk-to-q grows by 10 %, hold where the old value is no longer kept. Retime slack:
@@ -380,6 +382,14 @@ def read_pair(c, info, folder, v):
                                     f"of its reach ({AP_START - reach:.2f}..{AP_START + reach:.2f} ps)")
     if info["cin"] is not None:
         out["cin_ff"] = 1e15 * (v["qr"] - v["qf"]) / (CIN_RAMP * 1e-3)
+    # the sp/sn common mode at the sampling instants of the loop's slots (the half's clk crossing plus
+    # the aperture): both pairs' kick as the lane leaves it, where the slicer tables are taken (DR-7)
+    ap = out.get("aperture_ps", AP_START) * 1e-12
+    cm = 0.5 * (col["sp"] + col["sn"])
+    inst = [crossing(t, col["clk" if s % 2 == 0 else "clkb"], vdd / 2, tslot(s) - 0.1e-9, True)
+            for s in info["loop_slots"]]
+    if inst and all(x is not None for x in inst):
+        out["cm_inst_v"] = float(np.mean(np.interp(np.array(inst) + ap, t, cm)))
     return out
 
 

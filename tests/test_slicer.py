@@ -154,7 +154,10 @@ def test_one_soft_run_gives_both_trims_and_both_tap_tables(tmp_path, monkeypatch
     monkeypatch.setattr(ss, "readings", fake_readings)
     monkeypatch.setattr(ss.common, "run_ngspice", lambda *a, **k: "")
     monkeypatch.setattr(ss.rawfile, "read_raw", lambda *a, **k: None)
-    pts = characterise.table_points({"ieP": 84.3, "ioP": 84.3, "ieM": -84.3, "ioM": -84.3})
+    # the pair's run as this pair gives it: its h1 at TAP_FIRST 1/TAP_PAIR_RATIO of the tables', its
+    # offset TAP_OFF_GUESS above theirs
+    h, off = 13.5 * characterise.TAP_FIRST / characterise.TAP_PAIR_RATIO, -2.0 - characterise.TAP_OFF_GUESS
+    pts = characterise.table_points({"ieP": off + h, "ioP": off + h, "ieM": off - h, "ioM": off - h})
     thr, info = ss.run(common.corner("tt"), pts, "", tmp_path, "tables", 0.85, 430.0,
                        guide=characterise.table_guide, needs=characterise.table_needs())
     assert info["passes"] == 2 and decks == [1 + 18, 28]     # the later codes in the second pass only

@@ -227,6 +227,13 @@ the aperture measured in the same call), 2026-12-20, buffered (not repeated on t
 | ss | 49.6 | +0.17 mV | 1.0 % | 6.2 mV |
 | ff | 31.9 | -0.02 mV | 2.6 % | -1.3 mV (a rise) |
 
+In the lane each pair's evaluation pulls sp/sn down at its instant while the other pair's reset
+takes back about half: the CM at the instants sits 24..31 mV below the front end's. The
+characterisation's slicer tables (the model's, not the signoff benches above) are therefore driven
+where their own instants sit at the pair's CM in the lane (design note "Characterisation: the
+slicer tables sat at a common mode the lane does not present"): at ss 0.8733 V, instants at 0.8112 V
+against the lane's 0.8067 V.
+
 The common mode moves by tens of mV within ~100 ps of the clk edge (at tt: -57 mV 10 ps after
 the crossing, -64 mV at 30 ps, back to -3 mV at 130 ps), so its value at the instant depends on
 the aperture to a few ps; the model takes it as measured at its corner. Without the dummies (tt, development deck, earlier
