@@ -447,6 +447,32 @@ def noise_sigma(c, netlist=None, folder=None, vcm=None, rsrc=None, seed=7, trimp
     return float(sigma)
 
 
+def _alternating(c, netlist, vcm, rsrc, ncyc, title, trimp, trimm, tap=0):
+    """(deck lines, levels in mV) of one pair driven at vcm through rsrc with ncyc bits alternating
+    +-KICK_AMP, each level changed clear of both halves' instants; P selected, trims and tap code as
+    given. The kickback and CM-dip runs add their measurements (_run_alternating)."""
+    vdd = c["vdd"]
+    lv = [KICK_AMP * (1 if k % 2 == 0 else -1) for k in range(ncyc)]
+    pts = [(0.0, lv[0] * 1e-3)]
+    for k in range(1, ncyc):
+        t = T0 + (k - 1) * T
+        pts += [(t + 0.70e-9, lv[k - 1] * 1e-3), (t + 0.78e-9, lv[k] * 1e-3)]  # clear of both instants
+    lines = [f"* {title}, corner {c['name']}", common.header(c), netlist,
+             f"Vdd vdd 0 {vdd}"] + clocks(vdd) + [pwl("vd", "vd", pts)] + drive(vcm, rsrc, "v(vd)") + dut()
+    lines += [f"V{n} {n} 0 {x}" for n, x in (("selq", vdd), ("selqb", 0))]
+    lines += [f"Vtp{b} tp{b} 0 {vdd if (trimp >> b) & 1 else 0}" for b in range(6)]
+    lines += [f"Vtm{b} tm{b} 0 {vdd if (trimm >> b) & 1 else 0}" for b in range(6)]
+    lines += [f"Vtt{j} tt{j} 0 {vdd if j <= tap else 0}" for j in range(1, 16)]
+    return lines, lv
+
+
+def _run_alternating(lines, meas, ncyc, folder, name):
+    """Run an _alternating deck for ncyc periods with its measurements; their values by name."""
+    lines = lines + [".options method=gear", f".tran 5p {T0 + ncyc * T:.6e} 0 10p", ".control",
+                     "set num_threads=1", "run"] + meas + [".endc", ".end"]
+    return common.values(common.run_ngspice("\n".join(lines) + "\n", folder, name))
+
+
 def kickback(c, netlist=None, folder=None, vcm=None, rsrc=None, aperture_ps=None, trimp=32, trimm=32):
     """What the P slicer leaves at sp/sn at the sampling instants, input alternating +-KICK_AMP
     (last 6 of 10 cycles; instants = clk crossing + the aperture, measured here unless given):
@@ -461,25 +487,13 @@ def kickback(c, netlist=None, folder=None, vcm=None, rsrc=None, aperture_ps=None
     ap = (aperture_ps if aperture_ps is not None else timing(c, netlist, folder, vcm, rsrc)["aperture_ps"]) * 1e-12
     vdd = c["vdd"]
     ncyc = 10
-    lv = [KICK_AMP * (1 if k % 2 == 0 else -1) for k in range(ncyc)]
-    pts = [(0.0, lv[0] * 1e-3)]
-    for k in range(1, ncyc):
-        t = T0 + (k - 1) * T
-        pts += [(t + 0.70e-9, lv[k - 1] * 1e-3), (t + 0.78e-9, lv[k] * 1e-3)]  # clear of both instants
-    lines = [f"* slicer kickback at the sampling instants, corner {c['name']}", common.header(c), netlist,
-             f"Vdd vdd 0 {vdd}"] + clocks(vdd) + [pwl("vd", "vd", pts)] + drive(vcm, rsrc, "v(vd)") + dut()
-    lines += [f"V{n} {n} 0 {x}" for n, x in (("selq", vdd), ("selqb", 0))]
-    lines += [f"Vtp{b} tp{b} 0 {vdd if (trimp >> b) & 1 else 0}" for b in range(6)]
-    lines += [f"Vtm{b} tm{b} 0 {vdd if (trimm >> b) & 1 else 0}" for b in range(6)]
-    lines += [f"Vtt{j} tt{j} 0 0" for j in range(1, 16)]
+    lines, lv = _alternating(c, netlist, vcm, rsrc, ncyc, "slicer kickback at the sampling instants", trimp, trimm)
     meas = []
     for k in range(4, ncyc):
         for tag, t in (("o", T0 + k * T + ap), ("n", T0 + k * T + T / 2 + ap)):
             meas += [f"meas tran {tag}p{k} find v(sp) at={t:.7e}", f"meas tran {tag}n{k} find v(sn) at={t:.7e}"]
         meas.append(f"meas tran q{k} find v(dmux) at={T0 + k * T + READ:.7e}")
-    lines += [".options method=gear", f".tran 5p {T0 + ncyc * T:.6e} 0 10p", ".control", "set num_threads=1",
-              "run"] + meas + [".endc", ".end"]
-    v = common.values(common.run_ngspice("\n".join(lines) + "\n", folder, "kick"))
+    v = _run_alternating(lines, meas, ncyc, folder, "kick")
     kd, kc, ks = [], [], []
     for k in range(4, ncyc):
         sgn = 1 if v[f"q{k}"] > vdd / 2 else -1
@@ -503,26 +517,14 @@ def cm_dip(c, netlist, folder, vcm, rsrc, aperture_ps, ncyc=6, name="cm_dip", ta
     takes back about half of it, so a one-pair deck driven at the lane's CM samples well below it
     (DR-7). The tap units load the inputs too: at tt, driven at 0.893 V, 68.5 / 80.5 / 91.0 mV at tap
     codes 0 / 7 / 15 (the input's amplitude, 30 or 6 mV, moved it by 0.1 mV)."""
-    vdd = c["vdd"]
     ap = aperture_ps * 1e-12
-    lv = [KICK_AMP * (1 if k % 2 == 0 else -1) for k in range(ncyc)]
-    pts = [(0.0, lv[0] * 1e-3)]
-    for k in range(1, ncyc):
-        t = T0 + (k - 1) * T
-        pts += [(t + 0.70e-9, lv[k - 1] * 1e-3), (t + 0.78e-9, lv[k] * 1e-3)]
-    lines = [f"* one pair's common-mode dip at its sampling instants, corner {c['name']}", common.header(c), netlist,
-             f"Vdd vdd 0 {vdd}"] + clocks(vdd) + [pwl("vd", "vd", pts)] + drive(vcm, rsrc, "v(vd)") + dut()
-    lines += [f"V{n} {n} 0 {x}" for n, x in (("selq", vdd), ("selqb", 0))]
-    lines += [f"Vtp{b} tp{b} 0 {vdd if b == 5 else 0}" for b in range(6)]
-    lines += [f"Vtm{b} tm{b} 0 {vdd if b == 5 else 0}" for b in range(6)]
-    lines += [f"Vtt{j} tt{j} 0 {vdd if j <= tap else 0}" for j in range(1, 16)]
+    lines, _ = _alternating(c, netlist, vcm, rsrc, ncyc, "one pair's common-mode dip at its sampling instants",
+                            32, 32, tap)
     meas = []
     for k in range(2, ncyc):
         t = T0 + k * T + ap
         meas += [f"meas tran p{k} find v(sp) at={t:.7e}", f"meas tran n{k} find v(sn) at={t:.7e}"]
-    lines += [".options method=gear", f".tran 5p {T0 + ncyc * T:.6e} 0 10p", ".control", "set num_threads=1",
-              "run"] + meas + [".endc", ".end"]
-    v = common.values(common.run_ngspice("\n".join(lines) + "\n", folder, name))
+    v = _run_alternating(lines, meas, ncyc, folder, name)
     dip = sum(1e3 * (vcm - (v[f"p{k}"] + v[f"n{k}"]) / 2) for k in range(2, ncyc)) / (ncyc - 2)
     log(f"cm dip at {c['name']} (instants at clk + {aperture_ps:.1f} ps, driven at {vcm:.4f} V): {dip:.2f} mV")
     return dip

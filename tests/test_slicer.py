@@ -114,6 +114,37 @@ def table_truth(p, sel):
     return -2.0 + 2.1 * ((p["trimp"] if sel else p["trimm"]) - 32) + (13.5 if sel else -13.5) * p["tap"]
 
 
+def stand_in_for_ngspice(monkeypatch, truth, decks=None, clip=None):
+    """The soft run's deck, ngspice and waveforms stood in for by the regeneration law about truth(p,
+    sel): each read cycle's decision and reading from its level against that threshold (readings
+    linear, clipped at +-clip mV where given); decks, where given, collects each deck's point count."""
+    seen = {}
+
+    def fake_deck(c, netlist, points, vcm, rsrc, noise=None, levels=ss.LEVELS, settle=ss.SETTLE):
+        per = levels if isinstance(levels, list) else [levels] * len(points)
+        plan, n = [], sc.WARMUP
+        for p, offs in zip(points, per):
+            n += settle
+            plan.append((n, [p["guess"] + o for o in offs]))
+            for o in offs:
+                seen[n] = (p, p["guess"] + o)
+                n += 1
+        if decks is not None:
+            decks.append(len(points))
+        return "", plan
+
+    def fake_readings(raw, vdd, sel, cycles, frac):
+        r = np.array([3.0 * (seen[k][1] - truth(seen[k][0], sel)) for k in cycles])
+        return np.clip(r, -clip, clip) if clip else r
+
+    monkeypatch.setattr(ss, "deck", fake_deck)
+    monkeypatch.setattr(ss, "decisions", lambda raw, vdd, sel, cycles: [law(seen[k][1], truth(seen[k][0], sel))
+                                                                        for k in cycles])
+    monkeypatch.setattr(ss, "readings", fake_readings)
+    monkeypatch.setattr(ss.common, "run_ngspice", lambda *a, **k: "")
+    monkeypatch.setattr(ss.rawfile, "read_raw", lambda *a, **k: None)
+
+
 def test_table_points_keep_both_runs_order_and_guess_tap_7_from_the_pair_run():
     pts = characterise.table_points({"ieP": 84.3, "ioP": 84.3, "ieM": -84.3, "ioM": -84.3})
     assert (pts[0]["sel"], pts[0]["trimp"], pts[0]["trimm"], pts[0]["tap"]) == (1, 32, 32, 0)
@@ -129,31 +160,8 @@ def test_table_points_keep_both_runs_order_and_guess_tap_7_from_the_pair_run():
 
 def test_one_soft_run_gives_both_trims_and_both_tap_tables(tmp_path, monkeypatch):
     # the deck, ngspice and the waveforms stood in for by the regeneration law about table_truth()
-    seen, decks = {}, []
-
-    def fake_deck(c, netlist, points, vcm, rsrc, noise=None, levels=ss.LEVELS, settle=ss.SETTLE):
-        per = levels if isinstance(levels, list) else [levels] * len(points)
-        plan, n = [], sc.WARMUP
-        for p, offs in zip(points, per):
-            n += settle
-            plan.append((n, [p["guess"] + o for o in offs]))
-            for o in offs:
-                seen[n] = (p, p["guess"] + o)
-                n += 1
-        decks.append(len(points))
-        return "", plan
-
-    def fake_decisions(raw, vdd, sel, cycles):
-        return [law(seen[k][1], table_truth(seen[k][0], sel)) for k in cycles]
-
-    def fake_readings(raw, vdd, sel, cycles, frac):
-        return np.array([3.0 * (seen[k][1] - table_truth(seen[k][0], sel)) for k in cycles])
-
-    monkeypatch.setattr(ss, "deck", fake_deck)
-    monkeypatch.setattr(ss, "decisions", fake_decisions)
-    monkeypatch.setattr(ss, "readings", fake_readings)
-    monkeypatch.setattr(ss.common, "run_ngspice", lambda *a, **k: "")
-    monkeypatch.setattr(ss.rawfile, "read_raw", lambda *a, **k: None)
+    decks = []
+    stand_in_for_ngspice(monkeypatch, table_truth, decks)
     # the pair's run as this pair gives it: its h1 at TAP_FIRST 1/TAP_PAIR_RATIO of the tables', its
     # offset TAP_OFF_GUESS above theirs
     h, off = 13.5 * characterise.TAP_FIRST / characterise.TAP_PAIR_RATIO, -2.0 - characterise.TAP_OFF_GUESS
@@ -217,29 +225,7 @@ def test_slicers_far_apart_are_each_guessed_from_their_own_pair_threshold(tmp_pa
     pts = characterise.table_points(pair)
     assert all(p.get("own") for p in pts if p["sel"] == 0 and not p.get("later"))
     assert not any(p.get("own") for p in pts if p["sel"] == 1)
-    seen = {}
-
-    def fake_deck(c, netlist, points, vcm, rsrc, noise=None, levels=ss.LEVELS, settle=ss.SETTLE):
-        per = levels if isinstance(levels, list) else [levels] * len(points)
-        plan, n = [], sc.WARMUP
-        for p, offs in zip(points, per):
-            n += settle
-            plan.append((n, [p["guess"] + o for o in offs]))
-            for o in offs:
-                seen[n] = (p, p["guess"] + o)
-                n += 1
-        return "", plan
-
-    def fake_readings(raw, vdd, sel, cycles, frac):      # linear near the threshold, saturated beyond
-        return np.array([float(np.clip(3.0 * (seen[k][1] - dead_msb_truth(seen[k][0], sel)), -300, 300))
-                         for k in cycles])
-
-    monkeypatch.setattr(ss, "deck", fake_deck)
-    monkeypatch.setattr(ss, "decisions", lambda raw, vdd, sel, cycles: [law(seen[k][1], dead_msb_truth(seen[k][0], sel))
-                                                                        for k in cycles])
-    monkeypatch.setattr(ss, "readings", fake_readings)
-    monkeypatch.setattr(ss.common, "run_ngspice", lambda *a, **k: "")
-    monkeypatch.setattr(ss.rawfile, "read_raw", lambda *a, **k: None)
+    stand_in_for_ngspice(monkeypatch, dead_msb_truth, clip=300.0)   # readings saturate far from the threshold
     cal = ss.point(1, guess=pts[0]["guess"])
     thr, info = ss.run(common.corner("tt"), pts, "", tmp_path, "tables", 0.85, 430.0,
                        guide=characterise.table_guide, needs=characterise.table_needs(), cal=cal)
