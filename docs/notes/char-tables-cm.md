@@ -44,7 +44,8 @@ again at 05:14 UTC); their figures are as they were read at the time. Attempt 4 
 a copy, 04:56..) was cut off by that restart; the clean-clone CI run (README) gives them. At ss
 attempt 4 read the tables' CM 0.8112 V at their instants against the lane's 0.8067 V (the pair's
 timing run 0.8095 V); dip 58.3 mV driven at 0.8335 V and 63.0 mV at 0.8678 V, tables driven at
-0.8733 V; the drive's two runs cost 15 CPU s of the characterisation's 421.
+0.8733 V; the drive's two runs cost 15 CPU s of the characterisation's 421. At ss_cold (the lane alone,
+05:36..05:56 UTC) 9.0 mV, 0 errors in 156, model eye error 8.3 %.
 
 Attempt 1 counted the one-pair dip twice over; attempt 3's dip run at tap code 0 read 68 mV where
 the tables' own points, over tap codes 0..15, dipped 78 on average (tt), hence attempt 4.

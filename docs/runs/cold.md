@@ -71,3 +71,28 @@ commit a82e70e) had 2 odd-half errors in 196 at ss_cold from the DFE loop's timi
 "Lane at ss: odd-half bit errors from the DFE loop's timing"); the second cut (2026-12-20,
 09:36..10:00 UTC, commit 1f11b3b) trained trims 31, tap 7 and gave 0 errors in 156, eye 294.3 mV /
 0.956 UI, model eye error 5.4 %, loop seen 256 ps.
+
+## The lane part again, with the slicer tables driven at the pair's CM (2026-12-21)
+
+Run: `python3 benches/lane.py --corner ss_cold` (BITS 180), 2026-12-21 05:36..05:56 UTC (1,188 s
+wall; CPU 584 / 11 / 576 s for the characterisation, the model and the transistor lane, one
+thread, beside two other benches), on commit 8bff7c7 (the design note "Characterisation: the
+slicer tables sat at a common mode the lane does not present"); the pair drawn by hand from that
+commit's layout scripts. The tap bench and the pair's timing run were not repeated.
+
+| figure | ss_cold, this run | ss_cold, the run above |
+|---|---|---|
+| training on the model: train_done, word clocks; trims, tap | 1, 1,255; 33 / 33 / 33 / 33, 7 | 1, 1,311; 33 / 33 / 33 / 33, 6 |
+| bit errors / bits compared, transistor lane | **0 / 156** | 0 / 156 |
+| eye at sp/sn | 270.0 mV, 0.956 UI | 269.4 mV, 0.956 UI |
+| model eye and its error against the lane's | 292.4 mV, 8.3 % | 291.9 mV, 8.3 % |
+| sp/sn CM at the lane's instants against the tables' own at theirs | 0.8206 V against 0.8296 V: **9.0 mV** (goal 20: met) | 22.9 mV (against an estimate) |
+| trim (tables, P / M): LSB; reach from code 32 up / down | 1.42 / 1.64 mV; 48.1 / 49.8 mV (P), 48.9 / 49.9 mV (M) | reach at code 63 +54.0 / +55.9 mV |
+| tap (tables): h1 at code 0 / 7 / 15; steps | 0.29 / 77.14 / 161.45 mV; 9.19..12.67 mV | |
+| phase error even / odd | 0.036 / 0.044 UI | 0.040 / 0.044 UI |
+| on-chip margin (at the trims' reach) | 46.7 mV | 54.1 mV |
+
+With the tables at the lane's CM the trim's units read smaller (the tables' input pair sits
+higher before its instant than before): the reach from code 32 is about 48 mV each way at ss_cold
+against the architecture's 60 (the specification's +-40 mV holds; pending list,
+trim_lsb_and_reach). The trained trims sit at 33 still, so the printed margin is the trims' reach.
