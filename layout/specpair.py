@@ -20,6 +20,7 @@ from strongarm import strongarm                                # noqa: E402
 OUT = globals().get("out") or "build/layout/specpair.gds"
 XP = 13.2                  # the StrongARMs' axes at -+XP: their arrays clear the latch (|x| <= 5)
 DY = 0.45                  # Metal5 code lines under the block, one a tap bit
+XTOP = {"dmux": -2.55, "selq": -0.51, "selqb": 0.51, "dmuxb": 2.55}   # the loop nets at the top edge
 
 
 def main():
@@ -66,11 +67,17 @@ def main():
     ytop = y_inn + 0.6
     label(c, "Metal4", "inp", -0.1, y_inp - 0.1, 0.1, y_inp + 0.1)
     label(c, "Metal4", "inn", -0.1, y_inn - 0.1, 0.1, y_inn + 0.1)
-    # --- the loop's nets and d from the latch's top up to the top edge ---
+    # --- the loop's nets from the latch's top up to the top edge, each pair's two lines 2 um apart
+    # (a Metal4 jog just over the latch: the selects in, dmux and dmuxb out) ---
     for n in ("selq", "selqb", "dmux", "dmuxb"):
         m, x, y = lp[n]
-        wire(c, m, [(x, y + yL), (x, ytop)])
-        label(c, m, n, x - 0.1, ytop - 0.3, x + 0.1, ytop)
+        xt, yj = XTOP[n], y + yL + (1.4 if n.startswith("dmux") else 0.6)
+        wire(c, m, [(x, y + yL), (x, yj)])
+        via(c, x, yj, 3, 4, vertical="vh")
+        via(c, xt, yj, 3, 4, vertical="vh")
+        wire(c, "Metal4", [(x, yj), (xt, yj)])
+        wire(c, m, [(xt, yj), (xt, ytop)])
+        label(c, m, n, xt - 0.1, ytop - 0.3, xt + 0.1, ytop)
     # --- clock: Metal5 under the cores from the left edge to both axes; the flop under the latch ---
     ycl = -0.3
     xleft = P(-9.0)

@@ -161,6 +161,8 @@ def ties(cell, kind, xs, y):
 
 # --- the cell ---
 XE = 5.0                                    # the cell's edges: x = -XE .. XE
+XI = 7.5                                    # the input inverters' outer edge (sap/san pins), past XE
+IA, IB = -7.2, -6.18                        # (P's side) first columns of the sbp and rbp inverters
 # P's side (left) and its mirror image on M's side (right)
 MIRROR = {"sbp": "sbm", "rbp": "rbm", "sp": "sm", "rp": "rm", "pa": "pb", "na": "nb", "sel": "selb",
           "selb": "sel"}
@@ -210,6 +212,9 @@ def draw_latch(flop=True):
     ykn = yc1 + 0.50
     ytr = ykn + 1.80                                    # the shared vss rail's centre
     Y0 = yrb                                            # sap/sam; san/smn at Y0 + 1.65
+    yvp0 = Y0 - 0.40 - wip                              # the input inverters' PMOS, under sap's line
+    yvn0 = Y0 + 1.65 + 0.40                             # their NMOS, over san's line
+    yrp4 = ycg + 0.44                                   # rp's Metal4 from the inverter to C's gate
 
     # --- rows ---
     A = Row(cell, "pmos", wa, X(-6), ya0, ["q", "rbp", "q", "sbp", "pa", "rbp", "qb", "sbp", "qb", "rbp", "pa", "sbp",
@@ -222,9 +227,12 @@ def draw_latch(flop=True):
     for sg in (-1, 1):
         n = (lambda a: a) if sg < 0 else (lambda a: MIRROR.get(a, a))
         sq = lambda seq: seq if sg < 0 else seq[::-1]                       # noqa: E731
+        xr = lambda x: x if sg < 0 else -(x + P)                              # noqa: E731  a row's first column
         side[sg] = dict(
-            invp=Row(cell, "pmos", wip, X(-8) if sg < 0 else X(6), yip0, sq([n("sp"), n("sbp"), "vdd", n("rbp"), n("rp")])),
-            invn=Row(cell, "nmos", win, X(-9) if sg < 0 else X(7), yin0, sq([n("sp"), n("sbp"), "vss", n("rbp"), n("rp")])))
+            ips=Row(cell, "pmos", wip, xr(IA), yvp0, sq([n("sp"), n("sbp"), "vdd"])),
+            ipr=Row(cell, "pmos", wip, xr(IB), yvp0, sq(["vdd", n("rbp"), n("rp")])),
+            ins=Row(cell, "nmos", win, xr(IA), yvn0, sq([n("sp"), n("sbp"), "vss"])),
+            inr=Row(cell, "nmos", win, xr(IB), yvn0, sq(["vss", n("rbp"), n("rp")])))
     kp1 = Row(cell, "pmos", wkp, X(-4), ykp, ["vdd", "qb", "q"])
     kp2 = Row(cell, "pmos", wkp, X(3), ykp, ["qb", "q", "vdd"])
     kn = Row(cell, "nmos", wkn, -0.57, ykn, ["q", "qb", "vss", "q", "qb"])
@@ -242,41 +250,54 @@ def draw_latch(flop=True):
             stack(cell, X(sg * k), yb0 + 0.75, 1, 2)
         m1v(cell, X(sg * 2), yv, yb0)
         m1v(cell, X(sg * 1), yb1, ya0)                                  # pa: A's inner column to B's
-        # --- the inverters' PMOS at B's ends: sbp contact above (poly to 8.5P), rbp on A's bar ---
-        inv = S["invp"]
-        gcon(cell, inv, [X(sg * 7.5)], ybg, X(sg * 8.5))
-        stack(cell, X(sg * 8.5), ybg, 1, 3, m1="M1h", pads={2: (0.29, 0.50, -0.10)})
-        box(cell, "GatPoly", X(sg * 6.5) - LG / 2, yb1, X(sg * 6.5) + LG / 2, yrb)
-        box(cell, "GatPoly", min(X(sg * 6.5), X(sg * 5.5)) - 0.15, yrb - 0.15, max(X(sg * 6.5), X(sg * 5.5)) + 0.15, yrb + 0.15)
-        m1v(cell, X(sg * 7), yv, yip0)                                  # vdd down to the rail
-        stack(cell, X(sg * 8), yb1 - 0.53, 1, 2)                        # sp: over to 5.5P, Metal3 up to C
-        hw(cell, 2, yb1 - 0.53, X(sg * 8), X(sg * 5.5))
-        stack(cell, X(sg * 5.5), yb1 - 0.53, 2, 3)
-        vw(cell, 3, X(sg * 5.5), yb1 - 0.53, t0)
-        yr = yb1 + 0.25                                                 # rp: over to 4P above B, Metal3 up to C
-        m1v(cell, X(sg * 6), yb1 - 0.10, yr + 0.145)
-        stack(cell, X(sg * 6), yr, 1, 2)
-        hw(cell, 2, yr, X(sg * 6), X(sg * 4))
-        stack(cell, X(sg * 4), yr, 2, 3)
-        vw(cell, 3, X(sg * 4), yr, yc1 - 0.17)
         # --- A: rbp gates on one bar below (with the inverter's), sbp gates contacted above ---
         gcon(cell, A, [X(sg * k) for k in (5.5, 3.5, 1.5)], yrb, X(sg * 3))
         stack(cell, X(sg * 3), yrb, 1, 2, m1="M1h")
-        hw(cell, 2, Y0, sg * (XE - 0.145), X(sg * 3))                   # sap / sam from the edge
-        stack(cell, X(sg * 7.5), Y0, 2, 3)
-        vw(cell, 3, X(sg * 7.5), Y0, ying)                              # rbp up to the inverter NMOS
+        hw(cell, 2, Y0, sg * (XI - 0.145), X(sg * 3))                   # sap / sam from the edge
         for k in (4.5, 2.5, 0.5):
             gcon(cell, A, [X(sg * k)], yag1)
-            stack(cell, X(sg * k), yag1, 1, 2, m1="M1h")
-        hw(cell, 2, yag1, X(sg * 8.5), X(sg * 0.5))
-        stack(cell, X(sg * 8.5), yag1, 2, 3)
-        ys = Y0 + 1.65                                                  # san / smn from the edge
-        hw(cell, 2, ys, sg * (XE - 0.145), X(sg * 8.5))
-        stack(cell, X(sg * 8.5), ys, 2, 3)
-        vw(cell, 3, X(sg * 8.5), ybg, ying)                             # sbp up to the inverter NMOS
+        ys = Y0 + 1.65                                                  # san / smn from the edge, up
+        xj = X(sg * 9.5)                                                # to A's sbp line at the latch's edge,
+        hw(cell, 2, ys, sg * (XI - 0.145), xj)                          # which is Metal1: sp's Metal4 (ysp4)
+        box(cell, "Metal2", xj - 0.10, ys - 0.10, xj + 0.10, yag1 + 0.10)   # runs over it
+        stack(cell, xj, yag1, 1, 2, m1="M1h")
+        box(cell, "Metal1", min(xj, X(sg * 0.5)), yag1 - 0.08, max(xj, X(sg * 0.5)), yag1 + 0.08)
         for name, y in ((nm["rbp"], Y0), (nm["sbp"], ys)):
-            label(cell, "Metal2", name, sg * XE - 0.20 * (sg > 0), y - 0.10, sg * XE + 0.20 * (sg < 0), y + 0.10)
-            pins[name] = ("Metal2", sg * XE, round(y, 3))
+            label(cell, "Metal2", name, sg * XI - 0.20 * (sg > 0), y - 0.10, sg * XI + 0.20 * (sg < 0), y + 0.10)
+            pins[name] = ("Metal2", sg * XI, round(y, 3))
+        # --- the input inverters, a block between the StrongARM's outputs and the latch's edge:
+        # PMOS under sap's line, NMOS over san's, each gate one poly line between them, contacted
+        # off its supply column (sbp at san's line, rbp at sap's), the drains (sp outer, rp inner)
+        # joined straight on Metal1; sp on Metal2 to C's sp gates, rp on Metal4 to C's rp gates ---
+        M = lambda x: x if sg < 0 else -x                               # noqa: E731  P's x to this side's
+        for ip, inn in ((S["ips"], S["ins"]), (S["ipr"], S["inr"])):
+            for (xg, _), _g in zip(ip.gates, inn.gates):
+                box(cell, "GatPoly", xg - LG / 2, ip.y1, xg + LG / 2, inn.y0)
+        gcon(cell, S["ins"], [S["ins"].gates[0][0]], ys, M(IA + P))    # sbp
+        stack(cell, M(IA + P), ys, 1, 2, m1="M1h")
+        gcon(cell, S["ipr"], [S["ipr"].gates[0][0]], Y0, M(IB))        # rbp
+        stack(cell, M(IB), Y0, 1, 2, m1="M1h")
+        m1v(cell, M(IA), yvp0 + wip - 0.10, ycg)                        # sp: drains joined, on to its line
+        stack(cell, M(IA), ycg, 1, 2)
+        hw(cell, 2, ycg, M(IA), X(sg * 5.5))
+        m1v(cell, M(IB + P), yvp0 + wip - 0.10, yvn0 + 0.10)            # rp: drains joined
+        yr = yvn0 + 0.20
+        stack(cell, M(IB + P), yr, 1, 3, m1="M1h", pads={2: ISL2})
+        vw(cell, 3, M(IB + P), yr, yrp4)
+        stack(cell, M(IB + P), yrp4, 3, 4)
+        hw(cell, 4, yrp4, M(IB + P), X(sg * 4))
+        stack(cell, X(sg * 4), yrp4, 3, 4)
+        vw(cell, 3, X(sg * 4), ycg, yrp4)
+        yvb = Y0 - 0.87                                                 # vdd: the PMOS' sources to the rail
+        for x in (M(IA + P), M(IB)):
+            stack(cell, x, yvb, 1, 2)
+            m1v(cell, x, yvn0 + win - 0.10, ytr)                        # vss: the NMOS' sources up to the rail
+        hw(cell, 2, yvb, M(IA + P), M(-XE - 0.30))
+        vw(cell, 2, M(-XE - 0.30), yv, yvb)
+        stack(cell, M(-XE - 0.30), yv, 1, 2, m1="M1h")
+        box(cell, "Metal1", min(M(-XE - 0.30), M(-XE)), yv - 0.25, max(M(-XE - 0.30), M(-XE)), yv + 0.25)
+        box(cell, "Metal1", min(M(IA + P - 0.08), M(-XE)), ytr - 0.25, max(M(IA + P - 0.08), M(-XE)), ytr + 0.25)
+        box(cell, "NWell", min(M(IA - 0.46), M(-4.70)), yvp0 - 0.31, max(M(IA - 0.46), M(-4.70)), yvp0 + wip + 0.31)
         # --- C: gates contacted below, Metal3 down from the tracks or up from B ---
         for h, gs in ((5.5, [5.5]), (4, [4.5, 3.5]), (2, [2.5, 1.5]), (0.5, [0.5])):
             gcon(cell, C, [X(sg * k) for k in gs], ycg, X(sg * h))
@@ -285,17 +306,8 @@ def draw_latch(flop=True):
         stack(cell, X(sg * 0.5), ysp4, 3, 4, pads={3: ISL3})            # sp's second finger
         vw(cell, 3, X(sg * 0.5), ysp4, ycg)
         stack(cell, X(sg * 5.5), ysp4, 3, 4)
+        vw(cell, 3, X(sg * 5.5), ysp4, ycg)
         hw(cell, 4, ysp4, X(sg * 5.5), X(sg * 0.5))
-        inv = S["invn"]                                                 # the inverters' NMOS
-        for h in (8.5, 7.5):
-            gcon(cell, inv, [X(sg * h)], ying)
-            stack(cell, X(sg * h), ying, 1, 3, m1="M1h", pads={2: ISL2})
-        m1v(cell, X(sg * 8), yc1, ytr)
-        stack(cell, X(sg * 9), t0, 1, 2)                                # sp: NMOS drain to 5.5P
-        hw(cell, 2, t0, X(sg * 9), X(sg * 5.5))
-        stack(cell, X(sg * 5.5), t0, 2, 3)
-        stack(cell, X(sg * 7), yc1 - 0.17, 1, 3, pads={2: ISL2})      # rp: NMOS drain to 4P on Metal3
-        box(cell, "Metal3", min(X(sg * 7), X(sg * 4)) - 0.10, yc1 - 0.27, max(X(sg * 7), X(sg * 4)) + 0.10, yc1 - 0.07)
     m1v(cell, 0.0, yv, yb0)                                             # B's centre vdd column
     for x, net in C.cols:
         if net in ("na", "nb"):

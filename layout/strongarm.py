@@ -61,16 +61,23 @@ def core(c):
     # === PMOS gates and the inverters' links ===
     for st in (sa_l, sb_l, sc, sb_r, sa_r):
         for xg, l, net, w in st.gates:
-            if not (st is sc):                            # XME2's gate is reached through XME1's poly
+            if not (st is sc) and net == "clk":           # XME2's gate is reached through XME1's poly
                 gate_contact(c, st, xg, l, below=False)
     yh_p, yh_n = 3.84, 4.27                              # the two cross links (outp lower, outn upper)
-    for xg, l, net, w in nl.gates + nr.gates:
-        gate_contact(c, nl if xg < 0 else nr, xg, l, below=True)
-        wire(c, "Metal1", [(xg, yp + 0.26), (xg, ynx - 0.26)], 0.16)          # PMOS gate to NMOS gate
+    # each inverter's gates: straight poly from its PMOS to its NMOS (no Metal1 beside the drain's
+    # Metal2 column between them), the two fingers joined by a poly bar in the gap and contacted
+    # at its inner end, clear of that column
     gl = [g[0] for g in nl.gates]
     gr = [g[0] for g in nr.gates]
-    wire(c, "Metal1", [(gl[0], yh_p), (0.255, yh_p)], 0.16)   # left inverter's gates (outp) to outp's diffusion
-    wire(c, "Metal1", [(gr[1], yh_n), (-0.255, yh_n), (-0.255, yh_n)], 0.16)
+    XB = 1.48                                            # the bars' contacts: 0.18 from the drain column's Metal1 pads
+    for gs, yb, xc in ((gl, yh_p, -XB), (gr, yh_n, XB)):
+        for xg in gs:
+            box(c, "GatPoly", xg - L13 / 2, yp, xg + L13 / 2, ynx)
+        box(c, "GatPoly", min(gs + [xc]) - 0.15, yb - 0.15, max(gs + [xc]) + 0.15, yb + 0.15)
+        box(c, "Cont", xc - 0.08, yb - 0.08, xc + 0.08, yb + 0.08)
+        box(c, "Metal1", xc - 0.13, yb - 0.08, xc + 0.13, yb + 0.08)
+    wire(c, "Metal1", [(-XB, yh_p), (0.255, yh_p)], 0.16)    # left inverter's gates (outp) to outp's diffusion
+    wire(c, "Metal1", [(XB, yh_n), (-0.255, yh_n)], 0.16)
     via(c, 0.255, yh_p, 1, 2)
     via(c, -0.255, yh_n, 1, 2)
     # XME1 / XME2 gate: one poly line on the axis
@@ -85,10 +92,13 @@ def core(c):
     via(c, 1.875, ynx + 0.25, 1, 2, vertical=False)
     wire(c, "Metal2", [(-1.875, yo), (-1.875, ynx + 0.25)])
     wire(c, "Metal2", [(1.875, yo), (1.875, ynx + 0.25)])
-    # outputs out to the latch (right edge): outp on Metal2 at yo, outn on Metal1 at yh_n
-    wire(c, "Metal2", [(1.875, yo), (4.5, yo)])
-    wire(c, "Metal1", [(gr[1], yh_n), (4.8, yh_n)], 0.16)
-    pts["outp"] = (4.5, yo)
+    # outputs out to the latch (right edge): outn on Metal1 at yh_n; outp on Metal2 from its NMOS
+    # drain's column over the gap (clear of XMR4's x2 diffusion and its stacks, which the outp line
+    # at yo crossed: x2 then carried 0.4 fF more of outp than x1 of outn) and down past XMR4 to yo
+    yx = 3.74
+    wire(c, "Metal2", [(1.875, yx), (4.6, yx), (4.6, yo)])
+    wire(c, "Metal1", [(XB, yh_n), (4.8, yh_n)], 0.16)
+    pts["outp"] = (4.6, yo)
     pts["outn"] = (4.8, yh_n)
     # === vdd: the PMOS sources down to a Metal2 line under the row ===
     yv = 1.75
