@@ -91,7 +91,7 @@ def main():
         _, xd, yd = fp["dd"]
         yF = yL - 0.6 - yd                                     # the flop's top 0.6 under the latch
         c.insert(pya.DCellInstArray(ff.cell_index(), pya.DTrans(pya.DTrans.R0, pya.DVector(0, yF))))
-        xm = lp["dmux"][1]                                     # the latch's dmux column, on down
+        xm = lp["qcol"][1]                                     # the latch's dmux column, on down
         wire(c, "Metal3", [(xm, yL + 1.2), (xm, yL - 0.3), (xd, yL - 0.3), (xd, yF + yd)])
         m, xk, yk = fp["ck"]
         wire(c, "Metal5", [(xk, ycl), (xk, yF + yk)])

@@ -310,7 +310,7 @@ def draw_latch(flop=True):
         hw(cell, 4, ysp4, X(sg * 5.5), X(sg * 0.5))
     m1v(cell, 0.0, yv, yb0)                                             # B's centre vdd column
     for x, net in C.cols:
-        if net in ("na", "nb"):
+        if net in ("na", "nb") and abs(abs(x) - X(5)) > 0.01:
             stack(cell, x, t1, 1, 2)
         elif net == "q":
             stack(cell, x, t0, 1, 2)
@@ -318,8 +318,15 @@ def draw_latch(flop=True):
             stack(cell, x, t2, 1, 2)
         elif net == "vss":
             m1v(cell, x, yc1, ytr)
-    hw(cell, 2, t1, X(-5), X(-1))
-    hw(cell, 2, t1, X(1), X(5))
+    hw(cell, 2, t1, X(-3), X(-1))
+    hw(cell, 2, t1, X(1), X(3))
+    # na (nb): C's outer column to the next on Metal1 over C, so that na's track between q's and
+    # qb's spans only the inner two
+    yn = yc1 + 0.35
+    for sg in (-1, 1):
+        for k in (5, 3):
+            m1v(cell, X(sg * k), yc1 - 0.10, yn + 0.08)
+        box(cell, "Metal1", min(X(sg * 5), X(sg * 3)) - 0.08, yn - 0.08, max(X(sg * 5), X(sg * 3)) + 0.08, yn + 0.08)
     hw(cell, 2, t0, X(-4), X(4))
     hw(cell, 2, t2, X(-6), X(6))
     for x, net in A.cols:
@@ -327,12 +334,15 @@ def draw_latch(flop=True):
             stack(cell, x, ya0 + 0.25, 1, 2)
         elif net == "qb":
             stack(cell, x, ya0 + 1.07, 1, 2)
-        else:
-            stack(cell, x, ya0 + 0.66, 1, 2)
     hw(cell, 2, ya0 + 0.25, X(-6), X(6))
     hw(cell, 2, ya0 + 1.07, X(-3), X(3))
-    hw(cell, 2, ya0 + 0.66, X(-4), X(-1))
-    hw(cell, 2, ya0 + 0.66, X(1), X(4))
+    # pa (pb): A's outer column down to B's outer pa column on Metal1 (A's inner one is joined at
+    # +-1P): no pa track between q's and qb's over A
+    yj = yb1 + 0.27
+    for sg in (-1, 1):
+        m1v(cell, X(sg * 4), yj - 0.08, ya0 + 0.10)
+        box(cell, "Metal1", min(X(sg * 4), X(sg * 3)) - 0.08, yj - 0.08, max(X(sg * 4), X(sg * 3)) + 0.08, yj + 0.08)
+        m1v(cell, X(sg * 3), yb1 - 0.10, yj + 0.08)
 
     # --- the select lines: Metal5 from the top edge to C's contacts (sel P side, selb M side), on
     # down to B's contacts on the other side over Metal4 ---
@@ -356,9 +366,9 @@ def draw_latch(flop=True):
     m1v(cell, X(-4), yv, ykp)
     m1v(cell, X(4), yv, ykp)
     gcon(cell, kp1, [X(-3.5)], ykpg, X(-4.5))                                     # qb
-    stack(cell, X(-4.5), ykpg, 1, 4, m1="M1h", pads={2: ISL2, 3: ISL3})
-    hw(cell, 4, ykpg, X(-4.5), X(3))
-    stack(cell, X(3), ykpg, 3, 4)
+    stack(cell, X(-4.5), ykpg, 1, 2, m1="M1h")                                   # on Metal2: two metals
+    hw(cell, 2, ykpg, X(-4.5), X(3))                                              # under q's line (Metal4)
+    stack(cell, X(3), ykpg, 2, 3)
     gcon(cell, kp2, [X(3.5)], ykpg, X(4.5))                                       # q
     stack(cell, X(4.5), ykpg, 1, 3, m1="M1h", pads={2: ISL2})
     vw(cell, 3, X(4.5), ykpg, ykp + 0.25)
@@ -387,7 +397,10 @@ def draw_latch(flop=True):
         vw(cell, 3, X(sg * 3), ykp + wkp / 2, yq)
         stack(cell, X(sg * 3), ya0 + (0.25 if sg < 0 else 1.07), 2, 3)
         stack(cell, X(sg * 3), t0 if sg < 0 else t2, 2, 3)
-        stack(cell, X(sg * 3), yq, 3, 5, pads={4: ISL4})
+        stack(cell, X(sg * 3), yq, 3, 4, pads={4: ISL4})           # q / qb up at 4P, 2P from the selects
+        pins["qcol" if sg < 0 else "qbcol"] = ("Metal3", X(sg * 3), round(ykp + wkp / 2, 3))   # their columns
+        hw(cell, 4, yq, X(sg * 4), X(sg * 3))
+        stack(cell, X(sg * 4), yq, 4, 5)
 
     # --- rails, ties, well ---
     box(cell, "Metal1", -XE, ytr - 0.25, XE, ytr + (0.15 if flop else 0.25))
@@ -415,11 +428,11 @@ def draw_latch(flop=True):
         stack(cell, x, yoff + fl["yck"], 3, 5, pads={3: ISL3, 4: (0.20, 0.72, 0.0)})
         label(cell, "Metal3", "clk", x - 0.10, 0.0, x + 0.10, 0.30)
         pins["clk"] = ("Metal3", x, 0.0)
-        tops = (("selq", X(-2), ycg), ("selqb", X(2), ycg), ("dmux", X(-3), yq), ("dmuxb", X(3), yq),
+        tops = (("selq", X(-2), ycg), ("selqb", X(2), ycg), ("dmux", X(-4), yq), ("dmuxb", X(4), yq),
                 ("d", X(7), yoff + fl["yd"]))
     else:                                           # the latch alone: a development check
         ytop = ytr + 0.25 + 1.20
-        tops = (("selq", X(-2), ycg), ("selqb", X(2), ycg), ("dmux", X(-3), yq), ("dmuxb", X(3), yq))
+        tops = (("selq", X(-2), ycg), ("selqb", X(2), ycg), ("dmux", X(-4), yq), ("dmuxb", X(4), yq))
     # top pins: Metal5 over the flop, Metal3 stubs at the top edge
     for net, xp, y5 in tops:
         yst = ytop - 0.50
