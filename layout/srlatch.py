@@ -4,10 +4,11 @@
 # lines, the decision and d leave by the top edge (Metal3), clk by the bottom edge.
 #
 # Rows, bottom to top: vdd rail (one long ntap under it); the latch's PMOS keepers; the select PMOS
-# (B) with the local inverters' PMOS at its ends; the pull-up PMOS (A) with the balance capacitors
-# in the same diffusion, each a finger of the pull-up's width beside the pull-ups' q/qb columns;
-# the pull-down and select NMOS (C) with the inverters' NMOS at its ends; the NMOS keepers; the vss
-# rail, shared with the retime flop drawn above it (its NMOS, its gates, its PMOS, its vdd rail).
+# (B); the pull-up PMOS (A) with the balance capacitors in the same diffusion, each a finger of the
+# pull-up's width beside the pull-ups' q/qb columns; the pull-down and select NMOS (C); the NMOS
+# keepers; the vss rail, shared with the retime flop drawn above it (its NMOS, its gates, its PMOS,
+# its vdd rail). The input inverters (sbp -> sp, rbp -> rp) sit outside the rows, a block a side
+# between the StrongARM's outputs and the rows (XI): PMOS under sap's line, NMOS over san's.
 # Columns sit on the gate pitch P (a contact column every P, a gate between two): column j at x = j P.
 # Metal1 and poly are local, Metal2 runs along the rows, Metal3 across them; Metal4 carries the
 # select lines across each other, the keepers' cross-coupling and q into the flop; Metal5 the

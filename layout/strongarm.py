@@ -12,12 +12,13 @@
 #   tail switch XMT, gates contacted above, the clock over them
 #   input row 1 (A|B), gates contacted above; inputs arrive from the top edge
 #   input row 2 (B|A), gates contacted below; the tails of both rows joined straight
-#   cross-coupled NMOS (XMNP left, XMNN right), gates contacted below, each lined up with
-#     its PMOS's gates so one Metal1 link makes the inverter
+#   cross-coupled NMOS (XMNP left, XMNN right), each lined up with its PMOS: the gates are
+#     straight poly lines from the PMOS to the NMOS, a poly bar in the gap contacted once
 #   PMOS: x1 reset, XMPP, outn reset, outputs' equaliser on the axis, outp reset, XMPN, x2 reset,
-#     gates contacted above (the NMOS/PMOS gap holds both contact rows)
+#     the clock gates contacted above (in the NMOS/PMOS gap)
 #   x equaliser XME1 on the axis
-# The outputs leave the core in the NMOS/PMOS gap toward the latch (right edge).
+# The outputs leave the core in the NMOS/PMOS gap toward the latch (right edge); outp goes down to
+# its pin past the x2 reset, not over its diffusion (x2 to outp as x1 to outn, DP-3).
 import sys
 from pathlib import Path
 

@@ -20,17 +20,21 @@ placed by the script of its cell (the architecture, Layout; the review of the dr
   fingers about a vss contact on the axis); the input pair as a cross-quad (row 1 A|B, row 2 B|A,
   two-finger pieces about their tail contact, the two rows' tails joined straight) with the
   kickback dummies at the row ends as end dummies; the cross-coupled NMOS, each under its PMOS with
-  the gates lined up so one Metal1 link makes the inverter, the two links crossing in Metal1 and
-  Metal2 in the gap between the rows; the PMOS row (x resets, XMPP, the output resets, the
-  outputs' equaliser on the axis) and the x equaliser under it on the same poly. The outputs
-  leave in that gap toward the latch, outn on Metal1 above outp on Metal2.
+  the gates on straight poly from the PMOS to the NMOS (the two fingers joined by a poly bar in the
+  gap), the two cross links crossing in Metal1 and Metal2 in that gap; the PMOS row (x resets,
+  XMPP, the output resets, the outputs' equaliser on the axis) and the x equaliser under it on the
+  same poly. The outputs leave in that gap toward the latch, outn on Metal1 above outp on Metal2,
+  outp down to its pin past the x2 reset (not over its diffusion).
 - layout/strongarm_trim.py: under the core, the x2 half drawn once and placed mirrored for x1: the
   tap devices in two rows of shared diffusion, the footers centred (XMFA's fingers between XMFY's),
   the 16 trim rows a side (ys | S | s | U | x | U | s | S | ys: each unit and its switch on one
   diffusion, two units to an x contact, rows paired upside down to share a bar), x on a Metal3
   column over each group, then the bits' lines, inverters and the unit bias (rhigh in two 16.5 um
   pieces).
-- layout/srlatch.py: the selecting latch, P's side the mirror of M's, the select devices centred.
+- layout/srlatch.py: the selecting latch, P's side the mirror of M's, the select devices centred;
+  its two input inverters a side drawn as one block between the StrongARM's outputs and the latch's
+  rows (PMOS under sap's line, NMOS over san's, each gate one poly line contacted on the line of
+  its input), pa and na joined on Metal1 beside their rows, the loop nets 2 um apart at the top.
 - layout/rtff.py: the retime flop, two rows back to back on one vdd rail, under the latch.
 - layout/specpair.py: two instances of the one StrongARM cell (P, and M its mirror image), the
   latch between their outputs, the flop under it; inputs and the loop's nets (selq, selqb, dmux,
@@ -45,8 +49,16 @@ placed by the script of its cell (the architecture, Layout; the review of the dr
 (The picture: `make layout-png` from the GDS of the drawing committed with it.)
 
 Checks (`signoff run signoff/specpair.toml`, kind analog, with the locked tap row): DRC zero errors
-in the kit's deck and LVS matched at every change; area 2,940 um^2 (44.5 x 66.2 um) and 724 fF of
-wiring in Magic's extraction (the first drawing: 15,669 um^2, 1,566 fF). The wire per net against
+in the kit's deck and LVS matched at every change; area 2,940 um^2 (44.5 x 66.1 um) and 716 fF of
+wiring in Magic's extraction of the third drawing (2026-12-21 04:27 UTC; the second drawing 725 fF,
+the first: 15,669 um^2, 1,566 fF). Against the second drawing: slicer outputs 6.6 / 6.4 -> 5.35 /
+5.20 fF with 1.89 -> 1.01 fF between them, dmux / dmuxb 11.8 / 10.7 -> 9.2 / 7.8 fF, the latch's
+worst inner node 3.1 -> 2.65 fF; the pair's DFE loop at 20 mV at ss 423 -> 388 ps (development
+runs of `make pair-timing`'s bench, 03:37 and 04:28 UTC; goal 330 ps). The locked tap rows hold on
+it (`signoff sim signoff/specpair.toml slicer_tap --corner ss`, 04:34..04:36 UTC: h1(15) 162.63 mV,
+steps 10.35..11.44 mV, |h1(0)| 0.32 mV), but the pair's midpoint moves by up to 12.5 mV with the
+code (2.7 mV on the second drawing): design note "Layout: the third drawing's common offset". The
+wire per net against
 the architecture's budgets is `make wirecap`'s (design note "Layout: the slicer pair drawn by
 hand" has the table, and the pending list's wiring_budgets what is not met). The layout fault
 (tests/cases/faults/layout_via_missing.patch: the Via3 of M's inp trunk left out) fails LVS.
