@@ -44,12 +44,9 @@ def main():
         xo, yo = pts[sa_net]
         _, xl, yl = lp[pin]
         xs = side(xo)
-        if sa_net == "outn":                                  # the core's outn leaves on Metal1
-            xm = side(xo + 0.3)
-            wire(c, "Metal1", [(xs, yo), (xm, yo)], 0.16)
-            via(c, xm, yo, 1, 2, vertical=False)
-            xs = xm
-        wire(c, "Metal2", [(xs, yo), (xl, yl + yL)])
+        if sa_net == "outn":                                  # the core's outn leaves on Metal1, under
+            via(c, xs, yo, 1, 2)                              # outp's line: up to its pin's height on Metal2
+        wire(c, "Metal2", [(xs, yo), (xs, yl + yL), (xl, yl + yL)])
     # --- inputs: Metal4 lines over the cores' tops, pins by the top edge ---
     xi, yi = pts["inp"]
     ylat_top = max(y for n, (m, x, y) in lp.items() if n in ("selq", "selqb", "dmux", "dmuxb")) + yL

@@ -17,8 +17,9 @@
 #   PMOS: x1 reset, XMPP, outn reset, outputs' equaliser on the axis, outp reset, XMPN, x2 reset,
 #     the clock gates contacted above (in the NMOS/PMOS gap)
 #   x equaliser XME1 on the axis
-# The outputs leave the core in the NMOS/PMOS gap toward the latch (right edge); outp goes down to
-# its pin past the x2 reset, not over its diffusion (x2 to outp as x1 to outn, DP-3).
+# The outputs leave the core in the NMOS/PMOS gap toward the latch (right edge), outn under outp,
+# each passing one side's PMOS clock gates (each output as much clk); outp goes down to its pin
+# past the x2 reset, not over its diffusion (x2 to outp as x1 to outn, DP-3).
 import sys
 from pathlib import Path
 
@@ -93,14 +94,17 @@ def core(c):
     via(c, 1.875, ynx + 0.25, 1, 2, vertical=False)
     wire(c, "Metal2", [(-1.875, yo), (-1.875, ynx + 0.25)])
     wire(c, "Metal2", [(1.875, yo), (1.875, ynx + 0.25)])
-    # outputs out to the latch (right edge): outn on Metal1 at yh_n; outp on Metal2 from its NMOS
-    # drain's column over the gap (clear of XMR4's x2 diffusion and its stacks, which the outp line
-    # at yo crossed: x2 then carried 0.4 fF more of outp than x1 of outn) and down past XMR4 to yo
+    # outputs out to the latch (right edge), both over the gap, clear of XMR4's x2 diffusion and
+    # its stacks (an outp line at yo there gave x2 0.4 fF more of outp than x1 of outn): outn down
+    # from its link and out on Metal1 at yx past the PMOS clock gates, then up to yh_n at the edge;
+    # outp on Metal2 from its NMOS drain's column at 4.15, above outn's line, and down past XMR4 to
+    # yo. outp's link (yh_p) passes XMR1's clock gate and outn's line XMR4's: each output as much
+    # clk (a femtofarad more of it on one output moved the slicer's threshold by about 28 mV)
     yx = 3.74
-    wire(c, "Metal2", [(1.875, yx), (4.6, yx), (4.6, yo)])
-    wire(c, "Metal1", [(XB, yh_n), (4.8, yh_n)], 0.16)
-    pts["outp"] = (4.6, yo)
-    pts["outn"] = (4.8, yh_n)
+    wire(c, "Metal2", [(1.875, 4.15), (4.9, 4.15), (4.9, yo)])
+    wire(c, "Metal1", [(XB, yh_n), (1.70, yh_n), (1.70, yx), (5.35, yx), (5.35, yh_n)], 0.16)
+    pts["outp"] = (4.9, yo)
+    pts["outn"] = (5.35, yh_n)
     # === vdd: the PMOS sources down to a Metal2 line under the row ===
     yv = 1.75
     for st in (sa_l, sb_l, sb_r, sa_r):
@@ -141,14 +145,20 @@ def core(c):
     for st, sx in ((i1l, -1), (i1r, 1)):
         wire(c, "Metal2", [(sx * XT, st.y0 + 0.4), (sx * 1.98, st.y0 + 0.4)])
         via(c, sx * XT, st.y0 + 0.4, 2, 3, vertical="hv")
-    # row 2's x2 (left) and x1 (right) cross over on Metal4, each to the other side's trunk
-    ya, yb = yi2 - 0.3, yi2 + 1.2
-    via(c, -1.47, yi2 + 0.4, 2, 4, vertical="vvv")
-    wire(c, "Metal4", [(-1.47, yi2 + 0.4), (-1.47, ya), (XT, ya)])
-    via(c, XT, ya, 3, 4, vertical="vh")
-    via(c, 1.47, yi2 + 0.4, 2, 4, vertical="vvv")
-    wire(c, "Metal4", [(1.47, yi2 + 0.4), (1.47, yb), (-XT, yb)])
-    via(c, -XT, yb, 3, 4, vertical="vh")
+    # row 2's x2 (left) and x1 (right) cross over on Metal4 over the row, each to the other side's
+    # trunk: x1 at its via's height (its Metal4 pad turned along the line), x2 up its own diffusion
+    # column on Metal3 under x1's line, then over the row higher up. Neither line lies over an
+    # input's Metal2 line (x1 and x2 see inp and inn alike, DP-3); the straight one carries 0.03 fF
+    # more of clk, so it is x1's, which the top level's clock line passes in P but not in M
+    ya, yb = yi2 + 0.4, yi2 + 1.2
+    via(c, 1.47, ya, 2, 4, vertical="vvh")
+    wire(c, "Metal4", [(1.47, ya), (-XT, ya)])
+    via(c, -XT, ya, 3, 4, vertical="vh")
+    via(c, -1.47, ya, 2, 3, vertical="vv")
+    wire(c, "Metal3", [(-1.47, ya), (-1.47, yb)])
+    via(c, -1.47, yb, 3, 4, vertical="vh")
+    wire(c, "Metal4", [(-1.47, yb), (XT, yb)])
+    via(c, XT, yb, 3, 4, vertical="vh")
     # === tails: rows 1 and 2 joined straight, then up to the tail switch on Metal3 ===
     for sx in (-1, 1):
         x = sx * 0.96
@@ -176,18 +186,21 @@ def core(c):
         for xg, l, net, w in st.gates:
             xc, yc = gate_contact(c, st, xg, l, below=below, d=0.55)
             span.setdefault((below, net), []).append(xc)
-            # row side: inn; far side: inp
-            ysgn = (1 if below else -1) * (1 if net == "inn" else -1)
+            # row side: inp above row 1, inn below row 2 (each input near one row: x1 and x2 see
+            # inp and inn alike, DP-3); far side: the other
+            near = "inn" if below else "inp"
+            ysgn = (1 if below else -1) * (1 if net == near else -1)
             yl = yc + ysgn * 0.21
             box(c, "Metal1", xc - 0.145, min(yc, yl) - 0.105, xc + 0.145, max(yc, yl) + 0.105)
             via(c, xc, yl, 1, 2, vertical=False)
     yA, yB = i1l.top + 0.55, i2l.y0 - 0.55
     for yc, sg, below in ((yA, -1, False), (yB, 1, True)):       # each line over its own pads only
-        for net, y in (("inn", yc + sg * 0.21), ("inp", yc - sg * 0.21)):
+        near, far = ("inn", "inp") if below else ("inp", "inn")
+        for net, y in ((near, yc + sg * 0.21), (far, yc - sg * 0.21)):
             xs = span[(below, net)] + [-0.55 if net == "inp" else 0.55]
             wire(c, "Metal2", [(min(xs), y), (max(xs), y)])
     for net, x in (("inp", -0.55), ("inn", 0.55)):         # trunks 0.9 um apart: less C between them
-        ys = [yA + (0.21 if net == "inp" else -0.21), yB + (-0.21 if net == "inp" else 0.21)]
+        ys = [yA + (-0.21 if net == "inp" else 0.21), yB + (-0.21 if net == "inp" else 0.21)]
         for y in ys:
             via(c, x, y, 2, 3, vertical="hv")
         wire(c, "Metal3", [(x, min(ys)), (x, rt.top + 0.8)])
@@ -216,7 +229,7 @@ def core(c):
         x = g[0] if st in (sa_l, sb_l) else g[-1]
         if len(g) == 1:                                  # a lone gate: Metal1 for its area
             box(c, "Metal1", x - 0.145, ygp - 0.08, x + 0.145, ygp + 0.24)
-        via(c, x, ygp + 0.05, 1, 4, vertical="hhvh")
+        via(c, x, ygp + 0.05, 1, 4, vertical="hhhh")    # pads along the gate line, off outp's
     wire(c, "Metal4", [(-3.75, ygp), (3.75, ygp)])
     pts["top"] = ycl + 0.3
     return pts

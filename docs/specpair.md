@@ -56,8 +56,13 @@ the first: 15,669 um^2, 1,566 fF). Against the second drawing: slicer outputs 6.
 worst inner node 3.1 -> 2.65 fF; the pair's DFE loop at 20 mV at ss 423 -> 388 ps (development
 runs of `make pair-timing`'s bench, 03:37 and 04:28 UTC; goal 330 ps). The locked tap rows hold on
 it (`signoff sim signoff/specpair.toml slicer_tap --corner ss`, 04:34..04:36 UTC: h1(15) 162.63 mV,
-steps 10.35..11.44 mV, |h1(0)| 0.32 mV), but the pair's midpoint moves by up to 12.5 mV with the
-code (2.7 mV on the second drawing): design note "Layout: the third drawing's common offset". The
+steps 10.35..11.44 mV, |h1(0)| 0.32 mV), but the pair's midpoint moved by up to 12.5 mV with the
+code (2.7 mV on the second drawing). With the outputs' exits and the input rows' crossovers drawn
+for equal coupling (design note "Layout: the third drawing's common offset"): (P + M)/2 at tap 7
++0.56 mV at ss and -0.19 mV at ss_cold (was -7.8 / -6.5), the loop at ss 436 / 393 / 359 ps at
+10 / 20 / 40 mV (`make pair-timing CORNER=ss`, 2026-12-21 05:50..05:54 UTC), the tap rows at ss
+h1(15) 162.22 mV, steps 10.36..11.40 mV, |h1(0)| 0.31 mV, midpoint within 0.48 mV over the codes
+(05:50..05:52 UTC); `make wirecap` 4 of 16 budgets met (DP-3's in both slicers). The
 wire per net against
 the architecture's budgets is `make wirecap`'s (design note "Layout: the slicer pair drawn by
 hand" has the table, and the pending list's wiring_budgets what is not met). The layout fault
