@@ -80,4 +80,5 @@ under the clock line moved from -0.25 to -0.75 um (x-clk 0.01 fF less, M's pair 
 The fault patches (tests/cases/faults/) apply to a copy with their hunks' line numbers refreshed
 (layout/specpair.py moved 3 lines up: layout_via_missing and trim_msb_dead), and plant the same
 bugs: the layout fault's copy fails LVS, trim_msb_dead's copy builds and matches its own schematic
-(`signoff run signoff/specpair.toml --only lvs` on each copy, 05:51 UTC).
+(`signoff run signoff/specpair.toml --only lvs` on each copy, 05:51 UTC). `make test` on the kept
+drawing: 146 passed, 3 expected failures (06:00..06:06 UTC).
