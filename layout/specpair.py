@@ -20,6 +20,7 @@ from strongarm import strongarm                                # noqa: E402
 OUT = globals().get("out") or "build/layout/specpair.gds"
 XP = 13.2                  # the StrongARMs' axes at -+XP: their arrays clear the latch (|x| <= 5)
 DY = 0.45                  # Metal5 code lines under the block, one a tap bit
+XTOP = {"dmux": -2.55, "selq": -0.51, "selqb": 0.51, "dmuxb": 2.55}   # the loop nets at the top edge
 
 
 def main():
@@ -43,12 +44,9 @@ def main():
         xo, yo = pts[sa_net]
         _, xl, yl = lp[pin]
         xs = side(xo)
-        if sa_net == "outn":                                  # the core's outn leaves on Metal1
-            xm = side(xo + 0.3)
-            wire(c, "Metal1", [(xs, yo), (xm, yo)], 0.16)
-            via(c, xm, yo, 1, 2, vertical=False)
-            xs = xm
-        wire(c, "Metal2", [(xs, yo), (xl, yl + yL)])
+        if sa_net == "outn":                                  # the core's outn leaves on Metal1, under
+            via(c, xs, yo, 1, 2)                              # outp's line: up to its pin's height on Metal2
+        wire(c, "Metal2", [(xs, yo), (xs, yl + yL), (xl, yl + yL)])
     # --- inputs: Metal4 lines over the cores' tops, pins by the top edge ---
     xi, yi = pts["inp"]
     ylat_top = max(y for n, (m, x, y) in lp.items() if n in ("selq", "selqb", "dmux", "dmuxb")) + yL
@@ -66,11 +64,17 @@ def main():
     ytop = y_inn + 0.6
     label(c, "Metal4", "inp", -0.1, y_inp - 0.1, 0.1, y_inp + 0.1)
     label(c, "Metal4", "inn", -0.1, y_inn - 0.1, 0.1, y_inn + 0.1)
-    # --- the loop's nets and d from the latch's top up to the top edge ---
+    # --- the loop's nets from the latch's top up to the top edge, each pair's two lines 2 um apart
+    # (a Metal4 jog just over the latch: the selects in, dmux and dmuxb out) ---
     for n in ("selq", "selqb", "dmux", "dmuxb"):
         m, x, y = lp[n]
-        wire(c, m, [(x, y + yL), (x, ytop)])
-        label(c, m, n, x - 0.1, ytop - 0.3, x + 0.1, ytop)
+        xt, yj = XTOP[n], y + yL + (1.4 if n.startswith("dmux") else 0.6)
+        wire(c, m, [(x, y + yL), (x, yj)])
+        via(c, x, yj, 3, 4, vertical="vh")
+        via(c, xt, yj, 3, 4, vertical="vh")
+        wire(c, "Metal4", [(x, yj), (xt, yj)])
+        wire(c, m, [(xt, yj), (xt, ytop)])
+        label(c, m, n, xt - 0.1, ytop - 0.3, xt + 0.1, ytop)
     # --- clock: Metal5 under the cores from the left edge to both axes; the flop under the latch ---
     ycl = -0.3
     xleft = P(-9.0)
@@ -84,7 +88,7 @@ def main():
         _, xd, yd = fp["dd"]
         yF = yL - 0.6 - yd                                     # the flop's top 0.6 under the latch
         c.insert(pya.DCellInstArray(ff.cell_index(), pya.DTrans(pya.DTrans.R0, pya.DVector(0, yF))))
-        xm = lp["dmux"][1]                                     # the latch's dmux column, on down
+        xm = lp["qcol"][1]                                     # the latch's dmux column, on down
         wire(c, "Metal3", [(xm, yL + 1.2), (xm, yL - 0.3), (xd, yL - 0.3), (xd, yF + yd)])
         m, xk, yk = fp["ck"]
         wire(c, "Metal5", [(xk, ycl), (xk, yF + yk)])

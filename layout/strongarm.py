@@ -12,12 +12,14 @@
 #   tail switch XMT, gates contacted above, the clock over them
 #   input row 1 (A|B), gates contacted above; inputs arrive from the top edge
 #   input row 2 (B|A), gates contacted below; the tails of both rows joined straight
-#   cross-coupled NMOS (XMNP left, XMNN right), gates contacted below, each lined up with
-#     its PMOS's gates so one Metal1 link makes the inverter
+#   cross-coupled NMOS (XMNP left, XMNN right), each lined up with its PMOS: the gates are
+#     straight poly lines from the PMOS to the NMOS, a poly bar in the gap contacted once
 #   PMOS: x1 reset, XMPP, outn reset, outputs' equaliser on the axis, outp reset, XMPN, x2 reset,
-#     gates contacted above (the NMOS/PMOS gap holds both contact rows)
+#     the clock gates contacted above (in the NMOS/PMOS gap)
 #   x equaliser XME1 on the axis
-# The outputs leave the core in the NMOS/PMOS gap toward the latch (right edge).
+# The outputs leave the core in the NMOS/PMOS gap toward the latch (right edge), outn under outp,
+# each passing one side's PMOS clock gates (each output as much clk); outp goes down to its pin
+# past the x2 reset, not over its diffusion (x2 to outp as x1 to outn, DP-3).
 import sys
 from pathlib import Path
 
@@ -61,16 +63,23 @@ def core(c):
     # === PMOS gates and the inverters' links ===
     for st in (sa_l, sb_l, sc, sb_r, sa_r):
         for xg, l, net, w in st.gates:
-            if not (st is sc):                            # XME2's gate is reached through XME1's poly
+            if not (st is sc) and net == "clk":           # XME2's gate is reached through XME1's poly
                 gate_contact(c, st, xg, l, below=False)
     yh_p, yh_n = 3.84, 4.27                              # the two cross links (outp lower, outn upper)
-    for xg, l, net, w in nl.gates + nr.gates:
-        gate_contact(c, nl if xg < 0 else nr, xg, l, below=True)
-        wire(c, "Metal1", [(xg, yp + 0.26), (xg, ynx - 0.26)], 0.16)          # PMOS gate to NMOS gate
+    # each inverter's gates: straight poly from its PMOS to its NMOS (no Metal1 beside the drain's
+    # Metal2 column between them), the two fingers joined by a poly bar in the gap and contacted
+    # at its inner end, clear of that column
     gl = [g[0] for g in nl.gates]
     gr = [g[0] for g in nr.gates]
-    wire(c, "Metal1", [(gl[0], yh_p), (0.255, yh_p)], 0.16)   # left inverter's gates (outp) to outp's diffusion
-    wire(c, "Metal1", [(gr[1], yh_n), (-0.255, yh_n), (-0.255, yh_n)], 0.16)
+    XB = 1.48                                            # the bars' contacts: 0.18 from the drain column's Metal1 pads
+    for gs, yb, xc in ((gl, yh_p, -XB), (gr, yh_n, XB)):
+        for xg in gs:
+            box(c, "GatPoly", xg - L13 / 2, yp, xg + L13 / 2, ynx)
+        box(c, "GatPoly", min(gs + [xc]) - 0.15, yb - 0.15, max(gs + [xc]) + 0.15, yb + 0.15)
+        box(c, "Cont", xc - 0.08, yb - 0.08, xc + 0.08, yb + 0.08)
+        box(c, "Metal1", xc - 0.13, yb - 0.08, xc + 0.13, yb + 0.08)
+    wire(c, "Metal1", [(-XB, yh_p), (0.255, yh_p)], 0.16)    # left inverter's gates (outp) to outp's diffusion
+    wire(c, "Metal1", [(XB, yh_n), (-0.255, yh_n)], 0.16)
     via(c, 0.255, yh_p, 1, 2)
     via(c, -0.255, yh_n, 1, 2)
     # XME1 / XME2 gate: one poly line on the axis
@@ -85,11 +94,17 @@ def core(c):
     via(c, 1.875, ynx + 0.25, 1, 2, vertical=False)
     wire(c, "Metal2", [(-1.875, yo), (-1.875, ynx + 0.25)])
     wire(c, "Metal2", [(1.875, yo), (1.875, ynx + 0.25)])
-    # outputs out to the latch (right edge): outp on Metal2 at yo, outn on Metal1 at yh_n
-    wire(c, "Metal2", [(1.875, yo), (4.5, yo)])
-    wire(c, "Metal1", [(gr[1], yh_n), (4.8, yh_n)], 0.16)
-    pts["outp"] = (4.5, yo)
-    pts["outn"] = (4.8, yh_n)
+    # outputs out to the latch (right edge), both over the gap, clear of XMR4's x2 diffusion and
+    # its stacks (an outp line at yo there gave x2 0.4 fF more of outp than x1 of outn): outn down
+    # from its link and out on Metal1 at yx past the PMOS clock gates, then up to yh_n at the edge;
+    # outp on Metal2 from its NMOS drain's column at 4.15, above outn's line, and down past XMR4 to
+    # yo. outp's link (yh_p) passes XMR1's clock gate and outn's line XMR4's: each output as much
+    # clk (a femtofarad more of it on one output moved the slicer's threshold by about 28 mV)
+    yx = 3.74
+    wire(c, "Metal2", [(1.875, 4.15), (4.9, 4.15), (4.9, yo)])
+    wire(c, "Metal1", [(XB, yh_n), (1.70, yh_n), (1.70, yx), (5.35, yx), (5.35, yh_n)], 0.16)
+    pts["outp"] = (4.9, yo)
+    pts["outn"] = (5.35, yh_n)
     # === vdd: the PMOS sources down to a Metal2 line under the row ===
     yv = 1.75
     for st in (sa_l, sb_l, sb_r, sa_r):
@@ -130,14 +145,20 @@ def core(c):
     for st, sx in ((i1l, -1), (i1r, 1)):
         wire(c, "Metal2", [(sx * XT, st.y0 + 0.4), (sx * 1.98, st.y0 + 0.4)])
         via(c, sx * XT, st.y0 + 0.4, 2, 3, vertical="hv")
-    # row 2's x2 (left) and x1 (right) cross over on Metal4, each to the other side's trunk
-    ya, yb = yi2 - 0.3, yi2 + 1.2
-    via(c, -1.47, yi2 + 0.4, 2, 4, vertical="vvv")
-    wire(c, "Metal4", [(-1.47, yi2 + 0.4), (-1.47, ya), (XT, ya)])
-    via(c, XT, ya, 3, 4, vertical="vh")
-    via(c, 1.47, yi2 + 0.4, 2, 4, vertical="vvv")
-    wire(c, "Metal4", [(1.47, yi2 + 0.4), (1.47, yb), (-XT, yb)])
-    via(c, -XT, yb, 3, 4, vertical="vh")
+    # row 2's x2 (left) and x1 (right) cross over on Metal4 over the row, each to the other side's
+    # trunk: x1 at its via's height (its Metal4 pad turned along the line), x2 up its own diffusion
+    # column on Metal3 under x1's line, then over the row higher up. Neither line lies over an
+    # input's Metal2 line (x1 and x2 see inp and inn alike, DP-3); the straight one carries 0.03 fF
+    # more of clk, so it is x1's, which the top level's clock line passes in P but not in M
+    ya, yb = yi2 + 0.4, yi2 + 1.2
+    via(c, 1.47, ya, 2, 4, vertical="vvh")
+    wire(c, "Metal4", [(1.47, ya), (-XT, ya)])
+    via(c, -XT, ya, 3, 4, vertical="vh")
+    via(c, -1.47, ya, 2, 3, vertical="vv")
+    wire(c, "Metal3", [(-1.47, ya), (-1.47, yb)])
+    via(c, -1.47, yb, 3, 4, vertical="vh")
+    wire(c, "Metal4", [(-1.47, yb), (XT, yb)])
+    via(c, XT, yb, 3, 4, vertical="vh")
     # === tails: rows 1 and 2 joined straight, then up to the tail switch on Metal3 ===
     for sx in (-1, 1):
         x = sx * 0.96
@@ -165,18 +186,21 @@ def core(c):
         for xg, l, net, w in st.gates:
             xc, yc = gate_contact(c, st, xg, l, below=below, d=0.55)
             span.setdefault((below, net), []).append(xc)
-            # row side: inn; far side: inp
-            ysgn = (1 if below else -1) * (1 if net == "inn" else -1)
+            # row side: inp above row 1, inn below row 2 (each input near one row: x1 and x2 see
+            # inp and inn alike, DP-3); far side: the other
+            near = "inn" if below else "inp"
+            ysgn = (1 if below else -1) * (1 if net == near else -1)
             yl = yc + ysgn * 0.21
             box(c, "Metal1", xc - 0.145, min(yc, yl) - 0.105, xc + 0.145, max(yc, yl) + 0.105)
             via(c, xc, yl, 1, 2, vertical=False)
     yA, yB = i1l.top + 0.55, i2l.y0 - 0.55
     for yc, sg, below in ((yA, -1, False), (yB, 1, True)):       # each line over its own pads only
-        for net, y in (("inn", yc + sg * 0.21), ("inp", yc - sg * 0.21)):
+        near, far = ("inn", "inp") if below else ("inp", "inn")
+        for net, y in ((near, yc + sg * 0.21), (far, yc - sg * 0.21)):
             xs = span[(below, net)] + [-0.55 if net == "inp" else 0.55]
             wire(c, "Metal2", [(min(xs), y), (max(xs), y)])
     for net, x in (("inp", -0.55), ("inn", 0.55)):         # trunks 0.9 um apart: less C between them
-        ys = [yA + (0.21 if net == "inp" else -0.21), yB + (-0.21 if net == "inp" else 0.21)]
+        ys = [yA + (-0.21 if net == "inp" else 0.21), yB + (-0.21 if net == "inp" else 0.21)]
         for y in ys:
             via(c, x, y, 2, 3, vertical="hv")
         wire(c, "Metal3", [(x, min(ys)), (x, rt.top + 0.8)])
@@ -205,7 +229,7 @@ def core(c):
         x = g[0] if st in (sa_l, sb_l) else g[-1]
         if len(g) == 1:                                  # a lone gate: Metal1 for its area
             box(c, "Metal1", x - 0.145, ygp - 0.08, x + 0.145, ygp + 0.24)
-        via(c, x, ygp + 0.05, 1, 4, vertical="hhvh")
+        via(c, x, ygp + 0.05, 1, 4, vertical="hhhh")    # pads along the gate line, off outp's
     wire(c, "Metal4", [(-3.75, ygp), (3.75, ygp)])
     pts["top"] = ycl + 0.3
     return pts
