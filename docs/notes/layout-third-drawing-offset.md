@@ -82,3 +82,12 @@ The fault patches (tests/cases/faults/) apply to a copy with their hunks' line n
 bugs: the layout fault's copy fails LVS, trim_msb_dead's copy builds and matches its own schematic
 (`signoff run signoff/specpair.toml --only lvs` on each copy, 05:51 UTC). `make test` on the kept
 drawing: 146 passed, 3 expected failures (06:00..06:06 UTC).
+
+**The lane on the kept drawing** (`signoff sim signoff/lane.toml lane --corner ss -j 1` on a copy of
+the merge, commit 6f51f8d's tree, 2026-12-21 06:09..06:26 UTC): trains to trims 32 / 32 / 32 / 32
+(33 on the second drawing: the common offset is nearer zero) and tap 6; 0 errors in 156, eye 228.8
+mV / 0.952 UI, model eye error 7.44 %, the loop seen in the lane 328 ps (351 on the second drawing),
+the lane's CM 5.9 mV from the slicer tables' own; the characterisation's timing run 429 / 390 / 357
+ps at 10 / 20 / 40 mV. Circuit fault 2 (the P slicer's trim MSB tied low) on the kept drawing
+(`signoff sim signoff/lane.toml model --corner ss -j 1` on a patched copy, 06:09..06:19 UTC): the
+P slicer reaches -2.35 mV at code 63, training fails (train_done 0): caught at ss.
