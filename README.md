@@ -33,65 +33,61 @@ goes through the kit's stock OpenROAD flow.
 
 ## Results
 
-Run: a clean clone of commit 5fb2462, `bash .ci/run` with an empty HOME (`env -i`, the machine's
-PATH, PDK_ROOT, FLOW_HOME and PYTHON_EXE passed), 2026-12-21 01:15..02:14 UTC: exit 0, **both configurations SIGNOFF
-PASS** (the lane: 27 of 27 rows, faults 3 of 3 caught; the drawn pair: DRC, LVS, extraction, its
-tap row, the layout fault caught), the project's tests 146 passed and 3 expected failures (listed misses); **58.4 minutes and 187
-CPU-minutes** on 8 cores (`time`: 11,056 s user, 162 s system), against the aim of about 30
-minutes and 150 CPU-minutes (pending list, ci_time): the rows took 21 minutes (30.5 in the run of
-commit bff46e4), the faults 34 (circuit fault 2's three model benches, two then one, each about
-1,000 s: the faulty pair's characterisation costs about 980 CPU s). Signoff's tables of that run
+Run: a clean clone of commit 6f51f8d, `bash .ci/run` with an empty HOME (`env -i`, the machine's
+PATH, PDK_ROOT, FLOW_HOME and PYTHON_EXE passed), 2026-12-21 06:26..06:58 UTC: exit 0, **both
+configurations SIGNOFF PASS** (the lane: 27 of 27 rows, faults 3 of 3 caught; the drawn pair: DRC,
+LVS, extraction, its tap row, the layout fault caught), the project's tests 155 passed and 3
+expected failures (listed misses); **31.9 minutes and 128.5 CPU-minutes** on 8 cores (`time`:
+7,603 s user, 108 s system), against the aim of about 30 minutes and 150 CPU-minutes: the rows
+took 16.3 minutes (979 s), the faults 13.8 (826 s). Signoff's tables of that run
 (build/signoff/NAME/spec/table.md), copied here; "on the schematic" in them names the blocks other
 than the pair, which are not drawn.
 
-The drawn pair (signoff/specpair.toml, kind analog): DRC zero errors in the kit's deck, LVS
-matched, 724 fF of wiring in the extraction, area 2,940 um^2 (44.5 x 66.1 um; the first drawing
-15,669 um^2 and 1,566 fF); the layout fault (one via left out) fails LVS, caught. Its tap row is
-now read with the pair driven at the CTLE's operating point, as the lane's rows read it (156.79 mV
-before, at the CTLE's design values: design note "Characterisation: two instruments read the tap
-3 % apart at ss").
+The drawn pair (signoff/specpair.toml, kind analog), its third drawing by hand: DRC zero errors in
+the kit's deck, LVS matched, 717 fF of wiring in the extraction, area 2,940 um^2 (44.5 x 66.1 um;
+the first drawing 15,669 um^2 and 1,566 fF); the layout fault (one via left out) fails LVS, caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| speculative tap h1 at code 15, input-referred differential, extracted slicer pair | at least 150 | 161.92 | mV | ss | 161.92 | 161.92 | met |
+| speculative tap h1 at code 15, input-referred differential, extracted slicer pair | at least 150 | 162.22 | mV | ss | 162.22 | 162.22 | met |
 
 ![the pair drawn by hand](docs/img/specpair_layout.png)
 
 The lane (signoff/lane.toml); faults: the logic's (search inverted), circuit fault 1 (tap device 8
 at the minimum length) and circuit fault 2 (the P slicer's trim MSB tied low, in the schematic and
-the drawing: training_done 0), all caught:
+the drawing: training_done 0 at tt, ss and ff), all caught:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bit errors at 2 Gb/s over the 14 dB channel, transistor lane | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | bits compared with those sent, after settling, transistor lane | at least 127 | 156 | bits | tt | 156 | 156 | met on the schematic |
-| eye height at the slicer inputs, conditioned on the previous bit | at least 80 | 228.56 | mV | ss | 228.56 | 228.56 | met on the schematic |
-| the same eye height at every corner (design target) | at least 80 | 228.41 | mV | ff | 228.41 | 236.41 | met on the schematic (stretch) |
+| eye height at the slicer inputs, conditioned on the previous bit | at least 80 | 228.83 | mV | ss | 228.83 | 228.83 | met on the schematic |
+| the same eye height at every corner (design target) | at least 80 | 228.34 | mV | ff | 228.34 | 236.8 | met on the schematic (stretch) |
 | eye width at the slicer inputs, conditioned on the previous bit | at least 0.35 | 0.952 | UI | ss | 0.952 | 0.952 | met on the schematic |
-| energy per bit from every lane supply: CTLE, slicers, muxes, deserialisers, divider, clock buffers, bias | at most 8 | 2.2403 | pJ/bit | tt | 2.2403 | 2.2403 | met on the schematic |
-| model eye height against the transistor lane's, magnitude of the difference | at most 20 | 7.6029 | % | tt | 7.3182 | 7.6029 | met on the schematic |
+| energy per bit from every lane supply: CTLE, slicers, muxes, deserialisers, divider, clock buffers, bias | at most 8 | 2.2341 | pJ/bit | tt | 2.2341 | 2.2341 | met on the schematic |
+| model eye height against the transistor lane's, magnitude of the difference | at most 20 | 7.5541 | % | tt | 7.2523 | 7.5541 | met on the schematic |
 | calibration and tap training end in the run state (1) and not in a fail state (0) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| word clocks from reset release to the run state, model | at most 20000 | 1395 | word clocks | tt | 1367 | 1395 | met on the schematic |
-| log10 of the estimated error rate over the 18 dB channel, noise and jitter as printed | at most -12 | -4.88 |  | ff | -5.54 | -4.88 | missed on the schematic (stretch) |
+| word clocks from reset release to the run state, model | at most 20000 | 1451 | word clocks | ff | 1367 | 1451 | met on the schematic |
+| log10 of the estimated error rate over the 18 dB channel, noise and jitter as printed | at most -12 | -4.72 |  | ff | -5.92 | -4.72 | missed on the schematic (stretch) |
 | channel loss at 1 GHz, 100 ohm differential, with 200 fF per pin at each end | at least 14, at most 14.6 | 14.3 | dB | tt | 14.3 | 14.3 | met on the schematic |
 | loss at 1 GHz of the 18 dB channel used by the stretch row | at least 18, at most 18.6 | 18.3 | dB | tt | 18.3 | 18.3 | met on the schematic |
 | channel pulse response from the transient against the inverse FFT of its S21, peak error over the pulse's peak | at most 5 | 0.1276 | % | tt | 0.1276 | 0.1276 | met on the schematic |
 | differential termination resistance at the pads | at least 85, at most 115 | 94.47 | ohm | ff | 94.47 | 104.8 | met on the schematic |
 | peak differential at the CTLE input with zeroing on and full PRBS at the pads | at most 2 | 0.0007749 | mV | ss | 0.0004832 | 0.0007749 | met on the schematic |
 | CTLE output offset at the slicer inputs with its input zeroed, mean +- 3 sigma | at least -12, at most 12 | -6.4375 | mV | tt, 3sigma of 12 samples | -6.4375 | 5.1988 | met on the schematic |
-| input-referred slicer offset after the binary-search trim, magnitude, every mismatch sample | at most 12 | 1.735 | mV | tt sample 2 | 0.248 | 1.735 | met on the schematic |
-| smaller of the trim's reach up and down from the untrimmed threshold, input-referred | at least 40 | 55.795 | mV | tt sample 6 | 55.795 | 63.257 | met on the schematic |
-| untrimmed input-referred offset, mean +- 3 sigma, inside the trim range | at least -40, at most 40 | 27.062 | mV | tt, 3sigma of 12 samples | -22.932 | 27.062 | met on the schematic |
-| speculative tap h1 at code 15, input-referred differential | at least 150 | 161.92 | mV | ss | 161.92 | 161.92 | met on the schematic |
-| largest step of h1 between adjacent tap codes | at most 12 | 11.319 | mV | ss | 11.319 | 11.319 | met on the schematic |
-| smallest step of h1 between adjacent tap codes | at least 1 | 10.344 | mV | ss | 10.344 | 10.344 | met on the schematic |
-| magnitude of h1 at tap code 0 | at most 3 | 0.267 | mV | ss | 0.267 | 0.267 | met on the schematic |
+| input-referred slicer offset after the binary-search trim, magnitude, every mismatch sample | at most 12 | 2.23 | mV | tt sample 1 | 0.743 | 2.23 | met on the schematic |
+| smaller of the trim's reach up and down from the untrimmed threshold, input-referred | at least 40 | 58.3 | mV | tt sample 2 | 58.3 | 63.507 | met on the schematic |
+| untrimmed input-referred offset, mean +- 3 sigma, inside the trim range | at least -40, at most 40 | -20.969 | mV | tt, 3sigma of 12 samples | -20.969 | 20.473 | met on the schematic |
+| speculative tap h1 at code 15, input-referred differential | at least 150 | 162.22 | mV | ss | 162.22 | 162.22 | met on the schematic |
+| largest step of h1 between adjacent tap codes | at most 12 | 11.399 | mV | ss | 11.399 | 11.399 | met on the schematic |
+| smallest step of h1 between adjacent tap codes | at least 1 | 10.363 | mV | ss | 10.363 | 10.363 | met on the schematic |
+| magnitude of h1 at tap code 0 | at most 3 | 0.313 | mV | ss | 0.313 | 0.313 | met on the schematic |
 | failed checks of the self-checking logic bench, every case | at most 0 | 0 |  | tt | 0 | 0 | met |
 | cases run, among them one where calibration can't succeed | at least 5 | 49 |  | tt | 49 | 49 | met |
 | outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | detailed-router violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack, slow and fast Liberty corners, 5 % derate | at least 0 | 0.0381 | ns | tt | 0.0381 | 0.0381 | met |
-| worst hold slack, slow and fast Liberty corners, 5 % derate | at least 0 | 0.1188 | ns | tt | 0.1188 | 0.1188 | met |
+| worst setup slack, slow and fast Liberty corners, 5 % derate | at least 0 | 0.2351 | ns | tt | 0.2351 | 0.2351 | met |
+| worst hold slack, slow and fast Liberty corners, 5 % derate | at least 0 | 0.1176 | ns | tt | 0.1176 | 0.1176 | met |
 
 The lane bench's other figures in the same run, on the drawn pair in both halves (the logic
 calibrated and trained on the model at the corner, then the whole transistor lane ran on the codes
@@ -99,38 +95,40 @@ it found; 180 bits of PRBS7 sent, 156 compared after settling):
 
 | figure | tt | ss | ff | goal |
 |---|---|---|---|---|
-| trained codes: trims ep / em / op / om, tap (window) | 33 / 33 / 33 / 33, 5 (1..9) | 32 / 33 / 33 / 33, 6 (1..11) | 33 / 33 / 33 / 33, 4 (2..7) |  |
-| h1: the model's, the trained code's (table), the lane's (fitted) | 74.3, 67.7, 71.1 mV | 69.0, 64.3, 66.6 mV | 79.2, 65.1, 74.5 mV | code nearest h1 |
-| training time on the model (word clocks) | 1,395 | 1,367 | 1,395 | <= 20,000 (design 2,000) |
+| trained codes: trims ep / em / op / om, tap (window) | 32 / 32 / 32 / 32, 6 (1..11) | 32 / 32 / 32 / 32, 6 (1..12) | 32 / 32 / 32 / 32, 5 (2..9) |  |
+| h1: the model's, the trained code's (table), the lane's (fitted) | 74.3, 71.9, 71.2 mV | 68.9, 59.1, 66.7 mV | 79.2, 70.2, 74.9 mV | code nearest h1 |
+| training time on the model (word clocks) | 1,395 | 1,367 | 1,451 | <= 20,000 (design 2,000) |
 | bit errors / bits compared, transistor lane | 0 / 156 | 0 / 156 | 0 / 156 | 0 / >= 127 |
-| eye at sp/sn, conditioned on the previous bit (mV, UI) | 236.4, 0.932 | 228.6, 0.952 | 228.4, 0.912 | >= 80, 0.35 at ss (design 120, 0.5) |
-| on-chip vertical margin (the margined score) and its ratio to half the eye | 62.5 mV, 0.53 | 58.5 mV, 0.51 | 68.6 mV, 0.60 | (at the trims' reach: pending) |
-| model eye (mV) and its error against the lane's | 254.4, 7.6 % | 245.8, 7.5 % | 245.1, 7.3 % | <= 20 % (design 5 %) |
-| energy (pJ/bit), every lane supply | 2.24 | 1.82 | 2.78 | <= 8 at tt (design 4.5) |
-| power at tt: front end / slicer pairs / clock buffer / divider and deserialisers (mW) | 2.11 / 1.20 / 0.92 / 0.25 |  |  |  |
-| the pair's timing run: T_loop at 10 / 20 / 40 mV (ps); pin C (fF) | 325 / 296 / 273; 23.7 | 471 / 424 / 385; 25.1 | 235 / 217 / 203; 23.2 | 330 at 20 mV at ss (goal, missed); 20 fF |
-| DFE loop seen in the lane (ps) | 254 | 351 | 191 |  |
-| retime slack, setup / hold (ps) | 638 / 236 | 506 / 332 | 729 / 175 | >= 30 |
-| phase error, even / odd (UI) | 0.030 / 0.038 | 0.030 / 0.038 | 0.026 / 0.034 | 0.05 |
-| CPU s: characterisation / model / transistor lane | 451 / 9 / 615 | 461 / 8 / 579 | 482 / 10 / 668 | 200 / - / 600 |
-| log10 error rate, 14 / 18 dB channel (model) | -541.9 / -5.17 | -531.0 / -5.54 | -293.1 / -4.88 | -12 (18 dB: stretch) |
-| sp/sn CM at the instants against the tables' (mV) | 26.4 | 21.2 | 27.9 | 20 (goal) |
+| eye at sp/sn, conditioned on the previous bit (mV, UI) | 236.8, 0.932 | 228.8, 0.952 | 228.3, 0.912 | >= 80, 0.35 at ss (design 120, 0.5) |
+| on-chip vertical margin (the margined score) and its ratio to half the eye | 56.7 mV, 0.48 | 54.9 mV, 0.48 | 60.9 mV, 0.53 | (at the trims' reach: pending) |
+| model eye (mV) and its error against the lane's | 254.7, 7.6 % | 245.8, 7.4 % | 244.9, 7.3 % | <= 20 % (design 5 %) |
+| energy (pJ/bit), every lane supply | 2.23 | 1.81 | 2.77 | <= 8 at tt (design 4.5) |
+| power: front end / slicer pairs / clock buffer / divider and deserialisers (mW) | 2.11 / 1.19 / 0.92 / 0.25 | 1.60 / 1.00 / 0.80 / 0.23 | 2.78 / 1.42 / 1.05 / 0.29 |  |
+| the pair's timing run: T_loop at 10 / 20 / 40 mV (ps); pin C (fF) | 300 / 276 / 256; 23.3 | 429 / 390 / 357; 24.8 | 219 / 204 / 191; 22.5 | 330 at 20 mV at ss (goal); 20 fF |
+| DFE loop seen in the lane (ps) | 237 | 328 | 178 |  |
+| retime slack, setup / hold (ps) | 657 / 225 | 529 / 316 | 744 / 170 | >= 30 |
+| phase error, even / odd (UI) | 0.030 / 0.038 | 0.030 / 0.038 | 0.030 / 0.036 | 0.05 |
+| CPU s: characterisation / model / transistor lane | 362 / 10 / 529 | 385 / 9 / 484 | 369 / 9 / 537 | 200 / - / 600 |
+| log10 error rate, 14 / 18 dB channel (model) | -655.5 / -5.53 | -450.1 / -5.92 | -397.4 / -4.72 | -12 (18 dB: stretch) |
+| sp/sn CM at the lane's instants against the slicer tables' own (mV) | 6.3 | 5.9 | 3.9 | 20 (goal) |
 
-Past the locked corners (development runs on the pair drawn by hand, run records under docs/runs/;
-the datasheet's "Margins past the locked corners"): with its sampling clocks moved at ss the lane
+Past the locked corners (development runs, run records under docs/runs/; the datasheet's "Margins
+past the locked corners"): on the second drawing, with its sampling clocks moved at ss the lane
 makes no error from 150 ps early to 200 ps late of the placed phase and errs at 200 ps early
-(`make phase-scan`); at ss_cold it trains and carries data, 0 errors in 156, eye 269.4 mV (`make
-cold`); the tap's largest step passes the row's 12 mV at three of the four crossings (`make
-crossed`: 12.53 mV at ss_cold, 13.36 at ff_hot_lv, 17.40 at ff_pwcs; the rows bind at ss, where it
-holds); with +-40 mV of offset trimmed out at ss the tap holds its rows (`make dr9`).
+(`make phase-scan`); at ss_cold it trains and carries data, 0 errors in 156, eye 270.0 mV (`make
+cold`'s lane, with the slicer tables at the pair's CM); the tap's largest step passes the row's 12
+mV at three of the four crossings (`make crossed`: 12.53 mV at ss_cold, 13.36 at ff_hot_lv, 17.40
+at ff_pwcs; the rows bind at ss, where it holds); with +-40 mV of offset trimmed out at ss the tap
+holds its rows (`make dr9`). On the third drawing the pair's loop at ss_cold is 443 / 390 / 353 ps
+at 10 / 20 / 40 mV (`make pair-timing`).
 
 Open, and why (the pending list has each item with its figures and attempts): the loop's 330 ps
-goal at ss (424 ps), the wiring budgets and the pin C (25 fF against 20), the trim's DNL over
-mismatch, the model's trim weights against the scan, the characterisation's CPU (451..482 s a
-corner in that run's lane benches against 200) and the transistor lane's under load, CI's time, the flow's
-cell count and its 38 ps of setup margin, the tap past the locked corners, and the architecture's
-other goals listed there. The stretch row (18 dB, log10 error rate -5.54..-4.88 against -12) is
-printed and gates nothing.
+goal at ss (390 ps on the pair's own run; 328 ps seen in the lane), the wiring budgets (4 of 16
+met) and the pin C (24.8 fF against 20), the trim's LSB and reach together, its DNL over mismatch,
+the model's trim weights against the scan, the characterisation's CPU (362..385 s a corner against
+200), the flow's cell count (3,719 against 3,000), the tap past the locked corners, and the
+architecture's other goals listed there. The stretch row (18 dB, log10 error rate -5.92..-4.72
+against -12) is printed and gates nothing.
 
 ![channel loss](docs/img/channel_loss.png)
 ![eye at ss](docs/img/eye_ss.png)
@@ -142,12 +140,11 @@ printed and gates nothing.
 ![the logic routed](docs/img/flow_routed.png)
 
 The eyes, training traces and bathtubs are drawn by `benches/plot_eye.py` and
-`benches/plot_model.py` from the lane bench's folders of the clean-clone CI run of commit fc5c23f
-(`make plots CORNER=... RUN=... LABEL=...`; that run's lane benches gave the figures above to
-every digit printed, and it failed on circuit fault 2 alone, design note "Characterisation: the
-pair's timing run lost a slicer far from its neighbour"), the routed logic by `make flow-png` from
-that run's GDS; the phase scan by `benches/phase_scan.py` (its run record); the channel's loss by
-`benches/plot_channel.py`; the pair's layout by `make layout-png` from the committed drawing.
+`benches/plot_model.py` from the lane bench's folders of the clean-clone CI run of commit 6f51f8d
+(`make plots CORNER=... RUN=... LABEL=...`), the routed logic by `make flow-png` from that run's
+GDS; the phase scan by `benches/phase_scan.py` (its run record, on the second drawing); the
+channel's loss by `benches/plot_channel.py`; the pair's layout by `make layout-png` from the
+committed drawing.
 
 ## Commands
 

@@ -1,4 +1,4 @@
-# rx2g datasheet (second cut: the slicer pair drawn by hand, trained by its own logic)
+# rx2g datasheet (the slicer pair drawn by hand, third drawing; trained by its own logic)
 
 A 2 Gb/s NRZ receiver lane on IHP SG13G2 1.2 V CMOS: pad to a 16-bit word at 125 MHz. Every block
 of the data path is transistors (hand-written SPICE on the kit's devices); the logic (rx_core,
@@ -7,7 +7,7 @@ real-number model of the lane whose parameters come from block simulations at th
 the transistor lane then runs on the codes it found. The speculative slicer pair is drawn by hand
 (below, "The drawn slicer pair") and every bench simulates its extraction in both halves; on it
 the lane trains and carries data at tt, ss and ff. The tables below are from the clean-clone CI
-run of commit fc5c23f unless they name another run; every figure names the run that made it; the
+run of commit 6f51f8d unless they name another run; every figure names the run that made it; the
 specification's rows and their state are in the README's results table and the pending list.
 
 ## Operating conditions
@@ -58,21 +58,21 @@ is in the contracts page.
 |---|---|
 | drawing | by hand, explicit coordinates, one script a cell: layout/strongarm.py (core), strongarm_trim.py (trim and tap), srlatch.py (latch), rtff.py (retime flop), specpair.py (the pair: P and its mirror M, the latch between their outputs); the kit's PCells (SG13_dev); pins: inputs and loop nets top, codes, d and supplies bottom, clocks left (the slicer pair's document, Layout) |
 | area | 2,940 um^2, 44.5 x 66.1 um (signoff's specpair.area_um2) |
-| wiring capacitance | 724 fF in all (signoff's specpair.wiring_fF); per net (`make wirecap`): x nodes 20.9..21.2 fF, slicer outputs 6.4..6.6 fF (1.9 fF between the two of a slicer), latch nodes 1.9..3.1 fF, dmux / dmuxb 11.8 / 10.7 fF, selq 4.7 fF, inp / inn 11.9 / 11.7 fF (5.0 fF between), clk 22.7 fF (`make wirecap`, 2026-12-21 02:16 UTC, on the extraction CI simulates); every budget of the architecture's Layout section is missed (pending list, wiring_budgets) |
+| wiring capacitance | 717 fF in all (signoff's specpair.wiring_fF, CI run of commit 6f51f8d); per net (`make wirecap` on the third drawing's extraction, design note "Layout: the third drawing's common offset"): x nodes 20.9..21.1 fF, slicer outputs 5.31 / 5.47 fF (1.11 fF between the two of a slicer), latch nodes up to 2.68 fF, dmux / dmuxb 9.18 / 7.78 fF (1.63 fF between), inp / inn 11.57 / 12.01 fF, clk 22.54 fF; 4 of the architecture's 16 Layout budgets met (DP-3's x1 / x2 coupling balance and |C(x1) - C(x2)| in both slicers; pending list, wiring_budgets) |
 | DRC, LVS | zero errors in the kit's deck; matched (signoff) |
-| DFE loop, 10 / 20 / 40 mV (pair timing run, both halves as in the lane, tap 7) | ss 463 / 419 / 382 ps, ss_cold 497 / 416 / 378 ps, no decision wrong or late (goal 330 ps at 20 mV: pending list, loop_goal_ss) |
-| thresholds at tap 7, trims 32, ss | P +69.5 mV, M -67.9 mV |
-| pin C, one pair's inp | 26.6 fF at ss, 24.6 fF at ss_cold (13.5 fF of it devices) |
-| aperture | 57.1 ps at ss |
-| retime flop | its first sizes, one clock inverter (the other phase is ck itself): d 267..392 ps after clk in the lane at ss, before the deserialiser's shift 500 ps after it; retime slack 508 / 332 ps setup / hold at ss |
-| untrimmed offset (12 samples, tt, slicer_offset) | -9.2..+13.1 mV, mean +- 3 sigma -22.9..+27.1 mV; after the trim 0.25..1.74 mV |
-| tap on the drawn pair at ss (slicer_tap, in the lane's configuration, driven at the CTLE's operating point) | 161.86 mV at code 15, steps 10.34..11.32 mV (design note "Characterisation: two instruments read the tap 3 % apart at ss"; at the CTLE's design values, 0.85 V through 500 ohm, 156.3..156.8 mV, steps 10.0..11.0 mV) |
+| DFE loop, 10 / 20 / 40 mV (pair timing run, both halves as in the lane, tap 7) | ss 429 / 390 / 357 ps (CI run of commit 6f51f8d), ss_cold 443 / 390 / 353 ps (`make pair-timing`, 2026-12-21 05:54..05:58 UTC), no decision wrong or late (goal 330 ps at 20 mV: pending list, loop_goal_ss) |
+| thresholds at tap 7, trims 32, ss | P +70.15 mV, M -69.03 mV, (P + M)/2 +0.56 mV (`make pair-timing`, 05:50..05:54 UTC) |
+| pin C, one pair's inp | 24.8 fF at ss (13.5 fF of it devices; CI run of commit 6f51f8d) |
+| aperture | 57.7 ps at ss |
+| retime flop | its first sizes, one clock inverter (the other phase is ck itself); retime slack in the lane 529 / 316 ps setup / hold at ss (CI run of commit 6f51f8d) |
+| untrimmed offset (12 samples, tt, slicer_offset) | -11.2..+8.7 mV, mean +- 3 sigma -21.0..+20.5 mV; after the trim 0.74..2.23 mV (CI run of commit 6f51f8d) |
+| tap on the drawn pair at ss (slicer_tap, in the lane's configuration, driven at the CTLE's operating point) | 162.22 mV at code 15, steps 10.36..11.40 mV, abs h1(0) 0.31 mV (CI run of commit 6f51f8d) |
 
-Figures: development runs of 2026-12-20 on the committed drawing (`make pair-timing`, `make wirecap`,
-`signoff sim signoff/lane.toml slicer_offset`, `signoff sim signoff/specpair.toml slicer_tap
---corner ss`, the lane bench at ss); the README has the clean-clone CI run's figures. The first
-drawing (the row-and-channel script) and what its wiring did: design note "Layout: what the drawn
-pair's wiring did to the DFE loop"; the redraw: design note "Layout: the slicer pair drawn by hand".
+Figures: the clean-clone CI run of commit 6f51f8d where a row names it, else the development runs
+named (2026-12-21, on the committed third drawing). The first drawing (the row-and-channel
+script) and what its wiring did: design note "Layout: what the drawn pair's wiring did to the DFE
+loop"; the second and third drawings by hand: design notes "Layout: the slicer pair drawn by hand"
+and "Layout: the third drawing's common offset".
 
 ## The logic through the OpenROAD flow
 
@@ -90,63 +90,76 @@ pair's wiring did to the DFE loop"; the redraw: design note "Layout: the slicer 
 Figures: `signoff sim signoff/lane.toml flow` (NUM_CORES=1), 2026-12-21 04:32..04:39 UTC, on the
 RTL and flow settings of the design notes "Flow: the word's load mux on the slowest input path"
 and "Flow: where rx_core's cells go" (the paths from flow/sta_corner.tcl's logs of that run),
-unless a row names another run. docs/img/flow_routed.png is drawn by
-flow/png.py (`make flow-png`) from the GDS of the clean-clone CI run of commit fc5c23f, before
-these settings (not drawn again): Metal2..Metal5 and the supply grid, Metal1 and
+unless a row names another run; the clean-clone CI run of commit 6f51f8d gave the same cells,
+violations and slacks (3,719; 0; setup +0.2351 ns, hold +0.1176 ns). docs/img/flow_routed.png is
+drawn by flow/png.py (`make flow-png`) from the GDS of that CI run: Metal2..Metal5 and the supply grid, Metal1 and
 the cells' inner layers hidden. Why the slack is timed one corner at a time, and how the word clock
 got its tree: the design note "Flow: the word clock got no tree, and its corners mixed".
 
-![rx_core routed by the flow (the clean-clone CI run of commit fc5c23f; drawn by flow/png.py)](img/flow_routed.png)
+![rx_core routed by the flow (the clean-clone CI run of commit 6f51f8d; drawn by flow/png.py)](img/flow_routed.png)
 
 ## Codes
 
 | code | range | meaning |
 |---|---|---|
 | trim (each slicer) | 0..63 | threshold = thr(0) + sum of the set bits' weights; about 2 mV a code, code 32 = no trim |
-| tap | 0..15 | h1 = (V_P - V_M)/2: 11.32 mV largest and 10.34 mV smallest step, 161.9 mV at code 15 at ss, |h1(0)| 0.27 mV (slicer_tap at ss on the drawn pair in the clean-clone CI runs of commits bff46e4 and 5fb2462; the pair's own configuration reads the same 161.92 mV since it drives the pair at the CTLE's operating point, 156.8 mV before at the CTLE's design values) |
+| tap | 0..15 | h1 = (V_P - V_M)/2: 11.40 mV largest and 10.36 mV smallest step, 162.22 mV at code 15 at ss, abs h1(0) 0.31 mV (slicer_tap at ss on the third drawing, driven at the CTLE's operating point, in the clean-clone CI run of commit 6f51f8d; the second drawing read 161.92 mV) |
 
 ## Trim and tap tables (the characterisation at each corner)
 
 From the parameter files that the lane bench's characterisation wrote in the clean-clone CI run of
-commit fc5c23f, on the pair drawn by hand (each threshold read from two decisions straddling it,
-split by the slicer's regeneration law: benches/slicer_soft.py; the pair driven at the CTLE's
-output CM through its output resistance). Trim: each slicer at code 0 and each single-bit code,
-the other at 32, tap 0.
+commit 6f51f8d, on the third drawing of the pair (each threshold read from two decisions
+straddling it, split by the slicer's regeneration law: benches/slicer_soft.py; the pair driven
+where its sampling instants sit at the pair's common mode in the lane, 0.909 / 0.874 / 0.941 V
+through the CTLE's output resistance at tt / ss / ff: design note "Characterisation: the slicer
+tables sat at a common mode the lane does not present"). Trim: each slicer at code 0 and each
+single-bit code, the other at 32, tap 0.
 
 | corner | slicer | thr(0) mV | bit weights w0..w5 mV | code 63 mV |
 |---|---|---|---|---|
-| tt | P | -69.16 | 2.15 / 4.15 / 8.81 / 16.97 / 34.19 / 66.74 | 63.84 |
-| tt | M | -69.60 | 2.14 / 4.14 / 8.75 / 16.91 / 34.09 / 66.62 | 63.05 |
-| ss | P | -64.23 | 2.02 / 3.85 / 8.40 / 15.91 / 32.11 / 62.34 | 60.40 |
-| ss | M | -64.81 | 2.02 / 3.87 / 8.38 / 15.91 / 32.12 / 62.38 | 59.88 |
-| ff | P | -76.20 | 2.37 / 4.67 / 9.67 / 18.93 / 37.62 / 73.29 | 70.35 |
-| ff | M | -76.68 | 2.33 / 4.65 / 9.63 / 18.89 / 37.57 / 73.21 | 69.59 |
+| tt | P | -58.79 | 1.91 / 3.77 / 7.83 / 15.28 / 30.37 / 58.80 | 59.17 |
+| tt | M | -59.28 | 1.91 / 3.75 / 7.81 / 15.23 / 30.28 / 58.64 | 58.34 |
+| ss | P | -56.81 | 1.33 / 2.90 / 6.99 / 14.35 / 29.30 / 56.88 | 54.95 |
+| ss | M | -58.10 | 1.87 / 3.54 / 7.66 / 15.22 / 30.06 / 57.52 | 57.77 |
+| ff | P | -63.04 | 1.99 / 3.96 / 8.32 / 16.30 / 32.34 / 62.91 | 62.79 |
+| ff | M | -63.71 | 1.99 / 3.97 / 8.33 / 16.30 / 32.35 / 62.93 | 62.17 |
 
-| corner | h1 at tap codes 0..15 (mV), both trims at 32 |
-|---|---|
-| tt | 0.0 13.9 27.5 41.2 54.4 67.7 80.9 94.3 107.6 121.1 134.5 148.1 161.7 175.1 188.9 202.2 |
-| ss | 0.0 11.3 22.1 32.9 43.3 53.8 64.3 74.7 85.5 96.3 107.0 118.0 128.9 139.8 151.0 161.8 |
-| ff | 0.0 16.6 32.9 49.3 65.1 81.0 96.7 112.7 128.2 144.1 159.8 175.7 191.5 207.1 223.0 238.2 |
+Each threshold is good to about 0.6..0.8 mV (the largest residual of the soft readings in that
+run), so the small bits' weights carry that much error: P's w0 of 1.33 mV at ss against M's 1.87.
+The reach from code 32 is 54.9..62.9 mV (the architecture's 60 mV design target missed at tt and
+ss: pending list, trim_lsb_and_reach); the specification's trim rows are the offset bench's
+(README).
 
-Slicer noise 0.200 / 0.261 / 0.176 mV rms (input-referred, 16 decisions; its own standard error
-about 15 %); tau of the regeneration 37.3 / 61.5 / 23.1 ps at tt / ss / ff. The 64-code scan with nominal devices at tt: LSB 2.08 mV,
-DNL 0.31 LSB; over the 12 mismatch samples at ss the trim's DNL is 0.52..2.37 LSB and the tap's
-largest step 11.87 mV (run record "DP-6: tap and trim over mismatch").
+| corner | h1 at tap codes 0..15 (mV), both trims at 32 | steps (mV) |
+|---|---|---|
+| tt | 0.0 12.7 24.8 36.9 48.6 60.3 71.9 83.4 95.2 107.0 118.6 130.5 142.2 153.8 165.7 176.3 | 10.66..12.71 |
+| ss | 0.0 10.7 20.6 30.5 39.9 49.6 59.1 68.6 78.3 88.1 97.9 107.8 117.7 127.5 137.6 147.3 | 9.47..10.69 |
+| ff | 0.0 14.7 28.9 43.1 56.6 70.2 83.5 96.7 110.0 123.3 136.4 149.7 162.7 175.6 188.7 201.3 | 12.62..14.70 |
+
+These are the model's tables, read at the lane's common mode, where h1 per code is about 9 %
+lower than the signoff tap bench reads at ss with the pair driven at the CTLE's output CM (162.22
+mV at code 15, steps 10.36..11.40 mV: the tap rows, which bind at ss). Slicer noise 0.198 / 0.249
+/ 0.179 mV rms (input-referred, 16 decisions; its own standard error about 15 %); tau of the
+regeneration 39.6 / 62.1 / 25.4 ps at tt / ss / ff. The 64-code scan with nominal devices at tt:
+LSB 2.08 mV, DNL 0.31 LSB; over the 12 mismatch samples at ss the trim's DNL is 0.52..2.37 LSB and
+the tap's largest step 11.87 mV (run record "DP-6: tap and trim over mismatch", on the second
+drawing).
 
 ## Loop and retime timing (the pair of halves)
 
 The characterisation's timing run in the same CI run (benches/slicer_timing.py: both drawn pairs
-wired as in the lane, tap 7, trims 32, sp/sn at the CTLE's output CM):
+wired as in the lane, tap 7, trims 32, sp/sn at the CTLE's output CM), on the third drawing:
 
 | corner | DFE loop, clk to the later of dmux / dmuxb, at 10 / 20 / 40 mV | aperture | pin C | retime slack in the lane, setup / hold |
 |---|---|---|---|---|
-| tt | 325 / 296 / 273 ps | 45.1 ps | 23.7 fF | 638 / 236 ps |
-| ss | 471 / 424 / 385 ps | 55.1 ps | 25.1 fF | 506 / 332 ps |
-| ff | 235 / 217 / 203 ps | 36.1 ps | 23.2 fF | 729 / 175 ps |
+| tt | 300 / 276 / 256 ps | 48.7 ps | 23.3 fF | 657 / 225 ps |
+| ss | 429 / 390 / 357 ps | 57.7 ps | 24.8 fF | 529 / 316 ps |
+| ff | 219 / 204 / 191 ps | 40.0 ps | 22.5 fF | 744 / 170 ps |
 
-ss_cold (`make cold`, 2026-12-20 21:57..22:18 UTC, run record "Slow parts at 1.14 V and -20 C"):
-495 / 415 / 379 ps, no decision wrong or late. The loop seen in the lane on trained codes: 254 / 351 / 191 ps at tt / ss / ff; the
-architecture's goal of 330 ps at 20 mV at ss is missed (pending list, loop_goal_ss).
+ss_cold (`make pair-timing CORNER=ss_cold`, 2026-12-21 05:54..05:58 UTC, design note "Layout: the
+third drawing's common offset"): 443 / 390 / 353 ps, no decision wrong or late. The loop seen in
+the lane on trained codes: 237 / 328 / 178 ps at tt / ss / ff; the architecture's goal of 330 ps
+at 20 mV at ss is missed by the pair's own run (390 ps; pending list, loop_goal_ss).
 
 ## Training, by the logic on the model
 
@@ -156,18 +169,21 @@ moved by +-k LSB alike, k raised by 4 LSB while the passing window touches an en
 3 codes, the window's centre taken, verified over 1,024 bits at the calibrated trims; the vertical
 margin (the largest k at which the chosen code still passes) read in a register (0x10).
 
-| figure (clean-clone CI run of commit fc5c23f) | tt | ss | ff |
+| figure (clean-clone CI run of commit 6f51f8d) | tt | ss | ff |
 |---|---|---|---|
-| word clocks to run (row <= 20,000; design 2,000) | 1,395 | 1,367 | 1,395 |
-| of them cal P / cal M / train / verify, against the time-outs 240 / 240 / 1,400 / 100 (1,980 together; development runs of the model bench, 2026-12-21 03:57..04:13 UTC, each run's model.params through lane_tb with +trace; design note "Logic: the sequencer's time-outs over the design target") | 174 / 174 / 971 / 72 | 174 / 174 / 943 / 72 | 174 / 174 / 971 / 72 |
-| trims ep / em / op / om | 33 / 33 / 33 / 33 | 32 / 33 / 33 / 33 | 33 / 33 / 33 / 33 |
-| window at margin 0 .. trained code | 1..9, 5 | 1..11, 6 | 2..7, 4 |
-| h1: model / trained code's table / fitted on the transistor lane | 74.3 / 67.7 / 71.1 mV | 69.0 / 64.3 / 66.6 mV | 79.2 / 65.1 / 74.5 mV |
-| vertical margin (model) / half the transistor eye | 62.5 / 118.2 mV (0.53) | 58.5 / 114.3 mV (0.51) | 68.6 / 114.2 mV (0.60) |
+| word clocks to run (row <= 20,000; design 2,000) | 1,395 | 1,367 | 1,451 |
+| of them cal P / cal M / train / verify, against the time-outs 240 / 240 / 1,400 / 100 (1,980 together; development runs of the model bench on the second drawing, 2026-12-21 03:57..04:13 UTC, each run's model.params through lane_tb with +trace; design note "Logic: the sequencer's time-outs over the design target") | 174 / 174 / 971 / 72 | 174 / 174 / 943 / 72 | 174 / 174 / 971 / 72 |
+| trims ep / em / op / om | 32 / 32 / 32 / 32 | 32 / 32 / 32 / 32 | 32 / 32 / 32 / 32 |
+| the chosen error-free window (at the margin it was taken at, 30 LSB), trained code | 1..11, 6 | 1..12, 6 | 2..9, 5 |
+| h1: model / trained code's table / fitted on the transistor lane | 74.3 / 71.9 / 71.2 mV | 68.9 / 59.1 / 66.7 mV | 79.2 / 70.2 / 74.9 mV |
+| vertical margin (model) / half the transistor eye | 56.7 / 118.4 mV (0.48) | 54.9 / 114.4 mV (0.48) | 60.9 / 114.2 mV (0.53) |
 
-The margin stops at the trims' reach (30 LSB from codes 33): it reads the eye only up to there
-(pending list, trim_reach_in_training). With h1 forced to 40..100 mV on the model the trained code
-is the tabled code nearest h1 within one code in every case (logic bench).
+The margin stops at the trims' reach (30 LSB from codes 32): it reads the eye only up to there
+(pending list, trim_reach_in_training), and at that margin the window is wide, so its centre
+lands one code below the tabled code nearest h1 at ss (6 against 7: 59.1 and 68.6 mV against the
+model's 68.9) and at ff (5 against 6: 70.2 and 83.5 mV against 79.2; the lane's fitted 74.9 mV is
+nearer code 5); at tt the centre is the nearest code. With h1 forced to 40..100 mV on the model
+the trained code is the tabled code nearest h1 within one code in every case (logic bench).
 
 ## Error-rate estimate (the model)
 
@@ -175,12 +191,17 @@ Statistical: the ISI distribution from the pulse response at the eye centre with
 cancelling h1 at the trained tap, Gaussian noise (slicer and CTLE), RJ 1 ps rms and DJ 20 ps pp in
 dual-Dirac form, the random tail carried to the lowest rate printed (the model's document, Error
 rate; tests/test_ber.py against the class notes' table). In the clean-clone CI run of commit
-fc5c23f: log10 error rate -541.9 / -531.0 / -293.1 over the 14 dB channel and -5.17 / -5.54 / -4.88
+6f51f8d: log10 error rate -655.5 / -450.1 / -397.4 over the 14 dB channel and -5.53 / -5.92 / -4.72
 over the 18 dB channel at tt / ss / ff (the stretch row asks -12: missed; the cursors after h1 add
 up to more than the main cursor there, design note on the 18 dB estimate). Bathtub:
 docs/img/bathtub_ss.png.
 
-## Margins past the locked corners (development runs on the pair drawn by hand)
+## Margins past the locked corners (development runs on the second drawing of the pair)
+
+These sweeps ran on the second drawing by hand; on the third only the pair's timing at ss_cold was
+repeated (above). The lane at ss_cold was run again on the second drawing with the slicer tables
+driven at the pair's CM (2026-12-21 05:36..05:56 UTC, the same run record): 0 errors in 156, eye
+270.0 mV, model within 8.3 %, the trim's reach about 48 mV each way.
 
 | sweep (make target, run record) | result | against |
 |---|---|---|
@@ -191,10 +212,10 @@ docs/img/bathtub_ss.png.
 
 ## Energy
 
-Every lane supply, on trained codes, on the drawn pair, in the clean-clone CI run of commit
-fc5c23f: 2.24 pJ/bit at tt (front end 2.11 mW, slicer pairs 1.20, clock buffer 0.92, divider and
-deserialisers 0.25), 1.82 at ss, 2.78 at ff; the row binds at tt (<= 8 pJ/bit; design 4.5). The
-schematic pair gave 2.13 pJ/bit at tt, the first drawing 2.69.
+Every lane supply, on trained codes, on the third drawing of the pair, in the clean-clone CI run
+of commit 6f51f8d: 2.23 pJ/bit at tt (front end 2.11 mW, slicer pairs 1.19, clock buffer 0.92,
+divider and deserialisers 0.25), 1.81 at ss, 2.77 at ff; the row binds at tt (<= 8 pJ/bit; design
+4.5). The schematic pair gave 2.13 pJ/bit at tt, the first drawing 2.69, the second 2.24.
 
 ## Further documents
 

@@ -12,7 +12,7 @@ its fix in this project, or the later work that will. "Pending" rows are also on
 | DR-4 | PRBS7 checker passes a stuck stream | logic bench: de/do forced to 0 and to 1 after calibration end in a training failure (no window); the 3..11-ones rule over the whole PRBS7 sequence in tests/test_benches.py | held: 4 stuck cases pass |
 | DR-5 | sampling phase rests on numbers nothing measures | the lane bench: clock-only pre-run at the pair pins, aperture from the slicer characterisation at the corner, each half's phase error printed; `make dr5` adds 50 ps to the bench clocks | held: phase errors 0.002..0.010 UI at tt, ss, ff on the pair drawn by hand (the lane bench, development runs of 18:00..18:19 UTC; goal 0.05); with 50 ps (0.1 UI) added at tt, 0.118 / 0.112 UI read with the scan over +-1 UI (DP-7; 0.070 with the old half-UI scan, which had read 0.018..0.030 and 0.076 / 0.072 before), on the first drawing (run record "DR-5 check") |
 | DR-6 | near-zero figures fail the unit check; tap_zero zero by construction | near-zero figures printed as magnitudes and listed in their bench's as_printed (signoff/lane.toml); h1(c) = (V_P(c) - V_M(c))/2 with both trims at 32 in the slicer tap bench | held for the benches built: in the CI run of commit 1f11b3b zero_residual_mv (0.0005..0.0008) and tap_zero_abs_mv (0.001) passed as printed, no unit failure at any corner; the planted slip on tap_zero comes with the circuit fault (pending) |
-| DR-7 | slicer tables at a common mode the lane never presents | the lane prints the sp/sn common mode at the sampling instants, its distance from the front end's operating point (sp_cm_dev_mv) and from the CM the slicer tables' own run read at its instants (sp_cm_vs_table_mv, goal <= 20 mV); the characterisation drives the tables where their instants sit at the pair's CM in the lane (design note "Characterisation: the slicer tables sat at a common mode the lane does not present") | met at ss in a development run (4.5 mV: lane 0.8067 V, tables 0.8112 V; `signoff sim signoff/lane.toml lane --corner ss`, 2026-12-21 05:17..05:34 UTC) and at ss_cold (9.0 mV, run record "Slow parts at 1.14 V and -20 C"); tt and ff: the clean-clone CI run (README); before the fix 26.4 / 21.2 / 27.9 mV against an estimate (about 45 mV at tt when read at the tables' own instants) |
+| DR-7 | slicer tables at a common mode the lane never presents | the lane prints the sp/sn common mode at the sampling instants, its distance from the front end's operating point (sp_cm_dev_mv) and from the CM the slicer tables' own run read at its instants (sp_cm_vs_table_mv, goal <= 20 mV); the characterisation drives the tables where their instants sit at the pair's CM in the lane (design note "Characterisation: the slicer tables sat at a common mode the lane does not present") | met: 6.3 / 5.9 / 3.9 mV at tt / ss / ff in the clean-clone CI run of commit 6f51f8d (third drawing), 9.0 mV at ss_cold (second drawing, run record "Slow parts at 1.14 V and -20 C"); before the fix 26.4 / 21.2 / 27.9 mV against an estimate (about 45 mV at tt when read at the tables' own instants) |
 | DR-8 | DFE loop budget leaves no room for the retime | the pair's timing bench (benches/slicer_timing.py, `make pair-timing`): loop at 10/20/40 mV with both halves wired as in the lane, the retime flop's own setup and hold, the retime slack; the lane prints the loop it sees and the slack | held: the retime moved to the pair's own next clk (FC-1): setup slack >= 549 ps and hold slack >= 132 ps at all seven corners; the loop at 20 mV 318 ps at ss, 314 at ss_cold (run record of the pair's timing) |
 | DR-9 | tap target on both tap rows; threshold law and trim bend it | slicer_tap at ss; the sweep with +-40 mV of pair offset trimmed out | open: reach 155.5 mV at ss (design 160), steps 0.72..18.3 mV (rows tap_step and tap_monotonic pending); the sweep is later work |
 | DR-10 | characterisation repeated nine times overruns CI | `make timing` times each bench at one corner and fails past 15 minutes for a lane corner | open: `make timing CORNER=tt` fails as it should: a lane corner takes 1,220 s against 15 minutes (run record "Bench times at one corner"); the whole CI run took 20.6 minutes on 8 cores |
@@ -33,7 +33,7 @@ its fix in this project, or the later work that will. "Pending" rows are also on
 | FC-2 | trim DAC neither binary nor monotonic | a source switch per unit (m = 2^b), 64 units conducting at every code; all 64 codes scanned in one transient (`slicer_char.trim_table`), DNL printed | monotonic at tt, ss, ff; DNL 0.27 / 0.23 / 0.24 LSB; LSB 2.03 / 1.92 / 2.20 mV (the pair's datasheet; scans taken with the former output buffers); LSB <= 2 mV with +-60 mV together missed by 0.2 mV and 0.7 mV (pending list) |
 | FC-3 | decisions that do not repeat | equalisers in reset, heavier x-node reset, the latch's input load balanced against the held decision; `slicer_char.repeat_test`: threshold after forced 1s minus after forced 0s, counted decisions at fixed levels | -0.25 mV at tt and ss on the final circuit (limit 1 mV); ff 0.00 mV with the former buffers (the design note on the slicer's memory) |
 | FC-4 | tap steps uneven | tap device lengths shaped against the threshold law; slicer_tap at ss; `make dr9` | slicer_tap at ss (thresholds from decision times since commit bb6a636): 164.46 mV at code 15, steps 10.69..11.41 mV, |h1(0)| 0.001 mV (rows tap_reach, tap_step, tap_monotonic, tap_zero met; CI run of commit 1f11b3b; the counted search gave 164.48, 10.61..11.36 in the run of 7e5549a); circuit fault 1 (one tap unit at twice its width) caught at 15.06 mV; DR-9's sweep +-40 mV trimmed out: 165.7 mV, steps 10.74..11.61 mV (run record "DR-9 check") |
-| FC-5 | kickback that no model carries | cross-coupled dummies on the x nodes; `slicer_char.kickback` prints what remains; the model carries kick_diff and kick_cm; the front-end deck loaded with both pairs' measured pin C; the lane compares the CM | kick left at the next instant +0.08 / +0.17 / -0.02 mV at tt / ss / ff (19.3 % of the signal lost at the pair's own instant without the dummies, 1.0..2.6 % with); model eye 6.4 / 5.9 / 5.9 % above the lane's at tt / ss / ff (row 20 % met, design 5 % not; CI run of commit 1f11b3b); the lane's sp/sn CM against the slicer tables' own, now read at the tables' instants: DR-7 (the one-pair kickback run's kick_cm, 11.1 mV at ss, is the sum of a pair's dip at its own instant and its rise at the next, so it does not predict the lane's sag, which the other pair's reset halves: design note "Characterisation: the slicer tables sat at a common mode the lane does not present") |
+| FC-5 | kickback that no model carries | cross-coupled dummies on the x nodes; `slicer_char.kickback` prints what remains; the model carries kick_diff and kick_cm; the front-end deck loaded with both pairs' measured pin C; the lane compares the CM | kick left at the next instant +0.08 / +0.17 / -0.02 mV at tt / ss / ff (19.3 % of the signal lost at the pair's own instant without the dummies, 1.0..2.6 % with); model eye 7.6 / 7.4 / 7.3 % above the lane's at tt / ss / ff (row 20 % met, design 5 % not: pending list, model_match_design; CI run of commit 6f51f8d); the lane's sp/sn CM against the slicer tables' own, now read at the tables' instants: DR-7 (the one-pair kickback run's kick_cm, 11.1 mV at ss, is the sum of a pair's dip at its own instant and its rise at the next, so it does not predict the lane's sag, which the other pair's reset halves: design note "Characterisation: the slicer tables sat at a common mode the lane does not present") |
 | FC-6 | run time | no decoder in the slicers (the logic's thermometer), 93 devices a StrongARM (270 before); thresholds from decision times instead of counted searches (design note "Characterisation: soft readings of the slicer"); `make timing`; the CI run's CPU figures | transistor lane 344..376 CPU s a corner (budget 600, met); characterisation 305..351 CPU s a corner (budget 200: missed, pending list; ~1,500 before); CI 29.4 minutes and 92 CPU-minutes (clean-clone run of commit 1f11b3b; 43.3 and 212 before) |
 
 ## Review of the drawn slicer pair (DP-1..DP-7)

@@ -264,21 +264,23 @@ levels; the probit fit gives 0.29 mV rms input-referred at tt. Other noise sourc
 
 ## Timing
 
-On the pair drawn by hand, the characterisation's timing run of the clean-clone CI run of commit
-bff46e4 (both pairs wired as in the lane, tap 7, trims 32): T_loop at 10 / 20 / 40 mV 323 / 295 /
-273 ps at tt, 474 / 423 / 384 ps at ss, 234 / 217 / 203 ps at ff; ss_cold 497 / 416 / 378 ps
-(`make pair-timing CORNER=ss_cold`, development run); no decision wrong or late at any of these;
-aperture 45.2 / 55.2 / 35.8 ps; pin C 23.7 / 25.1 / 23.2 fF; retime slack in the lane >= 506 ps
-setup and >= 176 ps hold. The loop seen in the lane on trained codes: 254 / 351 / 191 ps. The
-architecture's goal of 330 ps at 20 mV at ss is not met (where the time goes: design note
-"Layout: the slicer pair drawn by hand"). The schematic's figures of the earlier sections
-(286 ps at tt, 394 at ss with the former output buffers; 318 ps at ss without them) are the
-run records'.
+On the third drawing by hand, the characterisation's timing run of the clean-clone CI run of
+commit 6f51f8d (both pairs wired as in the lane, tap 7, trims 32): T_loop at 10 / 20 / 40 mV 300 /
+276 / 256 ps at tt, 429 / 390 / 357 ps at ss, 219 / 204 / 191 ps at ff; ss_cold 443 / 390 / 353 ps
+(`make pair-timing CORNER=ss_cold`, development run, 2026-12-21 05:54..05:58 UTC); no decision
+wrong or late at any of these; aperture 48.7 / 57.7 / 40.0 ps; pin C 23.3 / 24.8 / 22.5 fF; retime
+slack in the lane >= 529 ps setup and >= 170 ps hold. The loop seen in the lane on trained codes:
+237 / 328 / 178 ps. The architecture's goal of 330 ps at 20 mV at ss is not met by the pair's own
+run (where the time goes: design notes "Layout: the slicer pair drawn by hand" and "Layout: the
+third drawing's common offset"). The second drawing gave 474 / 423 / 384 ps at ss (CI run of
+commit bff46e4). The schematic's figures of the earlier sections (286 ps at tt, 394 at ss with the
+former output buffers; 318 ps at ss without them) are the run records'.
 
 ## Open issues
 
-The pending list has each with its figures: the loop's 330 ps goal at ss (423 ps); the wiring
-budgets (x nodes, outputs, latch nodes, dmux, inputs) and the pin C; the trim's DNL over mismatch
-(0.52..2.37 LSB against 0.5; nominal 0.31) and the model's trim weights against the 64-code scan
-(1.27 LSB against 0.25); the trim's LSB (2.03..2.37 mV against 2); the characterisation's CPU
-(414..445 s a corner against 200).
+The pending list has each with its figures: the loop's 330 ps goal at ss (390 ps on the pair's
+own run); the wiring budgets (4 of 16 met: x nodes, outputs, latch nodes, dmux, inputs and clk
+missed) and the pin C (24.8 fF against 20); the trim's DNL over mismatch (0.52..2.37 LSB against
+0.5; nominal 0.31, on the second drawing) and the model's trim weights against the 64-code scan
+(1.27 LSB against 0.25); the trim's LSB and reach together (reach 54.9..62.9 mV from code 32 at the
+lane's CM against 60); the characterisation's CPU (362..385 s a corner against 200).

@@ -38,11 +38,13 @@ the project, 2026-12-21; lane CM / tables' CM at their instants / difference):
 | 2 (04:21..04:42) | pair's CM + dip at the CTLE's CM (tap 0) | 13.2 | 7.6 | 18.8 | 0 / 0 / 0 | 7.6 / 7.5 / 6.8 % |
 | 3 (04:43..05:00) | secant, dip at tap 0 | 6.8 | 4.0 | 12.5 | 0 / 0 / 0 | 7.6 / 7.5 / 6.8 % |
 | 4, kept (ss 05:17..05:34, ff 06:00..06:15, in the project) | secant, dip at tap 7 | see CI | 4.5 | 2.7 | - / 0 / 0 | - / 7.46 / 6.79 % |
+| 4 on the third drawing (clean-clone CI run of commit 6f51f8d, 06:26..06:58) | secant, dip at tap 7 | 6.3 | 5.9 | 3.9 | 0 / 0 / 0 | 7.6 / 7.4 / 7.3 % |
 
 Attempts 1..3 ran on copies of the project whose logs were lost when the machine restarted (up
 again at 05:14 UTC); their figures are as they were read at the time. Attempt 4 at tt and ff (on
 a copy, 04:56..) was cut off by that restart; ff was run again in the project (the second drawing,
-tap 5, trims 33), tt is the clean-clone CI run's (README). At ss
+tap 5, trims 33), tt is the clean-clone CI run's (README; that run is on the third drawing, merged after
+these). At ss
 attempt 4 read the tables' CM 0.8112 V at their instants against the lane's 0.8067 V (the pair's
 timing run 0.8095 V); dip 58.3 mV driven at 0.8335 V and 63.0 mV at 0.8678 V, tables driven at
 0.8733 V; the drive's two runs cost 15 CPU s of the characterisation's 421. At ss_cold (the lane alone,
