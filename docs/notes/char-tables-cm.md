@@ -2,7 +2,7 @@
 
 **Seen.** DR-7's check in the lane (sp/sn common mode at the sampling instants against the one the
 slicer tables were taken at, goal 20 mV) printed 26.4 / 21.2 / 27.9 mV at tt / ss / ff in the
-clean-clone CI run of commit 5fb2462 (pending list, sp_cm_vs_tables). Those figures compared the
+clean-clone CI run of commit 5fb2462 (the pending list's sp_cm_vs_tables, taken off with this fix). Those figures compared the
 lane with an estimate, the front end's CM less kick_cm. Saving sp/sn in the tables' own run and
 reading them at its sampling instants (clk crossing plus the aperture) showed the truth was worse:
 one pair driven at the CTLE's CM through its output resistance samples about 62 mV below its drive
@@ -37,18 +37,17 @@ the project, 2026-12-21; lane CM / tables' CM at their instants / difference):
 | 1 (04:02..04:21) | the pair's CM itself | 63.6 | 51.3 | 79.7 | 0 / 0 / 0 | 7.6 / 7.4 / 6.7 % |
 | 2 (04:21..04:42) | pair's CM + dip at the CTLE's CM (tap 0) | 13.2 | 7.6 | 18.8 | 0 / 0 / 0 | 7.6 / 7.5 / 6.8 % |
 | 3 (04:43..05:00) | secant, dip at tap 0 | 6.8 | 4.0 | 12.5 | 0 / 0 / 0 | 7.6 / 7.5 / 6.8 % |
-| 4, kept (ss 05:17..05:34, ff 06:00..06:15, in the project) | secant, dip at tap 7 | see CI | 4.5 | 2.7 | - / 0 / 0 | - / 7.46 / 6.79 % |
+| 4, kept (ss 05:17..05:34, ff 06:00..06:15, in the project) | secant, dip at tap 7 | - | 4.5 | 2.7 | - / 0 / 0 | - / 7.46 / 6.79 % |
 | 4 on the third drawing (clean-clone CI run of commit 6f51f8d, 06:26..06:58) | secant, dip at tap 7 | 6.3 | 5.9 | 3.9 | 0 / 0 / 0 | 7.6 / 7.4 / 7.3 % |
 
 Attempts 1..3 ran on copies of the project whose logs were lost when the machine restarted (up
 again at 05:14 UTC); their figures are as they were read at the time. Attempt 4 at tt and ff (on
 a copy, 04:56..) was cut off by that restart; ff was run again in the project (the second drawing,
-tap 5, trims 33), tt is the clean-clone CI run's (README; that run is on the third drawing, merged after
-these). At ss
-attempt 4 read the tables' CM 0.8112 V at their instants against the lane's 0.8067 V (the pair's
+tap 5, trims 33), and tt is the clean-clone CI run's (README; that run is on the third drawing,
+merged after these). At ss attempt 4 read the tables' CM 0.8112 V at their instants against the lane's 0.8067 V (the pair's
 timing run 0.8095 V); dip 58.3 mV driven at 0.8335 V and 63.0 mV at 0.8678 V, tables driven at
 0.8733 V; the drive's two runs cost 15 CPU s of the characterisation's 421. At ss_cold (the lane alone,
-05:36..05:56 UTC) 9.0 mV, 0 errors in 156, model eye error 8.3 %.
+05:36..05:56 UTC, second drawing) 9.0 mV, 0 errors in 156, model eye error 8.3 %.
 
 Attempt 1 counted the one-pair dip twice over; attempt 3's dip run at tap code 0 read 68 mV where
 the tables' own points, over tap codes 0..15, dipped 78 on average (tt), hence attempt 4.
@@ -56,7 +55,7 @@ the tables' own points, over tap codes 0..15, dipped 78 on average (tt), hence a
 **What moved.** With the tables at the lane's CM the tap's h1 at code 7 is 1.024 times the pair's
 timing run's at tt, ss and ff (1.10..1.14 before: the pair's run is the lane's configuration, so
 the tables now agree with it better), and the first guesses were set to that (TAP_PAIR_RATIO,
-TAP_OFF_GUESS). The trim's weights read about 7 % smaller (LSB at ss 1.96 / 1.92 mV for P / M in attempt 4,
-against 2.03; the reach from code 32 58.1 mV up and 57.3 down, against 62.4 / 62.3): the
-tables' input pair now sits at a higher CM before its instant. The specification's trim_range row is the
-offset bench's, which this does not touch.
+TAP_OFF_GUESS). The trim's weights read about 7 % smaller (on the second drawing, LSB at ss 1.96 / 1.92 mV for P /
+M in attempt 4, against 2.03; the reach from code 32 58.1 mV up and 57.3 down, against 62.4 / 62.3): the
+tables' input pair now sits at a higher CM before its instant. The specification's trim_range row
+is the offset bench's, which this does not touch.
