@@ -56,3 +56,8 @@ the fault the characterisation took 589 CPU s (the pair's transient once, 62 cyc
 tables' run 4 passes, 229 cycles; the tap table 2 passes, 91 cycles; the calibration point found
 in the first pass) and the model bench gave training_done 0: the fault is still caught. The
 nominal pair's characterisation took 431 CPU s in the same hour.
+
+In the clean-clone CI run of commit 6f51f8d (the third drawing, its common offset near zero) the
+fault's three model benches took 387 / 403 / 379 CPU s of characterisation at tt / ss / ff, each
+with training_done 0, and the faults' phase 13.8 minutes (34 before); the pending list's ci_time
+was taken off (31.9 minutes, 128.5 CPU-minutes).
