@@ -161,3 +161,87 @@ Nominal devices at tt (both slicers' 64-code scan, in the same run):
 The scan's DNL meets the goal with nominal devices; the characterisation's per-bit weights (the
 model's table) still miss the scan by up to 1.27 LSB, more than two of the readings' repeat (0.68
 mV = 0.33 LSB) can explain (pending list, trim_weights_vs_scan).
+
+## 2026-12-21: the third drawing, at ss (`make dp6`)
+
+Drawing: the third drawing of the slicer pair (design note "Layout: the third drawing's common
+offset"; layout/ as of commit e1c6177, unchanged in the tree's HEAD, commit 651a908, whose product
+files are those of the clean-clone CI run of commit 6f51f8d). `make build` at 07:03..07:05 UTC
+made the GDS (md5 18aee429...) and the merged extraction (md5 5eb10094...), frozen in the run's
+cells netlist (cells.spice, md5 1790cf79...). `make dp6` (`python3 benches/mismatch_sweep.py
+--corner ss --jobs 2`, run folder build/work/mismatch_sweep/ss), 07:05:40..07:24:19 UTC: exit 1
+(a goal missed; make reports Error 1), **all 12 samples read** and the nominal scan read; 2,010
+CPU s (33.5 CPU-minutes: 1,786 in the 12 samples, 107..199 s each, mean 149; 225 in the nominal
+scan), 18.7 minutes on 2 cores (`time`: real 18 m 40 s, user 33 m 20 s, sys 11 s).
+
+| seed | tap step max / min, mV | trim DNL P / M, LSB | LSB P / M, mV | untrimmed threshold P / M, mV | reread, mV | CPU s |
+|---|---|---|---|---|---|---|
+| 1 | 11.37 / 9.88 | **0.83 / 1.12** | 1.843 / 2.046 | +0.79 / +0.41 | 0.05 | 111 |
+| 2 | 11.81 / 9.50 | **2.93 / 1.15** | 1.828 / 1.941 | -11.00 / +3.36 | 0.83 | 129 |
+| 3 | 11.81 / 9.67 | **0.74 / 2.21** | 1.860 / 1.951 | -1.28 / +1.60 | 0.32 | 162 |
+| 4 | 11.52 / 9.31 | **1.57 / 1.96** | 1.784 / 1.936 | +4.92 / -1.64 | 0.72 | 179 |
+| 5 | 11.40 / 9.73 | **1.80 / 1.11** | 2.071 / 1.798 | -7.77 / +2.98 | 0.31 | 199 |
+| 6 | 11.50 / 9.84 | **1.63 / 0.59** | 1.896 / 2.054 | -5.62 / -5.89 | 0.05 | 191 |
+| 7 | 11.39 / 9.96 | 0.46 / **1.56** | 1.809 / 1.996 | +3.72 / +9.49 | 0.48 | 155 |
+| 8 | 11.71 / 9.69 | **0.68 / 1.15** | 1.767 / 1.907 | -0.40 / +7.11 | 0.16 | 160 |
+| 9 | **12.20** / 10.17 | **0.93** / 0.49 | 1.972 / 2.050 | -1.33 / -4.01 | 0.71 | 152 |
+| 10 | **12.05** / 9.77 | **1.36** / 0.35 | 1.911 / 1.926 | -0.88 / +5.66 | 0.50 | 126 |
+| 11 | 11.70 / 9.99 | **0.92 / 0.61** | 1.793 / 1.962 | -1.70 / +7.95 | 0.36 | 115 |
+| 12 | 11.66 / 10.34 | **0.94 / 2.42** | 1.968 / 2.050 | +0.34 / -7.09 | 0.03 | 107 |
+
+Beside the second drawing's run above (the pair drawn by hand, 2026-12-20 17:48..18:06 UTC):
+
+| figure, 12 samples at ss | second drawing | third drawing | goal |
+|---|---|---|---|
+| largest tap step, mV | 11.19..11.87 | 11.37..**12.20** | <= 12, every sample |
+| smallest tap step, mV | 9.24..10.25 | 9.31..10.34 | |
+| samples with every tap step <= 12 mV | 12 of 12 | **10 of 12** (9 and 10 miss) | 12 of 12 |
+| trim DNL (six transitions), LSB | 0.52..2.37 | 0.35..2.93 | < 0.5, every sample |
+| samples with both slicers' DNL < 0.5 LSB | 0 of 12 | **0 of 12** (3 of 24 slicers: 7 P, 9 M, 10 M) | 12 of 12 |
+| trim LSB P / M, mV | 1.726..2.058 / 1.849..2.140 | 1.767..2.071 / 1.798..2.054 | |
+| untrimmed threshold (code 32, tap 0) P / M, mV | -8.98..+13.96 / -9.32..+12.44 | -11.00..+4.92 / -7.09..+9.49 | |
+| its mean over the 24 slicers, mV | +0.4 | -0.01 | |
+| reread, mV | 0.09..0.80 | 0.03..0.83 | |
+| CPU s a sample; the whole run | 114..142; 1,818 s (30.3 min) | 107..199; 2,010 s (33.5 min) | |
+
+- **Tap:** the largest step is 11.37..12.20 mV; the 12 mV goal is **missed in 2 samples**: seed
+  9 by 0.20 mV (12.20 mV, code 14 -> 15) and seed 10 by 0.05 mV (12.05 mV, code 0 -> 1). Both are
+  within those samples' reread (0.71 / 0.50 mV), so this run cannot tell whether the third
+  drawing moved the step or the readings' scatter did; as read, the goal is missed. On the second
+  drawing it was met in every sample (largest 11.87 mV). h1 at code 15 is 151.8..167.3 mV.
+- **Trim DNL:** 0.35..2.93 LSB (seed 2's P: its MSB transition 31 -> 32 steps 3.93 LSB); the 0.5
+  LSB goal is met in **no** sample, as on the second drawing. The worst transition of a slicer is
+  the MSB's in 9 of the 24 and bit 4's in 7. A transition steps below zero in 9 of the 24 slicers
+  (6 of them at the MSB, down to -1.42 LSB, seed 12's M; 1.42 LSB is 2.9 mV, more than any
+  sample's reread): those trims are not monotonic. With nominal devices the scan's DNL is 0.32 LSB
+  (below), so the spread is the units' mismatch, as on the second drawing; the fix the pending list
+  names (dp6_mismatch) is not made.
+- **Untrimmed thresholds:** -11.00..+9.49 mV over the 24 slicers, mean -0.01 mV; at nominal
+  devices and tt, code 32 reads +0.04 (P) and -0.48 mV (M).
+- **Cost:** 33.5 CPU-minutes, above the 30 aimed at (the second drawing: 30.3).
+
+Nominal devices at tt (both slicers' 64-code scan, in the same run):
+
+| figure | P, second | P, third | M, second | M, third | goal |
+|---|---|---|---|---|---|
+| LSB, mV | 2.080 | 2.073 | 2.080 | 2.072 | |
+| DNL over the 64 codes, LSB | 0.31 | 0.32 | 0.31 | 0.32 | < 0.5 |
+| DNL on the six transitions, LSB | | 0.29 | | 0.28 | |
+| monotonic | | yes | | yes | |
+| per-bit weights the characterisation gives (thr0; bits 0..5), mV | | -66.63; 2.17 4.18 8.90 17.09 34.28 66.68 | | -67.26; 2.16 4.18 8.93 17.12 34.27 66.69 | |
+| least-squares weights of the scan (thr0; bits 0..5), mV | | -65.51; 2.11 4.18 8.34 16.49 32.92 64.95 | | -66.03; 2.10 4.18 8.34 16.49 32.91 64.93 | |
+| least-squares fit against the scan, worst, LSB | | 0.55 | | 0.55 | |
+| model's per-bit weights against the scan, worst, LSB | **1.27** (code 60) | **1.68** (code 61) | **1.17** (code 60) | **1.68** (code 60) | 0.25 |
+| reread (the weights run's codes in the scan), mV | 0.68 | 0.54 | | | |
+
+(Blank: not recorded for the second drawing.) The scan's DNL meets the goal with nominal devices;
+the model's weights miss the scan by up to 1.68 LSB, more than on the second drawing (1.27 / 1.17)
+and far more than the readings' repeat (0.54 mV, 0.26 LSB). The characterisation reads each bit
+alone from code 0; in the scan the bits do not add: the six single-bit steps from code 0, read in
+the scan itself, sum to 135.43 / 135.29 mV against the 130.62 / 130.56 mV from code 0 to code 63
+(P / M), 4.8 / 4.7 mV (2.3 LSB) less together than alone. The weights run reads the single-bit
+codes 0.30..0.54 mV below the scan (codes 0 and 32 within 0.09 mV), which narrows the miss: the
+scan's own single-bit steps would miss it by 2.49 / 2.45 LSB. Even the least-squares weights leave
+0.55 LSB at their worst code, so no table of per-bit weights meets 0.25 LSB on this scan. Whether
+the shortfall is the trim's or a bias of the readings that moves with the code, this run cannot
+tell (as on the old drawing). No plot is drawn by the target.
