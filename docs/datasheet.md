@@ -141,9 +141,10 @@ lower than the signoff tap bench reads at ss with the pair driven at the CTLE's 
 mV at code 15, steps 10.36..11.40 mV: the tap rows, which bind at ss). Slicer noise 0.198 / 0.249
 / 0.179 mV rms (input-referred, 16 decisions; its own standard error about 15 %); tau of the
 regeneration 39.6 / 62.1 / 25.4 ps at tt / ss / ff. The 64-code scan with nominal devices at tt:
-LSB 2.08 mV, DNL 0.31 LSB; over the 12 mismatch samples at ss the trim's DNL is 0.52..2.37 LSB and
-the tap's largest step 11.87 mV (run record "DP-6: tap and trim over mismatch", on the second
-drawing).
+LSB 2.073 / 2.072 mV (P / M), DNL 0.32 LSB, monotonic; over the 12 mismatch samples at ss the
+trim's DNL is 0.35..2.93 LSB and the tap's largest step 11.37..12.20 mV (`make dp6` on the third
+drawing, 2026-12-21 07:05..07:24 UTC, run record "DP-6: tap and trim over mismatch"; pending list,
+dp6_mismatch).
 
 ## Loop and retime timing (the pair of halves)
 

@@ -280,7 +280,7 @@ former output buffers; 318 ps at ss without them) are the run records'.
 
 The pending list has each with its figures: the loop's 330 ps goal at ss (390 ps on the pair's
 own run); the wiring budgets (4 of 16 met: x nodes, outputs, latch nodes, dmux, inputs and clk
-missed) and the pin C (24.8 fF against 20); the trim's DNL over mismatch (0.52..2.37 LSB against
-0.5; nominal 0.31, on the second drawing) and the model's trim weights against the 64-code scan
-(1.27 LSB against 0.25); the trim's LSB and reach together (reach 54.9..62.9 mV from code 32 at the
+missed) and the pin C (24.8 fF against 20); the trim's DNL over mismatch (0.35..2.93 LSB against
+0.5; nominal 0.32) and the tap's largest step over mismatch (12.20 mV in one sample of 12 against
+12), the model's trim weights against the 64-code scan (1.68 LSB against 0.25); the trim's LSB and reach together (reach 54.9..62.9 mV from code 32 at the
 lane's CM against 60); the characterisation's CPU (362..385 s a corner against 200).
