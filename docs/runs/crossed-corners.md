@@ -128,3 +128,44 @@ The lane at the three crossings other than ss_cold (its record: "Slow parts at 1
 the drawn pair's trim, timing and offset over mismatch at the crossings other than ss_cold. The ctle offset's 12 seeds are
 the row's sample count; no wider mismatch run. ss at 1.26 V and ff at 1.14 V with wcs passives,
 other crossings the ranges allow, are not project corners and were not run.
+
+## The slicer pair's tap at the crossings, on the third drawing (2026-12-21)
+
+Run: the last command of `make crossed` alone, `SIGNOFF_CORNER=C python3 benches/slicer_tap.py` for
+C = ff_hot_lv, ss_pbcs, ff_pwcs in turn, 2026-12-21 07:05:47..07:09:25 UTC (ff_hot_lv 59 s,
+ss_pbcs 62 s, ff_pwcs 97 s wall; 219 CPU s in all, one thread), on commit 651a908, the bench as
+committed; the ss_cold column is the same bench in `make cold` (07:20:44..07:21:45 UTC, run record "Slow parts
+at 1.14 V and -20 C"). It ran on the third drawing of the pair by hand (the design note "Layout:
+the third drawing's common offset"): build/extracted/specpair_sim.spice made by `make build` from
+that commit's layout scripts at 07:03..07:05 UTC (Magic's netlist md5 f6713fcb..., the merged one
+5eb10094...), both trims at 32, driven at the CTLE's output CM through its output resistance at the
+corner. The front-end and clock blocks' benches of the target were not run again: none of those
+blocks (rx_term, ctle, clkbuf, div4, deser4) has changed since the table above, and the third
+drawing changes only the pair.
+
+| figure | ss_cold | ff_hot_lv | ss_pbcs | ff_pwcs | limit (where it binds) | held |
+|---|---|---|---|---|---|---|
+| CTLE output CM / resistance at which the pair is driven | 0.850 V / 471 ohm | 0.796 V / 390 ohm | 0.847 V / 393 ohm | 0.855 V / 466 ohm | | |
+| regeneration constant tau (the bench's calibration point) | 61.9 ps | 33.8 ps | 62.4 ps | 26.0 ps | | |
+| h1 at tap code 15 (mV) | 183.09 | 186.11 | 153.34 | 255.65 | >= 150 (ss) | yes |
+| tap step, largest / smallest (mV) | 12.56 / 11.94 | 13.51 / 12.03 | 10.99 / 9.82 | 17.47 / 16.62 | <= 12 / >= 1 (ss) | no at ss_cold, ff_hot_lv and ff_pwcs |
+| abs h1 at code 0 (mV) | 0.349 | 0.313 | 0.318 | 0.295 | <= 3 (ss) | yes |
+| pair midpoint's largest move with the code (mV) | 0.51 | 0.57 | 0.30 | 0.99 | | |
+| second drawing (2026-12-20 `make crossed`, above): h1 at 15; largest / smallest step; midpoint's move (mV) | 182.53; 12.53 / 11.94; 2.33 | 185.82; 13.36 / 12.03; 3.33 | 152.99; 10.89 / 9.81; 1.99 | 255.14; 17.40 / 16.53; 4.79 | | |
+
+h1 (mV), codes 0..15:
+- ss_cold: 0.35 12.91 25.30 37.82 49.79 61.92 73.87 86.00 97.96 110.14 122.14 134.42 146.54 158.48 170.73 183.09
+- ff_hot_lv: 0.31 13.82 26.51 39.19 51.28 63.52 75.57 87.82 99.89 112.32 124.41 136.97 149.25 161.49 174.08 186.11
+- ss_pbcs: 0.32 11.31 21.57 31.82 41.64 51.61 61.48 71.53 81.47 91.64 101.72 112.06 122.31 132.50 142.99 153.34
+- ff_pwcs: 0.30 17.77 35.02 52.37 69.09 85.98 102.67 119.61 136.39 153.47 170.40 187.66 204.77 221.73 239.03 255.65
+
+**Listed miss, unchanged by the third drawing.** The largest step is 12.56 mV at ss_cold, 13.51
+mV at ff_hot_lv and 17.47 mV at ff_pwcs against the row's 12 (ss_pbcs holds, 10.99 mV, with 153.34
+mV at code 15); each is within 0.15 mV of the second drawing's, and at every crossing the largest
+step is the first (code 0 to 1). The trim and tap devices are the same on both drawings, so the
+cause above stands: h1(15) is 153.34 mV at ss_pbcs and 183.09 mV at ss_cold, a ratio of 1.19
+against the 1.20 that 150 mV at the least and 12 mV a step at the most allow, and the largest step
+at ss_cold sits 3 % over its mean step (12.18 mV). What the third drawing changed: the pair's
+midpoint moves 0.30..0.99 mV with the code (1.99..4.79 mV on the second drawing: its common offset
+drawn out), and tau at the calibration point is 9..15 % shorter at every crossing. Not mended
+(pending list, tap_step_crossed).
