@@ -169,3 +169,9 @@ at ss_cold sits 3 % over its mean step (12.18 mV). What the third drawing change
 midpoint moves 0.30..0.99 mV with the code (1.99..4.79 mV on the second drawing: its common offset
 drawn out), and tau at the calibration point is 9..15 % shorter at every crossing. Not mended
 (pending list, tap_step_crossed).
+
+The rows bind at ss, and hold there on this tree: the same bench, `SIGNOFF_CORNER=ss python3
+benches/slicer_tap.py` (07:31:39..07:32:37 UTC, 58 s, one thread, commit 651a908, the same
+extraction) reads 162.22 mV at code 15, steps 10.36..11.40 mV, |h1(0)| 0.31 mV, the midpoint's move
+0.48 mV, tau 61.3 ps: the figures of signoff's slicer_tap at ss on the kept drawing that the design
+note "Layout: the third drawing's common offset" records (05:50..05:52 UTC).
