@@ -119,8 +119,11 @@ makes no error from 150 ps early to 200 ps late of the placed phase and errs at 
 cold`'s lane, with the slicer tables at the pair's CM); the tap's largest step passes the row's 12
 mV at three of the four crossings (`make crossed`: 12.53 mV at ss_cold, 13.36 at ff_hot_lv, 17.40
 at ff_pwcs; the rows bind at ss, where it holds); with +-40 mV of offset trimmed out at ss the tap
-holds its rows (`make dr9`). On the third drawing the pair's loop at ss_cold is 443 / 390 / 353 ps
-at 10 / 20 / 40 mV (`make pair-timing`).
+holds its rows (`make dr9`). On the third drawing (`make cold`, `make crossed`'s tap benches and `make dr9`, 2026-12-21
+07:05..07:24 UTC) the lane at ss_cold trains and carries data, 0 errors in 156, eye 270.6 mV; the
+pair's loop there is 446 / 392 / 354 ps at 10 / 20 / 40 mV; the tap's largest step is 12.56 /
+13.51 / 10.99 / 17.47 mV at the four crossings; with +-40 mV trimmed out at ss the tap holds its
+rows.
 
 Open, and why (the pending list has each item with its figures and attempts): the loop's 330 ps
 goal at ss (390 ps on the pair's own run; 328 ps seen in the lane), the wiring budgets (4 of 16

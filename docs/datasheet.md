@@ -60,8 +60,8 @@ is in the contracts page.
 | area | 2,940 um^2, 44.5 x 66.1 um (signoff's specpair.area_um2) |
 | wiring capacitance | 717 fF in all (signoff's specpair.wiring_fF, CI run of commit 6f51f8d); per net (`make wirecap` on the third drawing's extraction, design note "Layout: the third drawing's common offset"): x nodes 20.9..21.1 fF, slicer outputs 5.31 / 5.47 fF (1.11 fF between the two of a slicer), latch nodes up to 2.68 fF, dmux / dmuxb 9.18 / 7.78 fF (1.63 fF between), inp / inn 11.57 / 12.01 fF, clk 22.54 fF; 4 of the architecture's 16 Layout budgets met (DP-3's x1 / x2 coupling balance and |C(x1) - C(x2)| in both slicers; pending list, wiring_budgets) |
 | DRC, LVS | zero errors in the kit's deck; matched (signoff) |
-| DFE loop, 10 / 20 / 40 mV (pair timing run, both halves as in the lane, tap 7) | ss 429 / 390 / 357 ps (CI run of commit 6f51f8d), ss_cold 443 / 390 / 353 ps (`make pair-timing`, 2026-12-21 05:54..05:58 UTC), no decision wrong or late (goal 330 ps at 20 mV: pending list, loop_goal_ss) |
-| thresholds at tap 7, trims 32, ss | P +70.15 mV, M -69.03 mV, (P + M)/2 +0.56 mV (`make pair-timing`, 05:50..05:54 UTC) |
+| DFE loop, 10 / 20 / 40 mV (pair timing run, both halves as in the lane, tap 7) | ss 429 / 390 / 357 ps (CI run of commit 6f51f8d), ss_cold 446 / 392 / 354 ps (`make cold`, 2026-12-21 07:05..07:24 UTC), no decision wrong or late (goal 330 ps at 20 mV: pending list, loop_goal_ss) |
+| thresholds at tap 7, trims 32, ss | P +70.15 / +69.78 mV, M -67.91 / -67.54 mV (even / odd), (P + M)/2 +1.12 mV (`make pair-timing CORNER=ss`, 2026-12-21 07:27..07:29 UTC, run record "Slow parts at 1.14 V and -20 C") |
 | pin C, one pair's inp | 24.8 fF at ss (13.5 fF of it devices; CI run of commit 6f51f8d) |
 | aperture | 57.7 ps at ss |
 | retime flop | its first sizes, one clock inverter (the other phase is ck itself); retime slack in the lane 529 / 316 ps setup / hold at ss (CI run of commit 6f51f8d) |
@@ -157,8 +157,8 @@ wired as in the lane, tap 7, trims 32, sp/sn at the CTLE's output CM), on the th
 | ss | 429 / 390 / 357 ps | 57.7 ps | 24.8 fF | 529 / 316 ps |
 | ff | 219 / 204 / 191 ps | 40.0 ps | 22.5 fF | 744 / 170 ps |
 
-ss_cold (`make pair-timing CORNER=ss_cold`, 2026-12-21 05:54..05:58 UTC, design note "Layout: the
-third drawing's common offset"): 443 / 390 / 353 ps, no decision wrong or late. The loop seen in
+ss_cold (`make cold`, 2026-12-21 07:05..07:24 UTC, run record "Slow parts at 1.14 V and -20 C"):
+446 / 392 / 354 ps, no decision wrong or late. The loop seen in
 the lane on trained codes: 237 / 328 / 178 ps at tt / ss / ff; the architecture's goal of 330 ps
 at 20 mV at ss is missed by the pair's own run (390 ps; pending list, loop_goal_ss).
 

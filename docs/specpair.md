@@ -59,8 +59,9 @@ it (`signoff sim signoff/specpair.toml slicer_tap --corner ss`, 04:34..04:36 UTC
 steps 10.35..11.44 mV, |h1(0)| 0.32 mV), but the pair's midpoint moved by up to 12.5 mV with the
 code (2.7 mV on the second drawing). With the outputs' exits and the input rows' crossovers drawn
 for equal coupling (design note "Layout: the third drawing's common offset"): (P + M)/2 at tap 7
-+0.56 mV at ss and -0.19 mV at ss_cold (was -7.8 / -6.5), the loop at ss 436 / 393 / 359 ps at
-10 / 20 / 40 mV (`make pair-timing CORNER=ss`, 2026-12-21 05:50..05:54 UTC), the tap rows at ss
++1.12 mV at ss and +1.12 / -0.53 mV (even / odd) at ss_cold (was -7.8 / -6.5), the loop at ss 429
+/ 390 / 358 ps at 10 / 20 / 40 mV (`make pair-timing CORNER=ss` on the committed tree, 2026-12-21
+07:27..07:29 UTC, and `make cold`, run record "Slow parts at 1.14 V and -20 C"), the tap rows at ss
 h1(15) 162.22 mV, steps 10.36..11.40 mV, |h1(0)| 0.31 mV, midpoint within 0.48 mV over the codes
 (05:50..05:52 UTC); `make wirecap` 4 of 16 budgets met (DP-3's in both slicers). The
 wire per net against
@@ -266,8 +267,8 @@ levels; the probit fit gives 0.29 mV rms input-referred at tt. Other noise sourc
 
 On the third drawing by hand, the characterisation's timing run of the clean-clone CI run of
 commit 6f51f8d (both pairs wired as in the lane, tap 7, trims 32): T_loop at 10 / 20 / 40 mV 300 /
-276 / 256 ps at tt, 429 / 390 / 357 ps at ss, 219 / 204 / 191 ps at ff; ss_cold 443 / 390 / 353 ps
-(`make pair-timing CORNER=ss_cold`, development run, 2026-12-21 05:54..05:58 UTC); no decision
+276 / 256 ps at tt, 429 / 390 / 357 ps at ss, 219 / 204 / 191 ps at ff; ss_cold 446 / 392 / 354 ps
+(`make cold`, development run, 2026-12-21 07:05..07:24 UTC); no decision
 wrong or late at any of these; aperture 48.7 / 57.7 / 40.0 ps; pin C 23.3 / 24.8 / 22.5 fF; retime
 slack in the lane >= 529 ps setup and >= 170 ps hold. The loop seen in the lane on trained codes:
 237 / 328 / 178 ps. The architecture's goal of 330 ps at 20 mV at ss is not met by the pair's own

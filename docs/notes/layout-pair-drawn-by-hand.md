@@ -148,4 +148,5 @@ row) and the outputs to clk (sap 0.52, san 0.32 fF). h1 = (P - M)/2 is not moved
 offset, and the trims take it out (their reach is about 62 mV each way at ss), but the wiring
 offsets the slicers again, as DP-3 says it must not: design note "Layout: the third drawing's
 common offset", which has its cause (mostly the outputs' coupling to clk) and the fix drawn after
-(2026-12-21 05:50 UTC: (P + M)/2 +0.56 mV at ss, the loop at 20 mV 393 ps).
+(2026-12-21 05:50 UTC: (P + M)/2 +0.56 mV at ss, the loop at 20 mV 393 ps; on the committed tree
++1.12 mV and 390 ps, 07:27 UTC, design note "Layout: the third drawing's common offset").

@@ -91,3 +91,13 @@ the lane's CM 5.9 mV from the slicer tables' own; the characterisation's timing 
 ps at 10 / 20 / 40 mV. Circuit fault 2 (the P slicer's trim MSB tied low) on the kept drawing
 (`signoff sim signoff/lane.toml model --corner ss -j 1` on a patched copy, 06:09..06:19 UTC): the
 P slicer reaches -2.35 mV at code 63, training fails (train_done 0): caught at ss.
+
+**The kept rows read again on the committed tree.** `make pair-timing CORNER=ss` on commit 651a908
+(2026-12-21 07:27..07:29 UTC) reads 429.1 / 390.3 / 357.5 ps at 10 / 20 / 40 mV and thresholds at
+tap 7 of +70.15 / +69.78 mV (P even / odd) and -67.91 / -67.54 mV (M): (P + M)/2 +1.12 mV; `make
+cold` (07:05..07:24 UTC) reads 446.4 / 392.1 / 354.0 ps at ss_cold, (P + M)/2 +1.12 / -0.53 mV
+(even / odd); the lane's characterisation in the clean-clone CI run of commit 6f51f8d read 429 / 390
+/ 357 ps at ss, the same (run record "Slow parts at 1.14 V and -20 C"). The table's two "kept"
+rows above (393.3 ps and +0.56 mV at ss, 389.9 ps and -0.19 mV at ss_cold) do not come back on the
+committed extraction; which state of the drawing they were run on was not found. The figures of the
+committed tree stand; the common offset is within the architecture's +-5 mV either way.
