@@ -88,8 +88,9 @@ def one_offset(c, folder, cells, placed, nbits, skew):
 
 def slim(placed):
     """What a lane run takes from the training, for a worker process: the characterisation's info
-    reduced to the retime flop's setup and hold (the rest holds fits that need not travel)."""
-    info = {k: placed["info"][k] for k in ("flop_setup", "flop_hold") if k in placed["info"]}
+    reduced to the retime flop's setup and hold and the CM at the slicer tables' instants (DR-7; the
+    rest holds fits that need not travel)."""
+    info = {k: placed["info"][k] for k in ("flop_setup", "flop_hold", "table_cm_v") if k in placed["info"]}
     return dict(placed, info=info)
 
 

@@ -94,11 +94,12 @@ def test_plot_writes_a_png_without_the_failed_offsets(tmp_path):
     assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
-def test_a_worker_gets_the_flop_timing_and_a_picklable_training():
+def test_a_worker_gets_the_flop_timing_the_tables_cm_and_a_picklable_training():
     import pickle
-    placed = {"info": {"flop_setup": 20e-12, "flop_hold": 10e-12, "ctle_fit": lambda f: f}, "tap": 6}
+    placed = {"info": {"flop_setup": 20e-12, "flop_hold": 10e-12, "table_cm_v": 0.813, "ctle_fit": lambda f: f},
+              "tap": 6}
     s = phase_scan.slim(placed)
-    assert s["info"] == {"flop_setup": 20e-12, "flop_hold": 10e-12} and s["tap"] == 6
+    assert s["info"] == {"flop_setup": 20e-12, "flop_hold": 10e-12, "table_cm_v": 0.813} and s["tap"] == 6
     pickle.dumps(s)
 
 
