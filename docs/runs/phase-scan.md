@@ -69,3 +69,88 @@ early margin would be about 80 ps wider and the late one about 80 ps narrower, a
 Not run: other corners (ss binds the eye); offsets of 250 ps and more, where the bench's eye cannot
 tell which bit an instant belongs to (the script refuses them); more bits a run (180 sent, 156
 compared: a run with no error bounds the error rate only to about 1 in 156).
+
+## 2026-12-21: the third drawing, at ss
+
+Two runs of the same target on commit 651a908, on the third drawing of the slicer pair
+(build/extracted/specpair_sim.spice made by `make build` from that commit's layout scripts,
+07:03..07:05 UTC; Magic's extraction build/extracted/specpair.spice md5 f6713fcb..., the one the
+wiring budgets were read on; the merged netlist md5 5eb10094...), the other blocks from circuits/.
+
+**Run 1, failed (exit 2).** `make phase-scan CORNER=ss JOBS=3` (`python3 benches/phase_scan.py
+--corner ss --from -200 --to 200 --step 50 --jobs 3 --plot docs/img/phase_scan_ss.png`),
+07:05:45..07:32:28 UTC (1,604 s wall, 3,920 CPU s: characterisation 419, model 9, the nine lane
+runs 3,488), three lane runs at a time. Every lane run ended and printed its figures, but the
+scan counted all nine offsets as failed (offsets_failed 9), so its spans came out as nan and its
+plot drew no point: each run was missing `sp_cm_vs_table_mv` ("the CM at the slicer tables'
+sampling instants: the characterisation gave none"). The characterisation did read that CM (0.8131 V,
+printed). The cause is in the scan script: with more than one job, each worker gets the training's
+info reduced to the retime flop's setup and hold (`slim` in benches/phase_scan.py), and the lane
+run's comparison of its CM with the tables' own (DR-7, added to benches/lane.py in commit 8bff7c7,
+after the scan was written) reads `table_cm_v` from that info. With one job the lane runs take the
+whole info. The fix is to keep `table_cm_v` in `slim`; it is not made here (benches/ is not
+changed by this run), and until it is made `make phase-scan` with JOBS of 2 or more exits 2 at
+every offset.
+
+**Run 2, complete (exit 0).** `make phase-scan CORNER=ss JOBS=1`, 07:32:43..08:33:11 UTC
+(3,628 s wall, 3,633 CPU s: characterisation 282, model 6, the nine lane runs 3,343), one lane
+run at a time, so that each run had the whole info. Its nine rows are the same as run 1's to the
+last printed digit (fixed seeds; the same training: trims 32 / 32 / 32 / 32, tap 6, its h1 59.1 mV
+in the model's table; eye centre 6,601 ps after launch; clock buffer 112.6 / 111.5 ps; aperture
+57.7 ps; placed bench clock delay 416.3 ps), and no offset failed. Run 2 drew
+docs/img/phase_scan_ss.png (kept; its label reads "commit 651a908 with working changes": the only
+change in the tree then was that PNG, as run 1 had redrawn it empty).
+
+![phase margin scan at ss, third drawing](../img/phase_scan_ss.png)
+
+| offset (ps) | bit errors / compared | eye height (mV) | eye width (UI) | phase error even / odd (UI) | DFE loop seen (ps) | retime slack setup / hold (ps) | lane CPU s (run 2) |
+|---|---|---|---|---|---|---|---|
+| -200 | **9 / 156** (8) | 29.8 (30.1) | 0.948 (0.952) | 0.414 / 0.438 (0.412 / 0.436) | 482 (585) | 374 / 316 (271 / 334) | 370 |
+| -150 | 0 / 156 (0) | 93.0 (92.9) | 0.948 (0.948) | 0.314 / 0.338 (0.312 / 0.336) | 443 (459) | 413 / 320 (397 / 333) | 405 |
+| -100 | 0 / 156 (0) | 147.3 (147.1) | 0.948 (0.952) | 0.214 / 0.238 (0.212 / 0.234) | 354 (381) | 502 / 317 (475 / 332) | 394 |
+| -50 | 0 / 156 (0) | 192.4 (191.8) | 0.952 (0.952) | 0.116 / 0.138 (0.116 / 0.138) | 343 (366) | 516 / 318 (489 / 332) | 341 |
+| 0 (placed) | 0 / 156 (0) | 228.8 (228.6) | 0.952 (0.952) | 0.030 / 0.038 (0.030 / 0.038) | 328 (351) | 529 / 316 (506 / 332) | 363 |
+| +50 | 0 / 156 (0) | 259.8 (259.4) | 0.952 (0.952) | 0.070 / 0.064 (0.070 / 0.064) | 322 (342) | 538 / 316 (514 / 331) | 366 |
+| +100 | 0 / 156 (0) | 262.5 (262.2) | 0.948 (0.948) | 0.170 / 0.162 (0.170 / 0.162) | 326 (344) | 538 / 314 (512 / 330) | 371 |
+| +150 | 0 / 156 (0) | 207.3 (206.4) | 0.948 (0.952) | 0.268 / 0.260 (0.268 / 0.262) | 345 (367) | 522 / 312 (494 / 331) | 377 |
+| +200 | 0 / 156 (0) | 119.3 (119.4) | 0.948 (0.948) | 0.366 / 0.358 (0.366 / 0.358) | 392 (429) | 486 / 311 (447 / 331) | 355 |
+
+In brackets: the second drawing's run above (2026-12-20 22:13..22:58 UTC). Summary printed by run
+2: error_free_from_ps -150, error_free_to_ps +200, and the same span with the eye at least 80 mV;
+offsets_failed 0. The placed phase's row gives the lane bench's figures at ss in the clean-clone
+CI run of commit 6f51f8d (0 / 156, 228.8 mV, 0.952 UI, 0.030 / 0.038 UI, loop seen 328 ps, slack
+529 / 316 ps): the scan's zero is again the lane bench. The scan checks that each lane run gives
+the CM comparison but does not print it.
+
+**Holds, as on the second drawing.** With the clocks anywhere from 150 ps early to 200 ps late of
+the placed phase (0.70 UI of the 0.95 UI eye) the lane makes no error in 156 bits and its eye stays
+over the specification's 80 mV (93.0 mV at -150 ps); each half's phase error at the placed phase
+is under the architecture's 0.05 UI; the retime's slack stays over 310 ps setup and hold at every
+offset (goal 30 ps). The eye heights are within 0.9 mV of the second drawing's at every offset;
+the DFE loop seen is 16..103 ps shorter at every offset (328 against 351 ps at the placed phase)
+and the setup slack 16..103 ps larger, the hold slack 13..20 ps smaller.
+
+**The margin is still the early side's.** At -200 ps the lane makes 9 errors (8 on the second
+drawing) with an eye 29.8 mV tall. Read from that offset's eye traces
+(build/work/phase_scan/ss/skew-200/eye.npz), the conditional eye's middle sits at -126.3 mV after
+a 0 and +137.4 mV after a 1, while the trained tap (code 6) puts the thresholds at -+59.1 mV: the
+lowest 1 after a 0 (-107.4 mV) falls under its threshold, and the highest 0 after a 1 (122.5 mV,
+odd half; 85.1 mV, even half) over its. At +200 ps the thresholds still fall inside the eye (its
+middles -45.2 / +37.0 mV; the nearest edge, the lowest 1 after a 1 at 96.7 mV, even half, 37.6 mV
+from the threshold). As before the reading is a guide to about 10 mV, not a count: at -150 ps the
+highest 0 after a 1 (69.0 mV, odd half) lies 9.9 mV over the tap's +59.1 mV, yet no bit erred
+(the slicer's effective instant, the 57.7 ps aperture, and its late input are known only that
+well). The tap is one code lower than on the second drawing's run (59.1 mV against 64.2 mV; the
+third drawing's tables), which puts the thresholds 5 mV further from the early eye's middles; the
+one error more at -200 ps is in keeping with that.
+
+**Not at the top of the eye.** Read from the placed run's own traces, the eye is tallest 90 ps
+after the placed phase (271.9 mV against 228.8 mV: 43.1 mV, 16 %, given away at ss; 271.7 mV at
++80 ps on the second drawing). The moved clocks read 0.8..5.4 mV less than the placed run's traces
+show at the same offsets (93.8 / 148.9 / 194.5 / 264.1 / 267.9 / 209.1 mV at -150..+150 ps,
+without 0), 0.4 / 0.2 mV more at -200 / +200 ps (29.4 / 119.1 mV). The choice of the span's middle
+over the tallest point is unchanged (sampling phase; DR-5).
+
+Not run: other corners; offsets of 250 ps and more; more bits a run (156 compared: a run with no
+error bounds the error rate only to about 1 in 156); the CM comparison's figure, which the scan does
+not print.
