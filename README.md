@@ -112,18 +112,15 @@ it found; 180 bits of PRBS7 sent, 156 compared after settling):
 | log10 error rate, 14 / 18 dB channel (model) | -655.5 / -5.53 | -450.1 / -5.92 | -397.4 / -4.72 | -12 (18 dB: stretch) |
 | sp/sn CM at the lane's instants against the slicer tables' own (mV) | 6.3 | 5.9 | 3.9 | 20 (goal) |
 
-Past the locked corners (development runs, run records under docs/runs/; the datasheet's "Margins
-past the locked corners"): on the second drawing, with its sampling clocks moved at ss the lane
-makes no error from 150 ps early to 200 ps late of the placed phase and errs at 200 ps early
-(`make phase-scan`); at ss_cold it trains and carries data, 0 errors in 156, eye 270.0 mV (`make
-cold`'s lane, with the slicer tables at the pair's CM); the tap's largest step passes the row's 12
-mV at three of the four crossings (`make crossed`: 12.53 mV at ss_cold, 13.36 at ff_hot_lv, 17.40
-at ff_pwcs; the rows bind at ss, where it holds); with +-40 mV of offset trimmed out at ss the tap
-holds its rows (`make dr9`). On the third drawing (`make cold`, `make crossed`'s tap benches and `make dr9`, 2026-12-21
-07:05..07:24 UTC) the lane at ss_cold trains and carries data, 0 errors in 156, eye 270.6 mV; the
-pair's loop there is 446 / 392 / 354 ps at 10 / 20 / 40 mV; the tap's largest step is 12.56 /
-13.51 / 10.99 / 17.47 mV at the four crossings; with +-40 mV trimmed out at ss the tap holds its
-rows.
+Past the locked corners (development runs on the third drawing, 2026-12-21, run records under
+docs/runs/; the datasheet's "Margins past the locked corners"): with its sampling clocks moved at
+ss the lane makes no error from 150 ps early to 200 ps late of the placed phase and errs at 200 ps
+early (`make phase-scan`); at ss_cold it trains and carries data, 0 errors in 156, eye 270.6 mV,
+the pair's loop 392 ps at 20 mV (`make cold`); the tap's largest step passes the row's 12 mV at
+three of the four crossings (12.56 mV at ss_cold, 13.51 at ff_hot_lv, 17.47 at ff_pwcs; the rows
+bind at ss, where it holds); with +-40 mV of offset trimmed out at ss the tap holds its rows (`make
+dr9`); over 12 mismatch samples at ss the tap's largest step is 11.37..12.20 mV and the trim's DNL
+0.35..2.93 LSB (`make dp6`).
 
 Open, and why (the pending list has each item with its figures and attempts): the loop's 330 ps
 goal at ss (390 ps on the pair's own run; 328 ps seen in the lane), the wiring budgets (4 of 16
@@ -145,7 +142,7 @@ against -12) is printed and gates nothing.
 The eyes, training traces and bathtubs are drawn by `benches/plot_eye.py` and
 `benches/plot_model.py` from the lane bench's folders of the clean-clone CI run of commit 6f51f8d
 (`make plots CORNER=... RUN=... LABEL=...`), the routed logic by `make flow-png` from that run's
-GDS; the phase scan by `benches/phase_scan.py` (its run record, on the second drawing); the
+GDS; the phase scan by `benches/phase_scan.py` (its run record, on the third drawing); the
 channel's loss by `benches/plot_channel.py`; the pair's layout by `make layout-png` from the
 committed drawing.
 

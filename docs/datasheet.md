@@ -197,19 +197,18 @@ over the 18 dB channel at tt / ss / ff (the stretch row asks -12: missed; the cu
 up to more than the main cursor there, design note on the 18 dB estimate). Bathtub:
 docs/img/bathtub_ss.png.
 
-## Margins past the locked corners (development runs on the second drawing of the pair)
+## Margins past the locked corners (development runs on the third drawing of the pair)
 
-These sweeps ran on the second drawing by hand; on the third only the pair's timing at ss_cold was
-repeated (above). The lane at ss_cold was run again on the second drawing with the slicer tables
-driven at the pair's CM (2026-12-21 05:36..05:56 UTC, the same run record): 0 errors in 156, eye
-270.0 mV, model within 8.3 %, the trim's reach about 48 mV each way.
+The longer sweeps, make targets with their run records under docs/runs/, on the committed third
+drawing (commit 651a908's tree, 2026-12-21); the second drawing's figures are in the same records.
 
 | sweep (make target, run record) | result | against |
 |---|---|---|
-| sampling phase at ss (`make phase-scan`, "Phase margin scan", 2026-12-20 22:13..22:58 UTC) | 0 errors in 156 from 150 ps early to 200 ps late of the placed phase (0.70 UI), eye 92.9..262.2 mV there; 8 errors at 200 ps early (eye 30.1 mV, the trained thresholds outside it); the eye is tallest 80 ps after the placed phase (271.7 against 228.6 mV) | the specification's 80 mV eye |
-| ss_cold lane (`make cold`, "Slow parts at 1.14 V and -20 C", 21:57..22:18 UTC) | trains, 0 errors in 156, eye 269.4 mV / 0.956 UI, model within 8.3 %; loop 495 / 415 / 379 ps at 10 / 20 / 40 mV; tap 182.5 mV at code 15, largest step 12.53 mV; trim reach 54.0 mV up | rows met except the tap step at this crossing (12 mV); loop goal 330 ps and the trim's 60 mV target missed |
-| tap at the crossings (`make crossed`, "Crossed corners of the front end and clocks") | largest step 12.53 / 13.36 / 10.89 / 17.40 mV at ss_cold / ff_hot_lv / ss_pbcs / ff_pwcs; h1(15) 153.0 mV at ss_pbcs | the tap rows bind at ss, where they hold; past them: pending list, tap_step_crossed |
-| tap with +-40 mV of offset trimmed out at ss (`make dr9`, "DR-9 check") | 162.66 / 162.94 mV at code 15, steps 10.42..11.58 mV | rows met; DR-9's 10.7..11.5 mV window missed |
+| sampling phase at ss (`make phase-scan CORNER=ss JOBS=1`, "Phase margin scan", 07:32..08:33 UTC) | 0 errors in 156 from 150 ps early to 200 ps late of the placed phase (0.70 UI), eye 93.0..262.5 mV there; 9 errors at 200 ps early (eye 29.8 mV, the trained thresholds outside it); the eye is tallest 90 ps after the placed phase (271.9 against 228.8 mV); the loop seen 322..482 ps over the scan | the specification's 80 mV eye |
+| ss_cold lane (`make cold`, "Slow parts at 1.14 V and -20 C", 07:05..07:24 UTC) | trains (1,283 word clocks), 0 errors in 156, eye 270.6 mV / 0.956 UI, model within 7.7 %; the lane's CM 10.5 mV from the tables'; loop 446 / 392 / 354 ps at 10 / 20 / 40 mV (322 ps seen in the lane); tap 183.09 mV at code 15, largest step 12.56 mV; trim reach 49.1..50.3 mV from code 32 | rows met except the tap step at this crossing (12 mV); loop goal 330 ps and the trim's 60 mV target missed |
+| tap at the crossings (`make crossed`'s tap bench, "Crossed corners of the front end and clocks", 07:05..07:09 UTC; ss_cold from `make cold`) | largest step 12.56 / 13.51 / 10.99 / 17.47 mV at ss_cold / ff_hot_lv / ss_pbcs / ff_pwcs; h1(15) 153.3 mV at ss_pbcs | the tap rows bind at ss, where they hold; past them: pending list, tap_step_crossed |
+| tap with +-40 mV of offset trimmed out at ss (`make dr9`, "DR-9 check", 07:05..07:09 UTC) | 162.99 / 163.34 mV at code 15, steps 10.43..11.69 mV | rows met; DR-9's 10.7..11.5 mV window missed |
+| tap and trim over 12 mismatch samples at ss (`make dp6`, "DP-6: tap and trim over mismatch", 07:05..07:24 UTC) | the tap's largest step 11.37..12.20 mV (over 12 in 2 samples, each within its reread); the trim's DNL 0.35..2.93 LSB | design goals 12 mV and 0.5 LSB in every sample: missed (pending list, dp6_mismatch) |
 
 ## Energy
 

@@ -154,3 +154,7 @@ over the tallest point is unchanged (sampling phase; DR-5).
 Not run: other corners; offsets of 250 ps and more; more bits a run (156 compared: a run with no
 error bounds the error rate only to about 1 in 156); the CM comparison's figure, which the scan does
 not print.
+
+**Afterwards:** the workers' missing CM (the first run's failure above) was mended in commit
+e0c6386 (benches/phase_scan.py passes table_cm_v to each worker; tests/test_phase_scan.py checks
+it); the scan was not run again with JOBS of 2 or more after the mend.
