@@ -14,7 +14,7 @@ its fix in this project, or the later work that will. "Pending" rows are also on
 | DR-6 | near-zero figures fail the unit check; tap_zero zero by construction | near-zero figures printed as magnitudes and listed in their bench's as_printed (signoff/lane.toml); h1(c) = (V_P(c) - V_M(c))/2 with both trims at 32 in the slicer tap bench | held for the benches built: in the CI run of commit 1f11b3b zero_residual_mv (0.0005..0.0008) and tap_zero_abs_mv (0.001) passed as printed, no unit failure at any corner; the planted slip on tap_zero comes with the circuit fault (pending) |
 | DR-7 | slicer tables at a common mode the lane never presents | the lane prints the sp/sn common mode at the sampling instants, its distance from the front end's operating point (sp_cm_dev_mv) and from the CM the slicer tables' own run read at its instants (sp_cm_vs_table_mv, goal <= 20 mV); the characterisation drives the tables where their instants sit at the pair's CM in the lane (design note "Characterisation: the slicer tables sat at a common mode the lane does not present") | met: 6.3 / 5.9 / 3.9 mV at tt / ss / ff in the clean-clone CI run of commit 6f51f8d (third drawing), 9.0 mV at ss_cold (second drawing, run record "Slow parts at 1.14 V and -20 C"); before the fix 26.4 / 21.2 / 27.9 mV against an estimate (about 45 mV at tt when read at the tables' own instants) |
 | DR-8 | DFE loop budget leaves no room for the retime | the pair's timing bench (benches/slicer_timing.py, `make pair-timing`): loop at 10/20/40 mV with both halves wired as in the lane, the retime flop's own setup and hold, the retime slack; the lane prints the loop it sees and the slack | held: the retime moved to the pair's own next clk (FC-1): setup slack >= 549 ps and hold slack >= 132 ps at all seven corners; the loop at 20 mV 318 ps at ss, 314 at ss_cold (run record of the pair's timing) |
-| DR-9 | tap target on both tap rows; threshold law and trim bend it | slicer_tap at ss; the sweep with +-40 mV of pair offset trimmed out | open: reach 155.5 mV at ss (design 160), steps 0.72..18.3 mV (rows tap_step and tap_monotonic pending); the sweep is later work |
+| DR-9 | tap target on both tap rows; threshold law and trim bend it | slicer_tap at ss; the sweep with +-40 mV of pair offset trimmed out | the tap rows hold at ss on the third drawing (162.22 mV at code 15, steps 10.36..11.40 mV, CI run of commit 6f51f8d); with +-40 mV of pair offset trimmed out at ss (`make dr9`, run record "DR-9 check", 2026-12-21 07:05..07:09 UTC) h1(15) 162.99 / 163.34 mV (DR-9's 160 met), steps 10.43..11.69 mV: DR-9's 10.7..11.5 mV window missed at both ends (pending list, dr9_step_window) |
 | DR-10 | characterisation repeated nine times overruns CI | `make timing` times each bench at one corner and fails past 15 minutes for a lane corner | open: `make timing CORNER=tt` fails as it should: a lane corner takes 1,220 s against 15 minutes (run record "Bench times at one corner"); the whole CI run took 20.6 minutes on 8 cores |
 | DR-11 | CTLE peaking as a floor cancels h1 | the model prints h1 and the window edges at every corner; logic bench cases h1 = 0 and h1 = -30 mV end with the window at code 0 flagged | held: h1 at sp/sn 54.8..65.1 mV at every corner simulated (front end's crossed-corner run and the model at ss); the two logic cases pass. Seen: over the 14 dB channel the eye is so open that every code is error-free, so training centres at code 7 and flags both edges (pending list, training_window_wide). Training now scores each code at a margin (every trim moved by +-k LSB; the logic's datasheet, "Tap training: the margined score"): with h1 forced to 40..100 mV on the model the trained code is within one code of the tabled h1 (5 of 5, logic bench 2026-12-20); a 257 mV eye still leaves the window on code 0 within the trims' reach, and with the drawn pair's M trims at 15 the code is two off (a listed miss); the lane on the new codes is to come |
 | DR-12 | trim range budgeted without the CTLE's offset | ctle_offset (12 seeds); the trim's reach; logic bench: slicer +40 mV with CTLE +12 mV calibrates | held for the logic (2 cases pass); trim reach 59.3..66.7 mV from code 32 (the pair's datasheet), above the specification's 40, 0.7 mV short of the architecture's 60 at ss (pending list, trim_lsb_and_reach) |
@@ -43,10 +43,10 @@ at one corner, and the make targets named); the README has the clean-clone CI ru
 
 | DP | fault | test or run that shows the fix | state |
 |---|---|---|---|
-| DP-1 | slicer outputs and latch nodes carry five to ten times their load | the pair drawn by hand (cross-coupled NMOS under their PMOS, linked in Metal1; the latch between the two StrongARMs' outputs); `make wirecap` per net; `make pair-timing` at ss and ss_cold | loop at 10 / 20 / 40 mV 463 / 419 / 382 ps at ss and 497 / 416 / 378 ps at ss_cold, no decision wrong or late (first drawing: 633 / none / 641 at ss); outputs 6.4..6.6 fF (17..20), 1.9 fF between them (5.4), latch nodes <= 3.1 fF (8.8), dmux 11.6 fF (30); latch and flop back at their first sizes; energy 2.25 pJ/bit at tt (schematic 2.13, first drawing 2.69). Budgets (outputs 5, latch 2, dmux 5) and the 330 ps goal not met (pending list: wiring_budgets, loop_goal_ss; design note "Layout: the slicer pair drawn by hand") |
-| DP-2 | x nodes carry 43..47 fF: trim and tap over seven rows | each trim unit and its switch on one diffusion, two units to an x contact, 16 short rows a side under the core; the tap devices in two rows of shared diffusion; footers centred | x nodes 20.9..21.2 fF (budget 18: missed by 3 fF; the trim and tap off x, the review's alternative, is the next step, pending list wiring_budgets); their wire costs the loop 33 ps at ss |
-| DP-3 | P and M, x1 and x2 not mirror images: the wiring offsets the slicers | one StrongARM cell, its x1 and x2 halves mirror images with the nets exchanged; P and M two instances, differing only in which tap side the top ties low | x1 - x2 0.21 / 0.26 fF (P / M; 4.4 / 3.5 before); thresholds at tap 7 at ss +69.5 / -67.9 mV (+72.4 / -24.6 before); untrimmed thresholds over 12 samples at ss mean +0.4 mV (make dp6); trained trims 32..33 at tt, ss, ff; h1 at code 0 0.24 mV at ss (row tap_zero); the x nodes' coupling to the outputs differs by 0.40 fF (budget 0.1, the outputs leave over the x2 half) |
-| DP-4 | the layout script is a row-and-channel router | one short script a cell by explicit coordinates (layout/strongarm.py, strongarm_trim.py, srlatch.py, rtff.py, specpair.py, with draw.py's primitives) | DRC clean, LVS matched; area 2,940 um^2 (15,669 before; about 2,000 was the estimate: pending list wiring_budgets), 724 fF of wiring (1,566) |
+| DP-1 | slicer outputs and latch nodes carry five to ten times their load | the pair drawn by hand (cross-coupled NMOS under their PMOS, linked in Metal1; the latch between the two StrongARMs' outputs); `make wirecap` per net; `make pair-timing` at ss and ss_cold | third drawing: loop at 10 / 20 / 40 mV 429 / 390 / 357 ps at ss (`make pair-timing`, 2026-12-21 07:27 UTC, and the CI run of commit 6f51f8d) and 446 / 392 / 354 ps at ss_cold (`make cold`), no decision wrong or late (second drawing 463 / 419 / 382 at ss; first drawing 633 / none / 641); outputs 5.31 / 5.47 fF (6.4..6.6 on the second, 17..20 on the first), 1.11 fF between them, latch nodes <= 2.68 fF, dmux / dmuxb 9.18 / 7.78 fF; energy 2.23 pJ/bit at tt (schematic 2.13). Budgets (outputs 5, latch 2, dmux 5) and the 330 ps goal not met (pending list: wiring_budgets, loop_goal_ss; design notes "Layout: the slicer pair drawn by hand" and "Layout: the third drawing's common offset") |
+| DP-2 | x nodes carry 43..47 fF: trim and tap over seven rows | each trim unit and its switch on one diffusion, two units to an x contact, 16 short rows a side under the core; the tap devices in two rows of shared diffusion; footers centred | x nodes 20.9..21.1 fF on the third drawing (budget 18: missed by 3 fF; the trim and tap off x, the review's alternative, is the next step, pending list wiring_budgets); their wire cost the second drawing's loop 33 ps at ss |
+| DP-3 | P and M, x1 and x2 not mirror images: the wiring offsets the slicers | one StrongARM cell, its x1 and x2 halves mirror images with the nets exchanged; P and M two instances, differing only in which tap side the top ties low | third drawing: DP-3's x1 / x2 coupling to each moving net within 0.1 fF in P and M (worst 0.099 fF) and x1 - x2 0.044 / 0.093 fF (`make wirecap`); thresholds at tap 7 at ss +70.15 / -67.91 mV, (P + M)/2 +1.12 mV (the second drawing's asymmetric exits had moved it to -7.8 mV before they were redrawn: design note "Layout: the third drawing's common offset"); untrimmed thresholds over 12 samples at ss -11.00..+9.49 mV, mean -0.01 mV (`make dp6`); trained trims 32 at tt, ss, ff; h1 at code 0 0.31 mV at ss (row tap_zero) |
+| DP-4 | the layout script is a row-and-channel router | one short script a cell by explicit coordinates (layout/strongarm.py, strongarm_trim.py, srlatch.py, rtff.py, specpair.py, with draw.py's primitives) | DRC clean, LVS matched; area 2,940 um^2 (15,669 before; about 2,000 was the estimate: pending list wiring_budgets), 717 fF of wiring on the third drawing (1,566 on the first) |
 | DP-5 | pending list understates what is known; rows needing no slicer blocked | the model bench (and the lane bench's same steps) measures channel, termination and zeroing first and prints them before the slicer's characterisation; a test that they print and that a later failure still exits non-zero | the rows print at every corner; at ss the characterisation now reads the drawn pair, so every row at ss is measured (lane at ss: 0 errors in 156, eye 241.7 mV / 0.952 UI, model within 5.96 %) |
-| DP-6 | trim and tap tuned on nominal devices only | `make dp6` (benches/mismatch_sweep.py): tap table and trim transitions at ss over the 12 seeds, the 64-code scan at tt against the model's weights; run record "DP-6: tap and trim over mismatch" | tap steps <= 11.87 mV in every sample (goal met); trim DNL 0.52..2.37 LSB, goal 0.5 missed in every sample (0.31 LSB nominal), the model's weights 1.27 LSB from the scan (goal 0.25): pending list dp6_mismatch, trim_weights_vs_scan |
+| DP-6 | trim and tap tuned on nominal devices only | `make dp6` (benches/mismatch_sweep.py): tap table and trim transitions at ss over the 12 seeds, the 64-code scan at tt against the model's weights; run record "DP-6: tap and trim over mismatch" | third drawing (`make dp6`, 2026-12-21 07:05..07:24 UTC): the tap's largest step 11.37..12.20 mV (over 12 in 2 samples, each within its reread; 11.19..11.87 on the second drawing); trim DNL 0.35..2.93 LSB, goal 0.5 missed in every sample (0.32 LSB nominal); the model's weights 1.68 LSB from the scan (goal 0.25; no per-bit table meets it on that scan): pending list dp6_mismatch, trim_weights_vs_scan |
 | DP-7 | the lane's eye scanned only half a UI either side | the conditional eye scanned over +-1 UI in the lane bench and in the model (rxm_eye); tests/test_eye.py: a synthetic eye 0.25 UI off the instant gives its width and +-0.25 UI; `make dr5` again | the test passes (the old scan gave 0.088 UI); with 50 ps added at tt the phase errors read 0.118 / 0.112 UI (0.070 with the old scan), on the first drawing (run record "DR-5 check") |
