@@ -214,7 +214,8 @@ DR-9 (`make dr9`, run record "DR-9 check: the tap with +-40 mV of pair offset tr
 2026-12-20 22:07..22:10 UTC, on the pair drawn by hand; thresholds from decision times): with
 +40 / -40 mV of pair offset trimmed out (trims 54 / 12) h1(15) = 162.66 / 162.94 mV, steps
 10.42..11.58 mV: the rows hold and DR-9's 160 mV reach too, its 10.7..11.5 mV window is missed at
-both ends (pending list, dr9_step_window). The tap row of the pair's own configuration read 156.79 mV at code 15 in the CI run of commit
+both ends (pending list, dr9_step_window). On the third drawing (`make dr9`, 2026-12-21
+07:05..07:09 UTC): trims 53 / 11, h1(15) 162.99 / 163.34 mV, steps 10.43..11.69 mV. The tap row of the pair's own configuration read 156.79 mV at code 15 in the CI run of commit
 bff46e4 because its netlist has no CTLE and the bench then drove the pair at the CTLE's design
 values (0.85 V through 500 ohm) instead of its operating point at ss (0.834 V through 477 ohm, as
 the lane's rows and the characterisation drive it: 161.86 mV); the bench now takes the CTLE's
