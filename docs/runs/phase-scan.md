@@ -157,4 +157,7 @@ not print.
 
 **Afterwards:** the workers' missing CM (the first run's failure above) was mended in commit
 e0c6386 (benches/phase_scan.py passes table_cm_v to each worker; tests/test_phase_scan.py checks
-it); the scan was not run again with JOBS of 2 or more after the mend.
+it). Run again after the mend, `make phase-scan CORNER=ss JOBS=3` on commit e0c6386's tree (a copy,
+2026-12-21 08:42..09:05 UTC, 1,399 s wall, 3,569 CPU s): exit 0, offsets_failed 0, error-free from
+-150 to +200 ps, and every offset's errors and eye the same as the JOBS=1 run above to the digit
+printed; the committed PNG stays the JOBS=1 run's.
