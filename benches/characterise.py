@@ -644,7 +644,7 @@ def slicer_tables(c, cells, folder, params, vcm, rsrc, pair_thr=None, cm_delay=N
            f"the regeneration law (tau {run['tau'] * 1e12:.1f} ps from a calibration point, residual "
            f"{run['cal_resid']:.3f} mV), {run['passes']} passes, {run['cycles']} cycles, trims and tap codes "
            "in one run")
-    table_run = run
+    table_cm = run["cm"]                     # the tables' own instants' CM (run is reused below)
     trims, vp, vm = tables_from(pts, thr)
     for side in "PM":
         thr0, w = trims[side]
@@ -679,9 +679,9 @@ def slicer_tables(c, cells, folder, params, vcm, rsrc, pair_thr=None, cm_delay=N
                "by the regeneration law")
     out = {"trim_P": trims["P"], "trim_M": trims["M"], "h1_table_mv": h1, "soft_tau_ps": run["tau"] * 1e12,
            "tap_trim": tap_trim}
-    if table_run["cm"] is not None:
-        out["table_cm_v"] = table_run["cm"]
-        say(f"[char {c['name']}]   sp/sn CM at the tables' sampling instants {table_run['cm']:.4f} V (driven at {vcm:.4f} V)")
+    if table_cm is not None:
+        out["table_cm_v"] = table_cm
+        say(f"[char {c['name']}]   sp/sn CM at the tables' sampling instants {table_cm:.4f} V (driven at {vcm:.4f} V)")
     return out
 
 
@@ -706,7 +706,7 @@ def table_drive(c, cells, folder, vcm, rsrc, pair_cm, aperture_ps):
     say(f"[char {c['name']}]   both pairs' CM at their instants {pair_cm:.4f} V; one pair's dip at its own "
         f"{dip0 * 1e3:.1f} mV driven at {d0:.4f} V, {dip1 * 1e3:.1f} mV at {d1:.4f} V: the slicer tables driven at "
         f"{d:.4f} V")
-    return {"table_drive_v": d, "one_pair_dip_mv": (d - pair_cm) * 1e3}
+    return {"table_drive_v": d}
 
 
 def slicer_kick(c, cells, folder, params, vcm, rsrc, aperture_ps, tap_trim):
@@ -792,8 +792,6 @@ def characterise(c, folder, cells=None, with_clock=True, with_slicer=True, zero=
         f"{info['ctle_pulse_error_pct']:.1f} % of fe_pulse's peak")
     if with_clock:
         stage("clock-only lane run", clock_only, c, cells, folder, p)
-    # the slicer tables at the front end's CM through the CTLE's output resistance (DR-7); kickback at
-    # the timing run's aperture
     # the slicer tables, noise and kickback: one pair, driven through the CTLE's output resistance so
     # that the CM at its sampling instants is the one both pairs leave at theirs in the pair's timing
     # run (as in the lane; DR-7): that CM plus the dip one pair leaves at its own instants
@@ -804,7 +802,7 @@ def characterise(c, folder, cells=None, with_clock=True, with_slicer=True, zero=
         tabs = stage("slicer tables", slicer_tables, c, cells, folder, p, drive["table_drive_v"], ac["rout_ohm"],
                      timing.get("pair_thr_mv"), None if ap is None else ap * 1e-12)
         stage("slicer kickback", slicer_kick, c, cells, folder, p, drive["table_drive_v"], ac["rout_ohm"],
-              timing.get("aperture_ps"), tabs["tap_trim"])
+              ap, tabs["tap_trim"])
     info["stages_cpu_s"] = stages
     info["characterise_cpu_s"] = cpu_now() - start
     info["missing"] = dict(p.missing)
