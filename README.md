@@ -33,15 +33,18 @@ goes through the kit's stock OpenROAD flow.
 
 ## Results
 
-Run: a clean clone of commit 6f51f8d, `bash .ci/run` with an empty HOME (`env -i`, the machine's
-PATH, PDK_ROOT, FLOW_HOME and PYTHON_EXE passed), 2026-12-21 06:26..06:58 UTC: exit 0, **both
-configurations SIGNOFF PASS** (the lane: 27 of 27 rows, faults 3 of 3 caught; the drawn pair: DRC,
-LVS, extraction, its tap row, the layout fault caught), the project's tests 155 passed and 3
-expected failures (listed misses); **31.9 minutes and 128.5 CPU-minutes** on 8 cores (`time`:
-7,603 s user, 108 s system), against the aim of about 30 minutes and 150 CPU-minutes: the rows
-took 16.3 minutes (979 s), the faults 13.8 (826 s). Signoff's tables of that run
-(build/signoff/NAME/spec/table.md), copied here; "on the schematic" in them names the blocks other
-than the pair, which are not drawn.
+Run: a clean clone of commit db11fa2 (`git clone . /tmp/x && cd /tmp/x && time bash .ci/run`),
+2026-12-21 09:14..09:44 UTC: exit 0, **both configurations SIGNOFF PASS** (the lane: 27 of 27
+rows, faults 3 of 3 caught; the drawn pair: DRC, LVS, extraction, its tap row, the layout fault
+caught), the project's tests 155 passed and 3 expected failures (listed misses); **29.5 minutes
+and 117.7 CPU-minutes** on 8 cores (`time`: 6,961 s user, 101 s system), against the aim of about
+30 minutes and 150 CPU-minutes: the rows took 14.4 minutes (864 s), the faults 13.1 (785 s). A
+2-core machine would need about 60 minutes by that CPU, inside CI's two hours (not run on one).
+Signoff's tables of that run (build/signoff/NAME/spec/table.md), copied here; "on the schematic"
+in them names the blocks other than the pair, which are not drawn. The clean-clone run before it,
+of commit 6f51f8d (06:26..06:58 UTC: exit 0, both SIGNOFF PASS, 31.9 minutes, 128.5 CPU-minutes),
+gave every figure of these tables and of the lane's table below the same to the digit printed but
+the CPU seconds; the datasheet's tables and the plots name that run.
 
 The drawn pair (signoff/specpair.toml, kind analog), its third drawing by hand: DRC zero errors in
 the kit's deck, LVS matched, 717 fF of wiring in the extraction, area 2,940 um^2 (44.5 x 66.1 um;
@@ -108,7 +111,7 @@ it found; 180 bits of PRBS7 sent, 156 compared after settling):
 | DFE loop seen in the lane (ps) | 237 | 328 | 178 |  |
 | retime slack, setup / hold (ps) | 657 / 225 | 529 / 316 | 744 / 170 | >= 30 |
 | phase error, even / odd (UI) | 0.030 / 0.038 | 0.030 / 0.038 | 0.030 / 0.036 | 0.05 |
-| CPU s: characterisation / model / transistor lane | 362 / 10 / 529 | 385 / 9 / 484 | 369 / 9 / 537 | 200 / - / 600 |
+| CPU s: characterisation / model / transistor lane | 352 / 8 / 407 | 377 / 7 / 388 | 369 / 7 / 423 | 200 / - / 600 |
 | log10 error rate, 14 / 18 dB channel (model) | -655.5 / -5.53 | -450.1 / -5.92 | -397.4 / -4.72 | -12 (18 dB: stretch) |
 | sp/sn CM at the lane's instants against the slicer tables' own (mV) | 6.3 | 5.9 | 3.9 | 20 (goal) |
 
@@ -125,7 +128,7 @@ dr9`); over 12 mismatch samples at ss the tap's largest step is 11.37..12.20 mV 
 Open, and why (the pending list has each item with its figures and attempts): the loop's 330 ps
 goal at ss (390 ps on the pair's own run; 328 ps seen in the lane), the wiring budgets (4 of 16
 met) and the pin C (24.8 fF against 20), the trim's LSB and reach together, its DNL over mismatch,
-the model's trim weights against the scan, the characterisation's CPU (362..385 s a corner against
+the model's trim weights against the scan, the characterisation's CPU (352..377 s a corner against
 200), the flow's cell count (3,719 against 3,000), the tap past the locked corners, and the
 architecture's other goals listed there. The stretch row (18 dB, log10 error rate -5.92..-4.72
 against -12) is printed and gates nothing.

@@ -285,4 +285,5 @@ own run); the wiring budgets (4 of 16 met: x nodes, outputs, latch nodes, dmux, 
 missed) and the pin C (24.8 fF against 20); the trim's DNL over mismatch (0.35..2.93 LSB against
 0.5; nominal 0.32) and the tap's largest step over mismatch (12.20 mV in one sample of 12 against
 12), the model's trim weights against the 64-code scan (1.68 LSB against 0.25); the trim's LSB and reach together (reach 54.9..62.9 mV from code 32 at the
-lane's CM against 60); the characterisation's CPU (362..385 s a corner against 200).
+lane's CM against 60); the characterisation's CPU (352..377 s a corner against 200 in the clean-clone CI run of commit
+db11fa2).
