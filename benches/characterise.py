@@ -709,6 +709,35 @@ def table_drive(c, cells, folder, vcm, rsrc, pair_cm, aperture_ps):
     return {"table_drive_v": d}
 
 
+def lane_cm_drive(c, cells, folder, vcm, rsrc):
+    """The drive of a one-pair slicer bench (benches/slicer_tap.py, benches/slicer_offset.py) that puts
+    its sampling instants at the lane's CM, found as this characterisation finds its tables' drive
+    (LB-1, DR-7): the pair's timing run (benches/slicer_timing.py run_pair: both pairs wired as in the
+    lane, sp/sn at the CTLE's CM vcm through rsrc) gives the CM both pairs leave at their instants
+    and the aperture; table_drive gives the drive. {"drive_v", "pair_cm_v", "aperture_ps"}. A run that
+    gives no CM or no aperture is an error: the bench would sit at the CTLE's CM, not the lane's."""
+    import slicer_timing
+    out = slicer_timing.run_pair(c, cells, Path(folder) / "slicer_timing", vcm, rsrc)
+    missing = [k for k in ("cm_inst_v", "aperture_ps") if k not in out]
+    if missing:
+        raise common.BenchError("the pair's timing run gave no " + " and no ".join(missing)
+                                + ": no lane CM to drive the slicer at")
+    d = table_drive(c, cells, folder, vcm, rsrc, out["cm_inst_v"], out["aperture_ps"])["table_drive_v"]
+    return {"drive_v": d, "pair_cm_v": out["cm_inst_v"], "aperture_ps": out["aperture_ps"]}
+
+
+def lane_cm_figures(vcm, lane_drive, inst_cm):
+    """The CM figures a slicer bench prints (mV): the CTLE's CM (ctle_cm_mv), the lane's at both pairs'
+    instants (lane_cm_mv), the bench's drive (drive_cm_mv), the CM at the bench's own sampling instants
+    (inst_cm_mv) and that less the lane's (inst_cm_vs_lane_mv). inst_cm None (the bench's run gave no
+    reading) is an error."""
+    if inst_cm is None:
+        raise common.BenchError("no sp/sn common mode read at the bench's sampling instants")
+    return {"ctle_cm_mv": vcm * 1e3, "lane_cm_mv": lane_drive["pair_cm_v"] * 1e3,
+            "drive_cm_mv": lane_drive["drive_v"] * 1e3, "inst_cm_mv": inst_cm * 1e3,
+            "inst_cm_vs_lane_mv": (inst_cm - lane_drive["pair_cm_v"]) * 1e3}
+
+
 def slicer_kick(c, cells, folder, params, vcm, rsrc, aperture_ps, tap_trim):
     """kick_diff and kick_cm from benches/slicer_char.py kickback at the aperture of the pair's timing
     run, the slicers at the trims of their tap tables."""

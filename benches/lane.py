@@ -435,6 +435,10 @@ def train_and_place(c, folder, cells, args):
     params, info, model, cpu = trained(c, folder, cells, args)
     for name, value in model.items():
         print(f"{name} = {value:.6g}")
+    if not args.dev_codes:       # h1 at code 15 of the lane's own tap table, taken at its CM (LB-1)
+        if "h1_table_mv" not in info:
+            raise common.BenchError("the characterisation gave no tap table (h1_table_mv)")
+        print(f"tap_table_max_mv = {info['h1_table_mv'][15]:.6g}")
     sys.stdout.flush()
     if model["train_done"] != 1:
         raise common.BenchError("training failed on the model (train_done = 0): no trained codes for the lane")

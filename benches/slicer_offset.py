@@ -1,7 +1,14 @@
 #!/usr/bin/env python3
 """Slicer offset bench (the specification's rows offset_spread, offset_after_trim, trim_range): one
-mismatch sample of one specpair at the corner in force, tap code 0, driven at the CTLE's output common
-mode through its output resistance (DR-7), with the lane's 20 fF of wire on sp/sn and 10 fF on dmux.
+mismatch sample of one specpair at the corner in force, tap code 0, driven through the CTLE's output
+resistance so that its sampling instants sit at the lane's common mode (the architecture, Critical
+timing; LB-1), with the lane's 20 fF of wire on sp/sn and 10 fF on dmux (DR-7). The drive is the one
+the characterisation's slicer tables take, found as it finds it (benches/characterise.py
+lane_cm_drive: the pair's timing run, both pairs wired as in the lane and driven at this sample's
+CTLE operating point, gives the CM both pairs' kickback leaves at their instants; table_drive the
+one-pair drive that samples there, its dip read at tap code 7 as the tables' is). Those runs take
+common.header(c): signoff's header of this sample under signoff, the corner's nominal devices from
+the command line (a common-mode figure; the offset transient itself keeps --seed's sample).
 
 One transient holds, in order, for P and then for M (the select held on the slicer measured; the
 other slicer parked at the end of its trim as in the logic's calibration: M at code 0 while P is
@@ -25,7 +32,9 @@ Figures (input-referred, differential, mV): offset_before_trim_mv (the threshold
 slicer whose magnitude is larger, with its sign; each slicer's as offset_before_trim_p/m_mv),
 offset_after_trim_mv (the larger magnitude of the two thresholds left at the final codes),
 trim_range_mv (the smallest of both slicers' reach up to code 63 and down to code 0 from the code-32
-threshold), and each slicer's codes and reaches. Stand-in sources live in this bench only; every
+threshold), each slicer's codes and reaches, and the common mode (characterise.lane_cm_figures:
+ctle_cm_mv, lane_cm_mv, drive_cm_mv, inst_cm_mv, the mean at the bisections' instants, clk crossing
+plus the pair's aperture, and inst_cm_vs_lane_mv); a missing CM reading is an error. Stand-in sources live in this bench only; every
 figure comes from the simulation run at that corner and sample. Under signoff the sample is signoff's
 ($SIGNOFF_HEADER with its seed); from the command line: --corner C --seed N.
 """
@@ -37,6 +46,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import characterise  # noqa: E402
 import common  # noqa: E402
 
 T = 1e-9                 # clk period (1 GHz, half rate)
@@ -109,7 +119,22 @@ def plan():
     return cyc, segs, trials
 
 
-def deck(c, netlist, vcm, rsrc, hdr):
+def cm_cycles(segs):
+    """The cycles whose sampling instants give the CM figure: every bisection's (tap 0, a trim code)."""
+    return sorted(k for first, n in segs.values() for k in range(first, first + n))
+
+
+def inst_cm(v, cycles):
+    """Mean sp/sn common mode (V) at the cycles' sampling instants from the log values; a missing
+    reading is an error."""
+    keys = [(f"cmp{k}", f"cmn{k}") for k in cycles]
+    lost = [a for pair in keys for a in pair if a not in v]
+    if not cycles or lost:
+        raise common.BenchError(f"no sp/sn common mode at the sampling instants ({len(lost)} readings missing)")
+    return sum(v[a] + v[b] for a, b in keys) / (2 * len(keys))
+
+
+def deck(c, netlist, vcm, rsrc, hdr, aperture=0.0):
     vdd = c["vdd"]
     cyc, segs, trials = plan()
     n = len(cyc)
@@ -189,6 +214,9 @@ def deck(c, netlist, vcm, rsrc, hdr):
     meas = []
     for name in segs:
         meas.append(f"meas tran th_{name} find v(i{name}) at={tstop - 1e-12:.6e}")
+    for k in cm_cycles(segs):          # the CM at the bisections' sampling instants (clk crossing + aperture)
+        meas += [f"meas tran cmp{k} find v(sp) at={tclk(k) + aperture:.7e}",
+                 f"meas tran cmn{k} find v(sn) at={tclk(k) + aperture:.7e}"]
     for sl in ("P", "M"):
         for j, (first, last) in enumerate(trials[sl]):
             meas.append(f"meas tran n{sl}{j} find v(c{sl}) at={tclk(last - 1) + UPD1 + 1e-12:.6e}")
@@ -245,7 +273,8 @@ def operating_point(c, hdr, netlist, folder):
 
 def run(c, hdr, netlist, folder):
     vcm, rsrc = operating_point(c, hdr, netlist, folder)
-    text, segs, trials = deck(c, netlist, vcm, rsrc, hdr)
+    drive = characterise.lane_cm_drive(c, netlist, folder, vcm, rsrc)
+    text, segs, trials = deck(c, netlist, drive["drive_v"], rsrc, hdr, drive["aperture_ps"] * 1e-12)
     t0 = time.time()
     logtext = common.run_ngspice(text, folder, "offset")
     v = {m.group(1).lower(): float(m.group(2))
@@ -268,8 +297,9 @@ def run(c, hdr, netlist, folder):
         codes[sl] = code
         if fail:
             raise common.BenchError(f"search of slicer {sl}: {fail}")
+    cm = characterise.lane_cm_figures(vcm, drive, inst_cm(v, cm_cycles(segs)))
     log(f"offset at {c['name']}: {len(plan()[0])} cycles in {time.time() - t0:.0f} s; codes P {codes['P']} M {codes['M']}")
-    return th, codes
+    return th, codes, cm
 
 
 def main():
@@ -287,7 +317,7 @@ def main():
         netlist = common.cells_netlist()
         folder = common.workdir("slicer_offset", c["name"] + ("" if os.environ.get("SIGNOFF_DIR")
                                                               else f"_s{args.seed or 1}"))
-        th, codes = run(c, hdr, netlist, folder)
+        th, codes, cm = run(c, hdr, netlist, folder)
     except common.BenchError as e:
         common.fail(str(e))
     before = {"P": th["p32"], "M": th["m32"]}
@@ -306,6 +336,8 @@ def main():
         print(f"trim_up_{sl.lower()}_mv = {up[sl]:.3f}")
         print(f"trim_down_{sl.lower()}_mv = {down[sl]:.3f}")
         print(f"trim_code_{sl.lower()} = {codes[sl]}")
+    for k, x in cm.items():
+        print(f"{k} = {x:.3f}")
 
 
 if __name__ == "__main__":

@@ -378,17 +378,17 @@ TAP_GUESS = 13.0     # mV a tap code: the first guess at code 15 (ss 11.0, tt 13
 
 
 def tap_table(c, netlist=None, folder=None, vcm=None, rsrc=None, trimp=32, trimm=32, center=CAL_GUESS, name="tap",
-              shape=None):
+              shape=None, cm_delay=None):
     """(h1[16], vp[16], vm[16], run figures) in mV: each slicer's threshold at tap codes 0..15 at the
     trims given (center: the threshold expected at tap code 0 there, or {sel: it} for each slicer),
     h1(k) = (V_P(k) - V_M(k))/2 (DR-6). Codes 0 and 15 of each slicer are read first; codes 1..14
     then join, guessed on the line between them. shape ({sel: 16 thresholds less code 0's}, from a
     tap table already read at other trims): every code is read in the first pass, guessed at the
-    centre plus its shape."""
+    centre plus its shape. cm_delay: as in run() (the run figures' "cm")."""
     centre = center if isinstance(center, dict) else {1: center, 0: center}
     if shape is not None:
         first = [point(sel, trimp, trimm, k, centre[sel] + shape[sel][k]) for sel in (1, 0) for k in range(16)]
-        thr, info = run(c, first, netlist, folder, name, vcm, rsrc, cal=first[0])
+        thr, info = run(c, first, netlist, folder, name, vcm, rsrc, cal=first[0], cm_delay=cm_delay)
         vp, vm = thr[:16], thr[16:]
         return [(p - m) / 2 for p, m in zip(vp, vm)], vp, vm, info
     first = [point(sel, trimp, trimm, k, centre[sel] + sign * k * TAP_GUESS)
@@ -401,7 +401,7 @@ def tap_table(c, netlist=None, folder=None, vcm=None, rsrc=None, trimp=32, trimm
             for p in pts:
                 if p.get("later") and p["sel"] == sel:
                     p["guess"] = t0 + (t15 - t0) * p["tap"] / 15
-    thr, info = run(c, first + later, netlist, folder, name, vcm, rsrc, guide=guide, cal=first[0])
+    thr, info = run(c, first + later, netlist, folder, name, vcm, rsrc, guide=guide, cal=first[0], cm_delay=cm_delay)
     vp, vm = {}, {}
     for p, x in zip(first + later, thr):
         (vp if p["sel"] else vm)[p["tap"]] = x
