@@ -709,15 +709,18 @@ def table_drive(c, cells, folder, vcm, rsrc, pair_cm, aperture_ps):
     return {"table_drive_v": d}
 
 
-def lane_cm_drive(c, cells, folder, vcm, rsrc):
+def lane_cm_drive(c, cells, folder, vcm, rsrc, wide=False):
     """The drive of a one-pair slicer bench (benches/slicer_tap.py, benches/slicer_offset.py) that puts
     its sampling instants at the lane's CM, found as this characterisation finds its tables' drive
     (LB-1, DR-7): the pair's timing run (benches/slicer_timing.py run_pair: both pairs wired as in the
     lane, sp/sn at the CTLE's CM vcm through rsrc) gives the CM both pairs leave at their instants
     and the aperture; table_drive gives the drive. {"drive_v", "pair_cm_v", "aperture_ps"}. A run that
-    gives no CM or no aperture is an error: the bench would sit at the CTLE's CM, not the lane's."""
+    gives no CM or no aperture is an error: the bench would sit at the CTLE's CM, not the lane's.
+    wide: every threshold search from its own guess at once (a mismatch sample, whose odd slicers do
+    not sit where their even twins do: the run_pair's second try, without the first)."""
     import slicer_timing
-    out = slicer_timing.run_pair(c, cells, Path(folder) / "slicer_timing", vcm, rsrc)
+    searches = slicer_timing.WIDE_SEARCHES if wide else slicer_timing.SEARCHES
+    out = slicer_timing.run_pair(c, cells, Path(folder) / "slicer_timing", vcm, rsrc, searches=searches)
     missing = [k for k in ("cm_inst_v", "aperture_ps") if k not in out]
     if missing:
         raise common.BenchError("the pair's timing run gave no " + " and no ".join(missing)

@@ -6,7 +6,9 @@ timing; LB-1), with the lane's 20 fF of wire on sp/sn and 10 fF on dmux (DR-7). 
 the characterisation's slicer tables take, found as it finds it (benches/characterise.py
 lane_cm_drive: the pair's timing run, both pairs wired as in the lane and driven at this sample's
 CTLE operating point, gives the CM both pairs' kickback leaves at their instants; table_drive the
-one-pair drive that samples there, its dip read at tap code 7 as the tables' is). Those runs take
+one-pair drive that samples there, its dip read at tap code 7 as the tables' is; the pair's run
+searches each slicer's threshold from its own guess, as it does on its second try when a sample's odd
+slicers do not sit where their even twins do, seen at tt in samples 1 and 2). Those runs take
 common.header(c): signoff's header of this sample under signoff, the corner's nominal devices from
 the command line (a common-mode figure; the offset transient itself keeps --seed's sample).
 
@@ -273,7 +275,7 @@ def operating_point(c, hdr, netlist, folder):
 
 def run(c, hdr, netlist, folder):
     vcm, rsrc = operating_point(c, hdr, netlist, folder)
-    drive = characterise.lane_cm_drive(c, netlist, folder, vcm, rsrc)
+    drive = characterise.lane_cm_drive(c, netlist, folder, vcm, rsrc, wide=True)   # a mismatch sample
     text, segs, trials = deck(c, netlist, drive["drive_v"], rsrc, hdr, drive["aperture_ps"] * 1e-12)
     t0 = time.time()
     logtext = common.run_ngspice(text, folder, "offset")

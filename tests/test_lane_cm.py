@@ -58,8 +58,9 @@ def test_secant_on_a_curved_dip_leaves_only_the_curvatures_share(monkeypatch, tm
 def test_the_drive_takes_the_pair_runs_cm_and_aperture(monkeypatch, tmp_path):
     seen = {}
 
-    def run_pair(c, cells, folder, vcm, rsrc):
+    def run_pair(c, cells, folder, vcm, rsrc, searches=None):
         seen["drive"] = (vcm, rsrc)
+        seen["searches"] = searches
         return {"cm_inst_v": 0.8095, "aperture_ps": 42.5}
 
     def cm_dip(c, cells, folder, vcm, rsrc, aperture_ps, name="cm_dip", tap=0, ncyc=6):
@@ -70,6 +71,7 @@ def test_the_drive_takes_the_pair_runs_cm_and_aperture(monkeypatch, tmp_path):
     monkeypatch.setattr(slicer_char, "cm_dip", cm_dip)
     got = characterise.lane_cm_drive(TT, "", tmp_path, 0.834, 477.0)
     assert seen["drive"] == (0.834, 477.0)                  # the pair's run at the CTLE's operating point
+    assert seen["searches"] is slicer_timing.SEARCHES
     assert seen["ap"] == {42.5} and seen["tap"] == {characterise.TAP_FIRST}   # the tables' own dip reading
     assert got["pair_cm_v"] == 0.8095 and got["aperture_ps"] == 42.5
     assert sampled_at(got["drive_v"], dip_law(60.0, 0.2)) == pytest.approx(0.8095, abs=1e-9)
@@ -78,7 +80,7 @@ def test_the_drive_takes_the_pair_runs_cm_and_aperture(monkeypatch, tmp_path):
 @pytest.mark.parametrize("lost", ["cm_inst_v", "aperture_ps"])
 def test_the_drive_fails_without_the_pair_runs_cm_or_aperture(monkeypatch, tmp_path, lost):
     full = {"cm_inst_v": 0.8095, "aperture_ps": 42.5}
-    monkeypatch.setattr(slicer_timing, "run_pair", lambda *a: {k: v for k, v in full.items() if k != lost})
+    monkeypatch.setattr(slicer_timing, "run_pair", lambda *a, **k: {x: v for x, v in full.items() if x != lost})
     monkeypatch.setattr(slicer_char, "cm_dip", dip_law(60.0, 0.2))
     with pytest.raises(common.BenchError, match=lost):
         characterise.lane_cm_drive(TT, "", tmp_path, 0.834, 477.0)
@@ -167,3 +169,15 @@ def test_lane_fails_without_its_tap_table(monkeypatch, tmp_path):
     monkeypatch.setattr(lane, "trained", lambda *a: placed_inputs({}))
     with pytest.raises(common.BenchError, match="tap table"):
         lane.train_and_place(TT, tmp_path, "", argparse.Namespace(dev_codes=None))
+
+
+def test_a_mismatch_sample_searches_every_threshold_from_its_own_guess(monkeypatch, tmp_path):
+    seen = {}
+
+    def run_pair(c, cells, folder, vcm, rsrc, searches=None):
+        seen["searches"] = searches
+        return {"cm_inst_v": 0.8095, "aperture_ps": 42.5}
+    monkeypatch.setattr(slicer_timing, "run_pair", run_pair)
+    monkeypatch.setattr(slicer_char, "cm_dip", dip_law(60.0, 0.2))
+    characterise.lane_cm_drive(TT, "", tmp_path, 0.834, 477.0, wide=True)
+    assert seen["searches"] is slicer_timing.WIDE_SEARCHES
