@@ -685,22 +685,23 @@ def slicer_tables(c, cells, folder, params, vcm, rsrc, pair_thr=None, cm_delay=N
     return out
 
 
-def table_drive(c, cells, folder, vcm, rsrc, pair_cm, aperture_ps):
+def table_drive(c, cells, folder, vcm, rsrc, pair_cm, aperture_ps, tap=TAP_FIRST):
     """{"table_drive_v"}: the CM at which the one-pair slicer runs are driven so that their sampling
     instants sit at pair_cm (both pairs' CM at their instants, the pair's timing run): the drive d with
     d - dip(d) = pair_cm, dip(d) the dip one pair leaves at its own instants driven at d
     (benches/slicer_char.py cm_dip, at tap code TAP_FIRST, the timing run's and the middle of the
     tables' codes: the tap units load the inputs too), which grows with d (about 0.2 mV a mV at tt);
     read at the front end's CM vcm and at vcm's answer, the drive by the secant through the two. vcm
-    itself where the timing run gave no CM or no aperture."""
+    itself where the timing run gave no CM or no aperture. tap: the code the dip is read at (a bench
+    at one tap code reads it there)."""
     import slicer_char
     if pair_cm is None or aperture_ps is None:
         say(f"[char {c['name']}]   no CM or aperture from the pair's timing run: the slicer tables at the front end's CM")
         return {"table_drive_v": vcm}
     f = folder / "slicer_char"
-    d0, dip0 = vcm, slicer_char.cm_dip(c, cells, f, vcm, rsrc, aperture_ps, name="cm_dip_0", tap=TAP_FIRST) * 1e-3
+    d0, dip0 = vcm, slicer_char.cm_dip(c, cells, f, vcm, rsrc, aperture_ps, name="cm_dip_0", tap=tap) * 1e-3
     d1 = pair_cm + dip0
-    dip1 = slicer_char.cm_dip(c, cells, f, d1, rsrc, aperture_ps, name="cm_dip_1", tap=TAP_FIRST) * 1e-3
+    dip1 = slicer_char.cm_dip(c, cells, f, d1, rsrc, aperture_ps, name="cm_dip_1", tap=tap) * 1e-3
     s = (dip1 - dip0) / (d1 - d0) if d1 != d0 else 0.0
     d = (pair_cm + dip0 - s * d0) / (1 - s) if s < 1 else d1
     say(f"[char {c['name']}]   both pairs' CM at their instants {pair_cm:.4f} V; one pair's dip at its own "
@@ -709,7 +710,7 @@ def table_drive(c, cells, folder, vcm, rsrc, pair_cm, aperture_ps):
     return {"table_drive_v": d}
 
 
-def lane_cm_drive(c, cells, folder, vcm, rsrc, wide=False):
+def lane_cm_drive(c, cells, folder, vcm, rsrc, wide=False, tap=TAP_FIRST):
     """The drive of a one-pair slicer bench (benches/slicer_tap.py, benches/slicer_offset.py) that puts
     its sampling instants at the lane's CM, found as this characterisation finds its tables' drive
     (LB-1, DR-7): the pair's timing run (benches/slicer_timing.py run_pair: both pairs wired as in the
@@ -717,7 +718,8 @@ def lane_cm_drive(c, cells, folder, vcm, rsrc, wide=False):
     and the aperture; table_drive gives the drive. {"drive_v", "pair_cm_v", "aperture_ps"}. A run that
     gives no CM or no aperture is an error: the bench would sit at the CTLE's CM, not the lane's.
     wide: every threshold search from its own guess at once (a mismatch sample, whose odd slicers do
-    not sit where their even twins do: the run_pair's second try, without the first)."""
+    not sit where their even twins do: the run_pair's second try, without the first). tap: the code
+    of the one-pair dip runs, the bench's own where it runs at one code (the dip grows with it)."""
     import slicer_timing
     searches = slicer_timing.WIDE_SEARCHES if wide else slicer_timing.SEARCHES
     out = slicer_timing.run_pair(c, cells, Path(folder) / "slicer_timing", vcm, rsrc, searches=searches)
@@ -725,7 +727,7 @@ def lane_cm_drive(c, cells, folder, vcm, rsrc, wide=False):
     if missing:
         raise common.BenchError("the pair's timing run gave no " + " and no ".join(missing)
                                 + ": no lane CM to drive the slicer at")
-    d = table_drive(c, cells, folder, vcm, rsrc, out["cm_inst_v"], out["aperture_ps"])["table_drive_v"]
+    d = table_drive(c, cells, folder, vcm, rsrc, out["cm_inst_v"], out["aperture_ps"], tap)["table_drive_v"]
     return {"drive_v": d, "pair_cm_v": out["cm_inst_v"], "aperture_ps": out["aperture_ps"]}
 
 

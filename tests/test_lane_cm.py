@@ -181,3 +181,15 @@ def test_a_mismatch_sample_searches_every_threshold_from_its_own_guess(monkeypat
     monkeypatch.setattr(slicer_char, "cm_dip", dip_law(60.0, 0.2))
     characterise.lane_cm_drive(TT, "", tmp_path, 0.834, 477.0, wide=True)
     assert seen["searches"] is slicer_timing.WIDE_SEARCHES
+
+
+def test_a_bench_at_one_tap_code_reads_the_dip_there(monkeypatch, tmp_path):
+    taps = set()
+
+    def cm_dip(c, cells, folder, vcm, rsrc, aperture_ps, name="cm_dip", tap=0, ncyc=6):
+        taps.add(tap)
+        return 60.0
+    monkeypatch.setattr(slicer_timing, "run_pair", lambda *a, **k: {"cm_inst_v": 0.8095, "aperture_ps": 42.5})
+    monkeypatch.setattr(slicer_char, "cm_dip", cm_dip)
+    got = characterise.lane_cm_drive(TT, "", tmp_path, 0.834, 477.0, wide=True, tap=0)
+    assert taps == {0} and got["drive_v"] == pytest.approx(0.8695)
