@@ -19,3 +19,28 @@ table_drive take the code, the tables' 7 by default), and its pair run searches 
 its own guess at once (the run's own second try). The four samples' other figures at the tap-7 drive
 (offset after trim 0.74..1.74 mV, trim range 50.8..54.8 mV) are not kept as the bench's: the run
 record is the one after this fix.
+
+**After the fix** (`signoff sim signoff/lane.toml slicer_offset --corner tt -j 2`, 2026-12-21
+12:20..12:52 UTC, commit 3020afa, third drawing, exit 0): the CM at the bench's instants is
+0.15..0.48 mV below the lane's in every sample; the rows hold: offset after trim 0.25..2.23 mV
+(row <= 12), trim range 52.4..58.8 mV (row >= 40), untrimmed offset mean +- 3 sigma -21.7..+21.4 mV
+(row +-40). Per sample (mV; wall seconds of the pair's run + the offset transient, two samples at
+once):
+
+| sample | code-32 threshold P / M | codes P / M | left after trim P / M | trim range | lane CM | drive | CM at instants less lane's | s |
+|---|---|---|---|---|---|---|---|---|
+| 1 | +1.24 / +0.25 | 30 / 30 | -1.24 / -1.74 | 55.8 | 827.6 | 896.7 | -0.33 | 163 + 149 |
+| 2 | -11.15 / +2.73 | 38 / 30 | -0.25 / -0.25 | 52.4 | 822.7 | 891.1 | -0.31 | 159 + 125 |
+| 3 | -0.74 / +1.24 | 32 / 29 | -0.74 / -0.74 | 55.8 | 825.0 | 894.9 | -0.21 | 182 + 125 |
+| 4 | +4.21 / -1.24 | 29 / 32 | -0.25 / -1.24 | 53.8 | 828.2 | 897.0 | -0.39 | 177 + 128 |
+| 5 | -8.12 / +2.23 | 36 / 31 | -0.25 / -1.24 | 52.8 | 825.5 | 894.5 | -0.34 | 188 + 118 |
+| 6 | -6.20 / -6.69 | 35 / 35 | -0.74 / -0.25 | 57.3 | 828.1 | 898.5 | -0.26 | 186 + 118 |
+| 7 | +3.22 / +9.17 | 30 / 26 | -0.74 / -0.25 | 52.8 | 826.4 | 894.4 | -0.28 | 169 + 113 |
+| 8 | +0.25 / +7.68 | 31 / 28 | -0.74 / -0.74 | 53.8 | 826.8 | 895.8 | -0.27 | 168 + 125 |
+| 9 | -1.74 / -4.71 | 32 / 34 | -1.74 / -0.74 | 58.8 | 826.0 | 895.2 | -0.35 | 174 + 89 |
+| 10 | -0.74 / +4.71 | 32 / 29 | -0.74 / -1.24 | 56.8 | 826.8 | 896.9 | -0.48 | 174 + 83 |
+| 11 | -1.24 / +8.18 | 32 / 28 | -1.24 / -0.74 | 53.3 | 828.8 | 898.7 | -0.15 | 176 + 125 |
+| 12 | +0.74 / -7.68 | 31 / 35 | -0.74 / -2.23 | 58.3 | 826.1 | 896.5 | -0.37 | 186 + 130 |
+
+The pair's run and the two dip runs now cost each sample about 3 minutes beside the offset
+transient's 1.5..2.5.
