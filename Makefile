@@ -24,6 +24,7 @@ help:
 	@echo "make dr1-faults [CORNER=...]  the DR-1 bench on copies with its deliberate test bugs (must fail)"
 	@echo "make crossed              front-end and clock blocks, and the drawn pair's tap, at the crossed corners (outside CI)"
 	@echo "make dr5                  the lane at tt with 50 ps added to the bench clocks (DR-5)"
+	@echo "make clock-duty [JOBS=1]   the lane at tt with the bench clocks at 47 / 53 % duty and 10 ps cki/ckbi skew (LB-3)"
 	@echo "make cold                 the lane at slow parts, 1.14 V, -20 C (second review, case 1)"
 	@echo "make timing [CORNER=...]  times each bench at one corner (DR-10)"
 	@echo "make dr9                  the tap with +-40 mV of pair offset trimmed out, at ss (DR-9)"
@@ -102,6 +103,12 @@ crossed: build/extracted/specpair_sim.spice
 
 dr5: build/extracted/specpair_sim.spice
 	$(PYTHON) benches/lane.py --corner tt --cki-skew-ps 50
+
+# LB-3: train once at tt on nominal clocks, then the transistor lane with the clock fixture at 47 % and
+# 53 % duty and with ckbi 10 ps late, and once nominal (four lane runs, JOBS at a time, one by default).
+.PHONY: clock-duty
+clock-duty: build/extracted/specpair_sim.spice
+	$(PYTHON) benches/clock_duty.py --corner tt --jobs $(if $(filter command line environment,$(origin JOBS)),$(JOBS),1)
 
 # Second review, case 1: slow parts at 1.14 V and -20 C (the project's corner ss_cold).
 cold: build/extracted/specpair_sim.spice

@@ -412,19 +412,21 @@ def clock_only(c, cells, folder, params, tap=0, trims=None):
                        folder, "clockonly")
     ck = rawfile.read_raw(folder / "clockonly.raw")
     tc = ck["time"]
-    cki_r = rawfile.crossings(tc, ck["v(cki)"], vdd / 2, True)
+    # the delays are read from the clock fixture's ideal sources (ckis, ckbis), which the lane bench
+    # places, so they hold the fixture's stage as well as the clkbuf's (nominal duty and skew here)
+    cki_r = rawfile.crossings(tc, ck["v(ckis)"], vdd / 2, True)
     ck_r = rawfile.crossings(tc, ck["v(xlane.ck)"], vdd / 2, True)
     ckb_r = rawfile.crossings(tc, ck["v(xlane.ckb)"], vdd / 2, True)
     if len(cki_r) < 3 or len(ck_r) < 3 or len(ckb_r) < 3:
         raise common.BenchError("the clock-only run shows no clock at the slicer pins")
     ref = cki_r[-2]                                          # past the first whole period
-    d_e = ck_r[ck_r > ref][0] - ref                          # cki rise to ck rise at the pins
-    d_o = ckb_r[ckb_r > ref][0] - ref - UI                   # ckbi rise (cki + UI) to ckb rise
+    d_e = ck_r[ck_r > ref][0] - ref                          # source rise for cki to ck rise at the pins
+    d_o = ckb_r[ckb_r > ref][0] - ref - UI                   # source rise for ckbi (ckis + UI) to ckb rise
     src = (f"clockonly run at {c['name']}: the whole lane deck, data idle, {CLOCK_ONLY_T * 1e9:.0f} ns; "
-           "{what} at vdd/2, at the pairs' pins (last whole period)")
-    params.put("ck_delay", d_e, src.format(what="cki rise to ck rise"))
-    params.put("ckb_delay", d_o, src.format(what="ckbi rise to ckb rise"))
-    say(f"[char {c['name']}]   clock buffer delay at the pins: ck {d_e * 1e12:.1f} ps, ckb {d_o * 1e12:.1f} ps")
+           "{what} at vdd/2, through the bench's clock fixture and the clkbuf, at the pairs' pins (last whole period)")
+    params.put("ck_delay", d_e, src.format(what="ckis (the fixture's source for cki) rise to ck rise"))
+    params.put("ckb_delay", d_o, src.format(what="ckbis (the fixture's source for ckbi) rise to ckb rise"))
+    say(f"[char {c['name']}]   clock fixture and buffer delay at the pins: ck {d_e * 1e12:.1f} ps, ckb {d_o * 1e12:.1f} ps")
     return {"ck_delay": d_e, "ckb_delay": d_o}
 
 

@@ -48,7 +48,8 @@ T_DATA = 2e-9          # first bit leaves the driver here
 T_RESET = 3e-9         # divider reset released here
 TSTEP, TMAX = 10e-12, 20e-12  # transient: the time-step control sets the steps, at most 20 ps
                               # (5 ps cost 3x the CPU; design note "Lane run: the transient's step limit")
-CKI_EDGE = 30e-12      # bench clock edges, 0-100 %
+CKI_EDGE = 30e-12      # the clock fixture's ideal source edges, 0-100 % (the fixture gives cki/ckbi their own)
+CLOCK_FIXTURE = ROOT / "benches/fixtures/clocksrc.spice"
 _trapezoid = getattr(np, "trapezoid", None) or getattr(np, "trapz")
 BEHAVIOURAL = re.compile(r"^\s*[abefghisvw]\w*\s", re.I)
 
@@ -183,23 +184,98 @@ def lane_instance():
 SUPPLIES = ("vdda", "vdds", "vddc", "vddd")
 
 
-def lane_deck(c, cells, bits, cki_delay, tap, trims, tstop, name):
-    vdd = c["vdd"]
+# ----------------------------------------------------------------------------------------------
+# bench clocks: ideal sources into the clock fixture (a bench fixture, not IP; LB-3)
+# ----------------------------------------------------------------------------------------------
+
+def clock_fixture_text():
+    """The clock fixture's netlist (benches/fixtures/clocksrc.spice), which must define clocksrc."""
+    if not CLOCK_FIXTURE.exists():
+        raise common.BenchError(f"clock fixture {CLOCK_FIXTURE} is missing")
+    text = CLOCK_FIXTURE.read_text()
+    if "clocksrc" not in subcircuits(text):
+        raise common.BenchError(f"clock fixture {CLOCK_FIXTURE} has no subcircuit clocksrc")
+    return text
+
+
+def clock_source_lines(cki_delay, duty=0.5, ckb_skew=0.0):
+    """The bench clocks: ideal PULSEs on ckis / ckbis (the only ideal elements on the clock path), each
+    through one clocksrc (source impedance, two inverters, wire) to the lane's cki / ckbi, on a bench
+    supply vclk of their own (not a lane supply: not in the lane's energy). ckis rises at cki_delay and
+    stays high for duty of the 1 ns period; ckbis is its complement delayed by ckb_skew. So duty moves
+    ckis's fall and ckbis's rise (the odd half's sampling edge) and ckb_skew both of ckbis's edges."""
     period = 2 * UI
+    high, low = duty * period, (1 - duty) * period
+    if not (high > 2 * CKI_EDGE and low > 2 * CKI_EDGE):
+        raise common.BenchError(f"clock duty {duty:.3f} leaves no room for the source's {CKI_EDGE * 1e12:.0f} ps edges")
+    if abs(ckb_skew) >= UI / 2:
+        raise common.BenchError(f"cki/ckbi skew {ckb_skew * 1e12:.1f} ps is not under half a UI")
+    td_b = cki_delay + ckb_skew
+    if td_b < 0:                                   # a PULSE starts at t >= 0: one period later, same phase
+        td_b += period
+    return ["vclk vclk 0 {vdd}",
+            f"vckis ckis 0 PULSE(0 {{vdd}} {cki_delay:.4e} {CKI_EDGE:.3e} {CKI_EDGE:.3e} {high - CKI_EDGE:.4e} {period:.4e})",
+            f"vckbis ckbis 0 PULSE({{vdd}} 0 {td_b:.4e} {CKI_EDGE:.3e} {CKI_EDGE:.3e} {high - CKI_EDGE:.4e} {period:.4e})",
+            clock_fixture_text(),
+            "xclki ckis cki vclk 0 clocksrc",
+            "xclkbi ckbis ckbi vclk 0 clocksrc"]
+
+
+def edge_times(t, v, vdd, rising):
+    """20-80 % times of every whole edge of v in one direction (s)."""
+    lo, hi = (0.2 * vdd, 0.8 * vdd) if rising else (0.8 * vdd, 0.2 * vdd)
+    starts, ends = rawfile.crossings(t, v, lo, rising), rawfile.crossings(t, v, hi, rising)
+    out = []
+    for te in ends:
+        before = starts[starts < te]
+        if len(before):
+            out.append(te - before[-1])
+    return np.array(out)
+
+
+def clock_figures(t, raw, vdd, w0, w1):
+    """The clocks at the clkbuf's input (cki, ckbi) and output (ck, ckb at the pins) over w0..w1: each
+    one's duty (%), the slowest 20-80 edge of each pair (ps), and how far ckbi's / ckb's rise (the odd
+    half's edge) sits from half a period after cki's / ck's (ps; duty and skew both move it)."""
+    sel = (t >= w0) & (t <= w1)
+    ts, out = t[sel], {}
+    for a, b, tag in (("v(cki)", "v(ckbi)", "clkbuf_in"), ("v(xlane.ck)", "v(xlane.ckb)", "clkbuf_out")):
+        rises = {}
+        for node, name in ((a, "a"), (b, "b")):
+            v = raw[node][sel]
+            r, f = rawfile.crossings(ts, v, vdd / 2, True), rawfile.crossings(ts, v, vdd / 2, False)
+            highs = [(f[f > x][0] - x) / (y - x) for x, y in zip(r[:-1], r[1:]) if len(f[f > x])]
+            if not highs:
+                raise common.BenchError(f"no whole clock period of {node} in the compared span")
+            out[f"{tag}_duty_{'p' if name == 'a' else 'n'}_pct"] = float(np.mean(highs)) * 100
+            rises[name] = r
+        edges = np.concatenate([edge_times(ts, raw[n][sel], vdd, d) for n in (a, b) for d in (True, False)])
+        out[f"{tag}_edge_ps"] = float(edges.max()) * 1e12
+        offs = [rb[0] - x - UI for x in rises["a"] for rb in [rises["b"][rises["b"] > x]] if len(rb)]
+        out[f"{tag}_odd_edge_ps"] = float(np.mean(offs)) * 1e12
+    return out
+
+
+def lane_deck(c, cells, bits, cki_delay, tap, trims, tstop, name, duty=0.5, ckb_skew=0.0):
+    """The whole lane deck. cki_delay places the bench clocks (the rise of the fixture's source for cki);
+    duty (cki's high fraction) and ckb_skew (s, ckbi later than cki's complement) are the clock
+    fixture's, nominal 0.5 and 0."""
+    vdd = c["vdd"]
     lines = [f"* rx2g lane bench, {name}, corner {c['name']}", common.header(c), cells,
              (ROOT / "circuits/rx_lane.spice").read_text(), channel_text("channel14")]
     lines += driver_lines(bits, T_DATA)
     lines += [f"v{s} {s} 0 {{vdd}}" for s in SUPPLIES]
-    # bench clocks: ideal complementary 1 GHz, 30 ps edges, delayed to place the sampling instant
-    lines += [f"vcki cki 0 PULSE(0 {{vdd}} {cki_delay:.4e} {CKI_EDGE:.3e} {CKI_EDGE:.3e} {period / 2 - CKI_EDGE:.4e} {period:.4e})",
-              f"vckbi ckbi 0 PULSE({{vdd}} 0 {cki_delay:.4e} {CKI_EDGE:.3e} {CKI_EDGE:.3e} {period / 2 - CKI_EDGE:.4e} {period:.4e})",
-              f"vrstb rstb 0 PWL(0 0 {T_RESET:.4e} 0 {T_RESET + 50e-12:.4e} {{vdd}})",
+    # bench clocks: complementary 1 GHz from ideal sources through the clock fixture, delayed to place
+    # the sampling instant; duty and ckb_skew as clock_source_lines places them
+    lines += clock_source_lines(cki_delay, duty, ckb_skew)
+    lines += [f"vrstb rstb 0 PWL(0 0 {T_RESET:.4e} 0 {T_RESET + 50e-12:.4e} {{vdd}})",
               "vzero zero 0 0"]
     for bus in ("tep", "tem", "top", "tom"):
         lines += code_lines(bus, trims[bus], 6)
     lines += tapt_lines(tap)
     lines.append(lane_instance())
     saves = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.ck)", "v(xlane.ckb)", "v(cki)", "v(ck250)",
+             "v(ckis)", "v(ckbis)", "v(ckbi)",
              "v(xlane.dmux_e)", "v(xlane.dmux_o)", "v(xlane.d_e)", "v(xlane.d_o)",
              "v(xlane.dmuxb_e)", "v(xlane.dmuxb_o)"]
     saves += [f"v(de{k})" for k in range(4)] + [f"v(do{k})" for k in range(4)]
@@ -457,7 +533,7 @@ def train_and_place(c, folder, cells, args):
             "dev": bool(args.dev_codes)}
 
 
-def transistor_lane(c, folder, cells, placed, nbits, skew_ps=0.0):
+def transistor_lane(c, folder, cells, placed, nbits, skew_ps=0.0, clocks=None):
     """Step 3: the whole transistor lane on the trained codes, nbits of PRBS7, the bench clocks skew_ps
     after the placed phase (the DR-5 check, the phase scan), in folder. Returns (figures, missing):
     the lane's figures as the bench prints them and the figures it could not give."""
@@ -476,7 +552,7 @@ def transistor_lane(c, folder, cells, placed, nbits, skew_ps=0.0):
     t0 = cpu_now()
     bits = stimulus.prbs7(nbits)
     tstop = T_DATA + centre + nbits * UI + 6e-9
-    common.run_ngspice(lane_deck(c, cells, bits, delay, tap, trims, tstop, "lane"), folder, "lane")
+    common.run_ngspice(lane_deck(c, cells, bits, delay, tap, trims, tstop, "lane", **(clocks or {})), folder, "lane")
     cpu["lane_cpu_s"] = cpu_now() - t0
     raw = rawfile.read_raw(folder / "lane.raw")
     t = raw["time"]
@@ -579,6 +655,7 @@ def transistor_lane(c, folder, cells, placed, nbits, skew_ps=0.0):
         "cpu_model_s": cpu["model_cpu_s"],
         "cpu_lane_s": cpu["lane_cpu_s"],
     }
+    figures.update(clock_figures(t, raw, vdd, w0, w1))
     missing = []
     if "flop_setup" in info and "flop_hold" in info:
         figures["retime_setup_slack_ps"] = (setup_w - info["flop_setup"]) * 1e12
