@@ -48,7 +48,7 @@ is in the contracts page.
 | strongarm | NMOS-input StrongARM, equalisers in reset, cross-coupled dummies against kickback, 64 source-switched trim units (6 bits, binary), 15 tap devices a side with lengths shaped against the threshold law, no decoder (93 devices) | trim LSB 2.03 / 1.92 / 2.20 mV and DNL 0.27 / 0.23 / 0.24 LSB at tt / ss / ff, monotonic; reach from code 32 66.7 / 63.0 mV at tt, 63.0 / 59.3 mV at ss; decision memory -0.25 mV at tt and ss; kickback left at the next instant +0.08..+0.17 mV; noise 0.29 mV rms at tt (the slicer pair's datasheet) |
 | srlatch | selecting latch: each output driven in one stage from each slicer output, shared select devices driven by the other half's latch outputs, load balanced against the held decision, minimum keeper; at its first sizes (the pair drawn by hand) | DFE loop (clk to the later of dmux and dmuxb) at 20 mV, schematic at the first sizes: 232 / 318 / 170 ps at tt / ss / ff, 314 ps at ss_cold (run record of the pair's timing); drawn: see "The drawn slicer pair" |
 | specpair | two StrongARMs (P at +h1, M at -h1 by wiring), the selecting latch, a static retime flop on the pair's own next clk (one local clock inverter) | drawn and extracted: see "The drawn slicer pair"; the schematic with its former flop (two clock inverters): retime flop setup 36..86 ps, hold -4..-6 ps, retime slack >= 549 ps setup, >= 132 ps hold at seven corners, input C 11.3..13.7 fF a pin, aperture 31..46 ps |
-| clkbuf | two-stage inverter chain with cross-couplers | duty 50.04..50.54 %, skew <= 6.5 ps, 20-80 edges <= 45.2 ps at seven corners (DR-1 bench) |
+| clkbuf | two-stage inverter chain with cross-couplers; in the lane bench its inputs come from the bench's clock fixture (ideal source, 1 kohm, two inverters, 250 um of wire a phase: 50.0..53.2 ps 20-80 at cki at tt) | duty 50.04..50.54 %, skew <= 6.5 ps, 20-80 edges <= 45.2 ps at seven corners (DR-1 bench); in the lane at tt fed by the fixture: duty 50.34 / 50.35 %, edges <= 41.2 ps at the lane's step, ck/ckb odd-edge offset -0.85 ps; it passes a duty error whole (47 / 53 % in, 47.37 / 53.33 % out, the odd half's edge 30 ps off) and halves a cki/ckbi skew (10.3 ps in, 5.5 ps out); 0 errors in 156 in each case (`signoff sim signoff/lane.toml lane --corner tt` and `make clock-duty`, 2026-12-21 12:05..13:12 UTC, commit 1e69f24, run record "Bench clocks through a source: duty error and cki/ckbi skew") |
 | div4 | twisted ring of two reset flops | resets to a known phase at seven corners |
 | deser4 | four shift flops on the phase opposite to the pair's retime, a load flop (even: ck250 on ck; odd: the even load on ckb), four output flops | 0 errors in 264 with a split PRBS7 at seven corners; least margin 80 ps; de changes 1.21..1.44 ns and do 1.66..1.83 ns after ck250 rises (run record "DR-1 after the retime move") |
 
