@@ -535,8 +535,9 @@ def train_and_place(c, folder, cells, args):
 
 def transistor_lane(c, folder, cells, placed, nbits, skew_ps=0.0, clocks=None):
     """Step 3: the whole transistor lane on the trained codes, nbits of PRBS7, the bench clocks skew_ps
-    after the placed phase (the DR-5 check, the phase scan), in folder. Returns (figures, missing):
-    the lane's figures as the bench prints them and the figures it could not give."""
+    after the placed phase (the DR-5 check, the phase scan), in folder; clocks: the clock fixture's duty
+    and ckb_skew (lane_deck's keywords; nominal when None). Returns (figures, missing): the lane's
+    figures as the bench prints them and the figures it could not give."""
     params, info, model, cpu = placed["params"], placed["info"], placed["model"], dict(placed["cpu"])
     trims, tap, centre, aperture = placed["trims"], placed["tap"], placed["centre"], placed["aperture"]
     vdd = c["vdd"]
