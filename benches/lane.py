@@ -15,12 +15,19 @@ Steps (each ngspice run in the run folder; the model bench's steps 1-2 are the s
  3. lane: the whole deck with the PRBS7, the trained trims on the four slicers, the tap code decoded
     to tapt15..tapt1 as rx_core decodes it, the bench clocks delayed so that the midpoint of the two
     halves' sampling instants (clock crossing at the pin plus the aperture) sits on the model's eye
-    centre. The bits are read from de/do on the falling edge of ck250, as the logic captures them, in
-    the contract's order (w8 = {do3,de3,...,do0,de0}, bit 0 oldest) and compared with those sent.
+    centre: the middle of the span where the model's eye against the trained thresholds is open (the
+    architecture, Eye definition). The bits are read from de/do on the falling edge of ck250, as the
+    logic captures them, in the contract's order (w8 = {do3,de3,...,do0,de0}, bit 0 oldest) and
+    compared with those sent.
 
 Printed figures (`name = value`): every figure the model printed (train_done, codes, eye centre,
-model eye, error rates), then bit_errors, bits_compared, eye_height_mv, eye_width_ui (eye conditioned
-on the previous bit at each half's actual sampling instant), model_eye_error_pct, energy_pj_per_bit
+model eye, error rates), then bit_errors, bits_compared, eye_height_mv, eye_width_ui (the eye against
+the trained thresholds at each half's actual sampling instant, the architecture's Eye definition:
+eye_height_mv twice the least margin of a sample to the threshold of the slicer its previous bit
+selects; eye_width_ui the span about the instants where that margin stays above 0, from
+eye_open_from_ps to eye_open_to_ps), beside them the sub-eye openings with no threshold
+(subeye_prev0_mv, subeye_prev1_mv) and the four thresholds (eye_thr_ep_mv ... eye_thr_om_mv),
+model_eye_error_pct, energy_pj_per_bit
 (every lane supply), the per-group power, each half's phase error, the DFE loop time seen (clk at the
 pin to dmux), the retime windows and their slack after the flop's own setup and hold, the sp/sn common
 mode at the sampling instants against the one the slicer tables were taken at (FC-5, DR-7), the
@@ -28,7 +35,6 @@ kickback, h1 fitted on the lane run, and each stage's CPU seconds. Exits non-zer
 on the model, when the model or the lane finds no open eye, or when a figure is missing.
 """
 import argparse
-import math
 import re
 import resource
 import sys
@@ -238,50 +244,87 @@ def fit_pulse(t, vd, bits, t0, first, last, pre=2, post=8, phases=100):
     return taus, np.array(H), js, np.array(off)
 
 
-def conditional_eye(t, vd, instants, sent_bits, bit_of_instant, span=UI, step=2e-12):
-    """Eye height (V) at each offset delta about the instants, min over the previous bit's two values.
+def slicer_thresholds(tables, trims, tap):
+    """The threshold (V) each slicer decides against at the trained codes (the architecture, Eye
+    definition): +h1 for the P slicer, -h1 for the M slicer, plus that slicer's residual offset at its
+    trained trim code. Both come from the corner's parameter file, the tables the model trains on:
+      h1(k) = (tap_P(k) - tap_M(k)) / 2     slicer_P_tap, slicer_M_tap: the tap tables (trims at 32)
+      offset(trim) = thr0 + sum of w_b over the trim code's set bits
+                                           slicer_P/M_thr0, slicer_P/M_trim_w: the trim table (tap 0)
+    tables: key -> list of values (V); trims: {"tep", "tem", "top", "tom"} codes; tap: the tap code.
+    Returns {(half, prev): V}, half 0 even (trims ep, em) or 1 odd (op, om); the previous decided bit
+    prev 1 selects the P slicer, 0 the M slicer."""
+    def one(key):
+        v = tables.get(key)
+        if v is None:
+            raise common.BenchError(f"the parameter file has no {key}: the eye has no threshold")
+        return [float(x) for x in v]
+    h1 = (one("slicer_P_tap")[tap] - one("slicer_M_tap")[tap]) / 2
+    out = {}
+    for half, (tp, tm) in enumerate((("tep", "tem"), ("top", "tom"))):
+        for prev, side, code, sign in ((1, "P", trims[tp], +1), (0, "M", trims[tm], -1)):
+            w = one(f"slicer_{side}_trim_w")
+            offset = one(f"slicer_{side}_thr0")[0] + sum(w[b] for b in range(6) if (code >> b) & 1)
+            out[(half, prev)] = sign * h1 + offset
+    return out
 
-    For previous bit c in {0, 1}: lowest sample among bits that are 1 minus highest among bits that
-    are 0. The offsets run a whole span (one UI) either side of the instants, so that an eye whose
-    centre is off the instant is seen whole (a scan of half a UI either side cut it where the scan
-    ended). Returns deltas and height per delta.
-    """
+
+def margins(v, sent, thr):
+    """Margin (V) of each sample against its slicer's threshold: v - thr for a 1 sent, thr - v for a 0."""
+    return np.where(np.asarray(sent) == 1, v - thr, thr - v)
+
+
+def conditional_eye(t, vd, instants, sent_bits, bit_of_instant, thresholds, span=UI, step=2e-12):
+    """The least margin (V) over every bit compared, at each offset delta about the instants (the
+    architecture, Eye definition; eye height = 2 x the least margin at delta = 0).
+
+    thresholds[i]: the threshold of the slicer that decides the bit at instants[i], the one its
+    previous bit selects (slicer_thresholds; with no error the decided bit is the bit sent). The
+    offsets run a whole span (one UI) either side of the instants, so that an eye whose centre is off
+    the instant is seen whole (DP-7). Returns deltas and the least margin per delta."""
     deltas = np.arange(-span, span + step / 2, step)
     b = np.array([sent_bits[k] for k in bit_of_instant])
-    p = np.array([sent_bits[k - 1] for k in bit_of_instant])
-    heights = []
-    for d in deltas:
-        v = np.interp(instants + d, t, vd)
-        h = math.inf
-        for cond in (0, 1):
-            ones = v[(b == 1) & (p == cond)]
-            zeros = v[(b == 0) & (p == cond)]
-            if len(ones) == 0 or len(zeros) == 0:
-                continue
-            h = min(h, ones.min() - zeros.max())
-        heights.append(h)
-    return deltas, np.array(heights)
+    thr = np.asarray(thresholds, float)
+    least = [margins(np.interp(instants + d, t, vd), b, thr).min() for d in deltas]
+    return deltas, np.array(least)
 
 
-def eye_width(deltas, heights):
-    """Largest span around delta = 0 where the height stays above 0, in seconds."""
+def sub_eyes(v, sent, prev):
+    """The sub-eye opening (V) for each previous bit c: the lowest sample of a 1 less the highest of a
+    0 among the bits whose previous bit is c, with no threshold. {0: V, 1: V}; nan for a condition with
+    no 1 or no 0."""
+    v, sent, prev = np.asarray(v), np.asarray(sent), np.asarray(prev)
+    out = {}
+    for c in (0, 1):
+        ones, zeros = v[(sent == 1) & (prev == c)], v[(sent == 0) & (prev == c)]
+        out[c] = ones.min() - zeros.max() if len(ones) and len(zeros) else float("nan")
+    return out
+
+
+def eye_height(deltas, least):
+    """Eye height (V): twice the least margin at delta = 0, the instants themselves."""
+    return 2 * least[int(np.argmin(np.abs(deltas)))]
+
+
+def eye_width(deltas, least):
+    """The largest span around delta = 0 where the least margin stays above 0: (width, middle), s."""
     i0 = int(np.argmin(np.abs(deltas)))
-    if heights[i0] <= 0:
+    if least[i0] <= 0:
         return 0.0, 0.0
     lo = i0
-    while lo > 0 and heights[lo - 1] > 0:
+    while lo > 0 and least[lo - 1] > 0:
         lo -= 1
     hi = i0
-    while hi < len(deltas) - 1 and heights[hi + 1] > 0:
+    while hi < len(deltas) - 1 and least[hi + 1] > 0:
         hi += 1
     return deltas[hi] - deltas[lo], (deltas[hi] + deltas[lo]) / 2
 
 
-def eye_phase(t, vd, instants, sent_bits, bit_of_instant):
-    """Width (UI) of the conditional eye about the instants and the phase error (UI): the instants
-    less the middle of that open span, so negative when the eye's centre lies after the instants."""
-    deltas, heights = conditional_eye(t, vd, instants, sent_bits, bit_of_instant)
-    width, mid = eye_width(deltas, heights)
+def eye_phase(t, vd, instants, sent_bits, bit_of_instant, thresholds):
+    """Width (UI) of the threshold-referenced eye about the instants and the phase error (UI): the
+    instants less the middle of that open span, so negative when the eye's centre lies after them."""
+    deltas, least = conditional_eye(t, vd, instants, sent_bits, bit_of_instant, thresholds)
+    width, mid = eye_width(deltas, least)
     return width / UI, -mid / UI
 
 
@@ -428,9 +471,11 @@ def run(c, args):
 def train_and_place(c, folder, cells, args):
     """Steps 1-2 and the placed phase: the characterisation and the model with the real logic (their
     figures printed), the trained codes, and the bench clock delay that puts the midpoint of both
-    halves' instants on the model's eye centre. One call serves any number of lane runs (the phase
-    scan, benches/phase_scan.py). Returns a dict: params, info, model, cpu, trims, tap, centre,
-    aperture (s), clock buffer delays d_e, d_o (s), delay (the placed bench clock delay, s), dev."""
+    halves' instants on the model's eye centre, which the model gives after training: the middle of the
+    span where its eye against the trained thresholds is open (rx_model's report_eye). One call serves
+    any number of lane runs (the phase scan, benches/phase_scan.py). Returns a dict: params, info,
+    model, cpu, trims, tap, centre, aperture (s), clock buffer delays d_e, d_o (s), delay (the placed
+    bench clock delay, s), dev."""
     say(f"[lane {c['name']}] 1/3 characterisation and the model with the logic")
     params, info, model, cpu = trained(c, folder, cells, args)
     for name, value in model.items():
@@ -446,7 +491,11 @@ def train_and_place(c, folder, cells, args):
     for bus, code in trims.items():
         if not 0 <= code <= 63:
             raise common.BenchError(f"trim code {bus} = {code} is outside 0..63")
-    centre = model["eye_centre_ps"] * 1e-12                   # after the bit's launch at the driver
+    if not args.dev_codes and "model_subeye_prev0_mv" not in model:
+        raise common.BenchError("the model gave no eye at the trained thresholds (report_eye): its eye centre "
+                                "is not the threshold-referenced one; rebuild it (make build)")
+    # the middle of the model's threshold-referenced span at the trained codes, after the bit's launch
+    centre = model["eye_centre_ps"] * 1e-12
     aperture = model["dev_aperture_ps"] * 1e-12 if args.dev_codes else param(params, "slicer_aperture")
     d_e, d_o = param(params, "ck_delay"), param(params, "ckb_delay")
     # the bench clock delay: midpoint of both halves' instants on the eye centre (mod one UI)
@@ -520,14 +569,20 @@ def transistor_lane(c, folder, cells, placed, nbits, skew_ps=0.0):
     inst = np.array(inst)
     ks = [k for _, k in halves]
     hs = np.array([h for h, _ in halves])
-    deltas, heights = conditional_eye(t, vd, inst, bits, ks)
-    i0 = int(np.argmin(np.abs(deltas)))
-    height = heights[i0]
-    width, mid = eye_width(deltas, heights)
+    # the eye against the trained thresholds (the architecture, Eye definition; LB-2): each bit's
+    # threshold is that of the slicer its previous bit selects, in its own half
+    thr_of = slicer_thresholds({k: v for k, (v, _) in params.items.items()}, trims, tap)
+    prev = np.array([bits[k - 1] for k in ks])
+    thr = np.array([thr_of[(h, p)] for h, p in zip(hs, prev)])
+    deltas, least = conditional_eye(t, vd, inst, bits, ks, thr)
+    height = eye_height(deltas, least)
+    width, mid = eye_width(deltas, least)
+    open_from, open_to = (mid - width / 2, mid + width / 2) if width > 0 else (float("nan"), float("nan"))
+    subs = sub_eyes(np.interp(inst, t, vd), [bits[k] for k in ks], prev)
     phase = {}
     for h, label in ((0, "even"), (1, "odd")):
         sel = hs == h
-        _, phase[label] = eye_phase(t, vd, inst[sel], bits, [k for k, s in zip(ks, sel) if s])
+        _, phase[label] = eye_phase(t, vd, inst[sel], bits, [k for k, s in zip(ks, sel) if s], thr[sel])
     # h1 at the actual instants, fitted on the lane run
     kk = np.array(ks)
     s = 2 * np.asarray(bits, float) - 1
@@ -558,6 +613,14 @@ def transistor_lane(c, folder, cells, placed, nbits, skew_ps=0.0):
         "bits_compared": compared,
         "eye_height_mv": eye_mv,
         "eye_width_ui": width / UI,
+        "eye_open_from_ps": open_from * 1e12,
+        "eye_open_to_ps": open_to * 1e12,
+        "subeye_prev0_mv": subs[0] * 1e3,
+        "subeye_prev1_mv": subs[1] * 1e3,
+        "eye_thr_ep_mv": thr_of[(0, 1)] * 1e3,
+        "eye_thr_em_mv": thr_of[(0, 0)] * 1e3,
+        "eye_thr_op_mv": thr_of[(1, 1)] * 1e3,
+        "eye_thr_om_mv": thr_of[(1, 0)] * 1e3,
         "energy_pj_per_bit": energy,
         "power_ctle_term_mw": power["vdda"] * 1e3,
         "power_slicers_mw": power["vdds"] * 1e3,
@@ -605,7 +668,7 @@ def transistor_lane(c, folder, cells, placed, nbits, skew_ps=0.0):
     # the eye's traces, for the plot generator (benches/plot_eye.py); stays in the run folder
     span = np.arange(-UI, UI + 1e-12, 2e-12)
     np.savez_compressed(folder / "eye.npz", span=span, traces=np.array([np.interp(ti + span, t, vd) for ti in inst]),
-                        bit=np.array([bits[k] for k in ks]), prev=np.array([bits[k - 1] for k in ks]),
+                        bit=np.array([bits[k] for k in ks]), prev=prev, thr=thr,
                         half=hs, corner=c["name"], height_mv=height * 1e3, width_ui=width / UI, tap=tap)
     return figures, missing
 

@@ -9,9 +9,16 @@ build/work/phase_scan/CORNER/. The eye is read at each half's actual instant, wh
 clocks, so the height printed at an offset is the eye where the slicers then sample.
 
 Prints per offset (`skewNNN.name = value`, NNN the offset in ps with its sign): bit_errors,
-bits_compared, eye_height_mv, eye_width_ui, phase_error_even_ui, phase_error_odd_ui, t_loop_seen_ps,
-retime_setup_slack_ps, retime_hold_slack_ps, cpu_lane_s; then the offsets about the placed phase over
-which every run had no error and an eye of at least the row's 80 mV (error_free_from_ps, ...); writes
+bits_compared, eye_height_mv, eye_width_ui (the eye against the trained thresholds, the
+architecture's Eye definition), eye_open_from_ps, eye_open_to_ps (its open span about the run's own
+instants), subeye_prev0_mv, subeye_prev1_mv (the sub-eye openings, no threshold), phase_error_even_ui,
+phase_error_odd_ui, t_loop_seen_ps, retime_setup_slack_ps, retime_hold_slack_ps, cpu_lane_s; then the
+offsets about the placed phase over which every run had no error and an eye of at least the row's
+80 mV (error_free_from_ps, ...), and LB-2's check: the first erring offset on each side
+(first_error_early_ps, first_error_late_ps; nan when none), the placed run's open span
+(placed_open_from_ps, placed_open_to_ps), the erring offsets that lie inside it
+(erring_inside_placed_span) and the erring runs whose own eye reads open (erring_read_open), both 0
+when the eye reads closed wherever the lane errs; writes
 scan.txt in the run folder and, with --plot, a PNG of errors and eye height against the offset that
 names the run. A report, not a gate: exits 0 when every offset gave its figures, 2 when any lane run
 failed, gave no figures or missed one (the figures of the others printed all the same).
@@ -33,8 +40,9 @@ import common  # noqa: E402
 import lane  # noqa: E402
 
 EYE_FLOOR_MV = 80.0     # the specification's eye height row
-SHOWN = ("bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "phase_error_even_ui",
-         "phase_error_odd_ui", "t_loop_seen_ps", "retime_setup_slack_ps", "retime_hold_slack_ps", "cpu_lane_s")
+SHOWN = ("bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "eye_open_from_ps", "eye_open_to_ps",
+         "subeye_prev0_mv", "subeye_prev1_mv", "phase_error_even_ui", "phase_error_odd_ui", "t_loop_seen_ps",
+         "retime_setup_slack_ps", "retime_hold_slack_ps", "cpu_lane_s")
 
 
 def say(msg):
@@ -134,7 +142,28 @@ def summary(rows):
         out[f"{name}_from_ps"] = span[0] if span else float("nan")
         out[f"{name}_to_ps"] = span[1] if span else float("nan")
     out["offsets_failed"] = sum(1 for r in rows if r["failed"])
+    out.update(lb2_check(rows))
     return out
+
+
+def lb2_check(rows):
+    """LB-2's check on the scan: where the lane errs its eye must read closed. The first erring
+    offset on each side of the placed phase, the placed run's open span about its instants (an
+    offset of the clocks moves the instants by as much), the erring offsets inside that span, and
+    the erring runs whose own eye (at their own instants) reads open."""
+    done = [r for r in sorted(rows, key=lambda r: r["skew"]) if not r["failed"]]
+    erring = [r for r in done if r["figures"]["bit_errors"] > 0]
+    early = [r["skew"] for r in erring if r["skew"] < 0]
+    late = [r["skew"] for r in erring if r["skew"] > 0]
+    placed = next((r for r in done if r["skew"] == 0), None)
+    lo = placed["figures"]["eye_open_from_ps"] if placed else float("nan")
+    hi = placed["figures"]["eye_open_to_ps"] if placed else float("nan")
+    inside = [r for r in erring if lo <= r["skew"] <= hi]           # False against nan: a closed
+    return {"first_error_early_ps": max(early) if early else float("nan"),   # placed eye is no span
+            "first_error_late_ps": min(late) if late else float("nan"),
+            "placed_open_from_ps": lo, "placed_open_to_ps": hi,
+            "erring_inside_placed_span": len(inside) if placed else float("nan"),
+            "erring_read_open": sum(1 for r in erring if r["figures"]["eye_height_mv"] > 0)}
 
 
 def table(rows, placed):
@@ -161,16 +190,26 @@ def run_label(c):
 
 
 def plot(rows, out, title):
-    """Eye height and bit errors against the offset (one panel each), the row's 80 mV marked."""
+    """Eye height against the trained thresholds and the least sub-eye opening (no threshold), and bit
+    errors, against the offset (one panel each); the row's 80 mV and the placed run's open span marked."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     rows = [r for r in sorted(rows, key=lambda r: r["skew"]) if not r["failed"]]
     x = [r["skew"] for r in rows]
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, height_ratios=(2, 1))
-    ax1.plot(x, [r["figures"]["eye_height_mv"] for r in rows], "o-", color="tab:blue")
+    ax1.plot(x, [r["figures"]["eye_height_mv"] for r in rows], "o-", color="tab:blue",
+             label="eye against the trained thresholds")
+    ax1.plot(x, [min(r["figures"]["subeye_prev0_mv"], r["figures"]["subeye_prev1_mv"]) for r in rows], "s:",
+             color="tab:gray", ms=3, label="least sub-eye opening (no threshold)")
     ax1.axhline(EYE_FLOOR_MV, color="tab:red", lw=0.8, ls="--", label="row: at least 80 mV")
-    ax1.set_ylabel("eye height at the instants (mV)")
+    ax1.axhline(0, color="k", lw=0.5)
+    placed = next((r for r in rows if r["skew"] == 0), None)
+    if placed and placed["figures"]["eye_open_to_ps"] > placed["figures"]["eye_open_from_ps"]:
+        ax1.axvspan(max(placed["figures"]["eye_open_from_ps"], min(x) - 25),
+                    min(placed["figures"]["eye_open_to_ps"], max(x) + 25), color="tab:green", alpha=0.12,
+                    label="placed run's open span")
+    ax1.set_ylabel("at the instants (mV)")
     ax1.legend(fontsize=7, loc="lower center")
     ax1.grid(alpha=0.3)
     ax2.bar(x, [r["figures"]["bit_errors"] for r in rows], width=20, color="tab:red")

@@ -27,9 +27,14 @@
 // h1_forced and h1, tap_msb_dead, drive), which a bench running several cases in one binary may write
 // through the hierarchy between cases; they act from the next sample on.
 //
-// Figures (`name = value`): at time 0 from the model's own analysis h1_mv, eye_centre_ps,
-// model_eye_height_mv, model_eye_width_ui, model_fe_pulse_error_pct, and the other channel's
-// model_other_*; from report_ber(), called by the bench after training, ber14_log10 and
+// Figures (`name = value`): at time 0 from the model's own analysis h1_mv, start_eye_centre_ps,
+// start_eye_height_mv, start_eye_width_ui (the eye against an ideal calibration's thresholds, +-h1
+// of the tap code nearest h1 about the CTLE's offset, where the logic trains), model_fe_pulse_error_pct,
+// and the other channel's model_other_* (at the same ideal thresholds); from report_eye(), called by
+// the bench after training, the eye against the trained thresholds and its centre (eye_centre_ps,
+// model_instant_even_ps, model_instant_odd_ps, model_eye_height_mv, model_eye_width_ui, the sub-eye
+// openings model_subeye_prev0_mv and model_subeye_prev1_mv, the thresholds model_eye_thr_ep_mv ..
+// model_eye_thr_om_mv); from report_ber(), called by the bench after that, ber14_log10 and
 // ber18_log10 with the tap code each used, noise_mv_rms, rj_ps_rms, dj_ps_pp, and the loop
 // figures loop_misses, t_loop_max_ps (the run's slowest decision) and t_loop_eye_ps (resolve at
 // the architecture's overdrive, eye/2 - 6 mV - one trim LSB).
@@ -125,11 +130,9 @@ module rx_model (
               rxm_params::s("corner"), rxm_params::s("vdd"), rxm_params::s("temp"), file);
     $display("model_channel_db = %0d", channel);
     $display("h1_mv = %.3f", rxm_lane::h1_ * 1e3);
-    $display("eye_centre_ps = %.1f", rxm_lane::centre() * 1e12);
-    $display("model_instant_even_ps = %.1f", rxm_lane::t_[0] * 1e12);
-    $display("model_instant_odd_ps = %.1f", rxm_lane::t_[1] * 1e12);
-    $display("model_eye_height_mv = %.3f", rxm_lane::eye_h_ * 1e3);
-    $display("model_eye_width_ui = %.4f", rxm_lane::eye_w_);
+    $display("start_eye_centre_ps = %.1f", rxm_lane::centre() * 1e12);
+    $display("start_eye_height_mv = %.3f", rxm_lane::eye_h_ * 1e3);
+    $display("start_eye_width_ui = %.4f", rxm_lane::eye_w_);
     $display("model_fe_pulse_error_pct = %.3f", rxm_lane::fe_err_);
     $display("model_other_channel_db = %0d", channel == 14 ? 18 : 14);
     $display("model_other_h1_mv = %.3f", rxm_lane::h1_other_ * 1e3);
@@ -137,6 +140,33 @@ module rx_model (
     $display("model_other_eye_height_mv = %.3f", rxm_lane::eye_h_other_ * 1e3);
     $display("model_other_eye_width_ui = %.4f", rxm_lane::eye_w_other_);
   end
+
+  // The eye against the thresholds of the codes now applied (the trained ones; the architecture, Eye
+  // definition): each slicer's +-h1 of the tap code plus its residual offset at its trim code, and a
+  // case's offset on that slicer. The run's sampling instants move to the middle of the span where
+  // that eye is open (rxm_lane::place), as the lane bench places its clocks on eye_centre_ps, so the
+  // error rate and the run's errors that follow are taken there.
+  task automatic report_eye();
+    real thr[4];
+    int code = rxm_slicer::tap_code(tapt);
+    if (tap_msb_dead) code = code & 7;
+    thr[0] = rxm_slicer::eye_threshold(rxm_slicer::P, trim_ep, code) + off_ep;
+    thr[1] = rxm_slicer::eye_threshold(rxm_slicer::M, trim_em, code) + off_em;
+    thr[2] = rxm_slicer::eye_threshold(rxm_slicer::P, trim_op, code) + off_op;
+    thr[3] = rxm_slicer::eye_threshold(rxm_slicer::M, trim_om, code) + off_om;
+    rxm_lane::place(thr);
+    $display("eye_centre_ps = %.1f", rxm_lane::centre() * 1e12);
+    $display("model_instant_even_ps = %.1f", rxm_lane::t_[0] * 1e12);
+    $display("model_instant_odd_ps = %.1f", rxm_lane::t_[1] * 1e12);
+    $display("model_eye_height_mv = %.3f", rxm_lane::eye_h_ * 1e3);
+    $display("model_eye_width_ui = %.4f", rxm_lane::eye_w_);
+    $display("model_subeye_prev0_mv = %.3f", rxm_lane::sub_[0] * 1e3);
+    $display("model_subeye_prev1_mv = %.3f", rxm_lane::sub_[1] * 1e3);
+    $display("model_eye_thr_ep_mv = %.3f", thr[0] * 1e3);
+    $display("model_eye_thr_em_mv = %.3f", thr[1] * 1e3);
+    $display("model_eye_thr_op_mv = %.3f", thr[2] * 1e3);
+    $display("model_eye_thr_om_mv = %.3f", thr[3] * 1e3);
+  endtask
 
   // The statistical error rate of both channels at the codes now applied (the trained ones), the
   // loop figures of the run, and the bathtub if +bathtub=FILE. The channel that drove the run uses

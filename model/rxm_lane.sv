@@ -9,7 +9,11 @@
 // The instants: the eye centre (rxm_eye.centre, on the chain's own pulse at sp-sn) plus the case's
 // phase offset, each half moved by half the difference of its clock's delay to the pair's pins
 // (ckb_delay - ck_delay), as the bench centres the midpoint of the two halves on the eye centre.
-// The slicer's aperture moves both halves alike and is taken up by that placement.
+// The slicer's aperture moves both halves alike and is taken up by that placement. At time 0 the
+// centre is that of the eye against an ideal calibration's thresholds (rxm_eye.ideal), where the
+// logic calibrates and trains; place() then moves the run's channel's centre to the middle of the
+// span where the eye against the trained thresholds is open, as the lane bench places its clocks
+// (the architecture, Eye definition), and takes the eye figures there.
 package rxm_lane;
 
   real ui_, dt_;
@@ -27,9 +31,11 @@ package rxm_lane;
   int je_, jo_;
   real kick_ = 0.0;
 
-  // figures of the analysis at time 0
+  // figures of the analysis at time 0; eye_h_, eye_w_ and sub_ again at the trained thresholds
+  // after place()
   real h1_, eye_h_, eye_w_, fe_err_;
-  real h1t_;                     // the decided tap's h1: the tap code nearest h1, (P - M)/2
+  real sub_[2];                  // the sub-eye openings after a 0 and after a 1 (no threshold)
+  real h1t_;                     // the ideal tap's h1: the tap code nearest h1, (P - M)/2
   real h1_other_, eye_h_other_, eye_w_other_;   // the other channel's, at its own eye centre
 
   function automatic real centre();
@@ -45,6 +51,7 @@ package rxm_lane;
   function automatic void init(int chan, real phase, bit h1_forced, real h1_value, real drive);
     real w, mid, h1t, peak = 0.0, err = 0.0;
     real qa[$], qo[$];
+    real thr[4];
     chan_ = chan;
     ui_ = rxm_params::p("ui");
     dt_ = rxm_params::p("dt");
@@ -95,28 +102,50 @@ package rxm_lane;
       h1_ = h1_value;
     end
     h1t_ = rxm_slicer::h1_of_code(rxm_slicer::code_nearest(h1_));
-    eye_h_ = rxm_eye::height(qa, dt_, ui_, t_[0], t_[1], h1_add_, kick_, h1t_);
-    rxm_eye::width(qa, dt_, ui_, t_[0], t_[1], h1_add_, kick_, h1t_, w, mid);
+    rxm_eye::ideal(h1t_, thr);
+    eye_h_ = 2 * rxm_eye::margin(qa, dt_, ui_, t_[0], t_[1], h1_add_, kick_, thr, sub_);
+    rxm_eye::width(qa, dt_, ui_, t_[0], t_[1], h1_add_, kick_, thr, w, mid);
     eye_w_ = w / ui_;
     // the other channel, for the error-rate estimate and its diagnosis (no case knob applies)
     if (chan_ == 18) begin
       scaled(q14_, drive, qo);
       h1_other_ = rxm_channel::at(qo, dt_, centre14_ + ui_);
       h1t = rxm_slicer::h1_of_code(rxm_slicer::code_nearest(h1_other_));
+      rxm_eye::ideal(h1t, thr);
       eye_h_other_ = rxm_eye::height(qo, dt_, ui_, centre14_ + phase_ - skew_ / 2,
-                                     centre14_ + phase_ + skew_ / 2, 0.0, kick_, h1t);
+                                     centre14_ + phase_ + skew_ / 2, 0.0, kick_, thr);
       rxm_eye::width(qo, dt_, ui_, centre14_ + phase_ - skew_ / 2, centre14_ + phase_ + skew_ / 2,
-                     0.0, kick_, h1t, w, mid);
+                     0.0, kick_, thr, w, mid);
     end else begin
       scaled(q18_, drive, qo);
       h1_other_ = rxm_channel::at(qo, dt_, centre18_ + ui_);
       h1t = rxm_slicer::h1_of_code(rxm_slicer::code_nearest(h1_other_));
+      rxm_eye::ideal(h1t, thr);
       eye_h_other_ = rxm_eye::height(qo, dt_, ui_, centre18_ + phase_ - skew_ / 2,
-                                     centre18_ + phase_ + skew_ / 2, 0.0, kick_, h1t);
+                                     centre18_ + phase_ + skew_ / 2, 0.0, kick_, thr);
       rxm_eye::width(qo, dt_, ui_, centre18_ + phase_ - skew_ / 2, centre18_ + phase_ + skew_ / 2,
-                     0.0, kick_, h1t, w, mid);
+                     0.0, kick_, thr, w, mid);
     end
     eye_w_other_ = w / ui_;
+  endfunction
+
+  // the run's channel's eye against the slicers' thresholds thr (even P, even M, odd P, odd M: the
+  // trained codes'), and its centre moved to the middle of the span where that eye is open (the
+  // architecture, Eye definition): the instants, the run's cursors, eye_h_, eye_w_ and sub_ follow.
+  // A closed eye leaves the centre where it was and gives its height (zero or less) there.
+  function automatic void place(input real thr[4]);
+    real w, mid;
+    real qa[$];
+    scaled(q_, drive_, qa);
+    rxm_eye::width(qa, dt_, ui_, t_[0], t_[1], h1_add_, kick_, thr, w, mid);
+    if (chan_ == 18) centre18_ += mid; else centre14_ += mid;
+    t_[0] = centre() + phase_ - skew_ / 2;
+    t_[1] = centre() + phase_ + skew_ / 2;
+    rxm_channel::cursors(q_, dt_, ui_, t_[0], ce_, je_);
+    rxm_channel::cursors(q_, dt_, ui_, t_[1], co_, jo_);
+    eye_h_ = 2 * rxm_eye::margin(qa, dt_, ui_, t_[0], t_[1], h1_add_, kick_, thr, sub_);
+    rxm_eye::width(qa, dt_, ui_, t_[0], t_[1], h1_add_, kick_, thr, w, mid);
+    eye_w_ = w / ui_;
   endfunction
 
   // the DFE loop: dmux settled within a UI of the sample (counted while the input is not zeroed)

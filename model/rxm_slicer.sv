@@ -88,6 +88,17 @@ package rxm_slicer;
     end
     return best;
   endfunction
+  // the architecture's eye threshold of a slicer (its Eye definition): +h1 (P) or -h1 (M) of tap
+  // code k plus the slicer's residual offset at its trim code, thr0 + the weights of the code's set
+  // bits (the trim table, taken at tap 0); the lane bench's slicer_thresholds is the same sum
+  function automatic real residual(int side, logic [5:0] trim);
+    real t = thr0_[side];
+    for (int b = 0; b < 6; b++) if (trim[b]) t += trim_w_[side][b];
+    return t;
+  endfunction
+  function automatic real eye_threshold(int side, logic [5:0] trim, int k);
+    return ((side == P) ? h1_of_code(k) : -h1_of_code(k)) + residual(side, trim);
+  endfunction
   function automatic real trim_lsb();   return (trim_w_[P][0] + trim_w_[M][0]) / 2; endfunction
   // the threshold's move when a slicer's trim goes from code to code + k (k may be negative), from
   // its own trim table: the training's margin offset in volts

@@ -17,7 +17,9 @@
 //   margin_at_reach     1 when that held at the trims' reach (the margin is at least that)
 //   margin_mv           the same in mV: the least threshold move among the four slicers at
 //                       +-margin_lsb from their trained trims, from the model's trim tables
-//   run_bit_errors, run_bits                       PRBS7 errors the checker counted in run
+//   then the model's eye against the trained thresholds and its centre (rx_model.report_eye, which
+//   moves the model's sampling instants to that centre, as the lane bench places its clocks),
+//   run_bit_errors, run_bits                       PRBS7 errors the checker counted in run there
 //   then the model's error-rate figures (rx_model.report_ber at the trained codes).
 // Exits 0 after printing, also when training failed (the bench judges the figures); a missing
 // parameter or a crash ends it non-zero.
@@ -131,6 +133,7 @@ module lane_tb;
         mv = -rxm_slicer::trim_move(s % 2, trims[s], -int'(mg[4:0]));
     end
     $display("margin_mv = %.3f", mv * 1e3);
+    u_model.report_eye();
     if (train_done) begin
       repeat (run_wc) @(posedge word_clk);
       rd(A_ERRCNT, errs);

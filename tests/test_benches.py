@@ -44,8 +44,8 @@ def test_prbs7_ones_in_any_16_bits():
 
 
 def test_conditional_eye_on_a_known_signal():
-    # a two-level signal with a post-cursor: v = 0.1*s_k + 0.03*s_(k-1); conditioned on the previous
-    # bit the eye is 0.2 V high whatever h1 is
+    # a two-level signal with a post-cursor: v = 0.1*s_k + 0.03*s_(k-1); against the thresholds +-h1
+    # that the previous bit selects the eye is 0.2 V high
     rng = np.random.default_rng(1)
     bits = list(rng.integers(0, 2, 200))
     s = 2 * np.array(bits) - 1
@@ -55,10 +55,10 @@ def test_conditional_eye_on_a_known_signal():
     v = 0.1 * s[k] + 0.03 * s[np.maximum(k - 1, 0)]
     ks = list(range(5, 195))
     inst = np.array([(kk + 0.5) * ui for kk in ks])
-    d, h = lane.conditional_eye(t, v, inst, bits, ks)
-    i0 = int(np.argmin(np.abs(d)))
-    assert h[i0] == pytest.approx(0.2, abs=1e-9)
-    width, mid = lane.eye_width(d, h)
+    thr = np.array([0.03 if bits[kk - 1] else -0.03 for kk in ks])
+    d, least = lane.conditional_eye(t, v, inst, bits, ks, thr)
+    assert lane.eye_height(d, least) == pytest.approx(0.2, abs=1e-9)
+    width, mid = lane.eye_width(d, least)
     assert width / ui == pytest.approx(1.0, abs=0.02)
     assert abs(mid) < 0.02 * ui
 

@@ -110,3 +110,27 @@ def test_scan_in_worker_processes_returns_every_offset_in_order(monkeypatch, tmp
     placed = {"info": {"flop_setup": 1e-12}, "tap": 6}
     rows = phase_scan.scan({"name": "ss"}, tmp_path, "", placed, 180, [-50.0, 0.0, 50.0], jobs=2)
     assert [r["figures"]["eye_height_mv"] for r in rows] == [-50.0, 0.0, 50.0]
+
+
+def span_row(skew, errors, eye, lo=float("nan"), hi=float("nan")):
+    r = row(skew, errors, eye)
+    r["figures"].update(eye_open_from_ps=lo, eye_open_to_ps=hi)
+    return r
+
+
+def test_lb2_check_finds_the_first_erring_offsets_outside_the_placed_span():
+    rows = [span_row(-200, 9, -20.0), span_row(-150, 0, 90.0), span_row(0, 0, 230.0, -180.0, 240.0),
+            span_row(150, 0, 120.0), span_row(200, 2, -5.0)]
+    s = phase_scan.lb2_check(rows)
+    assert (s["first_error_early_ps"], s["first_error_late_ps"]) == (-200, 200)
+    assert (s["placed_open_from_ps"], s["placed_open_to_ps"]) == (-180.0, 240.0)
+    assert s["erring_inside_placed_span"] == 1            # +200 lies inside -180..+240
+    assert s["erring_read_open"] == 0
+
+
+def test_lb2_check_counts_an_erring_run_whose_eye_reads_open():
+    # LB-2's failing case: 8 errors at -200 ps under an eye read 30.1 mV tall
+    rows = [span_row(-200, 8, 30.1), span_row(0, 0, 230.0, -150.0, 150.0)]
+    s = phase_scan.lb2_check(rows)
+    assert s["erring_read_open"] == 1 and s["erring_inside_placed_span"] == 0
+    assert math.isnan(s["first_error_late_ps"])
