@@ -64,13 +64,22 @@ sees de[3:0] newest at 3 and dodd[3:0] one bit later each: w8 = {dodd3, de3, ...
 bit 0 oldest (the contracts page, "Timing of the retimed decisions"). The model's own check of
 this order: a stand-in bench compared 380 captured bits with the PRBS7 sent, 0 errors at one lag.
 
-Sampling instants: the eye centre is found on the chain's own pulse at sp-sn, with the definition
-of the transistor lane bench (its conditional_eye and eye_width): first the phase of the largest
-opening with h1 cancelled, 2 (q(t) - sum over j != 0, 1 of |q(t + j ui)|), then the middle of the
-conditional eye's open span scanned over +-ui about that phase (DP-7). Each half then samples at the
-eye centre plus the case's phase offset, moved by -+(ckb_delay - ck_delay)/2, as the bench
-centres the midpoint of the two halves on the eye centre. The aperture moves both halves alike
-and is taken up by that placement.
+Sampling instants: the eye centre is found on the chain's own pulse at sp-sn, with the
+architecture's Eye definition, the same as the transistor lane bench's (benches/lane.py
+slicer_thresholds, conditional_eye, eye_width): first the phase of the largest opening with h1
+cancelled, 2 (q(t) - sum over j != 0, 1 of |q(t + j ui)|), then the middle of the span, scanned over
++-ui about that phase (DP-7), where the least margin to the slicers' thresholds stays above zero. At
+time 0 no code is trained, so the thresholds are an ideal calibration's: +-h1 of the tap code nearest
+the pulse's h1, about the CTLE's offset (rxm_eye::ideal); the logic calibrates and trains there.
+After training, report_eye (called by lane_tb) takes the thresholds of the trained codes, each
+slicer's +h1 (P) or -h1 (M) of the trained tap plus its residual offset at its trained trim
+(thr0 + the weights of the code's set bits: the trim table; rxm_slicer::eye_threshold) and a case's
+offset on that slicer, and moves the run's centre to the middle of the span where the eye against
+them is open (rxm_lane::place); the run's errors and the error rate that follow are taken there, and
+the lane bench places its clocks on that centre (eye_centre_ps). Each half samples at the eye centre
+plus the case's phase offset, moved by -+(ckb_delay - ck_delay)/2, as the bench centres the midpoint
+of the two halves on the eye centre. The aperture moves both halves alike and is taken up by that
+placement.
 
 ## Parameters
 
@@ -93,16 +102,28 @@ Every key of the contracts page is required (a missing one stops the model). Whe
 
 ## Figures
 
-At time 0, from the model's own analysis: `model_corner` (the file's corner, a word), `h1_mv` (q at the eye centre plus one UI; the forced
-value in a +h1 case), `eye_centre_ps` (after the bit's launch at the driver),
-`model_instant_even_ps`, `model_instant_odd_ps` (each half's sampling instant after the launch),
-`model_eye_height_mv`, `model_eye_width_ui` (the conditional eye at sp-sn over two PRBS7 periods
-at each half's instant, no noise, with the compression and the kick term: the other half's
-pair decides bit n-1 against +-h1 of the decided tap, the code whose h1 is nearest the pulse's, and
-kicks by kick_diff (sP + sM)/2; height = min over the
-previous bit of (lowest 1 - highest 0), width = the span about the instants where the height
-stays > 0, scanned over +-ui), `model_fe_pulse_error_pct`, and the same eye figures of the
-other channel (`model_other_*`).
+At time 0, from the model's own analysis: `model_corner` (the file's corner, a word), `h1_mv` (q at
+the eye centre plus one UI; the forced value in a +h1 case), `start_eye_centre_ps`,
+`start_eye_height_mv`, `start_eye_width_ui` (the eye where the logic trains, against an ideal
+calibration's thresholds, as above), `model_fe_pulse_error_pct`, and the same eye figures of the
+other channel (`model_other_*`, at its own ideal thresholds).
+
+The eye (rxm_eye, the architecture's Eye definition): over two PRBS7 periods at each half's instant,
+no noise, with the compression, the CTLE's offset and the kick term (the other half's pair decides
+bit n-1 against its two slicers' thresholds and kicks by kick_diff (sP + sM)/2), the previous bit
+selects the slicer that decides bit n and so its threshold thr (P after a 1, M after a 0, in that
+bit's half); the margin is v - thr for a 1 sent and thr - v for a 0 sent; height = 2 x the least
+margin over every bit, both previous bits and both halves; width = the span about the instants where
+the least margin stays > 0, scanned over +-ui; the sub-eye opening (lowest 1 - highest 0 for each
+previous bit, no threshold) beside it. A threshold outside one sub-eye gives a height of zero or less
+however open that sub-eye is (LB-2).
+
+After training (`report_eye`, called by lane_tb before the run is counted): `eye_centre_ps` (after
+the bit's launch at the driver: the lane bench's placed phase), `model_instant_even_ps`,
+`model_instant_odd_ps`, `model_eye_height_mv`, `model_eye_width_ui` (the eye against the trained
+thresholds at those instants: what the lane bench's model_eye_error_pct compares),
+`model_subeye_prev0_mv`, `model_subeye_prev1_mv`, and the four thresholds `model_eye_thr_ep_mv`,
+`model_eye_thr_em_mv`, `model_eye_thr_op_mv`, `model_eye_thr_om_mv`.
 
 After training (`report_ber`, called by lane_tb): `ber14_log10`, `ber18_log10` with the tap code
 each used, `noise_mv_rms`, `rj_ps_rms`, `dj_ps_pp`, `loop_misses` (decisions whose t_loop reached a
@@ -202,6 +223,14 @@ overdrive, noise included) must end within a UI at every decision while the inpu
 ## Checks of the model itself
 
 Run on 2026-12-20 (Verilator 5.046, the binaries of `make build`):
+- The eye against thresholds (2026-12-21, tests/test_model_eye.py with tests/eye_tb.sv in
+  Verilator): on a pulse whose only cursors at the instant are 100 and 30 mV, against thresholds
+  +-30 mV with offsets of up to 7 mV, the height is 186 mV (2 x (100 - 7)); with the threshold signs
+  swapped 84 mV; a P threshold 10 mV over the sub-eye after a 1 gives -20 mV while both sub-eyes
+  read 200 mV; the CTLE's offset moves the samples and trims that follow it give 186 mV again; with
+  no h1 and thresholds at 0 the span runs -254..+244 ps (498 ps on the 2 ps grid). The lane bench's
+  functions pass the same answers (tests/test_eye.py). The paragraph below is the earlier check of
+  the eye without thresholds (sub-eye opening), kept as it was run.
 - Eye definition against the lane bench's own functions (benches/lane.py conditional_eye and
   eye_width, on a waveform built in numpy from the same pulse through H(s) by FFT, at the
   model's instants; a development script under build/), on copies of the files with kick_diff 0
