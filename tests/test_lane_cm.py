@@ -154,7 +154,8 @@ def placed_inputs(info):
     for key, value in (("slicer_aperture", 40e-12), ("ck_delay", 50e-12), ("ckb_delay", 52e-12)):
         p.put(key, value, "test")
     model = {"train_done": 1, "model_eye_height_mv": 200.0, "trim_ep": 32, "trim_em": 32, "trim_op": 32,
-             "trim_om": 32, "tap_code": 7, "eye_centre_ps": 7000.0}
+             "trim_om": 32, "tap_code": 7, "eye_centre_ps": 7000.0,
+             "model_subeye_prev0_mv": 150.0}
     return p, info, model, {"characterise_cpu_s": 0.0, "model_cpu_s": 0.0}
 
 
