@@ -63,6 +63,20 @@ the pins reads 217.0 / 216.0 ps (ck / ckb; the clkbuf alone from an ideal PULSE 
 | clkbuf output: duty ck / ckb (%), slowest 20-80 edge (ps), odd edge (ps) | 50.34 / 50.35, 41.2, -0.85 | not printed | 50 +- 3, <= 60 |
 | CPU s: characterisation / model / transistor lane | 392 / 7 / 555 | 352 / 8 / 407 | 200 / - / 600 |
 
+## The lane's CPU with and without the fixture
+
+The check's transistor lane took 555 CPU s against 407 s in the CI run of commit db11fa2. To tell
+the fixture from the machine's load, the lane bench ran twice in turn on the same codes, bench
+development mode (`python3 benches/lane.py --corner tt --dev-codes 32,32,32,32,6,6582,48.7286`: the
+characterisation without the slicer, no model; exit 3 by design, the codes being given), in run
+folders under /tmp: first benches/ of commit 22f34c8 (ideal clocks), 13:13:35..13:25:04 UTC, then
+those of commit f15be0c (the fixture), 13:25:04..13:36:15 UTC, under the same load (load average
+8.4..8.9). Transistor lane CPU: 616.1 s with ideal clocks, 610.6 s with the fixture; 0 errors in
+each; eye 236.796 / 236.834 mV, phase error 0.030 / 0.038 against 0.028 / 0.034 UI (even / odd).
+The fixture costs no CPU that shows; the 407..703 s spread of this page's runs is the machine's
+load. The clock-only pre-run alone took 26.0 CPU s with ideal clocks and 28.3 s with the fixture
+(`characterise.clock_only` at tt, 13:13 UTC, the same two trees).
+
 ## make clock-duty
 
 `make clock-duty` (`python3 benches/clock_duty.py --corner tt --jobs 1`), 2026-12-21
