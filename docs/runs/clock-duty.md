@@ -75,7 +75,8 @@ those of commit f15be0c (the fixture), 13:25:04..13:36:15 UTC, under the same lo
 each; eye 236.796 / 236.834 mV, phase error 0.030 / 0.038 against 0.028 / 0.034 UI (even / odd).
 The fixture costs no CPU that shows; the 407..703 s spread of this page's runs is the machine's
 load. The clock-only pre-run alone took 26.0 CPU s with ideal clocks and 28.3 s with the fixture
-(`characterise.clock_only` at tt, 13:13 UTC, the same two trees).
+(`characterise.clock_only` at tt from a short script in /tmp, 13:12:34..13:13:29 UTC, the benches of
+commits 22f34c8 and 1e69f24).
 
 ## make clock-duty
 
