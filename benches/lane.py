@@ -322,10 +322,11 @@ def eye_width(deltas, least):
 
 def eye_phase(t, vd, instants, sent_bits, bit_of_instant, thresholds):
     """Width (UI) of the threshold-referenced eye about the instants and the phase error (UI): the
-    instants less the middle of that open span, so negative when the eye's centre lies after them."""
+    instants less the middle of that open span, so negative when the eye's centre lies after them;
+    nan when the eye is closed at the instants (no span, so no middle)."""
     deltas, least = conditional_eye(t, vd, instants, sent_bits, bit_of_instant, thresholds)
     width, mid = eye_width(deltas, least)
-    return width / UI, -mid / UI
+    return width / UI, (-mid / UI if width > 0 else float("nan"))
 
 
 def read_bits(t, raw, vdd):

@@ -137,8 +137,8 @@ def test_a_threshold_above_a_whole_sub_eye_reads_closed_while_the_sub_eye_reads_
     prev = np.array([bits[k - 1] for k in ks])
     subs = lane.sub_eyes(np.interp(inst, t, v), [bits[k] for k in ks], prev)
     assert subs[0] == pytest.approx(2 * A, abs=1e-9) and subs[1] == pytest.approx(2 * A, abs=1e-9)
-    width, _ = lane.eye_phase(t, v, inst, bits, ks, thr)
-    assert width == 0.0
+    width, phase = lane.eye_phase(t, v, inst, bits, ks, thr)
+    assert width == 0.0 and np.isnan(phase)        # no span, so no middle: never a phase error of 0
 
 
 def test_a_threshold_below_a_whole_sub_eye_reads_closed():
