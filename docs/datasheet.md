@@ -186,6 +186,38 @@ model's 68.9) and at ff (5 against 6: 70.2 and 83.5 mV against 79.2; the lane's 
 nearer code 5); at tt the centre is the nearest code. With h1 forced to 40..100 mV on the model
 the trained code is the tabled code nearest h1 within one code in every case (logic bench).
 
+## Eye at the slicer inputs (the architecture's Eye definition)
+
+The eye is read against the thresholds the slicers decide against (LB-2). For each bit compared,
+the previous bit selects the slicer that decides: P after a 1, M after a 0. Its threshold is +h1 (P)
+or -h1 (M) of the trained tap code, from the corner's tap tables, plus that slicer's residual offset
+at its trained trim, from the trim table. The margin of a sample is sample less threshold for a 1
+and threshold less sample for a 0. The eye height is twice the least margin over every bit, both
+previous bits and both halves, at each half's actual instant. The eye width is the span about the
+instants where that margin stays above zero, scanned a UI either side. The sub-eye openings (lowest
+1 less highest 0 for each previous bit, with no threshold) are printed beside them. The lane bench
+(benches/lane.py) and the model (model/rxm_eye.sv) use the same definition, so the model's error
+compares like with like. The model places the sampling phase at the middle of the span where its
+eye against the trained thresholds is open, and the lane's bench clocks follow it.
+
+Development run on this definition: `signoff sim signoff/lane.toml lane --corner ss`, 2026-12-21
+12:13:29..12:30:40 UTC, commit 460098d, the third drawing of the pair, exit 0.
+
+| figure | ss |
+|---|---|
+| bit errors / compared | 0 / 156 |
+| trained codes: trims ep / em / op / om, tap (its h1) | 32 / 32 / 32 / 32, 7 (68.6 mV; thresholds +68.6 / -69.2 mV with the residual offsets) |
+| eye height, against the trained thresholds | 227.8 mV (row >= 80 mV) |
+| eye width, the open span about the instants | 0.740 UI, -168..+202 ps (row >= 0.35 UI) |
+| sub-eye openings after a 0 / after a 1 (no threshold) | 249.3 / 243.1 mV |
+| model eye at its placed centre (6,623 ps after launch), its error against the lane's | 232.6 mV, 0.752 UI; 2.1 % (row <= 20 %) |
+| each half's phase error (instant less the middle of its own open span) | 0.016 / 0.044 UI |
+
+Before this definition the same corner printed 228.8 mV and 0.952 UI (the clean-clone CI run of
+commit 6f51f8d, tap 6). The width was the sub-eye's, which does not close where a threshold leaves
+it. The two eyes come from two runs whose trained taps differ (6 and 7), so the heights are not
+one eye read two ways.
+
 ## Error-rate estimate (the model)
 
 Statistical: the ISI distribution from the pulse response at the eye centre with the DFE
@@ -204,7 +236,7 @@ drawing (commit 651a908's tree, 2026-12-21); the second drawing's figures are in
 
 | sweep (make target, run record) | result | against |
 |---|---|---|
-| sampling phase at ss (`make phase-scan CORNER=ss JOBS=1`, "Phase margin scan", 07:32..08:33 UTC) | 0 errors in 156 from 150 ps early to 200 ps late of the placed phase (0.70 UI), eye 93.0..262.5 mV there; 9 errors at 200 ps early (eye 29.8 mV, the trained thresholds outside it); the eye is tallest 90 ps after the placed phase (271.9 against 228.8 mV); the loop seen 322..482 ps over the scan | the specification's 80 mV eye |
+| sampling phase at ss, the eye against the trained thresholds (`make phase-scan CORNER=ss JOBS=2`, "Phase margin scan", 12:32..13:28 UTC, commit 24267fe, tap 7) | 0 errors in 156 from 150 ps early to 150 ps late of the placed phase (0.60 UI); eye 41.4..238.0 mV there, at least 80 mV from 100 ps early to 150 ps late; 1 error at 200 ps early, where the eye reads closed (-58.4 mV); 2 errors at 200 ps late, where it reads 8.5 mV open, 2 ps inside the placed run's open span (-168..+202 ps): LB-2's check missed at the late edge (design note "Lane: the eye reads open at the late edge where the lane errs"); tallest near +50 ps (238.0 against 227.8 mV); the loop seen 321..482 ps | the specification's 80 mV eye |
 | ss_cold lane (`make cold`, "Slow parts at 1.14 V and -20 C", 07:05..07:24 UTC) | trains (1,283 word clocks), 0 errors in 156, eye 270.6 mV / 0.956 UI, model within 7.7 %; the lane's CM 10.5 mV from the tables'; loop 446 / 392 / 354 ps at 10 / 20 / 40 mV (322 ps seen in the lane); tap 183.09 mV at code 15, largest step 12.56 mV; trim reach 49.1..50.3 mV from code 32 | rows met except the tap step at this crossing (12 mV); loop goal 330 ps and the trim's 60 mV target missed |
 | tap at the crossings (`make crossed`'s tap bench, "Crossed corners of the front end and clocks", 07:05..07:09 UTC; ss_cold from `make cold`) | largest step 12.56 / 13.51 / 10.99 / 17.47 mV at ss_cold / ff_hot_lv / ss_pbcs / ff_pwcs; h1(15) 153.3 mV at ss_pbcs | the tap rows bind at ss, where they hold; past them: pending list, tap_step_crossed |
 | tap with +-40 mV of offset trimmed out at ss (`make dr9`, "DR-9 check", 07:05..07:09 UTC) | 162.99 / 163.34 mV at code 15, steps 10.43..11.69 mV | rows met; DR-9's 10.7..11.5 mV window missed |

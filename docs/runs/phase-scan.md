@@ -161,3 +161,84 @@ it). Run again after the mend, `make phase-scan CORNER=ss JOBS=3` on commit e0c6
 2026-12-21 08:42..09:05 UTC, 1,399 s wall, 3,569 CPU s): exit 0, offsets_failed 0, error-free from
 -150 to +200 ps, and every offset's errors and eye the same as the JOBS=1 run above to the digit
 printed; the committed PNG stays the JOBS=1 run's.
+
+## 2026-12-21: the eye against the trained thresholds (LB-2), at ss
+
+Run: `make phase-scan CORNER=ss JOBS=2` (`python3 benches/phase_scan.py --corner ss --from -200
+--to 200 --step 50 --jobs 2 --plot docs/img/phase_scan_ss.png`), 2026-12-21 12:32:23..13:28:50
+UTC, exit 0 (3,385 s wall, 5,422 CPU s: characterisation 464, model 7, the nine lane runs 4,948),
+two lane runs at a time. Commit 24267fe. Its benches and model are those of commit 460098d, where
+the lane bench and the model read the eye against the trained thresholds (the architecture's Eye
+definition) and the model places its eye centre at the middle of that eye's open span. The plot's
+label reads "with working changes" because docs/datasheet.md was edited while the scan ran; no file
+the scan runs had changed. It ran on the third drawing of the pair (build/extracted/specpair.spice
+md5 f6713fcb..., merged md5 5eb10094...: the same extraction as the runs above), with the other
+blocks from circuits/. This run drew docs/img/phase_scan_ss.png.
+
+Training, once: trims 32 / 32 / 32 / 32, tap 7 (window 0..13 at a margin of 31 LSB). The
+thresholds of the eye are +68.6 mV (P: h1 of code 7, 68.6 mV, plus a residual offset of +0.07 mV at
+trim 32) and -69.2 mV (M: -68.6 mV and -0.58 mV), the same in both halves. The model's eye where the
+logic trained is at 6,632 ps after launch (ideal thresholds). Its centre at the trained thresholds,
+the placed phase, is at 6,623 ps, where the model reads 232.6 mV and 0.752 UI. Clock buffer 112.6 /
+111.5 ps, aperture 57.7 ps, placed bench clock delay 438.3 ps. The runs above trained tap 6 with
+their centre at 6,601 ps: the new start centre moved the trained window and the tap by one code,
+and the placed phase lies 22 ps later.
+
+![phase margin scan at ss, the eye against the trained thresholds](../img/phase_scan_ss.png)
+
+| offset (ps) | bit errors / compared | eye height (mV) | eye width (UI) | open span about the instants (ps) | sub-eye after 0 / after 1 (mV) | phase error even / odd (UI) | DFE loop seen (ps) | retime slack setup / hold (ps) | lane CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| -200 | **1 / 156** | **-58.4** | 0 | closed | 66.8 / 58.8 | 0.396 / 0 | 482 | 391 / 321 | 522 |
+| -150 | 0 / 156 | 41.4 | 0.748 | -22..+352 | 125.9 / 118.0 | 0.298 / 0.338 | 365 | 491 / 320 | 491 |
+| -100 | 0 / 156 | 124.7 | 0.744 | -70..+302 | 176.2 / 168.3 | 0.198 / 0.240 | 344 | 515 / 317 | 555 |
+| -50 | 0 / 156 | 192.3 | 0.744 | -120..+252 | 217.2 / 209.0 | 0.098 / 0.142 | 337 | 523 / 318 | 549 |
+| 0 (placed) | 0 / 156 | 227.8 | 0.740 | -168..+202 | 249.3 / 243.1 | 0.016 / 0.044 | 325 | 535 / 315 | 615 |
+| +50 | 0 / 156 | 238.0 | 0.744 | -220..+152 | 274.0 / 265.2 | 0.084 / 0.058 | 321 | 541 / 313 | 596 |
+| +100 | 0 / 156 | 192.3 | 0.744 | -270..+102 | 249.1 / 242.3 | 0.184 / 0.158 | 331 | 538 / 311 | 532 |
+| +150 | 0 / 156 | 112.5 | 0.744 | -318..+54 | 178.1 / 171.4 | 0.282 / 0.256 | 351 | 518 / 310 | 541 |
+| +200 | **2 / 156** | **8.5** | 0.740 | -368..+2 | 81.1 / 74.1 | 0.382 / 0.356 | 468 | 407 / 311 | 547 |
+
+The eye's figures are read at each run's own instants, which move with the clocks. At -200 ps the
+odd half's phase error printed 0, but that half's eye is closed there, so its span has no middle
+and the 0 is not a reading. After this run the lane bench prints nan for a closed half (commit
+after 24267fe, tests/test_eye.py). Summary printed: error_free_from_ps -150, error_free_to_ps +150;
+error_free_eye80_from_ps -100, error_free_eye80_to_ps +150; offsets_failed 0; LB-2's check:
+first_error_early_ps -200, first_error_late_ps +200, placed_open_from_ps -168, placed_open_to_ps
++202, erring_inside_placed_span 1, erring_read_open 1. The placed row gives the lane bench's own
+run at ss on the same commit's code to the digit printed (`signoff sim signoff/lane.toml lane
+--corner ss`, 12:13:29..12:30:40 UTC, exit 0; the datasheet, "Eye at the slicer inputs").
+
+**LB-2's failing case is mended.** At 200 ps early the lane makes 1 error, and the eye now reads
+closed there (-58.4 mV, no width); the sub-eyes, read with no threshold, are open (66.8 / 58.8 mV).
+The earlier bench printed 29.8 mV and 0.948 UI at that offset (9 errors, tap 6). The width no longer
+reads 0.95 UI at every offset. It reads 0.740..0.748 UI wherever the eye is open, and the open span
+moves with the clocks: the placed run's -168..+202 ps becomes -22..+352 ps at 150 ps early and
+-368..+2 ps at 200 ps late.
+
+**Where the lane errs, does its eye read closed? Early yes; late no, by 2 ps.** The first erring
+offset early (-200 ps) lies outside the placed run's open span (-168..+202 ps), and its own eye
+reads closed. The first erring offset late (+200 ps) lies 2 ps inside that span's edge, and its own
+eye reads 8.5 mV open. Its least margin is 4.2 mV (one bit, even half, a 1 after a 1), the next
+14.8 mV, yet the lane made 2 errors. So the check "the first erring offsets lie outside the
+printed width" holds on the early side and is missed on the late side. The figures are
+erring_inside_placed_span 1 and erring_read_open 1. The two sides disagree in the same direction.
+At -200 ps three samples lie under their thresholds (-29.2, -13.8, -3.3 mV) and one bit errs; at
++200 ps none lies under and two err. The lane decides as if it sampled later than the eye's point,
+clock crossing plus the 57.7 ps aperture. The slicer's late input does this: the pending list's
+slicer_late_input has a StrongARM near its threshold still seeing the input 210..260 ps after the
+edge, when the next bit's edge arrives. A first wrong decision also selects the wrong slicer for
+the next bit. This run cannot tell which of these made the two errors, because the lane bench does
+not print which bits erred. Design note "Lane: the eye reads open at the late edge where the lane
+errs".
+
+**The margins.** The lane carries data from 150 ps early to 150 ps late of the placed phase
+(0.60 UI). The earlier scans read -150..+200 ps on tap 6 with a placed phase 22 ps earlier. The eye
+stays at or above the specification's 80 mV from 100 ps early to 150 ps late: 41.4 mV at -150 ps,
+where the sub-eye reads 118.0 mV. The eye is tallest near +50 ps (238.0 mV against 227.8 mV at the
+placed phase: 10 mV, 4 %, where the sub-eye reading gave away 43 mV). Each half's phase error at the
+placed phase is under the architecture's 0.05 UI (0.016 / 0.044). The retime's slack stays over
+300 ps at every offset. The DFE loop seen is 321..482 ps, longest at the ends.
+
+Not run: other corners; offsets of 250 ps and more; steps finer than 50 ps near the edges; more bits
+a run (156 compared: a run with no error bounds the error rate only to about 1 in 156); which bits
+erred (the lane bench prints the count).
