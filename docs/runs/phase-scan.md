@@ -201,7 +201,7 @@ and the placed phase lies 22 ps later.
 The eye's figures are read at each run's own instants, which move with the clocks. At -200 ps the
 odd half's phase error printed 0, but that half's eye is closed there, so its span has no middle
 and the 0 is not a reading. After this run the lane bench prints nan for a closed half (commit
-after 24267fe, tests/test_eye.py). Summary printed: error_free_from_ps -150, error_free_to_ps +150;
+3154224, tests/test_eye.py). Summary printed: error_free_from_ps -150, error_free_to_ps +150;
 error_free_eye80_from_ps -100, error_free_eye80_to_ps +150; offsets_failed 0; LB-2's check:
 first_error_early_ps -200, first_error_late_ps +200, placed_open_from_ps -168, placed_open_to_ps
 +202, erring_inside_placed_span 1, erring_read_open 1. The placed row gives the lane bench's own
