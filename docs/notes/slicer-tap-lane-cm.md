@@ -14,10 +14,14 @@ extraction at ss reads:
 | slicer_tap, the drawn pair's configuration | 833.8 mV | 810.6 mV | 874.4 mV | 808.7 mV | **147.80 mV** | 9.47..10.66 mV |
 
 Runs: `signoff sim signoff/lane.toml slicer_tap --corner ss` and `signoff sim signoff/specpair.toml
-slicer_tap --corner ss`, 2026-12-21 11:59..12:04 UTC, commit 7acf8e1's benches on the third drawing;
-each exit 1, the tap row (min 150 mV) missed, tap_step, tap_monotonic and tap_zero met. The two
-configurations agree to the last digit: the same extraction, and the same CTLE (the lane's ctle
-cell is circuits/ctle.spice, which the drawn pair's configuration takes for the operating point).
+slicer_tap --corner ss`, 2026-12-21 11:59..12:04 UTC, commit 7acf8e1's benches on the third drawing,
+and again on commit 26db538 (12:54..12:59 and 12:59..13:05 UTC) with the same figures; each exit 1,
+the tap row (min 150 mV) missed, tap_step, tap_monotonic and tap_zero met. The two configurations
+agree to the last digit: the same extraction, and the same CTLE (the lane's ctle cell is
+circuits/ctle.spice, which the drawn pair's configuration takes for the operating point). The
+lane's own table at ss (its characterisation, driven at 874.3 mV) reads 147.58 mV at code 15, steps
+9.47..10.69 mV: `signoff sim signoff/lane.toml lane --corner ss`, 13:07..13:26 UTC, commit 26db538, exit 1
+(tap_table_max_mv, the project's row tap_table_reach, min 150: missed; every other lane row at ss met: 0 errors in 156, eye 228.8 mV, 0.952 UI).
 
 **Cause.** The tap is a threshold shift with no summer: each unit's current, switched at full supply,
 moves the threshold by about its share over the input pair's gm. At the lane's CM the input pair
