@@ -20,14 +20,17 @@ the tap row (min 150 mV) missed, tap_step, tap_monotonic and tap_zero met. The t
 agree to the last digit: the same extraction, and the same CTLE (the lane's ctle cell is
 circuits/ctle.spice, which the drawn pair's configuration takes for the operating point). The
 lane's own table at ss (its characterisation, driven at 874.3 mV) reads 147.58 mV at code 15, steps
-9.47..10.69 mV: `signoff sim signoff/lane.toml lane --corner ss`, 13:07..13:26 UTC, commit 26db538, exit 1
-(tap_table_max_mv, the project's row tap_table_reach, min 150: missed; every other lane row at ss met: 0 errors in 156, eye 228.8 mV, 0.952 UI).
+9.47..10.69 mV: `signoff sim signoff/lane.toml lane --corner ss`, 13:07..13:26 UTC, commit 26db538,
+exit 1 (tap_table_max_mv, the project's row tap_table_reach, min 150: missed; every other lane row
+at ss met: 0 errors in 156, eye 228.8 mV, 0.952 UI).
 
 **Cause.** The tap is a threshold shift with no summer: each unit's current, switched at full supply,
 moves the threshold by about its share over the input pair's gm. At the lane's CM the input pair
-sits about 33 mV higher at its instants than under the old drive, its gm is larger, and every step
-is about 9 % smaller. The unit current does not track the input pair's gm (the same cause as the
-tap's spread over the crossed corners, the pending list's tap_step_crossed).
+sits about 33 mV higher at its instants than under the old drive (808.7 against 775.6 mV: 833.8
+less the one-pair dip of 58.2), and every step is about 9 % smaller there. The unit current does not
+follow the input pair's operating point (the design review, LB-1 and LB-4; the same cause as the
+tap's spread over the crossed corners, the pending list's tap_step_crossed). The input pair's gm at
+the two common modes was not read here.
 
 **Fix (the benches; the tap itself not here).** benches/slicer_tap.py and benches/slicer_offset.py
 take the drive the characterisation takes (benches/characterise.py lane_cm_drive: the pair's
