@@ -710,25 +710,33 @@ def table_drive(c, cells, folder, vcm, rsrc, pair_cm, aperture_ps, tap=TAP_FIRST
     return {"table_drive_v": d}
 
 
-def lane_cm_drive(c, cells, folder, vcm, rsrc, wide=False, tap=TAP_FIRST):
+def lane_cm_drive(c, cells, folder, vcm, rsrc, tap=TAP_FIRST):
     """The drive of a one-pair slicer bench (benches/slicer_tap.py, benches/slicer_offset.py) that puts
-    its sampling instants at the lane's CM, found as this characterisation finds its tables' drive
-    (LB-1, DR-7): the pair's timing run (benches/slicer_timing.py run_pair: both pairs wired as in the
-    lane, sp/sn at the CTLE's CM vcm through rsrc) gives the CM both pairs leave at their instants
-    and the aperture; table_drive gives the drive. {"drive_v", "pair_cm_v", "aperture_ps"}. A run that
-    gives no CM or no aperture is an error: the bench would sit at the CTLE's CM, not the lane's.
-    wide: every threshold search from its own guess at once (a mismatch sample, whose odd slicers do
-    not sit where their even twins do: the run_pair's second try, without the first). tap: the code
-    of the one-pair dip runs, the bench's own where it runs at one code (the dip grows with it)."""
+    its sampling instants at the lane's CM (LB-1, DR-7): lane_cm_run for the CM both pairs leave at
+    their instants and the aperture, then table_drive for the one-pair drive that samples there.
+    {"drive_v", "pair_cm_v", "aperture_ps"}. tap: the code of the one-pair dip runs, the bench's own
+    where it runs at one code (the dip grows with it)."""
+    pair = lane_cm_run(c, cells, folder, vcm, rsrc)
+    d = table_drive(c, cells, folder, vcm, rsrc, pair["cm_inst_v"], pair["aperture_ps"], tap)["table_drive_v"]
+    return {"drive_v": d, "pair_cm_v": pair["cm_inst_v"], "aperture_ps": pair["aperture_ps"]}
+
+
+def lane_cm_run(c, cells, folder, vcm, rsrc):
+    """{"cm_inst_v", "aperture_ps"}: the short run of the pair's deck (benches/slicer_timing.py lane_cm:
+    both pairs wired as in the lane at the timing run's tap code, sp/sn at the CTLE's CM vcm through
+    rsrc, the clocks as in the timing run; the even P search, a few cycles of the loop's patterns and
+    the aperture's bisection), read where the whole timing run reads them (design note "Slicer tap: at
+    the lane's common mode h1 at code 15 is under 150 mV at ss"). A run that gives no CM or no
+    aperture is an error: the bench would sit at the CTLE's CM, not the lane's."""
     import slicer_timing
-    searches = slicer_timing.WIDE_SEARCHES if wide else slicer_timing.SEARCHES
-    out = slicer_timing.run_pair(c, cells, Path(folder) / "slicer_timing", vcm, rsrc, searches=searches)
+    out = slicer_timing.lane_cm(c, cells, Path(folder) / "slicer_timing", vcm, rsrc)
     missing = [k for k in ("cm_inst_v", "aperture_ps") if k not in out]
     if missing:
-        raise common.BenchError("the pair's timing run gave no " + " and no ".join(missing)
+        raise common.BenchError("the pair's lane CM run gave no " + " and no ".join(missing)
                                 + ": no lane CM to drive the slicer at")
-    d = table_drive(c, cells, folder, vcm, rsrc, out["cm_inst_v"], out["aperture_ps"], tap)["table_drive_v"]
-    return {"drive_v": d, "pair_cm_v": out["cm_inst_v"], "aperture_ps": out["aperture_ps"]}
+    say(f"[char {c['name']}]   lane CM run: sp/sn CM at both pairs' instants {out['cm_inst_v']:.4f} V, aperture "
+        f"{out['aperture_ps']:.1f} ps (driven at {vcm:.4f} V)")
+    return out
 
 
 def lane_cm_figures(vcm, lane_drive, inst_cm):

@@ -3,16 +3,15 @@
 mismatch sample of one specpair at the corner in force, tap code 0, driven through the CTLE's output
 resistance so that its sampling instants sit at the lane's common mode (the architecture, Critical
 timing; LB-1), with the lane's 20 fF of wire on sp/sn and 10 fF on dmux (DR-7). The drive is found
-as the characterisation finds its tables' (benches/characterise.py lane_cm_drive): the pair's timing
-run, both pairs wired as in the lane and driven at this sample's CTLE operating point, gives the CM
-both pairs' kickback leaves at their instants; table_drive the one-pair drive that samples there,
-its dip read at this bench's own tap code, 0 (at the tables' code 7 this bench's instants sat
-11.4..11.7 mV above the lane's CM: design note "Offset bench: at the tables' drive its instants sat
-above the lane's common mode"). The pair's run searches each slicer's threshold from its own guess
-at once, as it does on its second try when a sample's odd slicers do not sit where their even twins
-do. Those runs take common.header(c): signoff's header of this sample under signoff, the corner's
-nominal devices from the command line (a common-mode figure; the offset transient itself keeps
---seed's sample).
+as the characterisation finds its tables' (benches/characterise.py lane_cm_drive): the short run of
+the pair's timing deck (lane_cm_run: both pairs wired as in the lane and driven at this sample's
+CTLE operating point, the even P search, a few cycles of the loop's patterns and the aperture) gives
+the CM both pairs' kickback leaves at their instants and the aperture; table_drive the one-pair drive
+that samples there, its dip read at this bench's own tap code, 0 (at the tables' code 7 this bench's
+instants sat 11.4..11.7 mV above the lane's CM: design note "Offset bench: at the tables' drive its
+instants sat above the lane's common mode"). Those runs take common.header(c): signoff's header of
+this sample under signoff, the corner's nominal devices from the command line (a common-mode figure;
+the offset transient itself keeps --seed's sample).
 
 One transient holds, in order, for P and then for M (the select held on the slicer measured; the
 other slicer parked at the end of its trim as in the logic's calibration: M at code 0 while P is
@@ -277,7 +276,7 @@ def operating_point(c, hdr, netlist, folder):
 
 def run(c, hdr, netlist, folder):
     vcm, rsrc = operating_point(c, hdr, netlist, folder)
-    drive = characterise.lane_cm_drive(c, netlist, folder, vcm, rsrc, wide=True, tap=0)   # a sample, tap 0
+    drive = characterise.lane_cm_drive(c, netlist, folder, vcm, rsrc, tap=0)   # the dip at this bench's tap 0
     text, segs, trials = deck(c, netlist, drive["drive_v"], rsrc, hdr, drive["aperture_ps"] * 1e-12)
     t0 = time.time()
     logtext = common.run_ngspice(text, folder, "offset")

@@ -2,9 +2,10 @@
 """Slicer tap bench (the specification's tap rows): h1 at every tap code of the specpair at the
 corner in force, both trims at 32, driven so that its sampling instants sit at the lane's common
 mode (the architecture, Critical timing; LB-1): through the CTLE's output resistance, at the drive
-that the characterisation's slicer tables take (benches/characterise.py lane_cm_drive: the pair's
-timing run, both pairs wired as in the lane, gives the CM both pairs' kickback leaves at their
-instants, and table_drive the one-pair drive that samples there), with the lane's wire load (DR-7).
+that the characterisation's slicer tables take (benches/characterise.py lane_cm_drive: the short run
+of the pair's timing deck, both pairs wired as in the lane, gives the CM both pairs' kickback leaves
+at their instants and the aperture, and table_drive the one-pair drive that samples there), with the
+lane's wire load (DR-7).
 h1(c) = (V_P(c) - V_M(c))/2 (DR-6). Each threshold is read from two decisions that straddle it,
 split by the slicer's regeneration law (benches/slicer_soft.py tap_table: codes 0 and 15 of each
 slicer first, then the other 28 guessed between them; the design note "Characterisation: soft

@@ -179,6 +179,7 @@ def build(c, netlist, vcm, rsrc, parts=("thr", "loop", "ap", "cin"), searches=SE
                         node = ("ie" if half == 0 else "io") + ("P" if prev else "M")
                         p.add(base=(od if b else -od) * 1e-3, coef={node: 1.0}, bit=b, tag=("loop", od))
                         loop_slots.append(s)
+    cm_slots = cm_plan(p) if "cm" in parts else []
     ap_first = None
     if "ap" in parts:
         p.pad_to_even(base=F, bit=1)
@@ -284,7 +285,7 @@ def build(c, netlist, vcm, rsrc, parts=("thr", "loop", "ap", "cin"), searches=SE
     cols = "v(clk) v(clkb) v(dmux_e) v(dmuxb_e) v(dmux_o) v(dmuxb_o) v(sp) v(sn) v(ieP) v(d_e) v(d_o)"
     ctl += [f"wrdata waves.txt {cols}", ".endc", ".end"]
     lines += [".options method=gear", f".tran 5p {tstop:.6e} 0 {TMAX:.3e}"] + ctl
-    return "\n".join(lines) + "\n", dict(plan=p, loop_slots=loop_slots, ap_first=ap_first, nslot=nslot,
+    return "\n".join(lines) + "\n", dict(plan=p, loop_slots=loop_slots, cm_slots=cm_slots, ap_first=ap_first, nslot=nslot,
                                          nodes=list(upd), tstop=tstop, cin=cin,
                                          searches=searches)
 
@@ -387,7 +388,7 @@ def read_pair(c, info, folder, v):
     ap = out.get("aperture_ps", AP_START) * 1e-12
     cm = 0.5 * (col["sp"] + col["sn"])
     inst = [crossing(t, col["clk" if s % 2 == 0 else "clkb"], vdd / 2, tslot(s) - 0.1e-9, True)
-            for s in info["loop_slots"]]
+            for s in info.get("cm_slots") or info["loop_slots"]]
     if inst and all(x is not None for x in inst):
         out["cm_inst_v"] = float(np.mean(np.interp(np.array(inst) + ap, t, cm)))
     return out
@@ -407,6 +408,31 @@ def run_pair(c, netlist, folder, vcm, rsrc, parts=("thr", "loop", "ap", "cin"), 
             raise
         log(f"pair transient at {c['name']}: {e}; again with every search from its own guess")
         return _run_pair(c, netlist, folder, vcm, rsrc, parts, name + "_wide", WIDE_SEARCHES)
+
+
+def cm_plan(p):
+    """The lane CM run's slots (lane_cm), appended to plan p: one of the loop's patterns at each of its
+    overdrives, the two in turn (the loop's mean CM weights 200 mV by a quarter: 2.5..2.8 mV below the
+    others, which agree within 0.15 mV, tt and ss), each half selected by the other's last bit as in
+    the loop, with no threshold of their own: P's level from the even P search's landing, M's from its
+    negative (the pair's P and M sit about +-h1 about a common offset of a few mV). Their indexes."""
+    p.pad_to_even(base=F, bit=1)
+    p.add(base=F, bit=1); p.add(base=F, bit=1)          # known previous bits
+    slots = []
+    for i, od in enumerate(OVERDRIVES):
+        for b in PATTERNS[i % len(PATTERNS)]:
+            sel = 1.0 if p.slots[-1]["bit"] else -1.0   # the other half's last decision selects P or M
+            slots.append(p.add(base=(od if b else -od) * 1e-3, coef={"ieP": sel}, bit=b, tag=("cm", od)))
+    return slots
+
+
+def lane_cm(c, netlist, folder, vcm, rsrc, name="lane_cm"):
+    """{"cm_inst_v", "aperture_ps", "thr_ieP_mv"}: the sp/sn common mode that both pairs' kickback
+    leaves at their sampling instants, and the aperture, from this bench's deck with a reduced set of
+    parts (both pairs wired as in the lane at tap code TAP, sp/sn at vcm through rsrc, the clocks as in
+    the pair's timing run): the even P threshold's search, which the aperture needs, the CM slots
+    (cm_plan) and the aperture's time bisection; no odd or M search, no loop times, no pin C."""
+    return _run_pair(c, netlist, folder, vcm, rsrc, ("thr", "cm", "ap"), name, SEARCHES)
 
 
 def _run_pair(c, netlist, folder, vcm, rsrc, parts, name, searches):

@@ -7,6 +7,7 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,20 +59,18 @@ def test_secant_on_a_curved_dip_leaves_only_the_curvatures_share(monkeypatch, tm
 def test_the_drive_takes_the_pair_runs_cm_and_aperture(monkeypatch, tmp_path):
     seen = {}
 
-    def run_pair(c, cells, folder, vcm, rsrc, searches=None):
+    def lane_cm(c, cells, folder, vcm, rsrc):
         seen["drive"] = (vcm, rsrc)
-        seen["searches"] = searches
         return {"cm_inst_v": 0.8095, "aperture_ps": 42.5}
 
     def cm_dip(c, cells, folder, vcm, rsrc, aperture_ps, name="cm_dip", tap=0, ncyc=6):
         seen.setdefault("ap", set()).add(aperture_ps)
         seen.setdefault("tap", set()).add(tap)
         return dip_law(60.0, 0.2)(c, cells, folder, vcm, rsrc, aperture_ps)
-    monkeypatch.setattr(slicer_timing, "run_pair", run_pair)
+    monkeypatch.setattr(slicer_timing, "lane_cm", lane_cm)
     monkeypatch.setattr(slicer_char, "cm_dip", cm_dip)
     got = characterise.lane_cm_drive(TT, "", tmp_path, 0.834, 477.0)
     assert seen["drive"] == (0.834, 477.0)                  # the pair's run at the CTLE's operating point
-    assert seen["searches"] is slicer_timing.SEARCHES
     assert seen["ap"] == {42.5} and seen["tap"] == {characterise.TAP_FIRST}   # the tables' own dip reading
     assert got["pair_cm_v"] == 0.8095 and got["aperture_ps"] == 42.5
     assert sampled_at(got["drive_v"], dip_law(60.0, 0.2)) == pytest.approx(0.8095, abs=1e-9)
@@ -80,7 +79,7 @@ def test_the_drive_takes_the_pair_runs_cm_and_aperture(monkeypatch, tmp_path):
 @pytest.mark.parametrize("lost", ["cm_inst_v", "aperture_ps"])
 def test_the_drive_fails_without_the_pair_runs_cm_or_aperture(monkeypatch, tmp_path, lost):
     full = {"cm_inst_v": 0.8095, "aperture_ps": 42.5}
-    monkeypatch.setattr(slicer_timing, "run_pair", lambda *a, **k: {x: v for x, v in full.items() if x != lost})
+    monkeypatch.setattr(slicer_timing, "lane_cm", lambda *a, **k: {x: v for x, v in full.items() if x != lost})
     monkeypatch.setattr(slicer_char, "cm_dip", dip_law(60.0, 0.2))
     with pytest.raises(common.BenchError, match=lost):
         characterise.lane_cm_drive(TT, "", tmp_path, 0.834, 477.0)
@@ -171,25 +170,69 @@ def test_lane_fails_without_its_tap_table(monkeypatch, tmp_path):
         lane.train_and_place(TT, tmp_path, "", argparse.Namespace(dev_codes=None))
 
 
-def test_a_mismatch_sample_searches_every_threshold_from_its_own_guess(monkeypatch, tmp_path):
-    seen = {}
-
-    def run_pair(c, cells, folder, vcm, rsrc, searches=None):
-        seen["searches"] = searches
-        return {"cm_inst_v": 0.8095, "aperture_ps": 42.5}
-    monkeypatch.setattr(slicer_timing, "run_pair", run_pair)
-    monkeypatch.setattr(slicer_char, "cm_dip", dip_law(60.0, 0.2))
-    characterise.lane_cm_drive(TT, "", tmp_path, 0.834, 477.0, wide=True)
-    assert seen["searches"] is slicer_timing.WIDE_SEARCHES
-
-
 def test_a_bench_at_one_tap_code_reads_the_dip_there(monkeypatch, tmp_path):
     taps = set()
 
     def cm_dip(c, cells, folder, vcm, rsrc, aperture_ps, name="cm_dip", tap=0, ncyc=6):
         taps.add(tap)
         return 60.0
-    monkeypatch.setattr(slicer_timing, "run_pair", lambda *a, **k: {"cm_inst_v": 0.8095, "aperture_ps": 42.5})
+    monkeypatch.setattr(slicer_timing, "lane_cm", lambda *a, **k: {"cm_inst_v": 0.8095, "aperture_ps": 42.5})
     monkeypatch.setattr(slicer_char, "cm_dip", cm_dip)
-    got = characterise.lane_cm_drive(TT, "", tmp_path, 0.834, 477.0, wide=True, tap=0)
+    got = characterise.lane_cm_drive(TT, "", tmp_path, 0.834, 477.0, tap=0)
     assert taps == {0} and got["drive_v"] == pytest.approx(0.8695)
+
+
+# the short run of the pair's deck (slicer_timing.lane_cm) that the slicer benches take
+
+def test_cm_slots_follow_the_loops_select_at_each_of_its_overdrives():
+    p = slicer_timing.Plan()
+    p.add(base=slicer_timing.F, bit=1)
+    slots = slicer_timing.cm_plan(p)
+    ods = slicer_timing.OVERDRIVES
+    assert len(slots) == 4 * len(ods) and {s % 2 for s in slots} == {0, 1}
+    assert [p.slots[s]["tag"][1] for s in slots] == [od for od in ods for _ in range(4)]
+    pats = {tuple(p.slots[s]["bit"] for s in slots[4 * i:4 * i + 4]) for i in range(len(ods))}
+    assert pats == set(slicer_timing.PATTERNS)                # both of the loop's patterns
+    for s in slots:
+        sel = 1.0 if p.slots[s - 1]["bit"] else -1.0        # the other half's last bit selects P (+) or M (-)
+        assert p.slots[s]["coef"] == {"ieP": sel}
+        assert p.slots[s]["base"] == pytest.approx((1 if p.slots[s]["bit"] else -1) * p.slots[s]["tag"][1] * 1e-3)
+    assert any(p.slots[s]["coef"]["ieP"] < 0 for s in slots)    # both slicers are selected
+
+
+def test_short_deck_has_one_search_the_cm_slots_and_the_aperture():
+    full, fi = slicer_timing.build(TT, "* no cells", 0.83, 477.0)
+    short, si = slicer_timing.build(TT, "* no cells", 0.83, 477.0, ("thr", "cm", "ap"))
+    assert si["nodes"] == ["ieP"] and si["loop_slots"] == [] and si["cin"] is None
+    assert si["cm_slots"] and si["ap_first"] > max(si["cm_slots"])
+    assert "Xpe spe sn clk clkb" in short and "Xpo sp sn clkb clk" in short    # both pairs, as in the lane
+    assert short.split("Xpe")[1].split("\n")[0] == full.split("Xpe")[1].split("\n")[0]
+    assert si["nslot"] < 0.55 * fi["nslot"]           # 32 cycles of the whole run's 62
+
+
+def test_lane_cm_is_the_short_parts_of_the_pair_run(monkeypatch, tmp_path):
+    seen = {}
+
+    def run(c, cells, folder, vcm, rsrc, parts, name, searches):
+        seen.update(parts=parts, drive=(vcm, rsrc), searches=searches)
+        return {"cm_inst_v": 0.81, "aperture_ps": 40.0, "thr_ieP_mv": 70.0}
+    monkeypatch.setattr(slicer_timing, "_run_pair", run)
+    assert slicer_timing.lane_cm(TT, "", tmp_path, 0.83, 477.0)["cm_inst_v"] == 0.81
+    assert seen == {"parts": ("thr", "cm", "ap"), "drive": (0.83, 477.0), "searches": slicer_timing.SEARCHES}
+
+
+def test_short_run_reads_the_cm_at_its_cm_slots_instants(tmp_path):
+    # sp = sn = a ramp in time: the CM read is the ramp at the mean of the CM slots' clk crossings plus
+    # the aperture (AP_START with no aperture part)
+    c = TT
+    _, info = slicer_timing.build(c, "* no cells", 0.83, 477.0, ("thr", "cm"))
+    t = np.arange(0.0, info["tstop"], 1e-12)
+    ph = ((t - slicer_timing.T0) / slicer_timing.T) % 1.0
+    clk = np.where((ph < 0.5), c["vdd"], 0.0)
+    clkb = np.where((ph >= 0.5), c["vdd"], 0.0)
+    ramp = 0.8 + 1e6 * t
+    cols = [clk, clkb] + [np.zeros_like(t)] * 4 + [ramp, ramp] + [np.zeros_like(t)] * 3
+    np.savetxt(tmp_path / "waves.txt", np.column_stack([x for col in cols for x in (t, col)]))
+    out = slicer_timing.read_pair(c, info, tmp_path, {"th_iep": slicer_timing.TAP * slicer_timing.H1_GUESS * 1e-3})
+    inst = [slicer_timing.tslot(s) for s in info["cm_slots"]]
+    assert out["cm_inst_v"] == pytest.approx(0.8 + 1e6 * (np.mean(inst) + slicer_timing.AP_START * 1e-12), abs=2e-6)
