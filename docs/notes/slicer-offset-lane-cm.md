@@ -44,3 +44,31 @@ once):
 
 The pair's run and the two dip runs now cost each sample about 3 minutes beside the offset
 transient's 1.5..2.5.
+
+**With the lane's CM from the short run** (commit 8c7d88d: slicer_timing.lane_cm in place of the
+pair's whole timing run; the comparison of the two in the design note "Slicer tap: at the lane's
+common mode h1 at code 15 is under 150 mV at ss"). The short run searches the even P threshold
+alone, from its own guess, so a sample's odd slicers need no wide search (lane_cm_drive's wide is
+gone). `signoff sim signoff/lane.toml slicer_offset --corner tt -j 2`, 2026-12-21 13:44..14:06 UTC,
+commit 8c7d88d, third drawing, exit 0, 42.7 CPU-minutes user and 15 s system for the command and its
+children (bash's `times`), 22 wall minutes (32 with the whole run): every row held with the same
+figures as above: offset after trim 0.25..2.23 mV, trim range 52.4..58.8 mV, untrimmed offset mean
++- 3 sigma -21.76..+21.43 mV. Every sample lands on the same codes and the same thresholds after
+trim and code 32 but sample 5's P at code 32, -8.18 against -8.12 mV; the lane's CM reads 0.1..0.3
+mV higher than the whole run's and the CM at the bench's instants 0.15..0.48 mV below it as before.
+The short run took 76..102 wall seconds a sample (the whole run 159..188), two samples at once:
+
+| sample | code-32 threshold P / M | codes P / M | left after trim P / M | trim range | lane CM | drive | CM at instants less lane's | s |
+|---|---|---|---|---|---|---|---|---|
+| 1 | +1.24 / +0.25 | 30 / 30 | -1.24 / -1.74 | 55.8 | 827.8 | 896.9 | -0.33 | 89 + 131 |
+| 2 | -11.15 / +2.73 | 38 / 30 | -0.25 / -0.25 | 52.4 | 823.0 | 891.4 | -0.31 | 90 + 130 |
+| 3 | -0.74 / +1.24 | 32 / 29 | -0.74 / -0.74 | 55.8 | 825.2 | 895.0 | -0.21 | 99 + 129 |
+| 4 | +4.21 / -1.24 | 29 / 32 | -0.25 / -1.24 | 53.8 | 828.3 | 897.1 | -0.39 | 102 + 130 |
+| 5 | -8.18 / +2.23 | 36 / 31 | -0.25 / -1.24 | 52.8 | 825.7 | 894.7 | -0.34 | 92 + 123 |
+| 6 | -6.20 / -6.69 | 35 / 35 | -0.74 / -0.25 | 57.3 | 828.4 | 898.8 | -0.26 | 93 + 121 |
+| 7 | +3.22 / +9.17 | 30 / 26 | -0.74 / -0.25 | 52.8 | 826.5 | 894.6 | -0.28 | 76 + 112 |
+| 8 | +0.25 / +7.68 | 31 / 28 | -0.74 / -0.74 | 53.8 | 827.0 | 895.9 | -0.27 | 77 + 107 |
+| 9 | -1.74 / -4.71 | 32 / 34 | -1.74 / -0.74 | 58.8 | 826.2 | 895.5 | -0.35 | 80 + 93 |
+| 10 | -0.74 / +4.71 | 32 / 29 | -0.74 / -1.24 | 56.8 | 827.1 | 897.2 | -0.48 | 82 + 93 |
+| 11 | -1.24 / +8.18 | 32 / 28 | -1.24 / -0.74 | 53.3 | 829.0 | 898.9 | -0.15 | 76 + 92 |
+| 12 | +0.74 / -7.68 | 31 / 35 | -0.74 / -2.23 | 58.3 | 826.3 | 896.8 | -0.37 | 83 + 83 |
