@@ -76,4 +76,5 @@ UTC, commit 8c7d88d, the third drawing's extraction, exit 1: tap_reach missed as
 tap_monotonic and tap_zero met) reads h1(15) **147.75 mV** (147.80 with the whole run), steps
 9.465..10.659 mV (9.47..10.66), |h1(0)| 0.303 mV; lane CM 810.73 mV, drive 874.58 mV (874.4), CM at
 the bench's instants 808.86 mV, 1.88 mV below the lane's (808.7, 1.9 below). The short run took
-88 wall seconds of the bench's 3.8 minutes.
+88 wall seconds of the bench's 3.8 minutes. Run again at 14:09..14:12 UTC for its CPU (the same
+figures, exit 1): 172.7 s user and 1.5 s system for the command and its children (bash's `times`).
