@@ -26,7 +26,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from draw import LY, Strip, box, diff_via, gate_contact, label, s, tie, via, wire   # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
+
 L13 = 0.13
+XT = 2.985            # the x trunks (Metal3), at XMR3's inner x diffusion
 
 
 def core(c):
@@ -57,7 +60,7 @@ def core(c):
     yt = yi1 + 2.6
     rt = Strip(c, "nmos", -1.68, yt, 1.33, ["tail"] + sum([[(L13, "clk"), n] for n in
                                                            ["vss", "tail", "vss", "tail", "vss", "tail"]], []))
-    XT = 2.985                                           # the x trunks (Metal3), at XMR3's inner x diffusion
+    # XT: the x trunks (Metal3), at XMR3's inner x diffusion
     pts = {"x1": (-XT, 0.0), "x2": (XT, 0.0), "clk": (0.0, 0.0)}
 
     # === PMOS gates and the inverters' links ===
@@ -214,8 +217,7 @@ def core(c):
     for x in (-1.53, 1.53):
         via(c, x, ycl + 0.05, 1, 5, vertical="hhvhh")
     wire(c, "Metal5", [(-1.53, ycl + 0.05), (1.53, ycl + 0.05)])
-    # from the array's clock stub (Metal3, its end at y -0.5) to XME1's gate and the trunk
-    wire(c, "Metal3", [(0.0, -0.5), (0.0, 0.0)])
+    # from the auxiliary footer's gate bar at (0, 0) (aux_row) to XME1's gate and the trunk
     via(c, 0.0, 0.0, 1, 5)
     xg, yg = gate_contact(c, se, 0.0, L13, below=True)
     wire(c, "Metal1", [(0.0, 0.0), (0.0, yg - 0.1)], 0.26)
@@ -235,57 +237,199 @@ def core(c):
     return pts
 
 
+def schematic():
+    """{device: (nets d g s b, {param: value})} of the strongarm subckt (circuits/strongarm.spice):
+    the auxiliary pair and its footer are drawn at the schematic's sizes."""
+    out, inside, text = {}, False, []
+    for line in (ROOT / "circuits" / "strongarm.spice").read_text().splitlines():
+        line = line.split(" $")[0].rstrip()
+        if line.startswith("+") and text:
+            text[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            text.append(line)
+    for line in text:
+        w = line.split()
+        if w[0].lower() == ".subckt":
+            inside = w[1] == "strongarm"
+        elif w[0].lower() == ".ends":
+            inside = False
+        elif inside and w[0][0].upper() == "X" and len(w) >= 6:
+            out[w[0]] = (w[1:5], dict(kv.split("=") for kv in w[6:] if "=" in kv))
+    return out
+
+
+def um(v):
+    return float(v.rstrip("u"))
+
+
+def aux_devices():
+    """The auxiliary pair (drains on x1 / x2, gates vl / vr), its source net and its clocked
+    footer, found by their nets in the schematic: (left, right, footer, source net), each device
+    as (finger width, fingers, l)."""
+    sch = schematic()
+    dev = lambda nets, p: (um(p["w"]) / int(p.get("ng", 1)), int(p.get("ng", 1)) * int(p.get("m", 1)), um(p["l"]))   # noqa: E731
+    left = [(n, p) for n, p in sch.values() if n[0] == "x1" and n[1] == "vl"]
+    right = [(n, p) for n, p in sch.values() if n[0] == "x2" and n[1] == "vr"]
+    if len(left) != 1 or len(right) != 1:
+        raise SystemExit("strongarm.py: the schematic has no single auxiliary device on x1 (gate vl) and on x2 (gate vr)")
+    src = left[0][0][2]
+    foot = [(n, p) for n, p in sch.values() if n[0] == src and n[1] == "clk" and n[2] == "vss"]
+    if right[0][0][2] != src or len(foot) != 1:
+        raise SystemExit(f"strongarm.py: the auxiliary pair's source {src} has no single clocked footer")
+    return dev(*left[0]), dev(*right[0]), dev(*foot[0]), src
+
+
+def aux_row(c, XT):
+    """The auxiliary pair and its footer in a row under the x equaliser, mirror-symmetric about the
+    axis: x1 | vl | a | clk | vss | clk | a | vr | x2 (more fingers a side where the schematic has
+    them: the footer's next to the axis, the pair's outside; one diffusion where the footer's
+    fingers are as wide as the pair's, else the pair's each side 0.24 um off the footer's). Its
+    top edge at y = -0.26: the footer's gates meet in a poly bar on the axis, run on into the x
+    equaliser's gate (both clk) and are contacted at (0, 0) under the core's clock stack. The
+    drains go to the x trunks on Metal2, the source's contacts are joined on Metal2 across the
+    axis under them; vl / vr leave down from contacts under the row. Returns its points."""
+    (wa, na, la), (wr, nr, lr), (wf, nf, lf), src = aux_devices()
+    if (wa, na, la) != (wr, nr, lr):
+        raise SystemExit("strongarm.py: the auxiliary pair's two devices differ in the schematic")
+    if nf % 2:                                    # drawn with one finger more, the same total
+        wf, nf = round(wf * nf / (nf + 1) / 0.005) * 0.005, nf + 1  # width (the axis's symmetry)
+    nf //= 2
+    ytop = -0.36                                  # the axis column's Metal1 0.18 under the clock pad
+    pitch = lambda l: l + 2 * 0.34 - 0.30                                          # noqa: E731
+    # the footer from the axis outward (axis contact vss if it has an odd number of fingers a
+    # side, else the source, so that its outer contacts are the source)
+    fn = ["vss" if nf % 2 else src]
+    for k in range(nf):
+        fn.append(src if fn[-1] == "vss" else "vss")
+    # the pair's side from the footer's outer source contact outward
+    an = [src]
+    for k in range(na):
+        an.append("x" if an[-1] == src else src)
+
+    def mirror(nets, gate, lname, rname, gl, gw):
+        """The right half's [net, (l, gate, w), net, ...] from the axis outward, and the left half's
+        sequence read left to right (its mirror image)."""
+        half = [nets[0]]
+        for n in nets[1:]:
+            half += [(gl, gate, gw), n]
+        name = lambda n, m: m.get(n, n) if isinstance(n, str) else (n[0], m.get(n[1], n[1]), n[2])   # noqa: E731
+        return [name(n, lname) for n in reversed(half)], [name(n, rname) for n in half]
+
+    R = {"x": "x2", "g": "vr"}
+    Lm = {"x": "x1", "g": "vl"}
+    hf = nf * pitch(lf) + 0.15                    # the footer's half width to its Activ edge
+    if wf == wa and lf == la:
+        lf_, rf_ = mirror(fn, "clk", {}, {}, lf, wf)
+        la_, ra_ = mirror(an, "g", Lm, R, la, wa)
+        seq = la_[:-1] + lf_[:-1] + rf_ + ra_[1:]
+        row = [Strip(c, "nmos", -hf - na * pitch(la), ytop, wf, seq, flip=True)]
+        xa0 = hf
+    else:
+        lf_, rf_ = mirror(fn, "clk", {}, {}, lf, wf)
+        la_, ra_ = mirror(an, "g", Lm, R, la, wa)
+        xa0 = hf + 0.24                           # the pair's Activ 0.24 um off the footer's
+        row = [Strip(c, "nmos", -hf, ytop, wf, lf_[:-1] + rf_, flip=True),
+               Strip(c, "nmos", -xa0 - na * pitch(la) - 0.30, ytop, wa, la_, flip=True),
+               Strip(c, "nmos", xa0, ytop, wa, ra_, flip=True)]
+    gx = lambda net: sorted(x for st in row for x in st.gx(net))                   # noqa: E731
+    xs = lambda net: sorted(set(x for st in row for x in st.xs(net)))             # noqa: E731
+    ybot = min(st.y0 for st in row)
+    # footer gates: a poly bar above the row on into the x equaliser's gate, contacted on the axis
+    fg = gx("clk")
+    for xg in fg:
+        box(c, "GatPoly", xg - lf / 2, ytop, xg + lf / 2, 0.15)
+    box(c, "GatPoly", min(fg) - 0.065, -0.15, max(fg) + 0.065, 0.15)
+    box(c, "GatPoly", -0.15, 0.0, 0.15, 0.59)     # on into XME1's gate pad (0.29..0.59)
+    box(c, "Cont", -0.08, -0.08, 0.08, 0.08)
+    box(c, "Metal1", -0.13, -0.145, 0.13, 0.145)
+    # the pair's gates, contacted under the row (under its lowest edge); vl / vr's Metal3 stubs
+    pts = {}
+    for net in ("vl", "vr"):
+        for xg in gx(net):
+            st = [t for t in row if xg in t.gx(net)][0]
+            yc = ybot - 0.36                      # its Metal1 pad 0.18 under the contacts' columns
+            box(c, "GatPoly", xg - la / 2, yc, xg + la / 2, st.y0)
+            box(c, "GatPoly", xg - 0.15, yc - 0.15, xg + 0.15, yc + 0.15)
+            box(c, "Cont", xg - 0.08, yc - 0.08, xg + 0.08, yc + 0.08)
+            box(c, "Metal1", xg - 0.145, yc - 0.16, xg + 0.145, yc + 0.16)
+            via(c, xg, yc, 1, 3, vertical="hhv")
+        g = gx(net)
+        if len(g) > 1:
+            wire(c, "Metal3", [(g[0], ybot - 0.36), (g[-1], ybot - 0.36)])
+        pts[net] = (min(g, key=abs), ybot - 0.36)
+    # the drains to the x trunks (Metal2, 0.14 under the row's top), the source across the axis
+    # (Metal2, 0.45 lower): horizontal via pads
+    yx, ys = ytop - 0.14 - 0.1 + 0.0, ytop - 0.14 - 0.1 - 0.45
+    yx, ys = ytop - 0.24, ytop - 0.69
+    for net, sx in (("x1", -1), ("x2", 1)):
+        xx = xs(net)
+        for x in xx:
+            via(c, x, yx, 1, 2, vertical=False)
+        wire(c, "Metal2", [(sx * XT, yx), (min(xx, key=abs), yx)])
+        via(c, sx * XT, yx, 2, 3, vertical="hv")
+    xx = xs(src)
+    for x in xx:
+        via(c, x, ys, 1, 2, vertical=False)
+    wire(c, "Metal2", [(min(xx), ys), (max(xx), ys)])
+    pts["vss_x"] = xs("vss")
+    pts["yvss"] = min(st.y0 for st in row if "vss" in [n for _, n in st.diffs])
+    pts["ybot"] = ybot
+    pts["ym"] = yx
+    pts["half_w"] = xa0 + na * pitch(la) + 0.15
+    return pts
+
+
+XS, XD = -9.5, -10.1         # the supply rails (Metal5), outside the DAC's vl / vr columns (slicer_dac.py)
+XV = 2.75                    # vl / vr leave the cell at -+XV (Metal3), clear of the DAC's lines
+
+
 def strongarm():
-    """The whole StrongARM cell: the core over the trim and tap array, joined, with its supply
-    rails on Metal4 at its outer edge (x < 0). Returns the cell, the core's points and the
-    array's."""
-    from strongarm_trim import draw_trim
+    """The whole StrongARM cell: the core over its auxiliary pair, with its supply rails on Metal5
+    at its outer edge (x < 0) and vl / vr on Metal3 stubs at its bottom edge. Returns the cell and
+    its points."""
     c = LY.create_cell("strongarm")
     pts = core(c)
-    tp = draw_trim(c, 0.0)
-    # x1 and x2: the core's trunks down to the array's stubs (Metal3)
+    ap = aux_row(c, XT)
+    # x1 and x2: the core's trunks down to the auxiliary row's drain straps
     for net, sx in (("x1", -1), ("x2", 1)):
-        xs, ys = tp[net]
-        wire(c, "Metal3", [(sx * 2.985, 0.0), (sx * 2.985, -0.25), (xs, -0.25), (xs, ys)])
-    # supplies: rails at the outer edge, joined to the core's lines and the array's stubs
-    _, xvdd, ybot = tp["vdd"]
-    _, xvss, _ = tp["vss"]
-    XS, XD = -8.0, -8.6                                  # vss and vdd rails (Metal4)
-    yb = ybot - 0.4
-    wire(c, "Metal4", [(XS, yb), (XS, pts["vss"][1])])
-    wire(c, "Metal4", [(XD, yb - 0.6), (XD, pts["vdd"][1])])
+        wire(c, "Metal3", [(sx * XT, 0.0), (sx * XT, ap["ym"])])
+    # the footer's vss contacts: Metal1 down under the row to a Metal2 line
+    yvs = ap["ybot"] - 0.85
+    for x in ap["vss_x"]:
+        wire(c, "Metal1", [(x, ap["yvss"] + 0.1), (x, yvs)], 0.16)
+        via(c, x, yvs, 1, 2, vertical=False)
+    # substrate ties beside the row, on the same vss line
+    for sx in (-1, 1):
+        xt = sx * (XT + 0.9)
+        tie(c, "ptap1", xt, ap["ym"])
+        wire(c, "Metal1", [(xt, ap["ym"]), (xt, yvs)], 0.16)
+        via(c, xt, yvs, 1, 2, vertical=False)
+    wire(c, "Metal2", [(-4.6, yvs), (4.6, yvs)])
+    # vl / vr: from the gates' Metal3 line out to -+XV, down to the cell's bottom edge
+    ybot = yvs - 1.0
+    for net, sx in (("vl", -1), ("vr", 1)):
+        x, y = ap[net]
+        wire(c, "Metal3", [(x, y), (sx * XV, y), (sx * XV, ybot)])
+        pts[net] = (sx * XV, ybot)
+    # supplies: rails at the outer edge, joined to the core's lines and the row's
     for net, xr in (("vss", XS), ("vdd", XD)):
-        y = pts[net][1]
+        wire(c, "Metal5", [(xr, ybot), (xr, pts[net][1])])
+    for net, xr, y in (("vss", XS, pts["vss"][1]), ("vdd", XD, pts["vdd"][1]), ("vss", XS, yvs)):
         wire(c, "Metal2", [(-4.6, y), (xr, y)])
-        via(c, xr, y, 2, 4, vertical="hvv")
-    # the array's stubs down to Metal5 lines under it, out to the rails
-    for net, xa, xr, y in (("vss", xvss, XS, yb), ("vdd", xvdd, XD, yb - 0.6)):
-        wire(c, "Metal3", [(xa, ybot), (xa, y)])
-        via(c, xa, y, 3, 5, vertical="vhh")
-        via(c, xr, y, 4, 5, vertical="vh")
-        wire(c, "Metal5", [(xa, y), (xr, y)])
-    return c, pts, tp
+        via(c, xr, y, 2, 5, vertical="hvvv")
+    pts["rails"] = {"vss": XS, "vdd": XD}
+    pts["ybot"] = ybot
+    return c, pts
 
 
 def main():
-    """Development view (build/dev): the core alone (-rd part=core) or the whole cell, its points
-    labelled."""
+    """Development view (build/dev): the cell alone, its points labelled."""
     out = globals().get("out")
-    if globals().get("part") == "core":
-        c = LY.create_cell("sa_core")
-        pts = core(c)
-    else:
-        c, pts, tp = strongarm()
-        for net, v in tp.items():
-            if len(v) != 3:
-                continue
-            m, x, y = v
-            if (net.startswith(("ta", "tb")) or net in [f"trim{b}" for b in range(6)]):
-                label(c, m, net, x - 0.07, y, x + 0.07, y + 0.14)
-    for net in ("inp", "inn", "outp", "outn", "vdd", "vss") + (("x1", "x2", "clk") if globals().get("part") == "core" else ("clk",)):
+    c, pts = strongarm()
+    for net in ("inp", "inn", "outp", "outn", "vdd", "vss", "vl", "vr", "clk"):
         x, y = pts[net]
-        m = {"x1": "Metal3", "x2": "Metal3", "clk": "Metal5", "inp": "Metal3", "inn": "Metal3",
-             "outp": "Metal2", "outn": "Metal1", "vdd": "Metal2", "vss": "Metal2"}[net]
+        m = {"clk": "Metal5", "inp": "Metal3", "inn": "Metal3", "outp": "Metal2", "outn": "Metal1", "vdd": "Metal2",
+             "vss": "Metal2", "vl": "Metal3", "vr": "Metal3"}[net]
         label(c, m, net, x - 0.07, y - 0.07, x + 0.07, y + 0.07)
     LY.write(out)
 
