@@ -42,7 +42,7 @@ help:
 # schematic), with each device's fingers merged back into one instance for ngspice
 # (layout/merge_fingers.py). Benches and `make lane` simulate build/extracted/specpair_sim.spice.
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-PAIR_SCH := circuits/specpair.spice circuits/strongarm.spice circuits/srlatch.spice
+PAIR_SCH := circuits/specpair.spice circuits/strongarm.spice circuits/slicer_dac.spice circuits/srlatch.spice
 layout: build/layout/specpair.gds
 PAIR_LAYOUT := layout/specpair.py layout/strongarm.py layout/strongarm_trim.py layout/srlatch.py \
 	layout/rtff.py layout/draw.py

@@ -84,7 +84,7 @@ def header(c, seed=None):
 
 
 DRAWN_PAIR = ROOT / "build/extracted/specpair_sim.spice"     # `make extract`
-PAIR_FILES = ("specpair.spice", "strongarm.spice", "srlatch.spice")
+PAIR_FILES = ("specpair.spice", "strongarm.spice", "slicer_dac.spice", "srlatch.spice")
 
 
 def cells_netlist(files=None):

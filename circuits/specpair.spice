@@ -1,7 +1,9 @@
 * specpair: one half of the loop-unrolled DFE (the architecture, Blocks: specpair).
-* Two StrongARM slicers sample inp/inn on the rising edge of clk: P with its threshold at +h1 (its
-* tap devices on the raising side, ta, wired to the thermometer code; the lowering side held off),
-* M at -h1 (the reverse). Each has its own 6-bit offset trim; both share the tap code.
+* Two StrongARM slicers sample inp/inn on the rising edge of clk: P with its threshold at +h1, M at
+* -h1. Each threshold is set through the slicer's auxiliary pair by its own static DAC (trim and
+* tap summed, circuits/slicer_dac.spice); the two DACs share one unit bias. Both share the tap code:
+* P's DAC takes the thermometer on its raising halves (ta) with the lowering halves (tb) held off,
+* M's the reverse, so the two are one circuit differing only in wiring, and h1(0) = 0.
 * The selecting latch takes the decision of the selected slicer: dmux = selq ? P : M, where
 * selq/selqb are the other half's dmux/dmuxb (the previous bit), straight on the select devices:
 * no gate in the DFE loop (the first-cut review, FC-1). Calibration reaches one slicer outside the
@@ -9,20 +11,46 @@
 * dmux holds until this half fires again; a flip-flop retimes it to d on this pair's own next
 * rising clk, where the decision has settled for a whole period less the loop time.
 * Polarity: inp above inn by more than the selected slicer's threshold gives dmux = 1.
-* Needs strongarm and srlatch (their own files).
+* Needs strongarm, slicer_dac and srlatch (their own files).
 .subckt specpair inp inn clk clkb selq selqb
 + tapt15 tapt14 tapt13 tapt12 tapt11 tapt10 tapt9 tapt8 tapt7 tapt6 tapt5 tapt4 tapt3 tapt2 tapt1
 + trimp5 trimp4 trimp3 trimp2 trimp1 trimp0 trimm5 trimm4 trimm3 trimm2 trimm1 trimm0
 + d dmux dmuxb vdd vss
-* the two speculative slicers on the same inputs and clock
-XSP inp inn clk trimp5 trimp4 trimp3 trimp2 trimp1 trimp0
+* the two speculative slicers on the same inputs and clock, each on its DAC's vr/vl
+XSP inp inn clk vrp vlp sap san vdd vss strongarm
+XSM inp inn clk vrm vlm sam smn vdd vss strongarm
+* the tap code's complements, shared by the two DACs (minimum inverters: static)
+Xti15 tapt15 taptb15 vdd vss sa_inv
+Xti14 tapt14 taptb14 vdd vss sa_inv
+Xti13 tapt13 taptb13 vdd vss sa_inv
+Xti12 tapt12 taptb12 vdd vss sa_inv
+Xti11 tapt11 taptb11 vdd vss sa_inv
+Xti10 tapt10 taptb10 vdd vss sa_inv
+Xti9 tapt9 taptb9 vdd vss sa_inv
+Xti8 tapt8 taptb8 vdd vss sa_inv
+Xti7 tapt7 taptb7 vdd vss sa_inv
+Xti6 tapt6 taptb6 vdd vss sa_inv
+Xti5 tapt5 taptb5 vdd vss sa_inv
+Xti4 tapt4 taptb4 vdd vss sa_inv
+Xti3 tapt3 taptb3 vdd vss sa_inv
+Xti2 tapt2 taptb2 vdd vss sa_inv
+Xti1 tapt1 taptb1 vdd vss sa_inv
+* the unit bias and the common-mode loop, shared by both DACs
+XBI nb ncm vcs inp inn vdd vss slicer_bias
+* P's DAC: thermometer on the raising halves, lowering halves held off (their complements on)
+XDP trimp5 trimp4 trimp3 trimp2 trimp1 trimp0
 + tapt15 tapt14 tapt13 tapt12 tapt11 tapt10 tapt9 tapt8 tapt7 tapt6 tapt5 tapt4 tapt3 tapt2 tapt1
++ taptb15 taptb14 taptb13 taptb12 taptb11 taptb10 taptb9 taptb8 taptb7 taptb6 taptb5 taptb4 taptb3 taptb2 taptb1
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ sap san vdd vss strongarm
-XSM inp inn clk trimm5 trimm4 trimm3 trimm2 trimm1 trimm0
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ nb ncm vcs vrp vlp vdd vss slicer_dac
+* M's DAC: the reverse
+XDM trimm5 trimm4 trimm3 trimm2 trimm1 trimm0
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + tapt15 tapt14 tapt13 tapt12 tapt11 tapt10 tapt9 tapt8 tapt7 tapt6 tapt5 tapt4 tapt3 tapt2 tapt1
-+ sam smn vdd vss strongarm
++ taptb15 taptb14 taptb13 taptb12 taptb11 taptb10 taptb9 taptb8 taptb7 taptb6 taptb5 taptb4 taptb3 taptb2 taptb1
++ nb ncm vcs vrm vlm vdd vss slicer_dac
 * the selecting latch: dmux = selq ? P : M, held for a clk period
 XL san sap smn sam selq selqb dmux dmuxb vdd vss srlatch
 * retime on this pair's own next rising clk: dmux has settled for a period less the loop time, and
