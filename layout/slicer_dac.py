@@ -72,20 +72,18 @@ def unit_row(c, y, w, l, nets, dx=0.0):
     return Strip(c, "nmos", dx - p - 0.15, y, w, [nets[0], (l, "nb"), nets[1], (l, "nb"), nets[2]])
 
 
-XIN = 9.0                   # the inner edge (x > 0): the tap code's pins, nb
-XVL, XVR = -8.5, -8.95      # vl / vr columns (Metal3) beside the array, both sides
+XIN = 7.4                   # the inner edge (x > 0): the tap code's pins, nb, ncm, vcs
+XCL, XCR = 6.3, 6.75        # vl / vr columns (Metal3) on the inner side, from the band to the foot
 XS, XD = -9.5, -10.1        # the supply rails (Metal5), as in the StrongARM cell
 XV = 2.75                   # vl / vr rise to the StrongARM at -+XV (Metal5, then its Metal3 stubs)
-YS = -5.0                   # the trim switches' diffusion (lower edge)
-YJ0 = -6.3                  # the first jog level (Metal3) between the buses and the switch columns
-YTOP = -11.8                # the unit array's first row (upper edge of its diffusion)
+YN = -3.6                   # the trim bits' inverters (NMOS diffusion's lower edge)
+PT = 1.6                    # the tap rows' pitch (their upright switches 0.28 apart)
 # the trim switch columns: x, the group's drain net, its Metal4 bus's x over the array, and
 # whether the column is drawn mirrored (its inverter's input on the right: the columns right of
 # the axis, so that the trim lines (Metal5, at the inputs) keep off vl / vr's rise at -+XV)
 COLS = [(-5.25, "ut5", -2.9, False), (-3.5, "ut4", -2.35, False), (-1.75, "ut3", -1.15, False),
         (0.0, "utx", 1.15, False), (1.75, "ut2", 2.35, True), (3.5, "ut1", 2.9, True), (5.25, "ut0", 4.1, True)]
 BUS = {n: xb for x, n, xb, m in COLS}
-BUS.update({"vl": -0.6, "vr": 0.6})
 
 
 def via2sq(c, x, y):
@@ -121,35 +119,109 @@ def inverter(c, x, yN, mirrored):
     return (sl, yg), (x + 0.27 * o, yg)
 
 
+def array(c, ytop, w, l, rows, gate, xl, xr, dummy=True):
+    """Rows of units on one gate sheet, top to bottom from ytop (the first row's upper edge):
+    rows = [[net, net, ..., net] (contacts, left to right)], each row's first contact at x = xl,
+    pitch w + 0.36 so that the poly of two rows abuts; the sheet extended 0.5 past the end rows
+    into a bar contacted along it (the gate net, Metal1 from xl + 0.45 to xr - 0.45); with a dummy
+    row past each bar (every terminal on vss, its poly 0.18 off the bar, contacted on vss). Returns
+    ([(y of each row's lower edge)], (y of the top bar, y of the bottom bar), (top, bottom) edges)."""
+    ys, y = [], ytop
+    for nets in rows:
+        y -= w
+        seq = [nets[0]]
+        for n in nets[1:]:
+            seq += [(l, gate), n]
+        Strip(c, "nmos", xl - 0.15, y, w, seq)
+        ys.append(y)
+        y -= 0.36
+    ybot = ys[-1]
+    gx0, gx1 = xl + 0.19, xr - 0.19
+    bars = []
+    for yb, sg in ((ytop + 0.18, 1), (ybot - 0.18, -1)):
+        y0, y1 = sorted((yb, yb + sg * 0.5))
+        box(c, "GatPoly", gx0, y0, gx1, y1)
+        ym = (y0 + y1) / 2
+        box(c, "Metal1", xl + 0.45, ym - 0.13, xr - 0.45, ym + 0.13)
+        x = xl + 0.6
+        while x < xr - 0.55:
+            box(c, "Cont", x - 0.08, ym - 0.08, x + 0.08, ym + 0.08)
+            x += 0.5
+        bars.append(ym)
+    edges = [ytop + 0.68, ybot - 0.68]
+    if dummy:
+        n = len(rows[0])
+        for k, (yd, sg) in enumerate(((ytop + 1.04, 1), (ybot - 1.04 - w, -1))):
+            seq = ["vss"]
+            for _ in range(n - 1):
+                seq += [(l, "vss"), "vss"]
+            st = Strip(c, "nmos", xl - 0.15, yd, w, seq)
+            yg = yd + w + 0.18 if sg > 0 else yd - 0.18
+            y0, y1 = sorted((yg, yg + sg * 0.45))
+            box(c, "GatPoly", gx0, y0, gx1, y1)
+            ym = (y0 + y1) / 2
+            box(c, "Metal1", xl - 0.08, ym - 0.13, xr + 0.08, ym + 0.13)
+            x = xl + 0.6
+            while x < xr - 0.55:
+                box(c, "Cont", x - 0.08, ym - 0.08, x + 0.08, ym + 0.08)
+                x += 0.5
+            for xc, nn in st.diffs:                 # its contacts to its bar
+                box(c, "Metal1", xc - 0.08, min(ym, yd), xc + 0.08, max(ym, yd + w))
+            edges[k] = ym + sg * 0.13
+    return ys, bars, edges
+
+
+def rppd_series(c, x, ytop, w, total, seg):
+    """An rppd of length `total` as segments of `seg` side by side (1.35 apart: SalBlock 0.42),
+    in series by Metal1 at alternate ends, upper heads at ytop - 0.215; returns the two free ends
+    (x, y) of the chain (first segment's upper head, last segment's lower or upper head)."""
+    n = int(round(total / seg))
+    res = pcell("rppd", w=f"{w:.3f}u", l=f"{seg:.3f}u")
+    y0 = ytop - 0.43 - seg                          # the body's lower edge
+    yt, yb = y0 + seg + 0.215, y0 - 0.215
+    for k in range(n):
+        draw.place(c, res, x + 1.35 * k - w / 2, y0)
+        if k:
+            yy = yb if k % 2 else yt
+            box(c, "Metal1", x + 1.35 * (k - 1) - 0.23, yy - 0.15, x + 1.35 * k + 0.23, yy + 0.15)
+    return (x, yt), (x + 1.35 * (n - 1), yt if n % 2 == 0 else yb), n
+
+
 def draw_dac():
     dv = devices("slicer_dac", "slicer_dac.spice")
     wu, lu, _ = size(dv["XUT0"])
-    wc, lc, mc = size(dv["XUCR"])
-    if (wc, lc) != (wu, lu) or mc % 2:
-        raise SystemExit("slicer_dac.py: the common-mode units are drawn as trim units in pairs")
     bits = {b: size(dv[f"XUT{b}"])[2] for b in range(6)}
     if size(dv["XUTX"])[2] != 1 or bits[0] != 1 or any(size(dv[f"XUT{b}"])[:2] != (wu, lu) for b in range(6)):
         raise SystemExit("slicer_dac.py: the trim's units are one size, bit 0 and the extra unit one each")
-    ws, ls, _ = size(dv["XSL0"])
+    wsw = {n: size(dv[f"XSL{n[2]}" if n != "utx" else "XSXL"])[:2] for x, n, xb, m in COLS}
+    for x, n, xb, m in COLS:
+        r = "XSXR" if n == "utx" else f"XSR{n[2]}"
+        if size(dv[r])[:2] != wsw[n] or wsw[n][1] != 0.13:
+            raise SystemExit(f"slicer_dac.py: the switches of {n} differ")
     taps = {k: size(dv[f"XTA{k}"]) for k in range(1, 16)}
-    if any((w, l) != size(dv[f"XTB{k}"])[:2] or l != lu for k, (w, l, m) in taps.items()):
-        raise SystemExit("slicer_dac.py: each tap step's halves are one size, of the units' length")
-    wt, lt, _ = size(dv["XTAL1"])
+    wt_, lt_, mt = taps[1]
+    if any(size(dv[f"XT{h}{k}"]) != taps[1] for k in range(1, 16) for h in "AB"):
+        raise SystemExit("slicer_dac.py: the tap's half units are drawn as one size")
+    wts, lts, _ = size(dv["XTAL1"])
+    wc, lc, mc = size(dv["XUCR"])
     c = LY.create_cell("slicer_dac")
     pins = {}
     p = PITCH(lu)
-    XE = p                                          # the unit rows' end contacts at -+XE
-    # ================= the unit array =================
-    groups = [5, 4, 5, 3, 5, 4, 5, "vr", "vl", 5, 4, 5, 2, 5, 4, 5, 3, "vr", "vl"]
-    need = {5: bits[5] // 2, 4: bits[4] // 2, 3: bits[3] // 2, 2: bits[2] // 2, "vr": mc // 2, "vl": mc // 2}
+    XE = p                                          # the trim rows' end contacts at -+XE
+    wmax = max(w for w, l in wsw.values())
+    YS = YN - wmax - 1.2                            # the trim switches' diffusion (lower edge)
+    yl, yr = YS - 0.45, YS - 0.9                    # vl / vr lines (Metal2)
+    YJ0 = YS - 1.4                                  # the first jog level (Metal3)
+    ytop = YJ0 - 0.45 * 6 - 0.6 - 1.04 - wu - 0.68  # the trim array's first row (upper edge)
+    # ================= the trim array =================
+    groups = [5, 4, 5, 3, 5, 4, 5, 2, 5, 4, 5, 3, 5, 4, 5]
+    need = {5: bits[5] // 2, 4: bits[4] // 2, 3: bits[3] // 2, 2: bits[2] // 2}
     have = {}
     for g in groups:
         have[g] = have.get(g, 0) + 2
     if have != need or bits[1] != 2:
         raise SystemExit(f"slicer_dac.py: the array's rows {have} do not hold the schematic's units {need}")
     order = groups + [1] + groups[::-1]
-    net = {5: "ut5", 4: "ut4", 3: "ut3", 2: "ut2", 1: "ut1", "vr": "vr", "vl": "vl"}
-    ytop = YTOP
     rows = []
     # the top row: bit 0's unit and the extra unit, each alone, 0.21 um apart about the axis
     y = ytop - wu
@@ -158,28 +230,12 @@ def draw_dac():
     rows.append(("top", y, wu))
     for g in order:
         y -= wu + 0.36                              # the poly sheets of two rows abut
-        unit_row(c, y, wu, lu, ("vss", net[g], "vss"))
-        rows.append((net[g], y, wu))
+        unit_row(c, y, wu, lu, ("vss", f"ut{g}", "vss"))
+        rows.append((f"ut{g}", y, wu))
     ytrim = y                                       # the last trim row's lower edge
-    # the tap rows: tan_k | A | vss | B | tbn_k
-    trows = []
-    for k in range(1, 16):
-        w = taps[k][0]
-        y -= w + 0.36
-        unit_row(c, y, w, lu, (f"tan{k}", "vss", f"tbn{k}"))
-        trows.append((k, y, w))
-    ybot = y
-    # vss of the trim rows: Metal1 columns over the end contacts (the top row's ends 0.255 further
-    # out, joined), from the top dummy's gate bar down to the last trim row; substrate ties outside
-    yd_t = ytop + 1.04 + wu + 0.405
-    for sx in (-1, 1):
-        box(c, "Metal1", sx * XE - 0.08, ytrim, sx * XE + 0.08, yd_t)
-        box(c, "Metal1", min(sx * XE, sx * (XE + 0.255)) - 0.08, ytop - wu, max(sx * XE, sx * (XE + 0.255)) + 0.08, ytop)
-        for yt in (ytop - 2.0, (ytop + ytrim) / 2, ytrim + 1.0):
-            tie(c, "ptap1", sx * (XE + 0.9), yt)
-            box(c, "Metal1", min(sx * XE, sx * (XE + 0.9)), yt - 0.08, max(sx * XE, sx * (XE + 0.9)), yt + 0.08)
-    # nb: the poly sheets extended 0.5 past the end rows into a bar, contacted along it
-    for yb, sg in ((ytop + 0.18, 1), (ybot - 0.18, -1)):
+    # nb: the poly sheets extended 0.5 past the end rows into a bar, contacted along it; a dummy
+    # row over the top bar; the bottom bar meets the tap block's sheets
+    for yb, sg in ((ytop + 0.18, 1), (ytrim - 0.18, -1)):
         y0, y1 = sorted((yb, yb + sg * 0.5))
         box(c, "GatPoly", -XE + 0.19, y0, XE - 0.19, y1)
         ym = (y0 + y1) / 2
@@ -190,25 +246,33 @@ def draw_dac():
             x += 0.5
         if sg > 0:
             ynb = ym
-    # dummy rows: every terminal on vss, their poly 0.18 off the sheets, contacted outside
-    wb = trows[-1][2]
-    for yd, sg, w in ((ytop + 1.04, 1, wu), (ybot - 1.04 - wb, -1, wb)):
-        unit_row(c, yd, w, lu, ("vss", "vss", "vss"))
-        yg = yd + w + 0.18 if sg > 0 else yd - 0.18
-        y0, y1 = sorted((yg, yg + sg * 0.45))
-        box(c, "GatPoly", -XE + 0.19, y0, XE - 0.19, y1)
-        ym = (y0 + y1) / 2
-        box(c, "Metal1", -XE - 0.08, ym - 0.13, XE + 0.08, ym + 0.13)
-        x = -XE + 0.6
-        while x < XE - 0.55:
-            box(c, "Cont", x - 0.08, ym - 0.08, x + 0.08, ym + 0.08)
-            x += 0.5
-        box(c, "Metal1", -0.08, min(ym, yd), 0.08, max(ym, yd + w))       # its middle contact to the bar
-        for sx in (-1, 1):                                                 # its ends to the bar
-            box(c, "Metal1", sx * XE - 0.08, min(ym, yd), sx * XE + 0.08, max(ym, yd + w))
-        if sg < 0:
-            yvb = ym                                # the bottom dummy's bar: the array's vss at its foot
-    # the trim rows' drains: a via stack on the axis, a Metal3 stub to the group's Metal4 bus
+        else:
+            ynb_b = ym
+    yd = ytop + 1.04
+    st = unit_row(c, yd, wu, lu, ("vss", "vss", "vss"))
+    for xg, l, g, w in st.gates:
+        pass
+    y0, y1 = yd + wu + 0.18, yd + wu + 0.63
+    box(c, "GatPoly", -XE + 0.19, y0, XE - 0.19, y1)
+    ym = (y0 + y1) / 2
+    box(c, "Metal1", -XE - 0.08, ym - 0.13, XE + 0.08, ym + 0.13)
+    x = -XE + 0.6
+    while x < XE - 0.55:
+        box(c, "Cont", x - 0.08, ym - 0.08, x + 0.08, ym + 0.08)
+        x += 0.5
+    for xc, nn in st.diffs:
+        box(c, "Metal1", xc - 0.08, yd, xc + 0.08, ym)
+    yd_t = ym
+    ya_top = ym + 0.13
+    # vss of the trim rows: Metal1 columns over the end contacts (the top row's ends 0.255 further
+    # out, joined), from the dummy's bar down to the last trim row; substrate ties outside them
+    for sx in (-1, 1):
+        box(c, "Metal1", sx * XE - 0.08, ytrim, sx * XE + 0.08, yd_t)
+        box(c, "Metal1", min(sx * XE, sx * (XE + 0.255)) - 0.08, ytop - wu, max(sx * XE, sx * (XE + 0.255)) + 0.08, ytop)
+        for yt in (ytop - 2.0, (ytop + ytrim) / 2, ytrim + 1.0):
+            tie(c, "ptap1", sx * (XE + 0.9), yt)
+            box(c, "Metal1", min(sx * XE, sx * (XE + 0.9)), yt - 0.08, max(sx * XE, sx * (XE + 0.9)), yt + 0.08)
+    # the drains: a via stack on the axis, a Metal3 stub to the group's Metal4 bus over the gates
     for name, y, w in rows:
         yv = y + w / 2
         if name == "top":
@@ -227,24 +291,20 @@ def draw_dac():
         wire(c, "Metal3", [(0.0, yv), (BUS[name], yv)])
         box(c, "Metal3", BUS[name] - 0.145, yv - 0.1, BUS[name] + 0.145, yv + 0.1)
         box(c, "Via3", BUS[name] - 0.095, yv - 0.095, BUS[name] + 0.095, yv + 0.095)
-    ya_top = ytop + 1.04 + wu + 0.18 + 0.45         # the array's top (the dummy's gate bar)
     # ================= the switch band and the jog channel =================
-    yN = YS + 1.6                                   # the inverters' NMOS
+    yN = YN
     yvss_r, yvdd_r = yN - 0.37, yN + 1.76           # the band's Metal1 rails
-    yl, yr = YS - 0.45, YS - 0.9                    # vl / vr lines (Metal2)
-    ygc = YS + ws + 0.36                            # the switches' gate contacts
-    # jog levels: the buses next to vl / vr's rise (at -+2.9) lowest, clear of its stacks
     level = {"ut5": 6, "ut1": 5, "ut4": 4, "ut2": 3, "ut3": 2, "utx": 1, "ut0": 0}
     for k, (x, n, xb, mir) in enumerate(COLS):
+        ws, ls = wsw[n]
+        ygc = YS + ws + 0.36                        # the switches' gate contacts
         yj = YJ0 - 0.45 * level[n]
         left, right = ("vr", "vl") if mir else ("vl", "vr")
         gl, gr = ("g_r", "g_l") if mir else ("g_l", "g_r")
         st = Strip(c, "nmos", x - PITCH(ls) - 0.15, YS, ws, [left, (ls, gl), n, (ls, gr), right])
-        # the group's drain: a stack on its contact, a Metal4 riser down to its jog, Metal3 over
-        # to its bus, the bus down over the array
         yc = YS + ws / 2
         box(c, "Via1", x - 0.095, yc - 0.095, x + 0.095, yc + 0.095)
-        box(c, "Metal1", x - 0.16, YS, x + 0.16, YS + ws)         # 0.096 um^2 with the column
+        box(c, "Metal1", x - 0.16, YS, x + 0.16, YS + ws)
         via(c, x, yc, 2, 4, vertical="hvv")
         wire(c, "Metal4", [(x, yc), (x, yj)])
         via(c, x, yj, 3, 4, vertical="hv")
@@ -253,13 +313,11 @@ def draw_dac():
         ylow = {"ut0": ytop + 1.0, "utx": ytop + 0.45}.get(n) or min(yy for nm, yy, w in rows if nm == n) + wu / 2
         wire(c, "Metal4", [(xb, yj), (xb, ylow)])
         box(c, "Metal4", xb - 0.1, ylow - 0.145, xb + 0.1, ylow)
-        # vl and vr contacts down to their lines
         for xx, nn in ((x - PITCH(ls), left), (x + PITCH(ls), right)):
             yy = yl if nn == "vl" else yr
             box(c, "Metal1", xx - 0.08, yy, xx + 0.08, YS + ws)
             box(c, "Metal1", xx - 0.145, yy - 0.105, xx + 0.145, yy + 0.105)
             box(c, "Via1", xx - 0.095, yy - 0.095, xx + 0.095, yy + 0.095)
-        # gates: poly up to pads at ygc
         gx = {g: xg for xg, l, g, w in st.gates}
         for g, xg in gx.items():
             box(c, "GatPoly", xg - ls / 2, YS + ws, xg + ls / 2, ygc)
@@ -277,7 +335,6 @@ def draw_dac():
             continue
         b = n[2]
         (xi, yi), (xo, yo) = inverter(c, x, yN, mir)
-        # g_l (trim, to vl) from the inverter's input, g_r (trimb, to vr) from its output (Metal2)
         for g, (xe, ye) in (("g_l", (xi, yi)), ("g_r", (xo, yo))):
             xg = gx[g]
             box(c, "Via1", xg - 0.095, ygc - 0.095, xg + 0.095, ygc + 0.095)
@@ -285,10 +342,8 @@ def draw_dac():
             box(c, "Metal2", min(xg, xe) - 0.145, ye - 0.1, max(xg, xe) + 0.145, ye + 0.1)
             box(c, "Via1", xe - 0.095, ye - 0.095, xe + 0.095, ye + 0.095)
             box(c, "Metal1", xe - 0.145, ye - 0.145, xe + 0.145, ye + 0.145)
-        # the trim line: Metal5 from the input down to the bottom edge
         via(c, xi, yi, 2, 5, vertical="hvvv")
         pins[f"trim{b}"] = xi
-    # the band's rails, well and ties
     x0, x1 = COLS[0][0] - 0.9, COLS[-1][0] + 0.9
     box(c, "Metal1", x0, yvss_r - 0.08, x1, yvss_r + 0.08)
     box(c, "Metal1", x0, yvdd_r - 0.08, x1, yvdd_r + 0.08)
@@ -296,177 +351,258 @@ def draw_dac():
     for x in (-4.375, 0.875, 4.375):
         draw.place(c, pcell("ntap1", w="1u", l="0.6u"), x - 0.5, yN + 1.2 + 0.8)
         box(c, "Metal1", x - 0.08, yvdd_r, x + 0.08, yN + 1.2 + 1.1)
-    # vl / vr lines across the band, out to the left columns
-    box(c, "Metal2", XVR - 0.1, yl - 0.1, x1, yl + 0.1)
-    box(c, "Metal2", XVR - 0.1, yr - 0.1, x1, yr + 0.1)
-    # the common-mode units' buses up to the lines
-    for n, yy in (("vl", yl), ("vr", yr)):
-        xb = BUS[n]
-        via(c, xb, yy, 2, 4, vertical="hvv")
-        ylow = min(y for nm, y, w in rows if nm == n) + wu / 2
-        wire(c, "Metal4", [(xb, yy), (xb, ylow)])
-        box(c, "Metal4", xb - 0.1, ylow - 0.145, xb + 0.1, ylow)
+    # vl / vr lines across the band, out to their columns on the inner side
+    box(c, "Metal2", x0, yl - 0.1, XCL + 0.145, yl + 0.1)
+    box(c, "Metal2", x0, yr - 0.1, XCR + 0.145, yr + 0.1)
+    box(c, "Via2", XCL - 0.095, yl - 0.095, XCL + 0.095, yl + 0.095)
+    box(c, "Via2", XCR - 0.095, yr - 0.095, XCR + 0.095, yr + 0.095)
     # up to the StrongARM's vl / vr at -+XV (Metal5, then its Metal3 stubs at the top edge)
     for n, sx, yy in (("vl", -1, yl), ("vr", 1, yr)):
         via(c, sx * XV, yy, 2, 5, vertical="hvvv")
         wire(c, "Metal5", [(sx * XV, yy), (sx * XV, -0.3)])
         via(c, sx * XV, -0.3, 3, 5, vertical="vvv")
         wire(c, "Metal3", [(sx * XV, -0.3), (sx * XV, 0.0)])
-    # ================= the tap rows' switches =================
-    # each half's pair on one diffusion at its row's end, on the row's axis: vr (inner) | S | the
-    # half's drain | S | vl (outer); the drain to the row's end contact on Metal2, vl to its column
-    # on Metal2, vr up a Metal1 riser and out on Metal2 above; the outer switch's gate (to vl)
-    # contacted above, the inner's (to vr) below; the left halves' gates (ta, tab) on Metal4, the
-    # right halves' (tbb, tb) on Metal2, to the inner edge
-    for k, y, w in trows:
-        yc = y + w / 2
-        for sx, half, gvl, gvr in ((-1, f"tan{k}", f"ta{k}", f"tab{k}"), (1, f"tbn{k}", f"tbb{k}", f"tb{k}")):
-            xr_, xh, xl_ = sx * (XE + 0.6), sx * (XE + 0.6 + PITCH(lt)), sx * (XE + 0.6 + 2 * PITCH(lt))
-            if sx < 0:
-                st = Strip(c, "nmos", xl_ - 0.15, yc - wt / 2, wt, ["vl", (lt, gvl), half, (lt, gvr), "vr"])
-            else:
-                st = Strip(c, "nmos", xr_ - 0.15, yc - wt / 2, wt, ["vr", (lt, gvr), half, (lt, gvl), "vl"])
-            for xg, l, g, ww in st.gates:
-                yg = yc + (0.51 if g == gvl else -0.51)
-                ye = yc + wt / 2 if g == gvl else yc - wt / 2
-                box(c, "GatPoly", xg - lt / 2, min(ye, yg), xg + lt / 2, max(ye, yg))
-                box(c, "GatPoly", xg - 0.15, yg - 0.15, xg + 0.15, yg + 0.15)
-                box(c, "Cont", xg - 0.08, yg - 0.08, xg + 0.08, yg + 0.08)
-                box(c, "Metal1", xg - 0.15, yg - 0.15, xg + 0.15, yg + 0.15)
-                if sx < 0:
-                    via(c, xg, yg, 1, 4, vertical="hhhh")
-                    wire(c, "Metal4", [(xg, yg), (XIN, yg)])
-                    pins[g] = ("Metal4", XIN, yg)
-                else:
-                    box(c, "Via1", xg - 0.095, yg - 0.095, xg + 0.095, yg + 0.095)
-                    box(c, "Metal2", xg - 0.145, yg - 0.1, XIN, yg + 0.1)
-                    pins[g] = ("Metal2", XIN, yg)
-            # the half's drain to the row's end contact (Metal2 at the row's middle)
-            for xx in (xh, sx * XE):
-                box(c, "Metal1", xx - 0.145, yc - 0.105, xx + 0.145, yc + 0.105)
-                box(c, "Via1", xx - 0.095, yc - 0.095, xx + 0.095, yc + 0.095)
-            box(c, "Metal2", min(xh, sx * XE) - 0.145, yc - 0.1, max(xh, sx * XE) + 0.145, yc + 0.1)
-            box(c, "Metal1", xh - 0.16, yc - wt / 2, xh + 0.16, yc + wt / 2)
-            # vl: the outer contact to its column
-            xcl = sx * -XVL
-            box(c, "Metal1", xl_ - 0.16, yc - wt / 2, xl_ + 0.16, yc + wt / 2)
-            box(c, "Via1", xl_ - 0.095, yc - 0.095, xl_ + 0.095, yc + 0.095)
-            box(c, "Metal2", min(xl_, xcl) - 0.145, yc - 0.1, max(xl_, xcl) + 0.145, yc + 0.1)
-            via2sq(c, xcl, yc)
-            # vr: the inner contact up a Metal1 riser, out on Metal2 to its column
-            xcr, yv_ = sx * -XVR, yc + 0.95
-            box(c, "Metal1", xr_ - 0.08, yc - wt / 2, xr_ + 0.08, yv_ + 0.145)
-            box(c, "Metal1", xr_ - 0.145, yv_ - 0.145, xr_ + 0.145, yv_ + 0.145)
-            box(c, "Via1", xr_ - 0.095, yv_ - 0.095, xr_ + 0.095, yv_ + 0.095)
-            box(c, "Metal2", min(xr_, xcr) - 0.145, yv_ - 0.1, max(xr_, xcr) + 0.145, yv_ + 0.1)
-            via(c, xcr, yv_, 2, 3, vertical="hv")
-    # the tap rows' middle (vss): a Metal2 column on the axis down to the bottom dummy's bar
-    for k, y, w in trows:
-        box(c, "Via1", -0.095, y + w / 2 - 0.095, 0.095, y + w / 2 + 0.095)
-        box(c, "Metal1", -0.105, y + w / 2 - 0.145, 0.105, y + w / 2 + 0.145)
-    box(c, "Metal2", -0.1, yvb - 0.145, 0.1, trows[0][1] + trows[0][2] / 2 + 0.145)
-    box(c, "Via1", -0.095, yvb - 0.095, 0.095, yvb + 0.095)
-    # the bottom dummy's bar (the tap rows' vss) out to the vss rail on Metal2
-    via(c, -XE + 0.6, yvb, 1, 2, vertical=False)
-    wire(c, "Metal2", [(-XE + 0.6, yvb), (XS, yvb)])
-    via(c, XS, yvb, 2, 5, vertical="hvvv")
-    # ================= vl / vr columns, the loads and the decoupling =================
-    yL1, yL2 = yvb - 0.75, yvb - 1.2                # vl and vr links under the array (Metal2)
-    ytap0 = trows[0][1] + trows[0][2]
-    for x, yl_ in ((XVL, yL1), (XVR, yL2)):
-        wire(c, "Metal3", [(x, yl_), (x, yl if x == XVL else yr)])         # left: up to the band
-        wire(c, "Metal3", [(-x, yl_), (-x, ytap0)])                          # right: the tap rows'
-        for xx in (x, -x):
-            via(c, xx, yl_, 2, 3, vertical="hv")
-        wire(c, "Metal2", [(x, yl_), (-x, yl_)])
-    for x, yy in ((XVL, yl), (XVR, yr)):
-        via(c, x, yy, 2, 3, vertical="hv")
-    # loads: rppd, XRL and XRR side by side on the axis, a dummy (both ends on vss) outside each;
-    # their upper ends to vl / vr, their lower ends to the vdd line
+    # ================= the tap block =================
+    # row per half (A_k, then B_k): its switch pair turned upright at the left (vr | S | d | S | vl
+    # from the bottom), its units on one diffusion to the right (d | U | vss | U | d ...); the
+    # units' gates one sheet with the trim array's (nb); the gates of the switches contacted on
+    # the left and out on Metal4 to the inner edge, vl / vr on Metal2 to their columns
+    pu = PITCH(lt_)
+    xu0 = -(mt * pu + 0.30) / 2                     # the units' diffusion's left edge
+    x_s = xu0 - 0.55                                # the switches' upright diffusion's centre
+    x_gc = x_s - 0.8                                # their gate contacts
+    ytp0 = ytrim - 0.68 - 0.5 - 0.66                # the first tap row's middle
+    trows = []
+    sw = pcell("nmos", w=f"{wts:.3f}u", l=f"{lts:.3f}u", ng="1")
+    for k in range(1, 16):
+        for h in "AB":
+            r = len(trows)
+            yc = ytp0 - r * PT
+            d = f"tan{k}" if h == "A" else f"tbn{k}"
+            gvl, gvr = (f"ta{k}", f"tab{k}") if h == "A" else (f"tbb{k}", f"tb{k}")
+            nets = [d]
+            for q in range(mt):
+                nets.append("vss" if nets[-1] == d else d)
+            seq = [nets[0]]
+            for n in nets[1:]:
+                seq += [(lt_, "nb"), n]
+            st = Strip(c, "nmos", xu0, yc - wt_ / 2, wt_, seq)
+            # the switches, upright: contacts at yc - 0.51 (vr), yc (d), yc + 0.51 (vl)
+            for dy in (-0.66, -0.15):
+                c.insert(pya.DCellInstArray(sw.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(draw.s(x_s + 0.15), draw.s(yc + dy)))))
+            for g, yg in ((gvr, yc - 0.255), (gvl, yc + 0.255)):
+                box(c, "GatPoly", x_gc, yg - 0.065, x_s - 0.2, yg + 0.065)
+                box(c, "GatPoly", x_gc - 0.15, yg - 0.15, x_gc + 0.15, yg + 0.15)
+                box(c, "Cont", x_gc - 0.08, yg - 0.08, x_gc + 0.08, yg + 0.08)
+                box(c, "Metal1", x_gc - 0.15, yg - 0.15, x_gc + 0.15, yg + 0.15)
+                via(c, x_gc, yg, 1, 4, vertical="hhhh")
+                wire(c, "Metal4", [(x_gc, yg), (XIN, yg)])
+                pins[g] = ("Metal4", XIN, yg)
+            # d: the switches' middle contact to the units' drains (Metal1, then Metal2 along)
+            dxs = [x for x, n in st.diffs if n == d]
+            box(c, "Metal1", x_s - 0.08, yc - 0.08, dxs[0], yc + 0.08)
+            for x in dxs:
+                box(c, "Metal1", x - 0.16, yc - 0.15, x + 0.16, yc + 0.15)
+                box(c, "Via1", x - 0.095, yc - 0.095, x + 0.095, yc + 0.095)
+            if len(dxs) > 1:
+                box(c, "Metal2", dxs[0] - 0.145, yc - 0.1, dxs[-1] + 0.145, yc + 0.1)
+            # vr / vl: the outer contacts out on Metal2 over the units to their columns
+            for yy, xc_ in ((yc - 0.51, XCR), (yc + 0.51, XCL)):
+                box(c, "Metal1", x_s - 0.145, yy - 0.105, x_s + 0.145, yy + 0.105)
+                box(c, "Via1", x_s - 0.095, yy - 0.095, x_s + 0.095, yy + 0.095)
+                box(c, "Metal2", x_s - 0.145, yy - 0.1, xc_ + 0.145, yy + 0.1)
+                box(c, "Via2", xc_ - 0.095, yy - 0.095, xc_ + 0.095, yy + 0.095)
+            for yy in (yc - 0.51, yc, yc + 0.51):    # the upright switches' contacts: 0.096 um^2
+                box(c, "Metal1", x_s - 0.16, yy - 0.15, x_s + 0.16, yy + 0.15)
+            trows.append((k, h, yc, st))
+    ytl = trows[-1][2]
+    # the units' sheet: each gate column from the trim array's bottom bar down past the last row
+    for xg, l, g, w in trows[0][3].gates:
+        box(c, "GatPoly", xg - l / 2, ytl - wt_ / 2 - 0.18, xg + l / 2, ynb_b)
+    # vss of the tap rows: Metal1 columns over their vss contacts, down to a dummy row's bar
+    vx = [x for x, n in trows[0][3].diffs if n == "vss"]
+    yd = ytl - wt_ / 2 - 0.36 - 0.18 - wt_
+    seq = ["vss"]
+    for q in range(mt):
+        seq += [(lt_, "vss"), "vss"]
+    std = Strip(c, "nmos", xu0, yd, wt_, seq)
+    ydb = yd - 0.18 - 0.225
+    gx0, gx1 = std.gates[0][0] - lt_ / 2, std.gates[-1][0] + lt_ / 2
+    box(c, "GatPoly", gx0, ydb - 0.225, gx1, yd - 0.18)
+    x = gx0 + 0.3
+    while x < gx1 - 0.25:
+        box(c, "Cont", x - 0.08, ydb - 0.08, x + 0.08, ydb + 0.08)
+        x += 0.5
+    box(c, "Metal1", xu0, ydb - 0.13, xu0 + mt * pu + 0.3, ydb + 0.13)
+    for xc, nn in std.diffs:
+        box(c, "Metal1", xc - 0.08, ydb, xc + 0.08, yd + wt_)
+    for x in vx:
+        box(c, "Metal1", x - 0.08, ydb, x + 0.08, ytp0 + wt_ / 2)
+    pins["trows"] = [(k, h, yc) for k, h, yc, st in trows]
+    pins["ytap"] = (ytp0, ytl)
+    # substrate ties beside the tap rows (left, outside the gate contacts) and under the dummy
+    for r in range(0, 30, 5):
+        yt_ = ytp0 - r * PT - 0.75
+        tie(c, "ptap1", x_gc - 0.9, yt_)
+        box(c, "Metal1", x_gc - 1.05, yt_ - 0.15, x_gc - 0.75, yt_ + 0.15)
+        via(c, x_gc - 0.9, yt_, 1, 2, vertical=False)
+        wire(c, "Metal2", [(x_gc - 0.9, yt_), (XS, yt_)])
+        via(c, XS, yt_, 2, 5, vertical="hvvv")
+    yb0 = ydb - 0.13                                # the tap block's foot
+    # ================= the foot: common-mode units, loads, sense resistors, decoupling =========
+    # common-mode units: rows of vss | Ur | vr | Ur | vss | Ul | vl | Ul | vss, gates ncm
+    ncm_rows = [["vss", "vr", "vss", "vl", "vss"]] * (mc // 2)
+    pc_ = PITCH(lc)
+    xl_cm = -2 * pc_
+    yc0 = yb0 - 1.2
+    ysc, bars_c, edges_c = array(c, yc0 - 1.04 - wc - 0.68, wc, lc, ncm_rows, "ncm", xl_cm, xl_cm + 4 * pc_, True)
+    # the array's columns: vss at 0, 2, 4; vr at 1; vl at 3 (Metal1 through the rows)
+    ytop_c, ybot_c = ysc[0] + wc, ysc[-1]
+    for k, n in enumerate(["vss", "vr", "vss", "vl", "vss"]):
+        x = xl_cm + k * pc_
+        box(c, "Metal1", x - 0.08, ybot_c, x + 0.08, ytop_c)
+    # vss columns: Metal2 across them at the array's middle, out to the rail
+    ymid = (ytop_c + ybot_c) / 2
+    for k in (0, 2, 4):
+        x = xl_cm + k * pc_
+        box(c, "Via1", x - 0.095, ymid - 0.095, x + 0.095, ymid + 0.095)
+        box(c, "Metal1", x - 0.145, ymid - 0.145, x + 0.145, ymid + 0.145)
+    box(c, "Metal2", XS, ymid - 0.1, xl_cm + 4 * pc_ + 0.145, ymid + 0.1)
+    via(c, XS, ymid, 2, 5, vertical="hvvv")
+    # vr / vl columns of the array: Metal2 out to the inner side's columns
+    for k, xc_, yy in ((1, XCR, ymid - 0.45), (3, XCL, ymid + 0.45)):
+        x = xl_cm + k * pc_
+        box(c, "Via1", x - 0.095, yy - 0.095, x + 0.095, yy + 0.095)
+        box(c, "Metal1", x - 0.145, yy - 0.145, x + 0.145, yy + 0.145)
+        box(c, "Metal2", x - 0.145, yy - 0.1, xc_ + 0.145, yy + 0.1)
+        box(c, "Via2", xc_ - 0.095, yy - 0.095, xc_ + 0.095, yy + 0.095)
+    ylow_col = ymid - 0.45
+    # ncm: the array's top bar out to the inner edge (Metal2)
+    via(c, xl_cm + 0.6, bars_c[0], 1, 2, vertical=False)
+    box(c, "Metal2", xl_cm + 0.24, bars_c[0] - 0.1, XIN, bars_c[0] + 0.1)
+    pins["ncm"] = ("Metal2", XIN, bars_c[0])
+    # the array's dummies: its outer vss columns on to their bars (clear of the ncm bars)
+    for k in (0, 4):
+        x = xl_cm + k * pc_
+        box(c, "Metal1", x - 0.08, edges_c[1] - 0.13, x + 0.08, edges_c[0] + 0.0)
+    # the vl / vr columns from the band's lines down to the array's middle
+    box(c, "Metal3", XCL - 0.1, ylow_col - 0.145 + 0.6, XCL + 0.1, yl + 0.145)
+    box(c, "Metal3", XCR - 0.1, ylow_col - 0.145, XCR + 0.1, yr + 0.145)
+    # loads (XRL, XRR) with a dummy outside each, left of the array; sense resistors right of it
     rw, rl, _ = size(dv["XRL"])
     res = pcell("rppd", w=f"{rw:.3f}u", l=f"{rl:.3f}u")
-    yR = yL2 - 0.9 - rl                             # the resistors' body from yR to yR + rl
-    RX = {"dl": -2.025, "XRL": -0.675, "XRR": 0.675, "dr": 2.025}   # 1.35 apart: SalBlock 0.42
+    yR = ytop_c - rl
+    RX = {"dl": -8.8, "XRL": -7.45, "XRR": -6.1, "dr": -4.75}
     for n, x in RX.items():
         draw.place(c, res, x - rw / 2, yR)
-    yh_t, yh_b = yR + rl + 0.215, yR - 0.215        # the heads' contacts
-    # XRR up to vr's link (the lower) on Metal2, XRL past it to vl's on Metal3
-    via(c, RX["XRR"], yh_t, 1, 2, vertical="hv")
-    wire(c, "Metal2", [(RX["XRR"], yh_t), (RX["XRR"], yL2)])
-    via(c, RX["XRL"], yh_t, 1, 3, vertical="hvv")
-    wire(c, "Metal3", [(RX["XRL"], yh_t), (RX["XRL"], yL1)])
-    via(c, RX["XRL"], yL1, 2, 3, vertical="hv")
-    yvss_b, yvdd_b = yh_b - 0.6, yh_b - 1.05        # the bottom supply lines (Metal2)
-    for x in (RX["XRL"], RX["XRR"]):                # the loads' lower heads past vss to vdd (Metal3)
-        via(c, x, yh_b, 1, 3, vertical="hhv")
-        wire(c, "Metal3", [(x, yh_b), (x, yvdd_b)])
-        via(c, x, yvdd_b, 2, 3, vertical="hv")
-    for x in (RX["dl"], RX["dr"]):                  # the dummies: both heads on vss
+    yh_t, yh_b = yR + rl + 0.215, yR - 0.215
+    for n, x in RX.items():
+        for yy in (yh_t, yh_b):
+            box(c, "Metal1", x - 0.23, yy - 0.15, x + 0.23, yy + 0.15)
+    # upper heads: XRL to vl, XRR to vr (Metal2 lines over to the columns), dummies to vss
+    for n, xc_, yy in (("XRL", XCL, yh_t + 1.15), ("XRR", XCR, yh_t + 0.7)):
+        x = RX[n]
+        via(c, x, yh_t, 1, 2, vertical="hv")
+        box(c, "Metal2", x - 0.1, yh_t, x + 0.1, yy + 0.1)
+        box(c, "Metal2", x - 0.145, yy - 0.1, xc_ + 0.145, yy + 0.1)
+        box(c, "Via2", xc_ - 0.095, yy - 0.095, xc_ + 0.095, yy + 0.095)
+    pins["ycolbot"] = None
+    # lower heads: XRL, XRR to vdd; the dummies' both heads to vss
+    yvdd_b, yvss_b = yh_b - 0.6, yh_b - 1.05
+    for n in ("XRL", "XRR"):
+        x = RX[n]
+        via(c, x, yh_b, 1, 2, vertical="hv")
+        wire(c, "Metal2", [(x, yh_b), (x, yvdd_b)])
+    for n in ("dl", "dr"):
+        x = RX[n]
         via(c, x, yh_t, 1, 3, vertical="hhv")
         via(c, x, yh_b, 1, 3, vertical="hhv")
-        wire(c, "Metal3", [(x, yh_t), (x, yh_b)])
-        wire(c, "Metal2", [(x, yh_b), (x, yvss_b)])
-    # decoupling: XCDL (gate vl) left, XCDR (gate vr) right, the channel and ends on vss
+        wire(c, "Metal3", [(x, yh_t), (x, yvss_b)])
+        via(c, x, yvss_b, 2, 3, vertical="hv")
+    # decoupling: XCDL (gate vl) and XCDR (gate vr) right of the array, channel and ends on vss
     cw, cl, _ = size(dv["XCDL"])
     cap = pcell("nmos", w=f"{cw:.3f}u", l=f"{cl:.3f}u", ng="1")
-    yC = yL2 - 1.0 - cw
-    for n, sx, yl_ in (("XCDL", -1, yL1), ("XCDR", 1, yL2)):
-        xa = sx * 2.9 if sx > 0 else -2.9 - (cl + 0.68)
-        draw.place(c, cap, xa, yC)
-        xg = xa + 0.34 + cl / 2
-        # the gate: poly up past the diffusion into a bar, contacted, up to its link on Metal2
-        box(c, "GatPoly", xa + 0.34, yC + cw, xa + 0.34 + cl, yC + cw + 0.6)
-        for xx in (xg - 1.0, xg, xg + 1.0):
-            box(c, "Cont", xx - 0.08, yC + cw + 0.42 - 0.08, xx + 0.08, yC + cw + 0.42 + 0.08)
-        box(c, "Metal1", xg - 1.2, yC + cw + 0.29, xg + 1.2, yC + cw + 0.55)
-        if n == "XCDR":                             # vr: the lower link, on Metal2
-            via(c, xg, yC + cw + 0.42, 1, 2, vertical="hv")
-            wire(c, "Metal2", [(xg, yC + cw + 0.42), (xg, yl_)])
-        else:                                       # vl: past vr's link on Metal3
-            via(c, xg, yC + cw + 0.42, 1, 3, vertical="hhv")
-            wire(c, "Metal3", [(xg, yC + cw + 0.42), (xg, yl_)])
-            via(c, xg, yl_, 2, 3, vertical="hv")
-        for xx in (xa + 0.15, xa + cl + 0.53):      # its diffusion's ends to the vss line
-            via(c, xx, yC + cw / 2, 1, 2)
-            wire(c, "Metal2", [(xx, yC + cw / 2), (xx, yvss_b)])
-    ybottom = min(yvss_b, yC) - 1.45
+    xcap = xl_cm + 4 * pc_ + 0.7
+    for n, xc_, yy in (("XCDL", XCL, ytop_c - 0.5), ("XCDR", XCR, ytop_c - 4.8 + cw)):
+        ya = yy - cw
+        draw.place(c, cap, xcap, ya)
+        xg = xcap + 0.34 + cl / 2
+        box(c, "GatPoly", xcap + 0.34, ya - 0.6, xcap + 0.34 + cl, ya)
+        box(c, "Cont", xg - 0.08, ya - 0.42 - 0.08, xg + 0.08, ya - 0.42 + 0.08)
+        box(c, "Metal1", xg - 0.3, ya - 0.57, xg + 0.3, ya - 0.27)
+        via(c, xg, ya - 0.42, 1, 2, vertical=False)
+        box(c, "Metal2", xg - 0.1, ya - 0.52, xc_ + 0.145, ya - 0.32)
+        box(c, "Via2", xc_ - 0.095, ya - 0.515, xc_ + 0.095, ya - 0.325)
+        for xx in (xcap + 0.15, xcap + cl + 0.53):  # its ends to vss: Metal1 down past the gate
+            box(c, "Metal1", xx - 0.08, ya, xx + 0.08, ya + cw)
+        box(c, "Metal1", xcap + 0.07, ya + cw - 0.16, xcap + cl + 0.61, ya + cw + 0.0)
+        via(c, xcap + 0.15, ya + cw - 0.08, 1, 2, vertical=False)
+        xv = xl_cm + 4 * pc_                        # to the array's vss column
+        box(c, "Metal2", xv - 0.145, ya + cw - 0.18, xcap + 0.5, ya + cw + 0.02)
+        box(c, "Via1", xv - 0.095, ya + cw - 0.175, xv + 0.095, ya + cw + 0.015)
+        box(c, "Metal1", xv - 0.145, ya + cw - 0.225, xv + 0.145, ya + cw + 0.065)
+    # sense resistors: each a chain of segments from vl / vr (the first segment's upper head) to
+    # vcs, side by side under the array
+    sr_w, sr_l, _ = size(dv["XRSR"])
+    nseg = 5                                        # odd: the far ends at the bottom
+    seg = sr_l / nseg
+    yS = min(yvss_b, ybot_c) - 1.5
+    e = {}
+    for n, x in (("XRSL", -6.75), ("XRSR", -6.75 + 1.35 * nseg)):
+        a, b_, ns = rppd_series(c, x, yS, sr_w, sr_l, seg)
+        e[n] = (a, b_)
+    for n, xc_, yy in (("XRSL", XCL, yS + 0.85), ("XRSR", XCR, yS + 0.4)):
+        (xa, ya), _ = e[n]
+        via(c, xa, ya, 1, 2, vertical="hv")
+        box(c, "Metal2", xa - 0.1, ya, xa + 0.1, yy + 0.1)
+        box(c, "Metal2", xa - 0.145, yy - 0.1, xc_ + 0.145, yy + 0.1)
+        box(c, "Via2", xc_ - 0.095, yy - 0.095, xc_ + 0.095, yy + 0.095)
+    box(c, "Metal3", XCL - 0.1, yS + 0.85 - 0.145, XCL + 0.1, yl + 0.145)
+    box(c, "Metal3", XCR - 0.1, yS + 0.4 - 0.145, XCR + 0.1, yr + 0.145)
+    # vcs: the chains' far ends joined, out to the inner edge (Metal2)
+    (_, _), (xb1, yb1) = e["XRSL"]
+    (_, _), (xb2, yb2) = e["XRSR"]
+    yv = yb1 - 0.6
+    for xx, yy in ((xb1, yb1), (xb2, yb2)):
+        via(c, xx, yy, 1, 2, vertical="hv")
+        box(c, "Metal2", xx - 0.1, yv, xx + 0.1, yy)
+    box(c, "Metal2", xb1 - 0.1, yv - 0.1, XIN, yv + 0.1)
+    pins["vcs"] = ("Metal2", XIN, yv)
+    ybottom = yv - 1.1
+    # the foot's supply lines to the rails
     for yy, xr in ((yvdd_b, XD), (yvss_b, XS)):
-        wire(c, "Metal2", [(xr, yy), (7.6, yy)])
+        wire(c, "Metal2", [(xr, yy), (RX["dr"] + 0.3, yy)])
         via(c, xr, yy, 2, 5, vertical="hvvv")
-    # substrate ties: under the decoupling and beside the tap rows (outside the rails)
+    # substrate ties along the bottom
     yty = ybottom + 0.45
-    for x in (-7.0, -1.35, 1.35, 7.0):
+    for x in (-7.0, -3.0, 1.0, 5.0):
         tie(c, "ptap1", x, yty)
         box(c, "Metal1", x - 0.15, yty - 0.15, x + 0.15, yty + 0.15)
         via(c, x, yty, 1, 2, vertical=False)
-    wire(c, "Metal2", [(XS, yty), (7.2, yty)])
+    wire(c, "Metal2", [(XS, yty), (5.2, yty)])
     via(c, XS, yty, 2, 5, vertical="hvvv")
-    for k, y, w in trows[::4]:
-        yt_ = y + w / 2
-        tie(c, "ptap1", XD - 0.6, yt_)
-        box(c, "Metal1", XD - 0.75, yt_ - 0.15, XD - 0.45, yt_ + 0.15)
-        via(c, XD - 0.6, yt_, 1, 3, vertical="hhh")
-        wire(c, "Metal3", [(XD - 0.6, yt_), (XS, yt_)])
-        via(c, XS, yt_, 3, 5, vertical="vvv")
-    # ================= supplies =================
+    # ================= supplies, nb and the pins =================
     for xr in (XS, XD):
         wire(c, "Metal5", [(xr, 0.0), (xr, ybottom)])
-    yvss_band, yvdd_band, bx0, bx1 = yvss_r, yvdd_r, x0, x1
-    for yy, xr in ((yvss_band, XS), (yvdd_band, XD)):
-        via(c, bx0 + 0.2, yy, 1, 2, vertical="hv")     # (a narrow Metal2 pad: trim5's gate line)
-        wire(c, "Metal2", [(bx0 + 0.2, yy), (xr, yy)])
+    for yy, xr in ((yvss_r, XS), (yvdd_r, XD)):
+        via(c, x0 + 0.2, yy, 1, 2, vertical="hv")     # (a narrow Metal2 pad: trim5's gate line)
+        wire(c, "Metal2", [(x0 + 0.2, yy), (xr, yy)])
         via(c, xr, yy, 2, 5, vertical="hvvv")
-    for yy in (ytop - 2.0, (ytop + ytrim) / 2, ytrim + 1.0):     # the array's vss columns
+    for yy in (ytop - 2.0, (ytop + ytrim) / 2, ytrim + 1.0):     # the trim array's vss columns
         via(c, -XE, yy + 0.4, 1, 2, vertical=False)
         wire(c, "Metal2", [(-XE, yy + 0.4), (XS, yy + 0.4)])
         via(c, XS, yy + 0.4, 2, 5, vertical="hvvv")
-    # nb: the top bar out to the inner edge on Metal2
+    # the tap block's dummy bar (its vss columns' foot) to the rail
+    via(c, xu0 + 0.5, ydb, 1, 2, vertical=False)
+    wire(c, "Metal2", [(xu0 + 0.5, ydb), (XS, ydb)])
+    via(c, XS, ydb, 2, 5, vertical="hvvv")
     via(c, XE - 0.65, ynb, 1, 2, vertical=False)
     wire(c, "Metal2", [(XE - 0.65, ynb), (XIN, ynb)])
     pins["nb"] = ("Metal2", XIN, ynb)
     for b in range(6):
-        pins[f"trim{b}"] = ("Metal5", pins[f"trim{b}"], ybottom)
-        wire(c, "Metal5", [(pins[f"trim{b}"][1], yN + 0.75), (pins[f"trim{b}"][1], ybottom)])
+        x = pins[f"trim{b}"]
+        wire(c, "Metal5", [(x, yN + 0.75), (x, ybottom)])
+        pins[f"trim{b}"] = ("Metal5", x, ybottom)
     pins["vss"] = ("Metal5", XS, ybottom)
     pins["vdd"] = ("Metal5", XD, ybottom)
     pins["vl"] = ("Metal3", -XV, 0.0)
