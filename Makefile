@@ -44,7 +44,7 @@ help:
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PAIR_SCH := circuits/specpair.spice circuits/strongarm.spice circuits/slicer_dac.spice circuits/srlatch.spice
 layout: build/layout/specpair.gds
-PAIR_LAYOUT := layout/specpair.py layout/strongarm.py layout/strongarm_trim.py layout/srlatch.py \
+PAIR_LAYOUT := layout/specpair.py layout/strongarm.py layout/slicer_dac.py layout/srlatch.py \
 	layout/rtff.py layout/draw.py
 # The kit's PCell library writes each preprocessed cell to $$TMPDIR/<cell>_pre.py and deletes it,
 # so two builds at once (signoff's fault copies) take each other's file: each build gets a

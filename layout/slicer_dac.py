@@ -171,20 +171,22 @@ def array(c, ytop, w, l, rows, gate, xl, xr, dummy=True):
     return ys, bars, edges
 
 
-def rppd_series(c, x, ytop, w, total, seg):
-    """An rppd of length `total` as segments of `seg` side by side (1.35 apart: SalBlock 0.42),
-    in series by Metal1 at alternate ends, upper heads at ytop - 0.215; returns the two free ends
-    (x, y) of the chain (first segment's upper head, last segment's lower or upper head)."""
+def rppd_series(c, x, ytop, w, total, seg, kind="rppd", sx=1):
+    """A resistor (rppd or rhigh) of length `total` as segments of `seg` side by side, 1.35 apart
+    (SalBlock 0.42), toward +x (sx = 1) or -x, in series by Metal1 at alternate ends, upper heads
+    at ytop - 0.215; returns the chain's two free ends (x, y) (the first segment's upper head, the
+    last's lower or upper head) and the segment count."""
     n = int(round(total / seg))
-    res = pcell("rppd", w=f"{w:.3f}u", l=f"{seg:.3f}u")
+    res = pcell(kind, w=f"{w:.3f}u", l=f"{seg:.3f}u")
     y0 = ytop - 0.43 - seg                          # the body's lower edge
     yt, yb = y0 + seg + 0.215, y0 - 0.215
     for k in range(n):
-        draw.place(c, res, x + 1.35 * k - w / 2, y0)
+        draw.place(c, res, x + sx * 1.35 * k - w / 2, y0)
         if k:
             yy = yb if k % 2 else yt
-            box(c, "Metal1", x + 1.35 * (k - 1) - 0.23, yy - 0.15, x + 1.35 * k + 0.23, yy + 0.15)
-    return (x, yt), (x + 1.35 * (n - 1), yt if n % 2 == 0 else yb), n
+            xa, xb = sorted((x + sx * 1.35 * (k - 1), x + sx * 1.35 * k))
+            box(c, "Metal1", xa - 0.23, yy - 0.15, xb + 0.23, yy + 0.15)
+    return (x, yt), (x + sx * 1.35 * (n - 1), yt if n % 2 == 0 else yb), n
 
 
 def draw_dac():
@@ -611,8 +613,169 @@ def draw_dac():
     return c, pins
 
 
+def draw_bias():
+    """slicer_bias's transistors as one cell, by explicit coordinates (its resistors are drawn by
+    the top level beside the tap inverters and the inputs): the PMOS row (XP1 | XP2 on one
+    diffusion, XP3, XCP2 | XCP1) over a channel of Metal2 tracks, one a net, the NMOS row (XB1, XB2,
+    XCA1 | XCA2) under it, the MOS capacitors (XCB, XCC, XCI) and the units' array (XMB's diode
+    units over XCT's, one gate sheet nb, dummy rows at its ends). Each terminal reaches its track
+    on a Metal1 stub (the capacitors' gates and the array on Metal3). Cell x within -7.6 .. 7.6,
+    its top at y = 0. Returns (cell, pins): each track's y, the rails."""
+    dv = devices("slicer_bias", "slicer_dac.spice")
+    c = LY.create_cell("slicer_bias")
+    T = {n: -6.0 - 0.45 * k for k, n in enumerate(["pc", "nd1", "nb", "cmd", "ncm", "ng1", "ct", "vic", "vcs"])}
+    stubs = []                                      # (x, y from, net): Metal1 to its track
+
+    def w_l(name):
+        w, l, m = size(dv[name])
+        return w, l
+
+    # --- PMOS row, bottom-aligned at yP ---
+    yP = -5.0
+    wA, lA = w_l("XP1")
+    assert w_l("XP2") == (wA, lA)
+    sa = Strip(c, "pmos", -7.0, yP, wA, ["pc", (lA, "pc"), "vdd", (lA, "pc"), "nd1"])
+    wB, lB = w_l("XP3")
+    sb = Strip(c, "pmos", -3.2, yP, wB, ["vdd", (lB, "pc"), "nb"])
+    wC, lC = w_l("XCP1")
+    assert w_l("XCP2") == (wC, lC)
+    sc = Strip(c, "pmos", -0.8, yP, wC, ["cmd", (lC, "cmd"), "vdd", (lC, "cmd"), "ncm"])
+    yvdd = yP + max(wA, wB, wC) + 0.45
+    ypg = yP - 0.36
+    for st in (sa, sb, sc):
+        for xg, l, g, w in st.gates:
+            box(c, "GatPoly", xg - l / 2, ypg, xg + l / 2, yP)
+            box(c, "GatPoly", xg - max(l, 0.3) / 2, ypg - 0.15, xg + max(l, 0.3) / 2, ypg + 0.15)
+            box(c, "Cont", xg - 0.08, ypg - 0.08, xg + 0.08, ypg + 0.08)
+            box(c, "Metal1", xg - 0.15, ypg - 0.15, xg + 0.15, ypg + 0.15)
+        for x, n in st.diffs:
+            if n == "vdd":
+                box(c, "Metal1", x - 0.08, yP, x + 0.08, yvdd)
+    # the diode connections: gates' pads joined to their drain on Metal1 under the row
+    for st, n in ((sa, "pc"), (sc, "cmd")):
+        xs = st.gx(n) + st.xs(n)
+        box(c, "Metal1", min(xs) - 0.08, ypg - 0.15, max(st.gx(n)) + 0.15, ypg + 0.15)
+        for x in st.xs(n):
+            box(c, "Metal1", x - 0.08, ypg, x + 0.08, yP + 0.1)
+        stubs.append((min(st.xs(n)), ypg, n))
+    stubs += [(sa.xs("nd1")[0], yP, "nd1"), (sb.gx("pc")[0], ypg, "pc"), (sb.xs("nb")[0], yP, "nb"),
+              (sc.xs("ncm")[0], yP, "ncm")]
+    box(c, "Metal1", -7.3, yvdd - 0.08, 2.5, yvdd + 0.08)
+    box(c, "NWell", -7.31, yP - 0.31, 2.5, yvdd + 1.0)
+    for x in (-5.5, 0.8):
+        draw.place(c, pcell("ntap1", w="1u", l="0.6u"), x - 0.5, yvdd + 0.1)
+        box(c, "Metal1", x - 0.08, yvdd, x + 0.08, yvdd + 0.4)
+    # --- NMOS row, top-aligned at yN (gates contacted above, toward the tracks) ---
+    yN = -10.2
+    w1, l1 = w_l("XB1")
+    s1 = Strip(c, "nmos", -7.6, yN, w1, ["nd1", (l1, "ng1"), "vss"], flip=True)
+    w2, l2 = w_l("XB2")
+    s2 = Strip(c, "nmos", -5.0, yN, w2, ["pc", (l2, "nd1"), "ng1"], flip=True)
+    wa_, la_ = w_l("XCA1")
+    assert w_l("XCA2") == (wa_, la_)
+    s3 = Strip(c, "nmos", sc.xs("cmd")[0] - 2 * PITCH(la_) - 0.15, yN, wa_, ["ncm", (la_, "vic"), "ct", (la_, "vcs"), "cmd"], flip=True)
+    yng = yN + 0.36
+    ybn = yN - max(w1, w2, wa_)
+    yvss = ybn - 0.5
+    for st in (s1, s2, s3):
+        for xg, l, g, w in st.gates:
+            box(c, "GatPoly", xg - l / 2, yN, xg + l / 2, yng)
+            box(c, "GatPoly", xg - max(l, 0.3) / 2, yng - 0.15, xg + max(l, 0.3) / 2, yng + 0.15)
+            box(c, "Cont", xg - 0.08, yng - 0.08, xg + 0.08, yng + 0.08)
+            box(c, "Metal1", xg - 0.15, yng - 0.15, xg + 0.15, yng + 0.15)
+            stubs.append((xg, yng, g))
+        for x, n in st.diffs:
+            if n == "vss":
+                box(c, "Metal1", x - 0.08, yvss, x + 0.08, yN)
+            else:
+                stubs.append((x, yN, n))
+    box(c, "Metal1", -7.6, yvss - 0.08, 7.3, yvss + 0.08)
+    # the stubs: Metal1 from the terminal to its track, a via on the track (one via where two
+    # stubs of a net meet the track within 0.5 um, their pads joined)
+    done = []
+    for x, y0, n in stubs:
+        yt = T[n]
+        box(c, "Metal1", x - 0.08, min(y0, yt), x + 0.08, max(y0, yt))
+        near = [xx for xx, nn in done if nn == n and abs(xx - x) < 0.5]
+        if near:
+            box(c, "Metal1", min(near + [x]) - 0.145, yt - 0.145, max(near + [x]) + 0.145, yt + 0.145)
+            continue
+        box(c, "Metal1", x - 0.145, yt - 0.145, x + 0.145, yt + 0.145)
+        box(c, "Via1", x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
+        done.append((x, n))
+    span = {}
+    for x, y0, n in stubs:
+        span.setdefault(n, []).append(x)
+    # --- MOS capacitors, top-aligned under the vss rail, gates contacted below ---
+    yC = yvss - 0.6
+    caps = []
+    for name, x0 in (("XCB", -7.6), ("XCC", -2.6), ("XCI", 3.0)):
+        w, l = w_l(name)
+        g = dv[name][0][1]
+        st = Strip(c, "nmos", x0, yC, w, ["vss", (l, g), "vss"], flip=True)
+        xg = st.gates[0][0]
+        yg = yC - w - 0.36
+        box(c, "GatPoly", xg - l / 2, yg, xg + l / 2, yC - w)
+        box(c, "GatPoly", xg - 0.4, yg - 0.15, xg + 0.4, yg + 0.15)
+        box(c, "Cont", xg - 0.08, yg - 0.08, xg + 0.08, yg + 0.08)
+        box(c, "Metal1", xg - 0.15, yg - 0.15, xg + 0.15, yg + 0.15)
+        via(c, xg, yg, 1, 3, vertical="hhv")
+        box(c, "Metal3", xg - 0.1, yg, xg + 0.1, T[g] + 0.145)
+        box(c, "Via2", xg - 0.095, T[g] - 0.095, xg + 0.095, T[g] + 0.095)
+        box(c, "Metal2", xg - 0.145, T[g] - 0.1, xg + 0.145, T[g] + 0.1)
+        span.setdefault(g, []).append(xg)
+        for x, n in st.diffs:
+            box(c, "Metal1", x - 0.08, yvss, x + 0.08, yC)
+        caps.append(yC - w)
+    for x in (6.3,):                                # a substrate tie on the vss rail
+        tie(c, "ptap1", x, yvss)
+    # --- the units: XMB's diode units over XCT's, gate sheet nb ---
+    wu_, lu_, mb = size(dv["XMB"])
+    mt_ = size(dv["XCT"])[2]
+    assert size(dv["XCT"])[:2] == (wu_, lu_)
+    pu_ = PITCH(lu_)
+    xl = -pu_ / 2
+    yU = min(caps) - 0.36 - 0.15 - 0.3 - 2.0
+    rows = [["vss", "nb"]] * mb + [["vss", "ct"]] * mt_
+    ys, bars, edges = array(c, yU, wu_, lu_, rows, "nb", xl, xl + pu_)
+    xr = xl + pu_
+    box(c, "Metal1", xl - 0.08, edges[1] - 0.13, xl + 0.08, edges[0])      # vss column, on to the dummies
+    box(c, "Metal1", xr - 0.08, ys[mb - 1], xr + 0.08, yU + 0.56)           # nb rows, up to the bar
+    box(c, "Metal1", xr - 0.6, yU + 0.3, xr + 0.08, yU + 0.56)
+    box(c, "Metal1", xr - 0.08, ys[-1], xr + 0.08, ys[mb] + wu_)             # ct rows
+    via(c, 0.6, bars[0], 1, 3, vertical="hhv")                                 # nb: bar up to its track
+    box(c, "Metal3", 0.5, bars[0], 0.7, T["nb"] + 0.145)
+    box(c, "Via2", 0.505, T["nb"] - 0.095, 0.695, T["nb"] + 0.095)
+    span["nb"].append(0.6)
+    yct = (ys[mb] + ys[-1] + wu_) / 2                                          # ct: up to its track
+    via(c, xr, yct, 1, 3, vertical="vvv")
+    box(c, "Metal3", xr - 0.1, yct, xr + 0.1, T["ct"] + 0.145)
+    box(c, "Via2", xr - 0.095, T["ct"] - 0.095, xr + 0.095, T["ct"] + 0.095)
+    box(c, "Metal2", xr - 0.145, T["ct"] - 0.1, xr + 0.145, T["ct"] + 0.1)
+    span["ct"].append(xr)
+    yvm = (ys[0] + ys[-1]) / 2                                                  # vss column: to the rail
+    via(c, xl, yvm, 1, 3, vertical="vvv")
+    wire(c, "Metal3", [(xl, yvm), (xl, yvss)])
+    via(c, xl, yvss, 1, 3, vertical="hhv")
+    # --- the tracks: each over its stubs; nb, ncm, vcs to both edges; ng1, nd1, vic to the left,
+    # vdd and vss out on the rails ---
+    for n, xs in span.items():
+        x0, x1 = min(xs), max(max(xs), min(xs) + 0.8)
+        if n in ("nb", "ncm", "vcs", "vic"):
+            x0, x1 = -7.6, 7.6
+        if n in ("ng1", "nd1"):
+            x0 = -7.6
+        box(c, "Metal2", x0 - 0.145, T[n] - 0.1, x1 + 0.145, T[n] + 0.1)
+    pins = {"T": T, "yvdd": yvdd, "yvss": yvss, "ybot": edges[1] - 0.13}
+    return c, pins
+
+
 def main():
     out = globals().get("out")
+    if globals().get("part") == "bias":
+        c, pins = draw_bias()
+        LY.write(out)
+        return
     c, pins = draw_dac()
     for n, v in pins.items():
         if isinstance(v, tuple) and len(v) == 3 and isinstance(v[0], str):

@@ -1,45 +1,77 @@
 # specpair layout: the speculative slicer pair drawn by hand (the architecture, Layout; the review
-# of the drawn slicer pair, DP-1..DP-4). Two instances of one StrongARM cell (strongarm.py: its core
-# over its trim and tap array, strongarm_trim.py), P on the left and M its mirror image on the
-# right, the selecting latch and the retime flop (srlatch.py) between their outputs. P takes the tap
-# code on its x2 side (ta) and ties its x1 side (tb) low; M the reverse.
+# of the drawn slicer pair, DP-1..DP-4; the issue "Trim and tap off the regenerating nodes").
+# Two instances of one StrongARM cell (strongarm.py: its core over its auxiliary pair), P on the
+# left and M its mirror image on the right, each over its DAC (slicer_dac.py, one cell placed twice,
+# M's mirrored, 3.3 um further out than its StrongARM so that the column between the DACs holds the
+# shared parts); the selecting latch and the retime flop (srlatch.py, rtff.py) between the
+# StrongARMs' outputs; under the flop the DACs' shared bias (slicer_bias's transistors), and under
+# that, beside the tap rows, its two long resistors and the tap code's risers; the tap code's
+# inverters at the foot. P's DAC takes the tap code on its raising halves (ta, tab) and holds its
+# lowering halves (tb low, tbb high); M the reverse: the two differ only in this wiring.
 #   klayout -zz -r layout/specpair.py -rd out=build/layout/specpair.gds   (`make layout`)
-# Edges: inputs, the DFE loop's nets (selq, selqb, dmux, dmuxb) and d by the top (the loop nets
-# cross the inputs once, on other metals); the codes (tapt, trims) and the supplies by the bottom;
-# the clock by the left. Every port is labelled on metal in this cell.
+# Edges: the inputs and the DFE loop's nets (selq, selqb, dmux, dmuxb) by the top (the loop nets
+# cross the inputs once, on other metals); the clock by the left; the codes (tapt, trims), d and
+# the supplies by the bottom. Every port is labelled on metal in this cell.
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pya                                                     # noqa: E402
 
-from draw import LY, box, label, via, wire                    # noqa: E402
+import slicer_dac as sd                                        # noqa: E402
+import draw                                                    # noqa: E402
+from draw import LY, Strip, box, label, pcell, tie, via, wire  # noqa: E402
 from srlatch import draw_latch                                 # noqa: E402
 from strongarm import strongarm                                # noqa: E402
 
 OUT = globals().get("out") or "build/layout/specpair.gds"
-XP = 13.2                  # the StrongARMs' axes at -+XP: their arrays clear the latch (|x| <= 5)
-DY = 0.45                  # Metal5 code lines under the block, one a tap bit
+XP = 13.2                  # the StrongARMs' axes at -+XP: their outputs meet the latch's pins
+DX = 3.3                   # the DACs' axes 3.3 um further out (-+(XP + DX))
 XTOP = {"dmux": -2.55, "selq": -0.51, "selqb": 0.51, "dmuxb": 2.55}   # the loop nets at the top edge
+XTV, XTD = 8.15, 8.6       # the tie lines (Metal3, vss and vdd) either side of the middle column
+XNC, XVC = 7.7, 7.25       # ncm and vcs (Metal3) from the DACs' feet up to the bias, either side
+
+
+def inst(c, cell, x, y, mirror=False):
+    c.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0, pya.DVector(x, y))))
 
 
 def main():
-    sa, pts, tp = strongarm()
+    sa, pts = strongarm()
+    dac, dp = sd.draw_dac()
+    bias, bp = sd.draw_bias()
     lat, lp = draw_latch(flop=False)
-    try:
-        from rtff import draw_rtff
-        ff, fp = draw_rtff()
-    except ImportError:
-        ff, fp = None, None
+    from rtff import draw_rtff
+    ff, fp = draw_rtff()
     c = LY.create_cell("specpair")
-    c.insert(pya.DCellInstArray(sa.cell_index(), pya.DTrans(pya.DTrans.R0, pya.DVector(-XP, 0))))
-    c.insert(pya.DCellInstArray(sa.cell_index(), pya.DTrans(pya.DTrans.M90, pya.DVector(XP, 0))))
-    P = lambda x: x - XP                                      # noqa: E731  P's local x to the block's
-    M = lambda x: XP - x                                      # noqa: E731  M's (mirrored)
+    XD_ = XP + DX
+    yD = pts["ybot"] - 0.8                                    # the DACs' top edge
+    inst(c, sa, -XP, 0)
+    inst(c, sa, XP, 0, mirror=True)
+    inst(c, dac, -XD_, yD)
+    inst(c, dac, XD_, yD, mirror=True)
+    P = lambda x: x - XP                                      # noqa: E731  P's StrongARM's local x to the block's
+    M = lambda x: XP - x                                      # noqa: E731
+    PD = lambda x: x - XD_                                    # noqa: E731  P's DAC's
+    MD = lambda x: XD_ - x                                    # noqa: E731
+    # --- each StrongARM's vl / vr to its DAC's (Metal3 jogs under the StrongARM) ---
+    yj = pts["ybot"] - 0.4
+    for side, dside in ((P, PD), (M, MD)):
+        for net in ("vl", "vr"):
+            xs, ys = pts[net]
+            xd = dp[net][1]
+            wire(c, "Metal3", [(side(xs), ys), (side(xs), yj), (dside(xd), yj), (dside(xd), yD)])
+    # --- supplies: each StrongARM's rails (Metal4) to its DAC's (Metal5), vss lower ---
+    for side, dside in ((P, PD), (M, MD)):
+        for net, yy in (("vss", pts["ybot"] - 0.65), ("vdd", pts["ybot"] - 0.2)):
+            xr = {"vss": -9.5, "vdd": -10.1}[net]
+            wire(c, "Metal4", [(side(xr), pts["ybot"]), (side(xr), yy), (dside(xr), yy)])
+            via(c, dside(xr), yy, 4, 5, vertical="hv")
+            wire(c, "Metal5", [(dside(xr), yy), (dside(xr), yD)])
     # --- the latch: its sap pin level with P's outp ---
     _, _, y0 = lp["sap"]
     yL = pts["outp"][1] - y0
-    c.insert(pya.DCellInstArray(lat.cell_index(), pya.DTrans(pya.DTrans.R0, pya.DVector(0, yL))))
+    inst(c, lat, 0, yL)
     for sa_net, pin, side in (("outp", "sap", P), ("outn", "san", P), ("outp", "sam", M), ("outn", "smn", M)):
         xo, yo = pts[sa_net]
         _, xl, yl = lp[pin]
@@ -51,7 +83,7 @@ def main():
     xi, yi = pts["inp"]
     ylat_top = max(y for n, (m, x, y) in lp.items() if n in ("selq", "selqb", "dmux", "dmuxb")) + yL
     y_inp = max(yi, ylat_top + 0.6)
-    y_inn = y_inp + 3.0                                        # 2.8 um apart: little C between them
+    y_inn = y_inp + 3.0
     for x in (P(xi), M(xi), P(-xi), M(-xi)):
         wire(c, "Metal3", [(x, yi), (x, y_inp)])
     for x in (P(xi), M(xi)):
@@ -64,96 +96,200 @@ def main():
     ytop = y_inn + 0.6
     label(c, "Metal4", "inp", -0.1, y_inp - 0.1, 0.1, y_inp + 0.1)
     label(c, "Metal4", "inn", -0.1, y_inn - 0.1, 0.1, y_inn + 0.1)
-    # --- the loop's nets from the latch's top up to the top edge, each pair's two lines 2 um apart
-    # (a Metal4 jog just over the latch: the selects in, dmux and dmuxb out) ---
+    # --- the loop's nets from the latch's top up to the top edge ---
     for n in ("selq", "selqb", "dmux", "dmuxb"):
         m, x, y = lp[n]
-        xt, yj = XTOP[n], y + yL + (1.4 if n.startswith("dmux") else 0.6)
-        wire(c, m, [(x, y + yL), (x, yj)])
-        via(c, x, yj, 3, 4, vertical="vh")
-        via(c, xt, yj, 3, 4, vertical="vh")
-        wire(c, "Metal4", [(x, yj), (xt, yj)])
-        wire(c, m, [(xt, yj), (xt, ytop)])
+        xt, yj_ = XTOP[n], y + yL + (1.4 if n.startswith("dmux") else 0.6)
+        wire(c, m, [(x, y + yL), (x, yj_)])
+        via(c, x, yj_, 3, 4, vertical="vh")
+        via(c, xt, yj_, 3, 4, vertical="vh")
+        wire(c, "Metal4", [(x, yj_), (xt, yj_)])
+        wire(c, m, [(xt, yj_), (xt, ytop)])
         label(c, m, n, xt - 0.1, ytop - 0.3, xt + 0.1, ytop)
-    # --- clock: Metal5 under the cores from the left edge to both axes; the flop under the latch ---
+    # --- the clock: Metal5 from the left edge under the cores to both axes; the flop's from it ---
     ycl = -0.3
-    xleft = P(-9.0)
+    xleft = PD(-10.5)
     wire(c, "Metal5", [(xleft, ycl), (M(0.0), ycl)])
     label(c, "Metal5", "clk", xleft, ycl - 0.1, xleft + 0.2, ycl + 0.1)
     wire(c, "Metal5", [(xleft, 0.6), (xleft + 0.6, 0.6)])      # clkb: the lane's wire ends here
     label(c, "Metal5", "clkb", xleft, 0.5, xleft + 0.2, 0.7)
-    ybot = tp["vdd"][2]
-    ylow = ybot - 1.9 - DY * 15
-    if ff is not None:
-        _, xd, yd = fp["dd"]
-        yF = yL - 0.6 - yd                                     # the flop's top 0.6 under the latch
-        c.insert(pya.DCellInstArray(ff.cell_index(), pya.DTrans(pya.DTrans.R0, pya.DVector(0, yF))))
-        xm = lp["qcol"][1]                                     # the latch's dmux column, on down
-        wire(c, "Metal3", [(xm, yL + 1.2), (xm, yL - 0.3), (xd, yL - 0.3), (xd, yF + yd)])
-        m, xk, yk = fp["ck"]
-        wire(c, "Metal5", [(xk, ycl), (xk, yF + yk)])
-        m, xq, yq = fp["q"]
-        wire(c, m, [(xq, yF + yq), (xq, ylow - 0.6)])
-        label(c, m, "d", xq - 0.1, ylow - 0.6, xq + 0.1, ylow - 0.3)
-        # its rails out past its sides (vss left, vdd right), on Metal4 down to the supply lines
-        for net, yr, xs in (("vss", ylow - 1.0, -5.0), ("vdd", ylow - 1.5, 5.0)):
-            m, ys = fp[net]
-            ys = min(ys) if isinstance(ys, tuple) else ys
-            wire(c, "Metal1", [(xs, yF + ys), (xs * 0.85, yF + ys)], 0.4)
-            via(c, xs, yF + ys, 1, 4)
-            wire(c, "Metal4", [(xs, yF + ys), (xs, yr)])
-            via(c, xs, yr, 4, 5, vertical="vh")
-    # --- codes under the arrays ---
-    yvss = ybot - 0.4                                          # the StrongARM's vss line (Metal5)
-    # tapt_k: P's ta_k to M's tb_k on a Metal5 line under the arrays. The Metal4 stubs (ta8..15)
-    # take the upper lines, so the Metal3 stubs beside them (0.06 um off) pass under their vias
-    # to the lower ones. P's tb and M's ta are held low: the Metal4 stubs on the StrongARM's vss
-    # line (yvss), the Metal3 stubs on a second vss line (yv2) fed from the same rail.
-    yv2 = ybot - 1.45
-    order = list(range(8, 16)) + list(range(1, 8))
-    for n, k in enumerate(order):
-        ma, xa, _ = tp[f"ta{k}"]
-        yk = ybot - 1.9 - DY * n
-        lvl = int(ma[-1])
-        for x in (P(xa), M(-xa)):
-            wire(c, ma, [(x, ybot), (x, yk)])
-            via(c, x, yk, lvl, 5, vertical="v" * (5 - lvl) + "h")
-        wire(c, "Metal5", [(P(xa), yk), (M(-xa), yk)])
-        label(c, "Metal5", f"tapt{k}", -0.1, yk - 0.1, 0.1, yk + 0.1)
-        yt_ = yvss if lvl == 4 else yv2
-        for x in (P(-xa), M(xa)):
-            wire(c, ma, [(x, ybot), (x, yt_)])
-            via(c, x, yt_, lvl, 5, vertical="v" * (5 - lvl) + "h")
-    for side, x_end in ((P, -0.8), (M, 6.4)):                  # over P's tb stubs, M's ta stubs
-        wire(c, "Metal4", [(side(-8.0), yvss), (side(-8.0), yv2)])
-        via(c, side(-8.0), yv2, 4, 5, vertical="vh")
-        wire(c, "Metal5", [(side(-8.0), yv2), (side(x_end), yv2)])
-    ylow = ybot - 1.9 - DY * 15
-    for b in range(6):
-        ma, xa, _ = tp[f"trim{b}"]
-        for x, name in ((P(xa), f"trimp{b}"), (M(xa), f"trimm{b}")):
-            wire(c, ma, [(x, ybot), (x, ylow - 0.6)])
-            label(c, ma, name, x - 0.1, ylow - 0.6, x + 0.1, ylow - 0.3)
-    # supplies: the StrongARMs' rails (Metal4 at their outer edges) joined by Metal5 under the codes
-    for net, xr, yr in (("vss", -8.0, ylow - 1.0), ("vdd", -8.6, ylow - 1.5)):
-        for x in (P(xr), M(xr)):
-            wire(c, "Metal4", [(x, ybot - 0.4), (x, yr)])
-            via(c, x, yr, 4, 5, vertical="vh")
-        wire(c, "Metal5", [(P(xr), yr), (M(xr), yr)])
-        label(c, "Metal5", net, -0.1, yr - 0.1, 0.1, yr + 0.1)
+    _, xd, yd = fp["dd"]
+    yF = yL - 0.6 - yd
+    inst(c, ff, 0, yF)
+    xm = lp["qcol"][1]
+    wire(c, "Metal3", [(xm, yL + 1.2), (xm, yL - 0.3), (xd, yL - 0.3), (xd, yF + yd)])
+    m, xk, yk = fp["ck"]
+    wire(c, "Metal5", [(xk, ycl), (xk, yF + yk)])
     # the latch's supplies to the cores' lines
     for net in ("vdd", "vss"):
         m, x, y = lp[net]
-        xc, yc = pts[net]
-        join_supply(c, m, y + yL, yc, P, M)
+        join_supply(c, y + yL, pts[net][1], P, M)
+    # --- the bias, under the flop ---
+    yB = yF - 1.4
+    inst(c, bias, 0, yB)
+    T = {n: y + yB for n, y in bp["T"].items()}
+    ybias_bot = bp["ybot"] + yB
+    # --- the tie lines (Metal3) either side of the middle column: vss at -+XTV, vdd at -+XTD, from
+    # the flop down to the foot; the flop's and the bias's rails to them ---
+    ytap = [yD + y for k, h, y in dp["trows"]]
+    yfoot = yD + dp["ybottom"]
+    ybus_s, ybus_d = yfoot - 0.6, yfoot - 1.2                  # the bottom supply lines (Metal4)
+    for sx in (-1, 1):
+        for net, xt in (("vss", XTV), ("vdd", XTD)):
+            wire(c, "Metal3", [(sx * xt, yF + 6.2), (sx * xt, ybus_s if net == "vss" else ybus_d)])
+            yb_ = ybus_s if net == "vss" else ybus_d
+            via(c, sx * xt, yb_, 3, 4, vertical="vh")
+    m, ys_ = fp["vss"]
+    for y in ys_[:1]:                                          # the flop's lower vss rail (Metal1) out to the lines
+        for sx in (-1, 1):
+            x0 = 4.6 if sx > 0 else -4.8
+            box(c, "Metal1", min(x0, sx * XTV), yF + y - 0.08, max(x0, sx * XTV), yF + y + 0.08)
+            via(c, sx * XTV, yF + y, 1, 3, vertical="hhv")
+    m, yv_ = fp["vdd"]
+    for sx in (-1, 1):
+        x0 = 4.6 if sx > 0 else -4.8
+        box(c, "Metal1", min(x0, sx * (XTV - 0.3)), yF + yv_ - 0.08, max(x0, sx * (XTV - 0.3)), yF + yv_ + 0.08)
+        via(c, sx * (XTV - 0.3), yF + yv_, 1, 2, vertical=False)
+        wire(c, "Metal2", [(sx * (XTV - 0.3), yF + yv_), (sx * XTD, yF + yv_)])
+        via(c, sx * XTD, yF + yv_, 2, 3, vertical="hv")
+    for net, yy, x0 in (("vss", bp["yvss"] + yB, -7.6), ("vdd", bp["yvdd"] + yB, -7.3)):
+        xt = XTV if net == "vss" else XTD
+        box(c, "Metal1", -xt, yy - 0.08, x0, yy + 0.08)
+        via(c, -xt, yy, 1, 3, vertical="hhv")
+    # --- the DACs' nb, ncm and vcs to the bias's tracks ---
+    for sx, dside in ((-1, PD), (1, MD)):
+        _, xn, yn = dp["nb"]
+        xe = dside(xn)
+        wire(c, "Metal2", [(xe, yD + yn), (sx * 6.8, yD + yn)])
+        via(c, sx * 6.8, yD + yn, 2, 3, vertical="hv")
+        wire(c, "Metal3", [(sx * 6.8, yD + yn), (sx * 6.8, T["nb"])])
+        via(c, sx * 6.8, T["nb"], 2, 3, vertical="hv")
+        for net, xcol in (("ncm", XNC), ("vcs", XVC)):
+            _, xn, yn = dp[net]
+            wire(c, "Metal2", [(dside(xn), yD + yn), (sx * xcol, yD + yn)])
+            via(c, sx * xcol, yD + yn, 2, 3, vertical="vv")
+            wire(c, "Metal3", [(sx * xcol, yD + yn), (sx * xcol, T[net])])
+            via(c, sx * xcol, T[net], 2, 3, vertical="hv")
+    # --- the tap code: each step's two risers (tapt_k, taptb_k; Metal5) from its inverter at the
+    # foot up to its rows, Metal4 branches to P's raising pins and M's lowering pins; the held
+    # halves' pins (P's tb, tbb; M's ta, tab) to the tie lines ---
+    for k, h, yc in dp["trows"]:
+        yc += yD
+        for sx in (-1, 1):
+            held = (h == "B") if sx < 0 else (h == "A")
+            if not held:
+                continue
+            # P's B rows: tb (lower pin) low, tbb (upper) high; M's A rows: ta (upper) low, tab (lower) high
+            pairs = ((-0.255, XTV), (0.255, XTD)) if h == "B" else ((0.255, XTV), (-0.255, XTD))
+            for dy, xt in pairs:
+                x_edge = sx * (XD_ - sd.XIN)
+                wire(c, "Metal4", [(x_edge, yc + dy), (sx * xt, yc + dy)])
+                via(c, sx * xt, yc + dy, 3, 4, vertical="vh")
+    xr0 = -6.75
+    rises = {}
+    for k in range(1, 16):
+        yA = yD + [y for kk, h, y in dp["trows"] if kk == k and h == "A"][0]
+        yB_ = yA - sd.PT
+        for j, (net, yp, ym_) in enumerate(((f"tapt{k}", yA + 0.255, yB_ - 0.255),
+                                             (f"taptb{k}", yA - 0.255, yB_ + 0.255))):
+            xr = xr0 + 0.45 * (2 * (k - 1) + j)
+            rises[net] = (xr, max(yp, ym_))
+            # P's pin (left edge of the middle column) and M's (right edge) to the riser
+            wire(c, "Metal4", [(-(XD_ - sd.XIN), yp), (xr, yp)])
+            wire(c, "Metal4", [(xr, ym_), (XD_ - sd.XIN, ym_)])
+            for yy in (yp, ym_):
+                via(c, xr, yy, 4, 5, vertical="hv")
+    # --- the two long resistors of the bias beside the risers: XRB (rppd, ng1 - vss) left and XST
+    # (rhigh, vdd - nd1) right, each as three series segments under the code lines ---
+    bdv = sd.devices("slicer_bias", "slicer_dac.spice")
+    yr0 = ybias_bot - 1.0                                      # their upper heads' level
+    for name, kind, x0, sx_, a_net, b_net in (("XRB", "rppd", -4.3, -1, "ng1", "vss"), ("XST", "rhigh", 5.3, -1, "nd1", "vdd")):
+        w, l, _ = sd.size(bdv[name])
+        (xa, ya), (xb, yb), n = sd.rppd_series(c, x0, yr0, w, l, l / 3.0, kind, sx_)
+        # the first segment's upper head to its track (Metal3 up), the far end to its tie line
+        via(c, xa, ya, 1, 3, vertical="hhv")
+        xt = a_net
+        wire(c, "Metal3", [(xa, ya), (xa, T[a_net])])
+        via(c, xa, T[a_net], 2, 3, vertical="hv")
+        box(c, "Metal2", min(xa, -7.6), T[a_net] - 0.1, max(xa, -7.6), T[a_net] + 0.1)
+        xtie = -XTV if b_net == "vss" else XTD
+        via(c, xb, yb, 1, 2, vertical=False)
+        wire(c, "Metal2", [(xb, yb), (xtie, yb)])
+        via(c, xtie, yb, 2, 3, vertical="hv")
+    # --- the inputs' resistors XRI1 (inp) and XRI2 (inn) over the cores, their far ends (vic) down
+    # the block's outer edges and across the DACs between two tap rows to the bias's vic track ---
+    wi, li, _ = sd.size(bdv["XRI1"])
+    ygap = ytap[1] - 0.8                                       # between P's A_1 / B_1 rows and A_2
+    ygap = (ytap[1] + ytap[2]) / 2
+    xo = XD_ + 10.6 + 0.6                                      # outside the DACs' rails
+    for sx, x0, net in ((-1, P(xi), "inp"), (1, M(-xi), "inn")):
+        ytr = y_inn + 1.2 + 0.43 + li / 4 + 0.0
+        (xa, ya), (xb, yb), n = sd.rppd_series(c, x0, ytr, wi, li, li / 4.0, "rhigh", sx)
+        wire(c, "Metal3", [(x0, y_inp if net == "inp" else y_inn), (x0, yb if False else ya)])
+        via(c, xa, ya, 1, 3, vertical="hhv")
+        via(c, xb, yb, 1, 4, vertical="hhhv")
+        wire(c, "Metal4", [(xb, yb), (sx * xo, yb), (sx * xo, ygap), (sx * 6.35, ygap)])
+        via(c, sx * 6.35, ygap, 3, 4, vertical="vh")
+        wire(c, "Metal3", [(sx * 6.35, ygap), (sx * 6.35, T["vic"])])
+        via(c, sx * 6.35, T["vic"], 2, 3, vertical="hv")
+    # --- the tap code's inverters at the foot, two rows, each under its two risers: input on
+    # tapt_k's (which runs on to the pin at the bottom edge), output up to taptb_k's ---
+    ybank = yfoot + 1.0
+    ybot_edge = ybus_d - 0.8
+    for k in range(1, 16):
+        xr_in = rises[f"tapt{k}"][0]
+        row = (k - 1) % 2
+        yN = ybank + 4.5 * row
+        (xi_, yi_), (xo_, yo_) = sd.inverter(c, xr_in + 0.5, yN, False)
+        via(c, xi_, yi_, 1, 5, vertical="hvvvv")
+        wire(c, "Metal5", [(xi_, ybot_edge), (xi_, rises[f"tapt{k}"][1])])
+        label(c, "Metal5", f"tapt{k}", xi_ - 0.1, ybot_edge, xi_ + 0.1, ybot_edge + 0.3)
+        xt_ = rises[f"taptb{k}"][0]
+        box(c, "Via1", xo_ - 0.095, yo_ - 0.095, xo_ + 0.095, yo_ + 0.095)
+        box(c, "Metal1", xo_ - 0.145, yo_ - 0.145, xo_ + 0.145, yo_ + 0.145)
+        box(c, "Metal2", xt_ - 0.1, yo_ - 0.1, xo_ + 0.145, yo_ + 0.1)
+        via(c, xt_, yo_, 2, 5, vertical="vvvv")
+        wire(c, "Metal5", [(xt_, yo_), (xt_, rises[f"taptb{k}"][1])])
+    for row in (0, 1):                                          # the rows' rails, well and ties
+        yN = ybank + 4.5 * row
+        box(c, "Metal1", -XTV, yN - 0.45, XTV, yN - 0.29)
+        box(c, "Metal1", -XTD, yN + 1.68, XTD, yN + 1.84)
+        box(c, "NWell", -7.4, yN + 1.2 - 0.31, 7.6, yN + 1.2 + 1.7)
+        for x in (-5.0, 0.0, 5.0):
+            draw.place(c, pcell("ntap1", w="1u", l="0.6u"), x - 0.5, yN + 2.0)
+            box(c, "Metal1", x - 0.08, yN + 1.76, x + 0.08, yN + 2.3)
+        via(c, -XTV, yN - 0.37, 1, 3, vertical="hhv")
+        via(c, XTD, yN + 1.76, 1, 3, vertical="hhv")
+        for x in (-7.0, 7.2):
+            tie(c, "ptap1", x, yN - 0.37 - 0.5)
+            box(c, "Metal1", x - 0.08, yN - 0.87, x + 0.08, yN - 0.37)
+    # --- the codes and supplies at the bottom edge ---
+    for side, pre in ((PD, "trimp"), (MD, "trimm")):
+        for b in range(6):
+            m, x, y = dp[f"trim{b}"]
+            wire(c, "Metal5", [(side(x), yD + y), (side(x), ybot_edge)])
+            label(c, "Metal5", f"{pre}{b}", side(x) - 0.1, ybot_edge, side(x) + 0.1, ybot_edge + 0.3)
+        for net, yy in (("vss", ybus_s), ("vdd", ybus_d)):
+            m, x, y = dp[net]
+            wire(c, "Metal5", [(side(x), yD + y), (side(x), yy)])
+            via(c, side(x), yy, 4, 5, vertical="hv")
+    for net, yy in (("vss", ybus_s), ("vdd", ybus_d)):
+        x0, x1 = PD(-10.1) - 0.2, MD(-10.1) + 0.2
+        wire(c, "Metal4", [(x0, yy), (x1, yy)])
+        label(c, "Metal4", net, x0, yy - 0.1, x0 + 0.2, yy + 0.1)
+    # d: the flop's output, over to a Metal5 line right of the risers, down to the bottom edge
+    m, xq, yq = fp["q"]
+    via(c, xq, yF + yq, 3, 5, vertical="vvh")
+    wire(c, "Metal5", [(xq, yF + yq), (7.3, yF + yq), (7.3, ybot_edge)])
+    label(c, "Metal5", "d", 7.2, ybot_edge, 7.4, ybot_edge + 0.3)
     Path(OUT).parent.mkdir(parents=True, exist_ok=True)
     LY.write(OUT)
 
 
-def join_supply(c, m, yl, yc, P, M):
-    """The latch's supply rail (metal m, at yl, across the latch) to the cores' Metal2 line of the
-    same net at yc: Metal2 from each core's line end in to beside the latch, up or down to the
-    rail's height, a Metal1 stub into the rail."""
+def join_supply(c, yl, yc, P, M):
+    """The latch's supply rail (at yl, across the latch) to the cores' Metal2 line of the same net
+    at yc: Metal2 from each core's line end in to beside the latch, up or down to the rail's height,
+    a Metal1 stub into the rail."""
     for side in (P, M):
         x_core, x_edge, x_in = side(4.6), side(XP - 5.3), side(XP - 4.9)
         wire(c, "Metal2", [(x_core, yc), (x_edge, yc), (x_edge, yl)])

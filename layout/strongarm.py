@@ -379,12 +379,12 @@ def aux_row(c, XT):
     return pts
 
 
-XS, XD = -9.5, -10.1         # the supply rails (Metal5), outside the DAC's vl / vr columns (slicer_dac.py)
+XS, XD = -9.5, -10.1         # the supply rails (Metal4), over the DAC's (slicer_dac.py)
 XV = 2.75                    # vl / vr leave the cell at -+XV (Metal3), clear of the DAC's lines
 
 
 def strongarm():
-    """The whole StrongARM cell: the core over its auxiliary pair, with its supply rails on Metal5
+    """The whole StrongARM cell: the core over its auxiliary pair, with its supply rails on Metal4
     at its outer edge (x < 0) and vl / vr on Metal3 stubs at its bottom edge. Returns the cell and
     its points."""
     c = LY.create_cell("strongarm")
@@ -411,12 +411,13 @@ def strongarm():
         x, y = ap[net]
         wire(c, "Metal3", [(x, y), (sx * XV, y), (sx * XV, ybot)])
         pts[net] = (sx * XV, ybot)
-    # supplies: rails at the outer edge, joined to the core's lines and the row's
+    # supplies: rails (Metal4, under the clock's Metal5 line) at the outer edge, joined to the
+    # core's lines and the row's
     for net, xr in (("vss", XS), ("vdd", XD)):
-        wire(c, "Metal5", [(xr, ybot), (xr, pts[net][1])])
+        wire(c, "Metal4", [(xr, ybot), (xr, pts[net][1])])
     for net, xr, y in (("vss", XS, pts["vss"][1]), ("vdd", XD, pts["vdd"][1]), ("vss", XS, yvs)):
         wire(c, "Metal2", [(-4.6, y), (xr, y)])
-        via(c, xr, y, 2, 5, vertical="hvvv")
+        via(c, xr, y, 2, 4, vertical="hvv")
     pts["rails"] = {"vss": XS, "vdd": XD}
     pts["ybot"] = ybot
     return c, pts
