@@ -14,32 +14,30 @@
 *    clear, and one extra unit always sits on vr, so vl carries code units and vr 64 - code:
 *    vr - vl = 2 R I (code - 32), the threshold rises with the code and code 32 is none (FC-2).
 *    The bits are units of one size behind their own switch pair (m = 2^b), so they add.
-*  - tap: 15 steps, each two half units of the step's weight. Half A goes to vl on ta_k (its
-*    complement tab_k sends it to vr), half B to vr on tb_k (tbb_k to vl). The pair wires the
-*    thermometer code to ta in the P slicer (tb held low: every B half sits on vl) and to tb in the
-*    M slicer (ta held low: every A half on vr): at code 0 each side carries one half of every step,
-*    so h1(0) = 0 by construction, and code k moves k A halves (P) or B halves (M) across.
+*  - tap: 15 units, each steered to tu when its thermometer line ta_k is set and to td when clear
+*    (tab_k, its complement), and one fixed unit of the 15 units' sum on tu. The pair wires tu to
+*    vl and td to vr in the P slicer (the tap raises its threshold) and the reverse in the M slicer:
+*    at code 0 each side carries the 15 units' sum, so h1(0) = 0 by construction, and code k moves
+*    k units from td to tu, 2 I_k each on vr - vl.
 *  - decoupling on vr and vl holds them against the aux pair's kicks while the loads' RC (~0.1 ns) lets a code
 *    settle within a cycle (the benches step codes while the slicer resets).
 * No gate here moves when the slicer fires; the only clocked devices are the slicer's own.
 *
-* Ports: trim5..trim0 ta15..ta1 tab15..tab1 tb15..tb1 tbb15..tbb1 nb ncm vcs vr vl vdd vss
+* Ports: trim5..trim0 ta15..ta1 tab15..tab1 nb ncm vcs vr vl tu td vdd vss
 .subckt slicer_dac trim5 trim4 trim3 trim2 trim1 trim0
 + ta15 ta14 ta13 ta12 ta11 ta10 ta9 ta8 ta7 ta6 ta5 ta4 ta3 ta2 ta1
 + tab15 tab14 tab13 tab12 tab11 tab10 tab9 tab8 tab7 tab6 tab5 tab4 tab3 tab2 tab1
-+ tb15 tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1
-+ tbb15 tbb14 tbb13 tbb12 tbb11 tbb10 tbb9 tbb8 tbb7 tbb6 tbb5 tbb4 tbb3 tbb2 tbb1
-+ nb ncm vcs vr vl vdd vss
++ nb ncm vcs vr vl tu td vdd vss
 * loads: rppd, one width, matched pair (R sets the scale with slicer_bias's Rb); their drop, set
 * by the common-mode units, puts vr and vl at the input's common mode, where the aux pair is the
 * input pair's replica (threshold per volt of vr - vl 0.56 at ss against 0.67 at ff with the
 * loads' drop fixed: the design note on the aux pair's common mode)
-XRR vdd vr vss rppd w=0.5u l=6.5u
-XRL vdd vl vss rppd w=0.5u l=6.5u
+XRR vdd vr vss rppd w=0.5u l=6.8u
+XRL vdd vl vss rppd w=0.5u l=6.8u
 * common-mode units: always on, one each side, on the gate ncm of the pair's common-mode loop
 * (slicer_bias), which sets them so that vr and vl sit at the input's common mode
-XUCR vr ncm vss vss sg13_lv_nmos w=0.3u l=1.5u m=18
-XUCL vl ncm vss vss sg13_lv_nmos w=0.3u l=1.5u m=18
+XUCR vr ncm vss vss sg13_lv_nmos w=0.3u l=8u m=18
+XUCL vl ncm vss vss sg13_lv_nmos w=0.3u l=8u m=18
 * common-mode sense: vr and vl into vcs, the loop's sense node shared by both DACs (rppd like the
 * loads, so the differential scale stays a ratio of rppd: R || Rs)
 XRSR vr vcs vss rppd w=0.5u l=40u
@@ -82,98 +80,56 @@ XSXR utx vdd vr vss sg13_lv_nmos w=0.3u l=0.13u
 XSXL utx vss vl vss sg13_lv_nmos w=0.3u l=0.13u
 *
 * --- tap ---
-* half units: the trim unit's length, widths shaped against the threshold law (equal to start);
-* step weight 2 R I_half about 22 mV, 11 mV at the threshold
-XTA1 tan1 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTAL1 tan1 ta1 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTAR1 tan1 tab1 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTB1 tbn1 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTBR1 tbn1 tb1 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTBL1 tbn1 tbb1 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTA2 tan2 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTAL2 tan2 ta2 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTAR2 tan2 tab2 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTB2 tbn2 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTBR2 tbn2 tb2 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTBL2 tbn2 tbb2 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTA3 tan3 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTAL3 tan3 ta3 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTAR3 tan3 tab3 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTB3 tbn3 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTBR3 tbn3 tb3 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTBL3 tbn3 tbb3 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTA4 tan4 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTAL4 tan4 ta4 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTAR4 tan4 tab4 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTB4 tbn4 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTBR4 tbn4 tb4 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTBL4 tbn4 tbb4 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTA5 tan5 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTAL5 tan5 ta5 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTAR5 tan5 tab5 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTB5 tbn5 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTBR5 tbn5 tb5 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTBL5 tbn5 tbb5 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTA6 tan6 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTAL6 tan6 ta6 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTAR6 tan6 tab6 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTB6 tbn6 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTBR6 tbn6 tb6 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTBL6 tbn6 tbb6 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTA7 tan7 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTAL7 tan7 ta7 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTAR7 tan7 tab7 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTB7 tbn7 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTBR7 tbn7 tb7 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTBL7 tbn7 tbb7 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTA8 tan8 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTAL8 tan8 ta8 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTAR8 tan8 tab8 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTB8 tbn8 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTBR8 tbn8 tb8 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTBL8 tbn8 tbb8 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTA9 tan9 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTAL9 tan9 ta9 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTAR9 tan9 tab9 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTB9 tbn9 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTBR9 tbn9 tb9 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTBL9 tbn9 tbb9 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTA10 tan10 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTAL10 tan10 ta10 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTAR10 tan10 tab10 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTB10 tbn10 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTBR10 tbn10 tb10 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTBL10 tbn10 tbb10 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTA11 tan11 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTAL11 tan11 ta11 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTAR11 tan11 tab11 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTB11 tbn11 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTBR11 tbn11 tb11 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTBL11 tbn11 tbb11 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTA12 tan12 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTAL12 tan12 ta12 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTAR12 tan12 tab12 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTB12 tbn12 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTBR12 tbn12 tb12 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTBL12 tbn12 tbb12 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTA13 tan13 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTAL13 tan13 ta13 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTAR13 tan13 tab13 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTB13 tbn13 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTBR13 tbn13 tb13 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTBL13 tbn13 tbb13 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTA14 tan14 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTAL14 tan14 ta14 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTAR14 tan14 tab14 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTB14 tbn14 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTBR14 tbn14 tb14 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTBL14 tbn14 tbb14 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTA15 tan15 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTAL15 tan15 ta15 vl vss sg13_lv_nmos w=0.3u l=0.13u
-XTAR15 tan15 tab15 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTB15 tbn15 nb vss vss sg13_lv_nmos w=0.3u l=3.27u m=3
-XTBR15 tbn15 tb15 vr vss sg13_lv_nmos w=0.3u l=0.13u
-XTBL15 tbn15 tbb15 vl vss sg13_lv_nmos w=0.3u l=0.13u
+* units: the trim unit's width (one size of device), a third of the length and m=3, so a tap
+* unit carries 5.5 trim units' current by a length ratio of long devices; the step weight
+* 2 R I_k sets h1's step (about 11 mV at ss at the lane's common mode)
+XT1 tn1 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XTU1 tn1 ta1 tu vss sg13_lv_nmos w=0.3u l=0.13u
+XTD1 tn1 tab1 td vss sg13_lv_nmos w=0.3u l=0.13u
+XT2 tn2 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XTU2 tn2 ta2 tu vss sg13_lv_nmos w=0.3u l=0.13u
+XTD2 tn2 tab2 td vss sg13_lv_nmos w=0.3u l=0.13u
+XT3 tn3 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XTU3 tn3 ta3 tu vss sg13_lv_nmos w=0.3u l=0.13u
+XTD3 tn3 tab3 td vss sg13_lv_nmos w=0.3u l=0.13u
+XT4 tn4 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XTU4 tn4 ta4 tu vss sg13_lv_nmos w=0.3u l=0.13u
+XTD4 tn4 tab4 td vss sg13_lv_nmos w=0.3u l=0.13u
+XT5 tn5 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XTU5 tn5 ta5 tu vss sg13_lv_nmos w=0.3u l=0.13u
+XTD5 tn5 tab5 td vss sg13_lv_nmos w=0.3u l=0.13u
+XT6 tn6 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XTU6 tn6 ta6 tu vss sg13_lv_nmos w=0.3u l=0.13u
+XTD6 tn6 tab6 td vss sg13_lv_nmos w=0.3u l=0.13u
+XT7 tn7 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XTU7 tn7 ta7 tu vss sg13_lv_nmos w=0.3u l=0.13u
+XTD7 tn7 tab7 td vss sg13_lv_nmos w=0.3u l=0.13u
+XT8 tn8 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XTU8 tn8 ta8 tu vss sg13_lv_nmos w=0.3u l=0.13u
+XTD8 tn8 tab8 td vss sg13_lv_nmos w=0.3u l=0.13u
+XT9 tn9 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XTU9 tn9 ta9 tu vss sg13_lv_nmos w=0.3u l=0.13u
+XTD9 tn9 tab9 td vss sg13_lv_nmos w=0.3u l=0.13u
+XT10 tn10 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XTU10 tn10 ta10 tu vss sg13_lv_nmos w=0.3u l=0.13u
+XTD10 tn10 tab10 td vss sg13_lv_nmos w=0.3u l=0.13u
+XT11 tn11 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XTU11 tn11 ta11 tu vss sg13_lv_nmos w=0.3u l=0.13u
+XTD11 tn11 tab11 td vss sg13_lv_nmos w=0.3u l=0.13u
+XT12 tn12 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XTU12 tn12 ta12 tu vss sg13_lv_nmos w=0.3u l=0.13u
+XTD12 tn12 tab12 td vss sg13_lv_nmos w=0.3u l=0.13u
+XT13 tn13 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XTU13 tn13 ta13 tu vss sg13_lv_nmos w=0.3u l=0.13u
+XTD13 tn13 tab13 td vss sg13_lv_nmos w=0.3u l=0.13u
+XT14 tn14 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XTU14 tn14 ta14 tu vss sg13_lv_nmos w=0.3u l=0.13u
+XTD14 tn14 tab14 td vss sg13_lv_nmos w=0.3u l=0.13u
+XT15 tn15 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XTU15 tn15 ta15 tu vss sg13_lv_nmos w=0.3u l=0.13u
+XTD15 tn15 tab15 td vss sg13_lv_nmos w=0.3u l=0.13u
+* the fixed unit: the 15 units' sum (m = 45 of the unit's device) always on tu
+XTF tu nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=45
 .ends slicer_dac
 
 * slicer_bias: the units' gate nb for both DACs of the pair. A Vgs-over-R reference: XB1's
@@ -187,12 +143,12 @@ XTBL15 tbn15 tbb15 vl vss sg13_lv_nmos w=0.3u l=0.13u
 XB1 nd1 ng1 vss vss sg13_lv_nmos w=2u l=1u
 XRB ng1 vss vss rppd w=0.5u l=60u
 XB2 pc nd1 ng1 vss sg13_lv_nmos w=4u l=0.5u
-XP1 pc pc vdd vdd sg13_lv_pmos w=4u l=1u
-XP2 nd1 pc vdd vdd sg13_lv_pmos w=4u l=1u
+XP1 pc pc vdd vdd sg13_lv_pmos w=8u l=2u
+XP2 nd1 pc vdd vdd sg13_lv_pmos w=8u l=2u
 * start-up: a leak into nd1 that turns XB2 on from the all-off state (rhigh, a few % of XP2's current)
-XST vdd nd1 vss rhigh w=0.5u l=60u
+XST vdd nd1 vss rhigh w=0.5u l=240u
 * output: a quarter of the loop's current into the master diode
-XP3 nb pc vdd vdd sg13_lv_pmos w=1u l=1u
+XP3 nb pc vdd vdd sg13_lv_pmos w=2u l=2u
 * master diode: the units' device (0.3u x 6u); m sets the unit current from the loop's copy
 XMB nb nb vss vss sg13_lv_nmos w=0.3u l=6u m=7
 * nb decoupling: holds the units' gate against the switches' edges

@@ -1,9 +1,9 @@
 * specpair: one half of the loop-unrolled DFE (the architecture, Blocks: specpair).
 * Two StrongARM slicers sample inp/inn on the rising edge of clk: P with its threshold at +h1, M at
 * -h1. Each threshold is set through the slicer's auxiliary pair by its own static DAC (trim and
-* tap summed, circuits/slicer_dac.spice); the two DACs share one unit bias. Both share the tap code:
-* P's DAC takes the thermometer on its raising halves (ta) with the lowering halves (tb) held off,
-* M's the reverse, so the two are one circuit differing only in wiring, and h1(0) = 0.
+* tap summed, circuits/slicer_dac.spice); the two DACs share one unit bias and common-mode loop.
+* Both take the tap code: P's DAC has its tap side wired to raise the threshold, M's to lower it,
+* so the two are one circuit differing only in wiring, and h1(0) = 0.
 * The selecting latch takes the decision of the selected slicer: dmux = selq ? P : M, where
 * selq/selqb are the other half's dmux/dmuxb (the previous bit), straight on the select devices:
 * no gate in the DFE loop (the first-cut review, FC-1). Calibration reaches one slicer outside the
@@ -37,20 +37,16 @@ Xti2 tapt2 taptb2 vdd vss sa_inv
 Xti1 tapt1 taptb1 vdd vss sa_inv
 * the unit bias and the common-mode loop, shared by both DACs
 XBI nb ncm vcs inp inn vdd vss slicer_bias
-* P's DAC: thermometer on the raising halves, lowering halves held off (their complements on)
+* P's DAC: the tap's units go to vl when set (the threshold rises), the fixed unit on vl
 XDP trimp5 trimp4 trimp3 trimp2 trimp1 trimp0
 + tapt15 tapt14 tapt13 tapt12 tapt11 tapt10 tapt9 tapt8 tapt7 tapt6 tapt5 tapt4 tapt3 tapt2 tapt1
 + taptb15 taptb14 taptb13 taptb12 taptb11 taptb10 taptb9 taptb8 taptb7 taptb6 taptb5 taptb4 taptb3 taptb2 taptb1
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ nb ncm vcs vrp vlp vdd vss slicer_dac
-* M's DAC: the reverse
++ nb ncm vcs vrp vlp vlp vrp vdd vss slicer_dac
+* M's DAC: the same cell with the tap's sides swapped (to vr when set: the threshold falls)
 XDM trimm5 trimm4 trimm3 trimm2 trimm1 trimm0
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + tapt15 tapt14 tapt13 tapt12 tapt11 tapt10 tapt9 tapt8 tapt7 tapt6 tapt5 tapt4 tapt3 tapt2 tapt1
 + taptb15 taptb14 taptb13 taptb12 taptb11 taptb10 taptb9 taptb8 taptb7 taptb6 taptb5 taptb4 taptb3 taptb2 taptb1
-+ nb ncm vcs vrm vlm vdd vss slicer_dac
++ nb ncm vcs vrm vlm vrm vlm vdd vss slicer_dac
 * the selecting latch: dmux = selq ? P : M, held for a clk period
 XL san sap smn sam selq selqb dmux dmuxb vdd vss srlatch
 * retime on this pair's own next rising clk: dmux has settled for a period less the loop time, and
