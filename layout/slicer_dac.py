@@ -200,11 +200,13 @@ def draw_dac():
         r = "XSXR" if n == "utx" else f"XSR{n[2]}"
         if size(dv[r])[:2] != wsw[n] or wsw[n][1] != 0.13:
             raise SystemExit(f"slicer_dac.py: the switches of {n} differ")
-    taps = {k: size(dv[f"XTA{k}"]) for k in range(1, 16)}
+    taps = {k: size(dv[f"XT{k}"]) for k in range(1, 16)}
     wt_, lt_, mt = taps[1]
-    if any(size(dv[f"XT{h}{k}"]) != taps[1] for k in range(1, 16) for h in "AB"):
-        raise SystemExit("slicer_dac.py: the tap's half units are drawn as one size")
-    wts, lts, _ = size(dv["XTAL1"])
+    if any(t != taps[1] for t in taps.values()):
+        raise SystemExit("slicer_dac.py: the tap's units are drawn as one size")
+    wts, lts, _ = size(dv["XTU1"])
+    if any(size(dv[f"XT{s}{k}"])[:2] != (wts, lts) for k in range(1, 16) for s in "UD"):
+        raise SystemExit("slicer_dac.py: the tap's switches are drawn as one size")
     wc, lc, mc = size(dv["XUCR"])
     c = LY.create_cell("slicer_dac")
     pins = {}
@@ -365,65 +367,91 @@ def draw_dac():
         via(c, sx * XV, -0.3, 3, 5, vertical="vvv")
         wire(c, "Metal3", [(sx * XV, -0.3), (sx * XV, 0.0)])
     # ================= the tap block =================
-    # row per half (A_k, then B_k): its switch pair turned upright at the left (vr | S | d | S | vl
-    # from the bottom), its units on one diffusion to the right (d | U | vss | U | d ...); the
-    # units' gates one sheet with the trim array's (nb); the gates of the switches contacted on
-    # the left and out on Metal4 to the inner edge, vl / vr on Metal2 to their columns
+    # row per step: its switch pair turned upright at the left (td | S | tn | S | tu from the
+    # bottom), its units on one diffusion to the right (tn | U | vss | U | tn ...), the units' gates
+    # one sheet with the trim array's (nb); the switches' gates contacted on the left and out on
+    # Metal4 to the inner edge (ta above, tab below); tu and td on Metal2 to their columns. Under
+    # the steps, the fixed unit XTF in rows of the same units (tu | F | vss | F | tu ...), then a
+    # dummy row; tu, td, vl and vr leave by the inner edge there for the pair to wire (P: tu to vl,
+    # td to vr; M the reverse)
     pu = PITCH(lt_)
     xu0 = -(mt * pu + 0.30) / 2                     # the units' diffusion's left edge
     x_s = xu0 - 0.55                                # the switches' upright diffusion's centre
     x_gc = x_s - 0.8                                # their gate contacts
+    XTU_, XTD_ = XCL - 0.45, XCL - 0.9              # tu and td columns (Metal3)
     ytp0 = ytrim - 0.68 - 0.5 - 0.66                # the first tap row's middle
     trows = []
     sw = pcell("nmos", w=f"{wts:.3f}u", l=f"{lts:.3f}u", ng="1")
     for k in range(1, 16):
-        for h in "AB":
-            r = len(trows)
-            yc = ytp0 - r * PT
-            d = f"tan{k}" if h == "A" else f"tbn{k}"
-            gvl, gvr = (f"ta{k}", f"tab{k}") if h == "A" else (f"tbb{k}", f"tb{k}")
-            nets = [d]
-            for q in range(mt):
-                nets.append("vss" if nets[-1] == d else d)
-            seq = [nets[0]]
-            for n in nets[1:]:
-                seq += [(lt_, "nb"), n]
-            st = Strip(c, "nmos", xu0, yc - wt_ / 2, wt_, seq)
-            # the switches, upright: contacts at yc - 0.51 (vr), yc (d), yc + 0.51 (vl)
-            for dy in (-0.66, -0.15):
-                c.insert(pya.DCellInstArray(sw.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(draw.s(x_s + 0.15), draw.s(yc + dy)))))
-            for g, yg in ((gvr, yc - 0.255), (gvl, yc + 0.255)):
-                box(c, "GatPoly", x_gc, yg - 0.065, x_s - 0.2, yg + 0.065)
-                box(c, "GatPoly", x_gc - 0.15, yg - 0.15, x_gc + 0.15, yg + 0.15)
-                box(c, "Cont", x_gc - 0.08, yg - 0.08, x_gc + 0.08, yg + 0.08)
-                box(c, "Metal1", x_gc - 0.15, yg - 0.15, x_gc + 0.15, yg + 0.15)
-                via(c, x_gc, yg, 1, 4, vertical="hhhh")
-                wire(c, "Metal4", [(x_gc, yg), (XIN, yg)])
-                pins[g] = ("Metal4", XIN, yg)
-            # d: the switches' middle contact to the units' drains (Metal1, then Metal2 along)
-            dxs = [x for x, n in st.diffs if n == d]
-            box(c, "Metal1", x_s - 0.08, yc - 0.08, dxs[0], yc + 0.08)
-            for x in dxs:
-                box(c, "Metal1", x - 0.16, yc - 0.15, x + 0.16, yc + 0.15)
-                box(c, "Via1", x - 0.095, yc - 0.095, x + 0.095, yc + 0.095)
-            if len(dxs) > 1:
-                box(c, "Metal2", dxs[0] - 0.145, yc - 0.1, dxs[-1] + 0.145, yc + 0.1)
-            # vr / vl: the outer contacts out on Metal2 over the units to their columns
-            for yy, xc_ in ((yc - 0.51, XCR), (yc + 0.51, XCL)):
-                box(c, "Metal1", x_s - 0.145, yy - 0.105, x_s + 0.145, yy + 0.105)
-                box(c, "Via1", x_s - 0.095, yy - 0.095, x_s + 0.095, yy + 0.095)
-                box(c, "Metal2", x_s - 0.145, yy - 0.1, xc_ + 0.145, yy + 0.1)
-                box(c, "Via2", xc_ - 0.095, yy - 0.095, xc_ + 0.095, yy + 0.095)
-            for yy in (yc - 0.51, yc, yc + 0.51):    # the upright switches' contacts: 0.096 um^2
-                box(c, "Metal1", x_s - 0.16, yy - 0.15, x_s + 0.16, yy + 0.15)
-            trows.append((k, h, yc, st))
+        yc = ytp0 - (k - 1) * PT
+        d = f"tn{k}"
+        nets = [d]
+        for q in range(mt):
+            nets.append("vss" if nets[-1] == d else d)
+        seq = [nets[0]]
+        for n in nets[1:]:
+            seq += [(lt_, "nb"), n]
+        st = Strip(c, "nmos", xu0, yc - wt_ / 2, wt_, seq)
+        for dy in (-0.66, -0.15):
+            c.insert(pya.DCellInstArray(sw.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(draw.s(x_s + 0.15), draw.s(yc + dy)))))
+        for g, yg in ((f"tab{k}", yc - 0.255), (f"ta{k}", yc + 0.255)):
+            box(c, "GatPoly", x_gc, yg - 0.065, x_s - 0.2, yg + 0.065)
+            box(c, "GatPoly", x_gc - 0.15, yg - 0.15, x_gc + 0.15, yg + 0.15)
+            box(c, "Cont", x_gc - 0.08, yg - 0.08, x_gc + 0.08, yg + 0.08)
+            box(c, "Metal1", x_gc - 0.15, yg - 0.15, x_gc + 0.15, yg + 0.15)
+            via(c, x_gc, yg, 1, 4, vertical="hhhh")
+            wire(c, "Metal4", [(x_gc, yg), (XIN, yg)])
+            pins[g] = ("Metal4", XIN, yg)
+        dxs = [x for x, n in st.diffs if n == d]
+        box(c, "Metal1", x_s - 0.08, yc - 0.08, dxs[0], yc + 0.08)
+        for x in dxs:
+            box(c, "Metal1", x - 0.16, yc - 0.15, x + 0.16, yc + 0.15)
+            box(c, "Via1", x - 0.095, yc - 0.095, x + 0.095, yc + 0.095)
+        if len(dxs) > 1:
+            box(c, "Metal2", dxs[0] - 0.145, yc - 0.1, dxs[-1] + 0.145, yc + 0.1)
+        for yy, xc_ in ((yc - 0.51, XTD_), (yc + 0.51, XTU_)):
+            box(c, "Metal1", x_s - 0.145, yy - 0.105, x_s + 0.145, yy + 0.105)
+            box(c, "Via1", x_s - 0.095, yy - 0.095, x_s + 0.095, yy + 0.095)
+            box(c, "Metal2", x_s - 0.145, yy - 0.1, xc_ + 0.145, yy + 0.1)
+            box(c, "Via2", xc_ - 0.095, yy - 0.095, xc_ + 0.095, yy + 0.095)
+        for yy in (yc - 0.51, yc, yc + 0.51):
+            box(c, "Metal1", x_s - 0.16, yy - 0.15, x_s + 0.16, yy + 0.15)
+        trows.append((k, "A", yc, st))
     ytl = trows[-1][2]
+    # the fixed unit XTF: rows of mt units under the steps (tu | F | vss | F | tu ...)
+    wf_, lf_, mf_ = size(dv["XTF"])
+    if (wf_, lf_) != (wt_, lt_) or mf_ % mt:
+        raise SystemExit("slicer_dac.py: the fixed tap unit is drawn as rows of the steps' units")
+    yf0 = ytl - 0.66 - 0.3                          # the first XTF row's upper edge
+    frows = []
+    y = yf0
+    for r in range(mf_ // mt):
+        y -= wt_
+        nets = ["tu"]
+        for q in range(mt):
+            nets.append("vss" if nets[-1] == "tu" else "tu")
+        seq = [nets[0]]
+        for n in nets[1:]:
+            seq += [(lt_, "nb"), n]
+        st = Strip(c, "nmos", xu0, y, wt_, seq)
+        frows.append((y, st))
+        y -= 0.36
+    yfl = frows[-1][0]                              # the last XTF row's lower edge
+    tux = [x for x, n in frows[0][1].diffs if n == "tu"]
+    for x in tux:                                   # tu's columns through the XTF rows
+        box(c, "Metal1", x - 0.08, yfl, x + 0.08, yf0)
+    ytu = (yf0 + yfl) / 2                           # and over to the tu column
+    for x in tux:
+        box(c, "Metal1", x - 0.145, ytu - 0.145, x + 0.145, ytu + 0.145)
+        box(c, "Via1", x - 0.095, ytu - 0.095, x + 0.095, ytu + 0.095)
+    box(c, "Metal2", tux[0] - 0.145, ytu - 0.1, XTU_ + 0.145, ytu + 0.1)
+    box(c, "Via2", XTU_ - 0.095, ytu - 0.095, XTU_ + 0.095, ytu + 0.095)
     # the units' sheet: each gate column from the trim array's bottom bar down past the last row
     for xg, l, g, w in trows[0][3].gates:
-        box(c, "GatPoly", xg - l / 2, ytl - wt_ / 2 - 0.18, xg + l / 2, ynb_b)
-    # vss of the tap rows: Metal1 columns over their vss contacts, down to a dummy row's bar
+        box(c, "GatPoly", xg - l / 2, yfl - 0.18, xg + l / 2, ynb_b)
+    # vss of the tap and XTF rows: Metal1 columns over their vss contacts, down to a dummy row's bar
     vx = [x for x, n in trows[0][3].diffs if n == "vss"]
-    yd = ytl - wt_ / 2 - 0.36 - 0.18 - wt_
+    yd = yfl - 0.36 - 0.18 - wt_
     seq = ["vss"]
     for q in range(mt):
         seq += [(lt_, "vss"), "vss"]
@@ -442,59 +470,67 @@ def draw_dac():
         box(c, "Metal1", x - 0.08, ydb, x + 0.08, ytp0 + wt_ / 2)
     pins["trows"] = [(k, h, yc) for k, h, yc, st in trows]
     pins["ytap"] = (ytp0, ytl)
-    # substrate ties beside the tap rows (left, outside the gate contacts) and under the dummy
-    for r in range(0, 30, 5):
-        yt_ = ytp0 - r * PT - 0.75
+    # substrate ties beside the tap rows (left, outside the gate contacts)
+    for r in range(0, 15, 4):
+        yt_ = ytp0 - r * PT - 0.8
         tie(c, "ptap1", x_gc - 0.9, yt_)
         box(c, "Metal1", x_gc - 1.05, yt_ - 0.15, x_gc - 0.75, yt_ + 0.15)
         via(c, x_gc - 0.9, yt_, 1, 2, vertical=False)
         wire(c, "Metal2", [(x_gc - 0.9, yt_), (XS, yt_)])
         via(c, XS, yt_, 2, 5, vertical="hvvv")
-    yb0 = ydb - 0.13                                # the tap block's foot
-    # ================= the foot: common-mode units, loads, sense resistors, decoupling =========
-    # common-mode units: rows of vss | Ur | vr | Ur | vss | Ul | vl | Ul | vss, gates ncm
-    ncm_rows = [["vss", "vr", "vss", "vl", "vss"]] * (mc // 2)
-    pc_ = PITCH(lc)
-    xl_cm = -2 * pc_
-    yc0 = yb0 - 1.2
-    ysc, bars_c, edges_c = array(c, yc0 - 1.04 - wc - 0.68, wc, lc, ncm_rows, "ncm", xl_cm, xl_cm + 4 * pc_, True)
-    # the array's columns: vss at 0, 2, 4; vr at 1; vl at 3 (Metal1 through the rows)
-    ytop_c, ybot_c = ysc[0] + wc, ysc[-1]
-    for k, n in enumerate(["vss", "vr", "vss", "vl", "vss"]):
-        x = xl_cm + k * pc_
-        box(c, "Metal1", x - 0.08, ybot_c, x + 0.08, ytop_c)
-    # vss columns: Metal2 across them at the array's middle, out to the rail
-    ymid = (ytop_c + ybot_c) / 2
-    for k in (0, 2, 4):
-        x = xl_cm + k * pc_
-        box(c, "Via1", x - 0.095, ymid - 0.095, x + 0.095, ymid + 0.095)
-        box(c, "Metal1", x - 0.145, ymid - 0.145, x + 0.145, ymid + 0.145)
-    box(c, "Metal2", XS, ymid - 0.1, xl_cm + 4 * pc_ + 0.145, ymid + 0.1)
-    via(c, XS, ymid, 2, 5, vertical="hvvv")
-    # vr / vl columns of the array: Metal2 out to the inner side's columns
-    for k, xc_, yy in ((1, XCR, ymid - 0.45), (3, XCL, ymid + 0.45)):
-        x = xl_cm + k * pc_
-        box(c, "Via1", x - 0.095, yy - 0.095, x + 0.095, yy + 0.095)
-        box(c, "Metal1", x - 0.145, yy - 0.145, x + 0.145, yy + 0.145)
-        box(c, "Metal2", x - 0.145, yy - 0.1, xc_ + 0.145, yy + 0.1)
+    # tu, td, vl, vr out to the inner edge (Metal2) under the dummy, for the pair's wiring
+    ypin = ydb - 0.6
+    for n, xc_, k in (("tu", XTU_, 0), ("td", XTD_, 1), ("vl", XCL, 2), ("vr", XCR, 3)):
+        yy = ypin - 0.45 * k
         box(c, "Via2", xc_ - 0.095, yy - 0.095, xc_ + 0.095, yy + 0.095)
-    ylow_col = ymid - 0.45
+        box(c, "Metal2", xc_ - 0.145, yy - 0.1, XIN, yy + 0.1)
+        pins[n + "_e"] = ("Metal2", XIN, yy)
+    box(c, "Metal3", XTU_ - 0.1, ypin - 0.145, XTU_ + 0.1, ytp0 + 0.51 + 0.145)
+    box(c, "Metal3", XTD_ - 0.1, ypin - 0.45 - 0.145, XTD_ + 0.1, ytp0 - 0.51 + 0.145)
+    yb0 = ypin - 1.35 - 0.13                        # the tap block's foot
+    # ================= the foot: common-mode units, loads, sense resistors, decoupling =========
+    # common-mode units: one a row (its drain vr or vl on the left, vss on the right), vr and vl
+    # rows in mirrored pairs (vr vl vl vr ...), gates ncm; each drain over to its column on Metal2
+    order_cm = []
+    while len(order_cm) < mc * 2:
+        order_cm += ["vr", "vl", "vl", "vr"]
+    order_cm = order_cm[:mc * 2]
+    pc_ = PITCH(lc)
+    xl_cm = -3.0
+    yc0 = yb0 - 1.2
+    ysc, bars_c, edges_c = array(c, yc0 - 1.04 - wc - 0.68, wc, lc, [[n, "vss"] for n in order_cm], "ncm",
+                                 xl_cm, xl_cm + pc_, True)
+    ytop_c, ybot_c = ysc[0] + wc, ysc[-1]
+    xv_cm = xl_cm + pc_
+    box(c, "Metal1", xv_cm - 0.08, edges_c[1] - 0.13, xv_cm + 0.08, edges_c[0])   # vss column
+    for n, y in zip(order_cm, ysc):
+        yy = y + wc / 2
+        xc_ = XCL if n == "vl" else XCR
+        box(c, "Metal1", xl_cm - 0.16, y, xl_cm + 0.16, y + wc)
+        box(c, "Via1", xl_cm - 0.095, yy - 0.095, xl_cm + 0.095, yy + 0.095)
+        box(c, "Metal2", xl_cm - 0.145, yy - 0.1, xc_ + 0.145, yy + 0.1)
+        box(c, "Via2", xc_ - 0.095, yy - 0.095, xc_ + 0.095, yy + 0.095)
+    # substrate ties right of the array, on its vss column
+    for yt_ in (ytop_c - 3.0, (ytop_c + ybot_c) / 2, ybot_c + 3.0):
+        tie(c, "ptap1", xv_cm + 0.75, yt_)
+        box(c, "Metal1", xv_cm, yt_ - 0.08, xv_cm + 0.75, yt_ + 0.08)
+    # the array's vss: its bottom dummy's bar out to the rail (Metal2)
+    via(c, xl_cm + 0.3, edges_c[1] + 0.13, 1, 2, vertical=False)
+    wire(c, "Metal2", [(xl_cm + 0.3, edges_c[1] + 0.13), (XS, edges_c[1] + 0.13)])
+    via(c, XS, edges_c[1] + 0.13, 2, 5, vertical="hvvv")
+    ylow_col = ybot_c
     # ncm: the array's top bar out to the inner edge (Metal2)
     via(c, xl_cm + 0.6, bars_c[0], 1, 2, vertical=False)
     box(c, "Metal2", xl_cm + 0.24, bars_c[0] - 0.1, XIN, bars_c[0] + 0.1)
     pins["ncm"] = ("Metal2", XIN, bars_c[0])
-    # the array's dummies: its outer vss columns on to their bars (clear of the ncm bars)
-    for k in (0, 4):
-        x = xl_cm + k * pc_
-        box(c, "Metal1", x - 0.08, edges_c[1] - 0.13, x + 0.08, edges_c[0] + 0.0)
-    # the vl / vr columns from the band's lines down to the array's middle
-    box(c, "Metal3", XCL - 0.1, ylow_col - 0.145 + 0.6, XCL + 0.1, yl + 0.145)
+    # the vl / vr columns from the band's lines down past the array
+    box(c, "Metal3", XCL - 0.1, ylow_col - 0.145, XCL + 0.1, yl + 0.145)
     box(c, "Metal3", XCR - 0.1, ylow_col - 0.145, XCR + 0.1, yr + 0.145)
     # loads (XRL, XRR) with a dummy outside each, left of the array; sense resistors right of it
     rw, rl, _ = size(dv["XRL"])
     res = pcell("rppd", w=f"{rw:.3f}u", l=f"{rl:.3f}u")
     yR = ytop_c - rl
-    RX = {"dl": -8.8, "XRL": -7.45, "XRR": -6.1, "dr": -4.75}
+    RX = {"dl": -8.85, "XRL": -7.5, "XRR": -6.15, "dr": -4.8}
     for n, x in RX.items():
         draw.place(c, res, x - rw / 2, yR)
     yh_t, yh_b = yR + rl + 0.215, yR - 0.215
@@ -521,34 +557,33 @@ def draw_dac():
         via(c, x, yh_b, 1, 3, vertical="hhv")
         wire(c, "Metal3", [(x, yh_t), (x, yvss_b)])
         via(c, x, yvss_b, 2, 3, vertical="hv")
-    # decoupling: XCDL (gate vl) and XCDR (gate vr) right of the array, channel and ends on vss
+    # decoupling: XCDL (gate vl) and XCDR (gate vr) under the loads, their gates over to the
+    # columns on Metal4, channel and ends on vss (Metal2 out to the rail)
     cw, cl, _ = size(dv["XCDL"])
     cap = pcell("nmos", w=f"{cw:.3f}u", l=f"{cl:.3f}u", ng="1")
-    xcap = xl_cm + 4 * pc_ + 0.7
-    for n, xc_, yy in (("XCDL", XCL, ytop_c - 0.5), ("XCDR", XCR, ytop_c - 4.8 + cw)):
-        ya = yy - cw
+    ycap = yvdd_b - 0.7                             # the capacitors' upper edge
+    for n, xc_, xcap, dyc in (("XCDL", XCL, -8.9, 0.0), ("XCDR", XCR, -6.2, -1.7)):
+        ya = ycap - cw + dyc
         draw.place(c, cap, xcap, ya)
         xg = xcap + 0.34 + cl / 2
         box(c, "GatPoly", xcap + 0.34, ya - 0.6, xcap + 0.34 + cl, ya)
         box(c, "Cont", xg - 0.08, ya - 0.42 - 0.08, xg + 0.08, ya - 0.42 + 0.08)
         box(c, "Metal1", xg - 0.3, ya - 0.57, xg + 0.3, ya - 0.27)
-        via(c, xg, ya - 0.42, 1, 2, vertical=False)
-        box(c, "Metal2", xg - 0.1, ya - 0.52, xc_ + 0.145, ya - 0.32)
-        box(c, "Via2", xc_ - 0.095, ya - 0.515, xc_ + 0.095, ya - 0.325)
-        for xx in (xcap + 0.15, xcap + cl + 0.53):  # its ends to vss: Metal1 down past the gate
+        via(c, xg, ya - 0.42, 1, 4, vertical="hhhh")
+        wire(c, "Metal4", [(xg, ya - 0.42), (xc_, ya - 0.42)])
+        via(c, xc_, ya - 0.42, 3, 4, vertical="vh")
+        for xx in (xcap + 0.15, xcap + cl + 0.53):  # its ends joined over the top, out to the rail
             box(c, "Metal1", xx - 0.08, ya, xx + 0.08, ya + cw)
         box(c, "Metal1", xcap + 0.07, ya + cw - 0.16, xcap + cl + 0.61, ya + cw + 0.0)
-        via(c, xcap + 0.15, ya + cw - 0.08, 1, 2, vertical=False)
-        xv = xl_cm + 4 * pc_                        # to the array's vss column
-        box(c, "Metal2", xv - 0.145, ya + cw - 0.18, xcap + 0.5, ya + cw + 0.02)
-        box(c, "Via1", xv - 0.095, ya + cw - 0.175, xv + 0.095, ya + cw + 0.015)
-        box(c, "Metal1", xv - 0.145, ya + cw - 0.225, xv + 0.145, ya + cw + 0.065)
+        box(c, "Metal1", xcap + 0.005, ya + cw - 0.16, xcap + 0.295, yvss_b + 0.145)   # up to the vss line
+        box(c, "Via1", xcap + 0.055, yvss_b - 0.095, xcap + 0.245, yvss_b + 0.095)
+    ycaps = ycap - cw - 1.7 - 0.6
     # sense resistors: each a chain of segments from vl / vr (the first segment's upper head) to
     # vcs, side by side under the array
     sr_w, sr_l, _ = size(dv["XRSR"])
     nseg = 5                                        # odd: the far ends at the bottom
     seg = sr_l / nseg
-    yS = min(yvss_b, ybot_c) - 1.5
+    yS = min(ycaps, edges_c[1]) - 1.5
     e = {}
     for n, x in (("XRSL", -6.75), ("XRSR", -6.75 + 1.35 * nseg)):
         a, b_, ns = rppd_series(c, x, yS, sr_w, sr_l, seg)
@@ -636,10 +671,10 @@ def draw_bias():
     assert w_l("XP2") == (wA, lA)
     sa = Strip(c, "pmos", -7.0, yP, wA, ["pc", (lA, "pc"), "vdd", (lA, "pc"), "nd1"])
     wB, lB = w_l("XP3")
-    sb = Strip(c, "pmos", -3.2, yP, wB, ["vdd", (lB, "pc"), "nb"])
+    sb = Strip(c, "pmos", sa.x1 + 0.7, yP, wB, ["vdd", (lB, "pc"), "nb"])
     wC, lC = w_l("XCP1")
     assert w_l("XCP2") == (wC, lC)
-    sc = Strip(c, "pmos", -0.8, yP, wC, ["cmd", (lC, "cmd"), "vdd", (lC, "cmd"), "ncm"])
+    sc = Strip(c, "pmos", sb.x1 + 0.7, yP, wC, ["cmd", (lC, "cmd"), "vdd", (lC, "cmd"), "ncm"])
     yvdd = yP + max(wA, wB, wC) + 0.45
     ypg = yP - 0.36
     for st in (sa, sb, sc):
@@ -660,8 +695,8 @@ def draw_bias():
         stubs.append((min(st.xs(n)), ypg, n))
     stubs += [(sa.xs("nd1")[0], yP, "nd1"), (sb.gx("pc")[0], ypg, "pc"), (sb.xs("nb")[0], yP, "nb"),
               (sc.xs("ncm")[0], yP, "ncm")]
-    box(c, "Metal1", -7.3, yvdd - 0.08, 2.5, yvdd + 0.08)
-    box(c, "NWell", -7.31, yP - 0.31, 2.5, yvdd + 1.0)
+    box(c, "Metal1", -7.3, yvdd - 0.08, sc.x1 + 0.3, yvdd + 0.08)
+    box(c, "NWell", -7.31, yP - 0.31, sc.x1 + 0.31, yvdd + 1.0)
     for x in (-5.5, 0.8):
         draw.place(c, pcell("ntap1", w="1u", l="0.6u"), x - 0.5, yvdd + 0.1)
         box(c, "Metal1", x - 0.08, yvdd, x + 0.08, yvdd + 0.4)
@@ -766,7 +801,7 @@ def draw_bias():
         if n in ("ng1", "nd1"):
             x0 = -7.6
         box(c, "Metal2", x0 - 0.145, T[n] - 0.1, x1 + 0.145, T[n] + 0.1)
-    pins = {"T": T, "yvdd": yvdd, "yvss": yvss, "ybot": edges[1] - 0.13}
+    pins = {"T": T, "yvdd": yvdd, "yvss": yvss, "ybot": edges[1] - 0.13, "ytop": yvdd + 1.0}
     return c, pins
 
 
@@ -780,6 +815,9 @@ def main():
     for n, v in pins.items():
         if isinstance(v, tuple) and len(v) == 3 and isinstance(v[0], str):
             m, x, y = v
+            n = n.replace("_e", "") if n in ("tu_e", "td_e") else n
+            if n in ("vl_e", "vr_e"):
+                continue
             if m in ("Metal3", "Metal5"):            # vertical stubs ending at an edge
                 dy = -0.14 if y >= 0 else 0.0
                 draw.label(c, m, n, x - 0.07, y + dy, x + 0.07, y + dy + 0.14)

@@ -28,8 +28,10 @@ OUT = globals().get("out") or "build/layout/specpair.gds"
 XP = 13.2                  # the StrongARMs' axes at -+XP: their outputs meet the latch's pins
 DX = 3.3                   # the DACs' axes 3.3 um further out (-+(XP + DX))
 XTOP = {"dmux": -2.55, "selq": -0.51, "selqb": 0.51, "dmuxb": 2.55}   # the loop nets at the top edge
-XTV, XTD = 8.15, 8.6       # the tie lines (Metal3, vss and vdd) either side of the middle column
-XNC, XVC = 7.7, 7.25       # ncm and vcs (Metal3) from the DACs' feet up to the bias, either side
+XJ1, XJ2 = 8.85, 8.4      # the jumpers (Metal3) wiring each DAC's tu / td to its vl / vr
+XTV, XTD = 7.5, 7.95       # the supply lines (Metal3, vss and vdd) either side of the middle column
+XNC, XVC = 7.05, 6.6       # ncm and vcs (Metal3) from the DACs' feet up to the bias, either side
+XNB, XVI = 6.15, 5.7       # nb (from the DACs' trim arrays) and vic (from the inputs' resistors)
 
 
 def inst(c, cell, x, y, mirror=False):
@@ -125,7 +127,7 @@ def main():
         m, x, y = lp[net]
         join_supply(c, y + yL, pts[net][1], P, M)
     # --- the bias, under the flop ---
-    yB = yF - 1.4
+    yB = yF - 0.6 - bp["ytop"]
     inst(c, bias, 0, yB)
     T = {n: y + yB for n, y in bp["T"].items()}
     ybias_bot = bp["ybot"] + yB
@@ -136,7 +138,7 @@ def main():
     ybus_s, ybus_d = yfoot - 0.6, yfoot - 1.2                  # the bottom supply lines (Metal4)
     for sx in (-1, 1):
         for net, xt in (("vss", XTV), ("vdd", XTD)):
-            wire(c, "Metal3", [(sx * xt, yF + 6.2), (sx * xt, ybus_s if net == "vss" else ybus_d)])
+            wire(c, "Metal3", [(sx * xt, yF + 6.2), (sx * xt, ybus_d - 3.3 - 4.5 - 0.6)])
             yb_ = ybus_s if net == "vss" else ybus_d
             via(c, sx * xt, yb_, 3, 4, vertical="vh")
     m, ys_ = fp["vss"]
@@ -160,67 +162,66 @@ def main():
     for sx, dside in ((-1, PD), (1, MD)):
         _, xn, yn = dp["nb"]
         xe = dside(xn)
-        wire(c, "Metal2", [(xe, yD + yn), (sx * 6.8, yD + yn)])
-        via(c, sx * 6.8, yD + yn, 2, 3, vertical="hv")
-        wire(c, "Metal3", [(sx * 6.8, yD + yn), (sx * 6.8, T["nb"])])
-        via(c, sx * 6.8, T["nb"], 2, 3, vertical="hv")
+        wire(c, "Metal2", [(xe, yD + yn), (sx * XNB, yD + yn)])
+        via(c, sx * XNB, yD + yn, 2, 3, vertical="hv")
+        wire(c, "Metal3", [(sx * XNB, yD + yn), (sx * XNB, T["nb"])])
+        via(c, sx * XNB, T["nb"], 2, 3, vertical="hv")
         for net, xcol in (("ncm", XNC), ("vcs", XVC)):
             _, xn, yn = dp[net]
             wire(c, "Metal2", [(dside(xn), yD + yn), (sx * xcol, yD + yn)])
             via(c, sx * xcol, yD + yn, 2, 3, vertical="vv")
             wire(c, "Metal3", [(sx * xcol, yD + yn), (sx * xcol, T[net])])
             via(c, sx * xcol, T[net], 2, 3, vertical="hv")
-    # --- the tap code: each step's two risers (tapt_k, taptb_k; Metal5) from its inverter at the
-    # foot up to its rows, Metal4 branches to P's raising pins and M's lowering pins; the held
-    # halves' pins (P's tb, tbb; M's ta, tab) to the tie lines ---
-    for k, h, yc in dp["trows"]:
-        yc += yD
-        for sx in (-1, 1):
-            held = (h == "B") if sx < 0 else (h == "A")
-            if not held:
-                continue
-            # P's B rows: tb (lower pin) low, tbb (upper) high; M's A rows: ta (upper) low, tab (lower) high
-            pairs = ((-0.255, XTV), (0.255, XTD)) if h == "B" else ((0.255, XTV), (-0.255, XTD))
-            for dy, xt in pairs:
-                x_edge = sx * (XD_ - sd.XIN)
-                wire(c, "Metal4", [(x_edge, yc + dy), (sx * xt, yc + dy)])
-                via(c, sx * xt, yc + dy, 3, 4, vertical="vh")
+    # --- the tap code: each step's two lines (Metal4) across the middle column at its row, from
+    # P's DAC's pins to M's (both DACs take it on their ta / tab), and its two risers (Metal5)
+    # from its inverter at the foot up to them ---
     xr0 = -6.75
     rises = {}
-    for k in range(1, 16):
-        yA = yD + [y for kk, h, y in dp["trows"] if kk == k and h == "A"][0]
-        yB_ = yA - sd.PT
-        for j, (net, yp, ym_) in enumerate(((f"tapt{k}", yA + 0.255, yB_ - 0.255),
-                                             (f"taptb{k}", yA - 0.255, yB_ + 0.255))):
+    for k, h, yc in dp["trows"]:
+        yc += yD
+        for j, (net, yy) in enumerate(((f"tapt{k}", yc + 0.255), (f"taptb{k}", yc - 0.255))):
             xr = xr0 + 0.45 * (2 * (k - 1) + j)
-            rises[net] = (xr, max(yp, ym_))
-            # P's pin (left edge of the middle column) and M's (right edge) to the riser
-            wire(c, "Metal4", [(-(XD_ - sd.XIN), yp), (xr, yp)])
-            wire(c, "Metal4", [(xr, ym_), (XD_ - sd.XIN, ym_)])
-            for yy in (yp, ym_):
-                via(c, xr, yy, 4, 5, vertical="hv")
+            rises[net] = (xr, yy)
+            wire(c, "Metal4", [(-(XD_ - sd.XIN), yy), (XD_ - sd.XIN, yy)])
+            via(c, xr, yy, 4, 5, vertical="hv")
+    # --- each DAC's tu / td to its vl / vr: P tu-vl, td-vr; M tu-vr, td-vl (Metal3 jumpers) ---
+    for sx, pairs in ((-1, (("tu_e", "vl_e", XJ1), ("td_e", "vr_e", XJ2))),
+                      (1, (("tu_e", "vr_e", XJ1), ("td_e", "vl_e", XJ2)))):
+        for a, b, xj in pairs:
+            ya_, yb_ = yD + dp[a][2], yD + dp[b][2]
+            for yy in (ya_, yb_):
+                wire(c, "Metal2", [(sx * (XD_ - sd.XIN), yy), (sx * xj, yy)])
+                via(c, sx * xj, yy, 2, 3, vertical="hv")
+            wire(c, "Metal3", [(sx * xj, ya_), (sx * xj, yb_)])
     # --- the two long resistors of the bias beside the risers: XRB (rppd, ng1 - vss) left and XST
     # (rhigh, vdd - nd1) right, each as three series segments under the code lines ---
     bdv = sd.devices("slicer_bias", "slicer_dac.spice")
     yr0 = ybias_bot - 1.0                                      # their upper heads' level
-    for name, kind, x0, sx_, a_net, b_net in (("XRB", "rppd", -4.3, -1, "ng1", "vss"), ("XST", "rhigh", 5.3, -1, "nd1", "vdd")):
+    for name, kind, x0, sx_, a_net, b_net in (("XRB", "rppd", -4.3, -1, "ng1", "vss"), ("XST", "rhigh", -2.6, 1, "nd1", "vdd")):
         w, l, _ = sd.size(bdv[name])
-        (xa, ya), (xb, yb), n = sd.rppd_series(c, x0, yr0, w, l, l / 3.0, kind, sx_)
+        nseg = max(3, int(round(l / 20.0)))
+        if nseg <= 6:
+            (xa, ya), (xb, yb), n = sd.rppd_series(c, x0, yr0, w, l, l / nseg, kind, sx_)
+        else:                                                   # two rows of segments, joined at the end
+            (xa, ya), (x1_, y1_), n = sd.rppd_series(c, x0, yr0, w, l / 2, l / nseg, kind, sx_)
+            (x2_, y2_), (xb, yb), n = sd.rppd_series(c, x1_, yr0 - l / nseg - 1.6, w, l / 2, l / nseg, kind, -sx_)
+            for yy in (y1_, y2_):
+                via(c, x1_, yy, 1, 2, vertical="hv")
+            wire(c, "Metal2", [(x1_, y1_), (x1_, y2_)])
         # the first segment's upper head to its track (Metal3 up), the far end to its tie line
         via(c, xa, ya, 1, 3, vertical="hhv")
         xt = a_net
         wire(c, "Metal3", [(xa, ya), (xa, T[a_net])])
         via(c, xa, T[a_net], 2, 3, vertical="hv")
         box(c, "Metal2", min(xa, -7.6), T[a_net] - 0.1, max(xa, -7.6), T[a_net] + 0.1)
-        xtie = -XTV if b_net == "vss" else XTD
+        xtie = -XTV if b_net == "vss" else -XTD                # both to the left's lines
         via(c, xb, yb, 1, 2, vertical=False)
         wire(c, "Metal2", [(xb, yb), (xtie, yb)])
-        via(c, xtie, yb, 2, 3, vertical="hv")
+        via(c, xtie, yb, 2, 3, vertical="vv")
     # --- the inputs' resistors XRI1 (inp) and XRI2 (inn) over the cores, their far ends (vic) down
     # the block's outer edges and across the DACs between two tap rows to the bias's vic track ---
     wi, li, _ = sd.size(bdv["XRI1"])
-    ygap = ytap[1] - 0.8                                       # between P's A_1 / B_1 rows and A_2
-    ygap = (ytap[1] + ytap[2]) / 2
+    ygap = (ytap[1] + ytap[2]) / 2                             # between tap rows 2 and 3
     xo = XD_ + 10.6 + 0.6                                      # outside the DACs' rails
     for sx, x0, net in ((-1, P(xi), "inp"), (1, M(-xi), "inn")):
         ytr = y_inn + 1.2 + 0.43 + li / 4 + 0.0
@@ -228,14 +229,14 @@ def main():
         wire(c, "Metal3", [(x0, y_inp if net == "inp" else y_inn), (x0, yb if False else ya)])
         via(c, xa, ya, 1, 3, vertical="hhv")
         via(c, xb, yb, 1, 4, vertical="hhhv")
-        wire(c, "Metal4", [(xb, yb), (sx * xo, yb), (sx * xo, ygap), (sx * 6.35, ygap)])
-        via(c, sx * 6.35, ygap, 3, 4, vertical="vh")
-        wire(c, "Metal3", [(sx * 6.35, ygap), (sx * 6.35, T["vic"])])
-        via(c, sx * 6.35, T["vic"], 2, 3, vertical="hv")
+        wire(c, "Metal4", [(xb, yb), (sx * xo, yb), (sx * xo, ygap), (sx * XVI, ygap)])
+        via(c, sx * XVI, ygap, 3, 4, vertical="vh")
+        wire(c, "Metal3", [(sx * XVI, ygap), (sx * XVI, T["vic"])])
+        via(c, sx * XVI, T["vic"], 2, 3, vertical="hv")
     # --- the tap code's inverters at the foot, two rows, each under its two risers: input on
     # tapt_k's (which runs on to the pin at the bottom edge), output up to taptb_k's ---
-    ybank = yfoot + 1.0
-    ybot_edge = ybus_d - 0.8
+    ybank = ybus_d - 3.3 - 4.5                                 # under the bottom supply lines
+    ybot_edge = ybank - 1.6
     for k in range(1, 16):
         xr_in = rises[f"tapt{k}"][0]
         row = (k - 1) % 2
