@@ -28,116 +28,126 @@
 + ta15 ta14 ta13 ta12 ta11 ta10 ta9 ta8 ta7 ta6 ta5 ta4 ta3 ta2 ta1
 + tab15 tab14 tab13 tab12 tab11 tab10 tab9 tab8 tab7 tab6 tab5 tab4 tab3 tab2 tab1
 + nb ncm vcs vr vl tu td vdd vss
-* loads: rppd, one width, matched pair (R sets the scale with slicer_bias's Rb); their drop, set
-* by the common-mode units, puts vr and vl at the input's common mode, where the aux pair is the
-* input pair's replica (threshold per volt of vr - vl 0.56 at ss against 0.67 at ff with the
-* loads' drop fixed: the design note on the aux pair's common mode)
-XRR vdd vr vss rppd w=0.5u l=6.8u
-XRL vdd vl vss rppd w=0.5u l=6.8u
+* loads: rppd, one width, matched pair, ~4 kohm (R sets the scale with slicer_bias's Rb); their
+* drop, set by the common-mode units, puts vr and vl at the input's common mode, where the aux
+* pair is the input pair's replica (threshold per volt of vr - vl 0.56 at ss against 0.67 at ff
+* with the loads' drop fixed: the design note on the aux pair's common mode)
+XRR vdd vr vss rppd w=0.5u l=7.7u
+XRL vdd vl vss rppd w=0.5u l=7.7u
 * common-mode units: always on, one each side, on the gate ncm of the pair's common-mode loop
-* (slicer_bias), which sets them so that vr and vl sit at the input's common mode
+* (slicer_bias), which sets them so that vr and vl sit at the input's common mode; 8 um long so
+* that the OTA's output range covers every corner (1.5 um sank too much at ff_hot_lv even with
+* ncm at its floor: the design note on the aux pair's common mode)
 XUCR vr ncm vss vss sg13_lv_nmos w=0.3u l=8u m=18
 XUCL vl ncm vss vss sg13_lv_nmos w=0.3u l=8u m=18
 * common-mode sense: vr and vl into vcs, the loop's sense node shared by both DACs (rppd like the
 * loads, so the differential scale stays a ratio of rppd: R || Rs)
 XRSR vr vcs vss rppd w=0.5u l=40u
 XRSL vl vcs vss rppd w=0.5u l=40u
-* decoupling: MOS capacitors (gate on the node, channel on vss, inverted at ~0.8 V)
+* decoupling: MOS capacitors (gate on the node, channel on vss, inverted at ~0.8 V), ~13 fF: with
+* the loads ~0.1 ns, so a code settles within the reset (4u x 4u, 0.45 ns, did not: the design note
+* on the DAC's settling)
 XCDR vss vr vss vss sg13_lv_nmos w=1u l=1.5u
 XCDL vss vl vss vss sg13_lv_nmos w=1u l=1.5u
 *
 * --- trim ---
-* unit: 0.3u x 6u at ~0.5 uA, overdrive ~0.25 V: long and in strong inversion, so units match
-* (sigma dI/I about 2 % by the kit's mismatch parameters; DNL at the MSB ~ sqrt(63) of it)
-* switches: 0.3u/0.13u, gates at full supply (static); the units' drains stay in saturation
+* unit: 0.3u x 5.4u at ~0.5 uA, overdrive ~0.25 V: long and in strong inversion, so units match
+* (sigma dI/I about 2 % by the kit's mismatch parameters; DNL at the MSB ~ sqrt(63) of it); the
+* master diode's device is 6u long, so a unit carries 6/5.4 of the master's share (LSB ~2 mV at ss
+* at the lane's common mode)
+* switches: gates at full supply (static); each bit's pair as wide as its current needs, so the
+* units' drains stay in saturation (one 0.3u switch took bit 5's 32 units into triode: DNL -0.59
+* LSB at the MSB; the design note on the switch drop)
 Xib0 trim0 trimb0 vdd vss sa_inv
-XUT0 ut0 nb vss vss sg13_lv_nmos w=0.3u l=6u m=1
+XUT0 ut0 nb vss vss sg13_lv_nmos w=0.3u l=5.4u m=1
 XSL0 ut0 trim0 vl vss sg13_lv_nmos w=0.3u l=0.13u
 XSR0 ut0 trimb0 vr vss sg13_lv_nmos w=0.3u l=0.13u
 Xib1 trim1 trimb1 vdd vss sa_inv
-XUT1 ut1 nb vss vss sg13_lv_nmos w=0.3u l=6u m=2
+XUT1 ut1 nb vss vss sg13_lv_nmos w=0.3u l=5.4u m=2
 XSL1 ut1 trim1 vl vss sg13_lv_nmos w=0.3u l=0.13u
 XSR1 ut1 trimb1 vr vss sg13_lv_nmos w=0.3u l=0.13u
 Xib2 trim2 trimb2 vdd vss sa_inv
-XUT2 ut2 nb vss vss sg13_lv_nmos w=0.3u l=6u m=4
+XUT2 ut2 nb vss vss sg13_lv_nmos w=0.3u l=5.4u m=4
 XSL2 ut2 trim2 vl vss sg13_lv_nmos w=0.3u l=0.13u
 XSR2 ut2 trimb2 vr vss sg13_lv_nmos w=0.3u l=0.13u
 Xib3 trim3 trimb3 vdd vss sa_inv
-XUT3 ut3 nb vss vss sg13_lv_nmos w=0.3u l=6u m=8
+XUT3 ut3 nb vss vss sg13_lv_nmos w=0.3u l=5.4u m=8
 XSL3 ut3 trim3 vl vss sg13_lv_nmos w=0.6u l=0.13u
 XSR3 ut3 trimb3 vr vss sg13_lv_nmos w=0.6u l=0.13u
 Xib4 trim4 trimb4 vdd vss sa_inv
-XUT4 ut4 nb vss vss sg13_lv_nmos w=0.3u l=6u m=16
+XUT4 ut4 nb vss vss sg13_lv_nmos w=0.3u l=5.4u m=16
 XSL4 ut4 trim4 vl vss sg13_lv_nmos w=1.2u l=0.13u
 XSR4 ut4 trimb4 vr vss sg13_lv_nmos w=1.2u l=0.13u
 Xib5 trim5 trimb5 vdd vss sa_inv
-XUT5 ut5 nb vss vss sg13_lv_nmos w=0.3u l=6u m=32
+XUT5 ut5 nb vss vss sg13_lv_nmos w=0.3u l=5.4u m=32
 XSL5 ut5 trim5 vl vss sg13_lv_nmos w=2.4u l=0.13u
 XSR5 ut5 trimb5 vr vss sg13_lv_nmos w=2.4u l=0.13u
 * the extra unit: always on vr (its switch on vdd); its twin switch to vl always off
-XUTX utx nb vss vss sg13_lv_nmos w=0.3u l=6u
+XUTX utx nb vss vss sg13_lv_nmos w=0.3u l=5.4u
 XSXR utx vdd vr vss sg13_lv_nmos w=0.3u l=0.13u
 XSXL utx vss vl vss sg13_lv_nmos w=0.3u l=0.13u
 *
 * --- tap ---
-* units: the trim unit's width (one size of device), a third of the length and m=3, so a tap
-* unit carries 5.5 trim units' current by a length ratio of long devices; the step weight
-* 2 R I_k sets h1's step (about 11 mV at ss at the lane's common mode)
-XT1 tn1 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+* units: the trim unit's width (one size of device), m=3, lengths shaped against the threshold law:
+* at one length the steps at ss fell from 10.9 to 10.2 mV over the codes (the pair's differential
+* current compresses as h1 grows); each length was scaled by its measured step over 10.95 mV (the
+* tap table at ss at the lane's common mode, development runs 12:51..13:01 UTC). Step weight 2 R I_k.
+XT1 tn1 nb vss vss sg13_lv_nmos w=0.3u l=2.48u m=3
 XTU1 tn1 ta1 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD1 tn1 tab1 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT2 tn2 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XT2 tn2 nb vss vss sg13_lv_nmos w=0.3u l=2.48u m=3
 XTU2 tn2 ta2 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD2 tn2 tab2 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT3 tn3 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XT3 tn3 nb vss vss sg13_lv_nmos w=0.3u l=2.54u m=3
 XTU3 tn3 ta3 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD3 tn3 tab3 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT4 tn4 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XT4 tn4 nb vss vss sg13_lv_nmos w=0.3u l=2.49u m=3
 XTU4 tn4 ta4 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD4 tn4 tab4 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT5 tn5 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XT5 tn5 nb vss vss sg13_lv_nmos w=0.3u l=2.45u m=3
 XTU5 tn5 ta5 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD5 tn5 tab5 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT6 tn6 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XT6 tn6 nb vss vss sg13_lv_nmos w=0.3u l=2.40u m=3
 XTU6 tn6 ta6 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD6 tn6 tab6 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT7 tn7 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XT7 tn7 nb vss vss sg13_lv_nmos w=0.3u l=2.34u m=3
 XTU7 tn7 ta7 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD7 tn7 tab7 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT8 tn8 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XT8 tn8 nb vss vss sg13_lv_nmos w=0.3u l=2.28u m=3
 XTU8 tn8 ta8 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD8 tn8 tab8 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT9 tn9 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XT9 tn9 nb vss vss sg13_lv_nmos w=0.3u l=2.21u m=3
 XTU9 tn9 ta9 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD9 tn9 tab9 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT10 tn10 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XT10 tn10 nb vss vss sg13_lv_nmos w=0.3u l=2.13u m=3
 XTU10 tn10 ta10 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD10 tn10 tab10 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT11 tn11 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XT11 tn11 nb vss vss sg13_lv_nmos w=0.3u l=2.05u m=3
 XTU11 tn11 ta11 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD11 tn11 tab11 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT12 tn12 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XT12 tn12 nb vss vss sg13_lv_nmos w=0.3u l=1.97u m=3
 XTU12 tn12 ta12 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD12 tn12 tab12 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT13 tn13 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XT13 tn13 nb vss vss sg13_lv_nmos w=0.3u l=1.88u m=3
 XTU13 tn13 ta13 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD13 tn13 tab13 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT14 tn14 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XT14 tn14 nb vss vss sg13_lv_nmos w=0.3u l=1.78u m=3
 XTU14 tn14 ta14 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD14 tn14 tab14 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT15 tn15 nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=3
+XT15 tn15 nb vss vss sg13_lv_nmos w=0.3u l=1.81u m=3
 XTU15 tn15 ta15 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD15 tn15 tab15 td vss sg13_lv_nmos w=0.3u l=0.13u
 * the fixed unit: the 15 units' sum (m = 45 of the unit's device) always on tu
-XTF tu nb vss vss sg13_lv_nmos w=0.3u l=2.75u m=45
+XTF tu nb vss vss sg13_lv_nmos w=0.3u l=2.188u m=45
 .ends slicer_dac
 
 * slicer_bias: the units' gate nb for both DACs of the pair. A Vgs-over-R reference: XB1's
 * gate-source voltage stands across XRB, so the loop's current is Vgs1 / Rb; XP3 copies it into the
 * master diode XMB, whose gate nb the DACs' units share. Rb is an rppd like the DACs' loads, so the
-* DAC's scale R I is Vgs1 R / Rb: the resistors' corner and temperature cancel, and XB1, a wide
-* device at a density near its zero-temperature-coefficient point, holds Vgs1 within a few % over
-* the corners (0.40..0.45 V) where vdd moves by 10.5 %.
+* DAC's scale R I is Vgs1 R / Rb: the resistors' corner and temperature cancel, and XB1 (2u/1u at
+* ~14 uA, where its Vgs moves least with temperature among the widths tried: 2u, 2.5u, 3u) holds
+* Vgs1 at 0.40..0.45 V over the corners where vdd moves by 10.5 %. The DAC's scale spans about
+* +-5 % over the seven corners (the design note on the DAC's scale over the corners).
 .subckt slicer_bias nb ncm vcs inp inn vdd vss
 * Vgs/R loop: XB1's Vgs across XRB; XB2 carries XRB's current, XP1/XP2 return it to XB1
 XB1 nd1 ng1 vss vss sg13_lv_nmos w=2u l=1u
@@ -145,11 +155,13 @@ XRB ng1 vss vss rppd w=0.5u l=60u
 XB2 pc nd1 ng1 vss sg13_lv_nmos w=4u l=0.5u
 XP1 pc pc vdd vdd sg13_lv_pmos w=8u l=2u
 XP2 nd1 pc vdd vdd sg13_lv_pmos w=8u l=2u
-* start-up: a leak into nd1 that turns XB2 on from the all-off state (rhigh, a few % of XP2's current)
+* start-up: a leak into nd1 that turns XB2 on from the all-off state (rhigh 240u: ~0.5 uA, against the
+* loop's 14 uA; at 60u its rhigh current moved the scale 5 % between the resistors' corners)
 XST vdd nd1 vss rhigh w=0.5u l=240u
-* output: a quarter of the loop's current into the master diode
+* output: a quarter of the loop's current into the master diode; the mirror 2 um long, as its two
+* sides sit at drain voltages 0.1..0.2 V apart
 XP3 nb pc vdd vdd sg13_lv_pmos w=2u l=2u
-* master diode: the units' device (0.3u x 6u); m sets the unit current from the loop's copy
+* master diode: the unit's width, 6u long, m=7: a trim unit (5.4u) carries ~0.5 uA
 XMB nb nb vss vss sg13_lv_nmos w=0.3u l=6u m=7
 * nb decoupling: holds the units' gate against the switches' edges
 XCB vss nb vss vss sg13_lv_nmos w=4u l=4u
@@ -161,7 +173,8 @@ XCB vss nb vss vss sg13_lv_nmos w=4u l=4u
 * pole (codes do not move the common mode: a code only moves units between vr and vl)
 XRI1 inp vic vss rhigh w=0.5u l=40u
 XRI2 inn vic vss rhigh w=0.5u l=40u
-XCI vss vic vss vss sg13_lv_nmos w=2u l=2u
+* (vic's capacitor small: the inputs see vic's charge through the rhigh for a single-ended step)
+XCI vss vic vss vss sg13_lv_nmos w=0.5u l=0.5u
 XCT ct nb vss vss sg13_lv_nmos w=0.3u l=6u m=8
 XCA1 ncm vic ct vss sg13_lv_nmos w=2u l=0.5u
 XCA2 cmd vcs ct vss sg13_lv_nmos w=2u l=0.5u

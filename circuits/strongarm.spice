@@ -50,12 +50,16 @@ XME1 x1 clk x2 vdd sg13_lv_pmos w=1.5u l=0.13u
 XME2 outp clk outn vdd sg13_lv_pmos w=0.5u l=0.13u
 *
 * --- auxiliary pair: trim and tap ---
-* half the input device (3u/0.13u, ng=2: the kickback dummies' device), so the threshold is
-* (vr - vl)/2; its drains are the only trim or tap load on x (two drain strips of 1.5u a side,
-* against ~12u of unit and tap drains before). vr - vl reaches about +-0.5 V (trim +-64 mV and
-* the tap's 165 mV, doubled), inside the +-2 Vov over which a pair on a common source stays linear
-XMAR x2 vr ya vss sg13_lv_nmos w=3u l=0.13u ng=2
-XMAL x1 vl ya vss sg13_lv_nmos w=3u l=0.13u ng=2
+* 3.3u/0.13u (ng=2), 0.55 of the input device: the threshold per volt of vr - vl is about that
+* ratio times the two pairs' ratio of overdrives, ~0.5 at the lane's common mode. Its drains are
+* the only trim or tap load on x (two drain strips of 1.65u a side, against ~12u of unit and tap
+* drains before). vr - vl reaches about +-0.45 V (trim +-64 mV and the tap's 165 mV), inside the
+* +-2 Vov over which a pair on a common source stays near linear; what compression is left, the
+* tap's unit lengths undo (slicer_dac). 3.0u read the trim's LSB 1.78 mV at ss at the lane's
+* common mode; the width, not the DACs' current, sets the scale (the design note on the one-pair
+* bench's common mode)
+XMAR x2 vr ya vss sg13_lv_nmos w=3.3u l=0.13u ng=2
+XMAL x1 vl ya vss sg13_lv_nmos w=3.3u l=0.13u ng=2
 * its own clocked footer, half the tail switch (4u, ng=3 against 8u, ng=6), so ya follows the
 * tail node and the two pairs see the same overdrive
 XMFA ya clk vss vss sg13_lv_nmos w=4u l=0.13u ng=3
