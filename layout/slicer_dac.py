@@ -202,8 +202,9 @@ def draw_dac():
             raise SystemExit(f"slicer_dac.py: the switches of {n} differ")
     taps = {k: size(dv[f"XT{k}"]) for k in range(1, 16)}
     wt_, lt_, mt = taps[1]
-    if any(t != taps[1] for t in taps.values()):
-        raise SystemExit("slicer_dac.py: the tap's units are drawn as one size")
+    if any((t[0], t[2]) != (wt_, mt) for t in taps.values()):
+        raise SystemExit("slicer_dac.py: the tap's units are drawn as one width and count (lengths may differ)")
+    lmax = max(t[1] for t in taps.values())
     wts, lts, _ = size(dv["XTU1"])
     if any(size(dv[f"XT{s}{k}"])[:2] != (wts, lts) for k in range(1, 16) for s in "UD"):
         raise SystemExit("slicer_dac.py: the tap's switches are drawn as one size")
@@ -374,24 +375,39 @@ def draw_dac():
     # the steps, the fixed unit XTF in rows of the same units (tu | F | vss | F | tu ...), then a
     # dummy row; tu, td, vl and vr leave by the inner edge there for the pair to wire (P: tu to vl,
     # td to vr; M the reverse)
-    pu = PITCH(lt_)
-    xu0 = -(mt * pu + 0.30) / 2                     # the units' diffusion's left edge
+    pu = PITCH(lmax)
+    xu0 = -(mt * pu + 0.30) / 2                     # the units' diffusion's left edge (longest step)
     x_s = xu0 - 0.55                                # the switches' upright diffusion's centre
     x_gc = x_s - 0.8                                # their gate contacts
     XTU_, XTD_ = XCL - 0.45, XCL - 0.9              # tu and td columns (Metal3)
     ytp0 = ytrim - 0.68 - 0.5 - 0.66                # the first tap row's middle
     trows = []
     sw = pcell("nmos", w=f"{wts:.3f}u", l=f"{lts:.3f}u", ng="1")
+    xvr = xu0 + mt * pu + 0.30 + 0.45              # the tap rows' vss column (Metal1), right of them
     for k in range(1, 16):
         yc = ytp0 - (k - 1) * PT
+        lk = taps[k][1]
         d = f"tn{k}"
         nets = [d]
         for q in range(mt):
             nets.append("vss" if nets[-1] == d else d)
         seq = [nets[0]]
         for n in nets[1:]:
-            seq += [(lt_, "nb"), n]
+            seq += [(lk, "nb"), n]
         st = Strip(c, "nmos", xu0, yc - wt_ / 2, wt_, seq)
+        # its vss contacts down to a Metal1 line under the row, over to the vss column
+        yv = yc - PT / 2
+        for x in st.xs("vss"):
+            box(c, "Metal1", x - 0.08, yv, x + 0.08, yc)
+        box(c, "Metal1", min(st.xs("vss")) - 0.08, yv - 0.08, xvr + 0.08, yv + 0.08)
+        # its gates joined to the row above by a poly bar over the gap (the trim array's bar for
+        # the first row)
+        g0, g1 = st.gates[0][0] - lk / 2, st.gates[-1][0] + lk / 2
+        ytop_gap = (yc + PT - wt_ / 2 - 0.18) if k > 1 else ynb_b
+        if k > 1:
+            g1 = max(g1, prev_g1)
+        box(c, "GatPoly", g0, yc + wt_ / 2 + 0.18, g1, ytop_gap)
+        prev_g1 = st.gates[-1][0] + lk / 2
         for dy in (-0.66, -0.15):
             c.insert(pya.DCellInstArray(sw.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(draw.s(x_s + 0.15), draw.s(yc + dy)))))
         for g, yg in ((f"tab{k}", yc - 0.255), (f"ta{k}", yc + 0.255)):
@@ -420,9 +436,10 @@ def draw_dac():
     ytl = trows[-1][2]
     # the fixed unit XTF: rows of mt units under the steps (tu | F | vss | F | tu ...)
     wf_, lf_, mf_ = size(dv["XTF"])
-    if (wf_, lf_) != (wt_, lt_) or mf_ % mt:
-        raise SystemExit("slicer_dac.py: the fixed tap unit is drawn as rows of the steps' units")
-    yf0 = ytl - 0.66 - 0.3                          # the first XTF row's upper edge
+    lf_ = round(lf_ / 0.005) * 0.005                # on the 5 nm grid (within LVS's 1 %)
+    if wf_ != wt_ or mf_ % mt:
+        raise SystemExit("slicer_dac.py: the fixed tap unit is drawn as rows of mt units of the steps' width")
+    yf0 = ytl - 0.66 - 0.6                          # the first XTF row's upper edge
     frows = []
     y = yf0
     for r in range(mf_ // mt):
@@ -432,7 +449,7 @@ def draw_dac():
             nets.append("vss" if nets[-1] == "tu" else "tu")
         seq = [nets[0]]
         for n in nets[1:]:
-            seq += [(lt_, "nb"), n]
+            seq += [(lf_, "nb"), n]
         st = Strip(c, "nmos", xu0, y, wt_, seq)
         frows.append((y, st))
         y -= 0.36
@@ -446,15 +463,19 @@ def draw_dac():
         box(c, "Via1", x - 0.095, ytu - 0.095, x + 0.095, ytu + 0.095)
     box(c, "Metal2", tux[0] - 0.145, ytu - 0.1, XTU_ + 0.145, ytu + 0.1)
     box(c, "Via2", XTU_ - 0.095, ytu - 0.095, XTU_ + 0.095, ytu + 0.095)
-    # the units' sheet: each gate column from the trim array's bottom bar down past the last row
-    for xg, l, g, w in trows[0][3].gates:
-        box(c, "GatPoly", xg - l / 2, yfl - 0.18, xg + l / 2, ynb_b)
-    # vss of the tap and XTF rows: Metal1 columns over their vss contacts, down to a dummy row's bar
-    vx = [x for x, n in trows[0][3].diffs if n == "vss"]
+    # the XTF rows' gate sheets, joined to the last step's gates by a bar over the gap
+    fst = frows[0][1]
+    for xg, l, g, w in fst.gates:
+        box(c, "GatPoly", xg - l / 2, yfl - 0.18, xg + l / 2, yf0 + 0.18)
+    box(c, "GatPoly", min(fst.gates[0][0] - lf_ / 2, trows[-1][3].gates[0][0] - lt_ / 2), yf0 + 0.18,
+        max(fst.gates[-1][0] + lf_ / 2, prev_g1), ytl - wt_ / 2 - 0.18)
+    # vss of the XTF rows: Metal1 columns over their vss contacts, down to a dummy row's bar; the
+    # tap rows' vss column down to it too
+    vx = [x for x, n in fst.diffs if n == "vss"]
     yd = yfl - 0.36 - 0.18 - wt_
     seq = ["vss"]
     for q in range(mt):
-        seq += [(lt_, "vss"), "vss"]
+        seq += [(lf_, "vss"), "vss"]
     std = Strip(c, "nmos", xu0, yd, wt_, seq)
     ydb = yd - 0.18 - 0.225
     gx0, gx1 = std.gates[0][0] - lt_ / 2, std.gates[-1][0] + lt_ / 2
@@ -463,11 +484,12 @@ def draw_dac():
     while x < gx1 - 0.25:
         box(c, "Cont", x - 0.08, ydb - 0.08, x + 0.08, ydb + 0.08)
         x += 0.5
-    box(c, "Metal1", xu0, ydb - 0.13, xu0 + mt * pu + 0.3, ydb + 0.13)
+    box(c, "Metal1", xu0, ydb - 0.13, xvr + 0.08, ydb + 0.13)
     for xc, nn in std.diffs:
         box(c, "Metal1", xc - 0.08, ydb, xc + 0.08, yd + wt_)
     for x in vx:
-        box(c, "Metal1", x - 0.08, ydb, x + 0.08, ytp0 + wt_ / 2)
+        box(c, "Metal1", x - 0.08, ydb, x + 0.08, yf0)
+    box(c, "Metal1", xvr - 0.08, ydb, xvr + 0.08, ytp0 - PT / 2 + 0.08)
     pins["trows"] = [(k, h, yc) for k, h, yc, st in trows]
     pins["ytap"] = (ytp0, ytl)
     # substrate ties beside the tap rows (left, outside the gate contacts)
@@ -744,7 +766,7 @@ def draw_bias():
     # --- MOS capacitors, top-aligned under the vss rail, gates contacted below ---
     yC = yvss - 0.6
     caps = []
-    for name, x0 in (("XCB", -7.6), ("XCC", -2.6), ("XCI", 3.0)):
+    for name, x0 in (("XCB", -7.6), ("XCC", -2.6), ("XCI", 3.6)):
         w, l = w_l(name)
         g = dv[name][0][1]
         st = Strip(c, "nmos", x0, yC, w, ["vss", (l, g), "vss"], flip=True)
