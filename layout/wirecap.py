@@ -5,8 +5,8 @@ budgets of the architecture (Layout) and the review of the drawn pair (DP-1..DP-
 A net's wire C is the sum of the capacitor lines on it, a coupling line counting on both of its
 nets; the capacitor between two nets is their coupling. A netlist with subcircuit instances is
 flattened first (instance.net). The nets' roles come from the pair's schematic (its top cell and
-leaves): each StrongARM instance's x1, x2 and the nets that move while it evaluates (its xa,
-tail, ys, clk, its inputs and its outputs; x1's coupling to each is weighed against x2's to its
+leaves): each StrongARM instance's x1, x2 and the nets that move while it evaluates (its ya
+(the auxiliary pair's footer), tail, clk, its inputs and its outputs; xa and ys where a schematic has them; x1's coupling to each is weighed against x2's to its
 mirror image about the cell's axis, inp against inn and outp against outn), the slicers' outputs, the selecting latch's internal
 nets, dmux/dmuxb and the inputs; an extracted net is instance + one of "_", "." or "/" + the
 schematic's name, case aside (xsp_x1, XSP.x1). The block's area is its top cell's bounding box
@@ -26,13 +26,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/extracted/specpair.spice"
-SCHEMATIC = [ROOT / "circuits" / f for f in ("specpair.spice", "strongarm.spice", "srlatch.spice")]
+SCHEMATIC = [ROOT / "circuits" / f for f in ("specpair.spice", "strongarm.spice", "slicer_dac.spice", "srlatch.spice")]
 SUPPLIES = {"vdd", "vss", "0", "gnd"}
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
          "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt]?)")
-# budgets (fF): the architecture, Layout; the review of the drawn pair, DP-1..DP-3
-X_MAX, X_DIFF, X_COUPLE_DIFF = 18.0, 0.2, 0.1
+# budgets (fF): the architecture, Layout; the review of the drawn pair, DP-1..DP-3. The x nodes'
+# is 5 fF now that the trim and tap act through the auxiliary pair (18 fF while they hung on x)
+X_MAX, X_DIFF, X_COUPLE_DIFF = 5.0, 0.2, 0.1
 OUT_MAX, OUT_COUPLE = 5.0, 0.5
 LATCH_MAX = 2.0
 DMUX_MAX, DMUX_COUPLE = 5.0, 1.0
@@ -214,7 +215,7 @@ def budgets(total, pair, nets, rl):
         x1, x2 = resolve(inst, "x1", nets), resolve(inst, "x2", nets)
         r.budget(f"{inst}: x1, x2 <= {X_MAX:g} fF each", f"{ff(x1):.2f} / {ff(x2):.2f} fF", max(ff(x1), ff(x2)), X_MAX)
         r.budget(f"{inst}: |C(x1) - C(x2)| <= {X_DIFF:g} fF", f"{abs(ff(x1) - ff(x2)):.3f} fF", abs(ff(x1) - ff(x2)), X_DIFF)
-        moving = [(m, m) for m in (resolve(inst, k, nets) for k in ("xa", "tail", "ys") if k in inner)]
+        moving = [(m, m) for m in (resolve(inst, k, nets) for k in ("xa", "ya", "tail", "ys") if k in inner)]
         moving += [(port[a], port[b]) for a, b in MIRROR if a in port and b in port]
         worst = None
         for m1, m2 in moving:
