@@ -287,3 +287,78 @@ missed) and the pin C (24.8 fF against 20); the trim's DNL over mismatch (0.35..
 12), the model's trim weights against the 64-code scan (1.68 LSB against 0.25); the trim's LSB and reach together (reach 54.9..62.9 mV from code 32 at the
 lane's CM against 60); the characterisation's CPU (352..377 s a corner against 200 in the clean-clone CI run of commit
 db11fa2).
+
+## Layout: the fourth drawing (the auxiliary pair and the DACs)
+
+This section supersedes "Layout (the pair drawn by hand)" above, which describes the third
+drawing's trim and tap array (layout/strongarm_trim.py, now gone). Same rules: one short KLayout
+script a cell, explicit coordinates, the kit's PCells (nmos, pmos, rppd, rhigh, ptap1, ntap1), no
+router; sizes read from the schematic (circuits/strongarm.spice, circuits/slicer_dac.spice), so a
+SIZES commit on the circuits is drawn by `make layout` with no change to the scripts, as long as the
+counts it draws stay as they are.
+
+- layout/strongarm.py: the core as in the third drawing; under its x equaliser the auxiliary pair
+  and its footer in one row, mirror-symmetric about the cell's axis (x1 | vl | ya | clk | vss | clk
+  | ya | vr | x2, the footer's fingers next to the axis, the pair's outside, 0.24 um apart where
+  their widths differ). The footer's gates meet in a poly bar on the axis that runs on into the x
+  equaliser's gate and the core's clock stack; the drains reach the x trunks on short Metal2 straps;
+  vl and vr leave the cell's bottom edge on Metal3 at -+2.75 um. The footer's three fingers of the
+  schematic are drawn as four of the same total width (the axis's symmetry; LVS merges them).
+  Supply rails on Metal4 at the cell's outer edge.
+- layout/slicer_dac.py: one DAC cell placed under each StrongARM (M's mirrored), 3.3 um further out
+  than its StrongARM. Top to bottom: the trim switch band (seven switch pairs, each its bit's
+  inverter above it, the trim lines leaving on Metal5 to the bottom edge); a jog channel (Metal3);
+  the trim units in one array of rows of two units on one diffusion, their gates one poly sheet
+  (nb), bits 5..2 in mirror pairs of rows about the array's middle (common centroid along y), bit 1
+  in the middle, bit 0 and the extra unit in the top row, a dummy row (every terminal on vss) at the
+  top; each row's drain on a via stack to its group's Metal4 bus over the gates; the tap steps, a
+  row each (its switch pair upright at the left: td | S | tn | S | tu), the fixed unit XTF in rows
+  under them and a dummy row, the steps' gates joined row to row by poly bars (their lengths differ
+  by step); the common-mode units one to a row, vr and vl rows in mirrored pairs, dummy rows at both
+  ends; the loads (rppd) as a matched pair with a dummy each side, the decoupling capacitors under
+  them; the sense resistors as five series segments each. vl and vr run down the inner side on
+  Metal3; tu, td, vl and vr leave the inner edge for the pair's wiring.
+- slicer_bias (draw_bias in layout/slicer_dac.py): its transistors in one cell under the retime flop
+  (PMOS row, a channel of Metal2 tracks one a net, NMOS row, the MOS capacitors, the master and tail
+  units in a small array with dummy rows); its long resistors (XRB, XST) drawn by the top level in
+  series segments beside the tap code's risers; XRI1 and XRI2 over the cores next to the input lines.
+- layout/specpair.py: P and M, each over its DAC; the latch and flop between the outputs as before;
+  the tap code's lines across the middle column from P's DAC to M's (both take it on ta / tab) with
+  their risers from the inverters at the foot; the jumpers that make P's tu / td its vl / vr and M's
+  its vr / vl (the only difference between the two, as in the schematic); vic from the inputs'
+  resistors down the block's outer edges to the bias.
+
+Checks on the drawing as committed (commit 0f79082 and after; the circuits of the slicer branch's
+SIZES commit 79d52ca):
+
+| check | command | UTC | result |
+| --- | --- | --- | --- |
+| DRC | `signoff run signoff/specpair.toml --only drc,lvs` | 13:14 | clean |
+| LVS | same run | 13:14 | matched |
+| extraction | `make extract` | 13:14 | 719 fingers into 300 devices, 3,054 capacitors, 1,712 fF |
+| wire C | `make wirecap` | 13:20 | 5 of 16 budgets met (below) |
+| layout fault | tests/cases/faults/layout_via_missing.patch on a copy, `make layout`, `signoff run signoff/specpair.toml --only lvs` | 13:16 | LVS fails (inp lacks M's two input gates): caught |
+| trim_msb_dead, drawing side | the patch on a copy, `make layout`, `--only drc,lvs` | 13:17 | DRC clean, LVS matched: the drawing carries the schematic's slip |
+
+Wire C per net (`make wirecap`, the architecture's Layout budgets; x nodes 5 fF now that the trim
+and tap act through the auxiliary pair):
+
+| net | budget | drawn |
+| --- | --- | --- |
+| x1 / x2 (P; M) | <= 5 fF | 6.65 / 6.75 fF; 6.62 / 6.74 fF: over |
+| abs(C(x1) - C(x2)) | <= 0.2 fF | 0.103 / 0.127 fF: met |
+| x1 / x2 to each moving net | equal within 0.1 fF | worst 0.098 fF (outputs): met |
+| slicer outputs | <= 5 fF, <= 0.5 fF between | 5.30 / 5.47 fF, 1.107 fF: over (the core's, unchanged) |
+| latch inner nets | <= 2 fF | 2.67 fF worst: over (unchanged) |
+| dmux / dmuxb | <= 5 fF, <= 1 fF between | 9.22 / 7.78 fF, 1.63 fF: over (unchanged) |
+| inp / inn | <= 4 fF | 12.81 / 13.04 fF: over (the inputs' resistors XRI1 / XRI2 on them now) |
+| clk | <= 20 fF | 19.62 fF: met |
+| block area | about 2,000 um^2 | 8,751 um^2 (55.6 x 157.4 um): over |
+
+The x nodes lost the trim and tap array's wire (21 fF in the third drawing); what remains is the
+core's own: on x1 (P) 1.25 fF to vss, 1.20 to x2, 1.08 to vdd, 0.76 to the tail, 0.67 to the aux
+footer ya, 0.3..0.4 each to san, clk, inp and inn. The area is the DACs' long-channel units (trim
+0.3 x 5.4 um, 64 a DAC; common-mode 0.3 x 8 um, 36; tap and fixed units 0.3 x ~2.2 um, 90) and the
+resistors (the bias's 240 um rhigh and 60 um rppd, the inputs' 2 x 40 um rhigh, each DAC's 2 x 40 um
+sense and 2 x 7.7 um loads), drawn in 20 um and 8 um segments. Design note "Layout: lines of two
+nets meeting on one metal in the fourth drawing" lists the shorts met while drawing.
