@@ -91,54 +91,56 @@ XSXL utx vss vl vss sg13_lv_nmos w=0.3u l=0.13u
 * units: the trim unit's width (one size of device), m=3, lengths shaped against the threshold law:
 * at one length the steps at ss fell from 10.9 to 10.2 mV over the codes (the pair's differential
 * current compresses as h1 grows); each length was scaled by its measured step over 10.95 mV (the
-* tap table at ss at the lane's common mode, development runs 12:51..13:01 UTC). Step weight 2 R I_k.
-XT1 tn1 nb vss vss sg13_lv_nmos w=0.3u l=2.48u m=3
+* tap table at ss at the lane's common mode, development runs 12:51..13:12 UTC; units 1 and 2 then
+* apart by their readings: the first step read 0.5 mV above the second at ss and tt alike). Step
+* weight 2 R I_k. The fixed unit's length makes its m=45 the units' sum.
+XT1 tn1 nb vss vss sg13_lv_nmos w=0.3u l=2.53u m=3
 XTU1 tn1 ta1 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD1 tn1 tab1 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT2 tn2 nb vss vss sg13_lv_nmos w=0.3u l=2.48u m=3
+XT2 tn2 nb vss vss sg13_lv_nmos w=0.3u l=2.41u m=3
 XTU2 tn2 ta2 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD2 tn2 tab2 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT3 tn3 nb vss vss sg13_lv_nmos w=0.3u l=2.54u m=3
+XT3 tn3 nb vss vss sg13_lv_nmos w=0.3u l=2.52u m=3
 XTU3 tn3 ta3 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD3 tn3 tab3 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT4 tn4 nb vss vss sg13_lv_nmos w=0.3u l=2.49u m=3
+XT4 tn4 nb vss vss sg13_lv_nmos w=0.3u l=2.47u m=3
 XTU4 tn4 ta4 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD4 tn4 tab4 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT5 tn5 nb vss vss sg13_lv_nmos w=0.3u l=2.45u m=3
+XT5 tn5 nb vss vss sg13_lv_nmos w=0.3u l=2.43u m=3
 XTU5 tn5 ta5 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD5 tn5 tab5 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT6 tn6 nb vss vss sg13_lv_nmos w=0.3u l=2.40u m=3
+XT6 tn6 nb vss vss sg13_lv_nmos w=0.3u l=2.38u m=3
 XTU6 tn6 ta6 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD6 tn6 tab6 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT7 tn7 nb vss vss sg13_lv_nmos w=0.3u l=2.34u m=3
+XT7 tn7 nb vss vss sg13_lv_nmos w=0.3u l=2.32u m=3
 XTU7 tn7 ta7 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD7 tn7 tab7 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT8 tn8 nb vss vss sg13_lv_nmos w=0.3u l=2.28u m=3
+XT8 tn8 nb vss vss sg13_lv_nmos w=0.3u l=2.26u m=3
 XTU8 tn8 ta8 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD8 tn8 tab8 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT9 tn9 nb vss vss sg13_lv_nmos w=0.3u l=2.21u m=3
+XT9 tn9 nb vss vss sg13_lv_nmos w=0.3u l=2.19u m=3
 XTU9 tn9 ta9 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD9 tn9 tab9 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT10 tn10 nb vss vss sg13_lv_nmos w=0.3u l=2.13u m=3
+XT10 tn10 nb vss vss sg13_lv_nmos w=0.3u l=2.11u m=3
 XTU10 tn10 ta10 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD10 tn10 tab10 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT11 tn11 nb vss vss sg13_lv_nmos w=0.3u l=2.05u m=3
+XT11 tn11 nb vss vss sg13_lv_nmos w=0.3u l=2.02u m=3
 XTU11 tn11 ta11 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD11 tn11 tab11 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT12 tn12 nb vss vss sg13_lv_nmos w=0.3u l=1.97u m=3
+XT12 tn12 nb vss vss sg13_lv_nmos w=0.3u l=1.93u m=3
 XTU12 tn12 ta12 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD12 tn12 tab12 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT13 tn13 nb vss vss sg13_lv_nmos w=0.3u l=1.88u m=3
+XT13 tn13 nb vss vss sg13_lv_nmos w=0.3u l=1.85u m=3
 XTU13 tn13 ta13 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD13 tn13 tab13 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT14 tn14 nb vss vss sg13_lv_nmos w=0.3u l=1.78u m=3
+XT14 tn14 nb vss vss sg13_lv_nmos w=0.3u l=1.75u m=3
 XTU14 tn14 ta14 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD14 tn14 tab14 td vss sg13_lv_nmos w=0.3u l=0.13u
-XT15 tn15 nb vss vss sg13_lv_nmos w=0.3u l=1.81u m=3
+XT15 tn15 nb vss vss sg13_lv_nmos w=0.3u l=1.78u m=3
 XTU15 tn15 ta15 tu vss sg13_lv_nmos w=0.3u l=0.13u
 XTD15 tn15 tab15 td vss sg13_lv_nmos w=0.3u l=0.13u
 * the fixed unit: the 15 units' sum (m = 45 of the unit's device) always on tu
-XTF tu nb vss vss sg13_lv_nmos w=0.3u l=2.188u m=45
+XTF tu nb vss vss sg13_lv_nmos w=0.3u l=2.163u m=45
 .ends slicer_dac
 
 * slicer_bias: the units' gate nb for both DACs of the pair. A Vgs-over-R reference: XB1's

@@ -1,4 +1,4 @@
-# specpair: speculative slicer pair (second cut, drawn)
+# specpair: speculative slicer pair (third cut: trim and tap through an auxiliary pair)
 
 One half of the half-rate, loop-unrolled one-tap DFE (the architecture, Blocks: strongarm,
 srlatch, specpair). Files: circuits/strongarm.spice (this page's slicer), circuits/srlatch.spice
@@ -7,6 +7,63 @@ timing run, docs/runs/slicer-timing.md). Benches: benches/slicer_char.py (thresh
 tap tables, repeatability, kickback, noise, the model's slicer keys), benches/slicer_tap.py (the
 specification's tap rows, a signoff bench), benches/tap_sweep.py (DR-9, `make dr9`),
 benches/slicer_timing.py and benches/slicer_offset.py (the pair's timing and mismatch benches).
+
+## Third cut: trim and tap off the regenerating nodes (LB-4, LB-1)
+
+The second cut hung a 6-bit trim of 64 switched 0.15 um current units and a 15-device tap straight
+on the StrongARM's integration nodes x1/x2. Larger units loaded the DFE loop, small ones did not
+match (trim DNL up to 2.93 LSB over mismatch), and full-supply gates did not track the input pair's
+gm over temperature (tap steps 17.47 mV at ff_pwcs). The design is changed (the review of the lane
+as built, LB-4; the architecture, Blocks: strongarm):
+
+- **Auxiliary pair** (circuits/strongarm.spice): XMAR on x2 (gate vr) and XMAL on x1 (gate vl),
+  3.3u/0.13u, 0.55 of the input device, on their own clocked footer XMFA (half the tail switch).
+  vr above vl raises the threshold. x1 and x2 carry these two drains alone of the trim and tap.
+  The strongarm's ports are now inp inn clk vr vl outp outn vdd vss.
+- **DAC per slicer** (circuits/slicer_dac.spice, slicer_dac): NMOS current units on one gate nb,
+  each behind a switch pair that steers it to vr or vl; rppd loads from vdd (~4 kohm); the total
+  current, and so the common mode, does not depend on any code. Trim: offset binary, bit b = 2^b
+  units (0.3u x 5.4u) to vl when set, to vr when clear, one extra unit always on vr: vr - vl =
+  2 R I (code - 32). Tap: 15 units (0.3u, m=3, lengths shaped 2.55..1.76 um against the threshold
+  law), each to tu when its thermometer line is set and to td when clear, and one fixed unit of
+  their sum on tu; the pair wires tu/td to vl/vr in P and to vr/vl in M, so h1(0) = 0 by
+  construction and the two DACs are one cell. Decoupling of ~13 fF on vr and vl (0.1 ns with the
+  loads: a code settles within the reset).
+- **Bias and common-mode loop, one per pair** (slicer_bias): a Vgs-over-R reference (XB1's Vgs
+  across the rppd XRB, ~14 uA) copied into the units' master diode, so the DAC's scale is
+  Vgs1 R / Rb: the resistors cancel and Vgs1 holds 0.40..0.45 V over the corners where vdd moves
+  10.5 %. A five-device OTA holds the DACs' common mode (vr and vl sensed through rppd) at the
+  inputs' (inp and inn through rhigh into vic, no DC load) by the common-mode units' gate ncm: the
+  aux pair's gain is a ratio of overdrives and followed vdd by 19 % from ss to ff without it
+  (design note "Slicer: the aux pair's gain moved 19 % between ss and ff with the DAC's common
+  mode").
+- **specpair**: ports unchanged (trimp/trimm 6 bits, tapt15..1), so rx_core, the model and the
+  lane deck need no change; 15 shared inverters give the tap code's complements.
+
+Devices (instances, m counted once): 18 a StrongARM (the core's 15 and the aux pair's 3), 87 a
+DAC (12 of them the trim bits' inverters), 18 in the bias and loop, 30 in the tap inverters, 308 in
+the pair with the latch (28) and the retime flop (22) (second cut: 238).
+
+### Figures of the third cut (schematic pair)
+
+Development runs on the schematic pair (the cells' netlist with the pair's schematic in
+$SIGNOFF_NETLIST, one ngspice thread each), 2026-12-21. "Lane CM": the slicer tables' own drive
+(characterise.table_drive: one pair driven so that its instants sit at the CM both pairs leave at
+their instants in the pair's timing run), build/dev/lanecm.py (development script, not committed);
+"CTLE CM": the front end's DC output, as benches/slicer_tap.py on this branch drives it.
+
+FIGURES_TABLE
+
+Design failures met on the way, each with its note: the trim MSB's units in triode behind one
+switch (design note "Slicer DAC: the trim MSB's units in triode behind one minimum switch"), the
+aux pair's gain following vdd (above), a code not settled when the bench's search began ("Slicer
+DAC: a code that had not settled when the bench's search began"), a scale that moved with the
+corner ("Slicer DAC: a scale that moved with the corner through unit widths, a leak and a mirror"),
+a one-pair bench that drives the DACs' common mode to its ceiling ("Slicer: a one-pair bench at
+the lane's instants drives the DAC's common mode to its ceiling").
+
+The sections below, from "Layout" on, describe the second cut (trim units and tap devices on x) as
+drawn, and their figures are that circuit's; the drawing of the third cut is the layout's work.
 
 ## Layout (the pair drawn by hand)
 
@@ -90,10 +147,12 @@ they say so.
 
 ## Ports (the project's contracts page)
 
-- strongarm: inp inn clk trim5..trim0 ta15..ta1 tb15..tb1 outp outn vdd vss. Reset (outputs
-  high) while clk is low; inp above inn by more than the threshold: outn falls (a 1).
+- strongarm: inp inn clk vr vl outp outn vdd vss (third cut). Reset (outputs high) while clk is
+  low; inp above inn by more than the threshold: outn falls (a 1).
+- slicer_dac: trim5..trim0 ta15..ta1 tab15..tab1 nb ncm vcs vr vl tu td vdd vss; slicer_bias: nb
+  ncm vcs inp inn vdd vss.
 - specpair: inp inn clk clkb selq selqb tapt15..tapt1 trimp5..trimp0 trimm5..trimm0 d dmux dmuxb
-  vdd vss. P's ta lines and M's tb lines are the thermometer code; the other side is tied low.
+  vdd vss (unchanged).
 
 ## How the StrongARM works
 
