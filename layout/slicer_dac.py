@@ -465,10 +465,10 @@ def draw_dac():
     box(c, "Via2", XTU_ - 0.095, ytu - 0.095, XTU_ + 0.095, ytu + 0.095)
     # the XTF rows' gate sheets, joined to the last step's gates by a bar over the gap
     fst = frows[0][1]
-    for xg, l, g, w in fst.gates:
-        box(c, "GatPoly", xg - l / 2, yfl - 0.18, xg + l / 2, yf0 + 0.18)
-    box(c, "GatPoly", min(fst.gates[0][0] - lf_ / 2, trows[-1][3].gates[0][0] - lt_ / 2), yf0 + 0.18,
-        max(fst.gates[-1][0] + lf_ / 2, prev_g1), ytl - wt_ / 2 - 0.18)
+    fx = [xu0 + 0.34 + k * PITCH(lf_) for k in range(mt)]       # the XTF gates' left edges (exact)
+    for x in fx:
+        box(c, "GatPoly", x, yfl - 0.18, x + lf_, yf0 + 0.18)
+    box(c, "GatPoly", xu0 + 0.34, yf0 + 0.18, max(fx[-1] + lf_, prev_g1), ytl - wt_ / 2 - 0.18)
     # vss of the XTF rows: Metal1 columns over their vss contacts, down to a dummy row's bar; the
     # tap rows' vss column down to it too
     vx = [x for x, n in fst.diffs if n == "vss"]
