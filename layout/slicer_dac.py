@@ -202,8 +202,11 @@ def draw_dac():
             raise SystemExit(f"slicer_dac.py: the switches of {n} differ")
     taps = {k: size(dv[f"XT{k}"]) for k in range(1, 16)}
     wt_, lt_, mt = taps[1]
-    if any((t[0], t[2]) != (wt_, mt) for t in taps.values()):
-        raise SystemExit("slicer_dac.py: the tap's units are drawn as one width and count (lengths may differ)")
+    # each step's units drawn as mt fingers a row; a step whose count differs is drawn with its
+    # fingers' width scaled to the same total (the schematic's table decides, lengths may differ)
+    wk_ = {k: round(t[0] * t[2] / mt / 0.005) * 0.005 for k, t in taps.items()}
+    if any(t[0] != wt_ or wk_[k] > 2 * wt_ for k, t in taps.items()):
+        raise SystemExit("slicer_dac.py: the tap's units are drawn as one width, counts to twice the first's")
     lmax = max(t[1] for t in taps.values())
     wts, lts, _ = size(dv["XTU1"])
     if any(size(dv[f"XT{s}{k}"])[:2] != (wts, lts) for k in range(1, 16) for s in "UD"):
@@ -394,7 +397,8 @@ def draw_dac():
         seq = [nets[0]]
         for n in nets[1:]:
             seq += [(lk, "nb"), n]
-        st = Strip(c, "nmos", xu0, yc - wt_ / 2, wt_, seq)
+        wk = wk_[k]
+        st = Strip(c, "nmos", xu0, yc - wk / 2, wk, seq)
         # its vss contacts down to a Metal1 line under the row, over to the vss column
         yv = yc - PT / 2
         for x in st.xs("vss"):
@@ -403,10 +407,10 @@ def draw_dac():
         # its gates joined to the row above by a poly bar over the gap (the trim array's bar for
         # the first row)
         g0, g1 = st.gates[0][0] - lk / 2, st.gates[-1][0] + lk / 2
-        ytop_gap = (yc + PT - wt_ / 2 - 0.18) if k > 1 else ynb_b
+        ytop_gap = (yc + PT - wk_[k - 1] / 2 - 0.18) if k > 1 else ynb_b
         if k > 1:
             g1 = max(g1, prev_g1)
-        box(c, "GatPoly", g0, yc + wt_ / 2 + 0.18, g1, ytop_gap)
+        box(c, "GatPoly", g0, yc + wk / 2 + 0.18, g1, ytop_gap)
         prev_g1 = st.gates[-1][0] + lk / 2
         for dy in (-0.66, -0.15):
             c.insert(pya.DCellInstArray(sw.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(draw.s(x_s + 0.15), draw.s(yc + dy)))))
@@ -468,7 +472,7 @@ def draw_dac():
     fx = [xu0 + 0.34 + k * PITCH(lf_) for k in range(mt)]       # the XTF gates' left edges (exact)
     for x in fx:
         box(c, "GatPoly", x, yfl - 0.18, x + lf_, yf0 + 0.18)
-    box(c, "GatPoly", xu0 + 0.34, yf0 + 0.18, max(fx[-1] + lf_, prev_g1), ytl - wt_ / 2 - 0.18)
+    box(c, "GatPoly", xu0 + 0.34, yf0 + 0.18, max(fx[-1] + lf_, prev_g1), ytl - wk_[15] / 2 - 0.18)
     # vss of the XTF rows: Metal1 columns over their vss contacts, down to a dummy row's bar; the
     # tap rows' vss column down to it too
     vx = [x for x, n in fst.diffs if n == "vss"]
