@@ -46,8 +46,10 @@ def test_flat_known_answer():
     lines = budget_lines(r.stdout)
     assert len(lines) == 15
     over = [ln for ln in lines if ln.endswith("over")]
-    assert len(over) == 5, over
-    assert "budgets met: 10 of 15" in r.stdout
+    assert len(over) == 7, over
+    assert "budgets met: 8 of 15" in r.stdout
+    assert re.search(r"xsp: x1, x2 <= 5 fF each\s+13.50 / 13.25 fF\s+over", r.stdout)
+    assert re.search(r"xsm: x1, x2 <= 5 fF each\s+17.00 / 17.10 fF\s+over", r.stdout)
     assert re.search(r"xsp: \|C\(x1\) - C\(x2\)\| <= 0.2 fF\s+0.250 fF\s+over", r.stdout)
     assert re.search(r"xsp: x1 and x2 to each moving net.*worst clk: 0.200 fF\s+over", r.stdout)
     assert re.search(r"xsm: \|C\(x1\) - C\(x2\)\| <= 0.2 fF\s+0.100 fF\s+met", r.stdout)   # at the budget: met
@@ -62,7 +64,7 @@ def test_hierarchical_mirror_known_answer():
     got = nets_of(r.stdout)
     for net, v in {"xsp.x1": 12.0, "xsp.x2": 12.0, "xsm.x1": 12.0, "clk": 12.0, "sap": 2.5, "smn": 2.5}.items():
         assert got[net] == pytest.approx(v, abs=1e-3), net
-    assert "budgets met: 15 of 15" in r.stdout
+    assert "budgets met: 13 of 15" in r.stdout
     assert re.search(r"xsp: x1 to sap / x2 to san\s+0.000 / 0.000 fF", r.stdout)
     assert re.search(r"xsp: x1 to san / x2 to sap\s+0.500 / 0.500 fF", r.stdout)
 
@@ -112,4 +114,4 @@ def test_area_from_gds(tmp_path):
     r = run(CASES / "flat.spice", "--gds", str(gds))
     assert r.returncode == 0, r.stderr
     assert re.search(r"block area about 2,000 um\^2\s+2,000 um\^2 \(40.00 x 50.00 um\)\s+met", r.stdout)
-    assert "budgets met: 11 of 16" in r.stdout
+    assert "budgets met: 9 of 16" in r.stdout

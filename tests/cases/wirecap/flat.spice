@@ -1,10 +1,10 @@
 * Test extraction of tests/test_wirecap.py, flat, with a known answer (fF):
-*   xsp_x1 13.5, xsp_x2 13.25 (differ 0.25: over 0.2); x1 / x2 to clk 0.5 / 0.3 (over 0.1), to xsp_xa 1.0 / 1.05
-*   XSM.x1 17.0, XSM.x2 17.1 (met); to XSM.xa 1.0 / 1.0
+*   xsp_x1 13.5, xsp_x2 13.25 (over 5; differ 0.25: over 0.2); x1 / x2 to clk 0.5 / 0.3 (over 0.1), to xsp_xa 1.0 / 1.05
+*   XSM.x1 17.0, XSM.x2 17.1 (over 5); to XSM.xa 1.0 / 1.0
 *   sap 3.4, san 3.6, 0.4 between (met); sam 5.6 (over 5), smn 4.6, 0.6 between (over 0.5)
 *   latch inner nets: xl_sp 1.5, xl_rp 1.0, xl_na 2.5 (over 2)
 *   dmux 4.5, dmuxb 5.0, 0.5 between (met); inp 3.0, inn 3.0 (met); clk 18.8 (met)
-*   budgets met: 10 of 15
+*   budgets met: 8 of 15 (x nodes' budget 5 fF: the trim and tap off x)
 .subckt specpair inp inn clk sel selb dmux dmuxb vdd vss
 X0 xsp_x1 inp xsp_tail vss sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.13u
 X1 XSM.x2 inn XSM.tail vss sg13_lv_nmos w=1u l=0.13u

@@ -1,7 +1,8 @@
 * Test extraction of tests/test_wirecap.py, hierarchical: one StrongARM cell placed twice. Known
 * answer (fF): xsp.x1 = xsm.x1 = 12.0 (10 to vss, 1 to xa, 0.5 to clk, 0.5 to outn), x2 the mirror
 * (12.0); clk 2 x (0.5 + 0.5) + 10 = 12.0; each output 0.5 from x plus 2 at the top = 2.5. x1 couples
-* to outn as x2 to outp: mirror images, so every budget is met (15 of 15).
+* to outn as x2 to outp: mirror images, so every budget is met but the x nodes' (12.0 against 5
+* fF, the trim and tap off x): 13 of 15.
 .subckt sa_cell inp inn clk outp outn vdd vss
 C0 x1 vss 10f
 C1 x2 vss 10f
