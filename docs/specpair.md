@@ -387,8 +387,8 @@ counts it draws stay as they are.
   its vr / vl (the only difference between the two, as in the schematic); vic from the inputs'
   resistors down the block's outer edges to the bias.
 
-Checks on the drawing as committed (commit 0f79082 and after; the circuits of the slicer branch's
-SIZES commit 79d52ca):
+Checks on the drawing (commits 0f79082 and 6087eda: the circuits of the slicer branch's SIZES
+commits 79d52ca and b4d603c, which differ in the tap units' lengths only):
 
 | check | command | UTC | result |
 | --- | --- | --- | --- |
@@ -398,6 +398,8 @@ SIZES commit 79d52ca):
 | wire C | `make wirecap` | 13:20 | 5 of 16 budgets met (below) |
 | layout fault | tests/cases/faults/layout_via_missing.patch on a copy, `make layout`, `signoff run signoff/specpair.toml --only lvs` | 13:16 | LVS fails (inp lacks M's two input gates): caught |
 | trim_msb_dead, drawing side | the patch on a copy, `make layout`, `--only drc,lvs` | 13:17 | DRC clean, LVS matched: the drawing carries the schematic's slip |
+| tap_unit_double, drawing side | the patch on a copy, `make layout`, `--only drc,lvs` | 13:25 | DRC clean, LVS matched: XT8 drawn as three 0.6 um fingers (six 0.3 um in the schematic) |
+| the pair's timing at ss | `make pair-timing CORNER=ss` (extraction of commit 0f79082, SIZES 79d52ca) | 13:14..13:21, exit 0 | T_loop 408.7 / 362.9 / 325.1 / 263.2 ps at 10 / 20 / 40 / 200 mV, no decision wrong or late; aperture 44.2 ps; pin C 29.5 fF; thresholds at tap 7 +91.1 / +90.7 mV (P even / odd), -84.3 / -84.1 mV (M): (P + M)/2 +3.3 mV; retime slack 450 ps setup, 265 ps hold |
 
 Wire C per net (`make wirecap`, the architecture's Layout budgets; x nodes 5 fF now that the trim
 and tap act through the auxiliary pair):
