@@ -29,8 +29,11 @@ XP = 13.2                  # the StrongARMs' axes at -+XP: their outputs meet th
 DX = 3.3                   # the DACs' axes 3.3 um further out (-+(XP + DX))
 XTOP = {"dmux": -2.55, "selq": -0.51, "selqb": 0.51, "dmuxb": 2.55}   # the loop nets at the top edge
 XJ1, XJ2 = 8.85, 8.4      # the jumpers (Metal3) wiring each DAC's tu / td to its vl / vr
-XTV, XTD = 7.5, 7.95       # the supply lines (Metal3, vss and vdd) either side of the middle column
-XNC, XVC = 7.05, 6.6       # ncm and vcs (Metal3) from the DACs' feet up to the bias, either side
+XTV, XTD = 7.05, 7.5       # the supply lines (Metal3, vss and vdd) either side of the middle column
+XNC, XVC = 7.95, 6.6       # ncm and vcs (Metal3) from the DACs' feet up to the bias, either side,
+                           # the supply lines between them: ncm (the common-mode loop's output) and
+                           # vcs (its sense input) side by side coupled 19 fF (design note
+                           # "Layout: the common-mode loop's output beside its input")
 XNB, XVI = 6.15, 5.7       # nb (from the DACs' trim arrays) and vic (from the inputs' resistors)
 
 
@@ -157,7 +160,7 @@ def main():
     for net, yy, x0 in (("vss", bp["yvss"] + yB, -7.6), ("vdd", bp["yvdd"] + yB, -7.3)):
         xt = XTV if net == "vss" else XTD
         box(c, "Metal1", -xt, yy - 0.08, x0, yy + 0.08)
-        via(c, -xt, yy, 1, 3, vertical="hhv")
+        via(c, -xt, yy, 1, 3, vertical="vhv")
     # --- the DACs' nb, ncm and vcs to the bias's tracks ---
     for sx, dside in ((-1, PD), (1, MD)):
         _, xn, yn = dp["nb"]
@@ -175,7 +178,7 @@ def main():
     # --- the tap code: each step's two lines (Metal4) across the middle column at its row, from
     # P's DAC's pins to M's (both DACs take it on their ta / tab), and its two risers (Metal5)
     # from its inverter at the foot up to them ---
-    xr0 = -6.75
+    xr0 = -6.45
     rises = {}
     for k, h, yc in dp["trows"]:
         yc += yD
@@ -253,8 +256,8 @@ def main():
         wire(c, "Metal5", [(xt_, yo_), (xt_, rises[f"taptb{k}"][1])])
     for row in (0, 1):                                          # the rows' rails, well and ties
         yN = ybank + 4.5 * row
-        box(c, "Metal1", -XTV, yN - 0.45, XTV, yN - 0.29)
-        box(c, "Metal1", -XTD, yN + 1.68, XTD, yN + 1.84)
+        box(c, "Metal1", -7.6, yN - 0.45, 7.6, yN - 0.29)
+        box(c, "Metal1", -7.6, yN + 1.68, 7.6, yN + 1.84)
         box(c, "NWell", -7.4, yN + 1.2 - 0.31, 7.6, yN + 1.2 + 1.7)
         for x in (-5.0, 0.0, 5.0):
             draw.place(c, pcell("ntap1", w="1u", l="0.6u"), x - 0.5, yN + 2.0)
