@@ -1,24 +1,29 @@
-# The slicer's DAC (slicer_dac in circuits/slicer_dac.spice) drawn by hand, by explicit coordinates,
-# under its StrongARM: the trim's and the common mode's current units, the tap's half units, their
-# switch pairs, the trim bits' inverters, the rppd loads and the decoupling of vr / vl. The cell's
-# axis x = 0 is the StrongARM's; its top edge y = 0 meets the StrongARM's bottom edge, where vl and
-# vr arrive from the DAC (their only way into the core). draw_dac() returns (cell, pins).
+# The slicer's DAC (slicer_dac in circuits/slicer_dac.spice) and the pair's bias (slicer_bias's
+# transistors) drawn by hand, by explicit coordinates. Sizes are read from the schematic.
 #
-# Top to bottom:
-#  - the switch band: the seven trim switch pairs stacked on the axis (vl | S | ut_b | S | vr, one
-#    diffusion each), the bits' inverters beside them on the inner side (x > 0), the two rppd
-#    loads either side of the switches as a matched pair with a dummy outside each, the MOS
-#    decoupling capacitors of vl (left) and vr (right) at the band's ends;
-#  - the unit array: rows of two units on one diffusion (vss | U | d | U | vss), the units' gates
-#    one poly sheet a column (nb), contacted at the array's top and bottom; every group (trim bits,
-#    the common-mode units of vr and vl) in mirror pairs of rows about the array's middle (common
-#    centroid along y), bit 1 in the middle, bit 0 and the extra unit in the top row (two units
-#    each alone); a dummy row (every terminal on vss) at each end. Each row's drain d rises on a
-#    via stack at x = 0 to a Metal3 stub and a Metal4 bus of its group over the gates;
-#  - the tap rows: step k's two half units on one diffusion (tan_k | A | vss | B | tbn_k), each
-#    half's switch pair at its end (vl | S | tan_k | S | vr, turned upright); a dummy row at each end.
-# The code pins: ta_k, tab_k, tb_k and tbb_k on Metal3 at the inner edge (x = XIN), each at its
-# tap row; trim_b on Metal4 at the bottom edge; nb, vdd and vss as listed in pins.
+# draw_dac(): one cell, placed under each StrongARM (M's mirrored). Its axis x = 0; its top edge
+# y = 0 meets the StrongARM's bottom edge, where vl and vr enter the core. Top to bottom:
+#  - the trim switch band: seven switch pairs side by side (vl | S | ut_b | S | vr, one diffusion
+#    each, the columns right of the axis mirrored), each bit's inverter above its pair, the trim
+#    lines leaving the inverters' inputs on Metal5 down to the bottom edge; vl / vr on Metal2 lines
+#    under the pairs, out to their columns on the inner side (Metal3) and up to the StrongARM on
+#    Metal5 at -+XV;
+#  - a jog channel (Metal3) from the groups' Metal4 buses to the pairs' risers;
+#  - the trim units: rows of two units on one diffusion (vss | U | d | U | vss), their gates one
+#    poly sheet a column (nb) contacted at the array's ends; bits 5..2 in mirror pairs of rows about
+#    the array's middle (common centroid along y), bit 1 in the middle, bit 0 and the extra unit in
+#    the top row (each alone), a dummy row (every terminal on vss) over it; each row's drain on a
+#    via stack at x = 0 to a Metal3 stub and its group's Metal4 bus over the gates;
+#  - the tap steps, a row each: the step's switch pair upright at the left (td | S | tn | S | tu
+#    from the bottom, gates contacted on the left and out on Metal4 to the inner edge: ta above,
+#    tab below), its units on one diffusion to the right (tn | U | vss | U | tn ...), each row's
+#    gates joined to the next by a poly bar (the steps' lengths differ), its vss by a Metal1 line
+#    under it; then the fixed unit XTF in rows of the same count, and a dummy row;
+#  - tu, td, vl and vr out to the inner edge (the pair wires tu / td to vl / vr);
+#  - the common-mode units one a row (drain vr or vl, vr and vl rows in mirrored pairs), dummy rows
+#    at both ends; the rppd loads as a matched pair with a dummy each side and the decoupling
+#    capacitors under them, left of it; the sense resistors under it as series segments.
+# draw_bias(): slicer_bias's transistors in one cell (its resistors are drawn by the top level).
 import re
 import sys
 from pathlib import Path
@@ -73,7 +78,11 @@ def unit_row(c, y, w, l, nets, dx=0.0):
 
 
 XIN = 7.4                   # the inner edge (x > 0): the tap code's pins, nb, ncm, vcs
-XCL, XCR = 6.3, 6.75        # vl / vr columns (Metal3) on the inner side, from the band to the foot
+XCL, XCR = -8.3, 6.75       # vl (outer side) and vr (inner side) columns (Metal3), from the band to the
+                            # foot, far apart: side by side they coupled 42 fF, and vr - vl must settle
+                            # within a cycle after a code step (design note "Layout: the DAC's outputs
+                            # too slow for a code step")
+XCLL = -3.6                 # vl's short column beside the common-mode units
 XS, XD = -9.5, -10.1        # the supply rails (Metal5), as in the StrongARM cell
 XV = 2.75                   # vl / vr rise to the StrongARM at -+XV (Metal5, then its Metal3 stubs)
 YN = -3.6                   # the trim bits' inverters (NMOS diffusion's lower edge)
@@ -360,7 +369,7 @@ def draw_dac():
         draw.place(c, pcell("ntap1", w="1u", l="0.6u"), x - 0.5, yN + 1.2 + 0.8)
         box(c, "Metal1", x - 0.08, yvdd_r, x + 0.08, yN + 1.2 + 1.1)
     # vl / vr lines across the band, out to their columns on the inner side
-    box(c, "Metal2", x0, yl - 0.1, XCL + 0.145, yl + 0.1)
+    box(c, "Metal2", XCL - 0.145, yl - 0.1, x1, yl + 0.1)
     box(c, "Metal2", x0, yr - 0.1, XCR + 0.145, yr + 0.1)
     box(c, "Via2", XCL - 0.095, yl - 0.095, XCL + 0.095, yl + 0.095)
     box(c, "Via2", XCR - 0.095, yr - 0.095, XCR + 0.095, yr + 0.095)
@@ -382,7 +391,8 @@ def draw_dac():
     xu0 = -(mt * pu + 0.30) / 2                     # the units' diffusion's left edge (longest step)
     x_s = xu0 - 0.55                                # the switches' upright diffusion's centre
     x_gc = x_s - 0.8                                # their gate contacts
-    XTU_, XTD_ = XCL - 0.45, XCL - 0.9              # tu and td columns (Metal3)
+    XTU_, XTD_ = -4.0, -1.5                         # tu and td columns (Metal3) over the units, near the
+                                                    # switches and 2.5 um apart (short, little between them)
     ytp0 = ytrim - 0.68 - 0.5 - 0.66                # the first tap row's middle
     trows = []
     sw = pcell("nmos", w=f"{wts:.3f}u", l=f"{lts:.3f}u", ng="1")
@@ -465,7 +475,7 @@ def draw_dac():
     for x in tux:
         box(c, "Metal1", x - 0.145, ytu - 0.145, x + 0.145, ytu + 0.145)
         box(c, "Via1", x - 0.095, ytu - 0.095, x + 0.095, ytu + 0.095)
-    box(c, "Metal2", tux[0] - 0.145, ytu - 0.1, XTU_ + 0.145, ytu + 0.1)
+    box(c, "Metal2", min(tux + [XTU_]) - 0.145, ytu - 0.1, max(tux + [XTU_]) + 0.145, ytu + 0.1)
     box(c, "Via2", XTU_ - 0.095, ytu - 0.095, XTU_ + 0.095, ytu + 0.095)
     # the XTF rows' gate sheets, joined to the last step's gates by a bar over the gap
     fst = frows[0][1]
@@ -531,10 +541,10 @@ def draw_dac():
     box(c, "Metal1", xv_cm - 0.08, edges_c[1] - 0.13, xv_cm + 0.08, edges_c[0])   # vss column
     for n, y in zip(order_cm, ysc):
         yy = y + wc / 2
-        xc_ = XCL if n == "vl" else XCR
+        xc_ = XCLL if n == "vl" else XCR
         box(c, "Metal1", xl_cm - 0.16, y, xl_cm + 0.16, y + wc)
         box(c, "Via1", xl_cm - 0.095, yy - 0.095, xl_cm + 0.095, yy + 0.095)
-        box(c, "Metal2", xl_cm - 0.145, yy - 0.1, xc_ + 0.145, yy + 0.1)
+        box(c, "Metal2", min(xl_cm, xc_) - 0.145, yy - 0.1, max(xl_cm, xc_) + 0.145, yy + 0.1)
         box(c, "Via2", xc_ - 0.095, yy - 0.095, xc_ + 0.095, yy + 0.095)
     # substrate ties right of the array, on its vss column
     for yt_ in (ytop_c - 3.0, (ytop_c + ybot_c) / 2, ybot_c + 3.0):
@@ -549,9 +559,15 @@ def draw_dac():
     via(c, xl_cm + 0.6, bars_c[0], 1, 2, vertical=False)
     box(c, "Metal2", xl_cm + 0.24, bars_c[0] - 0.1, XIN, bars_c[0] + 0.1)
     pins["ncm"] = ("Metal2", XIN, bars_c[0])
-    # the vl / vr columns from the band's lines down past the array
+    # the vl / vr columns from the band's lines down past the array; vl's short column beside the
+    # array, joined to the main one on Metal2 over the loads' bodies
     box(c, "Metal3", XCL - 0.1, ylow_col - 0.145, XCL + 0.1, yl + 0.145)
     box(c, "Metal3", XCR - 0.1, ylow_col - 0.145, XCR + 0.1, yr + 0.145)
+    box(c, "Metal3", XCLL - 0.1, ybot_c - 0.145, XCLL + 0.1, ytop_c + 0.145)
+    ylink = ytop_c - 3.0
+    box(c, "Metal2", XCL - 0.145, ylink - 0.1, XCLL + 0.145, ylink + 0.1)
+    for x in (XCL, XCLL):
+        box(c, "Via2", x - 0.095, ylink - 0.095, x + 0.095, ylink + 0.095)
     # loads (XRL, XRR) with a dummy outside each, left of the array; sense resistors right of it
     rw, rl, _ = size(dv["XRL"])
     res = pcell("rppd", w=f"{rw:.3f}u", l=f"{rl:.3f}u")
@@ -568,7 +584,7 @@ def draw_dac():
         x = RX[n]
         via(c, x, yh_t, 1, 2, vertical="hv")
         box(c, "Metal2", x - 0.1, yh_t, x + 0.1, yy + 0.1)
-        box(c, "Metal2", x - 0.145, yy - 0.1, xc_ + 0.145, yy + 0.1)
+        box(c, "Metal2", min(x, xc_) - 0.145, yy - 0.1, max(x, xc_) + 0.145, yy + 0.1)
         box(c, "Via2", xc_ - 0.095, yy - 0.095, xc_ + 0.095, yy + 0.095)
     pins["ycolbot"] = None
     # lower heads: XRL, XRR to vdd; the dummies' both heads to vss
@@ -595,7 +611,7 @@ def draw_dac():
         box(c, "GatPoly", xcap + 0.34, ya - 0.6, xcap + 0.34 + cl, ya)
         box(c, "Cont", xg - 0.08, ya - 0.42 - 0.08, xg + 0.08, ya - 0.42 + 0.08)
         box(c, "Metal1", xg - 0.3, ya - 0.57, xg + 0.3, ya - 0.27)
-        via(c, xg, ya - 0.42, 1, 4, vertical="hhhh")
+        via(c, xg, ya - 0.42, 1, 4, vertical="hhvh")
         wire(c, "Metal4", [(xg, ya - 0.42), (xc_, ya - 0.42)])
         via(c, xc_, ya - 0.42, 3, 4, vertical="vh")
         for xx in (xcap + 0.15, xcap + cl + 0.53):  # its ends joined over the top, out to the rail
@@ -618,7 +634,7 @@ def draw_dac():
         (xa, ya), _ = e[n]
         via(c, xa, ya, 1, 2, vertical="hv")
         box(c, "Metal2", xa - 0.1, ya, xa + 0.1, yy + 0.1)
-        box(c, "Metal2", xa - 0.145, yy - 0.1, xc_ + 0.145, yy + 0.1)
+        box(c, "Metal2", min(xa, xc_) - 0.145, yy - 0.1, max(xa, xc_) + 0.145, yy + 0.1)
         box(c, "Via2", xc_ - 0.095, yy - 0.095, xc_ + 0.095, yy + 0.095)
     box(c, "Metal3", XCL - 0.1, yS + 0.85 - 0.145, XCL + 0.1, yl + 0.145)
     box(c, "Metal3", XCR - 0.1, yS + 0.4 - 0.145, XCR + 0.1, yr + 0.145)
