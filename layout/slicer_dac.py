@@ -82,7 +82,7 @@ XCL, XCR = -8.3, 6.75       # vl (outer side) and vr (inner side) columns (Metal
                             # foot, far apart: side by side they coupled 42 fF, and vr - vl must settle
                             # within a cycle after a code step (design note "Layout: the DAC's outputs
                             # too slow for a code step")
-XCLL = -3.6                 # vl's short column beside the common-mode units
+XCLL, XCRL = -3.6, -2.0     # vl's short column beside the common-mode units, vr's over them
 XS, XD = -9.5, -10.1        # the supply rails (Metal5), as in the StrongARM cell
 XV = 2.75                   # vl / vr rise to the StrongARM at -+XV (Metal5, then its Metal3 stubs)
 YN = -3.6                   # the trim bits' inverters (NMOS diffusion's lower edge)
@@ -541,7 +541,7 @@ def draw_dac():
     box(c, "Metal1", xv_cm - 0.08, edges_c[1] - 0.13, xv_cm + 0.08, edges_c[0])   # vss column
     for n, y in zip(order_cm, ysc):
         yy = y + wc / 2
-        xc_ = XCLL if n == "vl" else XCR
+        xc_ = XCLL if n == "vl" else XCRL
         box(c, "Metal1", xl_cm - 0.16, y, xl_cm + 0.16, y + wc)
         box(c, "Via1", xl_cm - 0.095, yy - 0.095, xl_cm + 0.095, yy + 0.095)
         box(c, "Metal2", min(xl_cm, xc_) - 0.145, yy - 0.1, max(xl_cm, xc_) + 0.145, yy + 0.1)
@@ -564,6 +564,11 @@ def draw_dac():
     box(c, "Metal3", XCL - 0.1, ylow_col - 0.145, XCL + 0.1, yl + 0.145)
     box(c, "Metal3", XCR - 0.1, ylow_col - 0.145, XCR + 0.1, yr + 0.145)
     box(c, "Metal3", XCLL - 0.1, ybot_c - 0.145, XCLL + 0.1, ytop_c + 0.145)
+    box(c, "Metal3", XCRL - 0.1, ybot_c - 0.145, XCRL + 0.1, ytop_c + 0.145)
+    yrl = (ytop_c + ybot_c) / 2 - 2.0                 # vr's short column to its main one on Metal4
+    for x in (XCRL, XCR):
+        via(c, x, yrl, 3, 4, vertical="vh")
+    wire(c, "Metal4", [(XCRL, yrl), (XCR, yrl)])
     ylink = ytop_c - 3.0
     box(c, "Metal2", XCL - 0.145, ylink - 0.1, XCLL + 0.145, ylink + 0.1)
     for x in (XCL, XCLL):
