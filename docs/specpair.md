@@ -399,6 +399,10 @@ commits 79d52ca and b4d603c, which differ in the tap units' lengths only):
 | layout fault | tests/cases/faults/layout_via_missing.patch on a copy, `make layout`, `signoff run signoff/specpair.toml --only lvs` | 13:16 | LVS fails (inp lacks M's two input gates): caught |
 | trim_msb_dead, drawing side | the patch on a copy, `make layout`, `--only drc,lvs` | 13:17 | DRC clean, LVS matched: the drawing carries the schematic's slip |
 | tap_unit_double, drawing side | the patch on a copy, `make layout`, `--only drc,lvs` | 13:25 | DRC clean, LVS matched: XT8 drawn as three 0.6 um fingers (six 0.3 um in the schematic) |
+| the tap rows at ss | `signoff sim signoff/lane.toml slicer_tap --corner ss` (extraction of commit 6087eda) | 13:23..13:28, exit 1 | not measured: "16 point(s) not read within 8 passes" |
+| the same | the same (commit 16ce0ab: ncm and vcs apart) | 13:31..13:34 | the same pattern; stopped |
+| the same | the same (commit 5a712dc: vl and vr apart and short) | 13:36..13:41, exit 1 | not measured: "14 point(s) not read within 8 passes" (the end codes read, the inner ones not) |
+| the same on the schematic pair | `signoff sim signoff/lane.toml slicer_tap --corner ss --schematic --out build/signoff/tap_sch` | 13:40..13:41, exit 1 | read in 2 passes: h1(15) 195.39 mV, steps 12.63..13.25 mV (tap_step missed on the schematic too), abs(h1(0)) 1.43 mV |
 | the pair's timing at ss | `make pair-timing CORNER=ss` (extraction of commit 0f79082, SIZES 79d52ca) | 13:14..13:21, exit 0 | T_loop 408.7 / 362.9 / 325.1 / 263.2 ps at 10 / 20 / 40 / 200 mV, no decision wrong or late; aperture 44.2 ps; pin C 29.5 fF; thresholds at tap 7 +91.1 / +90.7 mV (P even / odd), -84.3 / -84.1 mV (M): (P + M)/2 +3.3 mV; retime slack 450 ps setup, 265 ps hold |
 
 Wire C per net (`make wirecap`, the architecture's Layout budgets; x nodes 5 fF now that the trim
@@ -423,3 +427,22 @@ footer ya, 0.3..0.4 each to san, clk, inp and inn. The area is the DACs' long-ch
 resistors (the bias's 240 um rhigh and 60 um rppd, the inputs' 2 x 40 um rhigh, each DAC's 2 x 40 um
 sense and 2 x 7.7 um loads), drawn in 20 um and 8 um segments. Design note "Layout: lines of two
 nets meeting on one metal in the fourth drawing" lists the shorts met while drawing.
+
+The tap rows on the drawn pair. The signoff tap bench steps the codes inside one transient and reads
+each threshold in the cycles after a step; on this drawing it does not settle its readings (table
+above), while the schematic pair of the same tree reads in two passes. Development runs of the same
+bench (`SIGNOFF_CORNER=ss python3 benches/slicer_tap.py` on copies of the extraction of commit
+5a712dc with some nets' capacitor lines taken out; not committed, 13:43..13:51 UTC) place the cause:
+with every capacitor on the DACs', the bias's and the code's nets taken out, the drawn pair reads in
+2 passes (h1(15) 195.65 mV, steps 12.34..13.39 mV, abs(h1(0)) 2.22 mV: the core's own wiring is not
+the cause); with vl's and vr's alone taken out, the end codes read at once but the inner ones do not
+settle; with the bias's nets alone (nb, ncm, vcs, vic) or the code lines alone (tapt, taptb) taken
+out, the end codes do not settle either. So two loads each slow a code step past the bench's
+reading: the DAC outputs' wire (now 40..54 fF a net, was 111..113 fF, design note "Layout: the DAC's
+outputs too slow for a code step"), and the tap code's lines, 31..48 fF a line of wire (each runs
+from its inverter at the foot to its rows and across both DACs), which the schematic's minimum
+inverters (sa_inv, 0.15 / 0.3 um) drive with edges of the order of a nanosecond at ss. The drawing
+alone cannot make the second fast enough: the code's inverters sized for their wire (the circuit),
+or the bench waiting for the DAC after a code step, is needed, and then the row is read on the
+extraction. Not done this session; for the pending list.
+
