@@ -1,6 +1,7 @@
-# The StrongARM slicer (circuits/strongarm.spice) drawn by hand: the core here, the trim and tap
-# array under it (strongarm_trim.py). One cell serves both slicers of the pair: P and M are two
-# instances of it (the pair ties one side's tap gates low, at the top level).
+# The StrongARM slicer (circuits/strongarm.spice) drawn by hand: the core, and under it the
+# auxiliary pair (vr on x2, vl on x1) with its clocked footer (aux_row). One cell serves both
+# slicers of the pair: P and M are two instances of it, M mirrored; their DACs (slicer_dac.py)
+# differ only in the top level's wiring of tu / td.
 #
 # Symmetry: the cell's axis is x = 0; the x1 half (x < 0) and the x2 half are mirror images with
 # the nets exchanged (x1 <-> x2, inp <-> inn, outn <-> outp), so both integration nodes carry the
