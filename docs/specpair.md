@@ -387,8 +387,9 @@ counts it draws stay as they are.
   its vr / vl (the only difference between the two, as in the schematic); vic from the inputs'
   resistors down the block's outer edges to the bias.
 
-Checks on the drawing (commits 0f79082 and 6087eda: the circuits of the slicer branch's SIZES
-commits 79d52ca and b4d603c, which differ in the tap units' lengths only):
+Checks on the drawing (commits 0f79082 .. b5a3b7c: the circuits of the slicer branch's SIZES
+commits 79d52ca and b4d603c, which differ in the tap units' lengths only; the later commits move
+the DACs' vl / vr / tu / td wiring and the middle column's lines, not the core, latch or flop):
 
 | check | command | UTC | result |
 | --- | --- | --- | --- |
@@ -404,6 +405,9 @@ commits 79d52ca and b4d603c, which differ in the tap units' lengths only):
 | the same | the same (commit 5a712dc: vl and vr apart and short) | 13:36..13:41, exit 1 | not measured: "14 point(s) not read within 8 passes" (the end codes read, the inner ones not) |
 | the same on the schematic pair | `signoff sim signoff/lane.toml slicer_tap --corner ss --schematic --out build/signoff/tap_sch` | 13:40..13:41, exit 1 | read in 2 passes: h1(15) 195.39 mV, steps 12.63..13.25 mV (tap_step missed on the schematic too), abs(h1(0)) 1.43 mV |
 | the pair's timing at ss | `make pair-timing CORNER=ss` (extraction of commit 0f79082, SIZES 79d52ca) | 13:14..13:21, exit 0 | T_loop 408.7 / 362.9 / 325.1 / 263.2 ps at 10 / 20 / 40 / 200 mV, no decision wrong or late; aperture 44.2 ps; pin C 29.5 fF; thresholds at tap 7 +91.1 / +90.7 mV (P even / odd), -84.3 / -84.1 mV (M): (P + M)/2 +3.3 mV; retime slack 450 ps setup, 265 ps hold |
+| the same, on the drawing as committed | `make pair-timing CORNER=ss` (extraction of commit b5a3b7c) | 13:52..13:58, exit 0 | T_loop 414.9 / 365.8 / 326.4 / 263.3 ps at 10 / 20 / 40 / 200 mV, no decision wrong or late; aperture 44.2 ps; pin C 28.4 fF; thresholds at tap 7 +90.5 / +90.1 mV (P), -84.3 / -84.0 mV (M): (P + M)/2 +3.1 mV; retime slack 453 ps setup, 265 ps hold |
+| DRC and LVS, the drawing as committed | `signoff run signoff/specpair.toml --only drc,lvs` (commit b5a3b7c) | 13:51 | clean, matched |
+| the three faults on the drawing as committed | each patch on a copy, `make layout`, `--only lvs` (layout fault) or `--only drc,lvs` | 14:00..14:01 | layout_via_missing: LVS fails (caught); trim_msb_dead and tap_unit_double: DRC clean, LVS matched with the slip drawn |
 
 Wire C per net (`make wirecap`, the architecture's Layout budgets; x nodes 5 fF now that the trim
 and tap act through the auxiliary pair):
