@@ -403,6 +403,7 @@ the DACs' vl / vr / tu / td wiring and the middle column's lines, not the core, 
 | the tap rows at ss | `signoff sim signoff/lane.toml slicer_tap --corner ss` (extraction of commit 6087eda) | 13:23..13:28, exit 1 | not measured: "16 point(s) not read within 8 passes" |
 | the same | the same (commit 16ce0ab: ncm and vcs apart) | 13:31..13:34 | the same pattern; stopped |
 | the same | the same (commit 5a712dc: vl and vr apart and short) | 13:36..13:41, exit 1 | not measured: "14 point(s) not read within 8 passes" (the end codes read, the inner ones not) |
+| the same, the drawing as committed | the same (extraction of commit b5a3b7c) | 14:00..14:05, exit 1 | not measured: "14 point(s) not read within 8 passes" |
 | the same on the schematic pair | `signoff sim signoff/lane.toml slicer_tap --corner ss --schematic --out build/signoff/tap_sch` | 13:40..13:41, exit 1 | read in 2 passes: h1(15) 195.39 mV, steps 12.63..13.25 mV (tap_step missed on the schematic too), abs(h1(0)) 1.43 mV |
 | the pair's timing at ss | `make pair-timing CORNER=ss` (extraction of commit 0f79082, SIZES 79d52ca) | 13:14..13:21, exit 0 | T_loop 408.7 / 362.9 / 325.1 / 263.2 ps at 10 / 20 / 40 / 200 mV, no decision wrong or late; aperture 44.2 ps; pin C 29.5 fF; thresholds at tap 7 +91.1 / +90.7 mV (P even / odd), -84.3 / -84.1 mV (M): (P + M)/2 +3.3 mV; retime slack 450 ps setup, 265 ps hold |
 | the same, on the drawing as committed | `make pair-timing CORNER=ss` (extraction of commit b5a3b7c) | 13:52..13:58, exit 0 | T_loop 414.9 / 365.8 / 326.4 / 263.3 ps at 10 / 20 / 40 / 200 mV, no decision wrong or late; aperture 44.2 ps; pin C 28.4 fF; thresholds at tap 7 +90.5 / +90.1 mV (P), -84.3 / -84.0 mV (M): (P + M)/2 +3.1 mV; retime slack 453 ps setup, 265 ps hold |
