@@ -52,7 +52,55 @@ $SIGNOFF_NETLIST, one ngspice thread each), 2026-12-21. "Lane CM": the slicer ta
 their instants in the pair's timing run), build/dev/lanecm.py (development script, not committed);
 "CTLE CM": the front end's DC output, as benches/slicer_tap.py on this branch drives it.
 
-FIGURES_TABLE
+Commits: 79d52ca (sizes before the tap's last lengths), b4d603c (this cut's sizes). Times UTC.
+
+| figure | corner | reading | goal | run |
+|---|---|---|---|---|
+| DFE loop at 10 / 20 / 40 mV | ss | 327.1 / 287.3 / 255.8 ps, no wrong or late decision | 20 mV <= 330 ps | `benches/slicer_timing.py ss`, b4d603c, 13:12..13:17 (second cut's schematic: 318 ps) |
+| DFE loop at 10 / 20 / 40 mV | ss_cold | 348.2 / 290.7 / 252.0 ps, no wrong or late decision | 20 mV <= 330 ps | `benches/slicer_timing.py ss_cold`, b4d603c, 13:17..13:22 |
+| DFE loop at 20 mV | tt / ff | 204.8 / 151.9 ps | | `benches/slicer_timing.py tt` (79d52ca, 12:54..12:58) / `ff` (b4d603c, 13:31..13:35) |
+| input C of one pair (single-ended ramp) | ss / ss_cold / tt | 17.06 / 19.79 / 17.94 fF | <= 20 fF | the same timing runs |
+| h1(7), both pairs as in the lane | ss / ss_cold / tt / ff | 79.11 / 75.38 / 78.37 / 82.10 mV | | the same timing runs (tt on 79d52ca) |
+| tap at the lane's CM: h1(15), steps | ss | 162.21 mV, 10.66..10.82 mV (h1(0) 1.08 mV) | >= 160, 10.7..11.5 | `lanecm.py ss 0.79 39.5 tap 0.9239`, b4d603c less its last 0.8 % on the tap, 13:10..13:12 |
+| tap at the lane's CM: h1(15), steps | ss | SS_FINAL | >= 160, 10.7..11.5 | SS_FINAL_RUN |
+| tap at the lane's CM: h1(15), steps | tt | 172.19 mV, 10.99..11.67 mV | steps <= 12 | `lanecm.py tt 0.81 30.9 tap 0.9630`, b4d603c, 13:22..13:24 |
+| tap at the lane's CM: h1(15), steps | ff | 168.91 mV, 10.82..11.69 mV | steps <= 12 | `lanecm.py ff 0.83 27.3 tap`, b4d603c, 13:37..13:40 |
+| tap at the lane's CM: h1(15), steps | ss_cold | 149.75 mV, 9.06..10.00 mV (h1(0) 3.56 mV) | recorded | `lanecm.py ss_cold 0.82 40.8 tap`, b4d603c, 13:46..13:50 |
+| tap at the CTLE's CM (this branch's slicer_tap bench) | ss | 195.39 mV, 12.63..13.25 mV, h1(0) 1.43 mV: **tap_step row missed on this bench** | rows: >= 150, <= 12 | `signoff sim signoff/lane.toml slicer_tap --corner ss --schematic`, b4d603c, 13:31..13:33, exit 1 |
+| tap at the CTLE's CM, crossed corners | ff_pwcs / ff_hot_lv / ss_pbcs | CROSSED | <= 12 | `SIGNOFF_CORNER=C python3 benches/slicer_tap.py`, b4d603c, CROSSED_TIME |
+| trim at the lane's CM: LSB, reach up / down from code 32 | ss | P 1.938 mV, 59.75 / 62.33 mV; M 1.937 mV, 60.26 / 61.76 mV | LSB <= 2, reach >= 60 | `lanecm.py ss 0.79 39.8 reach 0.9239`, b4d603c, 13:27..13:31 |
+| trim at the lane's CM | tt | P 2.051 mV, 63.24 / 65.99 mV; M 2.051 mV, 63.74 / 65.49 mV | LSB <= 2 (missed), reach >= 60 | `lanecm.py tt 0.81 30.9 reach 0.9630`, b4d603c, 13:24..13:27 |
+| trim at the lane's CM: LSB, reach | ff / ss_cold | ff: P and M 1.996 mV, up 61.50 / 62.00, down 64.25 / 63.75 mV; ss_cold: P and M 1.917 mV, up 59.01 / 59.76, down 61.76 / 61.01 mV | LSB <= 2, reach >= 60 | `lanecm.py ff 0.83 27.3 reach` (13:44..13:48), `lanecm.py ss_cold 0.82 40.8 reach` (13:40..13:44), b4d603c |
+| trim, 64-code scan at the lane's CM | ss | SS_SCAN | DNL < 0.5 LSB | `lanecm.py ss 0.79 39.8 trim 0.9239`, b4d603c, SS_SCAN_TIME |
+| trim, 64-code scan, nominal devices, CTLE's CM | tt | LSB 2.550 / 2.551 mV (P / M), DNL 0.055 / 0.057 LSB | DNL < 0.5 | `benches/mismatch_sweep.py --corner ss --jobs 2` (its nominal scan), 79d52ca, 13:02..13:37 |
+| trim DNL over the 12 mismatch samples (six bit transitions, CTLE's CM) | ss | 0.10..1.04 LSB, >= 0.5 in 13 of 24 slicers, the MSB step 0.66..2.04 LSB | < 0.5 in every sample: **missed** | the same run |
+| tap steps over the 12 samples (CTLE's CM) | ss | 11.93..14.26 mV | <= 12 in every sample: missed at this CM (the nominal table reads 12.6..13.3 mV here) | the same run |
+| untrimmed offset (code 32) over the 12 samples | ss | -20.95..+19.95 mV, mean +2.5 mV (P +1.0, M +3.9) | mean within +-5 mV | the same run |
+| model's per-bit weights against the scan | tt | 0.45 / 0.68 LSB (P at code 31 / M at code 62); least-squares fit 0.18 LSB | within 0.25 LSB: missed | the same run |
+| decisions repeat (threshold after forced 1s less after forced 0s) | ss | -0.50 mV | within 1 mV | `lanecm.py ss 0.79 39.8 repeat 0.9239`, b4d603c, 13:30..13:31 |
+| offset rows, 12 mismatch samples | ss | OFFSET_SS | spec: after trim <= 12 mV, range >= 40 mV | `signoff sim signoff/lane.toml slicer_offset --corner ss --schematic`, b4d603c, OFFSET_TIME |
+| characterisation CPU | tt | 569 CPU s (pair's timing 203, slicer tables 262), no key missing: **missed** | <= 200 CPU s (second cut 352..377) | `benches/characterise.py --corner tt`, b4d603c, 13:37..13:47, exit 0 |
+| static current of the two DACs, bias and loop of one pair | tt / ss / ff | 391 / 322 / 462 uA (DC, inputs' CM at 0.95 / 0.924 / 0.96 V) | | DC deck of two slicer_dac and one slicer_bias (development, 12:58: the sizes of 79d52ca but the tap units' last two reshapings, a few % of their current) |
+
+"lanecm.py" is build/dev/lanecm.py, the development script whose calls benches/dev/slicer_lanecm.py
+makes (committed after these runs; the committed form itself was not run). The dp6 sweep ran on
+79d52ca's cells: the tap's unit lengths changed by up to 3 % after it (b4d603c), the trim not.
+
+Energy: the lane was not run on this cut. The DACs' static current is about 0.39 mA a pair at tt,
+0.78 mA for the lane's two pairs: 0.94 mW, 0.47 pJ/bit at 2 Gb/s, against the second cut's 2.23 pJ/bit
+for the whole lane (its trim and tap units drew current only while the slicer evaluated); an
+estimate from the DC current above, not a lane figure.
+
+What reads differently by bench. The aux pair's gain follows its overdrive against the input
+pair's at the sampling instant. The common-mode loop puts vr and vl at the inputs' mean; in the lane
+the mean is the CTLE's DC output and the instants sit 25..45 mV below it (both pairs' kicks). A lone
+pair driven at the CTLE's CM (this branch's slicer_tap and slicer_offset benches, the dp6 sweep)
+samples 110 mV below its mean, so the aux pair reads about 20 % stronger there: the tap's steps
+12.6..13.3 mV at ss against 10.7..10.8 mV at the lane's CM. The slicer tables' drive (instants at
+the lane's CM) reads h1(7) within 3 % of the pair's timing run with both pairs as in the lane
+(ss: 77.1 against 79.1 mV). The design is sized for the lane's CM (LB-1); the tap rows hold there
+and miss on this branch's slicer_tap bench until that bench drives the pair at the lane's CM.
+
 
 Design failures met on the way, each with its note: the trim MSB's units in triode behind one
 switch (design note "Slicer DAC: the trim MSB's units in triode behind one minimum switch"), the
@@ -339,7 +387,23 @@ former output buffers; 318 ps at ss without them) are the run records'.
 
 ## Open issues
 
-The pending list has each with its figures: the loop's 330 ps goal at ss (390 ps on the pair's
+Third cut (schematic; the drawing is the layout's work), from the figures above:
+- trim DNL over the 12 mismatch samples: 0.10..1.04 LSB, 13 of 24 slicers at 0.5 or more, all at
+  the MSB step (0.66..2.04 LSB), with nominal devices 0.055 LSB. The kit draws one width error
+  (4 nm) for an instance whatever its m, so bit 5's 32 units (one instance, 0.3 um wide) move
+  together by 1.3 %: 0.43 LSB at the MSB from that alone. Wider units (area) or the MSB's units as
+  instances of their own (as drawn) are the mends, not made;
+- the trim's LSB and reach together: 1.94 mV and 59.8..62.3 mV at ss, 1.92 mV and 59.0..61.8 mV at
+  ss_cold, 2.05 mV at tt: the DAC's scale and the aux pair's gain together move about 7 % over the
+  corners against the 3 % the window allows;
+- the model's per-bit trim weights against the scan: 0.45 / 0.68 LSB (goal 0.25; second cut 1.68):
+  the bits now add (nominal DNL 0.055 LSB), what is left is the threshold law's curvature, which
+  weights read from code 0 do not see;
+- the tap and the trim read 20 % higher on a lone pair driven at the CTLE's CM than at the lane's
+  (this branch's slicer_tap bench misses its step row there, 13.25 mV); the lane's CM is the
+  design's (LB-1).
+
+Second cut, as the pending list had them: the loop's 330 ps goal at ss (390 ps on the pair's
 own run); the wiring budgets (4 of 16 met: x nodes, outputs, latch nodes, dmux, inputs and clk
 missed) and the pin C (24.8 fF against 20); the trim's DNL over mismatch (0.35..2.93 LSB against
 0.5; nominal 0.32) and the tap's largest step over mismatch (12.20 mV in one sample of 12 against
