@@ -62,28 +62,30 @@ Commits: 79d52ca (sizes before the tap's last lengths), b4d603c (this cut's size
 | input C of one pair (single-ended ramp) | ss / ss_cold / tt | 17.06 / 19.79 / 17.94 fF | <= 20 fF | the same timing runs |
 | h1(7), both pairs as in the lane | ss / ss_cold / tt / ff | 79.11 / 75.38 / 78.37 / 82.10 mV | | the same timing runs (tt on 79d52ca) |
 | tap at the lane's CM: h1(15), steps | ss | 162.21 mV, 10.66..10.82 mV (h1(0) 1.08 mV) | >= 160, 10.7..11.5 | `lanecm.py ss 0.79 39.5 tap 0.9239`, b4d603c less its last 0.8 % on the tap, 13:10..13:12 |
-| tap at the lane's CM: h1(15), steps | ss | SS_FINAL | >= 160, 10.7..11.5 | SS_FINAL_RUN |
+| tap at the lane's CM: h1(15), steps | ss | **162.54 mV, 10.64..10.85 mV** (h1(0) 1.12 mV): the last two steps 0.06 mV under 10.7 | >= 160, 10.7..11.5 | `benches/dev/slicer_lanecm.py ss 0.79 39.8 tap 0.9239`, b4d603c, 13:59..14:02 |
 | tap at the lane's CM: h1(15), steps | tt | 172.19 mV, 10.99..11.67 mV | steps <= 12 | `lanecm.py tt 0.81 30.9 tap 0.9630`, b4d603c, 13:22..13:24 |
 | tap at the lane's CM: h1(15), steps | ff | 168.91 mV, 10.82..11.69 mV | steps <= 12 | `lanecm.py ff 0.83 27.3 tap`, b4d603c, 13:37..13:40 |
 | tap at the lane's CM: h1(15), steps | ss_cold | 149.75 mV, 9.06..10.00 mV (h1(0) 3.56 mV) | recorded | `lanecm.py ss_cold 0.82 40.8 tap`, b4d603c, 13:46..13:50 |
 | tap at the CTLE's CM (this branch's slicer_tap bench) | ss | 195.39 mV, 12.63..13.25 mV, h1(0) 1.43 mV: **tap_step row missed on this bench** | rows: >= 150, <= 12 | `signoff sim signoff/lane.toml slicer_tap --corner ss --schematic`, b4d603c, 13:31..13:33, exit 1 |
-| tap at the CTLE's CM, crossed corners | ff_pwcs / ff_hot_lv / ss_pbcs | CROSSED | <= 12 | `SIGNOFF_CORNER=C python3 benches/slicer_tap.py`, b4d603c, CROSSED_TIME |
+| tap at the CTLE's CM, crossed corners | ff_pwcs / ff_hot_lv / ss_pbcs | ff_pwcs 218.73 mV, 13.98..16.39 mV; ff_hot_lv 198.61 mV, 12.78..14.14 mV; ss_pbcs 184.27 mV, 11.93..12.55 mV (second cut at this bench, largest step: ff_pwcs 18.51 and ff_hot_lv 13.38 mV on the schematic, ss_pbcs 10.99 mV on its third drawing) | <= 12 (at the lane's CM, where the ss table reads 0.83 of this bench's, about 13.6 / 11.7 / 10.4 mV: estimated, not run) | `SIGNOFF_CORNER=C python3 benches/slicer_tap.py` ($SIGNOFF_NETLIST the schematic cells), b4d603c, 13:47..13:55 |
 | trim at the lane's CM: LSB, reach up / down from code 32 | ss | P 1.938 mV, 59.75 / 62.33 mV; M 1.937 mV, 60.26 / 61.76 mV | LSB <= 2, reach >= 60 | `lanecm.py ss 0.79 39.8 reach 0.9239`, b4d603c, 13:27..13:31 |
 | trim at the lane's CM | tt | P 2.051 mV, 63.24 / 65.99 mV; M 2.051 mV, 63.74 / 65.49 mV | LSB <= 2 (missed), reach >= 60 | `lanecm.py tt 0.81 30.9 reach 0.9630`, b4d603c, 13:24..13:27 |
 | trim at the lane's CM: LSB, reach | ff / ss_cold | ff: P and M 1.996 mV, up 61.50 / 62.00, down 64.25 / 63.75 mV; ss_cold: P and M 1.917 mV, up 59.01 / 59.76, down 61.76 / 61.01 mV | LSB <= 2, reach >= 60 | `lanecm.py ff 0.83 27.3 reach` (13:44..13:48), `lanecm.py ss_cold 0.82 40.8 reach` (13:40..13:44), b4d603c |
-| trim, 64-code scan at the lane's CM | ss | SS_SCAN | DNL < 0.5 LSB | `lanecm.py ss 0.79 39.8 trim 0.9239`, b4d603c, SS_SCAN_TIME |
+| trim, 64-code scan at the lane's CM | ss | not read: the scan stopped at its first code with an error (design note "Slicer: the 64-code trim scan at the lane's CM stopped at its first code") | DNL < 0.5 LSB | `lanecm.py ss 0.79 39.8 trim 0.9239`, b4d603c, 13:48..14:00, exit 1 |
 | trim, 64-code scan, nominal devices, CTLE's CM | tt | LSB 2.550 / 2.551 mV (P / M), DNL 0.055 / 0.057 LSB | DNL < 0.5 | `benches/mismatch_sweep.py --corner ss --jobs 2` (its nominal scan), 79d52ca, 13:02..13:37 |
 | trim DNL over the 12 mismatch samples (six bit transitions, CTLE's CM) | ss | 0.10..1.04 LSB, >= 0.5 in 13 of 24 slicers, the MSB step 0.66..2.04 LSB | < 0.5 in every sample: **missed** | the same run |
 | tap steps over the 12 samples (CTLE's CM) | ss | 11.93..14.26 mV | <= 12 in every sample: missed at this CM (the nominal table reads 12.6..13.3 mV here) | the same run |
 | untrimmed offset (code 32) over the 12 samples | ss | -20.95..+19.95 mV, mean +2.5 mV (P +1.0, M +3.9) | mean within +-5 mV | the same run |
 | model's per-bit weights against the scan | tt | 0.45 / 0.68 LSB (P at code 31 / M at code 62); least-squares fit 0.18 LSB | within 0.25 LSB: missed | the same run |
+| circuit fault tap_unit_double (patch on a copy), tap at the lane's CM | ss | h1(0) -5.08 mV, step 7 -> 8 21.29 mV, the others 10.20..11.04 mV | tap_step row to fail | `benches/dev/slicer_lanecm.py ss 0.79 39.8 tap 0.9239` in a patched copy, b4d603c, 14:02..14:05 |
+| circuit fault trim_msb_dead (patch on a copy), P's trim reach at the lane's CM | ss | code 0 read; code 32 below -32.5 mV (the search, made for a live MSB, ends in an error there: code 32 acts as code 0, about -61 mV) | calibration to fail | `benches/dev/slicer_lanecm.py ss 0.79 39.8 reach 0.9239` in a patched copy, b4d603c, 14:02..14:08, exit 2 |
 | decisions repeat (threshold after forced 1s less after forced 0s) | ss | -0.50 mV | within 1 mV | `lanecm.py ss 0.79 39.8 repeat 0.9239`, b4d603c, 13:30..13:31 |
-| offset rows, 12 mismatch samples | ss | OFFSET_SS | spec: after trim <= 12 mV, range >= 40 mV | `signoff sim signoff/lane.toml slicer_offset --corner ss --schematic`, b4d603c, OFFSET_TIME |
+| offset rows, 12 mismatch samples (CTLE's CM) | ss | after trim 0.74..2.23 mV (met), trim range 61.27..61.74 mV (met), **untrimmed offset mean +- 3 sigma -36.5..+46.4 mV: offset_spread row missed** (sigma 13.8 mV; design note "Slicer: the untrimmed offset's spread over mismatch grew past the row") | after trim <= 12, range >= 40, spread within +-40 | `signoff sim signoff/lane.toml slicer_offset --corner ss --schematic`, b4d603c, 13:33..14:02, exit 1 |
 | characterisation CPU | tt | 569 CPU s (pair's timing 203, slicer tables 262), no key missing: **missed** | <= 200 CPU s (second cut 352..377) | `benches/characterise.py --corner tt`, b4d603c, 13:37..13:47, exit 0 |
 | static current of the two DACs, bias and loop of one pair | tt / ss / ff | 391 / 322 / 462 uA (DC, inputs' CM at 0.95 / 0.924 / 0.96 V) | | DC deck of two slicer_dac and one slicer_bias (development, 12:58: the sizes of 79d52ca but the tap units' last two reshapings, a few % of their current) |
 
 "lanecm.py" is build/dev/lanecm.py, the development script whose calls benches/dev/slicer_lanecm.py
-makes (committed after these runs; the committed form itself was not run). The dp6 sweep ran on
+makes (committed after those runs; the committed form made the final row at ss). The dp6 sweep ran on
 79d52ca's cells: the tap's unit lengths changed by up to 3 % after it (b4d603c), the trim not.
 
 Energy: the lane was not run on this cut. The DACs' static current is about 0.39 mA a pair at tt,
@@ -108,7 +110,11 @@ aux pair's gain following vdd (above), a code not settled when the bench's searc
 DAC: a code that had not settled when the bench's search began"), a scale that moved with the
 corner ("Slicer DAC: a scale that moved with the corner through unit widths, a leak and a mirror"),
 a one-pair bench that drives the DACs' common mode to its ceiling ("Slicer: a one-pair bench at
-the lane's instants drives the DAC's common mode to its ceiling").
+the lane's instants drives the DAC's common mode to its ceiling"); and, not mended, the trim's MSB
+over mismatch ("Slicer DAC: the trim's MSB step over mismatch"), the untrimmed offset's spread
+("Slicer: the untrimmed offset's spread over mismatch grew past the row"), the characterisation's
+CPU ("Characterisation: the third cut costs more CPU, not less") and the trim scan at the lane's CM
+("Slicer: the 64-code trim scan at the lane's CM stopped at its first code").
 
 The sections below, from "Layout" on, describe the second cut (trim units and tap devices on x) as
 drawn, and their figures are that circuit's; the drawing of the third cut is the layout's work.
@@ -399,6 +405,14 @@ Third cut (schematic; the drawing is the layout's work), from the figures above:
 - the model's per-bit trim weights against the scan: 0.45 / 0.68 LSB (goal 0.25; second cut 1.68):
   the bits now add (nominal DNL 0.055 LSB), what is left is the threshold law's curvature, which
   weights read from code 0 do not see;
+- the specification's offset_spread row at ss on the schematic: -36.5..+46.4 mV against +-40 (its
+  sources not yet separated; design note "Slicer: the untrimmed offset's spread over mismatch grew
+  past the row");
+- the characterisation's CPU: 569 s at tt against 200 (second cut 352..377);
+- the 64-code trim scan at the lane's CM stopped at its first code (design note "Slicer: the
+  64-code trim scan at the lane's CM stopped at its first code"), so the nominal DNL there is not
+  read (at the CTLE's CM, tt: 0.055 LSB);
+- the tap's steps at the crossed corners are read only at the CTLE's CM (ff_pwcs up to 16.39 mV);
 - the tap and the trim read 20 % higher on a lone pair driven at the CTLE's CM than at the lane's
   (this branch's slicer_tap bench misses its step row there, 13.25 mV); the lane's CM is the
   design's (LB-1).
