@@ -118,7 +118,7 @@ cold: build/extracted/specpair_sim.spice
 
 # Phase margin scan: the characterisation and training once at the corner (ss unless CORNER is given:
 # the corner that binds the eye), then the transistor lane with the bench clocks moved -200..+200 ps
-# (0.4 UI: the eye at ss is about 0.95 UI wide, so the ends come near its edges) from the placed phase
+# (0.4 UI: the eye against the trained thresholds at ss is about 0.74 UI wide, -168..+202 ps, so the ends reach its edges) from the placed phase
 # in 50 ps steps, JOBS lane runs at a time (nine runs); docs/img/phase_scan_<corner>.png.
 .PHONY: phase-scan
 JOBS ?= 3
