@@ -118,8 +118,9 @@ cold: build/extracted/specpair_sim.spice
 
 # Phase margin scan: the characterisation and training once at the corner (ss unless CORNER is given:
 # the corner that binds the eye), then the transistor lane with the bench clocks moved -200..+200 ps
-# (0.4 UI: the eye against the trained thresholds at ss is about 0.74 UI wide, -168..+202 ps, so the ends reach its edges) from the placed phase
-# in 50 ps steps, JOBS lane runs at a time (nine runs); docs/img/phase_scan_<corner>.png.
+# from the placed phase (0.4 UI: the eye against the trained thresholds at ss is open about
+# -168..+202 ps, 0.74 UI, so the ends reach its edges) in 50 ps steps, JOBS lane runs at a time (nine
+# runs); docs/img/phase_scan_<corner>.png.
 .PHONY: phase-scan
 JOBS ?= 3
 SCAN_CORNER = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
