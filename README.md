@@ -24,7 +24,7 @@ goes through the kit's stock OpenROAD flow.
                                                       <- trims (4 x 6 bits), tapt[15:1]
  d_e -> [deser4 even] shift on ckb, load on ck  -> de[3:0] @ 250 MHz
  d_o -> [deser4 odd ] shift on ck,  load on ckb -> do[3:0] @ 250 MHz
- cki/ckbi (bench, 1 GHz) -> [clkbuf] -> ck, ckb -> [div4] -> ck250
+ cki/ckbi (bench: 1 GHz through a source and two inverters) -> [clkbuf] -> ck, ckb -> [div4] -> ck250
  de, do, ck250 -> [rx_core] (SystemVerilog, through OpenROAD): 2:1 stage -> word[15:0] @ 125 MHz,
                   registers, PRBS7 checker, offset calibration, tap training, sequencer
                   -> zero, trims, tapt
