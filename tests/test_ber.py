@@ -8,11 +8,10 @@ table's RJpp; with DJ each edge moves by DJ/2 more, under the dual-Dirac's half 
 """
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from verilated import run_testbench
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "tests/cases/jitter_rj_table.txt"
@@ -48,20 +47,9 @@ def solve(f, target, lo=0.0, hi=40.0):
 @pytest.fixture(scope="module")
 def closures(tmp_path_factory):
     """{(dj_ps, rj_ps, log10 rate): (left closure, right closure) in ps} from the testbench."""
-    if shutil.which("verilator") is None:
-        pytest.fail("verilator is not on PATH: the model's error-rate test cannot run")
-    work = tmp_path_factory.mktemp("ber_tb")
-    build = subprocess.run(["verilator", "--binary", "--timing", "--timescale", "1ps/1ps", "-Wno-TIMESCALEMOD",
-                            "-Wno-fatal", "-j", "1", "-MAKEFLAGS", "OPT_SLOW=-O1 OPT_FAST=-O2",
-                            "-Mdir", str(work), "--top-module", "ber_tb", "-o", "ber_tb", *map(str, SOURCES)],
-                           capture_output=True, text=True, timeout=600)
-    if build.returncode != 0:
-        pytest.fail("the testbench did not build:\n" + (build.stderr or build.stdout)[-2000:])
-    run = subprocess.run([str(work / "ber_tb")], capture_output=True, text=True, timeout=120)
-    if run.returncode != 0:
-        pytest.fail(f"the testbench exited with {run.returncode}:\n{run.stderr[-2000:]}")
+    stdout = run_testbench(tmp_path_factory.mktemp("ber_tb"), "ber_tb", SOURCES)
     out, done = {}, False
-    for line in run.stdout.splitlines():
+    for line in stdout.splitlines():
         m = LINE.match(line)
         if m:
             out[(float(m.group(1)), float(m.group(2)), int(m.group(3)))] = (float(m.group(4)), float(m.group(5)))
@@ -72,7 +60,7 @@ def closures(tmp_path_factory):
         elif not line.startswith("- "):          # Verilator's own closing lines start with "- "
             pytest.fail(f"the testbench printed an unparsed line: {line!r}")
     if not done or len(out) != 4 * 14 + 1:
-        pytest.fail(f"the testbench stopped early ({len(out)} figures):\n{run.stdout[-1000:]}")
+        pytest.fail(f"the testbench stopped early ({len(out)} figures):\n{stdout[-1000:]}")
     return out
 
 

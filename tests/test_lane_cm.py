@@ -94,12 +94,17 @@ def test_cm_figures_and_a_missing_reading():
         characterise.lane_cm_figures(0.8335, drive, None)
 
 
-def test_tap_bench_fails_when_its_run_reads_no_cm(monkeypatch, tmp_path, capsys):
+def tap_bench_stands(monkeypatch, tmp_path):
+    """The tap bench's steps before its table stood in: the CTLE's operating point and the lane-CM drive."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(common, "cells_netlist", lambda: "")
     monkeypatch.setattr(slicer_char, "operating_point", lambda c, cells, folder: (0.834, 477.0))
     monkeypatch.setattr(characterise, "lane_cm_drive",
                         lambda *a: {"drive_v": 0.873, "pair_cm_v": 0.8095, "aperture_ps": 42.5})
+
+
+def test_tap_bench_fails_when_its_run_reads_no_cm(monkeypatch, tmp_path, capsys):
+    tap_bench_stands(monkeypatch, tmp_path)
     table = ([10.0 * k for k in range(16)], [10.0 * k for k in range(16)], [-10.0 * k for k in range(16)])
     seen = {}
 
@@ -115,11 +120,7 @@ def test_tap_bench_fails_when_its_run_reads_no_cm(monkeypatch, tmp_path, capsys)
 
 
 def test_tap_bench_prints_the_cm_beside_the_tap(monkeypatch, tmp_path, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(common, "cells_netlist", lambda: "")
-    monkeypatch.setattr(slicer_char, "operating_point", lambda c, cells, folder: (0.834, 477.0))
-    monkeypatch.setattr(characterise, "lane_cm_drive",
-                        lambda *a: {"drive_v": 0.873, "pair_cm_v": 0.8095, "aperture_ps": 42.5})
+    tap_bench_stands(monkeypatch, tmp_path)
     monkeypatch.setattr(slicer_tap.slicer_soft, "tap_table", lambda *a, **k: (
         [10.0 * j for j in range(16)], [10.0 * j for j in range(16)], [-10.0 * j for j in range(16)], {"cm": 0.8101}))
     slicer_tap.main()

@@ -10,11 +10,10 @@ takes it out; with no h1 and thresholds at 0 the span runs from the crossing of 
 bit to that of the edge out of it.
 """
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from verilated import run_testbench
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / f for f in ("rxm_params.sv", "rxm_prbs7.sv", "rxm_channel.sv", "rxm_ctle.sv",
@@ -26,20 +25,9 @@ A, H1 = 100.0, 30.0     # mV
 @pytest.fixture(scope="module")
 def cases(tmp_path_factory):
     """{name: (height, sub-eye after 0, after 1, width ps, middle ps)} from the testbench."""
-    if shutil.which("verilator") is None:
-        pytest.fail("verilator is not on PATH: the model's eye test cannot run")
-    work = tmp_path_factory.mktemp("eye_tb")
-    build = subprocess.run(["verilator", "--binary", "--timing", "--timescale", "1ps/1ps", "-Wno-TIMESCALEMOD",
-                            "-Wno-fatal", "-j", "1", "-MAKEFLAGS", "OPT_SLOW=-O1 OPT_FAST=-O2",
-                            "-Mdir", str(work), "--top-module", "eye_tb", "-o", "eye_tb", *map(str, SOURCES)],
-                           capture_output=True, text=True, timeout=600)
-    if build.returncode != 0:
-        pytest.fail("the testbench did not build:\n" + (build.stderr or build.stdout)[-2000:])
-    run = subprocess.run([str(work / "eye_tb")], capture_output=True, text=True, timeout=120)
-    if run.returncode != 0:
-        pytest.fail(f"the testbench exited with {run.returncode}:\n{run.stderr[-2000:]}")
+    stdout = run_testbench(tmp_path_factory.mktemp("eye_tb"), "eye_tb", SOURCES)
     out, done = {}, False
-    for line in run.stdout.splitlines():
+    for line in stdout.splitlines():
         m = LINE.match(line)
         if m:
             out[m.group(1)] = tuple(float(x) for x in m.groups()[1:])
@@ -48,7 +36,7 @@ def cases(tmp_path_factory):
         elif not line.startswith("- "):          # Verilator's own closing lines start with "- "
             pytest.fail(f"the testbench printed an unparsed line: {line!r}")
     if not done or len(out) != 7:
-        pytest.fail(f"the testbench stopped early ({len(out)} cases):\n{run.stdout[-1000:]}")
+        pytest.fail(f"the testbench stopped early ({len(out)} cases):\n{stdout[-1000:]}")
     return out
 
 
