@@ -33,105 +33,117 @@ goes through the kit's stock OpenROAD flow.
 
 ## Results
 
-Run: a clean clone of commit db11fa2 (`git clone . /tmp/x && cd /tmp/x && time bash .ci/run`),
-2026-12-21 09:14..09:44 UTC: exit 0, **both configurations SIGNOFF PASS** (the lane: 27 of 27
-rows, faults 3 of 3 caught; the drawn pair: DRC, LVS, extraction, its tap row, the layout fault
-caught), the project's tests 155 passed and 3 expected failures (listed misses); **29.5 minutes
-and 117.7 CPU-minutes** on 8 cores (`time`: 6,961 s user, 101 s system), against the aim of about
-30 minutes and 150 CPU-minutes: the rows took 14.4 minutes (864 s), the faults 13.1 (785 s). A
-2-core machine would need about 60 minutes by that CPU, inside CI's two hours (not run on one).
-Signoff's tables of that run (build/signoff/NAME/spec/table.md), copied here; "on the schematic"
-in them names the blocks other than the pair, which are not drawn. The clean-clone run before it,
-of commit 6f51f8d (06:26..06:58 UTC: exit 0, both SIGNOFF PASS, 31.9 minutes, 128.5 CPU-minutes),
-gave every figure of these tables and of the lane's table below the same to the digit printed but
-the CPU seconds; the datasheet's tables and the plots name that run.
+Run: a clean clone of commit 51b7b78 (`git clone . /tmp/ci && cd /tmp/ci && time bash .ci/run`, with
+an empty HOME and CI=true), 2026-12-21 14:37..15:17 UTC: exit 0, **both configurations SIGNOFF
+OPEN**: every row met but the tap's reach, which the slicer benches now read where the pair's
+sampling instants sit at the lane's common mode (the review of the lane as built, LB-1) and which
+misses there at ss (147.75 mV against 150; it read 162.22 mV at the CTLE's DC output, where the
+bench drove before); those rows are on the pending list, and its mend (the tap through an auxiliary
+pair) did not land this session. The lane: 26 of 28 rows, faults 3 of 3 caught; the drawn pair:
+DRC, LVS, extraction and the layout fault caught, its tap row missed. The project's tests 203
+passed and 3 expected failures (listed misses). **39.9 minutes and 175.3 CPU-minutes** on 8 cores
+(`time`: 10,387 s user, 132 s system) against the aim of about 30 minutes and 150 CPU-minutes: over
+it (pending list, ci_time): the rows took 20.3 minutes (1,220 s), the faults 16.6 (996 s); the
+lane-CM runs that every slicer offset sample now makes cost most of the rise. Signoff's tables of
+that run (build/signoff/NAME/spec/table.md), copied here; "on the schematic" in them names the
+blocks other than the pair, which are not drawn.
 
 The drawn pair (signoff/specpair.toml, kind analog), its third drawing by hand: DRC zero errors in
-the kit's deck, LVS matched, 717 fF of wiring in the extraction, area 2,940 um^2 (44.5 x 66.1 um;
-the first drawing 15,669 um^2 and 1,566 fF); the layout fault (one via left out) fails LVS, caught.
+the kit's deck, LVS matched, area 2,940 um^2 (44.5 x 66.1 um); the layout fault (one via left out)
+fails LVS, caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| speculative tap h1 at code 15, input-referred differential, extracted slicer pair | at least 150 | 162.22 | mV | ss | 162.22 | 162.22 | met |
+| speculative tap h1 at code 15, input-referred differential, extracted slicer pair | at least 150 | 147.75 | mV | ss | 147.75 | 147.75 | missed |
 
 ![the pair drawn by hand](docs/img/specpair_layout.png)
 
 The lane (signoff/lane.toml); faults: the logic's (search inverted), circuit fault 1 (tap device 8
 at the minimum length) and circuit fault 2 (the P slicer's trim MSB tied low, in the schematic and
-the drawing: training_done 0 at tt, ss and ff), all caught:
+the drawing: training_done 0 at tt, ss and ff), all caught. The last row is the project's own (the
+lane's own tap table at ss, LB-1):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bit errors at 2 Gb/s over the 14 dB channel, transistor lane | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | bits compared with those sent, after settling, transistor lane | at least 127 | 156 | bits | tt | 156 | 156 | met on the schematic |
-| eye height at the slicer inputs, conditioned on the previous bit | at least 80 | 228.83 | mV | ss | 228.83 | 228.83 | met on the schematic |
-| the same eye height at every corner (design target) | at least 80 | 228.34 | mV | ff | 228.34 | 236.8 | met on the schematic (stretch) |
-| eye width at the slicer inputs, conditioned on the previous bit | at least 0.35 | 0.952 | UI | ss | 0.952 | 0.952 | met on the schematic |
-| energy per bit from every lane supply: CTLE, slicers, muxes, deserialisers, divider, clock buffers, bias | at most 8 | 2.2341 | pJ/bit | tt | 2.2341 | 2.2341 | met on the schematic |
-| model eye height against the transistor lane's, magnitude of the difference | at most 20 | 7.5541 | % | tt | 7.2523 | 7.5541 | met on the schematic |
+| eye height at the slicer inputs, conditioned on the previous bit | at least 80 | 228.33 | mV | ss | 228.33 | 228.33 | met on the schematic |
+| the same eye height at every corner (design target) | at least 80 | 228.33 | mV | ss | 228.33 | 237.76 | met on the schematic (stretch) |
+| eye width at the slicer inputs, conditioned on the previous bit | at least 0.35 | 0.74 | UI | ss | 0.74 | 0.74 | met on the schematic |
+| energy per bit from every lane supply: CTLE, slicers, muxes, deserialisers, divider, clock buffers, bias | at most 8 | 2.2368 | pJ/bit | tt | 2.2368 | 2.2368 | met on the schematic |
+| model eye height against the transistor lane's, magnitude of the difference | at most 20 | 6.1345 | % | ff | 1.9186 | 6.1345 | met on the schematic |
 | calibration and tap training end in the run state (1) and not in a fail state (0) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| word clocks from reset release to the run state, model | at most 20000 | 1451 | word clocks | ff | 1367 | 1451 | met on the schematic |
-| log10 of the estimated error rate over the 18 dB channel, noise and jitter as printed | at most -12 | -4.72 |  | ff | -5.92 | -4.72 | missed on the schematic (stretch) |
+| word clocks from reset release to the run state, model | at most 20000 | 1423 | word clocks | ff | 1311 | 1423 | met on the schematic |
+| log10 of the estimated error rate over the 18 dB channel, noise and jitter as printed | at most -12 | -4.82 |  | ff | -5.95 | -4.82 | missed on the schematic (stretch) |
 | channel loss at 1 GHz, 100 ohm differential, with 200 fF per pin at each end | at least 14, at most 14.6 | 14.3 | dB | tt | 14.3 | 14.3 | met on the schematic |
 | loss at 1 GHz of the 18 dB channel used by the stretch row | at least 18, at most 18.6 | 18.3 | dB | tt | 18.3 | 18.3 | met on the schematic |
 | channel pulse response from the transient against the inverse FFT of its S21, peak error over the pulse's peak | at most 5 | 0.1276 | % | tt | 0.1276 | 0.1276 | met on the schematic |
 | differential termination resistance at the pads | at least 85, at most 115 | 94.47 | ohm | ff | 94.47 | 104.8 | met on the schematic |
 | peak differential at the CTLE input with zeroing on and full PRBS at the pads | at most 2 | 0.0007749 | mV | ss | 0.0004832 | 0.0007749 | met on the schematic |
 | CTLE output offset at the slicer inputs with its input zeroed, mean +- 3 sigma | at least -12, at most 12 | -6.4375 | mV | tt, 3sigma of 12 samples | -6.4375 | 5.1988 | met on the schematic |
-| input-referred slicer offset after the binary-search trim, magnitude, every mismatch sample | at most 12 | 2.23 | mV | tt sample 1 | 0.743 | 2.23 | met on the schematic |
-| smaller of the trim's reach up and down from the untrimmed threshold, input-referred | at least 40 | 58.3 | mV | tt sample 2 | 58.3 | 63.507 | met on the schematic |
-| untrimmed input-referred offset, mean +- 3 sigma, inside the trim range | at least -40, at most 40 | -20.969 | mV | tt, 3sigma of 12 samples | -20.969 | 20.473 | met on the schematic |
-| speculative tap h1 at code 15, input-referred differential | at least 150 | 162.22 | mV | ss | 162.22 | 162.22 | met on the schematic |
-| largest step of h1 between adjacent tap codes | at most 12 | 11.399 | mV | ss | 11.399 | 11.399 | met on the schematic |
-| smallest step of h1 between adjacent tap codes | at least 1 | 10.363 | mV | ss | 10.363 | 10.363 | met on the schematic |
-| magnitude of h1 at tap code 0 | at most 3 | 0.313 | mV | ss | 0.313 | 0.313 | met on the schematic |
+| input-referred slicer offset after the binary-search trim, magnitude, every mismatch sample | at most 12 | 2.23 | mV | tt sample 12 | 0.248 | 2.23 | met on the schematic |
+| smaller of the trim's reach up and down from the untrimmed threshold, input-referred | at least 40 | 52.352 | mV | tt sample 2 | 52.352 | 58.769 | met on the schematic |
+| untrimmed input-referred offset, mean +- 3 sigma, inside the trim range | at least -40, at most 40 | -21.758 | mV | tt, 3sigma of 12 samples | -21.758 | 21.428 | met on the schematic |
+| speculative tap h1 at code 15, input-referred differential | at least 150 | 147.75 | mV | ss | 147.75 | 147.75 | missed on the schematic |
+| largest step of h1 between adjacent tap codes | at most 12 | 10.659 | mV | ss | 10.659 | 10.659 | met on the schematic |
+| smallest step of h1 between adjacent tap codes | at least 1 | 9.465 | mV | ss | 9.465 | 9.465 | met on the schematic |
+| magnitude of h1 at tap code 0 | at most 3 | 0.303 | mV | ss | 0.303 | 0.303 | met on the schematic |
 | failed checks of the self-checking logic bench, every case | at most 0 | 0 |  | tt | 0 | 0 | met |
 | cases run, among them one where calibration can't succeed | at least 5 | 49 |  | tt | 49 | 49 | met |
 | outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | detailed-router violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast Liberty corners, 5 % derate | at least 0 | 0.2351 | ns | tt | 0.2351 | 0.2351 | met |
 | worst hold slack, slow and fast Liberty corners, 5 % derate | at least 0 | 0.1176 | ns | tt | 0.1176 | 0.1176 | met |
+| h1 at code 15 of the lane's own tap table (its characterisation at the lane's common mode) | at least 150 | 147.58 | mV | ss | 147.58 | 147.58 | missed on the schematic |
 
 The lane bench's other figures in the same run, on the drawn pair in both halves (the logic
 calibrated and trained on the model at the corner, then the whole transistor lane ran on the codes
-it found; 180 bits of PRBS7 sent, 156 compared after settling):
+it found; 180 bits of PRBS7 sent, 156 compared after settling; the bench clocks through their source
+and upstream stage, LB-3; the eye against the trained thresholds, LB-2):
 
 | figure | tt | ss | ff | goal |
 |---|---|---|---|---|
-| trained codes: trims ep / em / op / om, tap (window) | 32 / 32 / 32 / 32, 6 (1..11) | 32 / 32 / 32 / 32, 6 (1..12) | 32 / 32 / 32 / 32, 5 (2..9) |  |
-| h1: the model's, the trained code's (table), the lane's (fitted) | 74.3, 71.9, 71.2 mV | 68.9, 59.1, 66.7 mV | 79.2, 70.2, 74.9 mV | code nearest h1 |
-| training time on the model (word clocks) | 1,395 | 1,367 | 1,451 | <= 20,000 (design 2,000) |
+| trained codes: trims ep / em / op / om, tap (window) | 32 / 32 / 32 / 32, 6 (0..11) | 32 / 32 / 32 / 32, 7 (0..13) | 32 / 32 / 32 / 32, 5 (1..9) |  |
+| h1: the model's, the trained code's (table) | 69.3, 71.9 mV | 63.9, 68.6 mV | 75.5, 70.2 mV | code nearest h1 |
+| h1 at code 15 of the lane's own table | 176.6 mV | 147.6 mV | 201.6 mV | >= 150 at ss (missed) |
+| training time on the model (word clocks) | 1,367 | 1,311 | 1,423 | <= 20,000 (design 2,000) |
 | bit errors / bits compared, transistor lane | 0 / 156 | 0 / 156 | 0 / 156 | 0 / >= 127 |
-| eye at sp/sn, conditioned on the previous bit (mV, UI) | 236.8, 0.932 | 228.8, 0.952 | 228.3, 0.912 | >= 80, 0.35 at ss (design 120, 0.5) |
-| on-chip vertical margin (the margined score) and its ratio to half the eye | 56.7 mV, 0.48 | 54.9 mV, 0.48 | 60.9 mV, 0.53 | (at the trims' reach: pending) |
-| model eye (mV) and its error against the lane's | 254.7, 7.6 % | 245.8, 7.4 % | 244.9, 7.3 % | <= 20 % (design 5 %) |
-| energy (pJ/bit), every lane supply | 2.23 | 1.81 | 2.77 | <= 8 at tt (design 4.5) |
-| power: front end / slicer pairs / clock buffer / divider and deserialisers (mW) | 2.11 / 1.19 / 0.92 / 0.25 | 1.60 / 1.00 / 0.80 / 0.23 | 2.78 / 1.42 / 1.05 / 0.29 |  |
+| eye at sp/sn against the trained thresholds (mV, UI; open span about the instant, ps) | 237.8, 0.740 (-170..+200) | 228.3, 0.740 (-170..+200) | 234.7, 0.732 (-168..+198) | >= 80, 0.35 at ss (design 120, 0.5) |
+| sub-eye openings after a 0 / a 1 (mV) | 259.1 / 252.3 | 250.2 / 244.0 | 253.6 / 246.5 |  |
+| on-chip vertical margin (the margined score) | 56.7 mV | 54.9 mV | 60.9 mV | (at the trims' reach: pending) |
+| model eye (mV) and its error against the lane's | 245.2, 3.1 % | 232.7, 1.9 % | 249.1, 6.1 % | <= 20 % (design 5 %) |
+| energy (pJ/bit), every lane supply | 2.24 | 1.81 | 2.78 | <= 8 at tt (design 4.5) |
+| power: front end / slicer pairs / clock buffer / divider and deserialisers (mW) | 2.11 / 1.18 / 0.93 / 0.25 | 1.60 / 1.00 / 0.81 / 0.22 | 2.78 / 1.42 / 1.07 / 0.29 |  |
 | the pair's timing run: T_loop at 10 / 20 / 40 mV (ps); pin C (fF) | 300 / 276 / 256; 23.3 | 429 / 390 / 357; 24.8 | 219 / 204 / 191; 22.5 | 330 at 20 mV at ss (goal); 20 fF |
-| DFE loop seen in the lane (ps) | 237 | 328 | 178 |  |
-| retime slack, setup / hold (ps) | 657 / 225 | 529 / 316 | 744 / 170 | >= 30 |
-| phase error, even / odd (UI) | 0.030 / 0.038 | 0.030 / 0.038 | 0.030 / 0.036 | 0.05 |
-| CPU s: characterisation / model / transistor lane | 352 / 8 / 407 | 377 / 7 / 388 | 369 / 7 / 423 | 200 / - / 600 |
-| log10 error rate, 14 / 18 dB channel (model) | -655.5 / -5.53 | -450.1 / -5.92 | -397.4 / -4.72 | -12 (18 dB: stretch) |
-| sp/sn CM at the lane's instants against the slicer tables' own (mV) | 6.3 | 5.9 | 3.9 | 20 (goal) |
+| DFE loop seen in the lane (ps) | 233 | 324 | 174 |  |
+| retime slack, setup / hold (ps) | 659 / 225 | 537 / 315 | 746 / 168 | >= 30 |
+| phase error, even / odd (UI) | 0.012 / 0.040 | 0.012 / 0.040 | 0.010 / 0.038 | 0.05 |
+| CPU s: characterisation / model / transistor lane | 449 / 8 / 563 | 467 / 8 / 482 | 462 / 8 / 600 | 200 / - / 600 |
+| log10 error rate, 14 / 18 dB channel (model) | -1066.7 / -5.68 | -1067.0 / -5.95 | -793.6 / -4.82 | -12 (18 dB: stretch) |
+| sp/sn CM at the lane's instants against the slicer tables' own (mV) | 5.1 | 5.5 | 3.0 | 20 (goal) |
 
-Past the locked corners (development runs on the third drawing, 2026-12-21, run records under
-docs/runs/; the datasheet's "Margins past the locked corners"): with its sampling clocks moved at
-ss the lane makes no error from 150 ps early to 200 ps late of the placed phase and errs at 200 ps
-early (`make phase-scan`); at ss_cold it trains and carries data, 0 errors in 156, eye 270.6 mV,
-the pair's loop 392 ps at 20 mV (`make cold`); the tap's largest step passes the row's 12 mV at
-three of the four crossings (12.56 mV at ss_cold, 13.51 at ff_hot_lv, 17.47 at ff_pwcs; the rows
-bind at ss, where it holds); with +-40 mV of offset trimmed out at ss the tap holds its rows (`make
-dr9`); over 12 mismatch samples at ss the tap's largest step is 11.37..12.20 mV and the trim's DNL
-0.35..2.93 LSB (`make dp6`).
+Past the locked corners and the bench's nominal clocks (development runs of 2026-12-21, run
+records under docs/runs/; the datasheet's "Margins past the locked corners"): with its sampling
+clocks moved at ss the lane makes no error from 150 ps early to 150 ps late of the placed phase, 1
+error at 200 ps early where its eye reads closed and 2 at 200 ps late where it reads 8.5 mV open
+(`make phase-scan`, on the eye against the trained thresholds: LB-2's check missed at the late edge,
+pending list); with 47 % and 53 % cki duty and with 10 ps of cki/ckbi skew at tt it makes 0 errors
+(`make clock-duty`; the odd half's phase error 0.094 UI at 47 %); at ss_cold it trains and carries
+data, 0 errors in 156 (`make cold`, before this session's bench changes); the tap's largest step
+passes the row's 12 mV at three of the four crossings (`make crossed`); over 12 mismatch samples at
+ss the tap's largest step is 11.37..12.20 mV and the trim's DNL 0.35..2.93 LSB (`make dp6`).
 
-Open, and why (the pending list has each item with its figures and attempts): the loop's 330 ps
-goal at ss (390 ps on the pair's own run; 328 ps seen in the lane), the wiring budgets (4 of 16
-met) and the pin C (24.8 fF against 20), the trim's LSB and reach together, its DNL over mismatch,
-the model's trim weights against the scan, the characterisation's CPU (352..377 s a corner against
-200), the flow's cell count (3,719 against 3,000), the tap past the locked corners, and the
-architecture's other goals listed there. The stretch row (18 dB, log10 error rate -5.92..-4.72
-against -12) is printed and gates nothing.
+Open, and why (the pending list has each item with its figures and attempts): the tap's reach at
+the lane's common mode (147.75 mV at ss against 150: the specification's row, read right this
+session and missed; its mend is the auxiliary-pair slicer, whose schematic reads 162.5 mV there and
+whose drawing did not land: design note "Slicer: trim and tap through an auxiliary pair, kept
+aside"), CI's time (39.9 minutes and 175 CPU-minutes), the loop's 330 ps goal at ss (390 ps on the
+pair's own run; 324 ps seen in the lane), the wiring budgets and the pin C, the trim's LSB and
+reach together, its DNL over mismatch, the model's trim weights against the scan, the
+characterisation's CPU (449..467 s a corner against 200), the flow's cell count (3,719 against
+3,000), the tap past the locked corners, LB-2's late edge, and the architecture's items not built
+yet (the worst-case eye of random data, the CTLE's peaking code, the front end drawn). The stretch
+row (18 dB, log10 error rate -5.95..-4.82 against -12) is printed and gates nothing.
 
 ![channel loss](docs/img/channel_loss.png)
 ![eye at ss](docs/img/eye_ss.png)
@@ -142,10 +154,11 @@ against -12) is printed and gates nothing.
 ![phase margin scan at ss](docs/img/phase_scan_ss.png)
 ![the logic routed](docs/img/flow_routed.png)
 
-The eyes, training traces and bathtubs are drawn by `benches/plot_eye.py` and
-`benches/plot_model.py` from the lane bench's folders of the clean-clone CI run of commit 6f51f8d
-(`make plots CORNER=... RUN=... LABEL=...`), the routed logic by `make flow-png` from that run's
-GDS; the phase scan by `benches/phase_scan.py` (its run record, on the third drawing); the
+The eyes (against the trained thresholds), training traces and bathtubs are drawn by
+`benches/plot_eye.py` and `benches/plot_model.py` from the lane bench's folders of the clean-clone
+CI run of commit 51b7b78 (`make plots CORNER=... RUN=... LABEL=...`), the routed logic by `make
+flow-png` from the GDS of the clean-clone CI run of commit 6f51f8d; the phase scan by
+`benches/phase_scan.py` (its run record, on the third drawing, 12:32..13:28 UTC); the
 channel's loss by `benches/plot_channel.py`; the pair's layout by `make layout-png` from the
 committed drawing.
 
@@ -161,7 +174,7 @@ stage on stderr, the figures on stdout):
 The tests alone: `make test` (the project's own tests) and `make logic` (the logic bench on the
 model and the reset test). Other targets, the longer sweeps among them (`make flow`, `make
 pair-timing`, `make wirecap`, `make dp6`, `make dr1`, `make dr5`, `make dr9`, `make crossed`, `make
-cold`, `make phase-scan`, `make timing`): `make help`.
+cold`, `make phase-scan`, `make clock-duty`, `make timing`): `make help`.
 
 The project needs **signoff** (on PATH, `signoff help`), which judges what the project built
 against the specification's rows: only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN`

@@ -7,8 +7,11 @@ real-number model of the lane whose parameters come from block simulations at th
 the transistor lane then runs on the codes it found. The speculative slicer pair is drawn by hand
 (below, "The drawn slicer pair") and every bench simulates its extraction in both halves; on it
 the lane trains and carries data at tt, ss and ff. The tables below are from the clean-clone CI
-run of commit 6f51f8d unless they name another run; every figure names the run that made it; the
-specification's rows and their state are in the README's results table and the pending list.
+run of commit 6f51f8d unless they name another run (the tap, the offset rows, the training and the
+eye name the clean-clone CI run of commit 51b7b78, whose slicer benches drive the pair at the lane's
+common mode and whose eye is read against the trained thresholds); every figure names the run that
+made it; the specification's rows and their state are in the README's results table and the
+pending list.
 
 ## Operating conditions
 
@@ -65,8 +68,8 @@ is in the contracts page.
 | pin C, one pair's inp | 24.8 fF at ss (13.5 fF of it devices; CI run of commit 6f51f8d) |
 | aperture | 57.7 ps at ss |
 | retime flop | its first sizes, one clock inverter (the other phase is ck itself); retime slack in the lane 529 / 316 ps setup / hold at ss (CI run of commit 6f51f8d) |
-| untrimmed offset (12 samples, tt, slicer_offset) | -11.2..+8.7 mV, mean +- 3 sigma -21.0..+20.5 mV; after the trim 0.74..2.23 mV (CI run of commit 6f51f8d) |
-| tap on the drawn pair at ss (slicer_tap, in the lane's configuration, driven at the CTLE's operating point) | 162.22 mV at code 15, steps 10.36..11.40 mV, abs h1(0) 0.31 mV (CI run of commit 6f51f8d) |
+| untrimmed offset (12 samples, tt, slicer_offset, driven where the pair's instants sit at the lane's common mode, LB-1) | mean +- 3 sigma -21.8..+21.4 mV; after the trim 0.25..2.23 mV; the trim's reach 52.4..58.8 mV (clean-clone CI run of commit 51b7b78) |
+| tap on the drawn pair at ss (slicer_tap, driven where the pair's instants sit at the lane's common mode, LB-1) | 147.75 mV at code 15 (the specification's 150: missed, pending list), steps 9.47..10.66 mV, abs h1(0) 0.30 mV (clean-clone CI run of commit 51b7b78); driven at the CTLE's DC output, as before this session, it read 162.22 mV (CI run of commit 6f51f8d) |
 
 Figures: the clean-clone CI run of commit 6f51f8d where a row names it, else the development runs
 named (2026-12-21, on the committed third drawing). The first drawing (the row-and-channel
@@ -103,7 +106,7 @@ got its tree: the design note "Flow: the word clock got no tree, and its corners
 | code | range | meaning |
 |---|---|---|
 | trim (each slicer) | 0..63 | threshold = thr(0) + sum of the set bits' weights; about 2 mV a code, code 32 = no trim |
-| tap | 0..15 | h1 = (V_P - V_M)/2: 11.40 mV largest and 10.36 mV smallest step, 162.22 mV at code 15 at ss, abs h1(0) 0.31 mV (slicer_tap at ss on the third drawing, driven at the CTLE's operating point, in the clean-clone CI run of commit 6f51f8d; the second drawing read 161.92 mV) |
+| tap | 0..15 | h1 = (V_P - V_M)/2: 10.66 mV largest and 9.47 mV smallest step, 147.75 mV at code 15 at ss (the specification's 150: missed), abs h1(0) 0.30 mV (slicer_tap at ss on the third drawing, driven where the pair's instants sit at the lane's common mode, in the clean-clone CI run of commit 51b7b78; at the CTLE's DC output it read 162.22 mV, CI run of commit 6f51f8d) |
 
 ## Trim and tap tables (the characterisation at each corner)
 
@@ -136,9 +139,10 @@ ss: pending list, trim_lsb_and_reach); the specification's trim rows are the off
 | ss | 0.0 10.7 20.6 30.5 39.9 49.6 59.1 68.6 78.3 88.1 97.9 107.8 117.7 127.5 137.6 147.3 | 9.47..10.69 |
 | ff | 0.0 14.7 28.9 43.1 56.6 70.2 83.5 96.7 110.0 123.3 136.4 149.7 162.7 175.6 188.7 201.3 | 12.62..14.70 |
 
-These are the model's tables, read at the lane's common mode, where h1 per code is about 9 %
-lower than the signoff tap bench reads at ss with the pair driven at the CTLE's output CM (162.22
-mV at code 15, steps 10.36..11.40 mV: the tap rows, which bind at ss). Slicer noise 0.198 / 0.249
+These are the model's tables, read at the lane's common mode; the signoff tap bench now drives the
+pair there too (LB-1) and reads 147.75 mV at code 15 at ss (steps 9.47..10.66 mV) in the clean-clone
+CI run of commit 51b7b78, under the specification's 150 (pending list); driven at the CTLE's output
+CM, as before, it read 162.22 mV (steps 10.36..11.40 mV, CI run of commit 6f51f8d). Slicer noise 0.198 / 0.249
 / 0.179 mV rms (input-referred, 16 decisions; its own standard error about 15 %); tau of the
 regeneration 39.6 / 62.1 / 25.4 ps at tt / ss / ff. The 64-code scan with nominal devices at tt:
 LSB 2.073 / 2.072 mV (P / M), DNL 0.32 LSB, monotonic; over the 12 mismatch samples at ss the
@@ -170,20 +174,20 @@ moved by +-k LSB alike, k raised by 4 LSB while the passing window touches an en
 3 codes, the window's centre taken, verified over 1,024 bits at the calibrated trims; the vertical
 margin (the largest k at which the chosen code still passes) read in a register (0x10).
 
-| figure (clean-clone CI run of commit 6f51f8d) | tt | ss | ff |
+| figure (clean-clone CI run of commit 51b7b78 unless a row names another) | tt | ss | ff |
 |---|---|---|---|
-| word clocks to run (row <= 20,000; design 2,000) | 1,395 | 1,367 | 1,451 |
+| word clocks to run (row <= 20,000; design 2,000) | 1,367 | 1,311 | 1,423 |
 | of them cal P / cal M / train / verify, against the time-outs 240 / 240 / 1,400 / 100 (1,980 together; development runs of the model bench on the second drawing, 2026-12-21 03:57..04:13 UTC, each run's model.params through lane_tb with +trace; design note "Logic: the sequencer's time-outs over the design target") | 174 / 174 / 971 / 72 | 174 / 174 / 943 / 72 | 174 / 174 / 971 / 72 |
 | trims ep / em / op / om | 32 / 32 / 32 / 32 | 32 / 32 / 32 / 32 | 32 / 32 / 32 / 32 |
-| the chosen error-free window (at the margin it was taken at, 30 LSB), trained code | 1..11, 6 | 1..12, 6 | 2..9, 5 |
-| h1: model / trained code's table / fitted on the transistor lane | 74.3 / 71.9 / 71.2 mV | 68.9 / 59.1 / 66.7 mV | 79.2 / 70.2 / 74.9 mV |
-| vertical margin (model) / half the transistor eye | 56.7 / 118.4 mV (0.48) | 54.9 / 114.4 mV (0.48) | 60.9 / 114.2 mV (0.53) |
+| the chosen error-free window (at the margin it was taken at, 31 LSB), trained code | 0..11, 6 | 0..13, 7 | 1..9, 5 |
+| h1: model / trained code's table | 69.3 / 71.9 mV | 63.9 / 68.6 mV | 75.5 / 70.2 mV |
+| vertical margin (model) / half the transistor eye | 56.7 / 118.9 mV (0.48) | 54.9 / 114.2 mV (0.48) | 60.9 / 117.3 mV (0.52) |
 
-The margin stops at the trims' reach (30 LSB from codes 32): it reads the eye only up to there
-(pending list, trim_reach_in_training), and at that margin the window is wide, so its centre
-lands one code below the tabled code nearest h1 at ss (6 against 7: 59.1 and 68.6 mV against the
-model's 68.9) and at ff (5 against 6: 70.2 and 83.5 mV against 79.2; the lane's fitted 74.9 mV is
-nearer code 5); at tt the centre is the nearest code. With h1 forced to 40..100 mV on the model
+The margin stops at the trims' reach (31 LSB from codes 32): it reads the eye only up to there
+(pending list, trim_reach_in_training), and at that margin the window is wide; in this run its
+centre is the tabled code nearest the model's h1 at every corner (at ss 7 against 6: 68.6 and 59.1
+mV against 63.9; in the CI run of commit 6f51f8d, with the model's eye centre read without the
+thresholds, it landed one code below the nearest at ss and ff). With h1 forced to 40..100 mV on the model
 the trained code is the tabled code nearest h1 within one code in every case (logic bench).
 
 ## Eye at the slicer inputs (the architecture's Eye definition)
