@@ -33,8 +33,8 @@ goes through the kit's stock OpenROAD flow.
 
 ## Results
 
-Run: a clean clone of commit 51b7b78 (`git clone . /tmp/ci && cd /tmp/ci && time bash .ci/run`, with
-an empty HOME and CI=true), 2026-12-21 14:37..15:17 UTC: exit 0, **both configurations SIGNOFF
+Run: a clean clone of commit 51b7b78 (`git clone . /tmp/ci && cd /tmp/ci && time bash .ci/run`,
+with an empty HOME and CI=true), 2026-12-21 14:37..15:17 UTC: exit 0, **both configurations SIGNOFF
 OPEN**: every row met but the tap's reach, which the slicer benches now read where the pair's
 sampling instants sit at the lane's common mode (the review of the lane as built, LB-1) and which
 misses there at ss (147.75 mV against 150; it read 162.22 mV at the CTLE's DC output, where the
@@ -44,9 +44,11 @@ DRC, LVS, extraction and the layout fault caught, its tap row missed. The projec
 passed and 3 expected failures (listed misses). **39.9 minutes and 175.3 CPU-minutes** on 8 cores
 (`time`: 10,387 s user, 132 s system) against the aim of about 30 minutes and 150 CPU-minutes: over
 it (pending list, ci_time): the rows took 20.3 minutes (1,220 s), the faults 16.6 (996 s); the
-lane-CM runs that every slicer offset sample now makes cost most of the rise. Signoff's tables of
-that run (build/signoff/NAME/spec/table.md), copied here; "on the schematic" in them names the
-blocks other than the pair, which are not drawn.
+lane-CM runs that every slicer offset sample now makes are about half of the rise from the
+clean-clone CI run of commit db11fa2 (29.5 minutes and 117.7 CPU-minutes), and the same benches
+taking longer beside them most of the rest (characterisation 449..467 CPU s a corner against
+352..377). Signoff's tables of that run (build/signoff/NAME/spec/table.md), copied here; "on the
+schematic" in them names the blocks other than the pair, which are not drawn.
 
 The drawn pair (signoff/specpair.toml, kind analog), its third drawing by hand: DRC zero errors in
 the kit's deck, LVS matched, area 2,940 um^2 (44.5 x 66.1 um); the layout fault (one via left out)
