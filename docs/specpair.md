@@ -63,7 +63,11 @@ for equal coupling (design note "Layout: the third drawing's common offset"): (P
 / 390 / 358 ps at 10 / 20 / 40 mV (`make pair-timing CORNER=ss` on the committed tree, 2026-12-21
 07:27..07:29 UTC, and `make cold`, run record "Slow parts at 1.14 V and -20 C"), the tap rows at ss
 h1(15) 162.22 mV, steps 10.36..11.40 mV, |h1(0)| 0.31 mV, midpoint within 0.48 mV over the codes
-(05:50..05:52 UTC); `make wirecap` 4 of 16 budgets met (DP-3's in both slicers). The
+(05:50..05:52 UTC), the bench then driving the pair at the CTLE's DC output; driven where the
+pair's instants sit at the lane's common mode, as the architecture's Critical timing asks (the
+review of the lane as built, LB-1), h1(15) is 147.75 mV at ss, steps 9.47..10.66 mV, |h1(0)|
+0.30 mV (the clean-clone CI run of commit 51b7b78): the specification's 150 missed (pending list);
+`make wirecap` 4 of 16 budgets met (DP-3's in both slicers). The
 wire per net against
 the architecture's budgets is `make wirecap`'s (design note "Layout: the slicer pair drawn by
 hand" has the table, and the pending list's wiring_budgets what is not met). The layout fault
