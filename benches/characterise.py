@@ -685,28 +685,70 @@ def slicer_tables(c, cells, folder, params, vcm, rsrc, pair_thr=None, cm_delay=N
     return out
 
 
-def table_drive(c, cells, folder, vcm, rsrc, pair_cm, aperture_ps):
+def table_drive(c, cells, folder, vcm, rsrc, pair_cm, aperture_ps, tap=TAP_FIRST):
     """{"table_drive_v"}: the CM at which the one-pair slicer runs are driven so that their sampling
     instants sit at pair_cm (both pairs' CM at their instants, the pair's timing run): the drive d with
     d - dip(d) = pair_cm, dip(d) the dip one pair leaves at its own instants driven at d
     (benches/slicer_char.py cm_dip, at tap code TAP_FIRST, the timing run's and the middle of the
     tables' codes: the tap units load the inputs too), which grows with d (about 0.2 mV a mV at tt);
     read at the front end's CM vcm and at vcm's answer, the drive by the secant through the two. vcm
-    itself where the timing run gave no CM or no aperture."""
+    itself where the timing run gave no CM or no aperture. tap: the code the dip is read at (a bench
+    at one tap code reads it there)."""
     import slicer_char
     if pair_cm is None or aperture_ps is None:
         say(f"[char {c['name']}]   no CM or aperture from the pair's timing run: the slicer tables at the front end's CM")
         return {"table_drive_v": vcm}
     f = folder / "slicer_char"
-    d0, dip0 = vcm, slicer_char.cm_dip(c, cells, f, vcm, rsrc, aperture_ps, name="cm_dip_0", tap=TAP_FIRST) * 1e-3
+    d0, dip0 = vcm, slicer_char.cm_dip(c, cells, f, vcm, rsrc, aperture_ps, name="cm_dip_0", tap=tap) * 1e-3
     d1 = pair_cm + dip0
-    dip1 = slicer_char.cm_dip(c, cells, f, d1, rsrc, aperture_ps, name="cm_dip_1", tap=TAP_FIRST) * 1e-3
+    dip1 = slicer_char.cm_dip(c, cells, f, d1, rsrc, aperture_ps, name="cm_dip_1", tap=tap) * 1e-3
     s = (dip1 - dip0) / (d1 - d0) if d1 != d0 else 0.0
     d = (pair_cm + dip0 - s * d0) / (1 - s) if s < 1 else d1
     say(f"[char {c['name']}]   both pairs' CM at their instants {pair_cm:.4f} V; one pair's dip at its own "
         f"{dip0 * 1e3:.1f} mV driven at {d0:.4f} V, {dip1 * 1e3:.1f} mV at {d1:.4f} V: the slicer tables driven at "
         f"{d:.4f} V")
     return {"table_drive_v": d}
+
+
+def lane_cm_drive(c, cells, folder, vcm, rsrc, tap=TAP_FIRST):
+    """The drive of a one-pair slicer bench (benches/slicer_tap.py, benches/slicer_offset.py) that puts
+    its sampling instants at the lane's CM (LB-1, DR-7): lane_cm_run for the CM both pairs leave at
+    their instants and the aperture, then table_drive for the one-pair drive that samples there.
+    {"drive_v", "pair_cm_v", "aperture_ps"}. tap: the code of the one-pair dip runs, the bench's own
+    where it runs at one code (the dip grows with it)."""
+    pair = lane_cm_run(c, cells, folder, vcm, rsrc)
+    d = table_drive(c, cells, folder, vcm, rsrc, pair["cm_inst_v"], pair["aperture_ps"], tap)["table_drive_v"]
+    return {"drive_v": d, "pair_cm_v": pair["cm_inst_v"], "aperture_ps": pair["aperture_ps"]}
+
+
+def lane_cm_run(c, cells, folder, vcm, rsrc):
+    """{"cm_inst_v", "aperture_ps"}: the short run of the pair's deck (benches/slicer_timing.py lane_cm:
+    both pairs wired as in the lane at the timing run's tap code, sp/sn at the CTLE's CM vcm through
+    rsrc, the clocks as in the timing run; the even P search, a few cycles of the loop's patterns and
+    the aperture's bisection), read where the whole timing run reads them (design note "Slicer tap: at
+    the lane's common mode h1 at code 15 is under 150 mV at ss"). A run that gives no CM or no
+    aperture is an error: the bench would sit at the CTLE's CM, not the lane's."""
+    import slicer_timing
+    out = slicer_timing.lane_cm(c, cells, Path(folder) / "slicer_timing", vcm, rsrc)
+    missing = [k for k in ("cm_inst_v", "aperture_ps") if k not in out]
+    if missing:
+        raise common.BenchError("the pair's lane CM run gave no " + " and no ".join(missing)
+                                + ": no lane CM to drive the slicer at")
+    say(f"[char {c['name']}]   lane CM run: sp/sn CM at both pairs' instants {out['cm_inst_v']:.4f} V, aperture "
+        f"{out['aperture_ps']:.1f} ps (driven at {vcm:.4f} V)")
+    return out
+
+
+def lane_cm_figures(vcm, lane_drive, inst_cm):
+    """The CM figures a slicer bench prints (mV): the CTLE's CM (ctle_cm_mv), the lane's at both pairs'
+    instants (lane_cm_mv), the bench's drive (drive_cm_mv), the CM at the bench's own sampling instants
+    (inst_cm_mv) and that less the lane's (inst_cm_vs_lane_mv). inst_cm None (the bench's run gave no
+    reading) is an error."""
+    if inst_cm is None:
+        raise common.BenchError("no sp/sn common mode read at the bench's sampling instants")
+    return {"ctle_cm_mv": vcm * 1e3, "lane_cm_mv": lane_drive["pair_cm_v"] * 1e3,
+            "drive_cm_mv": lane_drive["drive_v"] * 1e3, "inst_cm_mv": inst_cm * 1e3,
+            "inst_cm_vs_lane_mv": (inst_cm - lane_drive["pair_cm_v"]) * 1e3}
 
 
 def slicer_kick(c, cells, folder, params, vcm, rsrc, aperture_ps, tap_trim):
