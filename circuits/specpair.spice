@@ -19,22 +19,25 @@
 * the two speculative slicers on the same inputs and clock, each on its DAC's vr/vl
 XSP inp inn clk vrp vlp sap san vdd vss strongarm
 XSM inp inn clk vrm vlm sam smn vdd vss strongarm
-* the tap code's complements, shared by the two DACs (minimum inverters: static)
-Xti15 tapt15 taptb15 vdd vss sa_inv
-Xti14 tapt14 taptb14 vdd vss sa_inv
-Xti13 tapt13 taptb13 vdd vss sa_inv
-Xti12 tapt12 taptb12 vdd vss sa_inv
-Xti11 tapt11 taptb11 vdd vss sa_inv
-Xti10 tapt10 taptb10 vdd vss sa_inv
-Xti9 tapt9 taptb9 vdd vss sa_inv
-Xti8 tapt8 taptb8 vdd vss sa_inv
-Xti7 tapt7 taptb7 vdd vss sa_inv
-Xti6 tapt6 taptb6 vdd vss sa_inv
-Xti5 tapt5 taptb5 vdd vss sa_inv
-Xti4 tapt4 taptb4 vdd vss sa_inv
-Xti3 tapt3 taptb3 vdd vss sa_inv
-Xti2 tapt2 taptb2 vdd vss sa_inv
-Xti1 tapt1 taptb1 vdd vss sa_inv
+* the tap code's complements, shared by the two DACs: each taptb line runs from its inverter at the
+* foot up the middle column and across both DACs, 31..48 fF of wire on the fourth drawing; minimum
+* inverters (0.15 / 0.3 um) gave it edges of about 1 ns at ss, longer than the slicer's reset, so a
+* code step had not reached the DACs when the next decisions were read (sa_tapinv below)
+Xti15 tapt15 taptb15 vdd vss sa_tapinv
+Xti14 tapt14 taptb14 vdd vss sa_tapinv
+Xti13 tapt13 taptb13 vdd vss sa_tapinv
+Xti12 tapt12 taptb12 vdd vss sa_tapinv
+Xti11 tapt11 taptb11 vdd vss sa_tapinv
+Xti10 tapt10 taptb10 vdd vss sa_tapinv
+Xti9 tapt9 taptb9 vdd vss sa_tapinv
+Xti8 tapt8 taptb8 vdd vss sa_tapinv
+Xti7 tapt7 taptb7 vdd vss sa_tapinv
+Xti6 tapt6 taptb6 vdd vss sa_tapinv
+Xti5 tapt5 taptb5 vdd vss sa_tapinv
+Xti4 tapt4 taptb4 vdd vss sa_tapinv
+Xti3 tapt3 taptb3 vdd vss sa_tapinv
+Xti2 tapt2 taptb2 vdd vss sa_tapinv
+Xti1 tapt1 taptb1 vdd vss sa_tapinv
 * the unit bias and the common-mode loop, shared by both DACs
 XBI nb ncm vcs inp inn vdd vss slicer_bias
 * P's DAC: the tap's units go to vl when set (the threshold rises), the fixed unit on vl
@@ -54,6 +57,16 @@ XL san sap smn sam selq selqb dmux dmuxb vdd vss srlatch
 * slack >= 468 ps setup and >= 190 ps hold at every corner (the run record of the slicer timing)
 XFF dmux clk d vdd vss specpair_rtff
 .ends specpair
+
+* sa_tapinv: a tap code line's inverter, sized for the line it drives (about 50 fF: 31..48 fF of
+* wire and two 0.3 um switch gates). Four times the minimum inverter: about 0.2 ns to mid-supply at
+* ss (C V / 2 I with ~0.1 mA from the 0.6 um NMOS), within the slicer's 0.5 ns reset; its input
+* adds about 2.5 fF to a tapt line, which the logic's flop drives. PMOS twice the NMOS (hole
+* mobility), as in the minimum inverter.
+.subckt sa_tapinv a y vdd vss
+XMP y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMN y a vss vss sg13_lv_nmos w=0.6u l=0.13u
+.ends sa_tapinv
 
 * specpair_rtff: static master-slave flip-flop, rising edge of ck, q = d. Transmission gates
 * with local clock inverters; every storage node has a keeper, so q holds for any clock stop.
