@@ -102,30 +102,40 @@ def via2sq(c, x, y):
     box(c, "Metal3", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
 
 
-def inverter(c, x, yN, mirrored):
-    """A bit's inverter (sa_inv: NMOS 0.15 / PMOS 0.3) with its gate at x, the NMOS's diffusion's
-    lower edge at yN and the PMOS's 1.2 higher; the source columns reach the vss rail (Metal1 at
-    yN - 0.37) and the vdd rail (yN + 1.76). Returns (input pad, output point), both at the gate
-    pad's height yN + 0.75."""
+def inverter(c, x, yN, mirrored, wn=0.15, wp=0.3):
+    """An inverter (sa_inv: NMOS 0.15 / PMOS 0.3; the tap code's sa_tapinv wider) with its gate at
+    x, the NMOS's diffusion's lower edge at yN and the PMOS's 0.9 above the NMOS's diffusion (0.3
+    tall at 0.15 um, the kit's dogbone); the source columns reach the vss rail (Metal1 at yN - 0.37)
+    and the vdd rail (rail_dy(wn, wp) above yN). Returns (input pad, output point), both at the gate
+    pad's height, midway between the two diffusions."""
     o = -1 if mirrored else 1
-    yP, yg = yN + 1.2, yN + 0.75
+    hn = max(wn, 0.3)                                       # the NMOS's diffusion height
+    yP = yN + hn + 0.9
+    yg = yP - 0.45
     sl = x - 0.5 * o
     t = pya.DTrans.M90 if mirrored else pya.DTrans.R0
-    for kind, w, dx, y in (("nmos", "0.150u", 0.435, yN), ("pmos", "0.300u", 0.405, yP)):
+    dxn = 0.435 if wn < 0.3 else 0.405                      # the dogbone's gate sits 0.03 further in
+    for kind, w, dx, y in (("nmos", f"{wn:.3f}u", dxn, yN), ("pmos", f"{wp:.3f}u", 0.405, yP)):
         ch = pcell(kind, w=w, l="0.130u", ng="1")
         c.insert(pya.DCellInstArray(ch.cell_index(), pya.DTrans(t, pya.DVector(draw.s(x - o * dx), draw.s(y)))))
-    box(c, "GatPoly", x - 0.065, yN + 0.405, x + 0.065, yP - 0.18)
+    box(c, "GatPoly", x - 0.065, yN + hn + 0.105, x + 0.065, yP - 0.18)
     box(c, "GatPoly", min(sl, x - 0.065), yg - 0.065, max(sl, x + 0.065), yg + 0.065)
     box(c, "GatPoly", sl - 0.15, yg - 0.15, sl + 0.15, yg + 0.15)
     box(c, "Cont", sl - 0.08, yg - 0.08, sl + 0.08, yg + 0.08)
     box(c, "Metal1", sl - 0.15, yg - 0.15, sl + 0.15, yg + 0.15)
     xd = (x + 0.175, x + 0.365) if o > 0 else (x - 0.365, x - 0.175)
-    box(c, "Metal1", xd[0], yN + 0.02, xd[1], yP + 0.28)                            # drains
-    xs = (x - 0.365, x - 0.205) if o > 0 else (x + 0.205, x + 0.365)
-    box(c, "Metal1", xs[0], yN - 0.45, xs[1], yN + 0.28)                             # source, vss
+    box(c, "Metal1", xd[0], yN + 0.02, xd[1], yP + max(wp, 0.3) - 0.02)             # drains
+    sn = (0.365, 0.205) if wn < 0.3 else (0.335, 0.175)     # the NMOS's source contacts
+    xs = (x - sn[0], x - sn[1]) if o > 0 else (x + sn[1], x + sn[0])
+    box(c, "Metal1", xs[0], yN - 0.45, xs[1], yN + hn - 0.02)                        # source, vss
     xs = (x - 0.335, x - 0.175) if o > 0 else (x + 0.175, x + 0.335)
-    box(c, "Metal1", xs[0], yP, xs[1], yP + 0.64)                                     # source, vdd
+    box(c, "Metal1", xs[0], yP, xs[1], yN + rail_dy(wn, wp) + 0.08)                  # source, vdd
     return (sl, yg), (x + 0.27 * o, yg)
+
+
+def rail_dy(wn, wp):
+    """The vdd rail's centre above an inverter's yN (1.76 for the minimum inverter)."""
+    return max(wn, 0.3) + 0.9 + max(wp, 0.3) + 0.26
 
 
 def array(c, ytop, w, l, rows, gate, xl, xr, dummy=True):

@@ -139,9 +139,16 @@ def main():
     ytap = [yD + y for k, h, y in dp["trows"]]
     yfoot = yD + dp["ybottom"]
     ybus_s, ybus_d = yfoot - 0.6, yfoot - 1.2                  # the bottom supply lines (Metal4)
+    # the tap code's inverters' rows at the foot (drawn below): their sizes from the schematic (sa_tapinv, sized for the lines' wire); each row 4.5 um for the
+    # minimum inverter, taller by the extra heights of its two diffusions
+    tdv = sd.devices("sa_tapinv", "specpair.spice")
+    wn_t, wp_t = sd.size(tdv["XMN"])[0], sd.size(tdv["XMP"])[0]
+    ry = sd.rail_dy(wn_t, wp_t)                                # the vdd rail above a row's yN
+    rp = 4.5 + ry - 1.76                                       # the rows' pitch
+    ybank = ybus_d - 3.3 - rp - (ry - 1.76)                    # under the bottom supply lines
     for sx in (-1, 1):
         for net, xt in (("vss", XTV), ("vdd", XTD)):
-            wire(c, "Metal3", [(sx * xt, yF + 6.2), (sx * xt, ybus_d - 3.3 - 4.5 - 0.6)])
+            wire(c, "Metal3", [(sx * xt, yF + 6.2), (sx * xt, ybank - 0.6)])
             yb_ = ybus_s if net == "vss" else ybus_d
             via(c, sx * xt, yb_, 3, 4, vertical="vh")
     m, ys_ = fp["vss"]
@@ -238,13 +245,12 @@ def main():
         via(c, sx * XVI, T["vic"], 2, 3, vertical="hv")
     # --- the tap code's inverters at the foot, two rows, each under its two risers: input on
     # tapt_k's (which runs on to the pin at the bottom edge), output up to taptb_k's ---
-    ybank = ybus_d - 3.3 - 4.5                                 # under the bottom supply lines
     ybot_edge = ybank - 1.6
     for k in range(1, 16):
         xr_in = rises[f"tapt{k}"][0]
         row = (k - 1) % 2
-        yN = ybank + 4.5 * row
-        (xi_, yi_), (xo_, yo_) = sd.inverter(c, xr_in + 0.5, yN, False)
+        yN = ybank + rp * row
+        (xi_, yi_), (xo_, yo_) = sd.inverter(c, xr_in + 0.5, yN, False, wn_t, wp_t)
         via(c, xi_, yi_, 1, 5, vertical="hvvvv")
         wire(c, "Metal5", [(xi_, ybot_edge), (xi_, rises[f"tapt{k}"][1])])
         label(c, "Metal5", f"tapt{k}", xi_ - 0.1, ybot_edge, xi_ + 0.1, ybot_edge + 0.3)
@@ -255,15 +261,16 @@ def main():
         via(c, xt_, yo_, 2, 5, vertical="vvvv")
         wire(c, "Metal5", [(xt_, yo_), (xt_, rises[f"taptb{k}"][1])])
     for row in (0, 1):                                          # the rows' rails, well and ties
-        yN = ybank + 4.5 * row
+        yN = ybank + rp * row
+        yP = yN + max(wn_t, 0.3) + 0.9                          # the PMOS's diffusion
         box(c, "Metal1", -7.6, yN - 0.45, 7.6, yN - 0.29)
-        box(c, "Metal1", -7.6, yN + 1.68, 7.6, yN + 1.84)
-        box(c, "NWell", -7.4, yN + 1.2 - 0.31, 7.6, yN + 1.2 + 1.7)
+        box(c, "Metal1", -7.6, yN + ry - 0.08, 7.6, yN + ry + 0.08)
+        box(c, "NWell", -7.4, yP - 0.31, 7.6, yN + ry + 1.14)
         for x in (-5.0, 0.0, 5.0):
-            draw.place(c, pcell("ntap1", w="1u", l="0.6u"), x - 0.5, yN + 2.0)
-            box(c, "Metal1", x - 0.08, yN + 1.76, x + 0.08, yN + 2.3)
+            draw.place(c, pcell("ntap1", w="1u", l="0.6u"), x - 0.5, yN + ry + 0.24)
+            box(c, "Metal1", x - 0.08, yN + ry, x + 0.08, yN + ry + 0.54)
         via(c, -XTV, yN - 0.37, 1, 3, vertical="hhv")
-        via(c, XTD, yN + 1.76, 1, 3, vertical="hhv")
+        via(c, XTD, yN + ry, 1, 3, vertical="hhv")
         for x in (-7.0, 7.2):
             tie(c, "ptap1", x, yN - 0.37 - 0.5)
             box(c, "Metal1", x - 0.08, yN - 0.87, x + 0.08, yN - 0.37)
