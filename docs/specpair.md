@@ -38,7 +38,9 @@ as built, LB-4; the architecture, Blocks: strongarm):
   (design note "Slicer: the aux pair's gain moved 19 % between ss and ff with the DAC's common
   mode").
 - **specpair**: ports unchanged (trimp/trimm 6 bits, tapt15..1), so rx_core, the model and the
-  lane deck need no change; 15 shared inverters give the tap code's complements.
+  lane deck need no change; 15 shared inverters give the tap code's complements (sa_tapinv, NMOS
+  0.6 / PMOS 1.2 um, four times the minimum: each drives a line of 32..48 fF of wire across both
+  DACs on the fourth drawing; design note "Layout: the tap code's lines and the tap bench's dwell").
 
 Devices (instances, m counted once): 18 a StrongARM (the core's 15 and the aux pair's 3), 87 a
 DAC (12 of them the trim bits' inverters), 18 in the bias and loop, 30 in the tap inverters, 308 in
