@@ -489,6 +489,10 @@ the DACs' vl / vr / tu / td wiring and the middle column's lines, not the core, 
 | the same, on the drawing as committed | `make pair-timing CORNER=ss` (extraction of commit b5a3b7c) | 13:52..13:58, exit 0 | T_loop 414.9 / 365.8 / 326.4 / 263.3 ps at 10 / 20 / 40 / 200 mV, no decision wrong or late; aperture 44.2 ps; pin C 28.4 fF; thresholds at tap 7 +90.5 / +90.1 mV (P), -84.3 / -84.0 mV (M): (P + M)/2 +3.1 mV; retime slack 453 ps setup, 265 ps hold |
 | DRC and LVS, the drawing as committed | `signoff run signoff/specpair.toml --only drc,lvs` (commit b5a3b7c) | 13:51 | clean, matched |
 | the three faults on the drawing as committed | each patch on a copy, `make layout`, `--only lvs` (layout fault) or `--only drc,lvs` | 14:00..14:01 | layout_via_missing: LVS fails (caught); trim_msb_dead and tap_unit_double: DRC clean, LVS matched with the slip drawn |
+| DRC and LVS, the tap code's inverters at sa_tapinv's sizes | `signoff run signoff/specpair.toml --only drc,lvs` (commit 7bf1ded) | 15:22..15:23 | clean, matched (308 devices); `make extract` 15:23: 719 fingers into 300 devices, 3,090 capacitors; taptb lines 32..48 fF, tapt 32..50 fF, vrp / vlp 49.5 / 39.8 fF, vrm / vlm 41.6 / 44.7 fF |
+| the tap rows at ss at the lane's CM (branch `cmfast` merged) | `signoff sim signoff/lane.toml slicer_tap --corner ss` (extraction of commit 7bf1ded) | 15:23..15:32, exit 1 | not measured: "10 point(s) not read within 8 passes" (P's codes 3..12; M's all read) |
+| the DAC's settling at the bench's read instants | `python3 benches/dev/dac_settle.py ss 0.9101 477 11.7` (development, the same extraction) | 15:32..15:33 | after a one-code step 13.6..14.1 mV of the 21.7..23.3 mV step of vr - vl still to come at the first read (450 ps), within 0.4 mV at the second (1.45 ns); taptb 10..90 % 0.36..0.38 ns |
+| the tap rows, a settling cycle after every code step | `SIGNOFF_CORNER=ss python3 benches/dev/tap_dwell.py` (development, the same extraction) | 15:33..15:39, exit 0 | read in 5 passes: h1(15) 179.06 mV, steps 11.03..11.77 mV, abs(h1(0)) **5.31 mV (tap_zero's 3 missed)**, instants 0.81 mV under the lane's CM |
 
 Wire C per net (`make wirecap`, the architecture's Layout budgets; x nodes 5 fF now that the trim
 and tap act through the auxiliary pair):
@@ -530,4 +534,13 @@ inverters (sa_inv, 0.15 / 0.3 um) drive with edges of the order of a nanosecond 
 alone cannot make the second fast enough: the code's inverters sized for their wire (the circuit),
 or the bench waiting for the DAC after a code step, is needed, and then the row is read on the
 extraction. Not done this session; for the pending list.
+
+Since then (design note "Layout: the tap code's lines and the tap bench's dwell"): the code's
+inverters are sized for their lines (sa_tapinv, 0.6 / 1.2 um) and drawn so; the signoff tap bench
+still does not read the table on the extraction (10 of P's inner codes, 15:23..15:32 UTC). The
+cause left is the bench's dwell after a one-code step (450 ps before the first read), not the DAC:
+with a settling cycle after every step the same bench reads the drawing in 5 passes (h1(15) 179.06
+mV, steps 11.03..11.77 mV, |h1(0)| 5.31 mV, development run tap_dwell, 15:33..15:39 UTC). On that
+reading tap_zero misses (5.31 mV against 3) and DR-9's window misses (11.77 against 11.5); the rows'
+150 mV and 12 mV hold.
 
