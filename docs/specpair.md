@@ -83,6 +83,7 @@ Commits: 79d52ca (sizes before the tap's last lengths), b4d603c (this cut's size
 | circuit fault trim_msb_dead (patch on a copy), P's trim reach at the lane's CM | ss | code 0 read; code 32 below -32.5 mV (the search, made for a live MSB, ends in an error there: code 32 acts as code 0, about -61 mV) | calibration to fail | `benches/dev/slicer_lanecm.py ss 0.79 39.8 reach 0.9239` in a patched copy, b4d603c, 14:02..14:08, exit 2 |
 | decisions repeat (threshold after forced 1s less after forced 0s) | ss | -0.50 mV | within 1 mV | `lanecm.py ss 0.79 39.8 repeat 0.9239`, b4d603c, 13:30..13:31 |
 | offset rows, 12 mismatch samples (CTLE's CM) | ss | after trim 0.74..2.23 mV (met), trim range 61.27..61.74 mV (met), **untrimmed offset mean +- 3 sigma -36.5..+46.4 mV: offset_spread row missed** (sigma 13.8 mV; design note "Slicer: the untrimmed offset's spread over mismatch grew past the row") | after trim <= 12, range >= 40, spread within +-40 | `signoff sim signoff/lane.toml slicer_offset --corner ss --schematic`, b4d603c, 13:33..14:02, exit 1 |
+| offset rows, 12 mismatch samples at the lane's CM (branch `cmfast` merged) | tt | after trim 0.25..2.23 mV (met), trim range 60.75..61.74 mV (met), **untrimmed offset -37.3..+46.4 mV at 3 sigma (mean +4.5, sigma 14.0): offset_spread missed at tt too**; each slicer alone P -32.9..+34.3, M -27.2..+35.3 mV (sigma 11.2 / 10.4): the row takes each sample's larger of the two | spread within +-40 | `signoff sim signoff/lane.toml slicer_offset --corner tt -j 2 --schematic`, 0cfa9b6, 15:22..15:44, exit 1 (design note "Slicer: the untrimmed offset's spread over mismatch grew past the row": the split by device group at ss) |
 | characterisation CPU | tt | 569 CPU s (pair's timing 203, slicer tables 262), no key missing: **missed** | <= 200 CPU s (second cut 352..377) | `benches/characterise.py --corner tt`, b4d603c, 13:37..13:47, exit 0 |
 | static current of the two DACs, bias and loop of one pair | tt / ss / ff | 391 / 322 / 462 uA (DC, inputs' CM at 0.95 / 0.924 / 0.96 V) | | DC deck of two slicer_dac and one slicer_bias (development, 12:58: the sizes of 79d52ca but the tap units' last two reshapings, a few % of their current) |
 
