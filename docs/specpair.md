@@ -494,6 +494,7 @@ the DACs' vl / vr / tu / td wiring and the middle column's lines, not the core, 
 | the tap rows at ss at the lane's CM (branch `cmfast` merged) | `signoff sim signoff/lane.toml slicer_tap --corner ss` (extraction of commit 7bf1ded) | 15:23..15:32, exit 1 | not measured: "10 point(s) not read within 8 passes" (P's codes 3..12; M's all read) |
 | the DAC's settling at the bench's read instants | `python3 benches/dev/dac_settle.py ss 0.9101 477 11.7` (development, the same extraction) | 15:32..15:33 | after a one-code step 13.6..14.1 mV of the 21.7..23.3 mV step of vr - vl still to come at the first read (450 ps), within 0.4 mV at the second (1.45 ns); taptb 10..90 % 0.36..0.38 ns |
 | the tap rows, a settling cycle after every code step | `SIGNOFF_CORNER=ss python3 benches/dev/tap_dwell.py` (development, the same extraction) | 15:33..15:39, exit 0 | read in 5 passes: h1(15) 179.06 mV, steps 11.03..11.77 mV, abs(h1(0)) **5.31 mV (tap_zero's 3 missed)**, instants 0.81 mV under the lane's CM |
+| tap_unit_double, drawing side, on the drawing with sa_tapinv | the patch on a copy (`git archive` of commit d7acc92), `make layout`, `signoff run signoff/specpair.toml --only drc,lvs` | 16:00 | DRC clean, LVS matched (308 devices) with the slip drawn: XT8 as three 0.6 um fingers in each DAC (34 devices of 0.6 um width in the extraction against 28) |
 
 Wire C per net (`make wirecap`, the architecture's Layout budgets; x nodes 5 fF now that the trim
 and tap act through the auxiliary pair):

@@ -30,7 +30,7 @@ either (two thresholds of about 11 mV sigma each, the larger taken), and that mi
 sit on the bisection's 0.496 mV grid (for example 5.700 mV in three samples); far finer than the row.
 
 **Split, smallest runs** (`python3 benches/dev/offset_split.py CELLS ss SEED GROUP OUT`, the
-schematic cells of that run, one thread each, 15:40..15:56 UTC, each exit 0): the same bench at ss
+schematic cells of that run, one thread each, 15:40..16:00 UTC, each exit 0): the same bench at ss
 with the kit's mismatch on one group of devices only (mm_ok=0 on every other device). A device with
 mm_ok=0 draws no random number (a three-device deck at tt, 15:41 UTC: the next device took the
 switched-off one's draw), so these are fresh draws of each group, not parts of the signoff samples.
@@ -42,16 +42,21 @@ Untrimmed offset (P / M, mV):
 | core (the StrongARM's 15 devices) | +2.73 / +0.25 | +3.72 / +8.67 | -7.19 / +0.25 |
 | aux pair and its footer (3 devices) | -0.25 / +0.25 | +2.73 / +2.22 | -4.21 / +3.72 |
 | DAC and bias (93 devices, resistors too) | +2.23 / +0.25 | -0.74 / +0.25 | -1.74 / +0.25 |
+| rest (latch, flop, tap code's inverters, CTLE; 63 device lines) | +0.25 / +0.25 | +0.25 / +0.25 | +1.74 / +0.25 |
 
 What it tells, within what three draws can tell (six slicer readings a group): the core's
 readings are the largest (rms 5.0 mV, up to 8.7), the aux pair's rms 2.7 mV, the DAC's and bias's
 rms 1.2 mV; the systematic part at nominal devices is small (+1.1 / +0.25 mV). Together (5.8 mV
 rms) they fall well short of the 10..11 mV sigma a slicer shows with every device mismatched, so
 either the groups do not add or the devices outside them (the selecting latch on the slicer
-outputs, the retime flop, the tap code's inverters) carry a large part: the "rest" row below. M
-read +0.25 mV (the bisection's first grid point) in seven of the ten runs above, among them every
-DAC run; whether M's devices draw their mismatch in these runs as P's do was not checked. Three
-draws a group cannot give a sigma; a dozen a group, at about 3 minutes of one thread each, would.
+outputs, the retime flop, the tap code's inverters) carry a large part; the "rest" row says they
+do not (at most 1.7 mV). So the split does not close: the one-group runs sum to about half the
+full spread. M read +0.25 mV (the bisection's first grid point) in ten of the thirteen runs, every
+DAC and rest run among them, which hints that these runs do not mismatch M's devices as the signoff
+samples do (the kit's draws with mm_ok switched off elsewhere were not traced per instance), so the
+split above is not yet a finding about the circuit. Next: check the draws per instance in one run
+(ngspice's showmod / the devices' delvto), then a dozen draws a group; at about 3 minutes of one
+thread a run.
 
 **Fix.** Still not made. Two directions, neither tried: the row reads the larger of two slicers'
 thresholds, so each slicer's sigma has to come down to about 9 mV for the row's 3 sigma (the second
