@@ -509,7 +509,7 @@ and tap act through the auxiliary pair):
 | dmux / dmuxb | <= 5 fF, <= 1 fF between | 9.22 / 7.78 fF, 1.63 fF: over (unchanged) |
 | inp / inn | <= 4 fF | 12.81 / 13.04 fF: over (the inputs' resistors XRI1 / XRI2 on them now) |
 | clk | <= 20 fF | 19.62 fF: met |
-| block area | about 2,000 um^2 | 8,751 um^2 (55.6 x 157.4 um): over |
+| block area | about 2,000 um^2 | 8,751 um^2 (55.6 x 157.4 um): over; 8,884 um^2 (55.6 x 159.8 um) with sa_tapinv's taller rows (`make wirecap` on the extraction of commit 7bf1ded, 16:00 UTC: the other nets' figures unchanged, 5 of 16 budgets met) |
 
 The x nodes lost the trim and tap array's wire (21 fF in the third drawing); what remains is the
 core's own: on x1 (P) 1.25 fF to vss, 1.20 to x2, 1.08 to vdd, 0.76 to the tail, 0.67 to the aux
