@@ -8,7 +8,10 @@ resistor-loaded current-steering DAC per slicer that sums the slicer's 6-bit tri
 DACs), and the pair was drawn a fourth time by hand around it. The work is kept in the project's
 history without its tree: the merge commit whose message starts "Keep aside the auxiliary-pair
 slicer" has it as its second parent (`git log --oneline -1 --format=%H HEAD^2` from that commit);
-its own design notes and the pair's document there hold each run.
+its own design notes and the pair's document there hold each run. A second such merge
+("Keep aside the auxiliary-pair slicer's next step") carries the later work of 15:20..16:01 UTC.
+Take the files with `git checkout <that merge's second parent> -- <paths>`: a `git merge` of either
+is a no-op, since main already counts them merged.
 
 **What held** (its schematic pair, development runs of 13:12..14:02 UTC, one ngspice thread each):
 the DFE loop at 10 / 20 / 40 mV 327 / 287 / 256 ps at ss and 348 / 291 / 252 ps at ss_cold (goal
@@ -31,10 +34,22 @@ where the row's samples run in CI, not run). (3) Its characterisation took 569 C
 352..377 today and a budget of 200: CI would pass its CPU aim. (4) Trim DNL over mismatch 0.10..1.04
 LSB (13 of 24 slicers at or above 0.5, all at the MSB: the kit draws one width error an instance
 whatever its m, so the MSB's 32 units move together). (5) The block grew to 8,751 um^2 (the DACs)
-against about 2,000. (6) The drawing carries circuit fault 2 (a trim MSB dead) but not circuit fault
-1 (one tap unit doubled).
+against about 2,000. (6) Both circuit faults are drawn (circuit fault 1 since that branch's commit
+ea1a014, checked on a copy at 16:00 UTC: DRC clean, LVS matched with the slip in both).
 
-**Next.** Code lines driven for their wire (or the benches wait after each code step, which the
-logic's own settling already does), the MSB's units split into instances, offset_spread's cause, the
-characterisation's CPU, the DACs' area, then the drawing's side of circuit fault 1. Until then the
+**The next step, kept aside too** (15:20..16:01 UTC): the tap code's inverters sized for their
+lines (0.6 / 1.2 um; taptb switches in 0.36..0.38 ns at ss) in the circuit and the drawing (DRC
+clean, LVS matched, 8,884 um^2). The signoff tap bench still leaves 10 points unread on the
+extraction at ss (15:23..15:32 UTC): it reads 450 ps after a one-code step, when about 7 mV of the
+step's threshold is still to come. With one settling cycle after each code step (a development
+copy of the bench, 15:33..15:39 UTC) the whole table reads on the extraction at the lane's common
+mode: h1(15) 179.06 mV, steps 11.03..11.77 mV (the rows met; DR-9's 11.5 not), |h1(0)| 5.31 mV
+against tap_zero's 3 (the schematic gives 1.12; P's and M's vr / vl wire differ: likely, not
+checked). offset_spread misses at tt on the schematic too (-37.3..+46.4 mV at 3 sigma, 15:22..15:44
+UTC; each slicer alone inside +-40: the row takes the larger threshold of the pair); a split by
+device group at ss did not add up to the whole and names no cause yet.
+
+**Next.** The benches' wait after a code step (the logic's own settling already waits; the
+characterisation's CPU must not grow with it), tap_zero on the drawing, offset_spread's cause, the
+MSB's units split into instances, the characterisation's CPU, the DACs' area. Until then the
 third drawing stays in the lane and the tap rows read at the lane's common mode stay pending.
