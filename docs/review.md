@@ -61,5 +61,5 @@ the make targets named); the README has the clean-clone CI run's.
 | LB-1 | the tap row read at a common mode the lane does not present | slicer_tap and slicer_offset drive the pair where its sampling instants sit at the lane's common mode, found as the characterisation finds its tables' drive (a short run of the pair's deck, both pairs wired as in the lane: its CM within 0.2 mV of the whole timing run's at ss and tt, design note "Slicer tap: at the lane's common mode h1 at code 15 is under 150 mV at ss"), and print it; the lane prints its own table's h1(15), a row of the project's own at ss (tap_table_reach); tests/test_lane_cm.py | read right and missed: 147.75 mV at code 15 at ss (slicer_tap, 13:40..13:44 UTC), 147.58 mV in the lane's own table (13:07..13:26 UTC), 147.80 mV in the drawn pair's configuration: tap_reach, tap_table_reach and tap_reach_extracted on the pending list. The offset rows hold at the lane's CM (12 samples at tt: after trim 0.25..2.23 mV, reach 52.4..58.8 mV, spread -21.8..+21.4 mV, 13:44..14:06 UTC). The mend, the tap through an auxiliary pair, reads 162.54 mV at ss on its schematic but did not land (LB-4) |
 | LB-2 | the eye ignores the trained thresholds | one eye function in the lane bench and the model (rxm_eye): twice the least margin to the threshold of the slicer the previous bit selects (+-h1 of the trained tap and each slicer's residual offset), the width where that margin stays above zero, the sub-eyes beside it, the phase placed at the middle of that span; tests/test_eye.py and tests/test_model_eye.py (known answers a factor of 2 or a swapped sign cannot meet, planted slips applied to copies); `make phase-scan CORNER=ss` with its check that the lane errs only where its eye reads closed | held at the early edge, missed at the late: at ss 227.8 mV, 0.740 UI (was 0.952), model 2.1 % from the lane (`signoff sim signoff/lane.toml lane --corner ss`, 12:13..12:30 UTC); in the phase scan (12:32..13:28 UTC) 1 error at 200 ps early where the eye reads closed, 2 errors at 200 ps late where it reads 8.5 mV open (pending list, lb2_late_edge) |
 | LB-3 | ideal bench clocks | the bench clocks through a fixture of the kit's devices (1 kohm, two inverters, 250 um of wire: 53 / 50 ps edges at cki at tt), ideal sources only at its input, duty and skew its parameters; the clock-only pre-run reads the same fixture; `make clock-duty`; tests/test_clocks.py | held: 0 errors in 156 at tt with 47 % and 53 % duty and with 10 ps of skew (run record "Bench clocks through a source: duty error and cki/ckbi skew"); the odd half's phase error 0.094 UI at 47 % duty, placed on nominal clocks (pending list, clock_duty_phase) |
-| LB-4 | trim and tap on the regenerating nodes | the auxiliary pair with its DACs (design note "Slicer: trim and tap through an auxiliary pair, kept aside") | open: on its schematic the loop (287 ps at 20 mV at ss), the tap at the lane's CM and the nominal DNL hold; on its fourth drawing the tap rows are not read and offset_spread misses at ss on the schematic; kept aside, the third drawing stays in the lane |
+| LB-4 | trim and tap on the regenerating nodes | the auxiliary pair with its DACs (design note "Slicer: trim and tap through an auxiliary pair, kept aside") | open: on its schematic the loop (287 ps at 20 mV at ss), the tap at the lane's CM and the nominal DNL hold; on its fourth drawing the signoff tap bench leaves points unread (it reads 450 ps after a code step; with one settling cycle a development copy reads h1(15) 179.06 mV, steps 11.03..11.77 mV, |h1(0)| 5.31 mV against 3) and offset_spread misses at ss and tt on the schematic (-37.3..+46.4 mV at tt); kept aside, the third drawing stays in the lane |
 | LB-5 | a PRBS7 eye hides the channel's tail | the worst-case eye of random data from the fitted pulse beside the PRBS7 eye | not built: carried by the issue of the CTLE peaking code (pending list, worst_case_eye) |
